@@ -12,8 +12,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sikir import measure, prbs, spice, stimulus, waves  # noqa: E402
+from sikir.bench import UI, BenchError, Context, code_bits, edges, rail, say, trim_bits  # noqa: E402,F401
+from sikir.transmit import START_NS, TAIL_NS, driver_pulse, fit_pulse, neighbour_pwl, thin  # noqa: E402,F401
 
-UI = 625e-12
 WORD = 8
 
 # Codes for the reference lane, fixed until the logic trains it on the model.
@@ -29,155 +30,12 @@ DRIVE_CODE = 3
 # Run length
 SEND_WORDS = 22
 WARM_BITS = 32
-START_NS = 2.0
-TAIL_NS = 6.0
 
 # Neighbour data, other PRBS7 phases
 NEIGHBOUR_SEEDS = (0x2B, 0x51)
 
 # Spine load of the other fifteen lanes
 OTHER_LANES = 15
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def say(text):
-    print(text.replace("=", " to "), file=sys.stderr)
-
-
-class Context:
-    """Models, cells and run folder, from signoff or by hand."""
-
-    def __init__(self, corner, folder=None):
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            self.header, entry = spice.header(corner)
-            self.netlist = spice.leaf_netlist()
-            self.folder = pathlib.Path(folder or ROOT / "build" / "lane" / corner)
-            self.corner = corner
-            self.vdd = float(entry["vdd"])
-        self.folder.mkdir(parents=True, exist_ok=True)
-
-    def deck(self, title, body):
-        parents = "\n".join(f".include {ROOT / 'spice' / name}.sp" for name in ("ser_tree", "rx_slicer"))
-        channel = f".include {ROOT / 'channel' / 'coils.sp'}"
-        return f"* {title}\n{self.header}\n{self.netlist}\n{parents}\n{channel}\n{body}\n.end\n"
-
-
-def code_bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
-def trim_bits(trim):
-    """Signed trim: sign bit then five magnitude bits."""
-    if not -31 <= trim <= 31:
-        raise BenchError(f"trim {trim} outside -31..31")
-    return [1 if trim < 0 else 0] + code_bits(abs(trim), 5)
-
-
-def rail(bit, high, low="0"):
-    return high if bit else low
-
-
-# Transmit current pulse
-
-def driver_pulse(context, bits=24):
-    """Coil current of one BPM bit, fitted from a PRBS run of the transmitter at this corner."""
-    pattern = prbs.prbs7(seed=0x3C, length=bits)
-    sources = stimulus.tx_sources(pattern, START_NS, vdd_node="vdd_stim")
-    stop = START_NS + bits * UI * 1e9 + TAIL_NS
-    body = f"""
-vstim vdd_stim 0 {{vdd}}
-vtx vdd_tx 0 {{vdd}}
-{sources}
-xser d7 d6 d5 d4 d3 d2 d1 d0 ck200 ck200b ck400 ck400b ck800 ck800b d db vdd_tx 0 ser_tree
-xdrv d db ck0 ck90 vdd_tx vdd_tx vdd_tx txp txn_probe vdd_tx 0 tx_driver
-vprobe txn_probe txn 0
-xcpt txp vdd_tx 0 coil_clamp
-xcnt txn vdd_tx 0 coil_clamp
-xch txp txn rxp rxn a1p a1n a2p a2n coils
-xcpr rxp vdd_tx 0 coil_clamp
-xcnr rxn vdd_tx 0 coil_clamp
-ra1 a1p a1n 500
-ra2 a2p a2n 500
-.tran 1p {stop:.3f}n
-.control
-run
-wrdata pulse.txt i(vprobe)
-.endc
-"""
-    spice.run(context.deck(f"transmit pulse at {context.corner}", body), context.folder, "pulse")
-    wave = waves.read_wrdata(context.folder / "pulse.txt", ["i_coil"])
-    time, current = wave["time"], wave["i_coil"]
-    first = stimulus.serial_latency_ns() * 1e-9 + START_NS * 1e-9
-    return fit_pulse(time, current, pattern, first)
-
-
-def fit_pulse(time, current, pattern, first, span_ui=3, step=2e-12):
-    """Least-squares single-bit response: i(t) = sum_k s_k p(t - t_k), s_k = +-1."""
-    signs = np.where(np.asarray(pattern) > 0, 1.0, -1.0)
-    points = int(np.ceil(UI / step))
-    pulse = np.zeros(span_ui * points)
-    offsets = np.zeros(span_ui * points)
-    for phase in range(points):
-        rows, values = [], []
-        for k in range(span_ui - 1, len(signs)):
-            at = first + k * UI + phase * step
-            if at > time[-1]:
-                break
-            rows.append([signs[k - lag] for lag in range(span_ui)])
-            values.append(np.interp(at, time, current))
-        if len(rows) < 2 * span_ui:
-            raise BenchError("transmit pulse run too short to fit the bit response")
-        solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
-        for lag in range(span_ui):
-            pulse[lag * points + phase] = solution[lag]
-            offsets[lag * points + phase] = lag * UI + phase * step
-    order = np.argsort(offsets)
-    return offsets[order], pulse[order]
-
-
-def neighbour_pwl(pulse_time, pulse, seed, bits, start, step=5e-12, tolerance=0.3e-3):
-    """Neighbour coil current as a PWL, within 0.3 mA (2.5% of a pulse) of the fitted sum."""
-    signs = np.where(prbs.prbs7(seed=seed, length=bits) > 0, 1.0, -1.0)
-    stop = start + (bits + 3) * UI
-    grid = np.arange(0.0, stop, step)
-    current = np.zeros_like(grid)
-    for k, sign in enumerate(signs):
-        offset = start + k * UI
-        current += sign * np.interp(grid - offset, pulse_time, pulse, left=0.0, right=0.0)
-    keep = thin(grid, current, tolerance)
-    return " ".join(f"{t * 1e9:.4f}n {i:.5e}" for t, i in zip(grid[keep], current[keep]))
-
-
-def thin(x, y, tolerance):
-    """Douglas-Peucker: indices of a polyline within tolerance of the full one.
-
-    Each PWL corner is a time-step breakpoint, so a dense source slows the run severalfold.
-    """
-    keep = np.zeros(len(x), dtype=bool)
-    keep[[0, -1]] = True
-    stack = [(0, len(x) - 1)]
-    while stack:
-        first, last = stack.pop()
-        if last - first < 2:
-            continue
-        span = slice(first + 1, last)
-        line = y[first] + (y[last] - y[first]) * (x[span] - x[first]) / (x[last] - x[first])
-        error = np.abs(y[span] - line)
-        worst = int(np.argmax(error))
-        if error[worst] > tolerance:
-            middle = first + 1 + worst
-            keep[middle] = True
-            stack += [(first, middle), (middle, last)]
-    return np.nonzero(keep)[0]
 
 
 # Lane deck
@@ -271,14 +129,6 @@ def run_lane(context, pulse_time, pulse, deskew_code=DESKEW_CODE, trim_a=TRIM_A,
     spice.run(context.deck(f"lane at {context.corner}", body), context.folder, name)
     wave = waves.read_wrdata(context.folder / "lane.txt", LANE_VECTORS)
     return analyse(context, wave, pattern)
-
-
-def edges(time, signal, level, rising=True):
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def analyse(context, wave, pattern):
