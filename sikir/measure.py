@@ -17,12 +17,16 @@ def sample_bits(t, v, times, threshold=0.0):
     return (np.interp(times, t, v) > threshold).astype(np.uint8)
 
 
-def compare_bits(received, sent, max_shift=None, min_bits=32):
+def compare_bits(received, sent, max_shift=None, min_bits=32, shifts=None):
     """Fewest bit errors of received against the periodic pattern sent.
 
     received[k] is compared with sent[(k + shift) % len(sent)] for every shift
-    from 0 to len(sent) - 1 (or to max_shift), and the first shift with the
-    fewest errors wins. Returns (errors, bits_compared, shift).
+    from 0 to len(sent) - 1 (or to max_shift), or only for the shifts listed
+    in shifts (taken modulo len(sent)), and the first shift with the fewest
+    errors, in that order, wins. Returns (errors, bits_compared, shift).
+
+    A lane compares at the shifts its latency allows, so that a stream from
+    elsewhere, or this one a few bits late, counts its errors.
 
     Inverted data is never taken as aligned. Every shift of an inverted
     m-sequence disagrees in about half the bits (63 of 127 over a whole PRBS7
@@ -37,11 +41,17 @@ def compare_bits(received, sent, max_shift=None, min_bits=32):
         raise MeasureError(f"sent pattern has {period} bits, need at least 2")
     if received.size < min_bits:
         raise MeasureError(f"{received.size} received bits, need at least {min_bits} to align")
-    if max_shift is None:
-        max_shift = period - 1
-    if isinstance(max_shift, bool) or not isinstance(max_shift, (int, np.integer)) \
-            or not 0 <= max_shift < period:
-        raise MeasureError(f"max_shift must be an integer from 0 to {period - 1}, got {max_shift!r}")
+    if shifts is not None and max_shift is not None:
+        raise MeasureError("give max_shift or shifts, not both")
+    if shifts is None:
+        if max_shift is None:
+            max_shift = period - 1
+        if isinstance(max_shift, bool) or not isinstance(max_shift, (int, np.integer)) \
+                or not 0 <= max_shift < period:
+            raise MeasureError(f"max_shift must be an integer from 0 to {period - 1}, got {max_shift!r}")
+        allowed = list(range(max_shift + 1))
+    else:
+        allowed = _shifts(shifts, period)
 
     # fold the received bits onto one period as +-1 sums
     folded = np.zeros(period)
@@ -50,9 +60,73 @@ def compare_bits(received, sent, max_shift=None, min_bits=32):
     # circular correlation: agreements minus disagreements at each shift
     pattern = 2.0 * sent - 1.0
     correlation = np.fft.irfft(np.conj(np.fft.rfft(folded)) * np.fft.rfft(pattern), n=period)
-    errors = np.rint((received.size - correlation[:max_shift + 1]) / 2.0).astype(np.int64)
-    shift = int(np.argmin(errors))
-    return int(errors[shift]), int(received.size), shift
+    errors = np.rint((received.size - correlation[allowed]) / 2.0).astype(np.int64)
+    best = int(np.argmin(errors))
+    return int(errors[best]), int(received.size), int(allowed[best])
+
+
+def shift_window(expected, slack, period):
+    """Shifts from expected - slack to expected + slack, expected first, modulo period."""
+    for name, value in (("expected", expected), ("slack", slack), ("period", period)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise MeasureError(f"{name} must be an integer, got {value!r}")
+    if period < 2 or not 0 <= slack or 2 * slack + 1 > period:
+        raise MeasureError(f"slack {slack} does not fit a period of {period}")
+    order = [0] + [sign * step for step in range(1, slack + 1) for sign in (-1, 1)]
+    return [int((expected + offset) % period) for offset in order]
+
+
+def sent_index(instants, origin, ui):
+    """Index of the bit sent at origin + k ui nearest to each instant."""
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.ndim != 1 or instants.size == 0 or not np.isfinite(instants).all():
+        raise MeasureError("instants must be a non-empty 1-D finite array")
+    if not (np.isfinite(origin) and np.isfinite(ui)) or ui <= 0:
+        raise MeasureError(f"origin and ui must be finite and ui positive, got {origin!r}, {ui!r}")
+    return np.rint((instants - origin) / ui).astype(np.int64)
+
+
+def valid_middle(changes, clock_edges, period):
+    """Phase after each clock edge of the middle of a data valid window, and the spread of the changes.
+
+    The data changes at a fixed phase of the clock and holds for one period,
+    so its middle lies half a period after the mean change (a circular mean
+    over the period). Returns (middle, spread): phase from the clock edge, and
+    the largest distance of a change from the mean, both in s.
+    """
+    changes = np.atleast_1d(np.asarray(changes, dtype=float))
+    clock_edges = np.atleast_1d(np.asarray(clock_edges, dtype=float))
+    if changes.ndim != 1 or changes.size == 0:
+        raise MeasureError("no data changes to place the valid window")
+    if clock_edges.ndim != 1 or clock_edges.size < 2:
+        raise MeasureError("need at least two clock edges")
+    if not (np.isfinite(changes).all() and np.isfinite(clock_edges).all()) or (np.diff(clock_edges) <= 0).any():
+        raise MeasureError("clock edges must be finite and increasing, changes finite")
+    if not np.isfinite(period) or period <= 0:
+        raise MeasureError(f"period must be positive, got {period!r}")
+    inside = (changes >= clock_edges[0]) & (changes < clock_edges[-1])
+    if not inside.any():
+        raise MeasureError("no data change lies between the clock edges")
+    changes = changes[inside]
+    last = clock_edges[np.searchsorted(clock_edges, changes, side="right") - 1]
+    angle = 2 * np.pi * (changes - last) / period
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    spread = float(np.max(np.abs(np.angle(np.exp(1j * (angle - mean)))))) * period / (2 * np.pi)
+    change = (mean % (2 * np.pi)) * period / (2 * np.pi)
+    return float((change + period / 2) % period), spread
+
+
+def _shifts(shifts, period):
+    allowed = []
+    for shift in np.atleast_1d(np.asarray(shifts, dtype=object)):
+        if isinstance(shift, (bool, np.bool_)) or not isinstance(shift, (int, np.integer)):
+            raise MeasureError(f"shifts must be integers, got {shift!r}")
+        value = int(shift) % period
+        if value not in allowed:
+            allowed.append(value)
+    if not allowed:
+        raise MeasureError("no shifts allowed")
+    return allowed
 
 
 def energy_pj_per_bit(t, i_supply, v_supply, t_start, t_stop, bits, sign=-1.0):

@@ -1,19 +1,32 @@
-"""Transmit current pulse: a PRBS run of the serialiser and driver, and its fitted bit response."""
+"""Transmit current pulse, neighbour currents, and ngspice runs that report their CPU time."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import time as clock
 
 import numpy as np
 
 from sikir import prbs, spice, stimulus, waves
-from sikir.bench import UI, BenchError
+from sikir.bench import UI, BenchError, say
 
 START_NS = 2.0
-TAIL_NS = 6.0
+# after the first bit's start at d: the last bit's response (3 UI) less its own UI, and margin
+TAIL_NS = 1.5
+# time step cap of the lane and of the pulse run
+LANE_STEP_PS = 5.0
+# stderr heartbeat during a run
+HEARTBEAT_S = 60.0
 
 
-def driver_pulse(context, bits=24):
+def driver_pulse(context, bits=24, step_ps=LANE_STEP_PS):
     """Coil current of one BPM bit, fitted from a PRBS run of the transmitter at this corner."""
     pattern = prbs.prbs7(seed=0x3C, length=bits)
+    first = stimulus.serial_latency_ns() * 1e-9 + START_NS * 1e-9
+    stop = first * 1e9 + bits * UI * 1e9 + TAIL_NS
     sources = stimulus.tx_sources(pattern, START_NS, vdd_node="vdd_stim")
-    stop = START_NS + bits * UI * 1e9 + TAIL_NS
     body = f"""
 vstim vdd_stim 0 {{vdd}}
 vtx vdd_tx 0 {{vdd}}
@@ -28,17 +41,14 @@ xcpr rxp vdd_tx 0 coil_clamp
 xcnr rxn vdd_tx 0 coil_clamp
 ra1 a1p a1n 500
 ra2 a2p a2n 500
-.tran 1p {stop:.3f}n
-.control
-run
-wrdata pulse.txt i(vprobe)
-.endc
+.option reltol=1e-3 method=gear
+.tran {step_ps:g}p {stop:.3f}n
+{control_block(stop, ["wrdata pulse.txt i(vprobe)"], save=["i(vprobe)"])}
 """
-    spice.run(context.deck(f"transmit pulse at {context.corner}", body), context.folder, "pulse")
+    run_timed(context.deck(f"transmit pulse at {context.corner}", body), context.folder, "pulse",
+              f"transmit pulse run at {context.corner}", stop)
     wave = waves.read_wrdata(context.folder / "pulse.txt", ["i_coil"])
-    time, current = wave["time"], wave["i_coil"]
-    first = stimulus.serial_latency_ns() * 1e-9 + START_NS * 1e-9
-    return fit_pulse(time, current, pattern, first)
+    return fit_pulse(wave["time"], wave["i_coil"], pattern, first)
 
 
 def fit_pulse(time, current, pattern, first, span_ui=3, step=2e-12):
@@ -65,10 +75,39 @@ def fit_pulse(time, current, pattern, first, span_ui=3, step=2e-12):
     return offsets[order], pulse[order]
 
 
-def neighbour_pwl(pulse_time, pulse, seed, bits, start, step=5e-12, tolerance=0.3e-3):
-    """Neighbour coil current as a PWL, within 0.3 mA (2.5% of a pulse) of the fitted sum."""
-    signs = np.where(prbs.prbs7(seed=seed, length=bits) > 0, 1.0, -1.0)
-    stop = start + (bits + 3) * UI
+def pulse_centre(pulse_time, pulse):
+    """Middle of the main lobe at half its height, from the start of the bit at d.
+
+    The main lobe is the larger one of either sign (the probe's current is negative for a 1).
+    """
+    pulse_time = np.asarray(pulse_time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse_time.ndim != 1 or pulse_time.size < 3 or pulse.shape != pulse_time.shape:
+        raise BenchError("pulse needs matching time and current arrays of at least 3 points")
+    if not (np.isfinite(pulse).all() and np.isfinite(pulse_time).all()):
+        raise BenchError("pulse is not finite")
+    if pulse.max() == -pulse.min():
+        raise BenchError("pulse has no main lobe")
+    lobe = pulse if pulse.max() > -pulse.min() else -pulse
+    peak = int(np.argmax(lobe))
+    half = lobe[peak] / 2
+    below = np.nonzero(lobe[:peak] < half)[0]
+    after = np.nonzero(lobe[peak:] < half)[0]
+    if below.size == 0 or after.size == 0:
+        raise BenchError("pulse lobe does not fall below half height on both sides")
+    i, j = below[-1], peak + after[0]
+    rise = np.interp(half, [lobe[i], lobe[i + 1]], [pulse_time[i], pulse_time[i + 1]])
+    fall = np.interp(half, [lobe[j], lobe[j - 1]], [pulse_time[j], pulse_time[j - 1]])
+    return 0.5 * (rise + fall)
+
+
+def neighbour_pwl(pulse_time, pulse, pattern, start, step=5e-12, tolerance=0.3e-3):
+    """Neighbour coil current for pattern as a PWL, within 0.3 mA (2.5% of a pulse) of the fitted sum."""
+    bits = np.asarray(pattern)
+    if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise BenchError("neighbour pattern must be a non-empty list of 0 and 1")
+    signs = np.where(bits > 0, 1.0, -1.0)
+    stop = start + (len(signs) + 3) * UI
     grid = np.arange(0.0, stop, step)
     current = np.zeros_like(grid)
     for k, sign in enumerate(signs):
@@ -99,3 +138,116 @@ def thin(x, y, tolerance):
             keep[middle] = True
             stack += [(first, middle), (middle, last)]
     return np.nonzero(keep)[0]
+
+
+# Timed runs
+
+def control_block(stop_ns, commands, save=(), marks=8):
+    """Control section: the transient in marks, each echoed to the log for the heartbeat, then commands."""
+    lines = [".control"]
+    if save:
+        lines.append("save " + " ".join(save))
+    first = True
+    for mark in np.linspace(0, stop_ns, marks + 1)[1:-1]:
+        lines += [f"stop when time > {mark:.3f}n", "run" if first else "resume",
+                  f"echo progress {mark:.3f}", "delete all"]
+        first = False
+    lines += ["run" if first else "resume", "echo progress done", "rusage everything"]
+    lines += list(commands)
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+STATISTICS = {
+    "timepoints": r"^Transient timepoints = (\S+)",
+    "rejected": r"^Rejected timepoints = (\S+)",
+    "iterations": r"^Total iterations = (\S+)",
+    "transient_iterations": r"^Transient iterations = (\S+)",
+    "analysis_s": r"^Total analysis time \(seconds\) = (\S+)",
+    "transient_s": r"^Transient analysis time = (\S+)",
+    "load_s": r"^Matrix load time = (\S+)",
+}
+
+
+def run_timed(deck_text, folder, name, label, stop_ns, timeout=7200):
+    """Run one deck like spice.run, with progress and CPU seconds on stderr.
+
+    Returns ngspice's statistics and cpu_s, the CPU seconds of the ngspice process.
+    """
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    if log.exists():
+        log.unlink()
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"{label}: ngspice started, {stop_ns:.1f} ns")
+    try:
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), deck.name], cwd=folder, env=env,
+                                   stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    except FileNotFoundError as error:
+        raise spice.SpiceError("ngspice is not installed") from error
+    started = clock.monotonic()
+    beat = started
+    try:
+        while process.poll() is None:
+            clock.sleep(1.0)
+            now = clock.monotonic()
+            if now - started > timeout:
+                process.kill()
+                process.wait()
+                raise spice.SpiceError(f"ngspice stopped after {timeout} s on {deck}")
+            if now - beat >= HEARTBEAT_S:
+                beat = now
+                say(f"{label}: {_progress(log)} of {stop_ns:.1f} ns, {_process_cpu(process.pid):.0f} CPU s")
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    stderr = process.stderr.read()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text() if log.exists() else ""
+    failed = process.returncode != 0 or "simulation(s) aborted" in text or "\nError" in text \
+        or text.startswith("Error") or "progress done" not in text
+    if failed:
+        tail = "\n".join(text.splitlines()[-30:])
+        raise spice.SpiceError(f"ngspice failed on {deck} (exit {process.returncode}):\n{tail}\n{stderr[-2000:]}")
+    statistics = run_statistics(text)
+    statistics["cpu_s"] = cpu
+    say(f"{label}: ngspice ended, {cpu:.1f} CPU s ({statistics['timepoints']:.0f} time points, "
+        f"{statistics['iterations']:.0f} iterations, {statistics['rejected']:.0f} rejected)")
+    return statistics
+
+
+def run_statistics(text):
+    """ngspice's rusage figures from a log; a missing one is an error."""
+    statistics = {}
+    for key, pattern in STATISTICS.items():
+        found = re.findall(pattern, text, re.M)
+        if not found:
+            raise spice.SpiceError(f"ngspice log has no {key} statistic")
+        try:
+            statistics[key] = float(found[-1])
+        except ValueError as error:
+            raise spice.SpiceError(f"ngspice {key} statistic is not a number: {found[-1]!r}") from error
+    return statistics
+
+
+def _progress(log):
+    try:
+        marks = re.findall(r"^progress (\S+)", log.read_text(), re.M)
+    except OSError:
+        return "0 ns"
+    return f"{marks[-1]} ns" if marks else "0 ns"
+
+
+def _process_cpu(pid):
+    try:
+        fields = pathlib.Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return float("nan")

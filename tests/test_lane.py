@@ -79,33 +79,273 @@ def test_edges_rising_and_falling():
     assert falling[:3] == pytest.approx([0.75e-9, 1.75e-9, 2.75e-9], abs=2e-12)
 
 
-def strobes_for(pattern, level, parity):
-    """Held values of one integrator: every second bit, known level."""
-    bits = np.resize(pattern, 2 * 60)[parity::2]
-    strobes = 1e-9 + np.arange(len(bits)) * 2 * UI
-    time = np.arange(0, strobes[-1] + UI, 1e-12)
-    held = np.zeros_like(time)
-    for strobe, bit in zip(strobes, bits):
-        held[(time >= strobe - 100e-12) & (time < strobe + 100e-12)] = level if bit else -level
-    return strobes, time, held
+def pulse_at(first_ps=700.0):
+    """Known pulse starting first_ps after the bit's start at d, 285 ps wide at half height."""
+    time = np.arange(0, 3 * UI, 2e-12)
+    corners = first_ps + np.array([-first_ps, 0, 40, 285, 325, 400, 600])
+    pulse = np.interp(time, corners * 1e-12, [0, 0, 12e-3, 12e-3, 0, -1e-3, 0])
+    return time, pulse
 
 
-def test_signal_height_known_answer():
-    period = prbs.prbs7(length=127)
-    strobes_a, time, held_a = strobes_for(period, 0.150, 0)
-    strobes_b, _, held_b = strobes_for(period, 0.120, 1)
-    signal = [(strobes_a, held_a, None), (strobes_b, held_b, None)]
-    assert lane.signal_height(time, signal, period) == pytest.approx(120.0, abs=0.5)
-    swapped = [(strobes_b, held_b, None), (strobes_a, held_a, None)]
-    assert lane.signal_height(time, swapped, period) == pytest.approx(120.0, abs=0.5)
+def test_pulse_centre_known_answer():
+    time, pulse = pulse_at(700.0)
+    # half height at 720 ps and 1005 ps
+    assert lane.pulse_centre(time, pulse) == pytest.approx(862.5e-12, abs=1e-12)
+    time, pulse = pulse_at(300.0)
+    assert lane.pulse_centre(time, pulse) == pytest.approx(462.5e-12, abs=1e-12)
+    # the probe's sign: a 1 is negative current, same centre
+    assert lane.pulse_centre(time, -pulse) == pytest.approx(462.5e-12, abs=1e-12)
 
 
-def test_signal_height_wrong_sign_is_negative():
-    period = prbs.prbs7(length=127)
-    strobes, time, held = strobes_for(period, 0.150, 0)
-    held[(time > strobes[5] - 50e-12) & (time < strobes[5] + 50e-12)] *= -0.1
-    value = lane.signal_height(time, [(strobes, held, None)], period)
-    assert value == pytest.approx(-15.0, abs=0.5)
+def test_pulse_centre_bad_input():
+    time, pulse = pulse_at()
+    with pytest.raises(lane.BenchError, match="no main lobe"):
+        lane.pulse_centre(time, np.zeros_like(pulse))
+    with pytest.raises(lane.BenchError, match="half height"):
+        lane.pulse_centre(time[time < 0.8e-9], pulse[time < 0.8e-9])
+    with pytest.raises(lane.BenchError, match="not finite"):
+        lane.pulse_centre(time, np.where(time > 1e-9, np.nan, pulse))
+    with pytest.raises(lane.BenchError, match="matching"):
+        lane.pulse_centre(time[:-1], pulse)
+
+
+VDD = 1.2
+
+
+def square(time, rises, width, level=VDD):
+    """Logic wave high for width after each rise, 10 ps edges."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.interp(time, [rise - 5e-12, rise + 5e-12, rise + width - 5e-12, rise + width + 5e-12],
+                          [0, 1, 1, 0], left=0, right=0)
+    return level * np.clip(wave, 0, 1)
+
+
+def synthetic_lane(pattern, timing, rxd_bits=None, late_bits=0, held_mv=100.0, flip=None,
+                   word_offset=1, word_order=None):
+    """Lane waves with the latencies of the bench's model, on a 2 ps grid.
+
+    Integrator A holds the even bits, B the odd; each aperture ends 40 ps after the middle of its
+    bit's current and its StrongARM clock rises 20 ps later. rxd0 and rxd1 carry pair m for 2 UI,
+    with the middle 0.1 UI after the nominal receive latency of bits 2m and 2m + 1, and i rises
+    0.3 UI before each change. late_bits delays the data on rxd; rxd_bits replaces it. Each word
+    holds four pairs from pair word_offset on, q0 the oldest bit, valid 2.5 ns either side of the
+    rising clk200 that comes DEMUX_S after its newest pair's middle; word_order permutes q0..q7.
+    """
+    bits = np.asarray(pattern if rxd_bits is None else rxd_bits)
+    current = timing.current
+    pairs = len(pattern) // 2 - 3
+    stop = current + (2 * pairs + 6) * UI
+    time = np.arange(0.0, stop, 2e-12)
+    wave = {"time": time}
+    middles = current + (2 * np.arange(pairs) + lane.RECEIVE_UI["rxd0"] + 0.1) * UI + late_bits * UI
+    changes = middles - UI
+    wave["i"] = square(time, changes - 0.3 * UI, UI)
+    for name, offset in (("rxd0", 0), ("rxd1", 1)):
+        levels = np.zeros_like(time)
+        for m, change in enumerate(changes):
+            levels[(time >= change) & (time < change + 2 * UI)] = bits[2 * m + offset]
+        wave[name] = VDD * levels
+    rises = []
+    words = {name: np.zeros_like(time) for name in lane.WORD_ORDER}
+    order = list(range(8)) if word_order is None else list(word_order)
+    for first in range(word_offset, pairs - 3, 4):
+        rise = middles[first + 3] + lane.DEMUX_S
+        if rise + 2.5e-9 > stop:
+            break
+        rises.append(rise)
+        inside = (time >= rise - 2.5e-9) & (time < rise + 2.5e-9)
+        for position, name in enumerate(lane.WORD_ORDER):
+            words[name][inside] = bits[2 * first + order[position]]
+    wave["clk200"] = square(time, np.array(rises), 2.5e-9)
+    for name in lane.WORD_ORDER:
+        wave[name] = VDD * words[name]
+    for side, offset in (("a", 0), ("b", 1)):
+        ends = current + (np.arange(offset, len(pattern), 2)) * UI + 40e-12
+        ends = ends[ends < stop - UI]
+        wave[f"int_{side}"] = square(time, ends - UI / 2, UI / 2)
+        wave[f"clk_{side}"] = square(time, ends + 20e-12, UI / 2)
+        held = np.zeros_like(time)
+        for k, end in zip(range(offset, len(pattern), 2), ends):
+            value = held_mv * 1e-3 * (1 if pattern[k] else -1)
+            if flip is not None and k == flip:
+                value = -0.1 * value
+            held[(time >= end) & (time < end + UI)] = value
+        wave[f"{side}_p"] = VDD + held / 2
+        wave[f"{side}_n"] = VDD - held / 2
+    for name in ("i_tx", "i_rx", "i_txck", "i_rxck"):
+        wave[name] = np.full_like(time, -10e-3)
+    wave["amp"] = np.zeros_like(time)
+    return wave
+
+
+def known_timing():
+    return lane.Timing(*pulse_at(700.0))
+
+
+def test_lane_analysis_known_answer():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    wave = synthetic_lane(pattern, timing)
+    result = lane.analyse(wave, pattern, timing, VDD, compare_bits=128)
+    assert result["errors"] == 0 and result["bits"] == 128
+    assert result["pair_errors"] == 0 and result["pair_bits"] == 128
+    # the first word after the two warm-up bits starts at pair 1, bits 2 to 9
+    assert result["expected_shift"] == 2 and result["shift"] == 2
+    assert result["window"] == [2, 1, 3]
+    assert result["signal_mv"] == pytest.approx(100.0, abs=0.5)
+    # rxd changes 0.3 UI after i rises, so the middle lies 1.3 UI after it
+    assert result["middle_ps"] == pytest.approx(1.3 * 625, abs=3)
+    assert result["residual_ui"] == pytest.approx(0.1, abs=0.01)
+    # four supplies at 10 mA, two shared by sixteen lanes: 12 mW x 2.125 / 1.6 Gb/s
+    assert result["energy_pj_per_bit"] == pytest.approx(12e-3 * 2.125 * UI * 1e12, rel=1e-3)
+
+
+def test_lane_analysis_neighbour_sequence_fails():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    neighbour = lane.neighbour_patterns(len(pattern))[0]
+    result = lane.analyse(synthetic_lane(pattern, timing, rxd_bits=neighbour), pattern, timing, VDD, 128)
+    assert result["errors"] >= 40
+
+
+def test_lane_analysis_victim_bits_at_wrong_latency_fail():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    # the victim's own bits three bits early: the right data at a latency outside the window
+    early = np.roll(pattern, -3)
+    result = lane.analyse(synthetic_lane(pattern, timing, rxd_bits=early), pattern, timing, VDD, 128)
+    assert result["errors"] >= 40
+    # one bit early still lies inside the window
+    early = np.roll(pattern, -1)
+    result = lane.analyse(synthetic_lane(pattern, timing, rxd_bits=early), pattern, timing, VDD, 128)
+    assert result["errors"] == 0 and result["shift"] == 3
+
+
+def test_lane_analysis_late_lane_fails():
+    timing = known_timing()
+    pattern = lane.lane_pattern(144)
+    # the whole output two pairs late: same bits, four UI more latency
+    wave = synthetic_lane(pattern, timing, late_bits=4)
+    result = lane.analyse(wave, pattern, timing, VDD, 128)
+    assert result["errors"] >= 40
+
+
+def test_lane_analysis_stuck_output_fails():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    wave = synthetic_lane(pattern, timing)
+    wave["rxd0"] = np.zeros_like(wave["rxd0"])
+    wave["rxd1"] = np.zeros_like(wave["rxd1"])
+    assert lane.analyse(wave, pattern, timing, VDD, 128)["pair_errors"] >= 50
+    for name in lane.WORD_ORDER:
+        wave[name] = np.zeros_like(wave[name])
+    assert lane.analyse(wave, pattern, timing, VDD, 128)["errors"] >= 50
+
+
+def test_lane_words_other_boundary():
+    timing = known_timing()
+    pattern = lane.lane_pattern(144)
+    result = lane.analyse(synthetic_lane(pattern, timing, word_offset=2), pattern, timing, VDD, 128)
+    assert result["errors"] == 0 and result["expected_shift"] == 4 and result["shift"] == 4
+
+
+def test_lane_words_in_wrong_order_fail():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    # q0..q7 read newest first
+    wave = synthetic_lane(pattern, timing, word_order=range(7, -1, -1))
+    result = lane.analyse(wave, pattern, timing, VDD, 128)
+    assert result["pair_errors"] == 0 and result["errors"] >= 40
+
+
+def test_lane_words_a_word_late_fail():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    wave = synthetic_lane(pattern, timing)
+    # every word taken one word period later, same clock
+    for name in lane.WORD_ORDER:
+        wave[name] = np.interp(wave["time"] - 5e-9, wave["time"], wave[name], left=0)
+    result = lane.analyse(wave, pattern, timing, VDD, 128)
+    assert result["pair_errors"] == 0 and result["errors"] >= 40
+
+
+def test_lane_words_no_clock_fails():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    wave = synthetic_lane(pattern, timing)
+    wave["clk200"] = np.zeros_like(wave["clk200"])
+    with pytest.raises(lane.BenchError, match="clk200"):
+        lane.analyse(wave, pattern, timing, VDD, 128)
+
+
+def test_lane_analysis_no_clock_fails():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    wave = synthetic_lane(pattern, timing)
+    wave["i"] = np.zeros_like(wave["i"])
+    with pytest.raises(lane.BenchError, match="receive clock"):
+        lane.analyse(wave, pattern, timing, VDD, 128)
+
+
+def test_held_signal_wrong_bit_is_negative():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    wave = synthetic_lane(pattern, timing, flip=21)
+    result = lane.analyse(wave, pattern, timing, VDD, 128)
+    # bit 21 held at a tenth of its level with the wrong sign, decisions untouched
+    assert result["signal_mv"] == pytest.approx(-10.0, abs=0.5)
+    assert result["errors"] == 0
+
+
+def test_held_signal_against_bits_sent_not_decisions():
+    timing = known_timing()
+    pattern = lane.lane_pattern(128)
+    # integrators holding the neighbour's bits: every decision agrees with its held value,
+    # but the bits sent disagree
+    neighbour = lane.neighbour_patterns(len(pattern))[1]
+    wave = synthetic_lane(neighbour, timing)
+    sides = lane.held_signal(wave, timing, pattern, VDD, 8, 128)
+    assert lane.signal_height(wave["time"], sides) == pytest.approx(-100.0, abs=0.5)
+    sides = lane.held_signal(synthetic_lane(pattern, timing, held_mv=60.0), timing, pattern, VDD, 8, 128)
+    assert lane.signal_height(wave["time"], sides) == pytest.approx(60.0, abs=0.5)
+
+
+def test_signal_height_smaller_side_both_orders():
+    time = np.arange(0, 2e-9, 1e-12)
+    strobes = np.array([0.5e-9, 1.5e-9])
+    high = (strobes, np.full_like(time, 0.15), np.array([1, 1]))
+    low = (strobes, np.full_like(time, -0.12), np.array([0, 0]))
+    assert lane.signal_height(time, [high, low]) == pytest.approx(120.0)
+    assert lane.signal_height(time, [low, high]) == pytest.approx(120.0)
+
+
+def test_neighbours_unrelated_to_victim():
+    pattern = lane.lane_pattern()
+    period = pattern[:127]
+    for neighbour in lane.neighbour_patterns(len(pattern)):
+        errors, _, _ = lane.measure.compare_bits(neighbour[:127], period)
+        assert errors >= 40
+
+
+def test_control_block_marks_and_commands():
+    text = lane.control_block(100.0, ["wrdata x.txt v(a)"], save=["v(a)"], marks=4)
+    assert text.splitlines()[1] == "save v(a)"
+    assert "stop when time > 25.000n" in text and "stop when time > 75.000n" in text
+    assert text.index("echo progress done") < text.index("wrdata x.txt v(a)")
+    assert text.count("resume") == 3 and text.count("\nrun\n") == 1
+
+
+def test_run_statistics_missing_figure_fails():
+    from sikir import spice, transmit
+    good = "\n".join(["Transient timepoints = 10", "Rejected timepoints = 0", "Total iterations = 40",
+                      "Transient iterations = 30", "Total analysis time (seconds) = 1.5",
+                      "Transient analysis time = 1.0", "Matrix load time = 0.9"])
+    assert transmit.run_statistics(good)["iterations"] == 40
+    with pytest.raises(spice.SpiceError, match="timepoints"):
+        transmit.run_statistics(good.replace("Transient timepoints = 10", ""))
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        transmit.run_statistics(good.replace("= 40", "= forty"))
 
 
 def test_trim_bits_signed():
@@ -120,3 +360,20 @@ def test_lane_output_missing_vector_fails(tmp_path):
     broken.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(broken, lane.LANE_VECTORS)
+
+
+
+def test_eye_error_known_answer():
+    assert lane.eye_error_pct(120.0, 100.0) == pytest.approx(20.0)
+    assert lane.eye_error_pct(80.0, 100.0) == pytest.approx(20.0)
+    # taken against the lane's height, so the two orders differ
+    assert lane.eye_error_pct(100.0, 120.0) == pytest.approx(100 * 20 / 120)
+    # a model at half the lane's height is 50% off
+    assert lane.eye_error_pct(50.0, 100.0) == pytest.approx(50.0)
+
+
+def test_eye_error_needs_an_open_lane_eye():
+    with pytest.raises(lane.BenchError, match="no eye"):
+        lane.eye_error_pct(100.0, -20.0)
+    with pytest.raises(lane.BenchError, match="not finite"):
+        lane.eye_error_pct(float("nan"), 100.0)

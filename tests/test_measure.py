@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sikir.measure import (MeasureError, compare_bits, energy_pj_per_bit, eye_height_mv,
-                           format_figures, sample_bits, worst)
+                           format_figures, sample_bits, sent_index, shift_window, valid_middle, worst)
 from sikir.prbs import prbs7, prbs15
 
 UI = 625e-12
@@ -184,3 +184,92 @@ def test_format_figures():
 def test_format_figures_refuses(figures):
     with pytest.raises(MeasureError):
         format_figures(figures)
+
+
+# bounded shift
+def test_shifts_window_finds_true_shift():
+    sent = prbs7()
+    received = np.resize(np.roll(sent, -40), 150)
+    received[[10, 90]] ^= 1
+    assert compare_bits(received, sent, shifts=[39, 40, 41]) == (2, 150, 40)
+    assert compare_bits(received, sent, shifts=[41, 40, 39]) == (2, 150, 40)
+
+
+def test_shifts_window_outside_true_shift_counts_errors():
+    sent = prbs7()
+    received = np.resize(np.roll(sent, -40), 150)
+    errors, bits, shift = compare_bits(received, sent, shifts=[43, 44, 45])
+    assert shift in (43, 44, 45) and errors >= 60
+
+
+def test_shifts_window_refuses_unrelated_sequence():
+    sent = prbs7()
+    neighbour = prbs15(length=150, seed=0x1D2B)
+    for expected in (0, 40, 126):
+        errors, _, _ = compare_bits(neighbour, sent, shifts=shift_window(expected, 1, 127))
+        assert errors >= 50
+
+
+def test_shifts_wrap_and_bad_input():
+    sent = prbs7()
+    received = np.resize(np.roll(sent, -126), 127)
+    assert compare_bits(received, sent, shifts=[-1]) == (0, 127, 126)
+    with pytest.raises(MeasureError, match="not both"):
+        compare_bits(received, sent, max_shift=3, shifts=[1])
+    with pytest.raises(MeasureError, match="integers"):
+        compare_bits(received, sent, shifts=[1.5])
+    with pytest.raises(MeasureError, match="no shifts"):
+        compare_bits(received, sent, shifts=[])
+
+
+def test_shift_window():
+    assert shift_window(40, 1, 127) == [40, 39, 41]
+    assert shift_window(0, 2, 127) == [0, 126, 1, 125, 2]
+    with pytest.raises(MeasureError):
+        shift_window(5, 64, 127)
+    with pytest.raises(MeasureError):
+        shift_window(5.0, 1, 127)
+
+
+def test_sent_index():
+    origin, ui = 7.4e-9, UI
+    instants = origin + np.array([0.0, 0.4, 0.6, 10.45, -1.0]) * ui
+    assert sent_index(instants, origin, ui).tolist() == [0, 0, 1, 10, -1]
+    # a factor of two in the unit interval halves the index
+    assert sent_index(origin + 20 * ui, origin, 2 * ui).tolist() == [10]
+    with pytest.raises(MeasureError):
+        sent_index([np.nan], origin, ui)
+    with pytest.raises(MeasureError):
+        sent_index([1e-9], origin, 0.0)
+
+
+# valid window
+def test_valid_middle_known_phase():
+    period = 2 * UI
+    clock = 1e-9 + np.arange(20) * period
+    changes = clock[:-1] + 0.3 * UI + np.tile([-2e-12, 2e-12], 10)[:19]
+    middle, spread = valid_middle(changes, clock, period)
+    assert middle == pytest.approx(1.3 * UI, abs=0.5e-12)
+    assert spread == pytest.approx(2e-12, abs=0.2e-12)
+
+
+def test_valid_middle_wraps_across_the_clock_edge():
+    period = 2 * UI
+    clock = 1e-9 + np.arange(20) * period
+    # changes straddle the clock edge: half just before, half just after
+    changes = np.concatenate([clock[1:10] - 5e-12, clock[10:19] + 5e-12])
+    middle, spread = valid_middle(changes, clock, period)
+    assert middle == pytest.approx(UI, abs=0.5e-12)
+    assert spread == pytest.approx(5e-12, abs=0.2e-12)
+
+
+def test_valid_middle_bad_input():
+    clock = np.arange(10) * 2 * UI
+    with pytest.raises(MeasureError, match="no data changes"):
+        valid_middle([], clock, 2 * UI)
+    with pytest.raises(MeasureError, match="between"):
+        valid_middle([100e-9], clock, 2 * UI)
+    with pytest.raises(MeasureError, match="increasing"):
+        valid_middle([1e-9], clock[::-1], 2 * UI)
+    with pytest.raises(MeasureError, match="period"):
+        valid_middle([1e-9], clock, 0.0)
