@@ -1,0 +1,140 @@
+Logic
+=====
+
+The logic is two SystemVerilog tops: ``sikir_tx`` on the core die and
+``sikir_rx`` on the retimer die, each with a 100 MHz logic clock and a register
+bus (see Registers). Software drives training through both register blocks, and
+the receive sequencer says in ``STATUS`` which transmit mode each step needs.
+Each receive lane has its own deserialiser, FIFO and training engine, so a lane
+that fails drops out and the others train on.
+
+Data path
+---------
+
+The transmitter makes one 16-bit word a lane every 100 MHz cycle and sends it
+as two bytes at 200 MHz into the serialiser tree's ``d7..d0``. The tree sends
+``d0`` first, and bit 0 of a word is the first bit in time. The 200 MHz clock
+comes from the same source as the 100 MHz clock, and a toggle that changes
+with every new word tells the 200 MHz side which byte to send.
+
+At the receiver, rx_demux delivers an 8-bit word ``q7..q0`` (``q0`` first) on a
+200 MHz clock divided from the lane's forwarded clock. Integrator A's decisions
+land on the even bits and B's on the odd bits, whatever state the dividers
+start in. Pairs of bytes form 16-bit words that cross into the retimer's own
+100 MHz clock through an eight-word FIFO with Gray-coded pointers and two-flop
+synchronisers. We treat the two clocks as mesochronous: the retimer's logic
+clock has the forwarded clock's frequency with an unknown phase that drifts
+with supply and temperature, so the FIFO starts reading at half full and then
+reads every cycle, and a slip shows as a FIFO status bit. A retimer clock of a
+different frequency would need rate matching, which this slice does not have.
+
+Training
+--------
+
+Training runs in this order, each step with its own time-out (``TIMEOUT``).
+
+1. Both dies idle: every ``driver_enable`` low while the forwarded clock runs.
+   Each lane sweeps both trim codes from -31 to +31 together and counts ones
+   in 64 decisions of each StrongARM (even bits for A, odd bits for B). The trim
+   is set midway between the last code with 10% ones or fewer and the first
+   with 90% or more. With 2 mV of noise and a 2 mV step, a few codes lie between
+   them. Eight codes or more between 25% and 75% ones mean that data is still on
+   the coils: ``STATUS`` shows link not idle and the search is retried after a
+   pause. A search that sees no step flags that StrongARM and the lane fails.
+2. The transmitter sends PRBS7. Each lane visits all 128 deskew codes without
+   holding a lock. At each code it waits 8 words, takes one word as the seed of
+   the self-synchronising checker and counts errors and ones over 512 bits. A
+   code passes with no error, a non-zero seed and at least 3/8 ones, so a stuck
+   lane never passes. A code where nearly every bit is in error, with between
+   3/8 and 5/8 ones, lies in an inverted eye (a constant stream errs on every
+   bit too, so the share of ones keeps an offset-bound lane from faking one).
+3. Of the runs of passing codes within 3 codes of the widest, the lane takes the
+   one with the most codes left on both sides and sets its middle. It stores the
+   run's two edges as distances from the centre, and the codes from the centre
+   to the nearest whole inverted eye.
+4. The transmitter sends the alignment word ``F4C8``, whose 16 rotations all
+   differ. Each lane takes the bit offset (0 to 15) at which it sees that word
+   three times running, which fixes both the byte pairing and the bit order.
+5. Both dies idle again, and the trim search is repeated at the trained phase,
+   because the clock coil's offset on its two neighbours depends on the phase.
+6. The receiver waits for the start word ``0B37``, and the transmitter sends
+   eight alignment words, the start word and then payload.
+
+Re-centring
+-----------
+
+Both dies count words from the start word, and after ``PERIOD`` words (2^16 by
+default, 2^9 in the logic bench) less the window they open a re-centring window.
+The transmitter sends 64 words of PRBS7, eight alignment words and the start
+word. In the window each lane moves its stored edges with its current code,
+counts errors over 256 bits at each, and steps one code toward the edge with
+fewer errors when the counts differ by more than 2. When an edge comes within 4
+codes of the end the lane has been stepping toward, the lane jumps by twice the
+true-to-inverted spacing, one UI of codes, into the next eye of the same sign,
+as long as the new code stays in range. An edge beyond the range is probed at
+the end code. Jumping only in the direction of travel matters at ff, where the
+range holds less than one UI plus an eye, because there a lane that has jumped
+would otherwise sit near the other end and jump straight back. The lane then
+aligns again on the alignment words, because a code step can slip the divider
+by a bit, and resumes payload after the start word. A lane that misses the start
+word sets its ``lost`` bit and keeps looking until the next window.
+
+Ports
+-----
+
+``sikir_tx``
+
+================= ========= ======= ==================================================
+port              direction width   function
+================= ========= ======= ==================================================
+clock             input     1       100 MHz logic clock
+clock_serial      input     1       200 MHz serialiser clock, from the same source
+reset_n           input     1       asynchronous reset, active low
+register_*        in/out            register bus (write, address, write data, read data)
+payload           input     16 x 16 one word a lane, taken in a cycle with payload_ready
+payload_ready     output    1       high in traffic outside re-centring windows
+serial_data       output    16 x 8  ``d7..d0`` of each lane's ser_tree, ``d0`` sent first
+driver_enable     output    16      tx_driver ``en`` of each lane, low in idle
+driver_code       output    16 x 2  tx_driver ``code1 code0``
+window_open       output    1       a re-centring window is being sent
+================= ========= ======= ==================================================
+
+``sikir_rx``
+
+================= ========= ======= ==================================================
+port              direction width   function
+================= ========= ======= ==================================================
+clock             input     1       100 MHz logic clock of the retimer
+reset_n           input     1       asynchronous reset, active low
+register_*        in/out            register bus
+demux_clock       input     16      each lane's 200 MHz word clock from rx_demux
+demux_word        input     16 x 8  each lane's ``q7..q0``, ``q0`` first
+deskew_code       output    16 x 7  deskew_line ``code[6:0]``
+trim_a, trim_b    output    16 x 6  StrongARM trims, sign and magnitude
+payload           output    16 x 16 aligned payload words
+payload_valid     output    16      a payload word this cycle
+trained           output    1       training has finished and traffic runs
+================= ========= ======= ==================================================
+
+Verification
+------------
+
+``python3 -m sikir.logic`` converts the committed model tables of every corner
+to plain files, builds the bench with Verilator and runs its cases, and prints
+``failures = N``. Each lane of the  bench computes every decision from the model
+tables with 2 mV rms of Gaussian noise (seeded), including idle decisions. The
+cases are sixteen lanes with drawn skews over a whole UI, drawn offsets and
+every starting word offset at each corner, PRBS15 through the trained link, a
+trim offset beyond the range, data left on during the trim search, a lane stuck
+at zero from the start and one stuck from the sweep on, drift of the clock path
+from its fast to its slow delay and back while payload flows, and the 2^16-word
+window timer. Training checks each lane's code against the centre of the eye
+computed from the same tables without noise, its residual offset after the
+re-trim, and the spacing to the inverted eye. ``python3 -m sikir.logic --reset``
+runs the reset test in Icarus and prints ``unknown_outputs = N``.
+
+.. image:: plots/training_tt.png
+
+The plot (``python3 -m sikir.logic --plot``) shows each lane's deskew code at tt
+through the sweep, training and the drift case, with the edge probes of every
+window and the jumps of one UI of codes.

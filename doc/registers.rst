@@ -1,0 +1,108 @@
+Registers
+=========
+
+Both dies have a register bus of 32-bit words with a byte-wide word address
+(``register_address``), a one-cycle write strobe and read data one cycle after
+the address. Reserved addresses read 0 and ignore writes. Access is RW (read
+and write), RO (read only) or WO (write only, reads 0). Reset values are given
+in hexadecimal unless stated.
+
+Patterns
+--------
+
+Both patterns are sent in the bit order of the serial stream, bit 0 of a word
+first, and come from a Fibonacci register that restarts from all ones at every
+write of ``MODE``.
+
+======== ============== =================================== ==============================================
+pattern  polynomial     recurrence                          polarity
+======== ============== =================================== ==============================================
+PRBS7    x^7 + x^6 + 1  b[n] = b[n-7] xor b[n-6]            register output, not inverted; from all ones
+                                                            it starts 0000001000001100
+PRBS15   x^15 + x^14 +1 b[n] = b[n-15] xor b[n-14]          register output, not inverted, which is the
+                                                            bitwise inverse of the ITU-T O.150 2^15-1
+                                                            pattern (sent inverted there)
+======== ============== =================================== ==============================================
+
+The receive checker predicts each bit from the bits received before it, so it
+needs no lock and counts every bit of an inverted pattern as an error. Lane
+``l`` of the transmitter sends the pattern delayed by ``l`` words, so
+neighbouring lanes carry different phases of it.
+
+sikir_tx (core die)
+-------------------
+
+======= ============ ====== ============ =====================================================
+address name         access reset        fields
+======= ============ ====== ============ =====================================================
+00      IDENTITY     RO     53495401
+01      MODE         RW     0            [2:0] 0 idle (every ``driver_enable`` low, forwarded
+                                         clock running), 1 PRBS7, 2 PRBS15, 3 alignment word,
+                                         4 traffic
+02      LANE_ENABLE  RW     FFFF         [15:0] ``driver_enable`` of each lane outside idle
+03      DRIVE_CODE   RW     3            [1:0] ``code1 code0`` of every tx_driver
+04      PERIOD       RW     10000        [31:0] words from one start word to the next
+                                         (65536, 2^16)
+05      WINDOW       RW     0864         [7:0] PRBS7 words of a re-centring window (64),
+                                         [15:8] alignment words before the start word (8)
+06      WINDOWS      RO     0            [31:0] re-centring windows sent
+07      WORDS        RO     0B37F4C8     [15:0] alignment word, [31:16] start word
+08-FF   reserved
+======= ============ ====== ============ =====================================================
+
+sikir_rx (retimer die)
+----------------------
+
+======= ============ ====== ============ =====================================================
+address name         access reset        fields
+======= ============ ====== ============ =====================================================
+00      IDENTITY     RO     53495201
+01      CONTROL      WO                  [0] train, [1] PRBS check from traffic, [2] back to
+                                         traffic, [3] abort to idle (each bit a strobe)
+02      LINK_MODE    RW     0            [2:0] the transmit ``MODE`` that software has set
+03      STATUS       RO     0            [3:0] step (table below), [6:4] transmit mode the step
+                                         needs, [7] trained, [8] link not idle (data seen during
+                                         a trim search), [9] training failed, [10] FIFO over- or
+                                         underflow in traffic, [31:16] time-out of step 0 to 15
+                                         (bit 16 + step)
+04      LANE_ENABLE  RW     FFFF         [15:0] lanes that train
+05      LANES        RO     0            [15:0] failed lanes, [31:16] lanes in traffic
+06      TIMEOUT      RW     FFFF         [23:0] words (100 MHz cycles) allowed for any step
+07      CAL          RW     08080802     [7:0] settle words at each trim code (2), [15:8] words
+                                         counted (8, 64 decisions a slicer), [21:16] codes near
+                                         50% that mean data on the coils (8), [29:24] most codes
+                                         allowed between the 10% and 90% codes (8)
+08      SWEEP        RW     03032008     [7:0] settle words at each deskew code (8), [15:8]
+                                         words counted (32, 512 bits), [19:16] width tolerance
+                                         of equal runs (3 codes), [30:24] narrowest run (3)
+09      PERIOD       RW     10000        [31:0] words from one start word to the next
+0A      WINDOW       RW     10080840     [7:0] PRBS7 words (64), [15:8] alignment words (8),
+                                         [23:16] settle words before a probe (8), [31:24] words
+                                         counted at each probe (16)
+0B      TRACK        RW     030402       [7:0] error difference that moves a code (2), [14:8]
+                                         codes from either end that trigger a jump (4),
+                                         [23:16] retries of a trim search with data seen (3)
+0C      CHECK        RW     0            [0] check PRBS15 (else PRBS7) in check mode
+0D      RETRY        RW     100100       [15:0] words between trim retries (256), [23:16]
+                                         settle words after a mode change (16)
+0E-3F   reserved
+40+4l   LANE_STATUS  RO     40           lane ``l``: [6:0] deskew code, [7] in traffic, [8] not
+                                         idle, [9] trim A at the end of its range, [10] trim B at
+                                         the end of its range, [11] sweep found no eye, [12] no
+                                         whole inverted eye, [13] step time-out, [14] start word
+                                         missed in a window, [15] failed, [19:16] word offset,
+                                         [25:20] trim A, [31:26] trim B (sign and magnitude)
+41+4l   LANE_EYE     RO     40           [6:0] trained centre, [14:8] low edge, [22:16] high
+                                         edge (error-free codes at training), [30:24] codes from
+                                         the centre to the nearest inverted eye
+42+4l   LANE_TRACK   RO     0            [15:0] windows, [31:16] jumps of one UI of codes
+43+4l   LANE_ERRORS  RO     0            [31:0] errors in check mode (saturating)
+80-BF   reserved                         margin scan
+C0+l    LANE_BITS    RO     0            [31:0] bits checked in check mode (saturating)
+D0-FF   reserved
+======= ============ ====== ============ =====================================================
+
+The steps of ``STATUS`` are 0 idle, 1 wait for idle, 2 trim search, 3 pause
+before a retry, 4 wait for PRBS7, 5 deskew sweep, 6 wait for the alignment word,
+7 word alignment, 8 wait for idle, 9 re-trim at the trained phase, 10 wait for
+the start word, 11 traffic, 12 PRBS check and 13 failed.

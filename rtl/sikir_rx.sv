@@ -1,0 +1,427 @@
+// Sikir receive logic on the retimer die.
+// Every lane has its own deserialiser, FIFO and training engine. The sequencer
+// runs the training steps in order (trim search, deskew sweep, word alignment,
+// re-trim at the trained phase, start of traffic) and at each step asks for the
+// transmit mode it needs in STATUS.request, then waits for software to confirm it
+// in LINK_MODE. Every step has a time-out that leaves a status bit.
+module sikir_rx #(
+    parameter int LANES = 16
+) (
+    input  logic                  clock,
+    input  logic                  reset_n,
+
+    // register bus
+    input  logic                  register_write,
+    input  logic [7:0]            register_address,
+    input  logic [31:0]           register_write_data,
+    output logic [31:0]           register_read_data,
+
+    // lane words from rx_demux, each on its own forwarded 200 MHz clock
+    input  logic [LANES-1:0]      demux_clock,
+    input  logic [8*LANES-1:0]    demux_word,
+
+    // analog controls
+    output logic [7*LANES-1:0]    deskew_code,
+    output logic [6*LANES-1:0]    trim_a,
+    output logic [6*LANES-1:0]    trim_b,
+
+    // payload
+    output logic [16*LANES-1:0]   payload,
+    output logic [LANES-1:0]      payload_valid,
+    output logic                  trained
+);
+    localparam logic [31:0] IDENTITY = 32'h5349_5201;
+
+    localparam logic [2:0] MODE_IDLE = 3'd0;
+    localparam logic [2:0] MODE_PRBS7 = 3'd1;
+    localparam logic [2:0] MODE_PRBS15 = 3'd2;
+    localparam logic [2:0] MODE_ALIGN = 3'd3;
+    localparam logic [2:0] MODE_TRAFFIC = 3'd4;
+
+    localparam logic [2:0] COMMAND_STOP = 3'd0;
+    localparam logic [2:0] COMMAND_CAL = 3'd1;
+    localparam logic [2:0] COMMAND_SWEEP = 3'd2;
+    localparam logic [2:0] COMMAND_ALIGN = 3'd3;
+    localparam logic [2:0] COMMAND_START = 3'd4;
+    localparam logic [2:0] COMMAND_CHECK = 3'd5;
+
+    localparam logic [3:0] STEP_IDLE = 4'd0;
+    localparam logic [3:0] STEP_CAL_WAIT = 4'd1;
+    localparam logic [3:0] STEP_CAL = 4'd2;
+    localparam logic [3:0] STEP_RETRY = 4'd3;
+    localparam logic [3:0] STEP_SWEEP_WAIT = 4'd4;
+    localparam logic [3:0] STEP_SWEEP = 4'd5;
+    localparam logic [3:0] STEP_ALIGN_WAIT = 4'd6;
+    localparam logic [3:0] STEP_ALIGN = 4'd7;
+    localparam logic [3:0] STEP_RETRIM_WAIT = 4'd8;
+    localparam logic [3:0] STEP_RETRIM = 4'd9;
+    localparam logic [3:0] STEP_START = 4'd10;
+    localparam logic [3:0] STEP_RUN = 4'd11;
+    localparam logic [3:0] STEP_CHECK = 4'd12;
+    localparam logic [3:0] STEP_FAIL = 4'd13;
+
+    // registers
+    logic [2:0]  link_mode;
+    logic [LANES-1:0] lane_enable;
+    logic [23:0] timeout;
+    logic [7:0]  cal_settle, cal_words;
+    logic [5:0]  mid_limit, gap_limit;
+    logic [7:0]  sweep_settle, sweep_words;
+    logic [3:0]  width_tolerance;
+    logic [6:0]  min_width;
+    logic [31:0] period;
+    logic [7:0]  window_prbs_words, window_align_words, probe_settle, probe_words;
+    logic [7:0]  hysteresis;
+    logic [6:0]  end_margin;
+    logic [7:0]  retry_limit;
+    logic        check_long;
+    logic [15:0] retry_words;
+    logic [7:0]  step_settle;
+    logic        train_strobe, check_strobe, traffic_strobe, abort_strobe;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            link_mode <= MODE_IDLE;
+            lane_enable <= '1;
+            timeout <= 24'd65535;
+            cal_settle <= 8'd2;
+            cal_words <= 8'd8;
+            mid_limit <= 6'd8;
+            gap_limit <= 6'd8;
+            sweep_settle <= 8'd8;
+            sweep_words <= 8'd32;
+            width_tolerance <= 4'd3;
+            min_width <= 7'd3;
+            period <= 32'd65536;
+            window_prbs_words <= 8'd64;
+            window_align_words <= 8'd8;
+            probe_settle <= 8'd8;
+            probe_words <= 8'd16;
+            hysteresis <= 8'd2;
+            end_margin <= 7'd4;
+            retry_limit <= 8'd3;
+            check_long <= 1'b0;
+            retry_words <= 16'd256;
+            step_settle <= 8'd16;
+            {train_strobe, check_strobe, traffic_strobe, abort_strobe} <= '0;
+        end else begin
+            {train_strobe, check_strobe, traffic_strobe, abort_strobe} <= '0;
+            if (register_write)
+                case (register_address)
+                    8'h01: {abort_strobe, traffic_strobe, check_strobe, train_strobe} <= register_write_data[3:0];
+                    8'h02: link_mode <= register_write_data[2:0];
+                    8'h04: lane_enable <= register_write_data[LANES-1:0];
+                    8'h06: timeout <= register_write_data[23:0];
+                    8'h07: begin
+                        cal_settle <= register_write_data[7:0];
+                        cal_words <= register_write_data[15:8];
+                        mid_limit <= register_write_data[21:16];
+                        gap_limit <= register_write_data[29:24];
+                    end
+                    8'h08: begin
+                        sweep_settle <= register_write_data[7:0];
+                        sweep_words <= register_write_data[15:8];
+                        width_tolerance <= register_write_data[19:16];
+                        min_width <= register_write_data[30:24];
+                    end
+                    8'h09: period <= register_write_data;
+                    8'h0A: begin
+                        window_prbs_words <= register_write_data[7:0];
+                        window_align_words <= register_write_data[15:8];
+                        probe_settle <= register_write_data[23:16];
+                        probe_words <= register_write_data[31:24];
+                    end
+                    8'h0B: begin
+                        hysteresis <= register_write_data[7:0];
+                        end_margin <= register_write_data[14:8];
+                        retry_limit <= register_write_data[23:16];
+                    end
+                    8'h0C: check_long <= register_write_data[0];
+                    8'h0D: begin
+                        retry_words <= register_write_data[15:0];
+                        step_settle <= register_write_data[23:16];
+                    end
+                    default: ;
+                endcase
+        end
+
+    // lanes
+    logic [LANES-1:0] raw_valid, busy, running, tracking, not_idle, range_a, range_b;
+    logic [LANES-1:0] sweep_fail, no_inverted, step_timeout, lost, overflow, underflow;
+    logic [16*LANES-1:0] raw_word;
+    logic [7*LANES-1:0]  centre, edge_low, edge_high, spacing, tracking_code;
+    logic [4*LANES-1:0]  word_offset;
+    logic [16*LANES-1:0] window_count, jump_count;
+    logic [32*LANES-1:0] check_errors, check_bits;
+    logic [LANES-1:0] failed;
+    logic [LANES-1:0] active;
+    logic [2:0]  command;
+    logic        command_strobe;
+
+    assign active = lane_enable & ~failed;
+
+    genvar lane;
+    generate
+    for (lane = 0; lane < LANES; lane = lane + 1) begin : lanes
+        sikir_rx_fifo fifo (
+            .demux_clock(demux_clock[lane]),
+            .demux_word(demux_word[8*lane +: 8]),
+            .clock(clock),
+            .reset_n(reset_n),
+            .word(raw_word[16*lane +: 16]),
+            .word_valid(raw_valid[lane]),
+            .overflow(overflow[lane]),
+            .underflow(underflow[lane])
+        );
+
+        sikir_rx_lane engine (
+            .clock(clock),
+            .reset_n(reset_n),
+            .raw_word(raw_word[16*lane +: 16]),
+            .raw_valid(raw_valid[lane]),
+            .command(command),
+            .command_strobe(command_strobe && active[lane]),
+            .timeout(timeout),
+            .cal_settle(cal_settle),
+            .cal_words(cal_words),
+            .mid_limit(mid_limit),
+            .gap_limit(gap_limit),
+            .sweep_settle(sweep_settle),
+            .sweep_words(sweep_words),
+            .width_tolerance(width_tolerance),
+            .min_width(min_width),
+            .period(period),
+            .window_prbs_words(window_prbs_words),
+            .window_align_words(window_align_words),
+            .probe_settle(probe_settle),
+            .probe_words(probe_words),
+            .hysteresis(hysteresis),
+            .end_margin(end_margin),
+            .check_long(check_long),
+            .deskew_code(deskew_code[7*lane +: 7]),
+            .tracking_code(tracking_code[7*lane +: 7]),
+            .trim_a(trim_a[6*lane +: 6]),
+            .trim_b(trim_b[6*lane +: 6]),
+            .busy(busy[lane]),
+            .not_idle(not_idle[lane]),
+            .range_a(range_a[lane]),
+            .range_b(range_b[lane]),
+            .sweep_fail(sweep_fail[lane]),
+            .no_inverted(no_inverted[lane]),
+            .step_timeout(step_timeout[lane]),
+            .lost(lost[lane]),
+            .running(running[lane]),
+            .tracking(tracking[lane]),
+            .centre(centre[7*lane +: 7]),
+            .edge_low(edge_low[7*lane +: 7]),
+            .edge_high(edge_high[7*lane +: 7]),
+            .spacing(spacing[7*lane +: 7]),
+            .word_offset(word_offset[4*lane +: 4]),
+            .window_count(window_count[16*lane +: 16]),
+            .jump_count(jump_count[16*lane +: 16]),
+            .check_errors(check_errors[32*lane +: 32]),
+            .check_bits(check_bits[32*lane +: 32]),
+            .payload(payload[16*lane +: 16]),
+            .payload_valid(payload_valid[lane])
+        );
+    end
+    endgenerate
+
+    // sequencer
+    logic [3:0]  step;
+    logic [2:0]  request;
+    logic [24:0] step_timer;
+    logic [24:0] step_limit;
+    logic [15:0] wait_count;
+    logic        issued;
+    logic [7:0]  retries;
+    logic        link_not_idle;
+    logic        fifo_error;
+    logic [15:0] timeouts;
+    logic        lanes_busy;
+    logic        waits_for_mode;
+
+    assign lanes_busy = |(busy & active);
+
+    // lanes time out first in their own steps
+    assign step_limit = step == STEP_CAL || step == STEP_SWEEP || step == STEP_ALIGN || step == STEP_RETRIM
+                        ? {timeout, 1'b0} : {1'b0, timeout};
+    assign trained = step == STEP_RUN;
+
+    always_comb
+        case (step)
+            STEP_SWEEP_WAIT, STEP_SWEEP: request = MODE_PRBS7;
+            STEP_ALIGN_WAIT, STEP_ALIGN: request = MODE_ALIGN;
+            STEP_START, STEP_RUN: request = MODE_TRAFFIC;
+            STEP_CHECK: request = check_long ? MODE_PRBS15 : MODE_PRBS7;
+            default: request = MODE_IDLE;
+        endcase
+
+    assign waits_for_mode = step == STEP_CAL_WAIT || step == STEP_SWEEP_WAIT
+                            || step == STEP_ALIGN_WAIT || step == STEP_RETRIM_WAIT;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            step <= STEP_IDLE;
+            step_timer <= '0;
+            wait_count <= '0;
+            issued <= 1'b0;
+            retries <= '0;
+            link_not_idle <= 1'b0;
+            fifo_error <= 1'b0;
+            timeouts <= '0;
+            failed <= '0;
+            command <= COMMAND_STOP;
+            command_strobe <= 1'b0;
+        end else begin
+            command_strobe <= 1'b0;
+            if (|(overflow | underflow) && step == STEP_RUN)
+                fifo_error <= 1'b1;
+
+            // lanes that time out or end a search at the end of a range drop out
+            // flags of the last training clear a cycle after a command
+            if (!command_strobe)
+                failed <= failed | (lane_enable & (step_timeout | range_a | range_b | sweep_fail));
+
+            if (step == STEP_IDLE || step == STEP_RUN || step == STEP_CHECK || step == STEP_FAIL)
+                step_timer <= '0;
+            else
+                step_timer <= step_timer + 25'd1;
+
+            if (abort_strobe) begin
+                step <= STEP_IDLE;
+                command <= COMMAND_STOP;
+                command_strobe <= 1'b1;
+            end else if (train_strobe) begin
+                step <= STEP_CAL_WAIT;
+                step_timer <= '0;
+                wait_count <= '0;
+                retries <= '0;
+                link_not_idle <= 1'b0;
+                fifo_error <= 1'b0;
+                timeouts <= '0;
+                failed <= '0;
+                command <= COMMAND_STOP;
+                command_strobe <= 1'b1;
+            end else if (step_timer >= step_limit && step != STEP_START) begin
+                timeouts[step] <= 1'b1;
+                step <= STEP_FAIL;
+                command <= COMMAND_STOP;
+                command_strobe <= 1'b1;
+            end else if (waits_for_mode) begin
+                // the transmitter has changed mode, then words settle
+                if (link_mode != request)
+                    wait_count <= '0;
+                else if (wait_count + 16'd1 >= {8'd0, step_settle}) begin
+                    wait_count <= '0;
+                    issued <= 1'b0;
+                    command <= step == STEP_SWEEP_WAIT ? COMMAND_SWEEP
+                             : step == STEP_ALIGN_WAIT ? COMMAND_ALIGN : COMMAND_CAL;
+                    command_strobe <= 1'b1;
+                    step <= step + 4'd1;
+                end else
+                    wait_count <= wait_count + 16'd1;
+            end else
+                case (step)
+                    STEP_CAL, STEP_RETRIM:
+                        if (!issued)
+                            issued <= 1'b1;
+                        else if (!lanes_busy) begin
+                            if (|(not_idle & active)) begin
+                                // data on the coils: retry after a pause
+                                link_not_idle <= 1'b1;
+                                if (retries >= retry_limit) begin
+                                    step <= STEP_FAIL;
+                                end else begin
+                                    retries <= retries + 8'd1;
+                                    wait_count <= '0;
+                                    step <= step == STEP_CAL ? STEP_RETRY : STEP_RETRIM_WAIT;
+                                end
+                            end else if (active == '0)
+                                step <= STEP_FAIL;
+                            else if (step == STEP_CAL)
+                                step <= STEP_SWEEP_WAIT;
+                            else begin
+                                command <= COMMAND_START;
+                                command_strobe <= 1'b1;
+                                step <= STEP_START;
+                            end
+                        end
+                    STEP_RETRY:
+                        if (wait_count + 16'd1 >= retry_words) begin
+                            wait_count <= '0;
+                            step <= STEP_CAL_WAIT;
+                        end else
+                            wait_count <= wait_count + 16'd1;
+                    STEP_SWEEP, STEP_ALIGN:
+                        if (!issued)
+                            issued <= 1'b1;
+                        else if (!lanes_busy)
+                            step <= active == '0 ? STEP_FAIL : step + 4'd1;
+                    STEP_START:
+                        if (active != '0 && (running & active) == active)
+                            step <= STEP_RUN;
+                        else if (step_timer >= step_limit) begin
+                            timeouts[STEP_START] <= 1'b1;
+                            failed <= failed | (lane_enable & ~running);
+                            step <= |(running & active) ? STEP_RUN : STEP_FAIL;
+                        end
+                    STEP_RUN:
+                        if (check_strobe) begin
+                            command <= COMMAND_CHECK;
+                            command_strobe <= 1'b1;
+                            step <= STEP_CHECK;
+                        end
+                    STEP_CHECK:
+                        if (traffic_strobe) begin
+                            command <= COMMAND_START;
+                            command_strobe <= 1'b1;
+                            step <= STEP_START;
+                            step_timer <= '0;
+                        end
+                    default: ;
+                endcase
+        end
+
+    // register read
+    logic [3:0] lane_select;
+    assign lane_select = register_address[5:2];
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            register_read_data <= '0;
+        else if (register_address >= 8'h40 && register_address < 8'h80) begin
+            case (register_address[1:0])
+                2'd0: register_read_data <= {trim_b[6*lane_select +: 6], trim_a[6*lane_select +: 6],
+                                             word_offset[4*lane_select +: 4], failed[lane_select],
+                                             lost[lane_select], step_timeout[lane_select],
+                                             no_inverted[lane_select], sweep_fail[lane_select],
+                                             range_b[lane_select], range_a[lane_select],
+                                             not_idle[lane_select], tracking[lane_select],
+                                             tracking_code[7*lane_select +: 7]};
+                2'd1: register_read_data <= {1'b0, spacing[7*lane_select +: 7], 1'b0, edge_high[7*lane_select +: 7],
+                                             1'b0, edge_low[7*lane_select +: 7], 1'b0, centre[7*lane_select +: 7]};
+                2'd2: register_read_data <= {jump_count[16*lane_select +: 16], window_count[16*lane_select +: 16]};
+                default: register_read_data <= check_errors[32*lane_select +: 32];
+            endcase
+        end else if (register_address >= 8'hC0 && register_address < 8'hD0)
+            register_read_data <= check_bits[32*register_address[3:0] +: 32];
+        else
+            case (register_address)
+                8'h00: register_read_data <= IDENTITY;
+                8'h02: register_read_data <= {29'd0, link_mode};
+                8'h03: register_read_data <= {timeouts, 5'd0, fifo_error, step == STEP_FAIL, link_not_idle,
+                                              trained, request, step};
+                8'h04: register_read_data <= {{(32-LANES){1'b0}}, lane_enable};
+                8'h05: register_read_data <= {tracking, failed};
+                8'h06: register_read_data <= {8'd0, timeout};
+                8'h07: register_read_data <= {2'd0, gap_limit, 2'd0, mid_limit, cal_words, cal_settle};
+                8'h08: register_read_data <= {1'b0, min_width, 4'd0, width_tolerance, sweep_words, sweep_settle};
+                8'h09: register_read_data <= period;
+                8'h0A: register_read_data <= {probe_words, probe_settle, window_align_words, window_prbs_words};
+                8'h0B: register_read_data <= {8'd0, retry_limit, 1'b0, end_margin, hysteresis};
+                8'h0C: register_read_data <= {31'd0, check_long};
+                8'h0D: register_read_data <= {8'd0, step_settle, retry_words};
+                default: register_read_data <= '0;
+            endcase
+endmodule

@@ -1,0 +1,504 @@
+"""Logic bench: model tables to simulator files, the Verilator run and the reference lane."""
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from sikir import prbs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+RTL = ("sikir_prbs.sv", "sikir_rx_fifo.sv", "sikir_rx_lane.sv", "sikir_rx.sv", "sikir_tx.sv")
+BENCH = "sikir_bench.sv"
+NOISE_POINTS = 65536
+REFERENCE_LANE = 4
+
+# case, corner, seed
+CASES = (
+    ("train", "tt", 11), ("train", "ss", 12), ("train", "ff", 13),
+    ("offset", "tt", 21), ("not_idle", "tt", 22), ("stuck", "tt", 23),
+    ("drift", "tt", 31), ("drift", "ss", 32), ("drift", "ff", 33),
+    ("timeout", "tt", 24), ("timer", "tt", 41),
+)
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(str(text).replace("=", " to "), file=sys.stderr, flush=True)
+
+
+# tables
+
+def _numbers(table, key, shape=None):
+    if key not in table:
+        raise LogicError(f"model table has no {key!r}")
+    try:
+        values = np.asarray(table[key], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise LogicError(f"model table {key!r} is not numeric: {error}") from None
+    if not np.all(np.isfinite(values)):
+        raise LogicError(f"model table {key!r} holds a value that is not finite")
+    if shape is not None and values.shape != shape:
+        raise LogicError(f"model table {key!r} has shape {values.shape}, expected {shape}")
+    return values
+
+
+def load_table(path):
+    """Read and check one corner's model table."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LogicError(f"model table {path} is missing")
+    try:
+        table = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LogicError(f"model table {path} is not JSON: {error}") from None
+    if not isinstance(table, dict):
+        raise LogicError(f"model table {path} is not an object")
+    if table.get("corner") not in CORNERS:
+        raise LogicError(f"model table {path} names corner {table.get('corner')!r}")
+    ui = float(_numbers(table, "ui_ps", ()))
+    if ui <= 0:
+        raise LogicError("ui_ps must be positive")
+    _numbers(table, "noise_mv", ())
+    phase = _numbers(table, "phase_ps")
+    if phase.ndim != 1 or phase.size < 2 or phase[0] != 0 or phase[-1] >= ui:
+        raise LogicError("phase_ps must be a grid from 0 to below ui_ps")
+    step = np.diff(phase)
+    if np.any(step <= 0) or np.ptp(step) > 1e-6 * ui or step[0] > 5.0 + 1e-9 or phase.size > 1024:
+        raise LogicError("phase_ps must be uniform with a step of at most 5 ps")
+    if abs(phase[-1] + step[0] - ui) > 1e-6 * ui:
+        raise LogicError("phase_ps must cover one UI")
+    first = table.get("cursor_first")
+    if isinstance(first, bool) or not isinstance(first, int):
+        raise LogicError("cursor_first must be an integer")
+    cursors = _numbers(table, "cursors_mv")
+    if cursors.ndim != 2 or cursors.shape[0] != phase.size or not 1 <= cursors.shape[1] <= 16:
+        raise LogicError(f"cursors_mv has shape {cursors.shape}, expected ({phase.size}, K)")
+    if not first <= 0 < first + cursors.shape[1]:
+        raise LogicError("cursor_first must put the main cursor inside cursors_mv")
+    _numbers(table, "neighbour_mv", cursors.shape)
+    _numbers(table, "clock_neighbour_mv", phase.shape)
+    offset = table.get("offset_mv")
+    if not isinstance(offset, dict) or set(offset) != {"a", "b"}:
+        raise LogicError("offset_mv must be {\"a\": x, \"b\": y}")
+    _numbers(offset, "a", ())
+    _numbers(offset, "b", ())
+    trim = _numbers(table, "trim_mv", (63,))
+    if not (np.all(np.diff(trim) > 0) or np.all(np.diff(trim) < 0)):
+        raise LogicError("trim_mv must be monotonic")
+    delay = _numbers(table, "code_delay_ps", (128,))
+    if delay[0] != 0 or np.any(np.diff(delay) <= 0):
+        raise LogicError("code_delay_ps must start at 0 and rise")
+    _numbers(table, "code0_phase_ps", ())
+    path_delay = table.get("path_delay_ps")
+    if not isinstance(path_delay, dict) or set(path_delay) != {"fast", "nominal", "slow"}:
+        raise LogicError("path_delay_ps must hold fast, nominal and slow")
+    for key in ("fast", "nominal", "slow"):
+        _numbers(path_delay, key, ())
+    return table
+
+
+def write_bench_files(table, folder, corner):
+    """The table as plain numbers for the bench, and the noise and PRBS files."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"{table['ui_ps']} {table['noise_mv']} {len(table['phase_ps'])} "
+             f"{len(table['cursors_mv'][0])} {table['cursor_first']}",
+             " ".join(f"{value:.6g}" for value in table["phase_ps"])]
+    lines += [" ".join(f"{value:.6g}" for value in row) for row in table["cursors_mv"]]
+    lines += [" ".join(f"{value:.6g}" for value in row) for row in table["neighbour_mv"]]
+    lines.append(" ".join(f"{value:.6g}" for value in table["clock_neighbour_mv"]))
+    lines.append(f"{table['offset_mv']['a']:.6g} {table['offset_mv']['b']:.6g}")
+    lines.append(" ".join(f"{value:.6g}" for value in table["trim_mv"]))
+    lines.append(" ".join(f"{value:.6g}" for value in table["code_delay_ps"]))
+    path_delay = table["path_delay_ps"]
+    lines.append(f"{table['code0_phase_ps']:.6g} {path_delay['fast']:.6g} "
+                 f"{path_delay['nominal']:.6g} {path_delay['slow']:.6g}")
+    target = folder / f"model_{corner}.txt"
+    target.write_text("\n".join(lines) + "\n")
+
+    # standard normal quantiles in thousandths, drawn by index in the bench
+    from scipy.special import ndtri
+    quantile = ndtri((np.arange(NOISE_POINTS) + 0.5) / NOISE_POINTS)
+    (folder / "noise.txt").write_text("\n".join(str(int(round(1000 * value))) for value in quantile) + "\n")
+
+    reference = list(prbs.prbs7(254)) + list(prbs.prbs15(512))
+    (folder / "prbs.txt").write_text(" ".join(str(int(bit)) for bit in reference) + "\n")
+    return target
+
+
+# reference model of the eye and of the RTL's choice
+
+def lane_cursors(table, phi_ps):
+    """Cursors, neighbour cursors and clock offset at aperture phase phi, and the whole-bit part."""
+    ui = float(table["ui_ps"])
+    phase = np.asarray(table["phase_ps"], dtype=float)
+    cursors = np.asarray(table["cursors_mv"], dtype=float)
+    neighbour = np.asarray(table["neighbour_mv"], dtype=float)
+    clock = np.asarray(table["clock_neighbour_mv"], dtype=float)
+    whole = math.floor(phi_ps / ui)
+    position = (phi_ps - whole * ui) / (phase[1] - phase[0])
+    index = min(int(position), phase.size - 1)
+    fraction = min(position - index, 1.0)
+
+    def shifted(rows):
+        # past the last point the next bit at phase 0
+        return np.append(rows[0, 1:], 0.0)
+
+    high_own = cursors[index + 1] if index + 1 < phase.size else shifted(cursors)
+    high_neighbour = neighbour[index + 1] if index + 1 < phase.size else shifted(neighbour)
+    high_clock = clock[index + 1] if index + 1 < phase.size else clock[0]
+    own = cursors[index] + fraction * (high_own - cursors[index])
+    other = neighbour[index] + fraction * (high_neighbour - neighbour[index])
+    offset = clock[index] + fraction * (high_clock - clock[index])
+    return own, other, offset, whole
+
+
+def eye_map(table, skew_ps=0.0, drift_ps=0.0, residual_mv=0.0, neighbours=2):
+    """Per deskew code: 1 in a true eye, -1 in an inverted eye, 0 closed.
+
+    A code is open when the largest cursor clears the others, the neighbours and
+    the residual offset for every pattern by three noise sigmas.
+    """
+    threshold = 3.0 * float(table["noise_mv"])
+    classes = np.zeros(128, dtype=int)
+    for code in range(128):
+        phi = float(table["code0_phase_ps"]) + float(table["code_delay_ps"][code]) + skew_ps + drift_ps
+        own, other, _, _ = lane_cursors(table, phi)
+        spread = np.abs(own).sum() + neighbours * np.abs(other).sum() + abs(residual_mv)
+        worst = 2 * np.abs(own) - spread
+        best = int(np.argmax(worst))
+        if worst[best] > threshold:
+            classes[code] = 1 if own[best] > 0 else -1
+    return classes
+
+
+def runs(flags):
+    """(start, end) of every run of true flags."""
+    found, start = [], None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            found.append((start, index - 1))
+            start = None
+    return found
+
+
+def choose_eye(passes, tolerance=3, min_width=3):
+    """The RTL's choice: among runs within tolerance of the widest, the most room both ways.
+
+    Returns (start, end, centre) or None when no run passes.
+    """
+    candidates = runs(passes)
+    if not candidates:
+        return None
+    widest = max(end - start + 1 for start, end in candidates)
+    best = None
+    for start, end in candidates:
+        width = end - start + 1
+        room = min(start, 127 - end)
+        if width >= min_width and width + tolerance >= widest and (best is None or room > best[0]):
+            best = (room, start, end)
+    if best is None:
+        return None
+    return best[1], best[2], (best[1] + best[2]) // 2
+
+
+def inverted_spacing(inverted, centre, min_width=3):
+    """Codes from the centre to the nearest whole inverted eye, or None."""
+    distances = [abs((start + end) // 2 - centre) for start, end in runs(inverted)
+                 if end - start + 1 >= min_width and start > 0 and end < 127]
+    return min(distances) if distances else None
+
+
+# synthetic tables for development and tests
+
+def synthetic_table(corner="tt", code_step_ps=None, lsb_mv=None, eye_sigma_ui=0.11, amplitude_mv=150.0,
+                    crosstalk=0.04):
+    """A table with a known eye: BPM pulses integrated over half a UI.
+
+    The coil current of one bit is on for the second half of its UI, smoothed
+    with a Gaussian; the held value at aperture start f is i(f + UI/2) - i(f).
+    """
+    step = {"tt": 14.0, "ss": 22.0, "ff": 8.5}[corner] if code_step_ps is None else code_step_ps
+    lsb = {"tt": 2.0, "ss": 2.2, "ff": 1.8}[corner] if lsb_mv is None else lsb_mv
+    ui = 625.0
+    phase = np.arange(0.0, ui, 5.0)
+    first = -1
+    count = 5
+
+    from scipy.special import ndtr
+
+    def current(time_ui):
+        rise = ndtr((time_ui - 0.5) / eye_sigma_ui)
+        fall = ndtr((time_ui - 1.0) / eye_sigma_ui)
+        return rise - fall
+
+    cursors = np.zeros((phase.size, count))
+    for column in range(count):
+        offset = first + column
+        start = phase / ui - offset
+        cursors[:, column] = amplitude_mv * (current(start + 0.5) - current(start))
+    neighbour = crosstalk * cursors
+    clock = 9.0 + 4.0 * np.sin(2 * np.pi * phase / ui)
+    codes = np.arange(128)
+    delay = step * codes * (1.0 + 0.0004 * (codes - 64) / 64)
+    delay -= delay[0]
+    trims = np.arange(-31, 32)
+    trim = lsb * trims * (1.0 + 0.03 * np.sin(trims / 5.0))
+    path = {"tt": (2933.0, 3320.0, 3736.0), "ss": (3210.0, 3650.0, 4160.0),
+            "ff": (2720.0, 3050.0, 3420.0)}[corner]
+    return {
+        "generated_by": f"python3 -m sikir.logic --synthetic (generated, synthetic {corner})",
+        "corner": corner,
+        "ui_ps": ui,
+        "noise_mv": 2.0,
+        "jitter_ps": 4.0,
+        "phase_ps": phase.tolist(),
+        "cursor_first": first,
+        "cursors_mv": cursors.round(4).tolist(),
+        "neighbour_mv": neighbour.round(4).tolist(),
+        "clock_neighbour_mv": clock.round(4).tolist(),
+        "offset_mv": {"a": 0.8, "b": -0.6},
+        "trim_mv": trim.round(4).tolist(),
+        "code_delay_ps": delay.round(3).tolist(),
+        "code0_phase_ps": {"tt": 180.0, "ss": 90.0, "ff": 300.0}[corner],
+        "path_delay_ps": dict(zip(("fast", "nominal", "slow"), path)),
+    }
+
+
+def write_synthetic(folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in CORNERS:
+        (folder / f"model_{corner}.json").write_text(json.dumps(synthetic_table(corner)) + "\n")
+    return folder
+
+
+# simulator
+
+def build(folder):
+    """Compile the bench once with Verilator."""
+    folder = pathlib.Path(folder).resolve()
+    if shutil.which("verilator") is None:
+        raise LogicError("verilator is not on PATH")
+    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "tb" / BENCH)]
+    for source in sources:
+        if not pathlib.Path(source).is_file():
+            raise LogicError(f"missing source {source}")
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--unroll-count", "4", "--top-module", "sikir_bench", "-Mdir", str(folder / "obj"), "-o", "sikir_bench",
+               "-CFLAGS", "-O1"] + sources
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LogicError("verilator failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
+    return folder / "obj" / "sikir_bench"
+
+
+def run_case(binary, folder, case, corner, seed, trace=None):
+    arguments = [str(binary), f"+case={case}", f"+tables=model_{corner}.txt", f"+seed={seed}"]
+    if trace:
+        arguments.append(f"+trace={trace}")
+    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    found = re.findall(r"^failures = (\d+)$", result.stdout, flags=re.M)
+    lines = [line for line in result.stderr.splitlines() if line.startswith("FAIL")]
+    if result.returncode != 0 or len(found) != 1:
+        raise LogicError(f"case {case} at {corner} did not finish (exit {result.returncode}):\n"
+                         + result.stdout[-2000:] + result.stderr[-2000:])
+    return int(found[0]), lines, result.stdout
+
+
+def table_folder(tables):
+    return pathlib.Path(tables) if tables else ROOT / "tables"
+
+
+def prepare(folder, tables):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in CORNERS:
+        table = load_table(table_folder(tables) / f"model_{corner}.json")
+        if table["corner"] != corner:
+            raise LogicError(f"model_{corner}.json holds corner {table['corner']}")
+        write_bench_files(table, folder, corner)
+
+
+def bench(folder, tables=None, cases=CASES):
+    """Every case of the logic bench; returns the count of failed checks."""
+    start = time.process_time()
+    prepare(folder, tables)
+    say("logic: compiling the bench")
+    binary = build(folder)
+    failures = 0
+    for case, corner, seed in cases:
+        say(f"logic: case {case} at {corner}")
+        count, lines, _ = run_case(binary, folder, case, corner, seed)
+        failures += count
+        for line in lines:
+            print(f"{line} ({corner})", file=sys.stderr)
+    children = os.times()
+    return failures, time.process_time() - start + children.children_user + children.children_system
+
+
+def reset_test(folder):
+    """Both dies in Icarus: count output bits that are unknown during and after reset."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicError(f"{tool} is not on PATH")
+    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "tb" / "logic_reset.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "logic_reset.vvp", "-s", "logic_reset"] + sources,
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stderr.strip():
+        raise LogicError("iverilog failed or warned:\n" + compiled.stdout[-3000:] + compiled.stderr[-3000:])
+    result = subprocess.run(["vvp", "-n", "logic_reset.vvp"], cwd=folder, capture_output=True, text=True)
+    found = re.findall(r"^unknown_outputs = (\d+)$", result.stdout, flags=re.M)
+    if result.returncode != 0 or len(found) != 1:
+        raise LogicError("reset test did not finish:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+    for line in result.stdout.splitlines():
+        if "unknown output bits" in line:
+            say(f"logic_reset: {line}")
+    return int(found[0])
+
+
+def parse_reference(stdout, lane=REFERENCE_LANE):
+    for line in stdout.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "lane" and words[1] == str(lane) and "deskew" in words:
+            values = dict(zip(words[2::2], words[3::2]))
+            return {
+                "lane": lane,
+                "deskew": int(values["deskew"]),
+                "trim_a": int(values["trim_a"]),
+                "trim_b": int(values["trim_b"]),
+                "edges": [int(values["edge_low"]), int(values["edge_high"])],
+                "spacing": int(values["spacing"]),
+                "latency_bits": int(values["whole"]),
+                "phase_ps": float(values["phase_ps"]),
+            }
+    raise LogicError(f"the reference run printed no codes for lane {lane}")
+
+
+def train_reference(tables_path, folder):
+    """Train a lane with no drawn skew or offset on one corner's table and return its codes."""
+    table = load_table(tables_path)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = table["corner"]
+    write_bench_files(table, folder, corner)
+    binary = build(folder)
+    count, lines, stdout = run_case(binary, folder, "reference", corner, 51)
+    if count:
+        raise LogicError(f"reference lane at {corner} failed {count} checks: " + "; ".join(lines))
+    codes = parse_reference(stdout)
+    codes["corner"] = corner
+    # the same choice on the eye without noise
+    chosen = choose_eye(eye_map(table) == 1)
+    codes["model_centre"] = chosen[2] if chosen else None
+    say(f"logic: reference lane {codes['lane']} at {corner}: deskew {codes['deskew']}, "
+        f"trim_a {codes['trim_a']}, trim_b {codes['trim_b']} (noiseless eye centre {codes['model_centre']})")
+    return codes
+
+
+def plot(folder, tables=None, target=ROOT / "doc" / "plots" / "training_tt.png"):
+    """Eye of the reference lane at tt, and the codes of three lanes through training and drift."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = pathlib.Path(folder)
+    prepare(folder, tables)
+    table = load_table(table_folder(tables) / "model_tt.json")
+    binary = build(folder)
+    count, _, _ = run_case(binary, folder, "drift", "tt", 31, trace="trace.txt")
+    rows = np.loadtxt(folder / "trace.txt", ndmin=2)
+    classes = eye_map(table)
+    start, end, centre = choose_eye(classes == 1)
+
+    figure, (eye, trace) = plt.subplots(1, 2, figsize=(9, 3.4), gridspec_kw={"width_ratios": [1, 2]})
+    codes = np.arange(128)
+    eye.fill_between(codes, 0, (classes == 1).astype(int), step="mid", color="tab:green", alpha=0.5, label="true eye")
+    eye.fill_between(codes, 0, -(classes == -1).astype(int), step="mid", color="tab:red", alpha=0.5, label="inverted eye")
+    eye.axvline(centre, color="k", linewidth=1, label=f"centre {centre}")
+    eye.set_xlabel("deskew code")
+    eye.set_yticks([])
+    eye.set_title("reference lane, tt, no noise")
+    eye.legend(fontsize=7, loc="lower left")
+    for lane in (0, 7, 12):
+        mine = rows[rows[:, 1] == lane]
+        # edge probes last 25 words, sweep codes 41
+        held = np.append(np.diff(mine[:, 0]), np.inf) >= 35
+        trace.step(mine[held, 0] / 100.0, mine[held, 2], where="post", linewidth=0.8, label=f"lane {lane}")
+    trace.set_xlabel("time (us)")
+    trace.set_ylabel("deskew code (probes left out)")
+    trace.set_ylim(0, 127)
+    trace.set_title(f"sweep, training, drift fast to slow and back ({count} failed checks)")
+    trace.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    pathlib.Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, dpi=100)
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sikir logic bench on the model tables")
+    parser.add_argument("--tables", help="folder of model_<corner>.json (default tables/)")
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR or build/logic/<bench>)")
+    parser.add_argument("--synthetic", metavar="FOLDER", help="write synthetic tables there and stop")
+    parser.add_argument("--reference", metavar="CORNER", help="train the reference lane at one corner")
+    parser.add_argument("--plot", action="store_true", help="write doc/plots/training_tt.png")
+    parser.add_argument("--reset", action="store_true", help="reset test of both dies in Icarus")
+    parser.add_argument("--case", action="append", help="run only these cases (name or name:corner)")
+    arguments = parser.parse_args(argv)
+
+    default = ROOT / "build" / "logic" / ("reset" if arguments.reset else "bench")
+    folder = pathlib.Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or default).resolve()
+    try:
+        if arguments.synthetic:
+            print(f"wrote {write_synthetic(arguments.synthetic)}")
+            return 0
+        if arguments.reference:
+            codes = train_reference(table_folder(arguments.tables) / f"model_{arguments.reference}.json", folder)
+            print(json.dumps(codes))
+            return 0
+        if arguments.reset:
+            start = time.process_time()
+            unknown = reset_test(folder)
+            children = os.times()
+            print(f"cpu_s = {time.process_time() - start + children.children_user + children.children_system:.1f}")
+            print(f"unknown_outputs = {unknown}")
+            return 0
+        if arguments.plot:
+            print(f"wrote {plot(folder, arguments.tables)}")
+            return 0
+        cases = CASES
+        if arguments.case:
+            cases = [entry for entry in CASES if entry[0] in arguments.case
+                     or f"{entry[0]}:{entry[1]}" in arguments.case]
+            if not cases:
+                raise LogicError(f"no case matches {arguments.case}")
+        failures, cpu = bench(folder, arguments.tables, cases)
+    except LogicError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    print(f"cases = {len(cases)}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

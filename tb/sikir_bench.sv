@@ -1,0 +1,832 @@
+// Logic bench: sikir_tx and sikir_rx with a lane model per lane between them,
+// every decision computed from the model tables with noise.
+`timescale 1ns / 1ps
+
+module sikir_bench;
+    localparam int LANES = `ifdef SIKIR_LANES `SIKIR_LANES `else 16 `endif;
+    localparam int MAX_PHASES = 1024;
+    localparam int MAX_CURSORS = 16;
+    localparam int HISTORY = 256;
+    localparam int DELAY_BITS = 96;
+    localparam int NOISE_POINTS = 65536;
+    localparam int CLOCK_LEFT = 7;
+    localparam int CLOCK_RIGHT = 8;
+
+    // clocks: transmit 100 and 200 MHz, receive logic clock and demux words
+    logic tx_clock = 0, tx_serial_clock = 0, rx_clock = 0, demux_clock = 0;
+    logic reset_n = 0;
+
+    always #2.5 tx_serial_clock = ~tx_serial_clock;
+    always @(posedge tx_serial_clock) tx_clock <= ~tx_clock;
+    initial begin
+        #3.3;
+        forever #5 rx_clock = ~rx_clock;
+    end
+    initial begin
+        #1.3;
+        forever #2.5 demux_clock = ~demux_clock;
+    end
+
+    // transmit die
+    logic        tx_write = 0;
+    logic [7:0]  tx_address = 0;
+    logic [31:0] tx_write_data = 0;
+    logic [31:0] tx_read_data;
+    logic [16*LANES-1:0] tx_payload = 0;
+    logic        tx_payload_ready;
+    logic [8*LANES-1:0] serial_data;
+    logic [LANES-1:0] driver_enable;
+    logic [2*LANES-1:0] driver_code;
+    logic        tx_window;
+
+    sikir_tx #(.LANES(LANES)) transmit (
+        .clock(tx_clock), .clock_serial(tx_serial_clock), .reset_n(reset_n),
+        .register_write(tx_write), .register_address(tx_address),
+        .register_write_data(tx_write_data), .register_read_data(tx_read_data),
+        .payload(tx_payload), .payload_ready(tx_payload_ready),
+        .serial_data(serial_data), .driver_enable(driver_enable),
+        .driver_code(driver_code), .window_open(tx_window)
+    );
+
+    // receive die
+    logic        rx_write = 0;
+    logic [7:0]  rx_address = 0;
+    logic [31:0] rx_write_data = 0;
+    logic [31:0] rx_read_data;
+    logic [8*LANES-1:0] demux_word = 0;
+    logic [7*LANES-1:0] deskew_code;
+    logic [6*LANES-1:0] trim_a, trim_b;
+    logic [16*LANES-1:0] rx_payload;
+    logic [LANES-1:0] rx_payload_valid;
+    logic        rx_trained;
+
+    sikir_rx #(.LANES(LANES)) receive (
+        .clock(rx_clock), .reset_n(reset_n),
+        .register_write(rx_write), .register_address(rx_address),
+        .register_write_data(rx_write_data), .register_read_data(rx_read_data),
+        .demux_clock({LANES{demux_clock}}), .demux_word(demux_word),
+        .deskew_code(deskew_code), .trim_a(trim_a), .trim_b(trim_b),
+        .payload(rx_payload), .payload_valid(rx_payload_valid), .trained(rx_trained)
+    );
+
+    // model tables
+    real ui_ps, noise_mv, phase_step;
+    int  phases, cursors, cursor_first;
+    real cursor_mv [MAX_PHASES][MAX_CURSORS];
+    real neighbour_mv [MAX_PHASES][MAX_CURSORS];
+    real clock_mv [MAX_PHASES];
+    real offset_mv [2];
+    real trim_mv [63];
+    real code_delay_ps [128];
+    real code0_phase_ps;
+    real path_fast, path_nominal, path_slow;
+    int  noise_uv [NOISE_POINTS];
+    int  prbs7_reference [254];
+    int  prbs15_reference [512];
+
+    // lanes
+    real skew_ps [LANES];
+    real lane_offset_mv [LANES][2];
+    int  word_shift [LANES];
+    bit  stuck [LANES];
+    bit  modelled [LANES];
+    real drift_ps = 0;
+    int  slip_chance = 0;
+    int  slips = 0;
+
+    int  lane_cursor_uv [LANES][MAX_CURSORS];
+    int  lane_neighbour_uv [LANES][MAX_CURSORS];
+    int  lane_clock_uv [LANES];
+    int  lane_whole [LANES];
+    int  cached_code [LANES];
+    real cached_drift [LANES];
+
+    byte sent [LANES][HISTORY];
+    int  transmit_position = 0;
+    int  receive_position = 0;
+    int unsigned random_state = 1;
+
+    int  failures = 0;
+    string case_name;
+    int  trace_file = 0;
+    int  cycle = 0;
+
+    always @(posedge rx_clock) cycle <= cycle + 1;
+
+    task automatic fail(input string text);
+        failures++;
+        $fwrite(32'h8000_0002, "FAIL %s: %s\n", case_name, text);
+    endtask
+
+    function automatic int unsigned next_random();
+        random_state ^= random_state << 13;
+        random_state ^= random_state >> 17;
+        random_state ^= random_state << 5;
+        return random_state;
+    endfunction
+
+    function automatic real uniform();
+        return real'(next_random() >> 8) / 16777216.0;
+    endfunction
+
+    function automatic real gaussian();
+        return real'(noise_uv[next_random() & (NOISE_POINTS - 1)]) / 1000.0;
+    endfunction
+
+    // read the tables that sikir/logic.py wrote
+    task automatic read_tables(input string path);
+        int file, count, value_int;
+        real value;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "no table file %s", path);
+        count = $fscanf(file, "%f %f %d %d %d", ui_ps, noise_mv, phases, cursors, cursor_first);
+        if (count != 5 || phases > MAX_PHASES || cursors > MAX_CURSORS)
+            $fatal(1, "bad table header in %s", path);
+        for (int p = 0; p < phases; p++) begin
+            count = $fscanf(file, "%f", value);
+            if (p == 1) phase_step = value;
+        end
+        for (int p = 0; p < phases; p++)
+            for (int k = 0; k < cursors; k++) begin count = $fscanf(file, "%f", value); cursor_mv[p][k] = value; end
+        for (int p = 0; p < phases; p++)
+            for (int k = 0; k < cursors; k++) begin count = $fscanf(file, "%f", value); neighbour_mv[p][k] = value; end
+        for (int p = 0; p < phases; p++) begin count = $fscanf(file, "%f", value); clock_mv[p] = value; end
+        begin count = $fscanf(file, "%f", value); offset_mv[0] = value; end
+        begin count = $fscanf(file, "%f", value); offset_mv[1] = value; end
+        for (int t = 0; t < 63; t++) begin count = $fscanf(file, "%f", value); trim_mv[t] = value; end
+        for (int c = 0; c < 128; c++) begin count = $fscanf(file, "%f", value); code_delay_ps[c] = value; end
+        count = $fscanf(file, "%f %f %f %f", code0_phase_ps, path_fast, path_nominal, path_slow);
+        if (count != 4) $fatal(1, "table file %s ends early", path);
+        $fclose(file);
+
+        file = $fopen("noise.txt", "r");
+        if (file == 0) $fatal(1, "no noise.txt");
+        for (int n = 0; n < NOISE_POINTS; n++) begin
+            count = $fscanf(file, "%d", value_int);
+            noise_uv[n] = value_int;
+        end
+        $fclose(file);
+
+        file = $fopen("prbs.txt", "r");
+        if (file == 0) $fatal(1, "no prbs.txt");
+        for (int n = 0; n < 254; n++) begin count = $fscanf(file, "%d", value_int); prbs7_reference[n] = value_int; end
+        for (int n = 0; n < 512; n++) begin count = $fscanf(file, "%d", value_int); prbs15_reference[n] = value_int; end
+        if (count != 1) $fatal(1, "prbs.txt ends early");
+        $fclose(file);
+    endtask
+
+    // cursors at the lane's phase, linear between table points
+    function automatic void set_phase(input int lane, input int code, input real drift);
+        real phi, f, position, fraction, low, high;
+        int whole, index;
+        phi = code0_phase_ps + code_delay_ps[code] + skew_ps[lane] + drift;
+        whole = $floor(phi / ui_ps);
+        f = phi - whole * ui_ps;
+        position = f / phase_step;
+        index = $floor(position);
+        fraction = position - index;
+        if (index >= phases) begin
+            index = phases - 1;
+            fraction = 1.0;
+        end
+        for (int k = 0; k < cursors; k++) begin
+            low = cursor_mv[index][k];
+            // past the last point: the next bit at phase 0
+            high = index + 1 < phases ? cursor_mv[index + 1][k] : (k + 1 < cursors ? cursor_mv[0][k + 1] : 0.0);
+            lane_cursor_uv[lane][k] = int'(1000.0 * (low + fraction * (high - low)));
+            low = neighbour_mv[index][k];
+            high = index + 1 < phases ? neighbour_mv[index + 1][k] : (k + 1 < cursors ? neighbour_mv[0][k + 1] : 0.0);
+            lane_neighbour_uv[lane][k] = int'(1000.0 * (low + fraction * (high - low)));
+        end
+        low = clock_mv[index];
+        high = index + 1 < phases ? clock_mv[index + 1] : clock_mv[0];
+        lane_clock_uv[lane] = (lane == CLOCK_LEFT || lane == CLOCK_RIGHT) ? int'(1000.0 * (low + fraction * (high - low))) : 0;
+        lane_whole[lane] = whole;
+        cached_code[lane] = code;
+        cached_drift[lane] = drift;
+    endfunction
+
+    function automatic int trim_value(input logic [5:0] code);
+        return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+    endfunction
+
+    function automatic int lane_code(input int lane);
+        return int'(deskew_code[7*lane +: 7]);
+    endfunction
+
+    // transmit side: eight bits a 200 MHz edge, d0 first
+    always @(posedge tx_serial_clock) begin
+        for (int lane = 0; lane < LANES; lane++)
+            for (int t = 0; t < 8; t++)
+                sent[lane][(transmit_position + t) & (HISTORY - 1)] =
+                    !driver_enable[lane] ? 8'sd0 : (serial_data[8*lane + t] ? 8'sd1 : -8'sd1);
+        transmit_position += 8;
+    end
+
+    // receive side: one decision per slot, slicer A on even slots
+    always @(posedge demux_clock) begin
+        logic [8*LANES-1:0] word;
+        word = '0;
+        for (int lane = 0; lane < LANES; lane++) begin
+            if (!modelled[lane] || stuck[lane]) continue;
+            if (lane_code(lane) != cached_code[lane] || drift_ps != cached_drift[lane]) begin
+                // a code step may slip the lane's divider by a bit
+                if (slip_chance > 0 && lane_code(lane) != cached_code[lane] && cached_code[lane] >= 0
+                    && next_random() % slip_chance == 0 && word_shift[lane] < 40) begin
+                    word_shift[lane]++;
+                    slips++;
+                end
+                set_phase(lane, lane_code(lane), drift_ps);
+            end
+            for (int t = 0; t < 8; t++) begin
+                int slot, bit_index, held, side, left, right;
+                slot = receive_position + t;
+                side = slot & 1;
+                bit_index = slot - DELAY_BITS - word_shift[lane] + lane_whole[lane];
+                left = lane == CLOCK_RIGHT ? -1 : lane - 1;
+                right = lane == CLOCK_LEFT ? -1 : lane + 1;
+                held = lane_clock_uv[lane];
+                for (int k = 0; k < cursors; k++) begin
+                    int n;
+                    n = bit_index - (cursor_first + k);
+                    held += lane_cursor_uv[lane][k] * int'(sent[lane][n & (HISTORY - 1)]);
+                    if (left >= 0) held += lane_neighbour_uv[lane][k] * int'(sent[left][n & (HISTORY - 1)]);
+                    if (right < LANES && right >= 0) held += lane_neighbour_uv[lane][k] * int'(sent[right][n & (HISTORY - 1)]);
+                end
+                held += int'(1000.0 * (lane_offset_mv[lane][side]
+                    + trim_mv[trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31]));
+                held += int'(real'(noise_uv[next_random() & (NOISE_POINTS - 1)]) * noise_mv / 1000.0);
+                word[8*lane + t] = held > 0;
+            end
+        end
+        demux_word <= word;
+        receive_position += 8;
+    end
+
+    // register access
+    task automatic tx_register(input logic [7:0] address, input logic [31:0] data);
+        @(negedge tx_clock);
+        tx_address = address;
+        tx_write_data = data;
+        tx_write = 1;
+        @(negedge tx_clock);
+        tx_write = 0;
+    endtask
+
+    task automatic rx_register(input logic [7:0] address, input logic [31:0] data);
+        @(negedge rx_clock);
+        rx_address = address;
+        rx_write_data = data;
+        rx_write = 1;
+        @(negedge rx_clock);
+        rx_write = 0;
+    endtask
+
+    task automatic rx_read(input logic [7:0] address, output logic [31:0] data);
+        @(negedge rx_clock);
+        rx_address = address;
+        @(negedge rx_clock);
+        @(negedge rx_clock);
+        data = rx_read_data;
+    endtask
+
+    task automatic wait_words(input int words);
+        repeat (words) @(posedge rx_clock);
+    endtask
+
+    // payload: word i of lane l is (i * 40503 + l * 1234) mod 2^16
+    int send_index = 0;
+    int expect_index [LANES];
+    bit expect_locked [LANES];
+    int received [LANES];
+    int mismatches [LANES];
+    bit checking_payload = 0;
+
+    function automatic logic [15:0] payload_word(input int lane, input int index);
+        return 16'(index * 40503 + lane * 1234);
+    endfunction
+
+    always @(posedge tx_clock) begin
+        if (tx_payload_ready) send_index <= send_index + 1;
+        for (int lane = 0; lane < LANES; lane++)
+            tx_payload[16*lane +: 16] <= payload_word(lane, tx_payload_ready ? send_index + 1 : send_index);
+    end
+
+    always @(posedge rx_clock)
+        if (checking_payload)
+            for (int lane = 0; lane < LANES; lane++)
+                if (rx_payload_valid[lane] && modelled[lane]) begin
+                    logic [15:0] word;
+                    word = rx_payload[16*lane +: 16];
+                    if (!expect_locked[lane]) begin
+                        // inverse of 40503 modulo 2^16 is 30599
+                        expect_index[lane] = int'(16'((word - 16'(lane * 1234)) * 16'd30599));
+                        expect_locked[lane] = 1;
+                    end else if (word != payload_word(lane, expect_index[lane])) begin
+                        mismatches[lane]++;
+                        expect_index[lane] = int'(16'((word - 16'(lane * 1234)) * 16'd30599));
+                    end
+                    expect_index[lane]++;
+                    received[lane]++;
+                end
+
+    // trace of codes
+    int last_traced [LANES];
+    always @(posedge rx_clock)
+        if (trace_file != 0)
+            for (int lane = 0; lane < LANES; lane++)
+                if (modelled[lane] && lane_code(lane) != last_traced[lane]) begin
+                    $fwrite(trace_file, "%0d %0d %0d %0.2f\n", cycle, lane, lane_code(lane), drift_ps);
+                    last_traced[lane] = lane_code(lane);
+                end
+
+    // ideal eye: worst case over every pattern of own and neighbour bits
+    function automatic int ideal_class(input int lane, input int code, input real drift);
+        int worst, best_true, best_inverted, others, neighbours, residual, threshold, data_neighbours;
+        set_phase(lane, code, drift);
+        data_neighbours = (lane == 0 || lane == LANES - 1 || lane == CLOCK_LEFT || lane == CLOCK_RIGHT) ? 1 : 2;
+        others = 0;
+        neighbours = 0;
+        for (int k = 0; k < cursors; k++) begin
+            others += lane_cursor_uv[lane][k] < 0 ? -lane_cursor_uv[lane][k] : lane_cursor_uv[lane][k];
+            neighbours += data_neighbours * (lane_neighbour_uv[lane][k] < 0 ? -lane_neighbour_uv[lane][k] : lane_neighbour_uv[lane][k]);
+        end
+        residual = 0;
+        for (int side = 0; side < 2; side++) begin
+            int value;
+            value = lane_clock_uv[lane] + int'(1000.0 * (lane_offset_mv[lane][side]
+                    + trim_mv[trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31]));
+            if (value < 0) value = -value;
+            if (value > residual) residual = value;
+        end
+        threshold = int'(3000.0 * noise_mv);
+        best_true = -1000000;
+        best_inverted = -1000000;
+        for (int k = 0; k < cursors; k++) begin
+            int main;
+            main = lane_cursor_uv[lane][k] < 0 ? -lane_cursor_uv[lane][k] : lane_cursor_uv[lane][k];
+            worst = 2 * main - others - neighbours - residual;
+            if (lane_cursor_uv[lane][k] > 0 && worst > best_true) best_true = worst;
+            if (lane_cursor_uv[lane][k] < 0 && worst > best_inverted) best_inverted = worst;
+        end
+        cached_code[lane] = -1;
+        if (best_true > threshold) return 1;
+        if (best_inverted > threshold) return -1;
+        return 0;
+    endfunction
+
+    // the ideal run of open codes around a code, or width 0
+    task automatic ideal_run(input int lane, input int code, input real drift, output int low, output int high);
+        low = code;
+        high = code;
+        if (ideal_class(lane, code, drift) != 1) begin
+            high = code - 1;
+            return;
+        end
+        while (low > 0 && ideal_class(lane, low - 1, drift) == 1) low--;
+        while (high < 127 && ideal_class(lane, high + 1, drift) == 1) high++;
+    endtask
+
+    function automatic int widest_whole_eye(input int lane, input real drift);
+        int widest, start;
+        widest = 0;
+        start = -1;
+        for (int c = 0; c <= 128; c++) begin
+            bit open;
+            open = c < 128 && ideal_class(lane, c, drift) == 1;
+            if (open && start < 0) start = c;
+            if (!open && start >= 0) begin
+                if (start > 0 && c - 1 < 127 && c - start > widest) widest = c - start;
+                start = -1;
+            end
+        end
+        return widest;
+    endfunction
+
+    // software: answer the sequencer's requests until traffic or failure
+    int tx_mode = 0;
+    bit leave_data_on = 0;
+    int stuck_from_sweep = -1;
+    bit saw_not_idle = 0;
+
+    task automatic set_tx_mode(input int mode);
+        tx_register(8'h01, mode);
+        tx_mode = mode;
+        if (mode == 1 && stuck_from_sweep >= 0) stuck[stuck_from_sweep] = 1;
+    endtask
+
+    task automatic run_training(input int limit_words, output int final_step);
+        logic [31:0] status;
+        int request, step;
+        rx_register(8'h02, 0);
+        if (!leave_data_on) set_tx_mode(0);
+        rx_register(8'h01, 1);
+        for (int waited = 0; waited < limit_words; waited += 16) begin
+            wait_words(16);
+            rx_read(8'h03, status);
+            step = int'(status[3:0]);
+            request = int'(status[6:4]);
+            if (status[8]) saw_not_idle = 1;
+            if (step == 11 || step == 13) begin
+                final_step = step;
+                return;
+            end
+            if (leave_data_on && saw_not_idle) leave_data_on = 0;
+            if (request != tx_mode && !(leave_data_on && request == 0)) begin
+                set_tx_mode(request);
+                if (request != 4) rx_register(8'h02, request);
+            end else if (leave_data_on && request == 0) begin
+                // software forgot the transmitter: the link is not idle
+                if (tx_mode != 1) set_tx_mode(1);
+                rx_register(8'h02, 0);
+            end
+        end
+        final_step = -1;
+    endtask
+
+    // bench settings shared by both dies
+    task automatic configure(input int period);
+        tx_register(8'h04, period);
+        rx_register(8'h09, period);
+    endtask
+
+    // smaller end of the trim range
+    function automatic real trim_span();
+        real low, high;
+        low = trim_mv[0] < 0 ? -trim_mv[0] : trim_mv[0];
+        high = trim_mv[62] < 0 ? -trim_mv[62] : trim_mv[62];
+        return low < high ? low : high;
+    endfunction
+
+    function automatic real clock_peak();
+        real peak;
+        peak = 0.0;
+        for (int p = 0; p < phases; p++) begin
+            if (clock_mv[p] > peak) peak = clock_mv[p];
+            if (-clock_mv[p] > peak) peak = -clock_mv[p];
+        end
+        return peak;
+    endfunction
+
+    // draw lanes
+    task automatic draw_lanes(input bit drawn, input real offset_sigma);
+        int order [LANES];
+        for (int lane = 0; lane < LANES; lane++) order[lane] = lane;
+        for (int lane = LANES - 1; lane > 0; lane--) begin
+            int other, keep;
+            other = int'(next_random() % (lane + 1));
+            keep = order[lane];
+            order[lane] = order[other];
+            order[other] = keep;
+        end
+        for (int lane = 0; lane < LANES; lane++) begin
+            modelled[lane] = 1;
+            stuck[lane] = 0;
+            cached_code[lane] = -1;
+            last_traced[lane] = -1;
+            // skews spread over a whole UI, every starting offset once
+            skew_ps[lane] = drawn ? ui_ps * (lane + uniform()) / LANES : 0.0;
+            word_shift[lane] = drawn ? order[lane] : 0;
+            for (int side = 0; side < 2; side++) begin
+                real value, limit;
+                value = drawn ? offset_sigma * gaussian() : 0.0;
+                // beside the clock coil its offset takes part of the range
+                limit = lane == CLOCK_LEFT || lane == CLOCK_RIGHT ? 0.8 * trim_span() - clock_peak()
+                                                                   : 0.6 * trim_span();
+                if (limit < 0.0) limit = 0.0;
+                if (value > limit) value = limit;
+                if (value < -limit) value = -limit;
+                lane_offset_mv[lane][side] = offset_mv[side] + value;
+            end
+        end
+        // the shuffle of skews keeps neighbours unrelated
+        for (int lane = LANES - 1; lane > 0; lane--) begin
+            int other;
+            real keep;
+            other = int'(next_random() % (lane + 1));
+            keep = skew_ps[lane];
+            skew_ps[lane] = skew_ps[other];
+            skew_ps[other] = keep;
+        end
+    endtask
+
+    // checks of one trained lane
+    task automatic check_lane(input int lane, input real drift, input bit check_spacing = 1,
+                              input bit check_trim = 0);
+        logic [31:0] status, eye;
+        int code, low, high, widest, width, centre, tolerance, spacing_found;
+        rx_read(8'h40 + 4 * lane, status);
+        rx_read(8'h41 + 4 * lane, eye);
+        code = int'(status[6:0]);
+        if (!status[7] || status[15]) begin
+            fail($sformatf("lane %0d not running (status %h)", lane, status));
+            return;
+        end
+        ideal_run(lane, code, drift, low, high);
+        width = high - low + 1;
+        if (width <= 0) begin
+            fail($sformatf("lane %0d code %0d is outside every open eye", lane, code));
+            return;
+        end
+        centre = (low + high) / 2;
+        tolerance = width / 5 > 2 ? width / 5 : 2;
+        if (low == 0 || high == 127) begin
+            // an eye cut by the end of the range: room from its inner edge
+            int whole, room;
+            whole = widest_whole_eye(lane, drift);
+            tolerance = whole / 5 > 2 ? whole / 5 : 2;
+            room = low == 0 ? high - code : code - low;
+            if (low == 0 && high == 127 || room < whole / 2 - tolerance)
+                fail($sformatf("lane %0d code %0d has %0d codes to the inner edge of its eye %0d..%0d",
+                               lane, code, room, low, high));
+        end else if (code - centre > tolerance || centre - code > tolerance)
+            fail($sformatf("lane %0d code %0d is %0d codes from the centre of its eye %0d..%0d",
+                           lane, code, code - centre, low, high));
+        // residual offset after the re-trim, at the phase it was made
+        for (int side = 0; side < 2 && check_trim; side++) begin
+            real residual, step_mv;
+            set_phase(lane, code, drift);
+            residual = lane_offset_mv[lane][side] + lane_clock_uv[lane] / 1000.0
+                       + trim_mv[trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31];
+            step_mv = (trim_mv[62] > trim_mv[0] ? trim_mv[62] - trim_mv[0] : trim_mv[0] - trim_mv[62]) / 62.0;
+            cached_code[lane] = -1;
+            // each end of the 10% to 90% step is found from 64 noisy decisions
+            if (residual > 2.0 * step_mv + 1.0 || residual < -2.0 * step_mv - 1.0)
+                fail($sformatf("lane %0d slicer %s residual offset %0.2f mV after trim", lane, side ? "B" : "A", residual));
+        end
+        // spacing to the nearest inverted eye
+        spacing_found = int'(eye[30:24]);
+        begin
+            int best;
+            best = 1000;
+            for (int c = 0; c < 128; c++)
+                if (ideal_class(lane, c, drift) == -1) begin
+                    int start;
+                    start = c;
+                    while (c < 127 && ideal_class(lane, c + 1, drift) == -1) c++;
+                    if (start > 0 && c < 127) begin
+                        int distance;
+                        distance = (start + c) / 2 - centre;
+                        if (distance < 0) distance = -distance;
+                        if (distance < best) best = distance;
+                    end
+                end
+            // beside the clock coil the fixed offset moves the inverted eye's edges unevenly
+            if (check_spacing && lane != CLOCK_LEFT && lane != CLOCK_RIGHT && best < 1000
+                && (spacing_found - best > 3 || best - spacing_found > 3))
+                fail($sformatf("lane %0d spacing %0d codes, ideal %0d", lane, spacing_found, best));
+        end
+    endtask
+
+    task automatic check_payload(input int lane, input int least);
+        if (mismatches[lane] != 0)
+            fail($sformatf("lane %0d lost or garbled %0d payload words", lane, mismatches[lane]));
+        if (received[lane] < least)
+            fail($sformatf("lane %0d received %0d payload words, expected at least %0d", lane, received[lane], least));
+    endtask
+
+    task automatic start_payload();
+        for (int lane = 0; lane < LANES; lane++) begin
+            expect_locked[lane] = 0;
+            received[lane] = 0;
+            mismatches[lane] = 0;
+        end
+        checking_payload = 1;
+    endtask
+
+    // transmit patterns against sikir.prbs, bit for bit
+    task automatic check_patterns();
+        int bits [512];
+        int count;
+        for (int pattern = 1; pattern <= 2; pattern++) begin
+            int length;
+            length = pattern == 1 ? 254 : 512;
+            set_tx_mode(pattern);
+            count = 0;
+            // lane 0 from the mode write on
+            while (count < length) begin
+                @(posedge tx_serial_clock);
+                #0.1;
+                for (int t = 0; t < 8 && count < length; t++) bits[count++] = int'(serial_data[t]);
+            end
+            // the pattern starts within a few words, then every bit agrees
+            begin
+                int start, errors;
+                start = -1;
+                for (int s = 0; s < 64 && start < 0; s++) begin
+                    errors = 0;
+                    for (int n = 0; n < length - 64; n++)
+                        if (bits[s + n] != (pattern == 1 ? prbs7_reference[n] : prbs15_reference[n])) errors++;
+                    if (errors == 0) start = s;
+                end
+                if (start < 0)
+                    fail($sformatf("transmitted PRBS%0d differs from the reference pattern", pattern == 1 ? 7 : 15));
+            end
+        end
+        set_tx_mode(0);
+    endtask
+
+    // run a whole training, then traffic, with checks
+    task automatic train_and_check(input int payload_words, input int bad_lane, input string bad_kind,
+                                   input int other_lane = -1, input string other_kind = "");
+        int step;
+        run_training(40000, step);
+        if (step != 11) begin
+            fail($sformatf("training ended in step %0d", step));
+            return;
+        end
+        for (int lane = 0; lane < LANES; lane++)
+            if (modelled[lane] && lane != bad_lane && lane != other_lane) check_lane(lane, drift_ps, 1, 1);
+        start_payload();
+        wait_words(payload_words);
+        checking_payload = 0;
+        for (int lane = 0; lane < LANES; lane++) begin
+            if (!modelled[lane]) continue;
+            if (lane == bad_lane || lane == other_lane) begin
+                logic [31:0] status;
+                string kind;
+                kind = lane == bad_lane ? bad_kind : other_kind;
+                rx_read(8'h40 + 4 * lane, status);
+                if (!status[15])
+                    fail($sformatf("lane %0d (%s) was not failed", lane, kind));
+                if ((kind == "offset" || kind == "stuck_cal") && !status[9] && !status[10])
+                    fail($sformatf("lane %0d (%s): no trim range flag", lane, kind));
+                if (kind == "stuck" && !status[11])
+                    fail($sformatf("lane %0d (%s): no sweep failure flag", lane, kind));
+                continue;
+            end
+            check_lane(lane, drift_ps, 0);
+            check_payload(lane, payload_words * 3 / 4);
+        end
+    endtask
+
+    initial begin
+        string tables, trace;
+        int seed, step, period;
+        logic [31:0] value;
+
+        if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
+        if (!$value$plusargs("tables=%s", tables)) $fatal(1, "no +tables");
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        random_state = 32'h9E37_79B9 ^ seed;
+        read_tables(tables);
+        if ($value$plusargs("trace=%s", trace)) trace_file = $fopen(trace, "w");
+        for (int lane = 0; lane < LANES; lane++) begin
+            modelled[lane] = 1;
+            cached_code[lane] = -1;
+            for (int n = 0; n < HISTORY; n++) sent[lane][n] = 0;
+        end
+
+        repeat (4) @(posedge rx_clock);
+        reset_n = 1;
+        repeat (8) @(posedge rx_clock);
+        period = 512;
+
+        if (case_name == "train") begin
+            draw_lanes(1, 12.0);
+            check_patterns();
+            configure(period);
+            train_and_check(3000, -1, "");
+            // PRBS15 through the trained link
+            rx_register(8'h0C, 1);
+            rx_register(8'h01, 2);
+            set_tx_mode(2);
+            wait_words(2000);
+            for (int lane = 0; lane < LANES; lane++) begin
+                logic [31:0] errors, bits;
+                rx_read(8'h43 + 4 * lane, errors);
+                rx_read(8'hC0 + lane, bits);
+                if (errors != 0 || bits < 16000)
+                    fail($sformatf("lane %0d PRBS15 check: %0d errors in %0d bits", lane, errors, bits));
+            end
+        end else if (case_name == "reference") begin
+            draw_lanes(0, 0.0);
+            configure(period);
+            run_training(40000, step);
+            if (step != 11) fail($sformatf("reference training ended in step %0d", step));
+            for (int lane = 0; lane < LANES; lane++) begin
+                logic [31:0] status, eye;
+                rx_read(8'h40 + 4 * lane, status);
+                rx_read(8'h41 + 4 * lane, eye);
+                set_phase(lane, int'(status[6:0]), 0.0);
+                $display("lane %0d deskew %0d trim_a %0d trim_b %0d edge_low %0d edge_high %0d spacing %0d whole %0d phase_ps %0.1f",
+                         lane, status[6:0], trim_value(status[25:20]), trim_value(status[31:26]),
+                         eye[14:8], eye[22:16], eye[30:24], lane_whole[lane],
+                         code0_phase_ps + code_delay_ps[status[6:0]]);
+                cached_code[lane] = -1;
+            end
+            for (int lane = 0; lane < LANES; lane++) check_lane(lane, 0.0, 1, 1);
+        end else if (case_name == "offset") begin
+            draw_lanes(1, 6.0);
+            lane_offset_mv[3][0] = trim_span() + 20.0;
+            configure(period);
+            train_and_check(2000, 3, "offset");
+        end else if (case_name == "not_idle") begin
+            draw_lanes(1, 6.0);
+            leave_data_on = 1;
+            configure(period);
+            train_and_check(2000, -1, "");
+            if (!saw_not_idle) fail("data on the coils during calibration gave no link-not-idle status");
+        end else if (case_name == "stuck") begin
+            // lane 9 stuck from the start, lane 5 from the sweep on
+            draw_lanes(1, 6.0);
+            stuck[9] = 1;
+            stuck_from_sweep = 5;
+            configure(period);
+            train_and_check(2000, 5, "stuck", 9, "stuck_cal");
+        end else if (case_name == "drift") begin
+            real start, finish, codes_moved, step_size;
+            int windows;
+            draw_lanes(1, 8.0);
+            slip_chance = 16;
+            start = path_fast - path_nominal;
+            finish = path_slow - path_nominal;
+            drift_ps = start;
+            configure(period);
+            run_training(40000, step);
+            if (step != 11) fail($sformatf("training ended in step %0d", step));
+            else begin
+                int low_code, high_code;
+                low_code = 127;
+                high_code = 0;
+                for (int lane = 0; lane < LANES; lane++) begin
+                    rx_read(8'h40 + 4 * lane, value);
+                    if (value[6:0] < low_code) low_code = value[6:0];
+                    if (value[6:0] > high_code) high_code = value[6:0];
+                end
+                $display("trained codes %0d to %0d", low_code, high_code);
+                for (int lane = 0; lane < LANES; lane++) check_lane(lane, drift_ps, 1, 1);
+                // fast to slow and back, half a code a window at most
+                codes_moved = (finish - start) / ((code_delay_ps[127] - code_delay_ps[0]) / 127.0);
+                windows = int'(2.0 * codes_moved) + 12;
+                step_size = (finish - start) / (windows * period);
+                for (int leg = 0; leg < 2; leg++) begin
+                    start_payload();
+                    for (int w = 0; w < windows * period; w++) begin
+                        @(posedge rx_clock);
+                        drift_ps = leg == 0 ? start + (w + 1) * step_size : finish - (w + 1) * step_size;
+                    end
+                    drift_ps = leg == 0 ? finish : start;
+                    // windows go on re-centring after the drift stops
+                    wait_words(24 * period);
+                    $display("leg %0d: %0d divider slips so far", leg, slips);
+                    checking_payload = 0;
+                    for (int lane = 0; lane < LANES; lane++) begin
+                        logic [31:0] track;
+                        rx_read(8'h42 + 4 * lane, track);
+                        rx_read(8'h40 + 4 * lane, value);
+                        $display("leg %0d lane %0d windows %0d jumps %0d code %0d", leg, lane, track[15:0],
+                                 track[31:16], value[6:0]);
+                        check_lane(lane, drift_ps, 0);
+                        check_payload(lane, (windows + 24) * (period - 73) * 9 / 10);
+                        if (track[15:0] < (leg + 1) * windows)
+                            fail($sformatf("lane %0d had %0d windows", lane, track[15:0]));
+                    end
+                end
+            end
+        end else if (case_name == "timeout") begin
+            // lanes that overrun a step, then software that never answers
+            draw_lanes(1, 6.0);
+            rx_register(8'h06, 3000);
+            run_training(40000, step);
+            rx_read(8'h03, value);
+            if (step != 13 || !value[9]) fail($sformatf("sweep longer than the time-out: step %0d", step));
+            rx_read(8'h05, value);
+            if (value[15:0] != 16'hFFFF) fail($sformatf("failed lanes %h after a sweep time-out", value[15:0]));
+            rx_read(8'h40, value);
+            if (!value[13]) fail("lane 0 shows no step time-out");
+            rx_register(8'h06, 20000);
+            rx_register(8'h02, 0);
+            set_tx_mode(0);
+            rx_register(8'h01, 1);
+            wait_words(25000);
+            rx_read(8'h03, value);
+            if (value[3:0] != 13 || !value[9] || !value[16 + 4])
+                fail($sformatf("no time-out waiting for PRBS7 (status %h)", value));
+        end else if (case_name == "timer") begin
+            int first, second;
+            draw_lanes(1, 6.0);
+            for (int lane = 1; lane < LANES; lane++) modelled[lane] = 0;
+            rx_register(8'h04, 1);
+            tx_register(8'h02, 1);
+            rx_read(8'h09, value);
+            if (value != 65536) fail($sformatf("reset window period %0d words", value));
+            run_training(40000, step);
+            if (step != 11) fail($sformatf("training ended in step %0d", step));
+            // window to window on both dies
+            @(posedge tx_window);
+            first = cycle;
+            @(negedge tx_window);
+            @(posedge tx_window);
+            second = cycle;
+            if (second - first != 65536) fail($sformatf("transmit windows %0d words apart", second - first));
+            rx_read(8'h42, value);
+            if (value[15:0] < 1) fail("receive lane opened no window in 2^16 words");
+        end else
+            $fatal(1, "unknown case %s", case_name);
+
+        if (trace_file != 0) $fclose(trace_file);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule
