@@ -75,4 +75,8 @@ xb5p ckb z1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xb5n ckb z1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
 xb6p ck z2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xb6n ck z2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
+* ckb feeds no block: a copy of the spine's input stage keeps ck and ckb
+* equally loaded
+xdbp ckd ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xdbn ckd ckb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
 .ends clk_rx_amp

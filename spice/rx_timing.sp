@@ -10,7 +10,9 @@
 * inverters, so that the true and complement phases leave with equal edges
 xsi1p ix i vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsi1n ix i vss vss sg13_lv_nmos w=0.6u l=0.13u
-xsi2n iy vdd i vss sg13_lv_nmos w=0.5u l=0.13u
+* 0.4 um, not 0.5 um: int_b then starts one UI after int_a within 1 ps (3 to
+* 6 ps short with 0.5 um), since this gate passes i's fall to ic
+xsi2n iy vdd i vss sg13_lv_nmos w=0.4u l=0.13u
 xsi2p iy vss i vdd sg13_lv_pmos w=0.85u l=0.13u
 xsi3p it ix vdd vdd sg13_lv_pmos w=2u l=0.13u
 xsi3n it ix vss vss sg13_lv_nmos w=1.2u l=0.13u
@@ -25,7 +27,8 @@ xki2n ic it vss vss sg13_lv_nmos w=0.22u l=0.13u
 xsq1p qx q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsq1n qx q vss vss sg13_lv_nmos w=0.6u l=0.13u
 xsq2n qy vdd q vss sg13_lv_nmos w=0.5u l=0.13u
-xsq2p qy vss q vdd sg13_lv_pmos w=0.85u l=0.13u
+* 0.9 um: int_b ends one UI after int_a within 1 ps, as the gate passes q's rise
+xsq2p qy vss q vdd sg13_lv_pmos w=0.9u l=0.13u
 xsq3p qt qx vdd vdd sg13_lv_pmos w=2u l=0.13u
 xsq3n qt qx vss vss sg13_lv_nmos w=1.2u l=0.13u
 xsq4p qc qy vdd vdd sg13_lv_pmos w=2u l=0.13u
