@@ -1,10 +1,12 @@
-# Sikir: lane, tests, tables and sign-off
+# Sikir: lane, model, logic, tests and sign-off
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt
 CONFIG := signoff/sikir.toml
+ENV := $(filter $(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all lane check tables channel driver deskew signoff sim lock clean
+.PHONY: all lane model model-tables logic logic-reset logic-reference plots check tables channel \
+	driver deskew deskew-step clock clock-drift retime demux sim signoff lock clean
 
 all: check
 
@@ -13,24 +15,65 @@ $(VENV)/bin/python: requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# whole transistor lane at one corner, eye plot and aperture scan
-lane: $(filter $(VENV)/bin/python,$(PYTHON))
+# whole transistor lane at one corner on the logic's codes, eye plot and aperture scan in build/
+lane: $(ENV)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --plot --scan
 
-check: $(filter $(VENV)/bin/python,$(PYTHON))
+# statistical eye from block runs at one corner, bathtub in build/
+model: $(ENV)
+	$(PYTHON) benches/lane.py --bench model --corner $(CORNER) --plot
+
+# committed model tables and bathtubs, after a circuit change
+model-tables: $(ENV)
+	for corner in tt ss ff; do $(PYTHON) -m sikir.model --corner $$corner --write-tables --plot-doc || exit 1; done
+
+logic: $(ENV)
+	$(PYTHON) -m sikir.logic
+
+logic-reset: $(ENV)
+	$(PYTHON) -m sikir.logic --reset
+
+logic-reference: $(ENV)
+	$(PYTHON) -m sikir.logic --reference $(CORNER)
+
+# committed plots: eyes at every corner and the training trace
+plots: $(ENV)
+	for corner in tt ss ff; do $(PYTHON) benches/lane.py --corner $$corner --doc-plot || exit 1; done
+	$(PYTHON) -m sikir.logic --plot
+
+check: $(ENV)
 	$(PYTHON) -m pytest -q tests
 
-tables: $(filter $(VENV)/bin/python,$(PYTHON))
+tables: $(ENV)
 	$(PYTHON) tables/generate.py
 
-channel: $(filter $(VENV)/bin/python,$(PYTHON))
+channel: $(ENV)
 	$(PYTHON) benches/channel.py --plot
 
-driver: $(filter $(VENV)/bin/python,$(PYTHON))
+driver: $(ENV)
 	$(PYTHON) -m sikir.spice benches/driver.sp --corner $(CORNER) --cells tx_driver coil_clamp
 
-deskew: $(filter $(VENV)/bin/python,$(PYTHON))
+deskew: $(ENV)
 	$(PYTHON) -m sikir.spice benches/deskew.sp --corner $(CORNER) --cells deskew_line rx_div2
+
+deskew-step: $(ENV)
+	$(PYTHON) benches/deskew_step.py --corner ss
+
+clock: $(ENV)
+	$(PYTHON) benches/clock.py --corner $(CORNER)
+
+# clock path delay at code 64 over supply and temperature, into build/clock_drift/
+clock-drift: $(ENV)
+	while read corner vdd temp; do \
+	  $(PYTHON) benches/clock.py --corner $$corner --vdd $$vdd --temp $$temp \
+	    --folder build/clock_drift/$${corner}_$${vdd}_$${temp} || exit 1; \
+	done < benches/clock_drift.txt
+
+retime: $(ENV)
+	$(PYTHON) benches/retime.py --corner $(CORNER)
+
+demux: $(ENV)
+	$(PYTHON) benches/demux.py --corner $(CORNER)
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
