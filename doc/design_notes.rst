@@ -11,7 +11,7 @@ The first mixed-mode conversion paired ports 0 with 2 and 1 with 3, and its Sdd2
 Receiver clock path
 -------------------
 
-The forwarded clock arrives as a train of coil spikes, one at every reversal of the clock coil current, with alternating sign. clk_rx_amp turns them back into the 1.6 GHz clock, clk_spine carries it 3 mm to the sixteen lanes, and each lane delays it in its own deskew_line, divides it into i and q in rx_div2 and decodes the integrator and StrongARM phases in rx_timing. rx_retime brings both slicer bits onto one edge of i.
+The forwarded clock arrives as a train of coil spikes, one at every reversal of the clock coil current, with alternating sign. clk_rx_amp turns them back into the 1.6 GHz clock, clk_spine carries it 3 mm to the sixteen lanes, and each lane delays it in its own deskew_line, divides it into i and q in rx_div2 and decodes the integrator and StrongARM phases in rx_timing. rx_retime takes each slicer bit half a period after its own StrongARM clock and hands both out on one edge, and rx_demux makes the 200 MHz lane word.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -21,7 +21,7 @@ The forwarded clock arrives as a train of coil spikes, one at every reversal of 
      - notes
    * - clk_rx_amp
      - rx_p rx_n ck ckb vbn vcm vdd vss
-     - ck rises on a positive spike (rx_p above rx_n); 190 ohm across the inputs, 2 kohm rhigh from each input to vcm; 20 tail units of the rx_bias diode; ckb needs a load equal to the spine input
+     - ck falls on a positive spike (rx_p above rx_n) and rises on a negative one; 190 ohm across the inputs, 2 kohm rhigh from each input to vcm; 20 tail units of the rx_bias diode; ckb is loaded inside the block by a copy of the spine's input stage
    * - clk_spine
      - in out vdd vss
      - five 0.6 mm segments at 0.2 fF/um (120 fF each), the sixteen lane inputs sit on out
@@ -36,7 +36,10 @@ The forwarded clock arrives as a train of coil spikes, one at every reversal of 
      - all outputs true high except pre_a and pre_b (precharge while low); sized for 20 fF each
    * - rx_retime
      - qa qb i d0 d1 vdd vss
-     - d0 = qa and d1 = qb, both taken on the rising edge of i
+     - qa taken on the rising edge of the local clock ck, qb on its falling edge, both 937.5 ps plus two gates after their StrongARM clock rises; d0 (integrator A, the earlier UI) and d1 (B, the UI after it) change together one rx_timing delay and three gates after i falls (231 to 262 ps ff, 326 to 373 ps tt, 466 to 533 ps ss) and hold for one period of i
+   * - rx_demux
+     - d0 d1 i q7 q6 q5 q4 q3 q2 q1 q0 clk200 vdd vss
+     - 2:8 from the retimed pairs to the 200 MHz word; q0 holds the earliest bit (d0 of the oldest pair), q7 the latest (d1 of the newest); the word changes just after clk200 falls and is taken on the rising edge of clk200; dividers without reset, the logic finds the word boundary
 
 Receiver
 ~~~~~~~~
@@ -90,6 +93,46 @@ With one-unit and two-unit caps of exactly proportional size the carries into co
 
 The range at ff holds a whole eye (1 UI + 0.45 UI = 906 ps) with 23 ps to spare, short of the 1.09 ns target. The bench runs 128 transients of 4 to 7 ns on the 209-device line and its divider, which is why it takes several minutes rather than half of one (CPU times above are from a shared machine).
 
+A one-code step in the running line swallowed clock edges. The step bench (benches/deskew_step.py, ss, 30 steps up and down across every binary and thermometer carry at random phases, code bits through 100 ohm with 35 ps edges) lost 2 to 4 edges in each group of steps across a carry into code4 or a segment on the first line, and gained one across the carry into code3 (a gap of 1265 ps in the output where 625 ps belonged, 15 to 16 at 8.4 ns), and the divider slipped. At a carry the line switches many units at once: 15 to 16 turns 15 units off in nodes 1 to 8 and 16 on in nodes 9 to 16, and 63 to 64 turns 31 units off in nodes 1 to 16 and 32 on in nodes 33 to 48. A pulse in flight where units turn off loses delay between its two edges and narrows; near 190 ps it died in the loaded nodes behind. Off plates also floated, and a switch that turned on took the plate's charge from a high node at once.
+
+Three fixes failed. Slowing only the turn-on (about 1 ns) left the turn-off fast and the delay fell further before the new units came on (pulses of 148 ps). Slowing each bit's turn-off in proportion to its units (code4 over 10 ns, a segment over 20 ns) kept a lone bit gentle, but at a carry five bits turn off together, and the narrowest pulse was 197 ps (15 to 16) with one lost (63 to 64) until the times were doubled; that line was safe (narrowest 239 ps) but needed up to 12 ns to settle after a step. One shared current limit for all turn-offs let the small controls dump their charge into the shared node at once (narrowest 149 ps).
+
+The line now interleaves its bits: in each eight nodes B S1 S2 S3 S1 B S3 S2 (B a binary node, S1 to S3 the three thermometer segments), and along the binary nodes code4 alternates with the lower bits and code3 with code2 to code0. A carry then turns units on and off in neighbouring nodes, so a pulse in flight gains about as much delay as it loses. Each bit still has half its units on odd and half on even nodes (code0, one unit, on an odd node). Each bottom plate also has a minimum PMOS to its own node on the same control, so an off plate follows its node and holds no charge, and the controls switch over about 0.5 ns so that a turn-on takes the plate's charge through the node's driver. On the step bench at ss the 30 steps lose and add no edge and the divider keeps its phase; the narrowest output pulse is 249 ps (15 to 16), 265 to 296 ps at the other carries (312.5 ps ideal), and the delay settles within 1 ns of a step (262 CPU s). A jump from code 127 to 0 in one step still narrows a pulse to 131 ps; the logic re-aligns words after such a jump anyway.
+
+The hold PMOS add junction capacitance to every node: the line at code 64 is 2764 ps at tt in the clock path (2723 ps before), and the range at ff is 886 ps, 20 ps short of a whole eye (906 ps), where the first line had 929 ps.
+
+.. list-table:: Deskew bench (benches/deskew.sp, 128 codes, both edges, interleaved line, schematic)
+   :header-rows: 1
+
+   * - corner
+     - largest step (ps)
+     - range (ps)
+     - mean LSB (ps)
+     - delay at code 0 (ps)
+     - CPU (s)
+   * - tt
+     - 14.5
+     - 1445
+     - 11.4
+     - 2060
+     - 998
+   * - ss
+     - 22.9
+     - 2294
+     - 18.1
+     - 2924
+     - 1498
+   * - ff
+     - 8.7
+     - 886
+     - 7.0
+     - 1482
+     - 818
+
+The CPU times are from a machine running about nine processes on eight cores; the first line's bench took 515, 690 and 472 s.
+
+The deskew bench still starts each of its 128 codes from an operating point. A running line that steps through the codes in one transient needs each code's edges to have left the nodes that the next step switches; with the bits interleaved every step touches the whole line, so each code costs a whole line delay in one transient as well, and the sweep is no cheaper. Keeping bits 0 to 3 interleaved among themselves in the first 16 nodes would let 120 of the 127 steps follow after a 16-node transit (about 330 ns at ss against about 750), at the price of an uninterleaved code4 and segment carry.
+
 Divider and phases
 ~~~~~~~~~~~~~~~~~~
 
@@ -99,9 +142,93 @@ The first splitter (one inverter against two) made the i-to-q spacing on falling
 
 rx_timing splits i and q into true and complement phases of equal edges (an inverter against an always-on transmission gate, then equal inverters, cross-coupled) and makes each output from one NAND2 and one driver. In the first version the q phases drove two gates and the i phases three, so clk_a and clk_b rose 10 to 17 ps before int_a and int_b fell. A third gate load on the q phases removed the overlap. The NAND pull-up and driver pull-down are sized so that an output falls as fast as it rises, which keeps each integration window within 5 ps of the i-to-q spacing. The precharge gates have wider NMOS so that pre_a and pre_b end 7 to 13 ps before their integration starts.
 
-rx_retime samples qa and qb on the rising edge of i, through a copy of one rx_timing path and four more inverters. qa and qb may then settle up to about 275 ps after clk_a or clk_b rises, at every corner, and qa may change again from 240 ps (tt) after the rising edge of i, which it does only after the next clk_a. The first version sampled on i through two inverters. The slicer clocks reach the StrongARMs one rx_timing delay (150 to 285 ps) after the i and q edges, so at ss it would have needed the StrongARM to decide within about 20 ps. d0 holds the bit of integrator A (the earlier UI of the pair) and d1 that of integrator B.
+rx_retime first sampled qa and qb together on one edge of i, delayed through a copy of an rx_timing path and four inverters. qa then had about 750 ps of setup, but qb, decided by a StrongARM clocked half a period later, had only what was left of the half period after clk_b: 220 ps at ss on the retime bench, against decisions up to 290 ps after clk_b rises. In the lane at ss, where clk_b rose within 2.4 ps of i, integrator B's falling decisions reached d1 one period late, so rxd1 was the OR of its last two decisions. Each bit is now taken half a period after its own StrongARM clock's edge: the local clock ck (i through the copy of one rx_timing path and two inverters) closes qa's first latch as it rises and qb's as it falls, 937.5 ps plus two gates after clk_a or clk_b rises. A latch open while ck is low then hands both bits out on the falling edge of ck. On the real slicer pair, divider and timing block qa and qb now have 757 ps (ss) to 834 ps (ff) of setup after the StrongARM decides, and 356 to 375 ps before the next decision.
 
-.. list-table:: Clock path bench (benches/blocks/clock_path.sp, 8 mA clock current, 40 ps edges)
+The first retime bench fed qa, qb and i from ideal pulse sources. It now drives rx_retime from the real rx_slicer (with rx_bias and rx_preamp, held PRBS bits from a 100 ohm differential source) and the real rx_div2 and rx_timing (a 1.6 GHz clock through 100 ohm with 40 ps edges), and checks every bit at d0 and d1 at the design's latency. The data edges are placed midway between apertures at each corner (they move 230 ps from ff to ss with the clock path delay), and the bench stops if an integration window comes within 60 ps of a zero crossing of the preamplifier output.
+
+.. list-table:: Retime bench (benches/retime.py, 48 PRBS7 bits of 40 mV held at the preamplifier input, schematic)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - bit errors at d0 and d1 in 48
+     - 0
+     - 0
+     - 0
+   * - StrongARM decision to its capture, worse of qa and qb (ps)
+     - 803
+     - 757
+     - 834
+   * - capture to the next decision (ps)
+     - 367
+     - 375
+     - 356
+   * - latest decision after clk_a or clk_b rises (ps)
+     - 202
+     - 290
+     - 146
+   * - smallest held signal (mV)
+     - 166
+     - 107
+     - 252
+   * - i falling to d0 or d1 changing (ps)
+     - 326 to 373
+     - 466 to 533
+     - 231 to 262
+   * - rx_retime power (mW)
+     - 0.113
+     - 0.103
+     - 0.123
+   * - CPU (s)
+     - 65
+     - 65
+     - 66
+
+The demultiplexer mirrors the serialiser tree. c4 toggles on rising i and takes d0 and d1 on both of its edges, 1:2 each, carrying the bit taken on the falling edge to the rising one, which gives four streams at 400 MHz. c2 toggles on falling c4, half a c4 period after those streams change, and splits each 1:2 again into the word. Every latch is static (clocked inverter, inverter and clocked keeper). Because the pairs change one rx_timing delay after i falls, the first stage's edges at the divider delay after rising i fall near the middle of each pair at every corner: 563 to 606 ps of setup and 623 to 653 ps of hold on the bench.
+
+.. list-table:: Demux bench (benches/demux.py, 144 PRBS7 bits compared, pairs from sources through 500 ohm with 60 ps edges at the retime bench's delay, schematic)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - bit errors in 144
+     - 0
+     - 0
+     - 0
+   * - word setup and hold at rising clk200 (ps)
+     - 2519, 2387
+     - 2529, 2335
+     - 2508, 2424
+   * - pair setup and hold at the first stage (ps)
+     - 589, 639
+     - 563, 653
+     - 606, 623
+   * - pair change to word change, newest pair (ps)
+     - 2234
+     - 2361
+     - 2152
+   * - pair change to the rising clk200 edge that takes it, newest pair (ps)
+     - 4758
+     - 4896
+     - 4663
+   * - power (mW)
+     - 0.158
+     - 0.141
+     - 0.177
+   * - CPU (s)
+     - 142
+     - 140
+     - 145
+
+The dividers start from whatever state the operating point leaves; the ss bench was also run from three forced start states of the two dividers, with no errors and the same margins.
+
+Latency: the word taken on a rising edge of clk200 holds the four pairs whose last changed at rxd0 and rxd1 4.15 to 5.4 ns before that edge (4.66 ns ff to 4.90 ns ss), and the three before it, oldest first: q0 = rxd0 and q1 = rxd1 of the oldest pair, q6 = rxd0 and q7 = rxd1 of the newest. In periods of i, the newest pair's bits appear at q6 and q7 about 1.8 periods after they appear at rxd0 and rxd1, and the clk200 edge that takes the word comes 3.7 to 3.9 periods after.
+
+.. list-table:: First clock path bench (an ideal 8 mA clock current with 40 ps edges, 20 fF phase loads; since replaced)
    :header-rows: 1
 
    * - quantity
@@ -147,6 +274,14 @@ rx_retime samples qa and qb on the rising edge of i, through a copy of one rx_ti
 
 The divider starts from either state in the bench (both runs give the same spacings, with i shifted by one ck period). Driven by the project's clk_driver instead of the bench source, ck high times alternate between 310.5 ps and 316.5 ps at tt (314.5 ps and 320.5 ps at ss), which follows the driver's own quadrature, so int_a and int_b then differ by about 6 ps.
 
+The first ports table had ck rising on a positive spike. The receiver makes ck fall on a positive spike (rx_p above rx_n), and rise on a negative one: the preamplifier inverts, and the mirror-loaded pair that makes ck takes the latch's other side. The clock path bench takes that polarity and fails when ck follows a spike by less than 80 ps or more than 450 ps, which a swapped polarity would give.
+
+ckb fed nothing in the lane. clk_rx_amp now loads it inside the block with a copy of the spine's input stage, so ck and ckb see the same load in every bench and in the lane.
+
+The clock path bench (benches/clock.py) first drove the chain with an ideal 8 mA current with 40 ps edges and loaded the phases with 20 fF each. It now drives it from the project's clk_driver, fed with ck0 and ck90 through 100 ohm with 35 ps edges, through the coil model with a clamp at each port, and loads rx_timing with the lane's rx_slicer (preamplifier quiet) and rx_retime. Two things showed at once. The clock driver's reversals of one sign come alternately from a rising and a falling edge of ck0 (or ck90), and they alternate by 3.7 ps (tt) to 3.6 ps (ss) about the mean: i is then high 3.7 ps longer or shorter than a UI, whichever state the divider started in, and no receiver block can take that out. And with the slicer's real loads (int 3 to 5 fF, pre 9 to 15 fF) pre_a and pre_b end 9.6 ps (tt) and 12.2 ps (ss) after int_a and int_b rise, where the 20 fF loads gave 9.3 ps and 13.1 ps ahead; the precharge then holds the integrator for the first 10 ps of its aperture.
+
+The first clock path bench at -40 C failed its operating point: gmin and source stepping both gave up on the clamp diodes (1e12 ohm of rshunt was enough on typical transistors, not on slow ones). 1e10 ohm of rshunt on every node and a starting guess at the coil ports let it converge at every corner and extreme, and move no figure by more than 0.01 ps at tt.
+
 .. list-table:: Supply power at tt (clock path bench at code 64, retime bench)
    :header-rows: 1
 
@@ -165,6 +300,165 @@ The divider starts from either state in the bench (both runs give the same spaci
    * - rx_retime
      - 0.12
 
+i was high 649 ps and low 601 ps at tt (656 and 594 at ss), with a clean clock through 100 ohm and 35 ps edges. Each latch output rose through the two-high NMOS stack of the clocked inverter and fell through the PMOS stack, and i rose 24 ps sooner after its clock edge than it fell. i and q now each face a dummy output (iy, qy) across a cross-coupled inverter pair, so each output edge is driven by both latch nodes, one falling and one rising, and the latch NMOS are 0.415 um instead of 0.6 um. With the same clean clock i is high 625.5, 624.8 and 625.4 ps (tt, ss, ff) and q 625.5, 624.8 and 625.5 ps. The divider is 16 ps slower (ck to i 215 ps at tt). Weakening the NMOS alone (0.45 um) balanced i within 2 ps but left the apertures' spacing 7 to 10 ps off; stronger output PMOS then moved i by 15 ps and balanced it at tt only.
+
+rx_timing then made int_b start 3 to 6 ps less than one UI after int_a (the transmission gate of the i splitter passed i's fall faster than the inverter passed its rise), and end 1 ps short. The gate's NMOS is now 0.4 um (0.5) and the q splitter's PMOS 0.9 um (0.85): on the clean clock int_a to int_b is 625.5, 624.8 and 626.0 ps at the start and 624.7, 624.3 and 625.2 ps at the end of the aperture.
+
+On the clock path bench the clock driver's alternation comes on top (3.7 ps at tt, 4.1 ps at ss, 2.7 to 3.6 ps at ff), and its sign depends on the state the divider started in. The bench traces each aperture edge back through the divider to the line output edge behind it, takes the offset that the divider and rx_timing add, and puts it on the neighbouring clock interval as well, which is the spacing in the other start state; strobe_error_ps is the worst of both states. It is 4.3, 4.2 and 3.9 ps (tt, ss, ff), and i and q are high within 4.2, 4.1 and 4.0 ps of 625 ps. Before the trace the figure read 3.5 ps at tt in the state the run started in and 6.6 ps in the other.
+
+The A-to-B spacing of the StrongARM clocks (clk_a rising to clk_b rising) stays 2 to 5 ps shorter than q's high time in rx_timing, and with the driver's alternation it is 6.7, 9.1 and 1.7 ps off (tt, ss, ff). The StrongARMs only decide what the apertures held, so the row is on the apertures.
+
+.. list-table:: Clock path bench (benches/clock.py: clk_driver through the coil model and clamps, clk_rx_amp, spine with fifteen lanes' inputs, deskew_line at code 64, rx_div2, rx_timing, slicer pair and rx_retime; schematic)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - clock driver: alternation of same-sign reversals (ps)
+     - 3.7
+     - 3.6
+     - 3.6
+   * - i high, i low, q high (ps, 625 ideal)
+     - 629.2, 620.8, 622.4
+     - 629.1, 621.0, 621.4
+     - 622.5, 627.5, 629.0
+   * - aperture A to B, worst of both divider states (ps from 625)
+     - 4.3
+     - 4.2
+     - 3.9
+   * - aperture start and end offset of divider and rx_timing (ps)
+     - +0.6, -0.2
+     - -0.4, -0.2
+     - +1.1, +0.2
+   * - clk_a to clk_b, this state (ps from 625)
+     - 6.7
+     - 9.1
+     - 1.7
+   * - pre_a, pre_b ahead of int_a, int_b (ps)
+     - -9.6
+     - -12.1
+     - -7.2
+   * - ck high time at clk_rx_amp (ps)
+     - 312.9
+     - 315.6
+     - 313.2
+   * - coil reversal to int_a falling, code 64 (ps)
+     - 3752
+     - 5462
+     - 2619
+   * - receiver, spine, deskew line, divider and timing (ps)
+     - 222, 368, 2764, 399
+     - 315, 545, 4045, 557
+     - 171, 250, 1911, 289
+   * - power: clk_driver, clk_rx_amp with rx_bias, clk_spine (mW)
+     - 8.35, 2.17, 2.21
+     - 6.25, 1.66, 2.05
+     - 11.00, 2.89, 2.35
+   * - power: deskew_line, rx_div2, rx_timing (mW)
+     - 1.11, 0.19, 0.41
+     - 1.02, 0.16, 0.34
+     - 1.22, 0.20, 0.48
+   * - CPU (s)
+     - 52
+     - 42
+     - 52
+
+Drift of the clock path
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Clock path delay at deskew code 64, from the clock coil current's reversal to int_a falling (benches/clock.py, schematic; hand runs with the corner's models and the supply and temperature changed)
+   :header-rows: 1
+
+   * - transistors
+     - supply (V)
+     - temperature (C)
+     - path (ps)
+     - receiver (ps)
+     - spine (ps)
+     - deskew line (ps)
+   * - typical
+     - 1.20
+     - 27
+     - 3751
+     - 222
+     - 368
+     - 2764
+   * - typical
+     - 1.14
+     - 27
+     - 4187
+     - 243
+     - 408
+     - 3092
+   * - typical
+     - 1.26
+     - 27
+     - 3405
+     - 206
+     - 336
+     - 2501
+   * - typical
+     - 1.20
+     - -40
+     - 3689
+     - 217
+     - 359
+     - 2723
+   * - typical
+     - 1.20
+     - 105
+     - 3839
+     - 234
+     - 379
+     - 2817
+   * - typical
+     - 1.26
+     - -40
+     - 3315
+     - 200
+     - 324
+     - 2440
+   * - typical
+     - 1.14
+     - 105
+     - 4231
+     - 254
+     - 415
+     - 3112
+   * - slow
+     - 1.14
+     - 105
+     - 5462
+     - 315
+     - 545
+     - 4045
+   * - slow
+     - 1.26
+     - -40
+     - 4130
+     - 231
+     - 412
+     - 3068
+   * - fast
+     - 1.26
+     - -40
+     - 2619
+     - 171
+     - 250
+     - 1911
+   * - fast
+     - 1.14
+     - 105
+     - 3289
+     - 210
+     - 316
+     - 2401
+
+On typical transistors the path moves 6.5 ps per mV of supply at 27 C (4187 ps at 1.14 V, 3405 ps at 1.26 V) and 1.0 ps per degree at 1.2 V (3689 ps at -40 C, 3839 ps at 105 C; 0.9 ps per degree below 27 C and 1.1 above). From one supply and temperature extreme to the other it moves 916 ps (1.46 UI) on typical, 1332 ps (2.13 UI) on slow and 669 ps (1.07 UI) on fast transistors. The deskew line is three quarters of it. The margin of some 40 ps over the 0.30 UI row then allows about 6 mV of supply change on the clock path above the re-centring rate. The first lane's figures (2933, 3320 and 3736 ps) ended at the divider input; these end at int_a, through rx_div2 and rx_timing (about 400 ps at tt), and the line now carries the plate-hold devices (41 ps more at code 64 and tt).
+
+Away from the corners the clock driver's alternation grows: the aperture spacing is 4.8 ps off at 1.26 V and -40 C on typical transistors, 7.3 ps on slow transistors at 1.26 V and -40 C, and 11.2 ps on fast transistors at 1.14 V and 105 C, where the driver's reversals alternate by 10 ps.
+
 Lane
 ----
 
@@ -181,6 +475,63 @@ bit), which leaves the crosstalk (k = 0.03) unchanged to within 1%.
 The bit response of the transmitter was first fitted on a grid of 312 points a UI, 2 ps apart, and laid
 end to end, so each later UI of the response slid by 1 ps. Its test against a known pulse caught it; the
 grid now carries each point's own time.
+
+The first lane drove both neighbouring coils with other phases of the victim's own PRBS7 and took the
+comparison at whichever of the 127 shifts matched best, so a lane that sliced a neighbour, or its own
+data some bits late, passed. The neighbours now carry PRBS15 from two seeds, and the comparison takes
+only the shift that the lane's latency gives and one bit either side. The latency is built from the
+serialiser (bit k leaves d at start_ns + serial_latency_ns() + k UI), the driver (the middle of the
+fitted current pulse, 785 ps after the bit's start at d at tt), the aperture (it ends in the eye, 0.02 UI
+after the middle of the current at tt) and rx_retime (capture 1.5 UI after the slicer clock, hand-out on
+the next fall of ck 1 UI later, middle of the 2 UI valid window 1 UI after that, plus 0.31 UI of hand-out
+gates at tt): 3.8 UI to the middle of rxd0's window and 2.8 UI to rxd1's. The first compared pair sits
++0.08 UI from that latency at tt and -0.06 UI at ss (0.31 UI at tt with the gates left out), and the
+shift found is the expected one at both.
+
+The signal height was signed by the decisions' own best-matching phase of the pattern, so a lane that
+decided a bit wrongly could still show a positive height. Each held value is now signed by the bit sent
+whose current's middle lies nearest the end of its aperture, so a wrong decision shows as a negative
+height.
+
+rxd was sampled one UI after each rising edge of i, which at ss fell 28 to 36 ps after rxd changed. The
+bench now finds the phase of rxd's changes against i (a circular mean over the period of i) and samples
+one UI later, in the middle of the 2 UI valid window. The changes lie within 24 ps of their mean at tt
+and 40 ps at ss, and rxd is sampled 346 ps (tt) and 501 ps (ss) after i rises.
+
+The probe current of the transmit pulse run is negative for a 1, since it flows from the coil back into
+the driver. The middle of the pulse is taken on its larger lobe of either sign. The neighbour currents
+built from it carry their PRBS15 with that sign; for data unrelated to the victim's the sign does not
+matter.
+
+The lane cost 4 to 7 CPU s a bit. A profile of 22 ns slices of the tt lane deck (rates over 10 to 18 ns,
+where data flows) put 87% of the analysis time in the device loads: 929 PSP103 transistors (transmit 356,
+clock receive 370 of which the deskew line 209, data receive 174, bench loads 30), about 6 ms a Newton
+iteration on a quiet machine and 8 to 11 ms with eight runs on eight cores. The number of steps was set
+by the 5 ps cap and by breakpoints, not by a block: 79% of the lane's steps sit at the cap, and taking
+out the deskew line or the whole data receive path left 174 time points a bit unchanged. Each corner of a
+PWL source is a breakpoint, after which ngspice restarts at a tenth of the step; the two neighbour PWLs
+cost 18% of the time points (174 against 142 a bit without them). Written as the same corners in a B
+source, which sets no breakpoints, they cost 8% (155). Smoothing those corners through 10 ps of RC gained
+nothing more. The bench clocks and parallel data from tx_sources set about 5.5 more breakpoints a UI.
+Written as the same corners in B sources (equal to the pulse and PWL sources within 1e-6 V on a 1 ps
+grid), they brought a lane slice to 139 time points a bit, but in the transmit pulse run the coil current
+left that of the plain sources from 14 ns on (a different bit in the stream of 24), the fitted pulse fell
+from 11.9 mA to 6.3 mA, and the lanes run with them made 10 errors at tt and 36 at ss. The cause was not
+found, so the bench sources stay pulse and PWL sources. Larger caps were rejected more often: 6 ps gave
+170 time points a bit (371 rejected steps in 8 ns, against 84 at 5 ps) and 10 ps gave 179 (556), so the
+cap stays at 5 ps. Saving only the 17 vectors the bench reads changed nothing measurable.
+
+The receive clock runs regularly from the first edge of i (5.63 ns at tt), and every held value was
+correctly signed from bit 0 on, so the warm-up is now one pair (2 bits) instead of 32 and the run stops
+1.5 UI after the last compared bit leaves rxd1, instead of 6 ns after the last bit sent. With 144
+compared bits the lane sends 152 bits in 104 ns, against 176 bits in 118 ns. The transmit pulse run steps
+at the lane's 5 ps instead of 1 ps and stops 1.5 ns after its last bit (32 CPU s at tt and at ss, against
+about 300); its fit reproduces the run's current within 0.16 mA rms (11.9 mA peak).
+
+The lane at tt now costs 700 CPU s for 152 bits in 104 ns (4.6 s a bit sent; 23785 time points, 88400
+Newton iterations) and the pulse run 32 s, 12 CPU minutes a corner against about 26 before (1277 s and
+about 300 s). These runs shared eight cores with seven other simulations, which raised the cost of an
+iteration from about 6 ms to 8 ms; on a quiet machine the same iterations take about 9 CPU minutes.
 
 Transmitter
 -----------
@@ -430,3 +781,101 @@ With binary widths the larger banks moved the threshold more per unit, and the s
 With the coupled-inductor stand-in the preamplifier was open to 10 GHz and the held signal was 73 mV at ss. On the project's channel model the port rang near 8 GHz, the preamplifier clipped the first lobe and the integrator pair ran out of tail current on it, while the later lobes of opposite sign were integrated in full. The held signal fell to 29 mV at ss for an isolated bit and 16 mV for a 1 0 0 1 pattern. The 184 ohm damping and the 80 fF output capacitor bring it to 97 mV at ss.
 
 A first strongarm bench forced the previous decision with a 40 mV step 0.44 ns before the trial edge, through 2 kohm and 100 fF. The step had not settled, and it read as 9 mV of hysteresis. The step now comes at 0.55 ns through 500 ohm.
+
+Model
+-----
+
+The model is a statistical eye in sikir/eye.py, fed by block runs at the corner in sikir/model.py (doc/model.rst gives its equations, inputs and figures).
+
+The first front-end run put all four preamplifier copies on full rx_slicer loads, with six isolated bits, over 18.75 ns at a 2 ps step cap. It took 256 CPU s at tt. The copies that only need a load now carry two rx_integrators (the StrongARMs sit behind the integrator and do not load the preamplifier), the victim sends one isolated 1 and one 0, the integrator levels alternate between A and B, and the step cap is 5 ps. The run is 8.9 ns and about 50 CPU s.
+
+The first victim source drove the fitted pulse into tx_p. The fitted pulse is i(vprobe) of the transmit bench, the current into tx_n, and it is negative for a 1, so the model's 1 was the driver's 0 and the rising lobe came out negative. The source now drives the fitted current into tx_n, as the driver does. The lane's neighbour sources keep the other orientation, which only inverts the neighbours' data.
+
+The first trim run searched 18 StrongARMs over +-90 mV with nine bisections of 2.6 ns each and took 312 CPU s at tt. A clock of 625 ps period to halve each trial left the StrongARM only 312 ps of reset, and every threshold came out at the forced previous decision, +-40 mV, which is what dp and dn still held. With 590 ps of reset tt looked right, but at ss the code-0 threshold still moved 25 mV with the previous decision. The trim run now clocks the StrongARMs as clk_a does in the lane (312.5 ps high in 1250 ps), each code searches its own bracket around 2.2 mV a code, and there are eight bisections of 1.8 ns.
+
+Building trim codes from the measured bit weights (codes 1, 2, 4, 8, 16) overshot the carries: at tt the weights summed to 37.5 mV at code 15 against 34.4 mV at code 16, a transfer that falls back, because the banks compress. Codes between the measured ones are now interpolated, and codes 15 and -15 are measured so that the largest carry is in the table.
+
+The first clock-path run carried lanes at five codes (0, 32, 64, 96, 127) and took 239 CPU s at tt. The five line delays lay within 2 ps of straight lines through codes 0, 64 and 127, so three lanes are kept.
+
+The clock-path run at 1.26 V and -40 C on typical transistors found no operating point (gmin and source stepping failed in the coil clamps), while the same deck converged at the corner's own conditions. rx_div2 has no reset and its latch loop is bistable. An initial condition on the divider's loop, as the clock path bench sets it, lets every run converge.
+
+The clk_driver delay from the ck90 edge to the coil current's zero crossing is 325 ps at tt, longer than half a UI, and the transmit driver's current reaches half its peak about 500 ps after the edge that opens its window. The model therefore measures its phase origin on the driver's own pulse (half a UI before the current's half-height point) and the aperture from the clock current's own reversal, rather than from the clock edges.
+
+The clock-path run at ss found no operating point at 1.26 V and -40 C even with the divider's nodeset, and options that raised the iteration limits broke the run at 27 C that had converged. When the operating point fails, the run now starts the clock path from rest (uic) and lets the five clock periods before the stop run it in, which the last-edge measurement does not mind.
+
+The first front-end runs gave a victim response with lobes of both signs 600 ps apart and a post-cursor of 50 mV at tt. The transmit pulse of that run (sikir/transmit.py at a 5 ps step cap) came from a transmitter whose coil current followed the pattern only for the first eleven bits, so the fit spread the bit over three UIs at half its height (-6.3 mA against -11.9 mA). The model now refuses a pulse whose opposite lobe exceeds 15 % of its peak. The transmit pulse run was repaired meanwhile (-11.9 mA, opposite lobe 8 %), and the committed tables come from it.
+
+The victim copy's integrators first had no StrongARMs behind them, so their held values were 33 % larger than eq. 1 with the slicer's own transfer (82 mV at tt). With the slicer pair on the victim copy the difference is 24 mV in 421 mV at ff: the static transfer over-compresses a 100 ps lobe by about 6 %.
+
+Logic
+-----
+
+The logic is two tops, sikir_tx and sikir_rx, with a training engine per receive lane and one
+sequencer that asks software, through STATUS, for the transmit mode each step needs. The logic bench
+(``python3 -m sikir.logic``) runs both tops in Verilator with a lane model per lane that computes
+every decision from the model tables with 2 mV rms of seeded noise, and checks the codes found
+against the eye computed from the same tables without noise. Until the model's tables were
+committed it ran on synthetic tables (``python3 -m sikir.logic --synthetic DIR``: BPM pulses
+integrated over half a UI, an eye 0.456 UI wide, code steps of 14, 22 and 8.5 ps, trim LSB about
+2 mV).
+
+The receive and retimer clocks are treated as mesochronous. The retimer's 100 MHz clock must run at
+the forwarded word rate, because the link has no idle words to drop or insert, so the FIFO is a
+Gray-pointer FIFO of eight words that starts at half full and flags a slip. A retimer clock of
+another frequency would need rate matching at a higher layer.
+
+The first bench read every lane as not in traffic and its code as far off centre. The reads fell in
+re-centring windows, where the deskew output carries the probe code and the lane is not in its
+traffic state. LANE_STATUS now reports the lane's tracking code and an in-traffic bit that holds
+through windows, and the bench reads those.
+
+The first PRBS15 check after training counted 130 to 270 errors in 32k bits on every lane. They were
+the words sent before the transmitter changed mode, counted as soon as the checker was seeded. Check
+mode now counts only after four error-free words in a row, and the bench then reads 0 errors.
+
+A lane stuck at zero from reset never reached the sweep: both trim searches saw no step and flagged
+the end of the range, so the sweep's zero-seed and ones test went unexercised. The stuck case now
+holds one lane at zero from reset (trim range flags) and another from the sweep on (sweep failure).
+
+With the lane and sequencer time-outs equal, the sequencer's fired first, stopped every lane and left
+no lane's step time-out bit set. In lane steps the sequencer now allows twice TIMEOUT as a backstop,
+so a lane that overruns says so itself.
+
+Training prefers the eye with room on both sides, so at tt, where 128 codes hold 2.9 UI, drawn lanes
+trained between codes 41 and 84, and at ff, where the range holds 1.7 UI, between 28 and 99. The drift
+case runs the clock path from its fast to its slow delay and back, so lanes near the low end jump up
+one UI of codes on the way out and lanes near the high end jump down on the way back. A code step may
+slip the lane's divider by a bit in that case (one step in 16, drawn), and the window re-aligns.
+
+The bench costs 55 to 70 CPU s, of which Verilator's C++ build is 45 to 50 s (with -O1 and
+``--unroll-count 4``; with -O0 the build took 36 s but each case ran ten times slower). Icarus runs the
+same bench too, at about 24 s for the three-lane reference training alone, so pytest checks the
+eye choice on a Python mirror of the RTL's selection (``sikir.logic.choose_eye``) instead of the RTL.
+
+On the committed model tables the first drift run at ff lost payload on half the lanes. At ff the
+line steps 7.0 ps, so 128 codes hold 888 ps, less than one UI plus an eye (906 ps), and the clock
+path moves 672 ps between its fast and slow delays (96 codes). The jump rule asked for both edges of
+the eye to stay in range after a jump, which never held, so lanes ran into code 0. With only the new
+code required in range, a lane near code 23 jumped to 113 and straight back every window, because
+each end triggered the opposite jump. A lane now jumps only toward the end it has been stepping to,
+and a probe beyond the range sits at the end code. Even then lanes with their low edge below code 0
+never jumped: the edge and the margin were compared as unsigned 9-bit values, so an edge of -1 read
+as 511. The comparisons are signed now, and the ff drift case passes.
+
+A lane beside the clock coil read a whole closed stretch of codes as an inverted eye at ff. The clock
+coil's offset there reaches 50 mV, the slicer then decides all ones, and a constant stream errs on
+every bit in the self-synchronising checker just as an inverted one does, which made the spacing 23
+codes against 41. An inverted code must now also hold 3/8 to 5/8 ones.
+
+The model tables show two limits for the circuit owners. Beside the clock coil the fixed offset
+reaches 26 mV at tt and 50 mV at ff, against trim ranges of +49/-50 mV and +57/-57 mV, so those two
+lanes have as little as 7 mV of trim left at ff for their own offset (the bench draws smaller offsets
+there). At tt that offset changes by about 0.5 mV/ps at the trained phase, so one code of re-centring
+(11.4 ps) moves their residual offset by about 5 mV, and the re-trim is made only at training. The
+bench checks the residual right after training, and the codes and payload after drift.
+
+On the committed model tables the reference lane (lane 4 of sixteen with no drawn skew or offset,
+with noise) trains to deskew 71, trims 0 and 0 at tt (edges 58 and 84, spacing 26), deskew 80,
+trims 1 and 1 at ss (edges 72 and 88, spacing 16) and deskew 51, trims 0 and 0 at ff (edges 28 and
+75, spacing 44), each the centre of the noiseless eye that ``sikir.logic.choose_eye`` picks from the
+same table.

@@ -39,11 +39,11 @@ and with Gaussian random jitter of sigma_j rms on the aperture, averaged over ph
 
 The timing margin is the width of the widest run of phases where both integrators are under the target rate (integrator B's aperture sits ab_skew_ps more than a UI after A's):
 
-(7) margin = |{phi : BER_j(phi) < 1e-12 and BER_j(phi + ab_skew) < 1e-12}| / UI, taken over the widest contiguous run.
+(7) margin = length of {phi : BER_j(phi) < 1e-12 and BER_j(phi + ab_skew) < 1e-12} / UI, taken over the widest contiguous run.
 
 The eye height is the smallest correctly signed held value with the worst data on every cursor, the definition of the lane's signal_mv:
 
-(8) H(phi) = c_0(phi) - sum over k of |c_k(phi)| - sum over both neighbours and k of |a_k(phi)|.
+(8) H(phi) = c_0(phi) - sum over k of abs(c_k(phi)) - sum over both neighbours and k of abs(a_k(phi)).
 
 A lane with drawn skew s and clock-path drift d at deskew code c has the aperture phase
 
