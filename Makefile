@@ -6,7 +6,7 @@ CONFIG := signoff/sikir.toml
 ENV := $(filter $(VENV)/bin/python,$(PYTHON))
 
 .PHONY: all lane model model-tables logic logic-reset logic-reference plots check tables channel \
-	driver deskew deskew-step clock clock-drift retime demux sim signoff lock clean
+	driver deskew deskew-step clock clock-drift retime demux xtalk offset sim signoff lock clean
 
 all: check
 
@@ -74,6 +74,13 @@ retime: $(ENV)
 
 demux: $(ENV)
 	$(PYTHON) benches/demux.py --corner $(CORNER)
+
+xtalk: $(ENV)
+	$(PYTHON) benches/xtalk.py --corner ss
+
+# the twenty mismatch samples at tt, one after the other
+offset: $(ENV)
+	for seed in $$(seq 1 20); do $(PYTHON) benches/offset.py --seed $$seed || exit 1; done
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -867,7 +867,7 @@ coil's offset there reaches 50 mV, the slicer then decides all ones, and a const
 every bit in the self-synchronising checker just as an inverted one does, which made the spacing 23
 codes against 41. An inverted code must now also hold 3/8 to 5/8 ones.
 
-The model tables show two limits for the circuit owners. Beside the clock coil the fixed offset
+The model tables show two limits of the circuits. Beside the clock coil the fixed offset
 reaches 26 mV at tt and 50 mV at ff, against trim ranges of +49/-50 mV and +57/-57 mV, so those two
 lanes have as little as 7 mV of trim left at ff for their own offset (the bench draws smaller offsets
 there). At tt that offset changes by about 0.5 mV/ps at the trained phase, so one code of re-centring
@@ -879,3 +879,136 @@ with noise) trains to deskew 71, trims 0 and 0 at tt (edges 58 and 84, spacing 2
 trims 1 and 1 at ss (edges 72 and 88, spacing 16) and deskew 51, trims 0 and 0 at ff (edges 28 and
 75, spacing 44), each the centre of the noiseless eye that ``sikir.logic.choose_eye`` picks from the
 same table.
+
+Crosstalk and offset benches
+----------------------------
+
+The crosstalk bench (benches/xtalk.py) runs the victim lane's transmitter (ser_tree and tx_driver from
+bench sources through 100 ohm) through the coils, clamps, rx_bias, rx_preamp and rx_slicer, with the
+apertures made by rx_timing from rx_div2, which a 1.6 GHz bench clock drives through 100 ohm with 35 ps
+edges. A short quiet run of 24 bits comes first. Its coil current gives the fitted bit response for the
+neighbours, and integrating its preamplifier output over half-UI windows gives the eye in aperture phase,
+whose centre sets the clock delay for the three runs that follow: quiet neighbours (500 ohm across each
+neighbour coil, as the lane terminates the clock lane's neighbours), both neighbours driven by the fitted
+current with unrelated PRBS15 data, and the real clk_driver on one neighbour coil with the other toggling.
+Every held value is taken at its StrongARM's clock edge and compared with the bit sent whose coil current
+rose last, at most one UI before that edge, so a wrong or inverted decision shows as a negative height.
+tx_driver's enable is low for the first 7.3 UI, which gives the idle held value that a trim at the trained
+phase cancels.
+
+.. list-table:: Crosstalk bench at ss (schematic, signoff sim, 48 bits a case, 43 decisions compared in each, none wrong; 271 CPU s)
+   :header-rows: 1
+
+   * - case
+     - smallest held signal (mV)
+     - against the idle level (mV)
+     - loss (%)
+     - idle held value (mV)
+   * - quiet neighbours
+     - 173.0
+     - 173.6
+     -
+     - 0.6
+   * - both neighbours toggling
+     - 160.9
+     - 161.5
+     - 7.0
+     - 0.5
+   * - clock coil and one neighbour
+     - 156.9
+     - 165.7
+     - 9.3
+     - 11.9
+
+The bench prints the smallest held signal as signal_mv and its loss as loss_pct, and the figures against
+the idle level as signal_trimmed_mv and loss_trimmed_pct. The clock coil puts a held offset of fixed
+sign of 11.9 mV into its neighbour's apertures at the trained phase, 7% of the signal; the trim at that
+phase removes it, and the loss of that case then falls from 9.3% to 4.6%. The eye in aperture phase runs
+from 225 ps before the coil current's rise to 85 ps after it at ss, and the apertures sit at its centre,
+69 ps before the rise. At the crossing of slow transistors and -40 C the held signal is 176.9 mV and the
+loss 9.8% (clock idle offset 16.8 mV).
+
+The first crosstalk runs used the lane's 5 ps step cap and took 640 CPU s at ss on a loaded machine.
+A 10 ps cap held the quiet signal within 0.1% (173.7 mV against 173.8 mV) at two thirds of the CPU, so
+the bench uses 10 ps; the whole bench then took 271 CPU s at ss.
+
+The offset bench (benches/offset.py) runs one mismatch sample at tt: the idle receive coil (its
+transmit port and both neighbours across 500 ohm), clamps, rx_bias, rx_preamp, rx_slicer, rx_div2 and
+rx_timing. In one ngspice run, so that the sample keeps its mismatch, it steps each StrongARM's trim code
+from +31 down to -31 with two decisions a code, takes the last code with 10% ones or fewer and the first
+with 90% or more, sets the trim midway, and then steps a differential test current across the receive
+port up and down through +-9 mV at the StrongARM input in 1.5 mV steps. The threshold is the mean of the
+two flips, referred to the idle held value, so the residual contains the preamplifier, integrator and
+StrongARM mismatch together.
+
+.. list-table:: Offset bench, 20 mismatch samples at tt (hand runs, seeds 1 to 20, schematic)
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - largest residual, either StrongARM (mV)
+     - 4.67 (sample 1, B); every other sample under 1.8
+   * - residual over the 40 StrongARMs, rms (mV)
+     - 1.16
+   * - idle held value before trim, rms and largest (mV)
+     - 27.2, -63.0
+   * - trim codes chosen
+     - -31 to +26
+   * - searches that reached the end of the range
+     - 1 (sample 1, B, at -31)
+   * - threshold shift with the previous decision (mV)
+     - -1.7 to +1.6
+   * - CPU a sample (s)
+     - 76 to 151, mean 115, on a machine shared by six workers
+
+Samples 1 to 13 and 15 to 20 ran on the bench before the reset described below, sample 14 and a repeat
+of sample 1 on the final one; the repeat gave 4.57 mV against 4.67 mV.
+
+The first offset bench stepped codes 30 ps before a clock edge, which fell 156 ps into an integration.
+Switching the larger trim banks kicked the held value by up to 10 mV, and sample 2 took trim -9 where
+-1 was right, with no flip inside the ramp. The second stepped both codes 250 ps after a StrongARM clock,
+and a decision still regenerating near its threshold was flipped by its own code step. Now each code
+steps in the middle of its own StrongARM's precharge (A's at B's clock and B's at A's), after a 4 ns
+run that finds the delay through rx_div2 and rx_timing and moves the bench clock to put the strobes on
+the grid. With one decision a code the first decision after the sign change (+0 to -1) still came out
+wrong in sample 7, because the idle trim bank rises through a 0.5 um PMOS, and the search set trim +2
+where +6 was right (residual 8.1 mV). Two decisions a code make such a code read 50%, which the 10% and
+90% rule passes over. In sample 14 the divider then started in the other state after the clock was
+moved, because ngspice began the second operating point from the end of the first run, and the strobes
+missed the grid by a whole UI. The clock delay is now a parameter, moved with alterparam and a reset, so
+both runs start from the same guess; the bench checks that the idle held value is the same before and
+after (within 1 mV), which also shows that the sample keeps its mismatch.
+
+Before trim the idle held value spreads far more than planned: 27 mV rms over the 20 samples
+(preamplifier output offset about 6.5 mV rms, times about 4 in the integrator, plus the integrator pair's
+own 5u/0.13u devices), against the 16 mV of the plan. The largest, -63.0 mV on StrongARM B of sample 1,
+is beyond what trim -31 cancels, so the search reaches the end of the range and flags the slicer, though
+the residual there is still 4.7 mV. With a trim range of about +-65 mV at tt, one slicer in about 40 is
+flagged at tt.
+
+The vmax warnings
+-----------------
+
+The lane's logs carry r3_cmc warnings "V(i1,c) voltage is greater than specified by vmax" on the rppd
+resistors of rx_preamp, rx_bias, tx_driver and clk_driver. The kit's rppd card sets no vmax, so the
+model's default of 9.9e9 V applies, and the warning means that a Newton iterate put nearly 10 GV across a
+resistor and its body terminal. Every one of them is printed while ngspice searches for the lane's
+operating point (the plain Newton attempt and then gmin stepping), before "Initial Transient Solution",
+in all nine lane logs that carry them, and none during the transient. The xtalk and offset decks find
+their operating point at once and print none. The real voltages stay within the supply (at most 1.26 V
+from resistor to body), so nothing is wrong with the resistors. The warnings go away with an operating
+point that converges directly, which is the lane's own business (a .nodeset on its latches, or the
+deskew line's floating plates held at start-up).
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run by hand at four crossings the specification's ranges allow (ss at
+1.14 V and -40 C, ff at 1.14 V and 105 C, ff with wcs passives, ss with bcs passives); doc/crossed_corners.rst
+has the table. The driver, serialiser, receive front end, crosstalk bench and the passive crossings of the
+clock path and deskew line pass. Three things miss. The StrongARM at ss and -40 C takes 332 ps to decide
+5 mV against its previous decision, over the 312.5 ps hold, and then keeps its previous decision on small
+inputs (10.8 mV apparent hysteresis), which costs offset calibration margin at the cold end; it was left
+unchanged, because a change now would void the lane and offset runs. The clock path's A to B strobe
+spacing is 11.6 and 11.2 ps from a UI at ss cold and ff hot at 1.14 V, against 5 ps. The deskew bench at
+24 codes loses its operating point at some codes at ss and -40 C.

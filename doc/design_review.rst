@@ -22,18 +22,18 @@ First review
        bits, which is zero on repeated data.
      - blocks the lane
      - Half-UI aperture from the divided forwarded pulse clock, transmit current on in the second half of the UI.
-     - lane bench at tt (PRBS7 holds runs of up to seven equal bits); model test comes with the model
+     - lane bench at every corner (PRBS7 holds runs of up to seven equal bits); ``tests/test_eye.py`` (full-UI windows cancel on repeated bits)
    * - R1
      - A checker that must lock at the reset deskew code locks in under half the lanes and loses lock during
        the sweep.
      - blocks the lane
      - Lock-free sweep with a reseeded checker at every code, word alignment after the final code.
-     - comes with the logic (pending ``logic``)
+     - logic bench case train at tt, ss and ff (sixteen lanes with skews over a whole UI, every lane trained and carrying payload)
    * - R2
      - Codes handed to the transistor lane from a model lane with drawn skew put the aperture in the transition.
      - blocks the lane
      - Hand off the reference lane with no drawn skew or offset and print which lane and codes were used.
-     - lane bench prints its codes; hand-off test comes with the logic
+     - ``sikir.logic.train_reference`` (reference lane 4, no drawn skew or offset); the lane bench prints the lane and codes; ``tests/test_logic.py``
    * - R3
      - A top code sized for 10 mA at tt gives about 7.4 mA at ss.
      - loses peak_current_slow
@@ -48,27 +48,27 @@ First review
      - The clock coil's crosstalk into its two neighbours is trimmed at the wrong phase.
      - loses offset and crosstalk rows on two lanes
      - Repeat the trim at the trained phase; bench those lanes with the clock coil as an aggressor.
-     - comes with the xtalk bench and the logic (pending)
+     - logic bench (lanes 7 and 8 beside the clock coil, residual checked after the re-trim at the trained phase); xtalk bench case with the clock coil as one aggressor
    * - R6
      - Live data satisfies the offset search on a retrain.
      - loses offset_residual
      - Accept only a 10% to 90% step, flag link-not-idle, register-level idle on both dies (driver enable).
-     - row ``driver_idle``; logic case comes with the logic
+     - row ``driver_idle``; logic bench cases not_idle (data on during the search: status, retry) and offset (beyond the trim range: flagged)
    * - R7
      - Crosstalk loss is about 14.6% with an undamped victim transmit tank.
      - loses crosstalk_loss_slow
      - rppd damping across each transmit coil.
-     - damping in ``tx_driver``; xtalk bench at ss is pending
+     - damping in ``tx_driver``; xtalk bench at ss (row crosstalk_loss_slow)
    * - R8
      - The rule 0.5 UI minus skew does not close by its own arithmetic.
      - minor
      - Margin from the integrated-response window, less jitter and duty error.
-     - comes with the model (pending ``model``)
+     - ``tests/test_eye.py`` (margin of known cursors at 1x and 2x, jitter, swapped sign); model bench row margin_slow
    * - R9
      - The signal formula has no integrator gain, and the preamplifier clips.
      - minor
      - gm/C and the clip level stated, integrator sized from the clipped output.
-     - integrator sized from the clipped preamplifier output (gm/C 7.9 per ns at tt, 5.7 at ss); lane bench ``signal_mv`` at tt; xtalk bench at ss is pending
+     - integrator sized from the clipped preamplifier output (gm/C 7.9 per ns at tt, 5.7 at ss); the model measures the integrator's rate against its input on the real block; xtalk bench row signal_slow; eye_agreement
    * - R10
      - The phase sweep and the flow are the longest runs, and faults aimed at lane rows triple them.
      - minor
@@ -78,7 +78,7 @@ First review
      - The margin scan's signed offset wraps the trim code.
      - minor
      - Saturate, mark clipped rows, store the applied code.
-     - comes with the logic (pending ``logic``)
+     - not built yet: the margin scan stays pending (``margin-scan``); its registers are reserved
 
 Second review
 -------------
@@ -104,22 +104,197 @@ Second review
      - loses the lane after drift
      - Phase tracking or drift-triggered retraining, preferring the eye at low codes, with a run trained at
        one extreme and operated at the other.
-     - not built yet (pending ``drift-tracking``)
+     - logic bench drift case at tt, ss and ff (see L2 and A1 below)
    * - S3
      - PRBS7 has no word boundary, so word alignment on it accepts a stream cut one bit late.
      - corrupts payload
      - A framed alignment word with a unique boundary after the deskew sweep; known payload words checked
        at every starting offset.
-     - not built yet (pending ``logic-word-framing``)
+     - logic bench case train (every starting word offset 0 to 15 with known payload words)
    * - S4
      - A self-synchronising PRBS7 checker accepts a stream of zeros as error-free.
      - false eye in training and margin scan
      - Count a phase as failing when the seed is all zeros or the window lacks the ones PRBS7 must hold.
        The lane bench's own comparison already counts a zero stream as errors (tested).
-     - ``tests/test_measure.py``; logic case pending ``logic-zero-stream``
+     - ``tests/test_measure.py``; logic bench case stuck (a lane at zero from reset and one from the sweep on, both fail); the large-offset scan case comes with the margin scan
    * - S5
      - The 10%-to-90% trim step cannot occur between neighbouring codes with 2 mV rms noise and a 3 mV LSB.
      - calibration fails on silicon
      - Set the trim midway between the last code at 10% or fewer and the first at 90% or more, allowing codes
        between; apply 2 mV rms noise to idle decisions in the logic bench.
-     - not built yet (pending ``logic-trim-noise``)
+     - logic bench (2 mV rms of seeded noise on every decision, idle ones included; residual within 2 LSB + 1 mV after training)
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed by reading every block netlist and bench and the lane's waveforms
+at tt, ss and ff, with three extra clock-path runs at the supply and temperature extremes. The plan's
+changes after it were reviewed again (A1 to A5). Findings that the repairs turned up are listed beside
+the one that led to them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - L1
+     - rx_retime took qa and qb on one delayed edge of i, so qb had 220 ps after a decision that comes up to
+       290 ps after clk_b at ss, and in the ss lane rxd1 was the OR of integrator B's last two decisions.
+     - blocks prbs7_corners at ss
+     - Each bit is taken half a period after its own StrongARM clock (qa on the rising and qb on the falling
+       edge of a local copy of i), 757 ps (ss) to 834 ps (ff) after the decision, and both are handed out
+       together.
+     - retime bench at every corner (rows retime_setup, retime_errors, retime_bits); fault
+       ``retime_clock_phase``; ``tests/test_retime.py``; the lane at ss
+   * - L2
+     - The clock path's CMOS delay (coil reversal to int_a, code 64) moves 916 ps on typical transistors
+       between the supply and temperature extremes, 6.5 ps per mV at 27 C and 1.0 ps per degree at 1.2 V.
+     - the lane fails after a supply change of a few mV above the re-centring rate
+     - Re-centring windows in the logic that probe the stored edges, step one code and jump one UI of codes
+       near either end; the sensitivity is measured for the model and the README.
+     - logic bench drift case at tt, ss and ff; ``make clock-drift`` (clock bench at eleven supply and
+       temperature points, design notes); model path_delay_ps
+   * - L3
+     - i was high 649 ps and low 601 ps at tt, so the integrators' apertures sat up to 31 ps from one UI.
+     - loses about 0.05 UI
+     - Cross-coupled pairs against dummy outputs in rx_div2, narrower latch NMOS, two splitter devices in
+       rx_timing resized: i and q within 0.5 ps of 625 ps on a clean clock.
+     - clock bench row clock_strobe_spacing (at most 5 ps, both divider start states), every corner
+   * - L3a
+     - The clock driver's reversals of one sign alternate by 3.6 to 4.1 ps (a rising against a falling ck0
+       edge), 10 ps on fast transistors at 1.14 V and 105 C.
+     - takes most of the 5 ps strobe budget; 11 ps off-corner
+     - Not fixed yet: the reversal after either edge of ck0 and ck90 should match within 1 ps.
+     - clock bench figure driver_alternation_ps; crossed corners table
+   * - L4
+     - A one-code step in a running deskew line swallowed 2 to 4 edges at every carry at ss and slipped the
+       divider; off bottom plates floated.
+     - blocks re-centring and the margin scan
+     - Bits interleaved along the line so that a carry switches neighbouring nodes both ways, a minimum PMOS
+       from each plate to its node, controls switching over 0.5 ns; the logic re-aligns after every step.
+     - step bench at ss (rows deskew_step_swallowed, deskew_step_extra, deskew_step_slips); logic bench
+       drift case with drawn divider slips
+   * - L4a
+     - The plate-hold devices load every node: the range at ff is 886 ps, 20 ps short of one UI and an eye.
+     - the 350 ps row holds; less room near the ends at ff
+     - Not fixed: the logic jumps only toward the end it is stepping to, which tracks the ff drift case.
+     - deskew bench range_ps at ff; logic bench drift case at ff
+   * - L5
+     - The neighbours carried shifts of the victim's own PRBS7 and any shift was accepted; the height was
+       signed by the decisions; rxd was sampled 28 to 36 ps after its change at ss.
+     - a broken lane can pass
+     - PRBS15 on the neighbours, only the shift that the latency gives (one bit either side), held values
+       signed by the bits sent, rxd sampled in the middle of its measured window, and the figures taken at
+       the demultiplexed word.
+     - ``tests/test_lane.py`` (a neighbour's sequence, a wrong latency, a late lane, words out of order or
+       a word late all fail)
+   * - L6
+     - Block benches used stand-ins: an ideal clock current and 20 fF phase loads on the clock path, ideal
+       sources into rx_retime; clk_rx_amp's ckb was open in the lane.
+     - figures not the lane's
+     - The clock bench runs from clk_driver through the coils to the slicer pair and rx_retime; the retime
+       bench from the real slicer pair, divider and timing block; ckb is loaded inside clk_rx_amp.
+     - clock and retime benches at every corner
+   * - L6a
+     - On the slicer's real loads pre_a and pre_b end 7 to 12 ps after int_a and int_b rise.
+     - the precharge holds the first 10 ps of each aperture
+     - Not fixed yet: faster precharge outputs in rx_timing.
+     - clock bench figure pre_lead_ps
+   * - L7
+     - The rx_front bench held 142 mV at tt from an ideal current, the lane 245 mV from the real driver.
+     - the model would not match
+     - The model's victim and neighbour currents are the real driver's fitted bit response at the corner,
+       and the clock coil's current is the real clk_driver's.
+     - lane row eye_agreement at every corner
+   * - L8
+     - The lane cost 4 to 7 CPU s a bit and its pulse run 5 CPU minutes; the deskew bench 8 to 12 CPU
+       minutes a corner.
+     - CI passes 30 minutes
+     - Lane profiled by block (device evaluation 87%, the step at its 5 ps cap 79% of the time); neighbour
+       currents without breakpoints, a 2-bit warm-up, a stop at the last word, the pulse run at the lane's
+       step. The deskew bench measures each code on its first edges from its operating point.
+     - lane figure cpu_s_per_bit; CI wall and CPU time in the README
+   * - L9
+     - PRBS15 is the bitwise inverse of the O.150 pattern.
+     - minor
+     - Each polynomial and polarity is stated in the register table.
+     - logic bench pattern check against ``sikir.prbs``
+   * - L10
+     - The coil values match a test pair one metal stack apart; stacked dies would give k of 0.2 to 0.35.
+     - the specification fixes k = 0.62
+     - k stays 0.62; the model's margin against k goes on the datasheet.
+     - comes with the datasheet (pending ``margin-scan``)
+   * - N1
+     - ``make lane`` rewrote a committed plot; the README lacked prerequisites and the requirements were not
+       pinned.
+     - a hand run changes a committed file
+     - Hand runs write into build/, ``make plots`` renews the committed plots, requirements pinned, the
+       README lists what the machine needs.
+     - by hand
+   * - A1
+     - Lowest-code training with one-code steps cannot follow heating.
+     - the link fails after warm-up
+     - Training prefers the eye with room both ways, and a window jumps one UI of codes near an end.
+     - logic bench drift case (lanes trained near both ends, jumps both ways)
+   * - A2
+     - Probes a few codes either side cannot see an eye 15 to 38 codes wide.
+     - loses margin
+     - The eye's two edges are stored at training and probed, moved with the code.
+     - logic bench drift case (every code within a fifth of the eye width of its centre)
+   * - A3
+     - A drift case at the 2^16-word period needs 5e8 noisy decisions.
+     - CI passes 30 minutes
+     - The period is a register, 2^9 in the bench, with a timer case of the 2^16 count.
+     - logic bench case timer
+   * - A4
+     - Committed model tables are never held against the circuits.
+     - a stale model passes
+     - The model bench rebuilds the tables at each corner and prints their distance from the committed ones.
+     - rows model_tables_centre and model_tables_error at every corner; ``tests/test_model.py``
+   * - A5
+     - A slicer row repeating offset_residual is blind to layout asymmetry; the supply sensitivity was taken
+       with supply and temperature moved together.
+     - minor
+     - The drawn slicer's row is its decision time; the sensitivity is measured at 1.14 and 1.26 V at 27 C.
+     - the drawn slicer's configuration (pending); ``make clock-drift``
+   * - X1
+     - Before trim the idle held value spreads 27 mV rms over 20 mismatch samples at tt, not the planned
+       16 mV; StrongARM B of sample 1 holds -63.0 mV, which trim -31 does not cancel, so the search flags
+       that slicer.
+     - a calibration that flags one slicer in about 40 at tt
+     - None yet: the residual there is 4.7 mV and the row holds (largest of the 20 samples). Either the integrator pair (5u/0.13u,
+       4.8 mV rms threshold mismatch a device, times gm/C T of about 2.5) grows, or the trim range does.
+       Project row offset_trim_in_range (offset.flagged at most 0), pending.
+     - offset bench (figures flagged, idle_a_mv, idle_b_mv)
+   * - X2
+     - A trim code that changes sign leaves the idle bank rising through a 0.5 um PMOS for most of a
+       period, and the next decision of that StrongARM can come out wrong (sample 7: held +18 mV decided 0).
+     - minor: one decision after a sign change
+     - None in the circuit; the logic's 10% and 90% rule over many decisions passes over it, as the
+       offset bench does with two decisions a code.
+     - offset bench, sample 7 of the hand runs (residual 1.5 mV with two decisions a code, 8.1 mV with one)
+   * - X3
+     - At ss, 1.14 V and -40 C the StrongARM takes 332 ps to decide 5 mV against its previous decision,
+       over the 312.5 ps hold, and keeps its previous decision on small inputs (10.8 mV apparent
+       hysteresis in the trim bisection).
+     - loses offset calibration margin at the cold slow end; data decisions (100 mV and more) take 267 ps
+     - None yet: changing the StrongARM now would void the lane and offset runs, and resizing the tail, the
+       input pair or either cross-coupled pair moved the time by at most 10 ps (323 to 333 ps); a change of
+       topology or input common mode is needed; listed as pending ``strongarm-cold``.
+     - doc/crossed_corners.rst, strongarm bench at ss_cold (hand run)
+   * - X4
+     - At the crossings ss_cold and ff_hot_low the clock path's A to B strobe spacing is 11.6 and 11.2 ps
+       from a UI, over the project's 5 ps.
+     - loses about 0.01 UI of margin at those crossings
+     - Not fixed: the clock driver's alternation (L3a) grows there; listed as pending ``clock-strobe-crossed``.
+     - doc/crossed_corners.rst, clock bench at code 64 (hand runs)
+   * - X5
+     - The deskew bench at 24 codes at ss, 1.14 V and -40 C loses the operating point at some codes
+       ("timestep too small") and finds no output edge.
+     - deskew range and step unverified at the cold slow end
+     - Not fixed; listed as pending ``deskew-cold`` (the run at 24 codes fails from code 63 down).
+     - doc/crossed_corners.rst
