@@ -1,10 +1,36 @@
 Deskew line delay against code, both clock edges
 * A 1.6 GHz clock (35 ps edges, 100 ohm source) drives the line, which is loaded
-* by a divider. The code steps down from 127 to 0. Delays are taken on the third
-* input edge, after the floating bottom plates of the off units have settled, and
-* each output edge is searched for within half a period of the delay found at
-* the previous code. Crossings are found with vector arithmetic rather than
-* meas, so that the log carries no figures other than the three below.
+* by a divider. The code steps down from 127 to 0, each code from its own
+* operating point. Delays are taken on the third input edge, so that the edge
+* follows two others at the same code as in a running line (at ss the second
+* edge is still up to 2.4 ps off), and each output edge is searched for within
+* half a period of the delay found at the previous code. Each code stops 70 ps
+* after its falling output edge is due at the previous code's delay, and runs
+* again 1 ns longer if an edge is missing. Crossings are found with vector
+* arithmetic rather than meas, so that the log carries no figures other than the
+* three below.
+
+* KLU, and a starting guess for the line: without either, each operating point
+* fell back on gmin and source stepping, and the sparse solver then took twice
+* the time for every transient point
+.option klu
+.nodeset v(xline.n1)={vdd} v(xline.n2)=0 v(xline.n3)={vdd} v(xline.n4)=0
+.nodeset v(xline.n5)={vdd} v(xline.n6)=0 v(xline.n7)={vdd} v(xline.n8)=0
+.nodeset v(xline.n9)={vdd} v(xline.n10)=0 v(xline.n11)={vdd} v(xline.n12)=0
+.nodeset v(xline.n13)={vdd} v(xline.n14)=0 v(xline.n15)={vdd} v(xline.n16)=0
+.nodeset v(xline.n17)={vdd} v(xline.n18)=0 v(xline.n19)={vdd} v(xline.n20)=0
+.nodeset v(xline.n21)={vdd} v(xline.n22)=0 v(xline.n23)={vdd} v(xline.n24)=0
+.nodeset v(xline.n25)={vdd} v(xline.n26)=0 v(xline.n27)={vdd} v(xline.n28)=0
+.nodeset v(xline.n29)={vdd} v(xline.n30)=0 v(xline.n31)={vdd} v(xline.n32)=0
+.nodeset v(xline.n33)={vdd} v(xline.n34)=0 v(xline.n35)={vdd} v(xline.n36)=0
+.nodeset v(xline.n37)={vdd} v(xline.n38)=0 v(xline.n39)={vdd} v(xline.n40)=0
+.nodeset v(xline.n41)={vdd} v(xline.n42)=0 v(xline.n43)={vdd} v(xline.n44)=0
+.nodeset v(xline.n45)={vdd} v(xline.n46)=0 v(xline.n47)={vdd} v(xline.n48)=0
+.nodeset v(xline.n49)={vdd} v(xline.n50)=0 v(xline.n51)={vdd} v(xline.n52)=0
+.nodeset v(xline.n53)={vdd} v(xline.n54)=0 v(xline.n55)={vdd} v(xline.n56)=0
+.nodeset v(xline.n57)={vdd} v(xline.n58)=0 v(xline.n59)={vdd} v(xline.n60)=0
+.nodeset v(xline.n61)={vdd} v(xline.n62)=0 v(xline.n63)={vdd} v(xline.n64)=0
+.nodeset v(xline.n65)={vdd} v(out)=0
 
 vsup vdd 0 {vdd}
 vclk src 0 pulse(0 {vdd} 100p 35p 35p 277.5p 625p)
@@ -79,38 +105,46 @@ while idx ge 0
     let weight = 2 * weight
     let bit = bit + 1
   end
-  let tstop = 1.9e-9 + $refr
-  tran 10p $&tstop
-
-  let vi = v(in)
-  let vo = v(out)
-  let np = length(vi)
-  let last = np - 1
-  let prev = np - 2
-  let ta = time[0,$&prev]
-  let tb = time[1,$&last]
-  let lo = vi[0,$&prev]
-  let hi = vi[1,$&last]
-  let tc = ta + (half - lo) * (tb - ta) / (hi - lo + 1e-12)
-  let up = (lo lt half) * (hi ge half) * (ta gt 1.2e-9)
-  let inrise = vecmin(up * tc + (1 - up))
-  let up = (lo ge half) * (hi lt half) * (ta gt 1.5e-9)
-  let infall = vecmin(up * tc + (1 - up))
-  let lo = vo[0,$&prev]
-  let hi = vo[1,$&last]
-  let tc = ta + (half - lo) * (tb - ta) / (hi - lo + 1e-12)
-  let up = (lo lt half) * (hi ge half) * (ta gt (inrise + $refr - 312.5e-12))
-  let outrise = vecmin(up * tc + (1 - up))
-  let up = (lo ge half) * (hi lt half) * (ta gt (infall + $reff - 312.5e-12))
-  let outfall = vecmin(up * tc + (1 - up))
-  let delr = outrise - inrise
-  let delf = outfall - infall
-  set refr = "$&delr"
-  set reff = "$&delf"
-  setplot const
-  let dr[idx] = $refr
-  let df[idx] = $reff
-  destroy all
+  let tstop = 1.75e-9 + $reff
+  let tries = 0
+  while tries lt 2
+    tran 10p $&tstop
+    let vi = v(in)
+    let vo = v(out)
+    let np = length(vi)
+    let last = np - 1
+    let prev = np - 2
+    let ta = time[0,$&prev]
+    let tb = time[1,$&last]
+    let lo = vi[0,$&prev]
+    let hi = vi[1,$&last]
+    let tc = ta + (half - lo) * (tb - ta) / (hi - lo + 1e-12)
+    let up = (lo lt half) * (hi ge half) * (ta gt 1.2e-9)
+    let inrise = vecmin(up * tc + (1 - up))
+    let up = (lo ge half) * (hi lt half) * (ta gt 1.5e-9)
+    let infall = vecmin(up * tc + (1 - up))
+    let lo = vo[0,$&prev]
+    let hi = vo[1,$&last]
+    let tc = ta + (half - lo) * (tb - ta) / (hi - lo + 1e-12)
+    let up = (lo lt half) * (hi ge half) * (ta gt (inrise + $refr - 312.5e-12))
+    let outrise = vecmin(up * tc + (1 - up))
+    let up = (lo ge half) * (hi lt half) * (ta gt (infall + $reff - 312.5e-12))
+    let outfall = vecmin(up * tc + (1 - up))
+    let delr = outrise - inrise
+    let delf = outfall - infall
+    set newr = "$&delr"
+    set newf = "$&delf"
+    setplot const
+    destroy all
+    let tries = tries + 1 + (($newr lt 1e-7) * ($newf lt 1e-7))
+    let tstop = tstop + 1e-9
+  end
+  let dr[idx] = $newr
+  let df[idx] = $newf
+  if (dr[idx] lt 1e-7) * (df[idx] lt 1e-7)
+    set refr = "$newr"
+    set reff = "$newf"
+  end
   let idx = idx - 1
 end
 

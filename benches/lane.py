@@ -29,8 +29,8 @@ TRIM_A = 0
 TRIM_B = 0
 DRIVE_CODE = 3
 
-# Run length: one whole PRBS7 period and a margin, after the first pair
-COMPARE_BITS = 144
+# Run length: sixteen lane words, one whole PRBS7 period, after the first pair
+COMPARE_BITS = 128
 WARM_BITS = 2
 SPARE_BITS = 4
 

@@ -364,6 +364,46 @@ The A-to-B spacing of the StrongARM clocks (clk_a rising to clk_b rising) stays 
      - 42
      - 52
 
+The deskew bench took 817 and 852 CPU s at tt and ss on a lightly loaded machine (998 to 1498 s under a heavier load). Half of that was the solver. Each code's operating point failed on the direct Newton iteration, on dynamic gmin stepping and on true gmin stepping, and came out of source stepping. Each transient point then cost about twice as much, apparently from the pivot order that the sparse solver chose on that ill-conditioned matrix and kept. Either KLU or a starting guess for the line's nodes (alternately vdd and 0 from the input, low at rest) alone removed it: the first eight codes at ss took 38 to 43 CPU s with either or both, against 85 s with neither. The bench now sets both (`.option klu` and `.nodeset` on n1 to n65 and out); the operating point converges at once. Each code also stops 70 ps after its falling output edge is due at the previous code's delay, where it ran 200 ps or more past it, and runs again 1 ns longer if an edge is missing.
+
+Three other changes were measured and not kept. The first and second input edges do not agree with the third at ss: the first rising edge is 24.2 ps slower and the first falling edge 13.2 ps faster at code 127, and the second is still 2.4 ps (rising) and 1.2 ps (falling) off, since a two-unit node does not finish its swing within half a period at ss. At tt the second edge agrees within 0.24 ps (rising) and 0.32 ps (falling), the first within 2.3 ps and 0.4 ps. A looser time-step cap moves the delays at ss by 11.8 ps (20 ps cap) and 59 ps (40 ps cap) at codes 127 to 120; trtol 1 or 2 changes nothing, as the transient steps are set by the cap alone. Saving only in and out gained 3%.
+
+.. list-table:: Deskew bench before and after (benches/deskew.sp, 128 codes, both edges, third input edge, schematic)
+   :header-rows: 1
+
+   * - corner
+     - largest step (ps)
+     - range (ps)
+     - delay at code 0 (ps)
+     - worst delay change at any code, rise / fall (ps)
+     - CPU before (s)
+     - CPU after (s)
+   * - tt
+     - 14.52 (14.52)
+     - 1444.67 (1444.67)
+     - 2060.41 (2060.41)
+     - 0.01 / 0.01
+     - 817
+     - 426
+   * - ss
+     - 22.87 (22.86)
+     - 2293.92 (2293.92)
+     - 2923.78 (2923.78)
+     - 0.02 / 0.01
+     - 852
+     - 537
+   * - ff
+     - 8.74 (8.7)
+     - 885.93 (886)
+     - 1481.53 (1482)
+     - not run
+     - 818 (load about 9)
+     - 476 (load 5)
+
+Figures in brackets are the previous bench's. The old bench (with one echo line a code added) ran at tt and ss together, and the new one twenty minutes later under a similar load; every code's rising and falling delay was compared. The CPU times vary by up to a factor of two with the machine's load: a second run of the new bench at ss took 803 s beside the ff run, and codes 127 to 120 at ss took 118 s (old) against 84 s (new) side by side at 05:53, where they had taken 85 s against 38 s side by side at 05:25. The saving is a factor of 1.4 to 2.2; the bench still takes 7 to 13 CPU minutes a corner, above the 6 that were wanted, and no exact change was found that would take it there: the time step is fixed by the cap, and the third edge by the slow corner.
+
+A run with the stop 400 ps too early (codes 127 to 124, ff) missed every falling edge on the first try and found it on the second. The ff row was not compared code by code with the old bench (no per-code run of the old bench at ff); its three figures agree with the old bench's.
+
 Drift of the clock path
 ~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -216,7 +216,9 @@ the one that led to them.
      - CI passes 30 minutes
      - Lane profiled by block (device evaluation 87%, the step at its 5 ps cap 79% of the time); neighbour
        currents without breakpoints, a 2-bit warm-up, a stop at the last word, the pulse run at the lane's
-       step. The deskew bench measures each code on its first edges from its operating point.
+       step. The deskew bench starts each code from a node guess and KLU, where source stepping had left
+       a slow pivot order, and stops each code just after its output edge (1.4 to 2.2 times cheaper, same
+       delays within 0.02 ps); measuring on the first or second input edge was off by up to 24 ps at ss.
      - lane figure cpu_s_per_bit; CI wall and CPU time in the README
    * - L9
      - PRBS15 is the bitwise inverse of the O.150 pattern.
