@@ -5,68 +5,124 @@ forwarded clock cross from a switch core die to the retimer die stacked on it th
 coils. Each lane sends bi-phase modulated (BPM) current pulses through a clock-gated H-bridge and receives
 them with a preamplifier and two interleaved integrators, each sampled by a trimmed StrongARM. The
 forwarded 1.6 GHz pulse clock is rebuilt, deskewed per lane and divided into the 800 MHz I and Q phases
-that set the half-UI integration aperture.
+that set the half-UI integration aperture. The logic (sikir_tx on the core die, sikir_rx on the
+retimer die) calibrates each StrongARM's offset, trains each lane's deskew code on a lock-free sweep,
+aligns words to a framed word and re-centres the lanes while they carry traffic.
 
 ```
- core die (transmit)                               retimer die (receive)
+ core die (transmit)                                  retimer die (receive)
 
- 8 x 200 Mb/s  +----------+ d,db +-----------+     +---------+   +-----------+  +---------+
- ------------->| ser_tree |----->| tx_driver |==)(=| clamps  |-->| rx_preamp |->|rx_slicer|--+
-               | 8:4 4:2  |      | H-bridge  | coil| rx_bias |   +-----------+  | 2 x int |  |
-               | 2:1 hs   |      +-----------+ pair+---------+                  | 2 x SA  |  |
-               +----------+           ^ ck0,ck90                                +---------+  |
-                    ^ 200/400/800 MHz |                     int/pre/clk a,b ^      qa,qb |   v
-                    |            +------------+              +-----------+  |      +-----------+
-  bench clocks -----+----------->| clk_driver |==)(=clamps==>| clk_rx_amp|  |      | rx_retime |--> d0,d1
-                                 +------------+  clock coil  +-----------+  |      +-----------+
-                                                                   |        |            ^ i
-                                                             +-----------+  |            |
-                                                             | clk_spine |--+-> deskew_line -> rx_div2 -> rx_timing
-                                                             +-----------+      (per lane)     (i, q)
+ +----------+ d7..d0  +----------+ d,db +-----------+      +---------+  +-----------+  +-----------+ qa,qb +-----------+
+ | sikir_tx |-------->| ser_tree |----->| tx_driver |==)(==| clamps, |->| rx_preamp |->| rx_slicer |------>| rx_retime |
+ | PRBS,    | 200 MHz | 8:4 4:2  |      | H-bridge  | coil | rx_bias |  +-----------+  | 2 x int   |       +-----------+
+ | 16:8     |-------->| 2:1 hs   |      +-----------+ pair +---------+                 | 2 x SA    |             | rxd0, rxd1
+ +----------+ en,code +----------+            ^ ck0, ck90                               +-----------+             v
+                           ^                  |                                           ^ int, pre, clk   +-----------+
+ transmit clocks ----------+------------------+                                           |                 | rx_demux  |
+ (200/400/800 MHz, I, Q)                      |                                     +-----------+   i, q  | 2:8       |
+                                      +------------+                 +------------+ | rx_timing |<-----+  +-----------+
+                                      | clk_driver |==)(==clamps====>| clk_rx_amp | +-----------+      |        | word
+                                      +------------+  clock coil     +------------+                    |        v
+                                                                           |        +-------------+  +---------+  +----------+
+                                                                     +-----------+  | deskew_line |->| rx_div2 |  | sikir_rx |
+                                                                     | clk_spine |->| per lane    |  +---------+  | training |
+                                                                     +-----------+  +-------------+               +----------+
+                                                                                          ^ deskew code, trims        |
+                                                                                          +---------------------------+
 ```
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire loads; no block is drawn
-yet. They come from one `signoff run signoff/sikir.toml` inside `.ci/run` on a clean clone (SIGNOFF OPEN,
-every failure on the pending list); the bench that printed each figure is named in the last column.
+Every figure below is from the schematic (junction areas and estimated wire loads; no block is drawn
+yet) or, where marked, from the statistical eye model. They come from one `signoff run
+signoff/sikir.toml` inside `.ci/run` on a clean clone of commit f121038 (SIGNOFF FAIL only on the row
+clock_strobe_spacing at ss, since put on the pending list; every other failure was already on it). The
+bench that printed each figure is in the last column. A cell in **bold** misses its limit.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both neighbours toggling | 0 | 56 | 0 | 0 (tt alone, and every corner) | lane |
-| bits compared | 152 | 154 | 152 | at least 127 | lane |
-| energy per bit, top code, with 1/16 of the clock path | 9.45 pJ | 7.45 pJ | 11.83 pJ | at most 19 pJ at tt | lane |
-| smallest correctly signed signal at the StrongARM input | 245 mV | -163 mV | 297 mV | at least 60 mV at ss (xtalk bench, not built) | lane |
-| peak coil current, top code | 11.88 mA | 9.39 mA | 14.52 mA | at least 8 mA at ss | driver |
+| PRBS7 bit errors in the lane words, both neighbours toggling | 0 | 0 | 0 | 0 | lane |
+| bits compared (whole PRBS7 period) | 128 | 128 | 128 | at least 127 | lane |
+| codes found by the logic on the corner's model (deskew, trim A, trim B) | 71, 0, 0 | 80, 1, 1 | 51, 0, 0 | | lane |
+| energy per bit, top code, with 1/16 of the clock path | 9.60 pJ | 7.61 pJ | 11.93 pJ | at most 19 pJ at tt | lane |
+| smallest held signal at the StrongARM input, signed by the bit sent | 261 mV | 156 mV | 405 mV | | lane |
+| model eye height at the same code (model) | 221 mV | 135 mV | 339 mV | | lane |
+| model against transistor eye height | 15.4% | 13.2% | 16.4% | at most 20% | lane |
+| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter (model) | 0.422 UI | 0.411 UI | 0.437 UI | at least 0.30 UI at ss (0.40 stretch) | model |
+| held signal with aggressors, worst of both neighbours and clock coil | | 157 mV | | at least 60 mV at ss | xtalk |
+| loss of that signal from crosstalk | | 9.3% | | at most 15% at ss | xtalk |
+| residual offset after the trim search, worst of 20 mismatch samples | 4.57 mV | | | at most 8 mV | offset |
+| trim searches that reach the end of the range, 20 samples | **1** | | | 0 (project row) | offset |
+| largest deskew step | 14.5 ps | 22.9 ps | 8.7 ps | at most 25 ps | deskew |
+| deskew range | 1445 ps | 2294 ps | 886 ps | at least 350 ps | deskew |
+| peak coil current, top code | | 9.39 mA | | at least 8 mA at ss | driver |
 | coil current with the driver enable low, clocks running | 1.22 uA | 1.03 uA | 1.21 uA | at most 10 uA (project row) | driver |
-| largest deskew step | 13.8 ps | 22.0 ps | 8.7 ps | at most 25 ps | deskew |
-| deskew range | 1503 ps | 2379 ps | 929 ps | at least 350 ps | deskew |
+| integrator A-to-B aperture spacing from one UI, both divider states | 4.31 ps | **5.11 ps** | 4.04 ps | at most 5 ps (project row) | clock |
+| clock edges lost or added, divider slips, over 30 one-code steps | | 0, 0, 0 | | 0 (project rows) | deskew_step |
+| StrongARM decision to its capture in rx_retime | 802 ps | 755 ps | 833 ps | at least 312 ps (project row) | retime |
+| rx_demux bit errors in 144, word setup and hold at clk200 | 0, 2519, 2387 ps | 0, 2529, 2335 ps | 0, 2508, 2424 ps | 0, 1000 ps (project rows) | demux |
+| model tables rebuilt against the committed ones (centre, trim, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model |
+| logic bench failed checks (16 lanes on the tables of every corner, 11 cases) | 0 | | | 0 | logic |
+| outputs unknown after reset in Icarus | 0 | | | 0 | logic_reset |
 | coil pair transimpedance at 800 MHz | 10.69 ohm | | | (datasheet) | channel |
 
-The lane sends 176 bits of PRBS7 through the serialiser tree, driver, clamps, coils, preamplifier, slicer
-pair and retimer, with both neighbouring transmit coils carrying the driver's own fitted bit response
-with other PRBS7 data, and compares the bits after a 32-bit warm-up with those sent. Its codes are fixed
-in `benches/lane.py` (deskew 70, trims 0, drive code 3) and were found at tt. At ss the same deskew code
-puts the aperture outside the eye, so the ss errors stand on the pending list until the logic trains
-each corner's codes on the model. A run of 152 bits proves no low error rate, and ngspice's devices are
-silent in transient.
+The lane bench builds the corner's model tables from its own block runs, lets the logic train a
+reference lane with no drawn skew or offset on them in Verilator, and runs the whole transistor lane
+on those codes: serialiser tree, driver, clamps, coils, preamplifier, slicer pair, retimer and rx_demux,
+with the clock from clk_driver through its own coil pair, clk_rx_amp, the spine, the deskew line, the
+divider and the timing block. Both neighbouring coils carry the driver's own fitted bit response with
+PRBS15 data unrelated to the victim's, and the bits are compared at the 200 MHz word against those sent,
+at the shift that the lane's latency gives and one bit either side. A run of 128 bits proves no low
+error rate, and ngspice's devices are silent in transient; the model's rate is an estimate with 2 mV rms
+of noise and 4 ps rms of jitter. The held signal is signed by the bit sent, so a wrong decision would
+show as a negative height. The model's eye height is the worst case over all data and is lower than any
+one run of 128 bits.
 
-The eye at the StrongARM inputs at tt (`doc/plots/eye_tt.png`) is from a hand run of the same bench,
-`benches/lane.py --corner tt --plot`, with the same netlists and figures as the table. The channel loss
-(`doc/plots/channel_loss.png`) is from `make channel`.
+The clock path from the clock coil's current to the aperture moves with supply and temperature, which
+the logic's re-centring windows follow (typical transistors, code 64, clock bench by hand through
+`make clock-drift`, schematic):
 
-`.ci/run` took 892 s of wall time (15 min, 60 CPU minutes) on an 8-core machine, measured by the
-script itself from its start to the printing of the pending list; the three lane runs, about 12 to
-15 minutes each on one core, set it.
+| clock path delay | 1.14 V | 1.20 V | 1.26 V |
+|---|---|---|---|
+| -40 C | | 3689 ps | 3315 ps |
+| 27 C | 4187 ps | 3752 ps | 3405 ps |
+| 105 C | 4231 ps | 3839 ps | |
+
+That is 6.5 ps per mV of supply at 27 C and 1.0 ps per degree at 1.2 V, so the clock path's supply must
+stay within about 6 mV of its value at training faster than the re-centring rate.
+
+The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from hand
+runs of `benches/lane.py --corner C --doc-plot` (`make plots`) with the circuits of commit f121038 and
+144 compared bits, which gave the same errors, codes and heights as the table. The bathtubs
+(`doc/plots/bathtub_*.png`, model) are from `make model-tables`, the training trace
+(`doc/plots/training_tt.png`) from `python3 -m sikir.logic --plot` on the committed tt tables, and the
+channel loss (`doc/plots/channel_loss.png`) from `make channel`.
+
+`.ci/run` took 2409 s of wall time (40 min) and 235 CPU minutes on an 8-core machine, measured by the
+script itself; both are over the 30 minutes and 150 CPU minutes that CI must keep (see
+`signoff/pending`, item ci-time). The lane transient cost 8.4 to 9.5 CPU s a bit sent there (1213 to
+1372 CPU s for 144 bits, eight runs on eight cores), and 6.1 to 7.4 s a bit in hand runs on a less
+loaded machine. The offset run (20 samples, 37 CPU minutes) and the three lanes (about 27 CPU minutes
+each with their block runs) set most of it, and the four faults run one after another at the end
+(453 s).
 
 ## Set-up
 
-The machine needs ngspice, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` and the `signoff`
-command, which is the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`.
+The machine needs:
 
-Run the main job, the whole transistor lane at typical with its eye plot (the first call makes a Python
-environment in `.venv` from `requirements.txt`):
+| tool | use |
+|---|---|
+| Python 3.11 or later with `venv` | benches, model and tests; `make` builds `.venv` from the pinned `requirements.txt` |
+| ngspice 45 with OSDI | every circuit bench |
+| the IHP SG13G2 kit under `PDK_ROOT`, with its compiled models (`libs.tech/ngspice/osdi`) | device models |
+| Verilator 5 and Icarus Verilog | the logic bench and the reset test |
+| `signoff` | the project's sign-off tool (installed on the project's machines as `/usr/local/bin/signoff`) |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
+failure is on the list in `signoff/pending`.
+
+Run the main job, the whole transistor lane at typical on the codes that the logic trains on the model,
+with its eye plot in `build/lane/tt/` (about 25 CPU minutes):
 
     make lane
 
@@ -76,3 +132,26 @@ Pass the tests:
 
 CI (`.ci/run`) installs the same environment, runs `make check`, then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
+
+| target | what it runs |
+|---|---|
+| `make lane CORNER=ss` | the lane at one corner: model tables from block runs, logic training, transistor lane |
+| `make model CORNER=ss` | the statistical eye and its bathtub in `build/` |
+| `make logic`, `make logic-reset` | the logic bench on the committed model tables, the reset test |
+| `make model-tables` | renews the committed `tables/model_*.json` and bathtubs after a circuit change |
+| `make plots` | renews the committed eye plots and the training trace |
+| `make clock-drift` | the clock path at eleven supply and temperature points, into `build/clock_drift/` |
+| `make offset` | the twenty mismatch samples of the offset bench by hand |
+| `make driver`, `deskew`, `deskew-step`, `clock`, `retime`, `demux`, `xtalk`, `channel` | one block bench |
+| `make sim BENCH=xtalk CORNER=ss` | one bench of the configuration through `signoff sim` |
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/design_notes.rst` | each block, the failures met on the way and their fixes |
+| `doc/design_review.rst` | the review findings with the run or test that covers each |
+| `doc/model.rst` | the statistical eye's equations, inputs and figures |
+| `doc/logic.rst`, `doc/registers.rst` | training, re-centring, ports and the register table |
+| `doc/crossed_corners.rst` | block benches at the crossings of the specification's ranges |
+| `tables/README.md` | the device tables that the circuits are sized from |
