@@ -98,8 +98,9 @@ runs of `benches/lane.py --corner C --doc-plot` (`make plots`) with the circuits
 (`doc/plots/training_tt.png`) from `python3 -m sikir.logic --plot` on the committed tt tables, and the
 channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
-`.ci/run` took 2409 s of wall time (40 min) and 235 CPU minutes on an 8-core machine, measured by the
-script itself; both are over the 30 minutes and 150 CPU minutes that CI must keep (see
+`.ci/run` took 2409 s of wall time (40 min) and 235 CPU minutes on an 8-core machine on commit f121038,
+and 2129 s (35 min) and 212 CPU minutes on commit 1438032 (SIGNOFF OPEN, the same figures), measured by
+the script itself; both are over the 30 minutes and 150 CPU minutes that CI must keep (see
 `signoff/pending`, item ci-time). The lane transient cost 8.4 to 9.5 CPU s a bit sent there (1213 to
 1372 CPU s for 144 bits, eight runs on eight cores), and 6.1 to 7.4 s a bit in hand runs on a less
 loaded machine. The offset run (20 samples, 37 CPU minutes) and the three lanes (about 27 CPU minutes
