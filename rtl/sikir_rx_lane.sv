@@ -163,61 +163,64 @@ module sikir_rx_lane (
     logic [15:0] ones_total;
     logic        seed_good;
 
-    // trim search
+    // trim search, even bits for A and odd bits for B
     logic signed [5:0] search_code;
-    logic [11:0] ones_a;
-    logic [11:0] ones_b;
-    logic        have_low_a, have_high_a, have_low_b, have_high_b;
-    logic signed [5:0] first_low_a, last_low_a, first_high_a, last_high_a;
-    logic signed [5:0] first_low_b, last_low_b, first_high_b, last_high_b;
-    logic [5:0]  mids_a, mids_b;
-    logic signed [5:0] result_a, result_b;
     logic [11:0] decisions;
+    logic        timed_out;
+    logic        command_taken;
+    logic        trim_start, trim_stop, trim_new_code, trim_count, trim_last_word, trim_finish;
+    logic [1:0][4:0] slicer_ones;
+    logic [1:0][5:0] slicer_result;
+    logic [1:0]  slicer_not_idle;
+    logic [1:0]  slicer_range;
 
     assign decisions = {1'b0, cal_words, 3'b000};
 
-    function automatic logic is_low(input logic [11:0] ones, input logic [11:0] total);
-        return {4'd0, ones} * 16'd10 <= {4'd0, total};
-    endfunction
+    assign timed_out = busy && step_timer >= timeout;
+    assign command_taken = command_strobe && !timed_out;
+    assign trim_start = command_taken && command == COMMAND_CAL;
 
-    function automatic logic is_high(input logic [11:0] ones, input logic [11:0] total);
-        return {4'd0, ones} * 16'd10 >= {4'd0, total} * 16'd9;
-    endfunction
+    // a search or a stop clears the flags
+    always_comb
+        case (command)
+            COMMAND_SWEEP, COMMAND_ALIGN, COMMAND_START, COMMAND_CHECK: trim_stop = 1'b0;
+            default: trim_stop = command_taken;
+        endcase
 
-    function automatic logic is_mid(input logic [11:0] ones, input logic [11:0] total);
-        return {2'd0, ones, 2'd0} >= {4'd0, total} && {2'd0, ones, 2'd0} <= {4'd0, total} * 16'd3;
-    endfunction
+    assign trim_new_code = !timed_out && !command_strobe && raw_valid && state == CAL_SETTLE
+                           && settle_count + 8'd1 >= cal_settle;
+    assign trim_count = !timed_out && !command_strobe && raw_valid && state == CAL_COUNT;
+    assign trim_last_word = count_words + 8'd1 >= cal_words;
+    assign trim_finish = !timed_out && !command_strobe && raw_valid && state == CAL_END;
 
-    // midway between the last code of one class and the first of the other
-    function automatic logic [7:0] midway(input logic signed [5:0] below, input logic signed [5:0] above,
-                                          input logic [5:0] mids, input logic [5:0] mid_limit_value,
-                                          input logic [5:0] gap_limit_value);
-        logic signed [6:0] sum;
-        logic signed [6:0] gap;
-        sum = 7'(below) + 7'(above);
-        gap = 7'(above) - 7'(below);
-        // bit 7 not idle, bit 6 found, bits 5:0 code
-        return {mids >= mid_limit_value || gap > 7'(gap_limit_value), 1'b1, 6'(sum >>> 1)};
-    endfunction
+    genvar slicer;
+    generate
+        for (slicer = 0; slicer < 2; slicer = slicer + 1) begin : search
+            assign slicer_ones[slicer] = ones16(raw_word & (16'h5555 << slicer));
 
-    logic [7:0] outcome_a, outcome_b;
+            sikir_trim_search trim_search (
+                .clock(clock),
+                .reset_n(reset_n),
+                .start(trim_start),
+                .stop(trim_stop),
+                .new_code(trim_new_code),
+                .count(trim_count),
+                .last_word(trim_last_word),
+                .finish(trim_finish),
+                .word_ones(slicer_ones[slicer]),
+                .code(search_code),
+                .decisions(decisions),
+                .mid_limit(mid_limit),
+                .gap_limit(gap_limit),
+                .result(slicer_result[slicer]),
+                .not_idle(slicer_not_idle[slicer]),
+                .range(slicer_range[slicer])
+            );
+        end
+    endgenerate
 
-    always_comb begin
-        outcome_a = '0;
-        outcome_b = '0;
-        if (have_low_a && have_high_a && last_low_a < first_high_a)
-            outcome_a = midway(last_low_a, first_high_a, mids_a, mid_limit, gap_limit);
-        else if (have_low_a && have_high_a && last_high_a < first_low_a)
-            outcome_a = midway(last_high_a, first_low_a, mids_a, mid_limit, gap_limit);
-        else if (mids_a >= mid_limit)
-            outcome_a = 8'b10000000;
-        if (have_low_b && have_high_b && last_low_b < first_high_b)
-            outcome_b = midway(last_low_b, first_high_b, mids_b, mid_limit, gap_limit);
-        else if (have_low_b && have_high_b && last_high_b < first_low_b)
-            outcome_b = midway(last_high_b, first_low_b, mids_b, mid_limit, gap_limit);
-        else if (mids_b >= mid_limit)
-            outcome_b = 8'b10000000;
-    end
+    assign not_idle = |slicer_not_idle;
+    assign {range_b, range_a} = slicer_range;
 
     // sweep maps and scan
     logic [127:0] pass_map;
@@ -287,8 +290,8 @@ module sikir_rx_lane (
         return value < 0 ? {1'b1, 5'(-value)} : {1'b0, value[4:0]};
     endfunction
 
-    assign trim_a = sign_magnitude(state == CAL_SETTLE || state == CAL_COUNT ? search_code : result_a);
-    assign trim_b = sign_magnitude(state == CAL_SETTLE || state == CAL_COUNT ? search_code : result_b);
+    assign trim_a = sign_magnitude(state == CAL_SETTLE || state == CAL_COUNT ? search_code : slicer_result[0]);
+    assign trim_b = sign_magnitude(state == CAL_SETTLE || state == CAL_COUNT ? search_code : slicer_result[1]);
 
     assign busy = state != IDLE && state != RUN && state != CHECK;
     assign running = state == RUN;
@@ -322,18 +325,6 @@ module sikir_rx_lane (
             ones_total <= '0;
             seed_good <= 1'b0;
             search_code <= '0;
-            ones_a <= '0;
-            ones_b <= '0;
-            {have_low_a, have_high_a, have_low_b, have_high_b} <= '0;
-            {first_low_a, last_low_a, first_high_a, last_high_a} <= '0;
-            {first_low_b, last_low_b, first_high_b, last_high_b} <= '0;
-            mids_a <= '0;
-            mids_b <= '0;
-            result_a <= '0;
-            result_b <= '0;
-            not_idle <= 1'b0;
-            range_a <= 1'b0;
-            range_b <= 1'b0;
             sweep_fail <= 1'b0;
             no_inverted <= 1'b0;
             step_timeout <= 1'b0;
@@ -382,7 +373,7 @@ module sikir_rx_lane (
                 step_timer <= step_timer + 24'd1;
             else
                 step_timer <= '0;
-            if (busy && step_timer >= timeout) begin
+            if (timed_out) begin
                 step_timeout <= 1'b1;
                 state <= IDLE;
             end else if (command_strobe) begin
@@ -394,14 +385,6 @@ module sikir_rx_lane (
                     COMMAND_CAL: begin
                         state <= CAL_SETTLE;
                         search_code <= -6'sd31;
-                        ones_a <= '0;
-                        ones_b <= '0;
-                        {have_low_a, have_high_a, have_low_b, have_high_b} <= '0;
-                        mids_a <= '0;
-                        mids_b <= '0;
-                        not_idle <= 1'b0;
-                        range_a <= 1'b0;
-                        range_b <= 1'b0;
                     end
                     COMMAND_SWEEP: begin
                         state <= SWEEP_SETTLE;
@@ -425,9 +408,6 @@ module sikir_rx_lane (
                     default: begin
                         // a new training starts clean
                         state <= IDLE;
-                        not_idle <= 1'b0;
-                        range_a <= 1'b0;
-                        range_b <= 1'b0;
                         sweep_fail <= 1'b0;
                         no_inverted <= 1'b0;
                         lost <= 1'b0;
@@ -440,41 +420,10 @@ module sikir_rx_lane (
                         if (settle_count + 8'd1 >= cal_settle) begin
                             state <= CAL_COUNT;
                             count_words <= '0;
-                            ones_a <= '0;
-                            ones_b <= '0;
                         end else
                             settle_count <= settle_count + 8'd1;
-                    CAL_COUNT: begin : count_ones
-                        logic [11:0] sum_a, sum_b;
-                        sum_a = ones_a + {7'd0, ones16(raw_word & 16'h5555)};
-                        sum_b = ones_b + {7'd0, ones16(raw_word & 16'hAAAA)};
-                        ones_a <= sum_a;
-                        ones_b <= sum_b;
-                        if (count_words + 8'd1 >= cal_words) begin
-                            if (is_low(sum_a, decisions)) begin
-                                if (!have_low_a) first_low_a <= search_code;
-                                have_low_a <= 1'b1;
-                                last_low_a <= search_code;
-                            end
-                            if (is_high(sum_a, decisions)) begin
-                                if (!have_high_a) first_high_a <= search_code;
-                                have_high_a <= 1'b1;
-                                last_high_a <= search_code;
-                            end
-                            if (is_mid(sum_a, decisions) && mids_a != 6'd63)
-                                mids_a <= mids_a + 6'd1;
-                            if (is_low(sum_b, decisions)) begin
-                                if (!have_low_b) first_low_b <= search_code;
-                                have_low_b <= 1'b1;
-                                last_low_b <= search_code;
-                            end
-                            if (is_high(sum_b, decisions)) begin
-                                if (!have_high_b) first_high_b <= search_code;
-                                have_high_b <= 1'b1;
-                                last_high_b <= search_code;
-                            end
-                            if (is_mid(sum_b, decisions) && mids_b != 6'd63)
-                                mids_b <= mids_b + 6'd1;
+                    CAL_COUNT:
+                        if (trim_last_word) begin
                             settle_count <= '0;
                             if (search_code == 6'sd31)
                                 state <= CAL_END;
@@ -484,16 +433,7 @@ module sikir_rx_lane (
                             end
                         end else
                             count_words <= count_words + 8'd1;
-                    end
-                    CAL_END: begin
-                        // a search with no step reached the end of the range
-                        not_idle <= outcome_a[7] || outcome_b[7];
-                        range_a <= !outcome_a[6] && !outcome_a[7];
-                        range_b <= !outcome_b[6] && !outcome_b[7];
-                        result_a <= outcome_a[6] && !outcome_a[7] ? outcome_a[5:0] : 6'sd0;
-                        result_b <= outcome_b[6] && !outcome_b[7] ? outcome_b[5:0] : 6'sd0;
-                        state <= IDLE;
-                    end
+                    CAL_END: state <= IDLE;
 
                     // lock-free sweep of every deskew code
                     SWEEP_SETTLE:
@@ -626,7 +566,7 @@ module sikir_rx_lane (
                 endcase
 
             // steps that need no word
-            if (!command_strobe && !(busy && step_timer >= timeout))
+            if (!command_strobe && !timed_out)
                 case (state)
                     SWEEP_SCAN: begin
                         if (scan_bit && !in_run) begin

@@ -17,7 +17,7 @@ from sikir import prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-RTL = ("sikir_prbs.sv", "sikir_rx_fifo.sv", "sikir_rx_lane.sv", "sikir_rx.sv", "sikir_tx.sv")
+RTL = ("sikir_prbs.sv", "sikir_rx_fifo.sv", "sikir_trim_search.sv", "sikir_rx_lane.sv", "sikir_rx.sv", "sikir_tx.sv")
 BENCH = "sikir_bench.sv"
 NOISE_POINTS = 65536
 REFERENCE_LANE = 4
