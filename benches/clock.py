@@ -53,8 +53,8 @@ def clock_sources(start_ns):
     """ck0 and ck90 at 800 MHz, ck90 half a UI behind, through the bench source impedance."""
     text = ""
     for name, lag_ns in (("ck0", 0.0), ("ck90", UI * 1e9 / 2)):
-        unit = stimulus._pulse(2 * UI * 1e9, start_ns + lag_ns, EDGE_PS / 1e3, False)
-        text += stimulus._driver(name, unit, SOURCE_OHM, "vdd_stim")
+        unit = stimulus.clock_pulse(2 * UI * 1e9, start_ns + lag_ns, EDGE_PS / 1e3, False)
+        text += stimulus.driven_source(name, unit, SOURCE_OHM, "vdd_stim")
     return text
 
 

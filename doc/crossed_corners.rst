@@ -5,7 +5,7 @@ The locked corners pair slow transistors with the hot end and the low supply, an
 end and the high supply, with resistors and capacitors following the transistors. The specification's
 ranges (1.14 to 1.26 V, -40 to 105 C) also allow the crossings below, where a block can fail that passes
 every locked corner: slow transistors cold, fast transistors hot at the low supply, and passives against
-the transistors. We ran each block's shortest bench once at each crossing, by hand, on the schematic,
+the transistors. Each block's shortest bench was run once at each crossing, by hand, on the schematic,
 through a scratch configuration that adds these corners to the locked three. These runs are not part of
 CI.
 
@@ -150,14 +150,14 @@ Results
      - benches/clock.py (code 64)
      - ss_cold
      - A to B strobe spacing error (both divider states); duty error; pre ahead of int
-     - 11.6 ps; 7.0 ps; -10.3 ps
-     - spacing at most 5 ps: fail; duty under 15 ps: pass; pre late, as at every locked corner
+     - 11.6 ps; 7.0 ps; -10.3 ps (4.12 ps spacing after the clk_driver repair)
+     - spacing at most 5 ps: fail, pass after the repair; duty under 15 ps: pass; pre late, as at every locked corner
    * - clock path
      - benches/clock.py (code 64)
      - ff_hot_low
      - the same
-     - 11.2 ps; 10.1 ps; -8.8 ps
-     - spacing: fail; duty: pass
+     - 11.2 ps; 10.1 ps; -8.8 ps (1.77 ps spacing after the clk_driver repair)
+     - spacing: fail, pass after the repair; duty: pass
    * - clock path
      - benches/clock.py (code 64)
      - ff_rc_wcs
@@ -242,7 +242,11 @@ from a UI, in the worse of the two divider states, against the project's 5 ps an
 the locked corners; with the passives crossed it stays within 4.2 ps. At those two crossings the clock
 driver's half periods alternate by 7.6 and 9.4 ps (clk_driver bench), against 3.9 ps at the locked ss
 corner, and the strobe spacing follows them. The precharge ends 7 to 12 ps after the integration starts at every crossing,
-as at the locked corners. These blocks belong to the clock path and are listed here, not changed.
+as at the locked corners. clk_driver's phase splitters were then rebuilt so that a reversal no longer
+depends on the edge of ck0 or ck90 that caused it (doc/design_notes.rst, clock driver): its reversals now
+match within 0.6 ps at both crossings, and the clock bench by hand gives 4.12 ps (ss_cold, of which 0.53
+ps is the driver's and the rest rx_timing's aperture ends at -40 C) and 1.77 ps (ff_hot_low). The
+crossings with the passives crossed were not run again after the repair.
 
 At ss_cold ngspice finds no operating point for the deskew line and divider from code 63 down (code6
 low): gmin and source stepping fail and the transient stops with "timestep too small", so no output edge

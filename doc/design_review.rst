@@ -168,8 +168,10 @@ the one that led to them.
      - The clock driver's reversals of one sign alternate by 3.6 to 4.1 ps (a rising against a falling ck0
        edge), 10 ps on fast transistors at 1.14 V and 105 C.
      - takes most of the 5 ps strobe budget; 11 ps off-corner
-     - Not fixed yet: the reversal after either edge of ck0 and ck90 should match within 1 ps.
-     - clock bench figure driver_alternation_ps; crossed corners table
+     - clk_driver's phase splitters rebuilt: an even buffer, then a true branch of two inverters and a
+       complement branch of a pass gate and an inverter, the cross-coupled pair removed. Reversals match
+       within 0.6 ps at tt, ss, ff and both crossings; strobe spacing 1.13, 0.97 and 1.29 ps (hand runs).
+     - clock bench figure driver_alternation_ps and row clock_strobe_spacing; crossed corners table
    * - L4
      - A one-code step in a running deskew line swallowed 2 to 4 edges at every carry at ss and slipped the
        divider; off bottom plates floated.
@@ -292,7 +294,8 @@ the one that led to them.
      - At the crossings ss_cold and ff_hot_low the clock path's A to B strobe spacing is 11.6 and 11.2 ps
        from a UI, over the project's 5 ps.
      - loses about 0.01 UI of margin at those crossings
-     - Not fixed: the clock driver's alternation (L3a) grows there; listed as pending ``clock-strobe-crossed``.
+     - Fixed with L3a: 4.12 ps at ss_cold (the driver 0.53 ps of it, the rest rx_timing's aperture ends at
+       -40 C) and 1.77 ps at ff_hot_low.
      - doc/crossed_corners.rst, clock bench at code 64 (hand runs)
    * - X5
      - The deskew bench at 24 codes at ss, 1.14 V and -40 C loses the operating point at some codes

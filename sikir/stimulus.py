@@ -109,7 +109,7 @@ def _number(value, name, low=0.0):
     return float(value)
 
 
-def _pulse(period_ns, rise_ns, edge_ns, inverted):
+def clock_pulse(period_ns, rise_ns, edge_ns, inverted):
     """Unit clock, 50 % points of the rising edge at rise_ns and every period after."""
     delay = (rise_ns - edge_ns / 2) % period_ns
     width = period_ns / 2 - edge_ns
@@ -132,7 +132,7 @@ def _pwl(levels, first_ns, step_ns, edge_ns):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def _driver(name, unit, source_ohm, vdd_node):
+def driven_source(name, unit, source_ohm, vdd_node):
     """Scale a unit source to the rail and feed the net through the source resistor."""
     if vdd_node is None:
         scale = f"e_stim_{name} stim_{name}_drive 0 stim_{name}_unit 0 {{vdd}}"
@@ -162,12 +162,12 @@ def tx_sources(bits, start_ns, edge_ps=35.0, source_ohm=100.0, vdd_node="vdd_tx"
 
     text = [f"* bench clocks, I at {start:g} ns, and {len(values)} bits of parallel data\n"]
     for name, period, lag_ps, inverted in CLOCKS:
-        unit = _pulse(period, start + lag_ps / 1e3, edge, inverted)
-        text.append(_driver(name, unit, resistance, vdd_node))
+        unit = clock_pulse(period, start + lag_ps / 1e3, edge, inverted)
+        text.append(driven_source(name, unit, resistance, vdd_node))
 
     streams = to_streams(values)
     launch = start + 2 * CLOCK_LAG_PS / 1e3 + DATA_DELAY_PS / 1e3
     for name in INPUTS:
         unit = _pwl(streams[name], launch, WORD_NS, edge)
-        text.append(_driver(name, unit, resistance, vdd_node))
+        text.append(driven_source(name, unit, resistance, vdd_node))
     return "".join(text)

@@ -2,29 +2,47 @@
 .subckt clk_driver ck0 ck90 coil_p coil_n vdd vss
 * junction areas from w and ng in the kit model (as, ad = 0)
 
-* clock phase splitters, true and complement within 3 ps
-* The complement goes through a pass gate so that both phases see one gate delay
-* after the shared inverter. The cross-coupled pair pulls the last of them in.
-xsa0n ck0_m ck0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xsa0p ck0_m ck0 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1
-xsb0n ck0_p ck0_m vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xsb0p ck0_p ck0_m vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xsg0n ck0_m vdd ck0_n vss sg13_lv_nmos w=1.3u l=0.13u ng=1
-xsg0p ck0_m vss ck0_n vdd sg13_lv_pmos w=2.6u l=0.13u ng=1
-xsc0n ck0_n ck0_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsc0p ck0_n ck0_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsd0n ck0_p ck0_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsd0p ck0_p ck0_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsa9n ck90_m ck90 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xsa9p ck90_m ck90 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1
-xsb9n ck90_p ck90_m vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xsb9p ck90_p ck90_m vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xsg9n ck90_m vdd ck90_n vss sg13_lv_nmos w=1.3u l=0.13u ng=1
-xsg9p ck90_m vss ck90_n vdd sg13_lv_pmos w=2.6u l=0.13u ng=1
-xsc9n ck90_n ck90_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsc9p ck90_n ck90_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsd9n ck90_p ck90_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsd9p ck90_p ck90_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* clock phase splitters: a buffer, then two branches that mirror each other
+* True phase: two inverters. Complement: a pass gate and an inverter. Each rail edge
+* that switches a gate comes through a pmos in both branches (or an nmos in both), as
+* the pass gate's pmos passes what the first inverter's pmos makes, and both branches
+* end in the same inverter on the same load. So the reversal after a rising and after
+* a falling input edge match at every corner, whatever the nmos to pmos strength.
+* No cross-coupled pair: it fought the edges and is not needed to match them.
+* ck0 input stage, 5u of gate on ck0
+xsi0n ck0_i ck0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsi0p ck0_i ck0 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1
+* ck0 buffer, two stages of like delay so its rise and fall match
+xsj0n ck0_b ck0_i vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xsj0p ck0_b ck0_i vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
+* true branch, first inverter, sized to the pass gate's delay
+xsa0n ck0_m ck0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsa0p ck0_m ck0_b vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1
+* complement branch pass gate, about the inverter's n to p ratio
+xsg0n ck0_b vdd ck0_d vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xsg0p ck0_b vss ck0_d vdd sg13_lv_pmos w=3.1u l=0.13u ng=1
+* rail drivers, one each branch, equal, for six 3u gates
+xsb0n ck0_p ck0_m vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb0p ck0_p ck0_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xse0n ck0_n ck0_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xse0p ck0_n ck0_d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* ck90 input stage, 5u of gate on ck90
+xsi9n ck90_i ck90 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsi9p ck90_i ck90 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1
+* ck90 buffer, two stages of like delay so its rise and fall match
+xsj9n ck90_b ck90_i vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xsj9p ck90_b ck90_i vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
+* true branch, first inverter, sized to the pass gate's delay
+xsa9n ck90_m ck90_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsa9p ck90_m ck90_b vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1
+* complement branch pass gate, about the inverter's n to p ratio
+xsg9n ck90_b vdd ck90_d vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xsg9p ck90_b vss ck90_d vdd sg13_lv_pmos w=3.1u l=0.13u ng=1
+* rail drivers, one each branch, equal, for six 3u gates
+xsb9n ck90_p ck90_m vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb9p ck90_p ck90_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xse9n ck90_n ck90_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xse9p ck90_n ck90_d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * current direction, XOR and XNOR of ck0 and ck90, one for each bridge half
 * Both gates rise through a mirrored pull-up and fall through a bottom nmos, so any
@@ -90,4 +108,9 @@ xwgp gate_p vss cparasitic c=5f
 xwgn gate_n vss cparasitic c=5f
 xwf forward vss cparasitic c=3f
 xwr reverse vss cparasitic c=3f
+* phase rails to both gates, equal so the branches stay matched
+xw0p ck0_p vss cparasitic c=2f
+xw0n ck0_n vss cparasitic c=2f
+xw9p ck90_p vss cparasitic c=2f
+xw9n ck90_n vss cparasitic c=2f
 .ends clk_driver
