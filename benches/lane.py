@@ -2,7 +2,6 @@
 """Sikir lane bench: PRBS7 through the whole transistor lane at one corner."""
 
 import argparse
-import json
 import os
 import pathlib
 import sys
@@ -19,7 +18,7 @@ from sikir.transmit import (LANE_STEP_PS, START_NS, control_block, driver_pulse,
 
 WORD = 8
 
-# Codes for the reference lane, fixed until the logic trains it on the model.
+# Codes of a hand run without training (run_lane's defaults); the bench takes the logic's.
 # Deskew: the tt lane at code 64 held every bit; integrating its preamplifier output over
 # apertures shifted by -350 to +350 ps gave the correctly signed eye from -70 to +215 ps,
 # so the centre lies 72 ps (six codes of 11.8 ps) later.
@@ -416,16 +415,19 @@ def model_bench(context, args):
     print(measure.format_figures(result), end="", flush=True)
 
 
-def lane_codes(context, pulse_time, pulse):
-    """The model's tables from this corner's block runs, and the codes the logic trains on them.
+def lane_codes(context):
+    """The corner's committed model tables, and the codes the logic trains on them.
 
-    The logic trains a reference lane with no drawn skew or offset, which stands for the
-    transistor lane as simulated.
+    The model bench at the same corner rebuilds the tables from block runs and fails when they
+    lie more than a code or 5% from the committed ones, so the lane does not rebuild them. The
+    logic trains a reference lane with no drawn skew or offset, which stands for the transistor
+    lane as simulated.
     """
-    table, cpu, _ = model.fresh_table(context, pulse=(pulse_time, pulse))
-    path = context.folder / f"model_{context.corner}.json"
-    path.write_text(json.dumps(table, indent=1) + "\n")
-    say(f"lane at {context.corner}: model tables from {cpu:.0f} CPU s of block runs in {path}")
+    path = model.table_path(context.corner)
+    table = model.load_table(path)
+    if table.get("corner") != context.corner:
+        raise BenchError(f"{path} holds the tables of corner {table.get('corner')!r}, not {context.corner}")
+    say(f"lane at {context.corner}: model tables {path.relative_to(ROOT)}")
     trained = logic.train_reference(path, context.folder / "logic")
     codes = {"deskew_code": int(trained["deskew"]), "trim_a": int(trained["trim_a"]),
              "trim_b": int(trained["trim_b"]), "drive_code": DRIVE_CODE}
@@ -447,7 +449,7 @@ def eye_error_pct(model_mv, lane_mv):
 
 def lane_bench(context, args):
     pulse_time, pulse = driver_pulse(context)
-    table, codes = lane_codes(context, pulse_time, pulse)
+    table, codes = lane_codes(context)
     result = run_lane(context, pulse_time, pulse, compare_bits=args.bits, **codes)
     model_mv = model.eye_height_mv(table, codes["deskew_code"], (codes["trim_a"], codes["trim_b"]))
     agreement = eye_error_pct(model_mv, result["signal_mv"])

@@ -36,7 +36,7 @@ The forwarded clock arrives as a train of coil spikes, one at every reversal of 
      - all outputs true high except pre_a and pre_b (precharge while low); sized for 20 fF each
    * - rx_retime
      - qa qb i d0 d1 vdd vss
-     - qa taken on the rising edge of the local clock ck, qb on its falling edge, both 937.5 ps plus two gates after their StrongARM clock rises; d0 (integrator A, the earlier UI) and d1 (B, the UI after it) change together one rx_timing delay and three gates after i falls (231 to 262 ps ff, 326 to 373 ps tt, 466 to 533 ps ss) and hold for one period of i
+     - qa taken on the rising edge of the local clock ck, qb on its falling edge, both 937.5 ps plus two gates after their StrongARM clock rises; d0 (integrator A, the earlier UI) and d1 (B, the UI after it) change together one rx_timing delay and four gates (two clock inverters, the last latch and the output inverter) after i falls (231 to 262 ps ff, 326 to 373 ps tt, 466 to 533 ps ss) and hold for one period of i
    * - rx_demux
      - d0 d1 i q7 q6 q5 q4 q3 q2 q1 q0 clk200 vdd vss
      - 2:8 from the retimed pairs to the 200 MHz word; q0 holds the earliest bit (d0 of the oldest pair), q7 the latest (d1 of the newest); the word changes just after clk200 falls and is taken on the rising edge of clk200; dividers without reset, the logic finds the word boundary
@@ -364,6 +364,8 @@ The A-to-B spacing of the StrongARM clocks (clk_a rising to clk_b rising) stays 
      - 42
      - 52
 
+The table is from the clock driver before its splitter repair (below, under the clock driver). After it, hand runs of the same bench give a same-sign alternation of 0.58, 0.28 and 0.19 ps, an aperture A-to-B spacing 1.13, 0.97 and 1.29 ps from a UI, clk_a to clk_b 4.12, 5.60 and 1.81 ps from a UI (rx_timing's clock decode, no longer offset by the driver at ss), and clk_driver power 8.49, 6.36 and 11.12 mW (tt, ss, ff).
+
 The deskew bench took 817 and 852 CPU s at tt and ss on a lightly loaded machine (998 to 1498 s under a heavier load). Half of that was the solver. Each code's operating point failed on the direct Newton iteration, on dynamic gmin stepping and on true gmin stepping, and came out of source stepping. Each transient point then cost about twice as much, apparently from the pivot order that the sparse solver chose on that ill-conditioned matrix and kept. Either KLU or a starting guess for the line's nodes (alternately vdd and 0 from the input, low at rest) alone removed it: the first eight codes at ss took 38 to 43 CPU s with either or both, against 85 s with neither. The bench now sets both (`.option klu` and `.nodeset` on n1 to n65 and out); the operating point converges at once. Each code also stops 70 ps after its falling output edge is due at the previous code's delay, where it ran 200 ps or more past it, and runs again 1 ns longer if an edge is missing.
 
 Three other changes were measured and not kept. The first and second input edges do not agree with the third at ss: the first rising edge is 24.2 ps slower and the first falling edge 13.2 ps faster at code 127, and the second is still 2.4 ps (rising) and 1.2 ps (falling) off, since a two-unit node does not finish its swing within half a period at ss. At tt the second edge agrees within 0.24 ps (rising) and 0.32 ps (falling), the first within 2.3 ps and 0.4 ps. A looser time-step cap moves the delays at ss by 11.8 ps (20 ps cap) and 59 ps (40 ps cap) at codes 127 to 120; trtol 1 or 2 changes nothing, as the transient steps are set by the cap alone. Saving only in and out gained 3%.
@@ -682,6 +684,8 @@ The first window logic had an XOR and an XNOR gate, one for each bridge side, ea
 
 The first clock driver drove both halves from one XOR through a splitter. The XOR's slow edges met the splitter's threshold, and the current's half periods differed by 12 ps at tt and 26 ps at ss. With an XOR and an XNOR, one for each half, the errors cancel in the coil voltage.
 
+The clock driver's reversals of one sign alternated with the ck0 edge that caused them, by 3.6 ps at the locked corners and 7.8 and 10.3 ps at the crossings ss, 1.14 V, -40 C and ff, 1.14 V, 105 C, which put the A-to-B strobe spacing 4.0 to 5.1 ps from a UI (11 ps crossed). The phase splitter took both rails from one inverter, so that inverter's rise-fall difference entered every reversal after a rising ck0 edge against a falling one, and the complement came through a pass gate on that inverter's loaded output, against an inverter for the true rail, with a cross-coupled pair fighting both. The splitter is now an even buffer of two inverters, then a true branch of two inverters and a complement branch of a pass gate (proportioned like the first inverter) and an inverter, with the same rail driver at the end of both branches and no cross-coupled pair, so every gate edge comes through the same kind of device after either input edge. The XOR and XNOR stacks were not the cause: for reversals of one sign the switching device sits in the same stack position after either edge. Reversals now match within 0.6 ps at tt, ss, ff and both crossings, and the strobe spacing is 1.13, 0.97 and 1.29 ps from a UI at tt, ss and ff (1.77 ps at ff, 1.14 V, 105 C; 4.12 ps at ss, 1.14 V, -40 C, where 0.53 ps is the driver's and the rest rx_timing's aperture ends). The driver takes 5, 11 and 3 ps longer from ck0 to the reversal (tt, ss, ff), under half a deskew code; its coil current peak and edges are unchanged within 1% and its supply power is 1.1 to 1.8% higher (clock bench and a driver-only bench, hand runs). tx_driver's window splitter has the same structure and was not changed.
+
 The first bridge had no series resistance and gave 17.9 mA at ff and 10.1 mA at ss. With 14 ohm of rppd on each side and switches 24% wider, ss gives 9.4 mA and ff 14.5 mA, which also lowers the kick at turn-off.
 
 Receiver data path
@@ -836,6 +840,8 @@ The first trim run searched 18 StrongARMs over +-90 mV with nine bisections of 2
 Building trim codes from the measured bit weights (codes 1, 2, 4, 8, 16) overshot the carries: at tt the weights summed to 37.5 mV at code 15 against 34.4 mV at code 16, a transfer that falls back, because the banks compress. Codes between the measured ones are now interpolated, and codes 15 and -15 are measured so that the largest carry is in the table.
 
 The first clock-path run carried lanes at five codes (0, 32, 64, 96, 127) and took 239 CPU s at tt. The five line delays lay within 2 ps of straight lines through codes 0, 64 and 127, so three lanes are kept.
+
+The clock-path run's operating point failed on dynamic and true gmin stepping and came out of source stepping with the sparse solver, about 90 of its 275 CPU s at tt (a hand run on a machine running eight simulations). With KLU it converges in dynamic gmin stepping and the run took 179 CPU s. The dividers can start in the other state, which swaps integrators A and B; read_clock takes the later of the two apertures and the spacings between them, so every figure it returns agreed within 0.1 ps (path delay 3756.4 ps, line delays 2083.7, 2776.4 and 3532.2 ps, A-to-B spacing 629.4 ps in both). The clock-path runs use KLU; the other model runs never needed source stepping and keep the sparse solver.
 
 The clock-path run at 1.26 V and -40 C on typical transistors found no operating point (gmin and source stepping failed in the coil clamps), while the same deck converged at the corner's own conditions. rx_div2 has no reset and its latch loop is bistable. An initial condition on the divider's loop, as the clock path bench sets it, lets every run converge.
 

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from sikir import eye, spice, stimulus, waves
-from sikir.bench import ROOT, UI, BenchError, Context, code_bits, say, trim_bits
+from sikir.bench import ROOT, UI, BenchError, Context, code_bits, edges, say, trim_bits
 from sikir.transmit import driver_pulse, thin
 
 UI_PS = UI * 1e12
@@ -110,9 +110,9 @@ def rails(bits, high="vdd"):
     return " ".join(high if bit else "0" for bit in bits)
 
 
-def tran_control(stop_ps, vectors, name, step_ps=5.0, start_up=False):
+def tran_control(stop_ps, vectors, name, step_ps=5.0, start_up=False, klu=False):
     return f"""
-.option method=gear
+.option method=gear{' klu' if klu else ''}
 .control
 tran {step_ps:g}p {stop_ps:.1f}p{' uic' if start_up else ''}
 wrdata {name}.txt {' '.join(vectors)}
@@ -298,14 +298,6 @@ def crossing(time_ps, signal, level, after_ps, rising=True):
     if found.size == 0:
         raise ModelError(f"no {'rising' if rising else 'falling'} crossing after {after_ps:.0f} ps")
     return float(found[0])
-
-
-def edges(time, signal, level, rising=True):
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def read_front(path, vdd, start):
@@ -613,8 +605,11 @@ def run_clock(context, codes, vdd, temp, name):
     body, freeze, stop = clock_body(vdd, codes, tail)
     same = temp == context.temp
     title = f"model clock path at {context.corner}, {vdd:g} V {temp:g} C"
+    # KLU: the sparse solver's operating point needed source stepping, a third of the run's
+    # CPU at tt; KLU's converges in gmin stepping. The divider may start in the other state,
+    # which read_clock does not see (same figures within 0.1 ps at tt)
     try:
-        deck = body + tran_control(stop, list(clock_vectors(codes).values()), name)
+        deck = body + tran_control(stop, list(clock_vectors(codes).values()), name, klu=True)
         spice.run(deck_at(context, title, deck, ("rx_slicer",), None if same else temp), context.folder, name)
     except spice.SpiceError as error:
         # the divider loop and the line's plates can leave no operating point at the
@@ -622,7 +617,7 @@ def run_clock(context, codes, vdd, temp, name):
         if "initial timepoint" not in str(error):
             raise
         say(f"model {context.corner}: no operating point at {vdd:g} V {temp:g} C, starting the clock path from rest")
-        deck = body + tran_control(stop, list(clock_vectors(codes).values()), name, start_up=True)
+        deck = body + tran_control(stop, list(clock_vectors(codes).values()), name, start_up=True, klu=True)
         spice.run(deck_at(context, title, deck, ("rx_slicer",), None if same else temp), context.folder, name)
     return read_clock(context.folder / f"{name}.txt", codes, vdd, freeze)
 

@@ -66,8 +66,9 @@ bench that printed each figure is in the last column. A cell in **bold** misses 
 | outputs unknown after reset in Icarus | 0 | | | 0 | logic_reset |
 | coil pair transimpedance at 800 MHz | 10.69 ohm | | | (datasheet) | channel |
 
-The lane bench builds the corner's model tables from its own block runs, lets the logic train a
-reference lane with no drawn skew or offset on them in Verilator, and runs the whole transistor lane
+The lane bench reads the corner's committed model tables (the model bench at the same corner rebuilds
+them from block runs and fails when they have moved), lets the logic train a reference lane with no
+drawn skew or offset on them in Verilator, and runs the whole transistor lane
 on those codes: serialiser tree, driver, clamps, coils, preamplifier, slicer pair, retimer and rx_demux,
 with the clock from clk_driver through its own coil pair, clk_rx_amp, the spine, the deskew line, the
 divider and the timing block. Both neighbouring coils carry the driver's own fitted bit response with
@@ -136,7 +137,7 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 | target | what it runs |
 |---|---|
-| `make lane CORNER=ss` | the lane at one corner: model tables from block runs, logic training, transistor lane |
+| `make lane CORNER=ss` | the lane at one corner: logic training on the committed model tables, transistor lane |
 | `make model CORNER=ss` | the statistical eye and its bathtub in `build/` |
 | `make logic`, `make logic-reset` | the logic bench on the committed model tables, the reset test |
 | `make model-tables` | renews the committed `tables/model_*.json` and bathtubs after a circuit change |
