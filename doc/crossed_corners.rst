@@ -246,7 +246,9 @@ as at the locked corners. clk_driver's phase splitters were then rebuilt so that
 depends on the edge of ck0 or ck90 that caused it (doc/design_notes.rst, clock driver): its reversals now
 match within 0.6 ps at both crossings, and the clock bench by hand gives 4.12 ps (ss_cold, of which 0.53
 ps is the driver's and the rest rx_timing's aperture ends at -40 C) and 1.77 ps (ff_hot_low). The
-crossings with the passives crossed were not run again after the repair.
+crossings with the passives crossed were not run again after the repair. Both cases are now project rows
+of the clock bench in CI, clock_strobe_spacing_cold (ss at -40 C) and clock_strobe_spacing_hot_low (ff at
+1.14 V and 105 C), each at most 5 ps; `signoff sim ... clock --corner ss --at temp=-40` gave 4.12 ps.
 
 At ss_cold ngspice finds no operating point for the deskew line and divider from code 63 down (code6
 low): gmin and source stepping fail and the transient stops with "timestep too small", so no output edge
