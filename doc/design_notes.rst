@@ -406,6 +406,8 @@ Figures in brackets are the previous bench's. The old bench (with one echo line 
 
 A run with the stop 400 ps too early (codes 127 to 124, ff) missed every falling edge on the first try and found it on the second. The ff row was not compared code by code with the old bench (no per-code run of the old bench at ff); its three figures agree with the old bench's.
 
+The bench still took 1139, 1420 and 867 CPU s (tt, ss, ff) on a machine running eight simulations, since each of its 128 codes ran a whole line delay from its own operating point and the 10 ps step cap sets the cost of every simulated nanosecond. It is now one transient of a running line that steps the code from 127 down to 0, one code at a time as the logic does, with each code's delays taken on the first rising and falling edges that follow two others at that code. A sweep whose every step waits for the last taken edge to leave the line was only 1.7 times cheaper at tt. Steps that change only code0 to code3 switch capacitors between nodes 6 and 57, so the next code's edges may enter once the last taken edge has passed node 57, which made it 2.4 times cheaper at tt. The bench now took 468, 626 and 517 CPU s under the same load, with no edge swallowed at any step (64 to 63 included), and a missing edge, an edge still in the line at the next step or an output edge count unequal to the input's is bad. Step and range moved by under 0.1 ps at tt and ff (14.59 ps and 1444.64 ps at tt, 8.71 ps and 885.84 ps at ff), every code's delays within 0.8 ps. At ss the largest step reads 21.50 ps against 22.87 ps (codes 95 to 96) and single codes differ by up to 2.0 ps: the old bench's third edge after an operating point had not settled at ss, and codes held for 8 ns in a running line come within 1.4 ps of the old figures and give 21.8 ps for that step. The running line is how the lane uses the deskew line, so its figures are kept; each code is held about 1.5 ns, which leaves up to about 0.8 ps against a line held for 8 ns.
+
 Drift of the clock path
 ~~~~~~~~~~~~~~~~~~~~~~~
 
