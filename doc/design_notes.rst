@@ -818,7 +818,7 @@ We first left dp and dn without reset, which saved 20 ps at ss. They then charge
 
 A trim of binary NMOS current sources beside each input device (gates on the bits) compressed badly: code +8 gave 4.5 steps of code +1 and code +31 gave 9.5. Units of the input device switched in at their sources were too weak, because the switch degenerates them, and units fed through a pass device had their gate node kicked 0.5 V down at each evaluation. Capacitive loading of dp and dn is close to linear (2 fF of ideal load gave 9 mV, 32 fF gave 91 mV at tt), which led to the capacitor trim.
 
-The capacitor trim first used NMOS switches. They pass dp only below vdd - vth, after the decision is mostly set, and the whole range came to 13 mV. PMOS switches pass the upper part of the swing, and the range is now about 65 mV.
+The capacitor trim first used NMOS switches. They pass dp only below vdd - vth, after the decision is mostly set, and the whole range came to 13 mV. PMOS switches pass the upper part of the swing, and the range came to about 65 mV (about 84 mV since the bank grew, below under the offset bench).
 
 With 1u reset devices on dp and dn, the trimmed node was not fully reset at ss, and codes +31 and -31 gave a smaller threshold than codes +8 and -8. 2u devices reset it and the transfer is monotonic at both corners.
 
@@ -837,7 +837,7 @@ The first front-end run put all four preamplifier copies on full rx_slicer loads
 
 The first victim source drove the fitted pulse into tx_p. The fitted pulse is i(vprobe) of the transmit bench, the current into tx_n, and it is negative for a 1, so the model's 1 was the driver's 0 and the rising lobe came out negative. The source now drives the fitted current into tx_n, as the driver does. The lane's neighbour sources keep the other orientation, which only inverts the neighbours' data.
 
-The first trim run searched 18 StrongARMs over +-90 mV with nine bisections of 2.6 ns each and took 312 CPU s at tt. A clock of 625 ps period to halve each trial left the StrongARM only 312 ps of reset, and every threshold came out at the forced previous decision, +-40 mV, which is what dp and dn still held. With 590 ps of reset tt looked right, but at ss the code-0 threshold still moved 25 mV with the previous decision. The trim run now clocks the StrongARMs as clk_a does in the lane (312.5 ps high in 1250 ps), each code searches its own bracket around 2.2 mV a code, and there are eight bisections of 1.8 ns.
+The first trim run searched 18 StrongARMs over +-90 mV with nine bisections of 2.6 ns each and took 312 CPU s at tt. A clock of 625 ps period to halve each trial left the StrongARM only 312 ps of reset, and every threshold came out at the forced previous decision, +-40 mV, which is what dp and dn still held. With 590 ps of reset tt looked right, but at ss the code-0 threshold still moved 25 mV with the previous decision. The trim run now clocks the StrongARMs as clk_a does in the lane (312.5 ps high in 1250 ps), each code searches its own bracket around 2.2 mV a code (2.7 mV since the trim bank grew), and there are eight bisections of 1.8 ns.
 
 Building trim codes from the measured bit weights (codes 1, 2, 4, 8, 16) overshot the carries: at tt the weights summed to 37.5 mV at code 15 against 34.4 mV at code 16, a transfer that falls back, because the banks compress. Codes between the measured ones are now interpolated, and codes 15 and -15 are measured so that the largest carry is in the table.
 
@@ -923,10 +923,26 @@ there). At tt that offset changes by about 0.5 mV/ps at the trained phase, so on
 bench checks the residual right after training, and the codes and payload after drift.
 
 On the committed model tables the reference lane (lane 4 of sixteen with no drawn skew or offset,
-with noise) trains to deskew 71, trims 0 and 0 at tt (edges 58 and 84, spacing 26), deskew 80,
+with noise) trained to deskew 71, trims 0 and 0 at tt (edges 58 and 84, spacing 26), deskew 80,
 trims 1 and 1 at ss (edges 72 and 88, spacing 16) and deskew 51, trims 0 and 0 at ff (edges 28 and
 75, spacing 44), each the centre of the noiseless eye that ``sikir.logic.choose_eye`` picks from the
 same table.
+
+The tables rebuilt after the clock driver's splitter repair and the larger trim bank brought two bench
+faults to light. With steps of 5.6 mV near code 0 at ff, lane 10's slicer B (offset +0.09 mV) trained
+to trim 1 and a residual of -5.59 mV, over the check's two mean steps and 1 mV. The counts showed
+why: each code's decisions read as all ones or all zeros, with the first words of every count still
+carrying the previous code's decisions. The decision noise was 2 uV, not 2 mV: the bench scaled its
+noise table (unit sigma in thousandths) by noise_mv and then by 1/1000 a second time. And the trim
+took effect in the counted words about 7.5 words after it changed (the lane word, the 8:16 step and
+the clock-domain FIFO), while the calibration waited only 2 words (register CAL, settle words, reset
+value 2), so a code whose own decisions were all zeros read 44 of 64 ones from its predecessor and
+the midway rule landed one code off. With the old steps (about 3.7 mV there) one code of error stayed
+inside the check. The bench now applies 2 mV rms to every decision, and the reset value of the
+calibration settle is 8 words, as the sweep's is. All eleven cases pass on the rebuilt tables, the
+reference lane trains to deskew 70, trims 0 and 0 at tt, deskew 79, trims 0 and 0 at ss and deskew
+51, trims 0 and 0 at ff, and the planted fault logic_eye_edge still fails the bench (491 failed
+checks). The cases before this repair (every figure above) ran with 2 uV of decision noise.
 
 Crosstalk and offset benches
 ----------------------------
@@ -1033,6 +1049,55 @@ own 5u/0.13u devices), against the 16 mV of the plan. The largest, -63.0 mV on S
 is beyond what trim -31 cancels, so the search reaches the end of the range and flags the slicer, though
 the residual there is still 4.7 mV. With a trim range of about +-65 mV at tt, one slicer in about 40 is
 flagged at tt.
+
+Mismatch left on in one block at a time (8 samples at tt) put 19.1 mV rms of the idle held value on the
+preamplifier (common to A and B; about half of it the kit's length mismatch of the 0.13 um input pair,
+which a wider device does not reduce), 13.6 mV on the integrator pair and 9.4 mV on the StrongARM itself.
+Neither of the first two is a cheap resize: the preamplifier's input pair loads the coil, and a
+four-times integrator pair would halve its share at four times the load on the preamplifier and a new
+gm/C. The trim bank grew instead. It could not be stretched by width alone, because a bit's threshold
+shift compresses as its side of the StrongARM slows (fitted on the block bench as 400 mV x (sqrt(1+x) -
+1)/(sqrt(1+x) + 1), x the bits' loads added up): 1.6 times the capacitors gave 1.12 to 1.19 times a
+bit's shift. Switch and capacitor scaled together by k give about k^1.2, so each is now about 1.4 times
+its old size, sized for steps near 4.1 mV at code 1 and at every carry, with the upper codes stepping 0.9
+to 2.5 mV. The strongarm bench (hand runs) gives +84.4/-83.5 mV at tt, +76.2/-74.1 mV at ss and
++92.9/-91.7 mV at ff, every step monotonic and at most 4.1 mV at tt and ss; at ff the bottom codes step
+4.1 to 5.6 mV (codes 0 to 5). A 5 mV input against the previous decision decides in 261.0 ps at ss
+(260.6 ps before) and 181.9 ps at tt.
+
+The offset bench took 110 CPU s a sample on a quiet machine, about 200 ns of the receive front end for a
+scan of all 63 codes, two decisions each, and a 26-level ramp. It is now one run that stops at every
+strobe, reads the decision made half a period earlier and sets the next trim word with alter, at the
+same step instants as before, as the register block does. The first stop reads each StrongARM's idle
+held value, and the trim transfer gives the code where ones should start. The search starts three codes
+above it, steps up four codes while that code reads any ones (the StrongARM's own 9.4 mV is not in the
+held value), then scans down one code at a time in the logic's order to the first code of all ones; the
+logic's 10% and 90% rule runs on that window, which must open on no ones and close on all ones or meet the
+end of the range, or the bench fails. The ramp ends once both StrongARMs have settled each way. A fixed
+window from the held value alone was only 2.9 times cheaper, since the StrongARM's own offset is two to
+three codes. On six seeds the old full scan and the new search chose the same trim on 10 of 12
+StrongARMs; the other two differ by one code where the full scan's own decisions were not monotonic (the
+first decision after a carry of several bits or a sign change came out wrong), and the new picks leave
+0.10 and 0.06 mV. With the larger bank the old bench failed its own check of the held value across its
+reset on three seeds (its phase run read it before it settled); the new bench has no reset.
+
+.. list-table:: Offset bench, 20 mismatch samples at tt, larger trim bank (hand runs, seeds 1 to 20 as signoff draws them, schematic)
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - idle held value before trim, rms and largest (mV)
+     - 27.1, 63.3 (sample 1, B)
+   * - trim codes chosen, largest magnitude
+     - -25 (sample 1, B)
+   * - searches that reached the end of the range
+     - 0
+   * - residual offset, worst (mV)
+     - 3.32 (sample 5)
+   * - clock periods simulated after the first stop
+     - 25 to 38 (about 160 before)
+   * - CPU a sample (s)
+     - 27 to 56, mean 40, with four workers on eight cores (207 s mean for the old bench on the same seeds)
 
 The vmax warnings
 -----------------

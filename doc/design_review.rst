@@ -270,9 +270,10 @@ the one that led to them.
        16 mV; StrongARM B of sample 1 holds -63.0 mV, which trim -31 does not cancel, so the search flags
        that slicer.
      - a calibration that flags one slicer in about 40 at tt
-     - None yet: the residual there is 4.7 mV and the row holds (largest of the 20 samples). Either the integrator pair (5u/0.13u,
-       4.8 mV rms threshold mismatch a device, times gm/C T of about 2.5) grows, or the trim range does.
-       Project row offset_trim_in_range (offset.flagged at most 0), pending.
+     - The preamplifier (19 mV rms of it) and the integrator pair (14 mV) set the spread and neither is a
+       cheap resize, so the StrongARM's trim bank grew about 1.4 times: +-84 mV at tt, +-75 mV at ss,
+       +-92 mV at ff. All 20 samples now trim inside the range (largest code -25), worst residual 3.32 mV
+       (hand runs). Project row offset_trim_in_range (offset.flagged at most 0).
      - offset bench (figures flagged, idle_a_mv, idle_b_mv)
    * - X2
      - A trim code that changes sign leaves the idle bank rising through a 0.5 um PMOS for most of a
@@ -303,3 +304,11 @@ the one that led to them.
      - deskew range and step unverified at the cold slow end
      - Not fixed; listed as pending ``deskew-cold`` (the run at 24 codes fails from code 63 down).
      - doc/crossed_corners.rst
+   * - X6
+     - The logic bench applied 2 uV rms of noise to its decisions, not 2 mV: the noise table (unit sigma
+       in thousandths) was scaled by noise_mv and by 1/1000 again. Calibration waited 2 words at each trim
+       code for a trim that reaches the counted words after about 7.5, so a code read its predecessor's
+       decisions, and at ff (5.6 mV steps near code 0) a slicer trained one code off (-5.59 mV).
+     - the logic bench's noise cases and the trim search ran noise-free; one code of trim error
+     - Noise scaled once; calibration settle reset value 8 words (register CAL). Eleven cases pass.
+     - logic bench (train, drift and noise cases); doc/registers.rst

@@ -34,11 +34,11 @@ Training
 Training runs in this order, each step with its own time-out (``TIMEOUT``).
 
 1. Both dies idle: every ``driver_enable`` low while the forwarded clock runs.
-   Each lane sweeps both trim codes from -31 to +31 together and counts ones
-   in 64 decisions of each StrongARM (even bits for A, odd bits for B). The trim
-   is set midway between the last code with 10% ones or fewer and the first
-   with 90% or more. With 2 mV of noise and a 2 mV step, a few codes lie between
-   them. Eight codes or more between 25% and 75% ones mean that data is still on
+   Each lane sweeps both trim codes from -31 to +31 together and, after 8 words
+   for the new code to reach the lane word, counts ones in 64 decisions of each
+   StrongARM (even bits for A, odd bits for B). The trim is set midway between
+   the last code with 10% ones or fewer and the first with 90% or more. With
+   2 mV of noise and steps of 1 to 6 mV, zero to a few codes lie between them. Eight codes or more between 25% and 75% ones mean that data is still on
    the coils: ``STATUS`` shows link not idle and the search is retried after a
    pause. A search that sees no step flags that StrongARM and the lane fails.
 2. The transmitter sends PRBS7. Each lane visits all 128 deskew codes without

@@ -68,7 +68,7 @@ address name         access reset        fields
 04      LANE_ENABLE  RW     FFFF         [15:0] lanes that train
 05      LANES        RO     0            [15:0] failed lanes, [31:16] lanes in traffic
 06      TIMEOUT      RW     FFFF         [23:0] words (100 MHz cycles) allowed for any step
-07      CAL          RW     08080802     [7:0] settle words at each trim code (2), [15:8] words
+07      CAL          RW     08080808     [7:0] settle words at each trim code (8), [15:8] words
                                          counted (8, 64 decisions a slicer), [21:16] codes near
                                          50% that mean data on the coils (8), [29:24] most codes
                                          allowed between the 10% and 90% codes (8)

@@ -84,7 +84,7 @@ module sikir_rx #(
             link_mode <= MODE_IDLE;
             lane_enable <= '1;
             timeout <= 24'd65535;
-            cal_settle <= 8'd2;
+            cal_settle <= 8'd8;
             cal_words <= 8'd8;
             mid_limit <= 6'd8;
             gap_limit <= 6'd8;

@@ -57,8 +57,8 @@ TRIM_STOP_PS = 1800.0
 
 
 def search_range_mv(code):
-    """Bisection bracket of a code's threshold: about 2.2 mV a code, with room for 60 % error."""
-    return 2.2 * code - 15.0 - 1.3 * abs(code), 2.2 * code + 15.0 + 1.3 * abs(code)
+    """Bisection bracket of a code's threshold: about 2.7 mV a code, with room for 50 % error."""
+    return 2.7 * code - 15.0 - 1.3 * abs(code), 2.7 * code + 15.0 + 1.3 * abs(code)
 
 
 class ModelError(RuntimeError):

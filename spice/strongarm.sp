@@ -49,29 +49,39 @@ xip4 trim4_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * trim magnitude: mos capacitors switched onto dp and dn
 * pmos switches pass dp from vdd down to |vtp|, the part of its fall that
-* sets the decision; bit 0 moves the threshold 2.7 mV at tt
-* the larger banks act more per unit of width, so bits 1 to 4 are cut
-* from binary widths until every code step is under 4 mV
-xap0 dp trim0_b cp0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xap1 dp trim1_b cp1 vdd sg13_lv_pmos w=0.74u l=0.13u ng=2
-xap2 dp trim2_b cp2 vdd sg13_lv_pmos w=1.44u l=0.13u ng=4
-xap3 dp trim3_b cp3 vdd sg13_lv_pmos w=2.62u l=0.13u ng=8
-xap4 dp trim4_b cp4 vdd sg13_lv_pmos w=5.24u l=0.13u ng=16
-xcp0 bank_p cp0 bank_p vss sg13_lv_nmos w=0.9u l=0.3u ng=1
-xcp1 bank_p cp1 bank_p vss sg13_lv_nmos w=1.27u l=0.3u ng=2
-xcp2 bank_p cp2 bank_p vss sg13_lv_nmos w=1.97u l=0.3u ng=4
-xcp3 bank_p cp3 bank_p vss sg13_lv_nmos w=3.17u l=0.3u ng=8
-xcp4 bank_p cp4 bank_p vss sg13_lv_nmos w=5.32u l=0.3u ng=16
-xan0 dn trim0_b cn0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xan1 dn trim1_b cn1 vdd sg13_lv_pmos w=0.74u l=0.13u ng=2
-xan2 dn trim2_b cn2 vdd sg13_lv_pmos w=1.44u l=0.13u ng=4
-xan3 dn trim3_b cn3 vdd sg13_lv_pmos w=2.62u l=0.13u ng=8
-xan4 dn trim4_b cn4 vdd sg13_lv_pmos w=5.24u l=0.13u ng=16
-xcn0 bank_n cn0 bank_n vss sg13_lv_nmos w=0.9u l=0.3u ng=1
-xcn1 bank_n cn1 bank_n vss sg13_lv_nmos w=1.27u l=0.3u ng=2
-xcn2 bank_n cn2 bank_n vss sg13_lv_nmos w=1.97u l=0.3u ng=4
-xcn3 bank_n cn3 bank_n vss sg13_lv_nmos w=3.17u l=0.3u ng=8
-xcn4 bank_n cn4 bank_n vss sg13_lv_nmos w=5.32u l=0.3u ng=16
+* sets the decision
+* a bit's shift shrinks as its side slows (input pair range, about 0.4 V):
+* bits set the low and carry steps near 4 mV, upper codes step about 2 mV,
+* range +-84 mV at tt against 27 mV rms of idle held offset
+* switch and capacitor scale together, since the switch limits the charge
+* even finger counts keep dp's junction small: 5 mV decides in 261 ps at ss
+* bit 0: 4.1 mV
+xap0 dp trim0_b cp0 vdd sg13_lv_pmos w=0.565u l=0.13u ng=2
+* bit 1: under twice bit 0, so code 1 to 2 steps under 4.3 mV
+xap1 dp trim1_b cp1 vdd sg13_lv_pmos w=1.02u l=0.13u ng=4
+* bit 2: 16 mV
+xap2 dp trim2_b cp2 vdd sg13_lv_pmos w=2u l=0.13u ng=6
+* bit 3: 31 mV
+xap3 dp trim3_b cp3 vdd sg13_lv_pmos w=3.68u l=0.13u ng=12
+* bit 4: 55 mV, one step over code 15
+xap4 dp trim4_b cp4 vdd sg13_lv_pmos w=7.21u l=0.13u ng=22
+* capacitors, each sized with its switch
+xcp0 bank_p cp0 bank_p vss sg13_lv_nmos w=1.27u l=0.3u ng=2
+xcp1 bank_p cp1 bank_p vss sg13_lv_nmos w=1.75u l=0.3u ng=4
+xcp2 bank_p cp2 bank_p vss sg13_lv_nmos w=2.74u l=0.3u ng=6
+xcp3 bank_p cp3 bank_p vss sg13_lv_nmos w=4.45u l=0.3u ng=12
+xcp4 bank_p cp4 bank_p vss sg13_lv_nmos w=7.32u l=0.3u ng=22
+* dn side, the same as dp
+xan0 dn trim0_b cn0 vdd sg13_lv_pmos w=0.565u l=0.13u ng=2
+xan1 dn trim1_b cn1 vdd sg13_lv_pmos w=1.02u l=0.13u ng=4
+xan2 dn trim2_b cn2 vdd sg13_lv_pmos w=2u l=0.13u ng=6
+xan3 dn trim3_b cn3 vdd sg13_lv_pmos w=3.68u l=0.13u ng=12
+xan4 dn trim4_b cn4 vdd sg13_lv_pmos w=7.21u l=0.13u ng=22
+xcn0 bank_n cn0 bank_n vss sg13_lv_nmos w=1.27u l=0.3u ng=2
+xcn1 bank_n cn1 bank_n vss sg13_lv_nmos w=1.75u l=0.3u ng=4
+xcn2 bank_n cn2 bank_n vss sg13_lv_nmos w=2.74u l=0.3u ng=6
+xcn3 bank_n cn3 bank_n vss sg13_lv_nmos w=4.45u l=0.3u ng=12
+xcn4 bank_n cn4 bank_n vss sg13_lv_nmos w=7.32u l=0.3u ng=22
 
 * output latch, q set by op low
 * op and on drive the lower nmos, whose gate load does not depend on the

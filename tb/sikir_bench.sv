@@ -255,7 +255,7 @@ module sikir_bench;
                 end
                 held += int'(1000.0 * (lane_offset_mv[lane][side]
                     + trim_mv[trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31]));
-                held += int'(real'(noise_uv[next_random() & (NOISE_POINTS - 1)]) * noise_mv / 1000.0);
+                held += int'(real'(noise_uv[next_random() & (NOISE_POINTS - 1)]) * noise_mv);
                 word[8*lane + t] = held > 0;
             end
         end
