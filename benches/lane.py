@@ -57,6 +57,9 @@ SHIFT_SLACK = 1
 # Spine load of the other fifteen lanes
 OTHER_LANES = 15
 
+# deskew_line's inverter nodes, n1 to n65
+LINE_NODES = 65
+
 # Supplies in the energy figure: the clock lane is shared by sixteen data lanes
 ENERGY_SHARES = (("i_tx", 1.0), ("i_rx", 1.0), ("i_txck", 1.0 / 16), ("i_rxck", 1.0 / 16))
 
@@ -169,10 +172,22 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
+* operating point guess: the line's stages alternate from a high spine and the divider
+* sits in one of its states; without it gmin and source stepping failed at ss
+{start_guess(context.vdd)}
+
 .option reltol=1e-3 method=gear
 .tran {LANE_STEP_PS:g}p {stop_ns:.3f}n
 {control_block(stop_ns, commands, save=SAVED)}
 """
+
+
+def start_guess(vdd, nodes=LINE_NODES):
+    """Nodeset lines for the deskew line and the divider, from a high spine."""
+    guesses = [f"v(xdsk.n{node})={0 if node % 2 else vdd:g}" for node in range(1, nodes + 1)]
+    guesses += [f"v(dck)={0 if nodes % 2 == 0 else vdd:g}", "v(xdiv.y)=0", f"v(xdiv.yb)={vdd:g}",
+                f"v(xdiv.w)={vdd:g}", "v(xdiv.wb)=0"]
+    return "\n".join(".nodeset " + " ".join(guesses[k:k + 5]) for k in range(0, len(guesses), 5))
 
 
 def neighbour_patterns(length):

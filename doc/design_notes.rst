@@ -577,6 +577,20 @@ Newton iterations) and the pulse run 32 s, 12 CPU minutes a corner against about
 about 300 s). These runs shared eight cores with seven other simulations, which raised the cost of an
 iteration from about 6 ms to 8 ms; on a quiet machine the same iterations take about 9 CPU minutes.
 
+The lane no longer builds the model tables from its own block runs. It trains on the committed tables
+of its corner, which the model bench at the same corner rebuilds and holds within a code and 5%, so a
+stale table still fails CI; this took four to eight CPU minutes off each lane.
+
+After the clock driver's splitter repair and the larger trim bank, the ss lane in CI found no operating
+point: gmin stepping, source stepping and the transient operating point all failed (the last on a coil
+clamp diode), and every slice of the run stopped. The same deck had converged through source stepping
+with either the old clock driver or the old StrongARM, so that convergence had been luck. The divider
+sat at its metastable middle in those solutions (both latch nodes at 0.81 V), and the deskew line's 65
+stages, each an inverter of the last, gave Newton a long chain to settle. The lane deck now guesses
+both: the line's nodes alternate from a high spine and the divider starts in one of its two states, as
+the model's clock-path runs already set it. The operating point then converges in dynamic gmin
+stepping at ss, and took 26 s instead of 61 to 91 s in a short run of the same deck.
+
 Transmitter
 -----------
 
@@ -1112,6 +1126,38 @@ their operating point at once and print none. The real voltages stay within the 
 from resistor to body), so nothing is wrong with the resistors. The warnings go away with an operating
 point that converges directly, which is the lane's own business (a .nodeset on its latches, or the
 deskew line's floating plates held at start-up).
+
+CI time
+-------
+
+CI must end within 30 minutes on eight cores and use under 150 CPU minutes. Three rounds of work went
+into it, each measured by `.ci/run` on a clean clone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - round
+     - what changed
+     - wall time, CPU minutes
+   * - 1
+     - lane profiled: neighbours without PWL breakpoints, a 2-bit warm-up, the transmit pulse fit at the
+       lane's 5 ps step (Lane, above)
+     - 2409 s, 235 (f121038)
+   * - 2
+     - deskew bench from a node guess with a stop just after each edge; KLU on the lane tried and not
+       kept (a different latch state at the operating point, 10% faster)
+     - 2129 s, 212 (1438032)
+   * - 3
+     - lane on the committed model tables; offset bench that stops at every strobe (5 times cheaper);
+       deskew bench as one running line (2.1 times); KLU in the model's clock-path runs
+     - 2247 s, 183.5 (a110eb9, whose ss lane stopped early without an operating point)
+
+In round 3 the lanes set the wall time: each ran 27 to 28 minutes beside seven other simulations,
+at 10.4 to 10.7 CPU s a bit sent against about 6 on a quiet machine, and the four faults then ran side by
+side for 8.3 minutes, the length of the model bench at ss (pulse 51 s, front end 61 s, clock path 156 s
+and 55 s, trim 89 s, one after another). The lanes alone are about 80 of the CPU minutes there. What is
+left to try: the model's block runs side by side (the fault phase would shrink to about 3.5 minutes),
+and a lane that needs fewer device evaluations a bit, since its time points are set by the 5 ps cap.
 
 Crossed corners
 ---------------

@@ -377,3 +377,13 @@ def test_eye_error_needs_an_open_lane_eye():
         lane.eye_error_pct(100.0, -20.0)
     with pytest.raises(lane.BenchError, match="not finite"):
         lane.eye_error_pct(float("nan"), 100.0)
+
+
+def test_start_guess_alternates_from_a_high_spine():
+    text = lane.start_guess(1.2)
+    values = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
+    assert len([name for name in values if name.startswith("v(xdsk.n")]) == 65
+    assert values["v(xdsk.n1)"] == "0" and values["v(xdsk.n2)"] == "1.2" and values["v(xdsk.n65)"] == "0"
+    assert values["v(dck)"] == "1.2"
+    assert (values["v(xdiv.y)"], values["v(xdiv.yb)"]) == ("0", "1.2")
+    assert all(line.startswith(".nodeset ") for line in text.splitlines())

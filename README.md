@@ -35,31 +35,35 @@ aligns words to a framed word and re-centres the lanes while they carry traffic.
 
 Every figure below is from the schematic (junction areas and estimated wire loads; no block is drawn
 yet) or, where marked, from the statistical eye model. They come from one `signoff run
-signoff/sikir.toml` inside `.ci/run` on a clean clone of commit f121038 (SIGNOFF FAIL only on the row
-clock_strobe_spacing at ss, since put on the pending list; every other failure was already on it). The
-bench that printed each figure is in the last column. A cell in **bold** misses its limit.
+signoff/sikir.toml` inside `.ci/run` on a clean clone of commit a110eb9, except the lane rows, which
+are from hand runs of `benches/lane.py --corner C --doc-plot` on the circuits of that commit with the
+lane deck's operating-point guess that followed it (the ss lane of that CI run found no operating
+point; doc/design_notes.rst, Lane). The bench that printed each figure is in the last column. A cell
+in **bold** misses its limit.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors in the lane words, both neighbours toggling | 0 | 0 | 0 | 0 | lane |
 | bits compared (whole PRBS7 period) | 128 | 128 | 128 | at least 127 | lane |
-| codes found by the logic on the corner's model (deskew, trim A, trim B) | 71, 0, 0 | 80, 1, 1 | 51, 0, 0 | | lane |
-| energy per bit, top code, with 1/16 of the clock path | 9.60 pJ | 7.61 pJ | 11.93 pJ | at most 19 pJ at tt | lane |
-| smallest held signal at the StrongARM input, signed by the bit sent | 261 mV | 156 mV | 405 mV | | lane |
-| model eye height at the same code (model) | 221 mV | 135 mV | 339 mV | | lane |
-| model against transistor eye height | 15.4% | 13.2% | 16.4% | at most 20% | lane |
-| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter (model) | 0.422 UI | 0.411 UI | 0.437 UI | at least 0.30 UI at ss (0.40 stretch) | model |
+| codes found by the logic on the corner's model (deskew, trim A, trim B) | 70, 0, 0 | 79, 0, 0 | 51, 0, 0 | | lane |
+| energy per bit, top code, with 1/16 of the clock path | 9.60 pJ | 7.62 pJ | 11.94 pJ | at most 19 pJ at tt | lane |
+| smallest held signal at the StrongARM input, signed by the bit sent | 259 mV | 159 mV | 406 mV | | lane |
+| model eye height at the same code (model) | 221 mV | 134 mV | 339 mV | | lane |
+| model against transistor eye height | 14.9% | 15.7% | 16.4% | at most 20% | lane |
+| lane transient, CPU s a bit sent (hand runs, three lanes at once) | 9.8 | 9.1 | 10.2 | | lane |
+| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter (model) | 0.419 UI | 0.414 UI | 0.440 UI | at least 0.30 UI at ss (0.40 stretch) | model |
 | held signal with aggressors, worst of both neighbours and clock coil | | 157 mV | | at least 60 mV at ss | xtalk |
-| loss of that signal from crosstalk | | 9.3% | | at most 15% at ss | xtalk |
-| residual offset after the trim search, worst of 20 mismatch samples | 4.57 mV | | | at most 8 mV | offset |
-| trim searches that reach the end of the range, 20 samples | **1** | | | 0 (project row) | offset |
-| largest deskew step | 14.5 ps | 22.9 ps | 8.7 ps | at most 25 ps | deskew |
+| loss of that signal from crosstalk | | 9.0% | | at most 15% at ss | xtalk |
+| residual offset after the trim search, worst of 20 mismatch samples | 3.32 mV | | | at most 8 mV | offset |
+| trim searches that reach the end of the range, 20 samples | 0 | | | 0 (project row) | offset |
+| largest deskew step | 14.6 ps | 21.5 ps | 8.7 ps | at most 25 ps | deskew |
 | deskew range | 1445 ps | 2294 ps | 886 ps | at least 350 ps | deskew |
 | peak coil current, top code | | 9.39 mA | | at least 8 mA at ss | driver |
 | coil current with the driver enable low, clocks running | 1.22 uA | 1.03 uA | 1.21 uA | at most 10 uA (project row) | driver |
-| integrator A-to-B aperture spacing from one UI, both divider states | 4.31 ps | **5.11 ps** | 4.04 ps | at most 5 ps (project row) | clock |
+| integrator A-to-B aperture spacing from one UI, both divider states | 1.13 ps | 0.97 ps | 1.29 ps | at most 5 ps (project row) | clock |
+| the same at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C | | 4.12 ps | 1.77 ps | at most 5 ps (project rows) | clock |
 | clock edges lost or added, divider slips, over 30 one-code steps | | 0, 0, 0 | | 0 (project rows) | deskew_step |
-| StrongARM decision to its capture in rx_retime | 802 ps | 755 ps | 833 ps | at least 312 ps (project row) | retime |
+| StrongARM decision to its capture in rx_retime | 800 ps | 753 ps | 832 ps | at least 312 ps (project row) | retime |
 | rx_demux bit errors in 144, word setup and hold at clk200 | 0, 2519, 2387 ps | 0, 2529, 2335 ps | 0, 2508, 2424 ps | 0, 1000 ps (project rows) | demux |
 | model tables rebuilt against the committed ones (centre, trim, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model |
 | logic bench failed checks (16 lanes on the tables of every corner, 11 cases) | 0 | | | 0 | logic |
@@ -90,24 +94,23 @@ the logic's re-centring windows follow (typical transistors, code 64, clock benc
 | 105 C | 4231 ps | 3839 ps | |
 
 That is 6.5 ps per mV of supply at 27 C and 1.0 ps per degree at 1.2 V, so the clock path's supply must
-stay within about 6 mV of its value at training faster than the re-centring rate.
+stay within about 6 mV of its value at training faster than the re-centring rate. These runs were made
+before the clock driver's splitter repair, which made the driver 5 ps slower at tt (11 ps at ss) and
+was not followed by a new drift sweep.
 
-The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from hand
-runs of `benches/lane.py --corner C --doc-plot` (`make plots`) with the circuits of commit f121038 and
-144 compared bits, which gave the same errors, codes and heights as the table. The bathtubs
-(`doc/plots/bathtub_*.png`, model) are from `make model-tables`, the training trace
+The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from the
+hand lane runs of the table (128 compared bits). The bathtubs (`doc/plots/bathtub_*.png`, model) are
+from `make model-tables` on the circuits of commit a110eb9, the training trace
 (`doc/plots/training_tt.png`) from `python3 -m sikir.logic --plot` on the committed tt tables, and the
 channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
-`.ci/run` took 2409 s of wall time (40 min) and 235 CPU minutes on an 8-core machine on commit f121038,
-and 2129 s (35 min) and 212 CPU minutes on commit 1438032 (SIGNOFF OPEN, the same figures), measured by
-the script itself; both are over the 30 minutes and 150 CPU minutes that CI must keep (see
-`signoff/pending`, item ci-time). The lane transient cost 8.4 to 9.5 CPU s a bit sent there (1213 to
-1372 CPU s for 144 bits, eight runs on eight cores), and 6.1 to 7.4 s a bit in hand runs on a less
-loaded machine. The offset run (20 samples, 37 CPU minutes) and the three lanes (about 27 CPU minutes
-each with their block runs) set most of it, and the four faults run one after another at the end
-(453 s).
-
+`.ci/run` took 2247 s of wall time (37 min) and 183.5 CPU minutes on an 8-core machine on commit
+a110eb9, measured by the script itself, against the 30 minutes and 150 CPU minutes that CI must keep
+(see `signoff/pending`, item ci-time). The three lanes set both: each ran 27 to 28 minutes beside
+seven other simulations, at 10.4 to 10.7 CPU s a bit sent (about 6 s a bit on a quiet machine), and
+the four faults, run side by side after the benches, took 8.3 minutes, the length of the model bench
+at ss. The offset run took 14 CPU minutes for 20 samples (37 before), the deskew bench 21 for three
+corners (about 45 before), and the lanes no longer build the model tables.
 ## Set-up
 
 The machine needs:
