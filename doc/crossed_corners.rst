@@ -235,7 +235,8 @@ binding rows rest, and no resize helps much: on the decision-time part of the st
 a tail of 24u, an input pair of 24u, a PMOS pair of 6u, an NMOS pair of 4u or combinations of these gave
 323 to 333 ps, a wider RS latch 359 ps, and an NMOS pair of 12u did not decide at all. The next step is a
 change of topology or of the input common mode, with a project row that holds the decision time for 5 mV
-within 312 ps at a cold slow corner, pending until then.
+within 312 ps at a cold slow corner, pending until then. With the larger trim bank (doc/design_notes.rst, offset bench) the
+decision section of the strongarm bench gives 331.7 ps at ss_cold (260.96 ps at ss), by hand.
 
 The clock path at code 64 spaces the A and B strobes 11.6 ps (ss_cold) and 11.2 ps (ff_hot_low) away
 from a UI, in the worse of the two divider states, against the project's 5 ps and the 3.9 to 4.9 ps of

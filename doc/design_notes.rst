@@ -1155,9 +1155,13 @@ into it, each measured by `.ci/run` on a clean clone:
 In round 3 the lanes set the wall time: each ran 27 to 28 minutes beside seven other simulations,
 at 10.4 to 10.7 CPU s a bit sent against about 6 on a quiet machine, and the four faults then ran side by
 side for 8.3 minutes, the length of the model bench at ss (pulse 51 s, front end 61 s, clock path 156 s
-and 55 s, trim 89 s, one after another). The lanes alone are about 80 of the CPU minutes there. What is
-left to try: the model's block runs side by side (the fault phase would shrink to about 3.5 minutes),
-and a lane that needs fewer device evaluations a bit, since its time points are set by the 5 ps cap.
+and 55 s, trim 89 s, one after another). The lanes alone are about 80 of the CPU minutes there. With
+the lane's operating-point guess (a79f17b) every lane ran: 2171 s and 192.7 CPU minutes, the lanes
+1408 to 1673 s each and the fault phase 444 s. The model's clock-path runs now run beside its front-end
+and trim runs (each ngspice on one thread), since they need no transmit pulse: by hand at ss on a quiet
+machine the bench took 204 s of wall time and wrote the same table to the last digit. What is left to
+try is a lane that needs fewer device evaluations a bit, since its time points are set by the 5 ps cap,
+or a lane run split in two halves side by side.
 
 Crossed corners
 ---------------

@@ -1,6 +1,7 @@
 """Block runs at one corner and the model tables of the statistical eye."""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import pathlib
@@ -630,21 +631,28 @@ def run_trim(context, common_mode):
 
 
 def measure_blocks(context, pulse=None):
-    """Every block run of the model at the context's corner."""
+    """Every block run of the model at the context's corner.
+
+    The clock-path runs need no transmit pulse, so they run beside the front-end and trim runs,
+    each ngspice on one thread.
+    """
     started = child_cpu()
     if pulse is None:
         say(f"model {context.corner}: transmit pulse run")
         pulse = driver_pulse(context)
     pulse_cpu = child_cpu() - started
     check_pulse(*pulse)
-    front = run_front(context, *pulse)
-    clock = {"nominal": run_clock(context, PATH_CODES, context.vdd, context.temp, "clock")}
+    jobs = {"nominal": (PATH_CODES, context.vdd, context.temp, "clock")}
     for name, (vdd, temp) in EXTREMES.items():
-        if math.isclose(vdd, context.vdd) and math.isclose(temp, context.temp):
-            clock[name] = clock["nominal"]
-        else:
-            clock[name] = run_clock(context, (REFERENCE_CODE,), vdd, temp, f"clock_{name}")
-    trips = run_trim(context, front["held_cm"])
+        if not (math.isclose(vdd, context.vdd) and math.isclose(temp, context.temp)):
+            jobs[name] = ((REFERENCE_CODE,), vdd, temp, f"clock_{name}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        running = {name: pool.submit(run_clock, context, *job) for name, job in jobs.items()}
+        front = run_front(context, *pulse)
+        trips = run_trim(context, front["held_cm"])
+        clock = {name: future.result() for name, future in running.items()}
+    for name in EXTREMES:
+        clock.setdefault(name, clock["nominal"])
     return {"pulse": pulse, "front": front, "clock": clock, "trips": trips,
             "pulse_cpu_s": pulse_cpu, "cpu_s": child_cpu() - started - pulse_cpu}
 

@@ -90,7 +90,11 @@ def spiceinit(folder):
         f"osdi '{osdi}/r3_cmc.osdi'",
         f"osdi '{osdi}/mosvar.osdi'",
     ]
-    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # runs side by side in one folder: rewrite only a missing or different file
+    path = pathlib.Path(folder) / ".spiceinit"
+    text = "\n".join(lines) + "\n"
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
 
 
 def run(deck_text, folder, name="deck", timeout=3600):

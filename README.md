@@ -35,11 +35,10 @@ aligns words to a framed word and re-centres the lanes while they carry traffic.
 
 Every figure below is from the schematic (junction areas and estimated wire loads; no block is drawn
 yet) or, where marked, from the statistical eye model. They come from one `signoff run
-signoff/sikir.toml` inside `.ci/run` on a clean clone of commit a110eb9, except the lane rows, which
-are from hand runs of `benches/lane.py --corner C --doc-plot` on the circuits of that commit with the
-lane deck's operating-point guess that followed it (the ss lane of that CI run found no operating
-point; doc/design_notes.rst, Lane). The bench that printed each figure is in the last column. A cell
-in **bold** misses its limit.
+signoff/sikir.toml` inside `.ci/run` on a clean clone of commit a79f17b (SIGNOFF OPEN: every failure
+on the pending list), which gave the same figures as the hand runs of the lane and the earlier CI run
+of a110eb9. The bench that printed each figure is in the last column. A cell in **bold** misses its
+limit.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -50,7 +49,7 @@ in **bold** misses its limit.
 | smallest held signal at the StrongARM input, signed by the bit sent | 259 mV | 159 mV | 406 mV | | lane |
 | model eye height at the same code (model) | 221 mV | 134 mV | 339 mV | | lane |
 | model against transistor eye height | 14.9% | 15.7% | 16.4% | at most 20% | lane |
-| lane transient, CPU s a bit sent (hand runs, three lanes at once) | 9.8 | 9.1 | 10.2 | | lane |
+| lane transient, CPU s a bit sent (eight simulations at once) | 10.4 | 8.9 | 10.8 | | lane |
 | timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter (model) | 0.419 UI | 0.414 UI | 0.440 UI | at least 0.30 UI at ss (0.40 stretch) | model |
 | held signal with aggressors, worst of both neighbours and clock coil | | 157 mV | | at least 60 mV at ss | xtalk |
 | loss of that signal from crosstalk | | 9.0% | | at most 15% at ss | xtalk |
@@ -98,19 +97,21 @@ stay within about 6 mV of its value at training faster than the re-centring rate
 before the clock driver's splitter repair, which made the driver 5 ps slower at tt (11 ps at ss) and
 was not followed by a new drift sweep.
 
-The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from the
-hand lane runs of the table (128 compared bits). The bathtubs (`doc/plots/bathtub_*.png`, model) are
+The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from hand
+runs of `benches/lane.py --corner C --doc-plot` on the circuits of a79f17b (128 compared bits, the
+same errors, codes and heights as the table). The bathtubs (`doc/plots/bathtub_*.png`, model) are
 from `make model-tables` on the circuits of commit a110eb9, the training trace
 (`doc/plots/training_tt.png`) from `python3 -m sikir.logic --plot` on the committed tt tables, and the
 channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
-`.ci/run` took 2247 s of wall time (37 min) and 183.5 CPU minutes on an 8-core machine on commit
-a110eb9, measured by the script itself, against the 30 minutes and 150 CPU minutes that CI must keep
-(see `signoff/pending`, item ci-time). The three lanes set both: each ran 27 to 28 minutes beside
-seven other simulations, at 10.4 to 10.7 CPU s a bit sent (about 6 s a bit on a quiet machine), and
-the four faults, run side by side after the benches, took 8.3 minutes, the length of the model bench
+`.ci/run` took 2171 s of wall time (36 min) and 192.7 CPU minutes on an 8-core machine on commit
+a79f17b, measured by the script itself, against the 30 minutes and 150 CPU minutes that CI must keep
+(see `signoff/pending`, item ci-time). The three lanes set both: each ran 23 to 28 minutes beside
+seven other simulations, at 8.9 to 10.8 CPU s a bit sent (about 6 s a bit on a quiet machine), and
+the four faults, run side by side after the benches, took 7.4 minutes, the length of the model bench
 at ss. The offset run took 14 CPU minutes for 20 samples (37 before), the deskew bench 21 for three
 corners (about 45 before), and the lanes no longer build the model tables.
+
 ## Set-up
 
 The machine needs:
@@ -127,7 +128,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 failure is on the list in `signoff/pending`.
 
 Run the main job, the whole transistor lane at typical on the codes that the logic trains on the model,
-with its eye plot in `build/lane/tt/` (about 25 CPU minutes):
+with its eye plot in `build/lane/tt/` (15 to 25 CPU minutes, with the aperture scan):
 
     make lane
 
