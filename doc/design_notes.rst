@@ -1130,7 +1130,7 @@ deskew line's floating plates held at start-up).
 CI time
 -------
 
-CI must end within 30 minutes on eight cores and use under 150 CPU minutes. Three rounds of work went
+CI must end within 30 minutes on eight cores and use under 150 CPU minutes. Four rounds of work went
 into it, each measured by `.ci/run` on a clean clone:
 
 .. list-table::
@@ -1150,7 +1150,11 @@ into it, each measured by `.ci/run` on a clean clone:
    * - 3
      - lane on the committed model tables; offset bench that stops at every strobe (5 times cheaper);
        deskew bench as one running line (2.1 times); KLU in the model's clock-path runs
-     - 2247 s, 183.5 (a110eb9, whose ss lane stopped early without an operating point)
+     - 2247 s, 183.5 (a110eb9, whose ss lane stopped early without an operating point); 2171 s, 192.7
+       with every lane running (a79f17b)
+   * - 4
+     - the model's clock-path runs beside its front-end and trim runs
+     - 1896 s, 179.6 (c35da6d): faults 205 s against 444 s
 
 In round 3 the lanes set the wall time: each ran 27 to 28 minutes beside seven other simulations,
 at 10.4 to 10.7 CPU s a bit sent against about 6 on a quiet machine, and the four faults then ran side by

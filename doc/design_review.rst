@@ -223,8 +223,8 @@ the one that led to them.
        delays within 0.02 ps); measuring on the first or second input edge was off by up to 24 ps at ss.
        Then: the lane trains on the committed model tables, the offset bench stops at every strobe (5
        times cheaper), the deskew bench is one running line (2.1 times), the model's clock-path runs use
-       KLU. Not met: 2247 s and 183.5 CPU minutes on a110eb9 (doc/design_notes.rst, CI time); pending
-       ``ci-time``.
+       KLU; the model's clock-path runs beside its other block runs. Not met: 1896 s and 179.6 CPU
+       minutes on c35da6d (doc/design_notes.rst, CI time); pending ``ci-time``.
      - lane figure cpu_s_per_bit; CI wall and CPU time in the README
    * - L9
      - PRBS15 is the bitwise inverse of the O.150 pattern.

@@ -36,8 +36,8 @@ aligns words to a framed word and re-centres the lanes while they carry traffic.
 Every figure below is from the schematic (junction areas and estimated wire loads; no block is drawn
 yet) or, where marked, from the statistical eye model. They come from one `signoff run
 signoff/sikir.toml` inside `.ci/run` on a clean clone of commit a79f17b (SIGNOFF OPEN: every failure
-on the pending list), which gave the same figures as the hand runs of the lane and the earlier CI run
-of a110eb9. The bench that printed each figure is in the last column. A cell in **bold** misses its
+on the pending list), which gave the same figures as the hand runs of the lane, the earlier CI run
+of a110eb9 and the later one of c35da6d. The bench that printed each figure is in the last column. A cell in **bold** misses its
 limit.
 
 | figure | tt | ss | ff | limit | bench |
@@ -104,13 +104,15 @@ from `make model-tables` on the circuits of commit a110eb9, the training trace
 (`doc/plots/training_tt.png`) from `python3 -m sikir.logic --plot` on the committed tt tables, and the
 channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
-`.ci/run` took 2171 s of wall time (36 min) and 192.7 CPU minutes on an 8-core machine on commit
-a79f17b, measured by the script itself, against the 30 minutes and 150 CPU minutes that CI must keep
-(see `signoff/pending`, item ci-time). The three lanes set both: each ran 23 to 28 minutes beside
-seven other simulations, at 8.9 to 10.8 CPU s a bit sent (about 6 s a bit on a quiet machine), and
-the four faults, run side by side after the benches, took 7.4 minutes, the length of the model bench
-at ss. The offset run took 14 CPU minutes for 20 samples (37 before), the deskew bench 21 for three
-corners (about 45 before), and the lanes no longer build the model tables.
+`.ci/run` took 1896 s of wall time (32 min) and 179.6 CPU minutes on an 8-core machine on commit
+c35da6d (SIGNOFF OPEN, the same figures as the table), measured by the script itself, against the 30
+minutes and 150 CPU minutes that CI must keep (see `signoff/pending`, item ci-time); on a79f17b it
+had taken 2171 s and 192.7 CPU minutes. The three lanes set both: each ran 23 to 27 minutes beside
+seven other simulations, at 8.4 to 10.2 CPU s a bit sent (about 6 s a bit on a quiet machine), and
+the four faults, run side by side after the benches, took 3.4 minutes, now that the model bench runs
+its clock-path simulations beside its other block runs (7.4 minutes before). The offset run took 14
+CPU minutes for 20 samples (37 before), the deskew bench 21 for three corners (about 45 before), and
+the lanes no longer build the model tables.
 
 ## Set-up
 
