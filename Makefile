@@ -6,7 +6,8 @@ CONFIG := signoff/sikir.toml
 ENV := $(filter $(VENV)/bin/python,$(PYTHON))
 
 .PHONY: all lane model model-tables logic logic-reset logic-reference plots check tables channel \
-	driver deskew deskew-step clock clock-drift retime demux xtalk offset sim signoff lock clean
+	driver deskew deskew-step clock clock-drift retime demux xtalk offset sim extract signoff lock clean \
+	layout layout-plot slicer
 
 all: check
 
@@ -84,6 +85,23 @@ offset: $(ENV)
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# drawn slicer into build/gds/
+layout: $(ENV)
+	$(PYTHON) layout/rx_slicer.py
+
+# committed picture of the drawn slicer, through KLayout's Python
+layout-plot: layout
+	$${PYTHON_EXE:?PYTHON_EXE names a Python with the klayout module} layout/plot.py build/gds/rx_slicer.gds \
+	  --out doc/plots/rx_slicer_layout.png
+
+# decision time of the drawn slicer at one corner
+slicer: layout
+	signoff sim signoff/rx_slicer.toml slicer --corner $(CORNER)
+
+# netlists of the drawn cells into build/extracted/, which hand runs simulate
+extract:
+	signoff extract $(CONFIG)
 
 signoff:
 	signoff run $(CONFIG)

@@ -369,6 +369,7 @@ def main(argv):
     parser.add_argument("--folder", help="run folder (hand runs)")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the waveform already in the run folder and simulate nothing")
+    parser.add_argument("--schematic", action="store_true", help="schematics in place of extracted layouts (hand runs)")
     args = parser.parse_args(argv)
     if not 0 <= args.code <= 127:
         parser.error(f"code {args.code} is outside 0..127")
@@ -378,7 +379,7 @@ def main(argv):
         parser.error(f"temperature {args.temp} C is outside -55..150 C")
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        context = Context(args.corner, folder=args.folder, bench="clock")
+        context = Context(args.corner, folder=args.folder, bench="clock", schematic=args.schematic)
         context.header = retarget(context.header, args.vdd, args.temp)
         if args.vdd is not None:
             context.vdd = args.vdd

@@ -399,7 +399,7 @@ def aperture_scan(result, timing, shifts_ps=range(-350, 351, 25)):
     return rows
 
 
-def plot_eye(result, corner, path):
+def plot_eye(result, corner, path, slicer="schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -414,7 +414,7 @@ def plot_eye(result, corner, path):
     axis.axvline(0, color="k", lw=0.8)
     axis.set_xlabel("time from StrongARM clock (ps)")
     axis.set_ylabel("integrator output (mV)")
-    axis.set_title(f"StrongARM inputs, schematic lane at {corner}, {result['bits']} bits")
+    axis.set_title(f"StrongARM inputs at {corner}, {slicer} slicer, {result['bits']} bits")
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -493,9 +493,9 @@ def lane_bench(context, args):
         for shift, smallest in aperture_scan(result, Timing(pulse_time, pulse)):
             say(f"aperture shift {shift:5d} ps  smallest signed integral {smallest:7.2f} pV s")
     if args.plot:
-        plot_eye(result, context.corner, context.folder / f"eye_{context.corner}.png")
+        plot_eye(result, context.corner, context.folder / f"eye_{context.corner}.png", context.view("rx_slicer"))
     if args.doc_plot:
-        plot_eye(result, context.corner, ROOT / "doc" / "plots" / f"eye_{context.corner}.png")
+        plot_eye(result, context.corner, ROOT / "doc" / "plots" / f"eye_{context.corner}.png", context.view("rx_slicer"))
 
 
 BENCHES = {"lane": lane_bench, "model": model_bench}
@@ -509,11 +509,12 @@ def main(argv):
     parser.add_argument("--doc-plot", action="store_true", help="renew the committed doc/plots/eye_<corner>.png")
     parser.add_argument("--scan", action="store_true", help="aperture scan of the preamplifier output")
     parser.add_argument("--bits", type=int, default=COMPARE_BITS, help="bits to compare, at least 127")
+    parser.add_argument("--schematic", action="store_true", help="schematics in place of extracted layouts (hand runs)")
     args = parser.parse_args(argv)
     if args.bits < 127:
         parser.error("at least 127 bits (one PRBS7 period) must be compared")
     try:
-        context = Context(args.corner)
+        context = Context(args.corner, schematic=args.schematic)
         BENCHES[args.bench](context, args)
     except (BenchError, model.ModelError, eye.EyeError, logic.LogicError, spice.SpiceError,
             waves.WaveError, ValueError) as error:

@@ -2,6 +2,7 @@
 """Sikir offset bench: trim search on idle decisions and the residual offset at the StrongARM input."""
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -41,16 +42,22 @@ HIGH_ONES = 0.90
 MARGIN = 3
 SEEK = 4
 
-# Threshold shift of each code against code 0, codes -31 to 31, mV: the strongarm block
-# bench's single bits at tt, summed as the input pair compresses them (within 2 mV)
-TRANSFER_MV = (
-    -86.1, -84.4, -82.7, -80.9, -78.8, -77.0, -75.1, -73.2, -70.3,
-    -68.3, -66.3, -64.1, -61.6, -59.3, -57.0, -54.7, -50.7, -48.2,
-    -45.6, -42.9, -39.6, -36.8, -33.9, -30.9, -26.3, -23.1, -19.7,
-    -16.2, -11.9, -8.1, -4.1, 0.0, 4.1, 8.1, 11.9, 16.2,
-    19.7, 23.1, 26.3, 30.9, 33.9, 36.8, 39.6, 42.9, 45.6,
-    48.2, 50.7, 54.7, 57.0, 59.3, 61.6, 64.1, 66.3, 68.3,
-    70.3, 73.2, 75.1, 77.0, 78.8, 80.9, 82.7, 84.4, 86.1)
+# Threshold shift of each code against code 0, codes -31 to 31, mV: the committed model
+# table at tt, whose trim run decides on the slicer's own held nodes; the table gives the
+# offset that each code adds, the other sign
+TABLE = ROOT / "tables" / "model_tt.json"
+
+
+def table_transfer(path=TABLE):
+    """Thresholds of codes -31..31 from a model table's trim_mv."""
+    try:
+        values = -np.asarray(json.loads(pathlib.Path(path).read_text())["trim_mv"], dtype=float)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no trim transfer in {path}: {error}") from error
+    if values.shape != (CODES,) or not np.isfinite(values).all() or (np.diff(values) <= 0).any():
+        raise BenchError(f"the trim transfer in {path} must hold 63 rising thresholds, codes -31 to 31")
+    return tuple(float(value) for value in values)
+
 
 # Forwarded 1.6 GHz clock after the deskew line, through a source impedance with real
 # edges; rx_div2 and rx_timing make the strobes. Each trim word steps while its own
@@ -92,7 +99,7 @@ VECTORS = ["clk_a", "clk_b", "a_p", "a_n", "b_p", "b_n", "qa", "qb", "level"] + 
 def predicted_index(idle_mv, transfer=None):
     """Search-order index of the first code expected to decide ones: the highest code whose
     threshold lies below the idle held value."""
-    transfer = np.asarray(TRANSFER_MV if transfer is None else transfer, dtype=float)
+    transfer = np.asarray(table_transfer() if transfer is None else transfer, dtype=float)
     if transfer.shape != (CODES,) or not np.isfinite(transfer).all() or (np.diff(transfer) <= 0).any():
         raise BenchError("the trim transfer must hold 63 rising thresholds, codes -31 to 31")
     if not np.isfinite(idle_mv):
@@ -271,7 +278,7 @@ end
 
 def control(vdd):
     vhalf = vdd / 2
-    transfer = "\n".join(f"let transfer[{index}] = {value:.3f}" for index, value in enumerate(TRANSFER_MV))
+    transfer = "\n".join(f"let transfer[{index}] = {value:.3f}" for index, value in enumerate(table_transfer()))
     amps = UA_PER_MV * 1e-6
     stop_s = FIRST_STOP_NS * 1e-9 + (MAX_PERIODS + 2) * PERIOD
     start = {}
@@ -679,6 +686,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Trim search and residual offset of one mismatch sample.")
     parser.add_argument("--seed", type=int, default=None, help="hand run: mismatch sample at tt")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--schematic", action="store_true", help="schematics in place of extracted layouts (hand runs)")
     args = parser.parse_args(argv)
     try:
         if os.environ.get("SIGNOFF_HEADER"):
@@ -687,7 +695,7 @@ def main(argv):
             if args.seed is None or args.seed < 1:
                 parser.error("a hand run needs --seed N (N at least 1)")
             context = Context("tt", folder=args.folder or ROOT / "build" / "offset" / f"seed{args.seed}",
-                              bench="offset")
+                              bench="offset", schematic=args.schematic)
             context.header = mismatch_header(args.seed)
         limit_ns = FIRST_STOP_NS + (MAX_PERIODS + 2) * PERIOD * 1e9
         statistics = run_timed(context.deck(f"offset at {context.corner}", offset_body(context.vdd)),

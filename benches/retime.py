@@ -295,11 +295,12 @@ def main(argv):
     parser = argparse.ArgumentParser(description="rx_retime behind the real slicer and clock blocks at one corner.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--bits", type=int, default=BITS)
+    parser.add_argument("--schematic", action="store_true", help="schematics in place of extracted layouts (hand runs)")
     args = parser.parse_args(argv)
     if args.bits < 16:
         parser.error("at least 16 bits are needed")
     try:
-        context = Context(args.corner, bench="retime")
+        context = Context(args.corner, bench="retime", schematic=args.schematic)
         if context.corner not in DATA_PHASE_PS:
             raise BenchError(f"no data phase for corner {context.corner!r}")
         pattern = source_bits(args.bits)

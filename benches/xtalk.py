@@ -346,11 +346,12 @@ def main(argv):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "ss"))
     parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--schematic", action="store_true", help="schematics in place of extracted layouts (hand runs)")
     args = parser.parse_args(argv)
     if args.bits < 16 or args.bits % stimulus.WORD:
         parser.error(f"bits must be a multiple of {stimulus.WORD}, at least 16")
     try:
-        context = Context(args.corner, folder=args.folder, bench="xtalk")
+        context = Context(args.corner, folder=args.folder, bench="xtalk", schematic=args.schematic)
         phase = find_phase(context)
         seconds = phase["seconds"]
         pattern = prbs.prbs7(seed=VICTIM_SEED, length=args.bits)

@@ -242,8 +242,9 @@ The clock path at code 64 spaces the A and B strobes 11.6 ps (ss_cold) and 11.2 
 from a UI, in the worse of the two divider states, against the project's 5 ps and the 3.9 to 4.9 ps of
 the locked corners; with the passives crossed it stays within 4.2 ps. At those two crossings the clock
 driver's half periods alternate by 7.6 and 9.4 ps (clk_driver bench), against 3.9 ps at the locked ss
-corner, and the strobe spacing follows them. The precharge ends 7 to 12 ps after the integration starts at every crossing,
-as at the locked corners. clk_driver's phase splitters were then rebuilt so that a reversal no longer
+corner, and the strobe spacing follows them. The precharge then ended 7 to 12 ps after the integration started at every crossing,
+as at the locked corners; since the precharge repair in rx_timing it ends 31.8 ps (ss, -40 C) and 23.2 ps (ff,
+105 C, 1.14 V) before it (clock bench by hand). clk_driver's phase splitters were then rebuilt so that a reversal no longer
 depends on the edge of ck0 or ck90 that caused it (doc/design_notes.rst, clock driver): its reversals now
 match within 0.6 ps at both crossings, and the clock bench by hand gives 4.12 ps (ss_cold, of which 0.53
 ps is the driver's and the rest rx_timing's aperture ends at -40 C) and 1.77 ps (ff_hot_low). The

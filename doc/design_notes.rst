@@ -140,7 +140,7 @@ rx_div2 is two differential clocked-inverter latches in a loop with one crossing
 
 The first splitter (one inverter against two) made the i-to-q spacing on falling edges 6 to 9 ps longer than on rising edges. The complement inverter now has a weaker NMOS, and the two spacings agree within 0.5 ps at every corner.
 
-rx_timing splits i and q into true and complement phases of equal edges (an inverter against an always-on transmission gate, then equal inverters, cross-coupled) and makes each output from one NAND2 and one driver. In the first version the q phases drove two gates and the i phases three, so clk_a and clk_b rose 10 to 17 ps before int_a and int_b fell. A third gate load on the q phases removed the overlap. The NAND pull-up and driver pull-down are sized so that an output falls as fast as it rises, which keeps each integration window within 5 ps of the i-to-q spacing. The precharge gates have wider NMOS so that pre_a and pre_b end 7 to 13 ps before their integration starts.
+rx_timing splits i and q into true and complement phases of equal edges (an inverter against an always-on transmission gate, then equal inverters, cross-coupled) and makes each output from one NAND2 and one driver. In the first version the q phases drove two gates and the i phases three, so clk_a and clk_b rose 10 to 17 ps before int_a and int_b fell. A third gate load on the q phases removed the overlap. The NAND pull-up and driver pull-down are sized so that an output falls as fast as it rises, which keeps each integration window within 5 ps of the i-to-q spacing. The precharge gates first had wider NMOS so that pre_a and pre_b ended 7 to 13 ps before their integration started on 20 fF loads; on the slicer's real loads (each pre drives 10 um of precharge gates) they ended 7 to 12 ps after it, through a driver sized for int's 3 um tail switch behind a NAND stack. pre_a and pre_b are now two inverters skewed for a fast rise (unstacked 2u NMOS with a 0.9u PMOS, then a 5u PMOS with a 1.5u NMOS), and the q phases' dummy loads match the new input: the precharge ends 17.6 to 32.1 ps before the aperture opens at tt, ss, ff and both crossings, and starts 11 to 26 ps after the StrongARM clock falls, for 2 to 5 % more rx_timing power (clock bench). The StrongARM clocks then rose in 83 to 109 ps (20-80 %, tt and ss) behind a 2.6u driver into 22 um of clk gates, 99 to 133 ps on the drawn slicer's 10.8 fF of wire, and the drawn slicer took 304 ps at ss to decide 10 mV (slicer bench). clk_a and clk_b now come from a NAND2 of 3.6u pull-ups and 2.4u stacks into a 12u/3u driver: 33, 43 and 26 ps of rise on the schematic (34, 45, 27 ps drawn), and the drawn slicer decides in 265 ps at ss; rx_timing takes 0.1 mW more. The larger NAND2 inputs load the splitters, so the q splitter's pass gate went to 1u PMOS and 0.4u NMOS: clk_b rises one UI after clk_a within 3.4 ps, and the cold row (ss, -40 C) reads 2.26 ps (5.20 ps before the retune). A NAND2 with three inverters, or a NOR2 with two, was 40 to 110 ps late against int. At 50 % clk rises 10 to 19 ps after int falls, and the precharge starts 16 to 41 ps after clk falls (clock bench).
 
 rx_retime first sampled qa and qb together on one edge of i, delayed through a copy of an rx_timing path and four inverters. qa then had about 750 ps of setup, but qb, decided by a StrongARM clocked half a period later, had only what was left of the half period after clk_b: 220 ps at ss on the retime bench, against decisions up to 290 ps after clk_b rises. In the lane at ss, where clk_b rose within 2.4 ps of i, integrator B's falling decisions reached d1 one period late, so rxd1 was the OR of its last two decisions. Each bit is now taken half a period after its own StrongARM clock's edge: the local clock ck (i through the copy of one rx_timing path and two inverters) closes qa's first latch as it rises and qb's as it falls, 937.5 ps plus two gates after clk_a or clk_b rises. A latch open while ck is low then hands both bits out on the falling edge of ck. On the real slicer pair, divider and timing block qa and qb now have 757 ps (ss) to 834 ps (ff) of setup after the StrongARM decides, and 356 to 375 ps before the next decision.
 
@@ -821,7 +821,7 @@ The StrongARM has 16u input devices, a 16u clocked tail, an NMOS and PMOS cross-
      - 181
      - 261
 
-Timing. The aperture is the int pulse, and pre must rise before int does (rx_timing gives 7 to 13 ps). At ss the held signal stays between 97 and 111 mV for aperture starts from 176 ps to 26 ps before the transmit current's rising edge, and falls to 75 mV at 226 ps before and 63 mV at 24 ps after. The StrongARM has to decide before clk falls, because pre falls on the same edge of i and the precharge then pulls both inputs to vdd. That leaves 50 ps at ss for a 5 mV input. With the held signal q is valid 254 ps after clk rises at ss, and it holds until the next decision, so rx_retime should take qa between 260 ps after clk_a rises and the next rising edge of clk_a.
+Timing. The aperture is the int pulse, and pre must rise before int does (rx_timing gives 7 to 13 ps). At ss the held signal stays between 97 and 111 mV for aperture starts from 176 ps to 26 ps before the transmit current's rising edge, and falls to 75 mV at 226 ps before and 63 mV at 24 ps after. The StrongARM has to decide before clk falls, because the precharge then pulls both inputs to vdd (since the precharge repair it starts 11 to 26 ps after clk falls). That leaves 50 ps at ss for a 5 mV input. With the held signal q is valid 254 ps after clk rises at ss, and it holds until the next decision, so rx_retime should take qa between 260 ps after clk_a rises and the next rising edge of clk_a.
 
 Earlier versions
 ~~~~~~~~~~~~~~~~
@@ -1126,6 +1126,94 @@ their operating point at once and print none. The real voltages stay within the 
 from resistor to body), so nothing is wrong with the resistors. The warnings go away with an operating
 point that converges directly, which is the lane's own business (a .nodeset on its latches, or the
 deskew line's floating plates held at start-up).
+
+Drawn slicer
+------------
+
+rx_slicer (both integrators, both StrongARMs and their trim banks) is drawn by layout/rx_slicer.py in
+gdstk and built by `make layout` into build/gds/rx_slicer.gds. Each phase is one column drawn about its
+own axis: the p side on the left and its mirror image, with every p net exchanged for its n net, on the
+right. Devices stand in rows of vertical fingers; every gate goes down and every strip up on Metal1 to
+its net's Metal2 track in the channel beside the row, and Metal3 spines join a net's tracks across
+channels. The integrator's and the StrongARM's input pairs are interdigitated (A B A B about the axis,
+which the mirror maps onto B A B A) with an off dummy at each end and the clocked tail in the middle of
+the StrongARM pair. The two nets of such a pair run on neighbouring tracks of one span between vss guard
+tracks, and their stubs all reach the farther track, so each sees one guard and its twin. The
+regenerative pair, the resets and the output NAND latch are one hand-drawn cell: each inverter's nmos and
+pmos share their gates, op and on leave the middle strip straight into the pmos, and op, on, q, qb and clk
+run on Metal2 in the gap between nmos and pmos in the order qb, op, clk, on, q, so that op and on see
+mirrored neighbours. The integrating capacitors are cap_cmim as the kit's cell draws them, top plate to
+the held node. KLayout's DRC finds no error, and Magic and netgen match it to the schematic
+(`signoff run signoff/rx_slicer.toml`).
+
+.. list-table:: Wiring capacitance of the drawn slicer, phase A (B is the same drawing), Magic's extraction, capacitance only
+   :header-rows: 1
+
+   * - net
+     - estimate it replaced (fF)
+     - extracted (fF)
+     - p side against n side (fF)
+   * - held node (hold_ap, hold_an)
+     - 12 (8 in rx_integrator, 4 in rx_slicer)
+     - 24.4
+     - 24.44, 24.37; clk couples 0.69 and 0.60
+   * - latch node (op, on)
+     - 2
+     - 4.5
+     - 4.50, 4.54
+   * - StrongARM drain (dp, dn), with the trim switches
+     - 1
+     - 27.0
+     - 27.02, 27.04
+   * - output latch (q, qb)
+     - 3
+     - 3.6
+     - 3.54, 3.59
+   * - clk_a
+     - none
+     - 10.8
+     -
+   * - inp, inn (preamplifier output, both integrators)
+     - none
+     - 30.7
+     - 30.76, 30.72
+
+Failures on the way:
+
+- The first drawing routed every net through the channels, the StrongARM's latch as well. op and on carried
+  14 to 18 fF of wire and q 12 fF, against 2 and 3 fF estimated; a hand test at ss put 5 fF more on op and
+  on at 14 ps of decision time and 10 fF at 32 ps. The tracks were packed by left edge, so the two nets of
+  a pair sat on tracks with other neighbours: clk coupled 1.38 fF into hold_ap and 0.51 fF into hold_an,
+  inp 1.14 fF into int_a and int_b and inn 0.03 fF, and the slicer bench read a held offset of about +10 mV
+  (A) and +5 mV (B) at tt; the model's trim transfer on that extraction was not monotonic. The mirrored
+  columns, the guard tracks, the stubs of equal length and the hand-drawn latch cell took op and on to
+  4.5 fF and the held nodes to within 0.1 fF of each other (held offset 0.44 mV, StrongARM offset -1.3 mV
+  in the model at tt).
+- DRC: short tracks under Metal2's 0.144 um2 area, Metal2 lines 0.22 um apart beside a wide line (0.24
+  needed), a Metal4 landing under its area, the two power spines at each edge 0.1 um apart, via pads under
+  Metal1's area, and the reset and keeper gates' poly ends 0.04 um from the taller activ beside them
+  (0.07 needed; the taller drain now steps back above the short device).
+- LVS: the first extraction held four nmos more than the schematic: the input pairs' dummies. They are
+  in the schematics now (off, gate at vss, both ends on the tail), which also adds their junctions.
+- The trim bank's switches and capacitors had 2 to 22 fingers of 0.26 to 0.46 um; they are two fingers
+  each (bit 0 one), which draws without dog bones. The input pairs went from 6 to 8 fingers (StrongARM)
+  and 2 to 4 (integrator) for the interdigitation, m5 and m6 to one finger and the equaliser to one.
+- On the slicer bench (real rx_timing phases, the held input left floating after its aperture, 10 mV
+  against the previous decision) the schematic took 320 ps at ss where the strongarm block bench, with a
+  stiff held input and a 30 ps clock edge, gave 261 ps for 5 mV. q falls one NAND after qb rises, and only
+  once the winning side's op has come back from the common-mode dip; and clk_a rose in 110 ps (20-80 %)
+  behind rx_timing's 2.6u driver, 133 ps on the drawn load. m3 and m4 went from 8u to 6u, the output
+  NAND to 3u stacks and pull-ups with a 0.3u keeper (295.6 ps), and rx_timing's clk drivers to 12u behind
+  a doubled NAND2 (48 ps rise at ss): the extracted slicer decides in 192.2, 264.5 and 152.6 ps at tt, ss
+  and ff against 280 ps.
+- Drawn, dp and dn carry 22 fF of wire where the schematic had 1 fF, and the trim range fell from +-67 to
+  +-50 mV at tt in the model; bit 4 fell under code 15 (28.2 against 29.7 mV), so the model stopped on a
+  transfer that was not monotonic. The bank is now 1.5 times its size with bit 4 a further 1.2 times;
+  off, the larger switches cost about 2 ps of decision at ss.
+- A netlist with each device's fingers joined into one (summed width and junctions, ng the finger count)
+  ran the slicer bench 1.8 times faster but decided 32 ps earlier at ss than Magic's netlist of single
+  fingers, which the kit's model reads with its junction perimeters per finger. It is not used: every
+  bench runs Magic's netlist, and the extracted slicer makes a lane run slower.
 
 CI time
 -------

@@ -204,7 +204,9 @@ the one that led to them.
    * - L6a
      - On the slicer's real loads pre_a and pre_b end 7 to 12 ps after int_a and int_b rise.
      - the precharge holds the first 10 ps of each aperture
-     - Not fixed yet: faster precharge outputs in rx_timing.
+     - pre_a and pre_b are now two inverters skewed for a fast rise (unstacked 2u NMOS and 0.9u PMOS,
+       then a 5u PMOS): the precharge ends 17.6 to 32.1 ps before the aperture opens at tt, ss, ff and
+       both crossings, and starts after the StrongARM clock falls.
      - clock bench figure pre_lead_ps
    * - L7
      - The rx_front bench held 142 mV at tt from an ideal current, the lane 245 mV from the real driver.

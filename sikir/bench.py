@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,7 +12,7 @@ from sikir import spice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 625e-12
 
-PARENTS = ("ser_tree", "rx_slicer")
+PARENTS = spice.PARENTS
 
 
 class BenchError(RuntimeError):
@@ -26,7 +27,7 @@ def say(text):
 class Context:
     """Models, cells and run folder, from signoff or by hand."""
 
-    def __init__(self, corner, folder=None, bench="lane"):
+    def __init__(self, corner, folder=None, bench="lane", schematic=False):
         if os.environ.get("SIGNOFF_HEADER"):
             self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -36,17 +37,23 @@ class Context:
             self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         else:
             self.header, entry = spice.header(corner)
-            self.netlist = spice.leaf_netlist()
+            self.netlist = spice.leaf_netlist(schematic=schematic)
             self.folder = pathlib.Path(folder or ROOT / "build" / bench / corner)
             self.corner = corner
             self.vdd = float(entry["vdd"])
             self.temp = float(entry["temp"])
         self.folder.mkdir(parents=True, exist_ok=True)
+        # cells whose extracted layout the netlist holds
+        self.extracted = re.findall(r"(?m)^\* (\S+), extracted by ", self.netlist)
 
     def deck(self, title, body, parents=PARENTS):
-        included = "\n".join(f".include {ROOT / 'spice' / name}.sp" for name in parents)
+        """The corner's models, the leaf blocks, the parents that they do not hold, the coils and the body."""
+        included = spice.parent_includes(self.netlist, parents)
         channel = f".include {ROOT / 'channel' / 'coils.sp'}"
         return f"* {title}\n{self.header}\n{self.netlist}\n{included}\n{channel}\n{body}\n.end\n"
+
+    def view(self, cell):
+        return "extracted" if cell in self.extracted else "schematic"
 
 
 def code_bits(value, width):

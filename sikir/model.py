@@ -48,18 +48,47 @@ CLOCK_PERIODS = 5
 PATH_TAIL_PS = {"ff": 3800.0, "tt": 5000.0, "ss": 7000.0}
 OTHER_LANES = 16
 
-# StrongARM trim run
-# the clock runs as clk_a does in the lane (high 0.5 UI in 2 UI): with 590 ps of reset the
-# StrongARM's thresholds at ss still followed the last decision by 25 mV
-TRIM_CODES = (-31, -16, -15, -8, -4, -2, -1, 0, 1, 2, 4, 8, 15, 16, 31)
+# StrongARM trim run: slicers whose integrators hold a level from the preamplifier's output
+# impedance. Each side's first aperture forces its previous decision, its second holds the
+# trial level; the phases run as in the lane (clk high 0.5 UI in 2 UI): with 590 ps of reset
+# the StrongARM's thresholds at ss still followed the last decision by 25 mV.
+# (code, previous decision) of StrongARM A and B in each slicer. B's trial level steps while A
+# decides (at 2.95 UI in place of 2.8, A's thresholds did not move), and the two sides take
+# codes of nearby thresholds; each side has its own code 0, and each carry from 15 to 16 is
+# taken on one side.
+TRIM_SLICERS = (
+    ((0, -1), (0, -1)),
+    ((0, 1), (0, 1)),
+    ((-16, -1), (-31, -1)),
+    ((-15, -1), (-8, -1)),
+    ((-4, -1), (-2, -1)),
+    ((-1, -1), (1, -1)),
+    ((2, -1), (4, -1)),
+    ((8, -1), (15, -1)),
+    ((31, -1), (16, -1)),
+)
+TRIM_CODES = tuple(sorted({code for pair in TRIM_SLICERS for code, _ in pair}))
 BISECTIONS = 8
-TRIM_CLOCK_PS = (100.0, 2 * UI_PS)
-TRIM_STOP_PS = 1800.0
+TRIM_START_PS = 60.0
+# previous decisions on a held input of 100 mV, near the smallest held data signal at ss
+KICK_MV = 100.0
+# B's trial level steps 0.3 UI after A's strobe, 0.2 UI before B's aperture
+LEVEL_STEP_UI = 2.8
+TRIM_STOP_PS = TRIM_START_PS + 4 * UI_PS + 100.0
+# step cap: the run reads only settled held values and decisions; against 5 ps, 20 ps moved held
+# values by under 0.04 mV and thresholds by under the search's resolution, at 0.5 to 0.6 times
+# the CPU
+TRIM_STEP_PS = 20.0
+# the preamplifier's output: rppd load and bandwidth capacitor of spice/rx_preamp.sp
+PREAMP_LOAD = "rppd w=4u l=3.4u b=0"
+PREAMP_CAP = "cap_cmim w=7.3u l=7.3u"
+# largest held difference between the two trial levels that bracket a threshold (mV)
+TRIM_RESOLUTION_MV = 2.0
 
 
 def search_range_mv(code):
-    """Bisection bracket of a code's threshold: about 2.7 mV a code, with room for 50 % error."""
-    return 2.7 * code - 15.0 - 1.3 * abs(code), 2.7 * code + 15.0 + 1.3 * abs(code)
+    """Bisection bracket of a code's threshold: about 2.3 mV a code, with room for 45 % error and 40 mV of offset."""
+    return 2.3 * code - 40.0 - 1.0 * abs(code), 2.3 * code + 40.0 + 1.0 * abs(code)
 
 
 class ModelError(RuntimeError):
@@ -143,12 +172,10 @@ def front_body(vdd, pulse_time, pulse):
     idle_driver = "0 vdd 0 0 vdd vdd 0"
     copies = []
     for name in ("v", "n", "c"):
-        # the victim's slicer pair checks eq. 1; the other copies need only the integrators' load
-        if name == "v":
-            load = f"xs{name} pre{name}_p pre{name}_n {phases} {trims} q{name}a q{name}b vbn_{name} vdd 0 rx_slicer"
-        else:
-            load = (f"xi{name}a pre{name}_p pre{name}_n h{name}a_p h{name}a_n int_a pre_a vbn_{name} vdd 0 rx_integrator\n"
-                    f"xi{name}b pre{name}_p pre{name}_n h{name}b_p h{name}b_n int_b pre_b vbn_{name} vdd 0 rx_integrator")
+        # the victim's slicer pair checks eq. 1; the other copies load their preamplifiers alike,
+        # with StrongARM clocks of their own
+        clocks = phases if name == "v" else "int_a pre_a clk_la int_b pre_b clk_lb"
+        load = f"xs{name} pre{name}_p pre{name}_n {clocks} {trims} q{name}a q{name}b vbn_{name} vdd 0 rx_slicer"
         copies.append(f"""xb{name} vbn_{name} vcm_{name} vdd 0 rx_bias
 xp{name} rx{name}_p rx{name}_n pre{name}_p pre{name}_n vbn_{name} vcm_{name} vdd 0 rx_preamp
 {load}
@@ -162,7 +189,7 @@ vtx vdd_tx 0 {vdd:g}
 vck vdd_ck 0 {vdd:g}
 
 * integrator phases as rx_timing gives them, A from {start:g} ps and B one UI later
-{clock_source('int_a', start, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('clk_a', start + UI_PS / 2, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('pre_a', start, UI_PS, 2 * UI_PS, vdd)}{clock_source('int_b', start + UI_PS, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('clk_b', start + 1.5 * UI_PS, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('pre_b', start + UI_PS, UI_PS, 2 * UI_PS, vdd)}
+{clock_source('int_a', start, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('clk_a', start + UI_PS / 2, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('pre_a', start, UI_PS, 2 * UI_PS, vdd)}{clock_source('int_b', start + UI_PS, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('clk_b', start + 1.5 * UI_PS, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('pre_b', start + UI_PS, UI_PS, 2 * UI_PS, vdd)}{clock_source('clk_la', start + UI_PS / 2, UI_PS / 2, 2 * UI_PS, vdd)}{clock_source('clk_lb', start + 1.5 * UI_PS, UI_PS / 2, 2 * UI_PS, vdd)}
 * transmit clocks, ck0 rises at 0
 {clock_source('ck0', 0.0, UI_PS, 2 * UI_PS, vdd)}{clock_source('ck90', UI_PS / 2, UI_PS, 2 * UI_PS, vdd)}
 * victim: an isolated 1 and 0 of the driver's own current
@@ -201,7 +228,7 @@ FRONT_VECTORS = {
     "victim": "v(prev_p,prev_n)", "neighbour": "v(pren_p,pren_n)", "clock": "v(prec_p,prec_n)",
     "level": "v(preg_p,preg_n)", "int_a": "v(int_a)", "clk_a": "v(clk_a)", "int_b": "v(int_b)", "clk_b": "v(clk_b)",
     "level_a": "v(xsg.hold_ap,xsg.hold_an)", "level_b": "v(xsg.hold_bp,xsg.hold_bn)",
-    "level_cm": "v(xsg.hold_ap)", "clock_current": "i(vckprobe)",
+    "level_p": "v(preg_p)", "clock_current": "i(vckprobe)",
     "victim_a": "v(xsv.hold_ap,xsv.hold_an)", "victim_b": "v(xsv.hold_bp,xsv.hold_bn)",
 }
 
@@ -354,14 +381,15 @@ def read_front(path, vdd, start):
     if np.any(np.diff(np.sort(levels)) <= 0) or levels.min() >= 0 or levels.max() <= 0:
         raise ModelError("integrator transfer levels are not distinct or not of both signs")
     order = np.argsort(levels)
-    cm_index = int(round(start + UI_PS / 2))
+    # preamplifier output common mode at level 0, before the first change
+    preamp_cm = float((v["level_p"] - v["level"] / 2)[quiet].mean())
     return {"victim": victim, "asymmetry": asymmetry, "neighbours": neighbours, "clock": clock,
             "levels": np.concatenate([levels[order][:np.searchsorted(levels[order], 0)], [0.0],
                                       levels[order][np.searchsorted(levels[order], 0):]]),
             "held": np.concatenate([held[order][:np.searchsorted(levels[order], 0)], [0.0],
                                     held[order][np.searchsorted(levels[order], 0):]]),
             "held_offset": held_offset, "checks": checks, "victim_wave": v["victim"],
-            "window_dc_ps": float(np.mean(windows)), "held_cm": float(v["level_cm"][cm_index])}
+            "window_dc_ps": float(np.mean(windows)), "preamp_cm": preamp_cm}
 
 
 def integrator_rate(levels, held, window_ps):
@@ -461,80 +489,171 @@ def read_clock(path, codes, vdd, freeze_ps):
 
 # StrongARM trim run
 
-def trim_body(vdd, common_mode):
-    """StrongARMs at several trim codes, each with its own input, searched in parallel by bisection.
+def trim_cases():
+    """(side, code, previous) of every StrongARM of the trim run, slicer by slicer."""
+    return [(side, code, previous) for pair in TRIM_SLICERS for side, (code, previous) in zip("ab", pair)]
 
-    Each trial (the clock's second rise, read after it falls) follows a decision forced low (and,
-    for the second code-0 copy, forced high), so the two code-0 thresholds straddle the hysteresis.
-    Inputs come through 500 ohm onto the integrator's own 63 fF of cap_cmim.
+
+def level_of(held_mv, transfer, offset_mv=0.0):
+    """Preamplifier level (V) that the integrator turns into a held value (mV), from the front run.
+
+    The transfer is taken without the integrator's offset, which is added back.
     """
-    cases = [(code, -1) for code in TRIM_CODES] + [(0, 1)]
-    lines = [f"vdd vdd 0 {vdd:g}", f"vcm cm 0 {common_mode:.4f}",
-             clock_source("clk", TRIM_CLOCK_PS[0], UI_PS / 2, TRIM_CLOCK_PS[1], vdd).rstrip()]
-    for index, (code, previous) in enumerate(cases):
-        kick = 0.04 * previous
-        lines.append(f"""vkp{index} kp{index} cm pwl(0 {kick / 2:g} 0.45n {kick / 2:g} 0.48n 0)
-vkn{index} kn{index} cm pwl(0 {-kick / 2:g} 0.45n {-kick / 2:g} 0.48n 0)
-vxp{index} xp{index} kp{index} 0
-vxn{index} xn{index} kn{index} 0
-rip{index} xp{index} inp{index} 500
-rin{index} xn{index} inn{index} 500
-xcp{index} inp{index} 0 cap_cmim w=6.5u l=6.5u
-xcn{index} inn{index} 0 cap_cmim w=6.5u l=6.5u
-xsa{index} inp{index} inn{index} clk {rails(trim_bits(code))} q{index} qb{index} vdd 0 strongarm
-xlp{index} ql{index} q{index} vdd vdd sg13_lv_pmos w=1u l=0.13u
-xln{index} ql{index} q{index} 0 0 sg13_lv_nmos w=0.5u l=0.13u
+    levels, held = transfer
+    if np.any(np.diff(held) <= 0):
+        raise ModelError("integrator transfer is not monotonic")
+    return float(np.interp((held_mv - offset_mv) / 1e3, held, levels))
+
+
+def trim_body(vdd, common_mode, transfer, held_offset_mv=None):
+    """Slicers at several trim codes, each side with its own level, searched in parallel by bisection.
+
+    Each side decides a kick of its previous decision, then a trial level; the held differential
+    at the trial strobe is read for every bisection step, and the two steps that bracket the
+    threshold give it in mV at the StrongARM input. The output at the trial strobe must show the
+    forced previous decision.
+    """
+    offset = held_offset_mv or {"a": 0.0, "b": 0.0}
+    start = TRIM_START_PS
+    half = vdd / 2
+    shapes = {"trial_a": (1.75, LEVEL_STEP_UI), "trial_b": (LEVEL_STEP_UI, None)}
+    lines = [f"vdd vdd 0 {vdd:g}"]
+    for name, (opens, closes) in shapes.items():
+        times, values = [0.0], [0.0]
+        for at, value in ((opens, 1.0), (closes, 0.0)):
+            if at is not None:
+                edge = start + at * UI_PS
+                times += [edge - EDGE_PS / 2, edge + EDGE_PS / 2]
+                values += [1.0 - value, value]
+        times.append(TRIM_STOP_PS)
+        values.append(values[-1])
+        lines.append(f"v{name} {name} 0 {pwl_text(times, values)}")
+    kick_edges = (start + 0.75 * UI_PS, start + 1.75 * UI_PS)
+    for index, pair in enumerate(TRIM_SLICERS):
+        kick_a, kick_b = (level_of(KICK_MV * previous, transfer, offset[side])
+                          for side, (_, previous) in zip("ab", pair))
+        kick = pwl_text([0.0, kick_edges[0] - EDGE_PS / 2, kick_edges[0] + EDGE_PS / 2,
+                         kick_edges[1] - EDGE_PS / 2, kick_edges[1] + EDGE_PS / 2, TRIM_STOP_PS],
+                        [kick_a, kick_a, kick_b, kick_b, 0.0, 0.0])
+        level = f"(v(kick{index}) + v(trial_a) * v(level_a{index}) + v(trial_b) * v(level_b{index}))"
+        phases = ""
+        for side, delay in (("a", start), ("b", start + UI_PS)):
+            phases += (clock_source(f"int_{side}{index}", delay, UI_PS / 2, 2 * UI_PS, vdd)
+                       + clock_source(f"clk_{side}{index}", delay + UI_PS / 2, UI_PS / 2, 2 * UI_PS, vdd)
+                       + clock_source(f"pre_{side}{index}", delay, UI_PS, 2 * UI_PS, vdd))
+        trims = " ".join(rails(trim_bits(code)) for code, _ in pair)
+        lines.append(f"""* slicer {index}: A at code {pair[0][0]}, B at code {pair[1][0]}
+{phases}vkick{index} kick{index} 0 {kick}
+vlevel_a{index} level_a{index} 0 0
+vlevel_b{index} level_b{index} 0 0
+bsp{index} sp{index} 0 v={common_mode:.4f} + 0.5 * {level}
+bsn{index} sn{index} 0 v={common_mode:.4f} - 0.5 * {level}
+xrp{index} sp{index} inp{index} 0 {PREAMP_LOAD}
+xrn{index} sn{index} inn{index} 0 {PREAMP_LOAD}
+xcd{index} inp{index} inn{index} {PREAMP_CAP}
+xs{index} inp{index} inn{index} int_a{index} pre_a{index} clk_a{index} int_b{index} pre_b{index} clk_b{index} {trims} qa{index} qb{index} vbn{index} vdd 0 rx_slicer
+xbias{index} vbn{index} vcm{index} vdd 0 rx_bias
+xlap{index} qal{index} qa{index} vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlan{index} qal{index} qa{index} 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xlbp{index} qbl{index} qb{index} vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlbn{index} qbl{index} qb{index} 0 0 sg13_lv_nmos w=0.5u l=0.13u""")
     control = [".option method=gear", ".control"]
-    for index, (code, _) in enumerate(cases):
-        low, high = search_range_mv(code)
-        control += [f"let lo{index} = {low / 1e3:g}", f"let hi{index} = {high / 1e3:g}"]
+    cases = trim_cases()
+    for number, (side, code, _) in enumerate(cases):
+        low, high = (level_of(value, transfer, offset[side]) for value in search_range_mv(code))
+        name = f"{side}{number // 2}"
+        control += [f"let lo_{name} = {low:.6g}", f"let hi_{name} = {high:.6g}",
+                    f"let held_lo_{name} = 9", f"let held_hi_{name} = 9", f"let kick_wrong_{name} = 0"]
     control += ["let step = 0", f"while step < {BISECTIONS}"]
-    for index in range(len(cases)):
-        control += [f"  let mid{index} = (lo{index} + hi{index}) / 2",
-                    f"  alter vxp{index} dc = mid{index} / 2", f"  alter vxn{index} dc = -mid{index} / 2"]
-    control.append(f"  tran 5p {TRIM_STOP_PS:g}p")
-    for index in range(len(cases)):
-        control += [f"  let qv{index} = v(q{index})[length(v(q{index})) - 1]",
-                    f"  if qv{index} > {vdd / 2:g}", f"    let hi{index} = mid{index}", "  else",
-                    f"    let lo{index} = mid{index}", "  end"]
+    for index in range(len(TRIM_SLICERS)):
+        for side in "ab":
+            name = f"{side}{index}"
+            control += [f"  let mid_{name} = (lo_{name} + hi_{name}) / 2", f"  alter vlevel_{name} dc = mid_{name}"]
+    control.append(f"  tran {TRIM_STEP_PS:g}p {TRIM_STOP_PS:g}p")
+    for number, (side, _, previous) in enumerate(cases):
+        index, name = number // 2, f"{side}{number // 2}"
+        control += [f"  meas tran qk_{name} find v(q{name}) when v(clk_{name})={half:g} rise=2",
+                    f"  if qk_{name} {'<' if previous > 0 else '>'} {half:g}",
+                    f"    let kick_wrong_{name} = kick_wrong_{name} + 1", "  end"]
+    for index in range(len(TRIM_SLICERS)):
+        for side in "ab":
+            name = f"{side}{index}"
+            control += [
+                f"  meas tran hp_{name} find v(xs{index}.hold_{side}p) when v(clk_{name})={half:g} rise=2",
+                f"  meas tran hn_{name} find v(xs{index}.hold_{side}n) when v(clk_{name})={half:g} rise=2",
+                f"  let held_{name} = hp_{name} - hn_{name}",
+                f"  let q_{name} = v(q{name})[length(v(q{name})) - 1]",
+                f"  if q_{name} > {half:g}",
+                f"    let hi_{name} = mid_{name}", f"    let held_hi_{name} = held_{name}",
+                "  else",
+                f"    let lo_{name} = mid_{name}", f"    let held_lo_{name} = held_{name}",
+                "  end"]
     control += ["  destroy", "  let step = step + 1", "end"]
-    for index in range(len(cases)):
-        control += [f"let trip{index} = 500 * (lo{index} + hi{index})", f"echo \"trip{index} = $&trip{index}\""]
+    for index in range(len(TRIM_SLICERS)):
+        for side in "ab":
+            name = f"{side}{index}"
+            control += [f"echo \"held_low_{name} = $&held_lo_{name}\"", f"echo \"held_high_{name} = $&held_hi_{name}\"",
+                        f"echo \"kick_wrong_{name} = $&kick_wrong_{name}\""]
     control.append(".endc")
     return "\n".join(lines) + "\n" + "\n".join(control) + "\n", cases
 
 
 def read_trim(log_path, cases):
-    """Trip thresholds (mV) by code, and the code-0 offset with its hysteresis."""
-    figures = waves.read_log(log_path, [f"trip{index}" for index in range(len(cases))])
+    """Trip thresholds (mV at the StrongARM input) by (side, code, previous).
+
+    A threshold lies between the held values of the two trial levels that bracket it: one
+    decided low and one high. A search that never saw both decisions ended at its range.
+    """
+    names = []
+    for number, (side, _, _) in enumerate(cases):
+        names += [f"{figure}_{side}{number // 2}" for figure in ("held_low", "held_high", "kick_wrong")]
+    figures = waves.read_log(log_path, names)
     trips = {}
-    for index, (code, previous) in enumerate(cases):
-        value = figures[f"trip{index}"]
-        low, high = search_range_mv(code)
-        margin = (high - low) / 2 ** BISECTIONS
-        if not low + margin < value < high - margin:
-            raise ModelError(f"trim code {code} threshold {value:.1f} mV reached the end of its search")
-        trips[(code, previous)] = value
+    for number, (side, code, previous) in enumerate(cases):
+        name = f"{side}{number // 2}"
+        low, high = 1e3 * figures[f"held_low_{name}"], 1e3 * figures[f"held_high_{name}"]
+        where = f"StrongARM {side} at trim code {code} after a {'high' if previous > 0 else 'low'} decision"
+        if figures[f"kick_wrong_{name}"] != 0:
+            raise ModelError(f"{where}: the decision before the trial was not the forced one in "
+                             f"{figures[f'kick_wrong_{name}']:g} of {BISECTIONS} runs")
+        if abs(low) > 1e3 or abs(high) > 1e3:
+            raise ModelError(f"{where}: the search saw only {'high' if abs(low) > 1e3 else 'low'} decisions, "
+                             "so its threshold lies at or beyond the end of its range")
+        if not 0 < high - low <= TRIM_RESOLUTION_MV:
+            raise ModelError(f"{where}: held {low:.2f} mV decided low and {high:.2f} mV high, "
+                             f"not a bracket within {TRIM_RESOLUTION_MV:g} mV")
+        trips[(side, code, previous)] = 0.5 * (low + high)
     return trips
 
 
 def trim_table(trips):
-    """Offset added at the StrongARM input for every code -31..31 (mV), the code-0 offset and hysteresis.
+    """Offset added at the StrongARM input for every code -31..31 (mV), and each side's code-0 offset and hysteresis.
 
-    Codes between the measured ones are interpolated; the measured codes include the carry from
-    15 to 16, the largest step of the binary banks.
+    Each code's shift is taken against code 0 of its own StrongARM. Codes between the measured
+    ones are interpolated; the measured codes include the carry from 15 to 16, the largest step
+    of the binary banks.
     """
-    zero = trips[(0, -1)]
-    middle = 0.5 * (trips[(0, -1)] + trips[(0, 1)])
-    measured = sorted(code for code, previous in trips if previous == -1)
-    table = np.interp(np.arange(-31, 32), measured, [trips[(code, -1)] - zero for code in measured])
+    zero = {side: trips[(side, 0, -1)] for side in "ab"}
+    shifts = {}
+    for (side, code, previous), value in trips.items():
+        if previous == -1:
+            shifts.setdefault(code, []).append(value - zero[side])
+    measured = sorted(shifts)
+    table = np.interp(np.arange(-31, 32), measured, [float(np.mean(shifts[code])) for code in measured])
     # a positive code raises the threshold, so it adds a negative offset to the held value
     trim_mv = -table
+    for side in "ab":
+        own = sorted((code, value - zero[side]) for (where, code, previous), value in trips.items()
+                     if where == side and previous == -1)
+        for (code, value), (following, next_value) in zip(own, own[1:]):
+            if next_value <= value:
+                raise ModelError(f"trim transfer of StrongARM {side} is not monotonic: code {code} shifts its "
+                                 f"threshold {value:+.2f} mV, code {following} {next_value:+.2f} mV")
     if np.any(np.diff(trim_mv) >= 0):
-        raise ModelError("trim transfer is not monotonic")
-    return trim_mv, -middle, trips[(0, 1)] - trips[(0, -1)]
+        raise ModelError("trim transfer is not monotonic between the two StrongARMs' codes")
+    offset = {side: -0.5 * (trips[(side, 0, -1)] + trips[(side, 0, 1)]) for side in "ab"}
+    hysteresis = {side: trips[(side, 0, 1)] - trips[(side, 0, -1)] for side in "ab"}
+    return trim_mv, offset, hysteresis
 
 
 # Runs at one corner
@@ -578,13 +697,13 @@ def receiver_origin_ps(pulse_time, pulse):
 
 
 def deck_at(context, title, body, parents, temp=None):
-    """A deck with the context's models, optionally at another temperature."""
+    """A deck with the context's models, optionally at another temperature, and the parents that its blocks lack."""
     header = context.header
     if temp is not None:
         header = re.sub(r"(?im)^\s*\.temp\b.*$", "", header)
         header = re.sub(r"(?im)^(\s*\.options?\b.*?)\btemp\s*=\s*\S+", r"\1", header)
         header += f"\n.temp {temp:g}\n"
-    included = "\n".join(f".include {ROOT / 'spice' / name}.sp" for name in parents)
+    included = spice.parent_includes(context.netlist, parents)
     channel = f".include {ROOT / 'channel' / 'coils.sp'}"
     return f"* {title}\n{header}\n{context.netlist}\n{included}\n{channel}\n{body}\n.end\n"
 
@@ -623,10 +742,12 @@ def run_clock(context, codes, vdd, temp, name):
     return read_clock(context.folder / f"{name}.txt", codes, vdd, freeze)
 
 
-def run_trim(context, common_mode):
-    say(f"model {context.corner}: StrongARM trim at {len(TRIM_CODES)} codes")
-    body, cases = trim_body(context.vdd, common_mode)
-    spice.run(deck_at(context, f"model StrongARM trim at {context.corner}", body, ()), context.folder, "trim")
+def run_trim(context, front):
+    say(f"model {context.corner}: StrongARM trim at {len(TRIM_CODES)} codes, {len(TRIM_SLICERS)} slicers")
+    transfer = (front["levels"], front["held"])
+    offset = {side: 1e3 * value for side, value in front["held_offset"].items()}
+    body, cases = trim_body(context.vdd, front["preamp_cm"], transfer, offset)
+    spice.run(deck_at(context, f"model StrongARM trim at {context.corner}", body, ("rx_slicer",)), context.folder, "trim")
     return read_trim(context.folder / "trim.log", cases)
 
 
@@ -649,7 +770,7 @@ def measure_blocks(context, pulse=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         running = {name: pool.submit(run_clock, context, *job) for name, job in jobs.items()}
         front = run_front(context, *pulse)
-        trips = run_trim(context, front["held_cm"])
+        trips = run_trim(context, front)
         clock = {name: future.result() for name, future in running.items()}
     for name in EXTREMES:
         clock.setdefault(name, clock["nominal"])
@@ -697,7 +818,7 @@ def build_tables(blocks, corner, command):
         "cursors_mv": rounded(fit["cursors"]),
         "neighbour_mv": rounded(0.5 * (fit["neighbours"][0] + fit["neighbours"][1])),
         "clock_neighbour_mv": rounded(fit["clock"]),
-        "offset_mv": {side: round(offset + 1e3 * front["held_offset"][side], 3) for side in ("a", "b")},
+        "offset_mv": {side: round(offset[side] + 1e3 * front["held_offset"][side], 3) for side in ("a", "b")},
         "trim_mv": rounded(trim_mv),
         "code_delay_ps": rounded(code_delay, 2),
         "code0_phase_ps": round(code0_phase, 2),
@@ -709,8 +830,8 @@ def build_tables(blocks, corner, command):
         "receiver_origin_ps": origin,
         "clock_driver_delay_ps": round(nominal["driver_delay_ps"], 2),
         "line_delay_ps": {str(code): round(lines[code], 2) for code in PATH_CODES},
-        "strongarm_offset_mv": round(offset, 3),
-        "strongarm_hysteresis_mv": round(hysteresis, 3),
+        "strongarm_offset_mv": {side: round(offset[side], 3) for side in ("a", "b")},
+        "strongarm_hysteresis_mv": {side: round(hysteresis[side], 3) for side in ("a", "b")},
         "held_offset_mv": {side: round(1e3 * front["held_offset"][side], 3) for side in ("a", "b")},
         "integrator_level_mv": rounded(1e3 * levels),
         "integrator_rate_per_ns": rounded(np.divide(rates * 1e3, levels, out=np.zeros_like(rates), where=levels != 0)),
@@ -991,13 +1112,14 @@ def main(argv):
     parser.add_argument("--write-tables", action="store_true", help="write tables/model_<corner>.json")
     parser.add_argument("--plot", action="store_true", help="bathtub plot into the run folder")
     parser.add_argument("--plot-doc", action="store_true", help="bathtub plot into doc/plots/bathtub_<corner>.png")
+    parser.add_argument("--schematic", action="store_true", help="schematics in place of extracted layouts (hand runs)")
     args = parser.parse_args(argv)
     import os
     corner = args.corner or os.environ.get("SIGNOFF_CORNER")
     if corner not in ("tt", "ss", "ff"):
         parser.error(f"corner must be tt, ss or ff, got {corner!r}")
     try:
-        context = Context(corner, bench="model")
+        context = Context(corner, bench="model", schematic=args.schematic)
         plot = None
         if args.plot_doc:
             plot = ROOT / "doc" / "plots" / f"bathtub_{corner}.png"

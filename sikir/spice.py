@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -10,6 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sikir.limits.toml"
 CONFIG = ROOT / "signoff" / "sikir.toml"
 SPICE = ROOT / "spice"
+
+# blocks above the leaf cells, which decks include when the leaf netlist does not hold them
+PARENTS = ("ser_tree", "rx_slicer")
 
 MOS_CORNER = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 DIODE_CORNER = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
@@ -62,21 +66,103 @@ def header(corner_name):
     return "\n".join(lines) + "\n", corner
 
 
-def leaf_cells():
-    with open(CONFIG, "rb") as handle:
-        config = tomllib.load(handle)
-    return list(config["library"]["cells"])
+def config(path=None):
+    with open(path or CONFIG, "rb") as handle:
+        return tomllib.load(handle)
 
 
-def leaf_netlist(cells=None):
-    """Leaf blocks as signoff would hand them to a bench."""
+def leaf_cells(path=None):
+    """Cells of the lane's configuration: [library] cells, then any [[cell]] entry not among them."""
+    found = config(path)
+    names = list(found.get("library", {}).get("cells", []))
+    names += [entry["name"] for entry in found.get("cell", []) if entry.get("name") not in names]
+    return names
+
+
+def cell_settings(name, path=None):
+    """A cell's keys, its [[cell]] entry over [library], with {cell} filled in."""
+    found = config(path)
+    settings = {key: value for key, value in found.get("library", {}).items() if key != "cells"}
+    for entry in found.get("cell", []):
+        if entry.get("name") == name:
+            settings.update(entry)
+
+    def fill(value):
+        if isinstance(value, list):
+            return [fill(part) for part in value]
+        return value.replace("{cell}", name) if isinstance(value, str) else value
+
+    return {key: fill(value) for key, value in settings.items() if value not in ("", [], [""])}
+
+
+def schematic_files(name, path=None, root=ROOT):
+    """A cell's schematic files: its own block first, then the blocks under it."""
+    files = cell_settings(name, path).get("schematic", f"spice/{name}.sp")
+    return [root / file for file in ([files] if isinstance(files, str) else files)]
+
+
+def drawn(name, path=None):
+    """Whether the lane simulates the cell from its layout, as signoff does for these keys."""
+    settings = cell_settings(name, path)
+    if settings.get("netlist"):
+        raise SpiceError(f"{name} names a given netlist, which hand runs do not read")
+    return any(settings.get(key) for key in ("layout", "extracted", "parasitics"))
+
+
+def extracted_netlist(name, path=None, root=ROOT):
+    """The extracted netlist of a drawn cell, newer than its layout and schematic."""
+    settings = cell_settings(name, path)
+    netlist = root / settings.get("extracted", f"build/extracted/{name}.spice")
+    configuration = pathlib.Path(path or CONFIG)
+    if configuration.is_relative_to(root):
+        configuration = configuration.relative_to(root)
+    command = f"signoff extract {configuration} {name}"
+    if not netlist.is_file():
+        raise SpiceError(f"{name} is drawn, and its extracted netlist {netlist} is missing: "
+                         f"run `{command}` (or a bench with --schematic)")
+    sources = schematic_files(name, path, root)
+    if settings.get("layout"):
+        layout = root / settings["layout"]
+        if not layout.is_file():
+            raise SpiceError(f"{name} is drawn, and its layout {layout} is missing")
+        sources.append(layout)
+    newer = [str(source) for source in sources if source.is_file() and source.stat().st_mtime > netlist.stat().st_mtime]
+    if newer:
+        raise SpiceError(f"the extracted netlist {netlist} is older than {', '.join(newer)}: run `{command}`")
+    return netlist
+
+
+def leaf_netlist(cells=None, schematic=False, path=None, root=ROOT):
+    """Leaf blocks as signoff would hand them to a bench: extracted where drawn, else the schematic.
+
+    Cells given by name that the configuration does not list are taken from spice/, as block
+    benches use them.
+    """
+    listed = leaf_cells(path)
+    files = []
+    for cell in (listed if cells is None else cells):
+        if cell not in listed:
+            files.append(SPICE / f"{cell}.sp")
+        elif drawn(cell, path) and not schematic:
+            files.append(extracted_netlist(cell, path, root))
+        else:
+            files += schematic_files(cell, path, root)
     text = []
-    for cell in (leaf_cells() if cells is None else cells):
-        path = SPICE / f"{cell}.sp"
-        if not path.is_file():
-            raise SpiceError(f"missing block netlist {path}")
-        text.append(path.read_text())
+    for file in dict.fromkeys(files):
+        if not file.is_file():
+            raise SpiceError(f"missing block netlist {file}")
+        text.append(file.read_text())
     return "\n".join(text)
+
+
+def defines(netlist, name):
+    """Whether a netlist text holds .subckt name."""
+    return re.search(rf"(?im)^[ \t]*\.subckt[ \t]+{re.escape(name)}(?:[ \t]|$)", netlist) is not None
+
+
+def parent_includes(netlist, parents=PARENTS):
+    """.include lines of the parents that the netlist does not hold already."""
+    return "\n".join(f".include {SPICE / name}.sp" for name in parents if not defines(netlist, name))
 
 
 def spiceinit(folder):
@@ -122,13 +208,38 @@ def run(deck_text, folder, name="deck", timeout=3600):
     return text
 
 
-def hand_deck(bench_path, corner_name, cells=None):
-    """A bench deck with the corner's models and the leaf blocks, as signoff builds it."""
+def instantiated(deck_text):
+    """Subcircuit names that a deck instantiates outside its own .subckt definitions."""
+    names, inside = set(), 0
+    for line in deck_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside += 1
+        elif first == ".ends":
+            inside = max(inside - 1, 0)
+        elif first.startswith("x") and not inside:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if nodes:
+                names.add(nodes[-1].lower())
+    return names
+
+
+def hand_deck(bench_path, corner_name, cells=None, schematic=False):
+    """A bench deck with the corner's models and the leaf blocks, as signoff builds it.
+
+    A parent block that the deck instantiates is included when the leaf blocks do not hold it.
+    """
     head, _ = header(corner_name)
     bench = pathlib.Path(bench_path).read_text()
     title, _, body = bench.partition("\n")
     body = body.replace("$ROOT", str(ROOT))
-    return f"{title}\n{head}\n{leaf_netlist(cells)}\n{body}"
+    netlist = leaf_netlist(cells, schematic)
+    parents = [name for name in PARENTS if name in instantiated(body) and not defines(body, name)
+               and f"{SPICE / name}.sp" not in body]
+    return f"{title}\n{head}\n{netlist}\n{parent_includes(netlist, parents)}\n{body}"
 
 
 def main(argv):
@@ -139,12 +250,13 @@ def main(argv):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--cells", nargs="*", default=None)
+    parser.add_argument("--schematic", action="store_true", help="schematics in place of extracted netlists")
     args = parser.parse_args(argv)
     if not pathlib.Path(args.deck).is_file():
         parser.error(f"no deck at {args.deck}")
     folder = args.folder or ROOT / "build" / "hand" / f"{pathlib.Path(args.deck).stem}.{args.corner}"
     try:
-        log = run(hand_deck(args.deck, args.corner, args.cells), folder)
+        log = run(hand_deck(args.deck, args.corner, args.cells, args.schematic), folder)
     except SpiceError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -5,8 +5,10 @@
 * input pair, inp discharges outn
 * 18 uA/um, gm/ID 10 (tables/gmid_nmos_tt.csv, l 0.13), so gm/C of 8 per ns
 * at tt costs a common-mode drop of only 0.2 V
-xm1 outn inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2
-xm2 outp inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2
+xm1 outn inp tail vss sg13_lv_nmos w=5u l=0.13u ng=4
+xm2 outp inn tail vss sg13_lv_nmos w=5u l=0.13u ng=4
+* dummies at both ends of the pair, off
+xmd tail vss tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2
 
 * tail switch and source, two bias units, 180 uA while int is high
 xms tail int sink vss sg13_lv_nmos w=3u l=0.13u ng=2
@@ -16,13 +18,10 @@ xmt sink vbn vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 * both outputs within 2 mV of vdd 200 to 500 ps after pre falls, at ss
 xmpp outp pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmpn outn pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmeq outp pre outn vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xmeq outp pre outn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * integrating capacitors, 63 fF of the 113 fF on each output
 xcp outp vss cap_cmim w=6.5u l=6.5u
 xcn outn vss cap_cmim w=6.5u l=6.5u
 
-* wire loads
-xwp outp vss cparasitic c=8f
-xwn outn vss cparasitic c=8f
 .ends rx_integrator

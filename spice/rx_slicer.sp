@@ -9,9 +9,4 @@ xsa hold_ap hold_an clk_a trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 qa qa_
 xib inp inn hold_bp hold_bn int_b pre_b vbn vdd vss rx_integrator
 xsb hold_bp hold_bn clk_b trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 qb qb_b vdd vss strongarm
 
-* wire loads
-xwap hold_ap vss cparasitic c=4f
-xwan hold_an vss cparasitic c=4f
-xwbp hold_bp vss cparasitic c=4f
-xwbn hold_bn vss cparasitic c=4f
 .ends rx_slicer

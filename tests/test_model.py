@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -200,32 +201,143 @@ def test_integrator_rate_is_odd_and_per_ps():
     assert rate.tolist() == pytest.approx([-0.004, -0.002, 0.0, 0.002, 0.004])
 
 
+def linear_trips(step=2.0, side_offset={"a": 0.5, "b": -0.3}, hysteresis=-1.0):
+    trips = {(side, code, previous): step * code + side_offset[side]
+             for side, code, previous in model.trim_cases() if previous == -1}
+    for side in "ab":
+        trips[(side, 0, 1)] = side_offset[side] + hysteresis
+    return trips
+
+
 def test_trim_table_from_linear_thresholds():
-    trips = {(code, -1): 2.0 * code + 0.5 for code in model.TRIM_CODES}
-    trips[(0, 1)] = -0.5
-    trim, offset, hysteresis = model.trim_table(trips)
+    trim, offset, hysteresis = model.trim_table(linear_trips())
+    # each code against code 0 of its own StrongARM, so the sides' offsets cancel
     assert trim.tolist() == pytest.approx((-2.0 * np.arange(-31, 32)).tolist())
-    assert offset == pytest.approx(0.0)
-    assert hysteresis == pytest.approx(-1.0)
-    trips[(16, -1)] = trips[(8, -1)] - 1.0
-    with pytest.raises(model.ModelError):
+    assert offset == pytest.approx({"a": 0.0, "b": 0.8})
+    assert hysteresis == pytest.approx({"a": -1.0, "b": -1.0})
+    # the carry from 15 to 16 is taken on one StrongARM, and a step back there is refused
+    trips = linear_trips()
+    side = next(side for side, code, previous in trips if code == 16)
+    assert (side, 15, -1) in trips
+    trips[(side, 16, -1)] = trips[(side, 15, -1)] - 1.0
+    with pytest.raises(model.ModelError, match=f"StrongARM {side} is not monotonic: code 15"):
+        model.trim_table(trips)
+    # each side monotonic, the two together not
+    trips = linear_trips()
+    low_side, high_side = [next(side for side, code, _ in trips if code == wanted) for wanted in (-8, -4)]
+    assert low_side != high_side
+    trips[(high_side, -4, -1)] = trips[(high_side, 0, -1)] - 17.0
+    with pytest.raises(model.ModelError, match="between the two"):
         model.trim_table(trips)
 
 
+def test_trim_cases_give_each_side_its_code_0_after_both_decisions():
+    cases = model.trim_cases()
+    assert len(cases) == 2 * len(model.TRIM_SLICERS) and len(set(cases)) == len(cases)
+    for side in "ab":
+        assert (side, 0, -1) in cases and (side, 0, 1) in cases
+    assert {code for _, code, previous in cases if previous == -1} == set(model.TRIM_CODES)
+    assert {-31, -16, -15, 15, 16, 31} <= set(model.TRIM_CODES)
+
+
+def trim_log(path, cases, low_mv=None, high_mv=None, kick_wrong=0):
+    lines = []
+    for number, (side, code, _) in enumerate(cases):
+        name = f"{side}{number // 2}"
+        low = (2.0 * code - 0.2) if low_mv is None else low_mv
+        high = (2.0 * code + 0.2) if high_mv is None else high_mv
+        lines += [f"held_low_{name} = {low / 1e3:.6e}", f"held_high_{name} = {high / 1e3:.6e}",
+                  f"kick_wrong_{name} = {kick_wrong}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def test_trim_log_with_a_missing_or_failed_value_fails(tmp_path):
-    cases = [(code, -1) for code in model.TRIM_CODES] + [(0, 1)]
-    lines = [f"trip{index} = {2.0 * code:.3f}" for index, (code, _) in enumerate(cases)]
-    good = tmp_path / "good.log"
-    good.write_text("\n".join(lines) + "\n")
-    assert model.read_trim(good, cases)[(8, -1)] == pytest.approx(16.0)
+    cases = model.trim_cases()
+    good = trim_log(tmp_path / "good.log", cases)
+    trips = model.read_trim(good, cases)
+    assert trips[("a", 8, -1)] == pytest.approx(16.0)
+    assert trips[("b", 0, 1)] == pytest.approx(0.0, abs=1e-9)
     missing = tmp_path / "missing.log"
-    missing.write_text("\n".join(lines[:-1]) + "\n")
+    missing.write_text("\n".join(good.read_text().splitlines()[:-1]) + "\n")
     with pytest.raises(waves.WaveError):
         model.read_trim(missing, cases)
-    edge = tmp_path / "edge.log"
-    edge.write_text("\n".join(lines[:-1] + [f"trip{len(cases) - 1} = {model.search_range_mv(0)[1]:.4f}"]) + "\n")
+    # a search that saw only high decisions keeps its starting value of 9 V
+    with pytest.raises(model.ModelError, match="only high"):
+        model.read_trim(trim_log(tmp_path / "high.log", cases, low_mv=9000.0), cases)
+    with pytest.raises(model.ModelError, match="only low"):
+        model.read_trim(trim_log(tmp_path / "low.log", cases, high_mv=9000.0), cases)
+    # low above high, and a bracket wider than the resolution
+    with pytest.raises(model.ModelError, match="bracket"):
+        model.read_trim(trim_log(tmp_path / "swapped.log", cases, low_mv=1.0, high_mv=0.5), cases)
+    with pytest.raises(model.ModelError, match="bracket"):
+        model.read_trim(trim_log(tmp_path / "wide.log", cases, low_mv=0.0, high_mv=5.0), cases)
+    # a previous decision that did not follow its kick
+    with pytest.raises(model.ModelError, match="not the forced one"):
+        model.read_trim(trim_log(tmp_path / "kick.log", cases, kick_wrong=1), cases)
+
+
+def test_level_of_inverts_the_integrator_transfer():
+    transfer = (np.array([-0.1, 0.0, 0.1]), np.array([-0.25, 0.0, 0.25]))
+    assert model.level_of(50.0, transfer) == pytest.approx(0.02)
+    assert model.level_of(-125.0, transfer) == pytest.approx(-0.05)
+    # the integrator's own offset is added back
+    assert model.level_of(55.0, transfer, offset_mv=5.0) == pytest.approx(0.02)
     with pytest.raises(model.ModelError):
-        model.read_trim(edge, cases)
+        model.level_of(10.0, (np.array([-0.1, 0.0, 0.1]), np.array([0.25, 0.0, -0.25])))
+
+
+def slicer_instances(deck):
+    """Instance lines by master, outside subcircuit definitions."""
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            found.setdefault(nodes[-1], []).append(words)
+    return found
+
+
+def probes_of_slicers(deck, names):
+    return {probe for name in names for probe in re.findall(rf"\b{name}\.(\w+)", deck)}
+
+
+def test_trim_run_holds_its_inputs_on_whole_slicers():
+    transfer = (np.array([-0.2, 0.0, 0.2]), np.array([-0.5, 0.0, 0.5]))
+    body, cases = model.trim_body(1.2, 0.96, transfer)
+    masters = slicer_instances(body)
+    assert "strongarm" not in masters and "rx_integrator" not in masters
+    slicers = masters["rx_slicer"]
+    assert len(slicers) == len(model.TRIM_SLICERS) and cases == model.trim_cases()
+    # trims of A and B as the pairs say, sign bit first
+    first = model.TRIM_SLICERS[2]
+    trims = slicers[2][9:21]
+    assert trims[:6] == model.rails(model.trim_bits(first[0][0])).split()
+    assert trims[6:] == model.rails(model.trim_bits(first[1][0])).split()
+    # only the labelled held nets are probed
+    assert probes_of_slicers(body, [words[0] for words in slicers]) == {"hold_ap", "hold_an", "hold_bp", "hold_bn"}
+    # inputs through the preamplifier's load resistors, no ideal source on a slicer pin
+    assert body.count(model.PREAMP_LOAD) == 2 * len(slicers)
+    # brackets carry each side's integrator offset, and each side checks its forced decision
+    body, _ = model.trim_body(1.2, 0.96, transfer, {"a": 10.0, "b": -10.0})
+    low, high = model.search_range_mv(0)
+    assert f"let lo_a0 = {model.level_of(low, transfer, 10.0):.6g}" in body
+    assert f"let hi_b0 = {model.level_of(high, transfer, -10.0):.6g}" in body
+    assert model.level_of(low, transfer, 10.0) != model.level_of(low, transfer, -10.0)
+    assert "if qk_a0 > 0.6" in body and "if qk_a1 < 0.6" in body
+
+
+def test_front_run_loads_every_preamplifier_with_a_slicer():
+    time = np.arange(0.0, 1.5e-9, 2e-12)
+    pulse = -0.012 * ((time > 600e-12) & (time < 900e-12))
+    body = model.front_body(1.2, time, pulse)
+    masters = slicer_instances(body)
+    assert "strongarm" not in masters and "rx_integrator" not in masters
+    assert len(masters["rx_slicer"]) == 4
+    assert len(masters["rx_preamp"]) == 4
+    names = [words[0] for words in masters["rx_slicer"]]
+    assert probes_of_slicers(model.front_body(1.2, time, pulse) + " ".join(model.FRONT_VECTORS.values()), names) \
+        <= {"hold_ap", "hold_an", "hold_bp", "hold_bn"}
 
 
 def square(time, edges, high_first, vdd):

@@ -1,14 +1,14 @@
-"""Every block is a netlist of the kit's devices, one subcircuit a file."""
+"""Every block is a netlist of the kit's devices, one subcircuit a file, and benches get each block once."""
 
+import os
 import pathlib
 
 import pytest
 
-from sikir import spice
+from sikir import bench, spice
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic",
                "dantenna", "dpantenna", "diodevss_2kv", "diodevdd_2kv"}
-PARENTS = ["ser_tree", "rx_slicer"]
 
 
 def logical_lines(path):
@@ -48,22 +48,57 @@ def instances(path):
     return name, masters
 
 
+def hierarchy(files):
+    """Blocks of a cell's schematic files: name to masters, and the blocks under the first one."""
+    blocks = dict(instances(path) for path in files)
+    top = instances(files[0])[0]
+    under, todo = [], [top]
+    while todo:
+        for master in blocks[todo.pop()]:
+            if master in blocks and master not in under:
+                under.append(master)
+                todo.append(master)
+    return blocks, top, under
+
+
+def check_cell(files, name):
+    """A leaf cell is kit devices, or blocks of kit devices that its own files hold."""
+    blocks, top, under = hierarchy(files)
+    if top != name:
+        raise ValueError(f"{files[0]} holds {top}, not {name}")
+    for block, masters in blocks.items():
+        if not masters:
+            raise ValueError(f"{block} has no devices")
+        strange = sorted(set(masters) - KIT_DEVICES - set(blocks))
+        if strange:
+            raise ValueError(f"{block} instantiates {strange}, neither kit devices nor blocks of {name}'s files")
+    unused = sorted(set(blocks) - {top} - set(under))
+    if unused:
+        raise ValueError(f"{name}'s files hold {unused}, which it does not use")
+    return under
+
+
 def blocks():
     return spice.leaf_cells()
 
 
 @pytest.mark.parametrize("cell", blocks())
 def test_block_is_kit_devices(cell):
-    path = spice.SPICE / f"{cell}.sp"
-    assert path.is_file(), f"missing {path}"
-    name, masters = instances(path)
-    assert name == cell
-    assert masters, f"{cell} has no devices"
-    strange = sorted(set(masters) - KIT_DEVICES)
-    assert not strange, f"{cell} instantiates {strange}, not kit devices"
+    files = spice.schematic_files(cell)
+    for path in files:
+        assert path.is_file(), f"missing {path}"
+    check_cell(files, cell)
 
 
-@pytest.mark.parametrize("parent", PARENTS)
+def test_no_listed_cell_lies_under_another():
+    # a listed parent would hide its child's layout
+    listed = set(blocks())
+    for cell in listed:
+        under = check_cell(spice.schematic_files(cell), cell)
+        assert not set(under) & listed, f"{cell} holds the listed cells {sorted(set(under) & listed)}"
+
+
+@pytest.mark.parametrize("parent", [name for name in spice.PARENTS if name not in blocks()])
 def test_parent_holds_blocks(parent):
     name, masters = instances(spice.SPICE / f"{parent}.sp")
     assert name == parent
@@ -92,3 +127,113 @@ def test_block_check_reads_continuations(tmp_path):
     good.write_text("* good\n.subckt good a y vdd vss\nxm1 y a vss vss\n+ sg13_lv_nmos w=1u l=0.13u\n.ends\n")
     assert instances(good) == ("good", ["sg13_lv_nmos"])
 
+
+# A drawn cell with its children in its own schematic files
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A configuration whose pair cell holds two unit blocks, and a plain cell."""
+    write(tmp_path / "spice" / "pair.sp", "* pair\n.subckt pair a y vdd vss\nx1 a m vdd vss unit\nx2 m y vdd vss unit\n.ends pair\n")
+    write(tmp_path / "spice" / "unit.sp", "* unit\n.subckt unit a y vdd vss\nxn y a vss vss sg13_lv_nmos w=1u l=0.13u\n"
+          "xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u\n.ends unit\n")
+    write(tmp_path / "spice" / "plain.sp", "* plain\n.subckt plain a vss\nxc a vss cap_cmim w=5u l=5u\n.ends plain\n")
+    config = write(tmp_path / "signoff" / "lane.toml", """
+[library]
+cells = ["plain", "pair"]
+schematic = "spice/{cell}.sp"
+
+[[cell]]
+name = "pair"
+schematic = ["spice/pair.sp", "spice/unit.sp"]
+layout = "build/gds/pair.gds"
+parasitics = "c"
+""")
+    return tmp_path, config
+
+
+def test_schematic_of_a_cell_holds_its_children(project):
+    root, config = project
+    files = spice.schematic_files("pair", config, root)
+    assert [path.name for path in files] == ["pair.sp", "unit.sp"]
+    assert check_cell(files, "pair") == ["unit"]
+    text = spice.leaf_netlist(schematic=True, path=config, root=root)
+    assert spice.defines(text, "pair") and spice.defines(text, "unit") and spice.defines(text, "plain")
+    assert text.lower().count(".subckt unit") == 1
+
+
+def test_child_missing_from_the_files_is_refused(project):
+    root, _ = project
+    with pytest.raises(ValueError, match="neither kit devices nor blocks"):
+        check_cell([root / "spice" / "pair.sp"], "pair")
+
+
+def test_drawn_cell_needs_its_extracted_netlist(project):
+    root, config = project
+    assert spice.drawn("pair", config) and not spice.drawn("plain", config)
+    with pytest.raises(spice.SpiceError, match="extracted netlist .* is missing: run `signoff extract signoff/lane.toml pair`"):
+        spice.leaf_netlist(path=config, root=root)
+
+
+def test_extracted_netlist_takes_the_place_of_the_schematic(project):
+    root, config = project
+    layout = write(root / "build" / "gds" / "pair.gds", "gds")
+    extracted = write(root / "build" / "extracted" / "pair.spice",
+                      "* pair, extracted by Magic\n.subckt pair a y vdd vss\nxn y a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends pair\n")
+    older = extracted.stat().st_mtime - 10
+    for path in (layout, *spice.schematic_files("pair", config, root)):
+        os.utime(path, (older, older))
+    text = spice.leaf_netlist(path=config, root=root)
+    assert "extracted by Magic" in text and spice.defines(text, "plain")
+    assert not spice.defines(text, "unit")
+    # a layout drawn after the extraction makes it stale
+    os.utime(layout, (older + 20, older + 20))
+    with pytest.raises(spice.SpiceError, match="older than"):
+        spice.leaf_netlist(path=config, root=root)
+    # and a missing layout is an error, not a silent pass on an old netlist
+    layout.unlink()
+    with pytest.raises(spice.SpiceError, match="layout .* is missing"):
+        spice.leaf_netlist(path=config, root=root)
+
+
+def test_decks_include_a_parent_only_where_the_blocks_lack_it():
+    leaves = "* strongarm\n.subckt strongarm inp inn\n.ends\n"
+    included = spice.parent_includes(leaves, ("rx_slicer",))
+    assert included == f".include {spice.SPICE / 'rx_slicer'}.sp"
+    drawn = "* rx_slicer, extracted by Magic\n.SUBCKT rx_slicer inp inn\n.ends rx_slicer\n"
+    assert spice.parent_includes(drawn, ("rx_slicer",)) == ""
+    assert spice.defines("  .subckt rx_slicer a b", "rx_slicer")
+    assert not spice.defines(".subckt rx_slicer_b a b", "rx_slicer")
+    assert not spice.defines("* .subckt rx_slicer a b", "rx_slicer")
+
+
+def test_context_deck_holds_each_block_once(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        monkeypatch.setenv(name, str(tmp_path / value))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write(tmp_path / "header.spice", "* models\n")
+    write(tmp_path / "cells.spice", "* rx_slicer, extracted by Magic\n.subckt rx_slicer inp inn\n.ends rx_slicer\n")
+    context = bench.Context("tt")
+    deck = context.deck("title", "xs a b rx_slicer", parents=("rx_slicer",))
+    assert "rx_slicer.sp" not in deck and context.view("rx_slicer") == "extracted"
+    write(tmp_path / "cells.spice", "* strongarm\n.subckt strongarm inp inn\n.ends strongarm\n")
+    context = bench.Context("tt")
+    deck = context.deck("title", "xs a b rx_slicer", parents=("rx_slicer",))
+    assert f"{spice.SPICE / 'rx_slicer'}.sp" in deck and context.view("rx_slicer") == "schematic"
+
+
+def test_hand_deck_includes_the_parents_it_instantiates(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    (tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    deck = write(tmp_path / "deck.sp", "* slicer bench\nxs a b rx_slicer\n")
+    text = spice.hand_deck(deck, "tt", cells=["strongarm"])
+    assert text.count(f".include {spice.SPICE / 'rx_slicer'}.sp") == 1
+    own = write(tmp_path / "own.sp", f"* tree bench\nxt a b ser_tree\n.include {spice.SPICE / 'ser_tree'}.sp\n")
+    text = spice.hand_deck(own, "tt", cells=["ser_mux2"])
+    assert text.count("ser_tree.sp") == 1

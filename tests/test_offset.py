@@ -1,6 +1,7 @@
 """Offset bench: trim search, ramp flip and schedule on inputs with known answers."""
 
 import importlib.util
+import json
 import pathlib
 
 import numpy as np
@@ -118,8 +119,33 @@ def test_predicted_index_refuses_garbled_transfer():
         offset.predicted_index(0.0, LINEAR_MV[::-1])
     with pytest.raises(offset.BenchError):
         offset.predicted_index(float("nan"), LINEAR_MV)
-    assert len(offset.TRANSFER_MV) == offset.CODES
-    assert np.all(np.diff(offset.TRANSFER_MV) > 0) and offset.TRANSFER_MV[31] == 0
+    transfer = offset.table_transfer()
+    assert len(transfer) == offset.CODES
+    assert np.all(np.diff(transfer) > 0) and transfer[31] == 0
+
+
+def test_table_transfer_reads_the_model_table_with_the_other_sign(tmp_path):
+    table = tmp_path / "model.json"
+    table.write_text(json.dumps({"trim_mv": [float(31 - code) for code in range(63)]}))
+    transfer = offset.table_transfer(table)
+    assert transfer[0] == -31.0 and transfer[31] == 0.0 and transfer[62] == 31.0
+
+
+def test_table_transfer_refuses_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(offset.BenchError):
+        offset.table_transfer(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{not json")
+    with pytest.raises(offset.BenchError):
+        offset.table_transfer(garbled)
+    rising = tmp_path / "rising.json"
+    rising.write_text(json.dumps({"trim_mv": [float(code) for code in range(63)]}))
+    with pytest.raises(offset.BenchError):
+        offset.table_transfer(rising)
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps({"trim_mv": [1.0, 0.0]}))
+    with pytest.raises(offset.BenchError):
+        offset.table_transfer(short)
 
 
 def monotonic_scans(length=12):

@@ -21,8 +21,6 @@ xcrp rx_p vdd vss coil_clamp
 xcrn rx_n vdd vss coil_clamp
 vss vss 0 0
 
-.include $ROOT/spice/rx_slicer.sp
-
 * receive path, current probes in the supply
 * the ac sources are shorts in the transient and drive the preamplifier in .ac
 vacp rx_p pin_p dc 0 ac 0.5

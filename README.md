@@ -7,7 +7,10 @@ them with a preamplifier and two interleaved integrators, each sampled by a trim
 forwarded 1.6 GHz pulse clock is rebuilt, deskewed per lane and divided into the 800 MHz I and Q phases
 that set the half-UI integration aperture. The logic (sikir_tx on the core die, sikir_rx on the
 retimer die) calibrates each StrongARM's offset, trains each lane's deskew code on a lock-free sweep,
-aligns words to a framed word and re-centres the lanes while they carry traffic.
+aligns words to a framed word and re-centres the lanes while they carry traffic. The slicer pair
+(rx_slicer: both integrators and both StrongARMs with their trim banks) is drawn (`layout/rx_slicer.py`,
+built into `build/gds/` by `make layout`), and every bench that holds it simulates its extracted netlist;
+the other blocks are simulated from their schematics.
 
 ```
  core die (transmit)                                  retimer die (receive)
@@ -120,7 +123,8 @@ The machine needs:
 
 | tool | use |
 |---|---|
-| Python 3.11 or later with `venv` | benches, model and tests; `make` builds `.venv` from the pinned `requirements.txt` |
+| Python 3.11 or later with `venv` | benches, model, layout (gdstk) and tests; `make` builds `.venv` from the pinned `requirements.txt` |
+| KLayout (its Python module in `$PYTHON_EXE`), Magic and netgen | the drawn slicer's DRC, LVS and extraction (run by `signoff`), its picture |
 | ngspice 45 with OSDI | every circuit bench |
 | the IHP SG13G2 kit under `PDK_ROOT`, with its compiled models (`libs.tech/ngspice/osdi`) | device models |
 | Verilator 5 and Icarus Verilog | the logic bench and the reset test |
@@ -138,8 +142,9 @@ Pass the tests:
 
     make check
 
-CI (`.ci/run`) installs the same environment, runs `make check`, then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+CI (`.ci/run`) installs the same environment, runs `make check`, draws the slicer (`make layout`), then
+`signoff run` on every configuration in `signoff/` (the lane's, `signoff/sikir.toml`, and the drawn
+slicer's, `signoff/rx_slicer.toml`), and prints `signoff/pending`.
 
 | target | what it runs |
 |---|---|
@@ -152,6 +157,9 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `make offset` | the twenty mismatch samples of the offset bench by hand |
 | `make driver`, `deskew`, `deskew-step`, `clock`, `retime`, `demux`, `xtalk`, `channel` | one block bench |
 | `make sim BENCH=xtalk CORNER=ss` | one bench of the configuration through `signoff sim` |
+| `make layout`, `make extract` | the drawn slicer into `build/gds/`, its extracted netlist into `build/extracted/` (hand runs read it) |
+| `make slicer CORNER=ss` | the drawn slicer's decision bench at one corner |
+| `make layout-plot` | renews the committed layout picture with KLayout's Python |
 
 ## Documents
 
