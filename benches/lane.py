@@ -175,6 +175,9 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 * operating point guess: the line's stages alternate from a high spine and the divider
 * sits in one of its states; without it gmin and source stepping failed at ss
 {start_guess(context.vdd)}
+* the slicer's StrongARMs reset and their output latches in one state; on the drawn
+* slicer, gmin and source stepping failed at tt without it
+{slicer_guess(context.vdd, context.view("rx_slicer") == "extracted")}
 
 .option reltol=1e-3 method=gear
 .tran {LANE_STEP_PS:g}p {stop_ns:.3f}n
@@ -188,6 +191,19 @@ def start_guess(vdd, nodes=LINE_NODES):
     guesses += [f"v(dck)={0 if nodes % 2 == 0 else vdd:g}", "v(xdiv.y)=0", f"v(xdiv.yb)={vdd:g}",
                 f"v(xdiv.w)={vdd:g}", "v(xdiv.wb)=0"]
     return "\n".join(".nodeset " + " ".join(guesses[k:k + 5]) for k in range(0, len(guesses), 5))
+
+
+def slicer_guess(vdd, extracted=True):
+    """Nodeset lines for both StrongARMs: reset nodes high, q low and its complement high.
+
+    The extracted slicer is flat (xsa_op); the schematic keeps its hierarchy (xsa.op).
+    """
+    join = "_" if extracted else "."
+    guesses = []
+    for side in "ab":
+        guesses += [f"v(xslc.xs{side}{join}{node})={vdd:g}" for node in ("op", "on", "dp", "dn")]
+        guesses += [f"v(q{side})=0", f"v(xslc.q{side}_b)={vdd:g}"]
+    return "\n".join(".nodeset " + " ".join(guesses[k:k + 4]) for k in range(0, len(guesses), 4))
 
 
 def neighbour_patterns(length):

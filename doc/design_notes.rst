@@ -958,6 +958,19 @@ reference lane trains to deskew 70, trims 0 and 0 at tt, deskew 79, trims 0 and 
 51, trims 0 and 0 at ff, and the planted fault logic_eye_edge still fails the bench (491 failed
 checks). The cases before this repair (every figure above) ran with 2 uV of decision noise.
 
+The tables rebuilt on the drawn slicer and the faster StrongARM clock moved the ff aperture 16.5 ps
+later, and lane 11 of the train case at ff stopped with "sweep found no eye" although the model gave it
+true eyes at codes 0 to 39 and 83 to 126. Its widest eye reached the end of the range, and the sweep
+closed that run at index 128 in the same step in which it read whether a run had been chosen: the
+choice was registered one step too late and read as none (a phase window of about 4 ps). The scan now
+ends one step after the run that reaches code 127 is closed. With that repair the drift case at ss
+lost 16 payload words on lane 5, and the same loss showed on the unrepaired logic at another seed (22):
+after a window's last step the lane went back to traffic on a start word read at the old word offset
+before any alignment word, a PRBS7 word read through errors at the new code matching 0B37 by chance
+(about 60,000 such reads a drift run). REALIGN now takes the start word only after it has seen the
+alignment words in that window. All eleven cases pass, the drift case at ss on eight other seeds too,
+and the reset test finds no unknown output.
+
 Crosstalk and offset benches
 ----------------------------
 
@@ -1163,8 +1176,8 @@ the held node. KLayout's DRC finds no error, and Magic and netgen match it to th
      - 4.50, 4.54
    * - StrongARM drain (dp, dn), with the trim switches
      - 1
-     - 27.0
-     - 27.02, 27.04
+     - 20.9
+     - 20.89, 20.91
    * - output latch (q, qb)
      - 3
      - 3.6
@@ -1204,12 +1217,24 @@ Failures on the way:
   once the winning side's op has come back from the common-mode dip; and clk_a rose in 110 ps (20-80 %)
   behind rx_timing's 2.6u driver, 133 ps on the drawn load. m3 and m4 went from 8u to 6u, the output
   NAND to 3u stacks and pull-ups with a 0.3u keeper (295.6 ps), and rx_timing's clk drivers to 12u behind
-  a doubled NAND2 (48 ps rise at ss): the extracted slicer decides in 192.2, 264.5 and 152.6 ps at tt, ss
-  and ff against 280 ps.
+  a doubled NAND2 (48 ps rise at ss): the extracted slicer decides in 192.3, 267.1 and 150.9 ps at tt, ss
+  and ff against 280 ps (signoff run of the slicer's configuration in CI on 325c5d6).
 - Drawn, dp and dn carry 22 fF of wire where the schematic had 1 fF, and the trim range fell from +-67 to
   +-50 mV at tt in the model; bit 4 fell under code 15 (28.2 against 29.7 mV), so the model stopped on a
   transfer that was not monotonic. The bank is now 1.5 times its size with bit 4 a further 1.2 times;
-  off, the larger switches cost about 2 ps of decision at ss.
+  off, the larger switches cost about 2 ps of decision at ss. On the drawn slicer one mismatch sample of
+  twenty (sample 11 in CI on 325c5d6, idle offsets +52.8 and +51.7 mV) still took code 31 and was flagged,
+  with 0.08 mV left. A bank 2 times its schematic size gave only 5 % more range at tt (+-61 mV), cost 3 ps
+  of decision at ss (270.1 ps), and at ss its top codes saturated: code -31 read -38.5 mV against -39.0 mV
+  for code -16, so the model stopped on a transfer that was not monotonic. The bank stays 1.5 times its
+  schematic size, and offset_trim_in_range is on the pending list.
+- The model then read code -1 as 8.2 mV and code +1 as -3.3 mV at tt, against about 4.6 mV either way
+  on the schematic, and the logic bench's residual check failed on 26 lanes: each capacitor's gate net
+  ran beside dp for the height of the tallest switch (1.3 to 1.9 fF a bit), and through the floating
+  capacitor side of an off switch that coupling loads dp while its bank is the active one and hardly
+  when it idles, so the sign bit itself moved the threshold. The switches now hang from the top of
+  their row and their capacitor side is contacted at its top end only: dp couples 0.7 to 0.85 fF to
+  each bit, dp carries 20.9 fF, and code -1 and +1 read 5.0 and -3.6 mV.
 - A netlist with each device's fingers joined into one (summed width and junctions, ng the finger count)
   ran the slicer bench 1.8 times faster but decided 32 ps earlier at ss than Magic's netlist of single
   fingers, which the kit's model reads with its junction perimeters per finger. It is not used: every

@@ -127,6 +127,7 @@ module sikir_rx_lane (
     logic [3:0]  candidate;
     logic [1:0]  match_count;
     logic        aligned_now;
+    logic        realigned;     // alignment words seen since the window's last step
 
     assign window = {raw_word, previous_word};
     assign aligned = window[{1'b0, word_offset} +: 16];
@@ -317,6 +318,7 @@ module sikir_rx_lane (
             candidate <= '0;
             match_count <= '0;
             word_offset <= '0;
+            realigned <= 1'b0;
             step_timer <= '0;
             word_count <= '0;
             settle_count <= '0;
@@ -537,9 +539,12 @@ module sikir_rx_lane (
                     end
                     REALIGN: begin
                         window_words <= window_words + 16'd1;
-                        if (aligned_now)
+                        // the start word counts only after the alignment words: at the old
+                        // offset a PRBS7 word with errors could read as the start word
+                        if (aligned_now) begin
                             word_offset <= candidate;
-                        else if (aligned == START_WORD) begin
+                            realigned <= 1'b1;
+                        end else if (realigned && aligned == START_WORD) begin
                             state <= RUN;
                             word_count <= '0;
                         end
@@ -596,7 +601,9 @@ module sikir_rx_lane (
                                     end
                             endcase
                         end
-                        if (scan_index == 8'd128) begin
+                        // index 128 closes a run that reaches code 127; the pass ends one
+                        // step later, once that run's choice is registered
+                        if (scan_index == 8'd129) begin
                             scan_index <= '0;
                             in_run <= 1'b0;
                             scan_pass <= scan_pass + 2'd1;
@@ -642,6 +649,7 @@ module sikir_rx_lane (
                             code <= code - 7'd1;
                             {moving_up, moving_down} <= 2'b01;
                         end
+                        realigned <= 1'b0;
                         state <= REALIGN;
                     end
                     default: ;

@@ -387,3 +387,14 @@ def test_start_guess_alternates_from_a_high_spine():
     assert values["v(dck)"] == "1.2"
     assert (values["v(xdiv.y)"], values["v(xdiv.yb)"]) == ("0", "1.2")
     assert all(line.startswith(".nodeset ") for line in text.splitlines())
+
+
+def test_slicer_guess_resets_both_strongarms_on_either_netlist():
+    for extracted, name in ((True, "v(xslc.xsa_op)"), (False, "v(xslc.xsa.op)")):
+        text = lane.slicer_guess(1.14, extracted)
+        values = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
+        assert values[name] == "1.14"
+        assert values["v(qa)"] == "0" and values["v(qb)"] == "0"
+        assert values["v(xslc.qa_b)"] == "1.14" and values["v(xslc.qb_b)"] == "1.14"
+        assert len(values) == 12
+        assert all(line.startswith(".nodeset ") for line in text.splitlines())

@@ -85,6 +85,37 @@ of noise and 4 ps rms of jitter. The held signal is signed by the bit sent, so a
 show as a negative height. The model's eye height is the worst case over all data and is lower than any
 one run of 128 bits.
 
+### Drawn slicer
+
+`layout/rx_slicer.py` draws rx_slicer in gdstk (`doc/plots/rx_slicer_layout.png`, made from the GDS by
+`make layout-plot`): each phase is one column drawn about its own axis, the p side and its mirror
+image with every p net exchanged for its n net, the input pairs interdigitated with dummies, the two
+nets of a pair on neighbouring Metal2 tracks between vss guards, and the StrongARM's regenerative pair
+and output latch in one hand-drawn cell whose latch wiring runs between its nmos and pmos.
+`signoff run signoff/rx_slicer.toml` inside `.ci/run` on commit 325c5d6 gave SIGNOFF PASS: KLayout DRC
+clean, Magic and netgen LVS matched, the locked decision row met at every corner, and the planted
+layout fault (a via left out of the op wire) caught by LVS.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| area | 7689 um2 (74.4 x 103.8 um) | | | |
+| clk rising to q, 10 mV held against the previous decision, worse side (extracted) | 192.3 ps | 267.1 ps | 150.9 ps | at most 280 ps |
+| the same at ss, 1.14 V, -40 C (hand run, extracted) | | 294.5 ps | | (crossing, pending) |
+
+Wiring capacitance from Magic's extraction (capacitance only) against the estimated wire loads that
+the schematics carried before:
+
+| net | estimate | extracted | p side, n side |
+|---|---|---|---|
+| held node (hold_ap, hold_an) | 12 fF | 24.4 fF | 24.44, 24.37 fF |
+| StrongARM latch node (op, on) | 2 fF | 4.5 fF | 4.50, 4.54 fF |
+| StrongARM drain (dp, dn), with the trim switches | 1 fF | 20.9 fF | 20.89, 20.91 fF |
+| output latch (q, qb) | 3 fF | 3.6 fF | 3.54, 3.59 fF |
+| clk_a | none | 10.8 fF | |
+
+The wire on dp and dn took the trim range from +-67 to +-50 mV at tt; the bank is now 1.5 times its
+schematic size (+-58 mV at tt, +-43 mV at ss, +-63 mV at ff in the committed model tables).
+
 The clock path from the clock coil's current to the aperture moves with supply and temperature, which
 the logic's re-centring windows follow (typical transistors, code 64, clock bench by hand through
 `make clock-drift`, schematic):
