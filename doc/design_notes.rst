@@ -1268,6 +1268,12 @@ into it, each measured by `.ci/run` on a clean clone:
    * - 4
      - the model's clock-path runs beside its front-end and trim runs
      - 1896 s, 179.6 (c35da6d): faults 205 s against 444 s
+   * - (drawn slicer)
+     - every bench that holds rx_slicer runs Magic's extracted netlist (258 devices, 840 fF of wire) and
+       the model's runs carry whole slicers; the slicer's own configuration adds DRC, LVS, extraction and
+       its decision bench (4.5 CPU minutes)
+     - 3100 s, 295.1 (325c5d6, other runs beside it part of the time); 2393 s, 236.3 (d589cf7): lanes
+       10.1 to 11.6 CPU s a bit
 
 In round 3 the lanes set the wall time: each ran 27 to 28 minutes beside seven other simulations,
 at 10.4 to 10.7 CPU s a bit sent against about 6 on a quiet machine, and the four faults then ran side by

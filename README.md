@@ -36,41 +36,46 @@ the other blocks are simulated from their schematics.
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads; no block is drawn
-yet) or, where marked, from the statistical eye model. They come from one `signoff run
-signoff/sikir.toml` inside `.ci/run` on a clean clone of commit a79f17b (SIGNOFF OPEN: every failure
-on the pending list), which gave the same figures as the hand runs of the lane, the earlier CI run
-of a110eb9 and the later one of c35da6d. The bench that printed each figure is in the last column. A cell in **bold** misses its
-limit.
+Every figure below comes from one `signoff run signoff/sikir.toml` inside `.ci/run` on a clean clone of
+commit d589cf7 (SIGNOFF OPEN: every failure on the pending list). The view column says what was
+simulated: the drawn slicer's extracted netlist (Magic, capacitance only) with every other block from
+its schematic, the schematics alone, the statistical eye model, or the logic. The bench that printed
+each figure is in the last column. A cell in **bold** misses its limit.
 
-| figure | tt | ss | ff | limit | bench |
-|---|---|---|---|---|---|
-| PRBS7 bit errors in the lane words, both neighbours toggling | 0 | 0 | 0 | 0 | lane |
-| bits compared (whole PRBS7 period) | 128 | 128 | 128 | at least 127 | lane |
-| codes found by the logic on the corner's model (deskew, trim A, trim B) | 70, 0, 0 | 79, 0, 0 | 51, 0, 0 | | lane |
-| energy per bit, top code, with 1/16 of the clock path | 9.60 pJ | 7.62 pJ | 11.94 pJ | at most 19 pJ at tt | lane |
-| smallest held signal at the StrongARM input, signed by the bit sent | 259 mV | 159 mV | 406 mV | | lane |
-| model eye height at the same code (model) | 221 mV | 134 mV | 339 mV | | lane |
-| model against transistor eye height | 14.9% | 15.7% | 16.4% | at most 20% | lane |
-| lane transient, CPU s a bit sent (eight simulations at once) | 10.4 | 8.9 | 10.8 | | lane |
-| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter (model) | 0.419 UI | 0.414 UI | 0.440 UI | at least 0.30 UI at ss (0.40 stretch) | model |
-| held signal with aggressors, worst of both neighbours and clock coil | | 157 mV | | at least 60 mV at ss | xtalk |
-| loss of that signal from crosstalk | | 9.0% | | at most 15% at ss | xtalk |
-| residual offset after the trim search, worst of 20 mismatch samples | 3.32 mV | | | at most 8 mV | offset |
-| trim searches that reach the end of the range, 20 samples | 0 | | | 0 (project row) | offset |
-| largest deskew step | 14.6 ps | 21.5 ps | 8.7 ps | at most 25 ps | deskew |
-| deskew range | 1445 ps | 2294 ps | 886 ps | at least 350 ps | deskew |
-| peak coil current, top code | | 9.39 mA | | at least 8 mA at ss | driver |
-| coil current with the driver enable low, clocks running | 1.22 uA | 1.03 uA | 1.21 uA | at most 10 uA (project row) | driver |
-| integrator A-to-B aperture spacing from one UI, both divider states | 1.13 ps | 0.97 ps | 1.29 ps | at most 5 ps (project row) | clock |
-| the same at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C | | 4.12 ps | 1.77 ps | at most 5 ps (project rows) | clock |
-| clock edges lost or added, divider slips, over 30 one-code steps | | 0, 0, 0 | | 0 (project rows) | deskew_step |
-| StrongARM decision to its capture in rx_retime | 800 ps | 753 ps | 832 ps | at least 312 ps (project row) | retime |
-| rx_demux bit errors in 144, word setup and hold at clk200 | 0, 2519, 2387 ps | 0, 2529, 2335 ps | 0, 2508, 2424 ps | 0, 1000 ps (project rows) | demux |
-| model tables rebuilt against the committed ones (centre, trim, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model |
-| logic bench failed checks (16 lanes on the tables of every corner, 11 cases) | 0 | | | 0 | logic |
-| outputs unknown after reset in Icarus | 0 | | | 0 | logic_reset |
-| coil pair transimpedance at 800 MHz | 10.69 ohm | | | (datasheet) | channel |
+| figure | tt | ss | ff | limit | view | bench |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors in the lane words, both neighbours toggling | 0 | 0 | 0 | 0 | extracted slicer | lane |
+| bits compared (whole PRBS7 period) | 128 | 128 | 128 | at least 127 | extracted slicer | lane |
+| codes found by the logic on the corner's model (deskew, trim A, trim B) | 69, 0, 0 | 78, 0, 0 | 50, 0, 0 | | model, logic | lane |
+| energy per bit, top code, with 1/16 of the clock path | 9.77 pJ | 7.76 pJ | 12.12 pJ | at most 19 pJ at tt | extracted slicer | lane |
+| smallest held signal at the StrongARM input, signed by the bit sent | 219 mV | 118 mV | 350 mV | | extracted slicer | lane |
+| model eye height at the same code | 176 mV | 105 mV | 276 mV | | model | lane |
+| model against transistor eye height | 19.6% | 10.7% | **21.0%** | at most 20% | model, extracted slicer | lane |
+| lane transient, CPU s a bit sent (eight simulations at once) | 11.0 | 10.1 | 11.6 | | extracted slicer | lane |
+| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter | | 0.40 UI | | at least 0.30 UI at ss (0.40 stretch) | model | model |
+| held signal with aggressors, worst of both neighbours and clock coil | | 125 mV | | at least 60 mV at ss | extracted slicer | xtalk |
+| loss of that signal from crosstalk | | 9.1% | | at most 15% at ss | extracted slicer | xtalk |
+| residual offset after the trim search, worst of 20 mismatch samples | 3.80 mV | | | at most 8 mV | extracted slicer | offset |
+| trim searches that reach the end of the range, 20 samples | **1** | | | 0 (project row) | extracted slicer | offset |
+| clk rising to q, 10 mV held against the previous decision, worse side | 192.3 ps | 267.1 ps | 150.9 ps | at most 280 ps | extracted slicer | slicer |
+| largest deskew step | 14.6 ps | 21.5 ps | 8.7 ps | at most 25 ps | schematic | deskew |
+| deskew range | 1445 ps | 2294 ps | 886 ps | at least 350 ps | schematic | deskew |
+| peak coil current, top code | | 9.39 mA | | at least 8 mA at ss | schematic | driver |
+| coil current with the driver enable low, clocks running | 1.22 uA | 1.03 uA | 1.21 uA | at most 10 uA (project row) | schematic | driver |
+| integrator A-to-B aperture spacing from one UI, both divider states | 1.66 ps | 1.37 ps | 1.57 ps | at most 5 ps (project row) | extracted slicer | clock |
+| the same at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C | | 2.26 ps | 2.57 ps | at most 5 ps (project rows) | extracted slicer | clock |
+| clock edges lost or added, divider slips, over 30 one-code steps | | 0, 0, 0 | | 0 (project rows) | schematic | deskew_step |
+| StrongARM decision to its capture in rx_retime | 859 ps | 839 ps | 870 ps | at least 312 ps (project row) | extracted slicer | retime |
+| rx_demux bit errors in 144, word setup and hold at clk200 | 0, 2519, 2387 ps | 0, 2529, 2335 ps | 0, 2508, 2424 ps | 0, 1000 ps (project rows) | schematic | demux |
+| model tables rebuilt against the committed ones (centre, trim, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model | model |
+| logic bench failed checks (16 lanes on the tables of every corner, 11 cases) | 0 | | | 0 | logic | logic |
+| outputs unknown after reset in Icarus | 0 | | | 0 | logic | logic_reset |
+| coil pair transimpedance at 800 MHz | 10.69 ohm | | | (datasheet) | schematic | channel |
+
+The decision row is from `signoff run signoff/rx_slicer.toml` in the same CI run (SIGNOFF PASS).
+The held signal fell from 159 to 118 mV at ss against the schematic's estimated wire loads (the held
+nodes carry 24 fF of wire, the preamplifier's outputs 31 fF), and the model's eye with it; the two
+bold cells are on the pending list with their causes.
 
 The lane bench reads the corner's committed model tables (the model bench at the same corner rebuilds
 them from block runs and fails when they have moved), lets the logic train a reference lane with no
@@ -128,25 +133,26 @@ the logic's re-centring windows follow (typical transistors, code 64, clock benc
 
 That is 6.5 ps per mV of supply at 27 C and 1.0 ps per degree at 1.2 V, so the clock path's supply must
 stay within about 6 mV of its value at training faster than the re-centring rate. These runs were made
-before the clock driver's splitter repair, which made the driver 5 ps slower at tt (11 ps at ss) and
-was not followed by a new drift sweep.
+before the clock driver's splitter repair, which made the driver 5 ps slower at tt (11 ps at ss), and
+before rx_timing's faster clk and precharge outputs (phases 6 to 11 ps later); no new drift sweep was
+run.
 
 The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from hand
-runs of `benches/lane.py --corner C --doc-plot` on the circuits of a79f17b (128 compared bits, the
-same errors, codes and heights as the table). The bathtubs (`doc/plots/bathtub_*.png`, model) are
-from `make model-tables` on the circuits of commit a110eb9, the training trace
-(`doc/plots/training_tt.png`) from `python3 -m sikir.logic --plot` on the committed tt tables, and the
-channel loss (`doc/plots/channel_loss.png`) from `make channel`.
+runs of `benches/lane.py --corner C --doc-plot` on the schematic circuits of a79f17b and were not made
+again on the drawn slicer. The bathtubs (`doc/plots/bathtub_*.png`, model) are from `make model-tables`
+on the circuits of 325c5d6, which are those of d589cf7 (the model rows of the table hold them to 0%).
+The training trace (`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt
+tables of a110eb9 and was not made again. The layout picture (`doc/plots/rx_slicer_layout.png`) is from
+`make layout-plot` on the GDS of d589cf7, and the channel loss (`doc/plots/channel_loss.png`) from
+`make channel`.
 
-`.ci/run` took 1896 s of wall time (32 min) and 179.6 CPU minutes on an 8-core machine on commit
-c35da6d (SIGNOFF OPEN, the same figures as the table), measured by the script itself, against the 30
-minutes and 150 CPU minutes that CI must keep (see `signoff/pending`, item ci-time); on a79f17b it
-had taken 2171 s and 192.7 CPU minutes. The three lanes set both: each ran 23 to 27 minutes beside
-seven other simulations, at 8.4 to 10.2 CPU s a bit sent (about 6 s a bit on a quiet machine), and
-the four faults, run side by side after the benches, took 3.4 minutes, now that the model bench runs
-its clock-path simulations beside its other block runs (7.4 minutes before). The offset run took 14
-CPU minutes for 20 samples (37 before), the deskew bench 21 for three corners (about 45 before), and
-the lanes no longer build the model tables.
+`.ci/run` took 2393 s of wall time (40 min) and 236.3 CPU minutes on an 8-core machine on commit
+d589cf7 (SIGNOFF OPEN and SIGNOFF PASS, the figures of the table), measured by the script itself,
+against the 30 minutes and 150 CPU minutes that CI must keep (see `signoff/pending`, item ci-time);
+before the slicer was drawn it took 1896 s and 179.6 CPU minutes (c35da6d). The three lanes set both:
+on the drawn slicer's extracted netlist (258 devices and 840 fF of wire, against 128 instances) each
+ran about 35 minutes beside the other simulations, at 10.1 to 11.6 CPU s a bit sent (8.4 to 10.2 on
+the schematic).
 
 ## Set-up
 
