@@ -664,7 +664,7 @@ clk_driver is an H-bridge that is never off. An XOR of ck0 and ck90 drives one h
 
 At ff the largest voltage across any bridge switch, gate to drain, gate to source or drain to source, is 1.46 V, under the kit's 1.5 V. The lower codes give 3.4, 6.0 and 7.9 mA at ss and 5.0, 8.3 and 10.3 mA at tt. The 9.57 mW at tt is over the 7.8 mW planned. About 7.4 mW is the coil current itself (11.9 mA for 326 ps of every UI), 0.66 mW is the clock front end and common-mode divider with en low, and most of the rest charges the switch gates (100 um of PMOS and 64 um of NMOS a side).
 
-.. list-table:: Clock driver bench (benches/blocks/clk_driver.sp, schematic)
+.. list-table:: Clock driver bench (a block bench since removed, schematic; the clock bench now drives clk_driver through the coils)
    :header-rows: 1
 
    * - quantity
@@ -690,7 +690,7 @@ At ff the largest voltage across any bridge switch, gate to drain, gate to sourc
 
 The half periods alternate by up to 7 ps between the two kinds (after an edge of I and after an edge of Q), while their mean stays within 0.2 ps of 312.5 ps at every corner.
 
-The tree bench (benches/blocks/ser_tree.sp) sends 48 bits of PRBS7 through the transistor tree loaded by tx_driver and compares d with them in the middle of every UI. It found no errors at ss, tt and ff, with the first bit at 4.635, 4.561 and 4.512 ns after start_ns, d and db within 7.4, 5.8 and 3.7 ps, and 0.60, 0.69 and 0.80 mW in the tree. The same 48 bits through the tree, tx_driver and the channel gave coil current of the right sign in every UI at every corner.
+The tree bench (a block bench since removed; the lane and the crosstalk bench now drive the tree) sent 48 bits of PRBS7 through the transistor tree loaded by tx_driver and compared d with them in the middle of every UI. It found no errors at ss, tt and ff, with the first bit at 4.635, 4.561 and 4.512 ns after start_ns, d and db within 7.4, 5.8 and 3.7 ps, and 0.60, 0.69 and 0.80 mW in the tree. The same 48 bits through the tree, tx_driver and the channel gave coil current of the right sign in every UI at every corner.
 
 The first driver turned its switches off as hard as it turned them on. At ff the L di/dt of the falling coil current threw the pads 0.67 V below ground, which put 1.9 V across the off switches. Turn-off through rppd into each gate slows the fall, but whichever side let go first still took the whole kick on its pad (0.45 V below ground or 2.0 V at ff). With the N side's resistor a little longer the kick splits about the common mode.
 
