@@ -101,7 +101,7 @@ xtim i q int_a pre_a clk_a int_b pre_b clk_b vdd_tim 0 rx_timing
 
 * the phases' loads: the slicer pair with a quiet preamplifier, and its retimer
 xbias vbn vcm vdd_rx 0 rx_bias
-xpre quiet quiet ampp ampn vbn vcm vdd_rx 0 rx_preamp
+xpre quiet quiet ampp ampn vbn vcm 0 0 0 0 0 vdd_rx 0 rx_preamp
 xslc ampp ampn int_a pre_a clk_a int_b pre_b clk_b 0 0 0 0 0 0 0 0 0 0 0 0 qa qb vbn vdd_rx 0 rx_slicer
 xret qa qb i rxd0 rxd1 vdd_rx 0 rx_retime
 xdl0 rxd0 rxd0b vdd_rx 0 load_inverter

@@ -137,7 +137,7 @@ rca2 ca2p ca2n 500
 xcpr rxp vdd_rx 0 coil_clamp
 xcnr rxn vdd_rx 0 coil_clamp
 xbias vbn vcm vdd_rx 0 rx_bias
-xpre rxp rxn ampp ampn vbn vcm vdd_rx 0 rx_preamp
+xpre rxp rxn ampp ampn vbn vcm 0 0 0 0 0 vdd_rx 0 rx_preamp
 xslc ampp ampn int_a pre_a clk_a int_b pre_b clk_b {trims} qa qb vbn vdd_rx 0 rx_slicer
 xret qa qb i rxd0 rxd1 vdd_rx 0 rx_retime
 xdmx rxd0 rxd1 i q7 q6 q5 q4 q3 q2 q1 q0 clk200 vdd_rx 0 rx_demux

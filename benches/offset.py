@@ -469,7 +469,7 @@ b_test rxn rxp i=v(level)
 xcpr rxp vdd_rx 0 coil_clamp
 xcnr rxn vdd_rx 0 coil_clamp
 xbias vbn vcm vdd_rx 0 rx_bias
-xpre rxp rxn ampp ampn vbn vcm vdd_rx 0 rx_preamp
+xpre rxp rxn ampp ampn vbn vcm 0 0 0 0 0 vdd_rx 0 rx_preamp
 xslc ampp ampn int_a pre_a clk_a int_b pre_b clk_b ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 qa qb vbn vdd_rx 0 rx_slicer
 xdiv ck i q vdd_rx 0 rx_div2
 xtim i q int_a pre_a clk_a int_b pre_b clk_b vdd_rx 0 rx_timing

@@ -84,7 +84,7 @@ vsig sp sn pwl({pwl})
 rsp sp inp 50
 rsn sn inn 50
 xbias vbn vcm vdd 0 rx_bias
-xpre inp inn ampp ampn vbn vcm vdd 0 rx_preamp
+xpre inp inn ampp ampn vbn vcm 0 0 0 0 0 vdd 0 rx_preamp
 xslc ampp ampn int_a pre_a clk_a int_b pre_b clk_b 0 0 0 0 0 0 0 0 0 0 0 0 qa qb vbn vdd 0 rx_slicer
 
 * retime and its next stage

@@ -146,7 +146,7 @@ xch txp txn rxp rxn a1p a1n a2p a2n coils
 xcpr rxp vdd_rx 0 coil_clamp
 xcnr rxn vdd_rx 0 coil_clamp
 xbias vbn vcm vdd_rx 0 rx_bias
-xpre rxp rxn ampp ampn vbn vcm vdd_rx 0 rx_preamp
+xpre rxp rxn ampp ampn vbn vcm 0 0 0 0 0 vdd_rx 0 rx_preamp
 xslc ampp ampn int_a pre_a clk_a int_b pre_b clk_b {trims} qa qb vbn vdd_rx 0 rx_slicer
 xdiv ck i q vdd_rx 0 rx_div2
 xtim i q int_a pre_a clk_a int_b pre_b clk_b vdd_rx 0 rx_timing

@@ -719,8 +719,8 @@ The receive coil drives rx_preamp directly, with a coil_clamp on each port. The 
      - vbn vcm vdd vss
      - one branch (rppd, vcm, rppd, diode); 104 uA at tt, 84 uA ss, 129 uA ff; vbn 0.55 V, vcm 0.71 V (0.70 ss, 0.72 ff); 216 fF of cap_cmim on each
    * - rx_preamp
-     - inp inn outp outn vbn vcm vdd vss
-     - inp above inn drives outp above outn; 184 ohm across inp and inn and 39 kohm from each to vcm; 205 fF into each input at 1 GHz with a differential drive (179 fF ss, 237 fF ff)
+     - inp inn outp outn vbn vcm coarse4 .. coarse0 vdd vss
+     - inp above inn drives outp above outn; coarse4 = 1 makes the coarse code negative, and a positive code lowers outp - outn (raises both slicers' thresholds, as a positive trim does); decks that do not train tie the coarse pins to vss (code 0); 184 ohm across inp and inn and 39 kohm from each to vcm; 205 fF into each input at 1 GHz with a differential drive (179 fF ss, 237 fF ff)
    * - rx_integrator
      - inp inn outp outn int pre vbn vdd vss
      - integrates while int is high, precharges both outputs to vdd while pre is low, holds while int is low and pre high; outp stays above outn when inp is above inn; int 3 to 5 fF, pre 9 to 15 fF

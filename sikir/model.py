@@ -177,7 +177,7 @@ def front_body(vdd, pulse_time, pulse):
         clocks = phases if name == "v" else "int_a pre_a clk_la int_b pre_b clk_lb"
         load = f"xs{name} pre{name}_p pre{name}_n {clocks} {trims} q{name}a q{name}b vbn_{name} vdd 0 rx_slicer"
         copies.append(f"""xb{name} vbn_{name} vcm_{name} vdd 0 rx_bias
-xp{name} rx{name}_p rx{name}_n pre{name}_p pre{name}_n vbn_{name} vcm_{name} vdd 0 rx_preamp
+xp{name} rx{name}_p rx{name}_n pre{name}_p pre{name}_n vbn_{name} vcm_{name} 0 0 0 0 0 vdd 0 rx_preamp
 {load}
 xc{name}rp rx{name}_p vdd 0 coil_clamp
 xc{name}rn rx{name}_n vdd 0 coil_clamp
@@ -219,7 +219,7 @@ vgp gin_p vcm_g {pwl_text(times, values)}
 vgn gin_n vcm_g {pwl_text(times, [-value for value in values])}
 rgp gin_p preg_inp 10
 rgn gin_n preg_inn 10
-xpg preg_inp preg_inn preg_p preg_n vbn_g vcm_g vdd 0 rx_preamp
+xpg preg_inp preg_inn preg_p preg_n vbn_g vcm_g 0 0 0 0 0 vdd 0 rx_preamp
 xsg preg_p preg_n {phases} {trims} qga qgb vbn_g vdd 0 rx_slicer
 """
 
@@ -259,7 +259,7 @@ vrp rin_p vcm_r 5m
 vrn rin_n vcm_r -5m
 rrp rin_p rr_p 10
 rrn rin_n rr_n 10
-xpr rr_p rr_n pr_p pr_n vbn_r vcm_r vdd 0 rx_preamp
+xpr rr_p rr_n pr_p pr_n vbn_r vcm_r 0 0 0 0 0 vdd 0 rx_preamp
 xsr pr_p pr_n int_a pre_a clk_a int_b pre_b clk_b {' '.join(['0'] * 12)} qa qb vbn_r vdd 0 rx_slicer"""
     others = OTHER_LANES - len(codes)
     return f"""

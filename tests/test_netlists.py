@@ -237,3 +237,41 @@ def test_hand_deck_includes_the_parents_it_instantiates(tmp_path, monkeypatch):
     own = write(tmp_path / "own.sp", f"* tree bench\nxt a b ser_tree\n.include {spice.SPICE / 'ser_tree'}.sp\n")
     text = spice.hand_deck(own, "tt", cells=["ser_mux2"])
     assert text.count("ser_tree.sp") == 1
+
+
+def subckt_ports(path):
+    """Port names of a one-block file's subcircuit."""
+    line = next(line for line in logical_lines(path) if line.lower().startswith(".subckt"))
+    return [word for word in line.split()[2:] if "=" not in word]
+
+
+def instance_widths(text, master):
+    """Node count of every instance line of master in a deck or a script that writes one."""
+    widths = []
+    for line in text.splitlines():
+        words = line.strip().split()
+        if words and words[0].lower().startswith("x") and words[-1] == master:
+            widths.append(len([word for word in words[1:-1] if "=" not in word]))
+    return widths
+
+
+def test_preamplifier_has_coarse_pins():
+    ports = subckt_ports(spice.SPICE / "rx_preamp.sp")
+    assert ports[6:11] == ["coarse4", "coarse3", "coarse2", "coarse1", "coarse0"]
+    assert ports[-2:] == ["vdd", "vss"]
+
+
+@pytest.mark.parametrize("folder", ["benches", "sikir", "spice"])
+def test_every_preamplifier_instance_ties_its_coarse_pins(folder):
+    width = len(subckt_ports(spice.SPICE / "rx_preamp.sp"))
+    root = spice.ROOT / folder
+    for path in sorted(root.glob("*.py")) + sorted(root.glob("*.sp")):
+        for found in instance_widths(path.read_text(), "rx_preamp"):
+            assert found == width, f"{path.name}: rx_preamp with {found} nodes, {width} ports"
+
+
+def test_instance_width_sees_a_missing_pin():
+    old = "xpre rxp rxn ampp ampn vbn vcm vdd_rx 0 rx_preamp\n"
+    new = "xpre rxp rxn ampp ampn vbn vcm 0 0 0 0 0 vdd_rx 0 rx_preamp\n* xpre a b rx_preamp\n"
+    assert instance_widths(old, "rx_preamp") == [8]
+    assert instance_widths(new, "rx_preamp") == [13]
