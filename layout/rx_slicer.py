@@ -39,6 +39,8 @@ CONT = 0.16            # contact size
 CONT_PITCH = 0.34      # contact space 0.18
 ACTIV_CONT = 0.07      # activ around a contact
 STRIP_GATE = 0.11      # contact to gate
+BONE_GATE = 0.14       # contact to gate beside a dog bone: bone to poly 0.07 (Gat.d)
+BONE = CONT + 2 * ACTIV_CONT   # activ square around a strip of a narrow device
 GATE_END = 0.18        # poly past activ
 PAD = 0.30             # poly pad under a gate contact
 PAD_GAP = 0.14         # poly pad to activ
@@ -57,6 +59,7 @@ TRACK_GAP = 1.2        # end to end on one track
 COLUMN_GAP = 4.0       # between the phase columns
 POWER = ("vss", "vdd")
 GLOBAL = ("inp", "inn", "vbn")
+GUARDED = ("dp_", "dn_")
 
 
 def snap(value):
@@ -66,8 +69,8 @@ def snap(value):
 def phase_swap(s):
     """Net exchange of the mirror image in phase s."""
     pairs = [(f"hold_{s}p", f"hold_{s}n"), (f"dp_{s}", f"dn_{s}"), (f"q{s}", f"q{s}_b"),
-             (f"bank_p_{s}", f"bank_n_{s}"), (f"sign_b_{s}", f"trim_{s}5"), ("inp", "inn")]
-    pairs += [(f"cp{bit}_{s}", f"cn{bit}_{s}") for bit in range(5)]
+             (f"kick_p_{s}", f"kick_n_{s}"), (f"kp_{s}", f"kn_{s}"), (f"sign_b_{s}", f"trim_{s}5"), ("inp", "inn")]
+    pairs += [(f"xp{bit}_{s}", f"xn{bit}_{s}") for bit in range(5)]
     swap = {}
     for p_net, n_net in pairs:
         swap[p_net], swap[n_net] = n_net, p_net
@@ -82,9 +85,9 @@ class Island:
             raise ValueError("an island needs one strip more than gates")
         self.kind, self.l, self.strips, self.gates = kind, l, strips, gates
         self.widths = list(w) if isinstance(w, (list, tuple)) else [w] * len(gates)
-        self.pitch = snap(CONT + 2 * STRIP_GATE + l)
-        self.top = False       # hung from the top of its row
-        self.light = set()     # nets whose strips are contacted at the top end only
+        # fingers narrower than a contacted strip get a dog bone at each strip
+        self.bone = min(self.widths) < BONE - 1e-9
+        self.pitch = snap(CONT + 2 * (BONE_GATE if self.bone else STRIP_GATE) + l)
 
     @property
     def width(self):
@@ -92,15 +95,12 @@ class Island:
 
     @property
     def height(self):
-        return max(self.widths)
+        return max(self.widths + ([BONE] if self.bone else []))
 
     def mirrored(self, swap):
         name = lambda net: swap.get(net, net)
-        image = Island(self.kind, self.widths[::-1], self.l, [name(n) for n in self.strips[::-1]],
-                       [name(n) for n in self.gates[::-1]])
-        image.top = self.top
-        image.light = {name(net) for net in self.light}
-        return image
+        return Island(self.kind, self.widths[::-1], self.l, [name(n) for n in self.strips[::-1]],
+                      [name(n) for n in self.gates[::-1]])
 
     def pins(self, x):
         found = [("sd", net, strip_x(self, x, index)) for index, net in enumerate(self.strips)]
@@ -150,7 +150,7 @@ def strip_x(island, x, index):
 
 
 def gate_x(island, x, index):
-    return snap(strip_x(island, x, index) + CONT / 2 + STRIP_GATE + island.l / 2)
+    return snap(strip_x(island, x, index) + island.pitch / 2)
 
 
 def chain(first, fingers):
@@ -230,6 +230,8 @@ class Core:
                       ("gate", "vss", at(self.TAP_X + TAP / 2))]
             found += [("sd", "vdd", at(value)) for value in (self.S0, self.S2, self.T0, self.T2)]
             found += [("sd", "vdd", at(self.TAP_X + TAP / 2))]
+        # clk's spine runs up through the cell to its middle level
+        found.append(("sd", f"clk_{self.s}", snap(axis)))
         return found
 
     def draw(self, drawing, x, ya, row, track_y):
@@ -365,47 +367,42 @@ def strongarm(s):
     hp, clk, tail = f"hold_{s}p", f"clk_{s}", n("tail")
     dp = n("dp")
     trim = [f"trim_{s}{bit}" for bit in range(6)]
-    trim_b = [n(f"trim{bit}_b") for bit in range(5)]
-    sign, bank_p = n("sign_b"), n("bank_p")
+    trim_b = [n(f"trim{bit}_b") for bit in range(5)] + [n("sign_b")]
+    kick, mid = n("kick_p"), n("kp")
+    late_b, late, idle, ia = n("int_late_b"), n("int_late"), n("idle"), n("ia")
     # input pair interdigitated, clocked tail in the middle, dummies at the ends
     a, b = unit(hp, dp, tail), unit(swap[hp], swap[dp], tail)
     strips, gates = chain(tail, [("vss", tail)] + a + b + a + b + unit(clk, "vss", tail) * 2)
     r_strips, r_gates = mirror_chain(strips, gates, swap)
     pair = Island("n", 2.0, 0.13, strips + r_strips[1:], gates + r_gates)
     check_symmetric(pair, swap)
-    row_pair = [pair]
-    # trim switches and dp reset, largest bit outside
-    switch_w = [0.85, 0.765, 1.5, 2.76, 6.49]
-    switches = []
-    for bit in range(5):
-        cp = n(f"cp{bit}")
-        if bit == 0:
-            switches.append(mos("p", switch_w[0], 0.13, cp, [(trim_b[0], dp)]))
-        else:
-            switches.append(mos("p", switch_w[bit], 0.13, cp, unit(trim_b[bit], dp, cp)))
+    # dp reset between the pair and the latch, so that dp stays off the latch
     reset = mos("p", 1.0, 0.13, "vdd", unit(clk, dp, "vdd"))
-    # hung from the top of the row, so that the short switches' dp and cp strips
-    # do not run side by side up to the channel (they coupled 1.8 fF a bit)
-    for element in switches + [reset]:
-        element.top = True
-    # the capacitor side of a tall switch is contacted at its top end only, so
-    # that its Metal1 does not run beside dp's
-    for bit, element in enumerate(switches):
-        element.light = {n(f"cp{bit}"), n(f"cn{bit}")}
-    row_switch = symmetric(swap, [Tap("p")] + switches[::-1] + [reset])
-    # trim capacitors and bank drivers
-    cap_w = [0.95, 1.315, 2.055, 3.34, 6.585]
-    caps = [mos("n", cap_w[bit], 0.3, bank_p, unit(n(f"cp{bit}"), bank_p, bank_p)) for bit in range(5)]
-    driver = mos("n", 4.0, 0.13, "vss", unit(sign, bank_p, "vss") + unit(sign, bank_p, "vss"))
-    row_caps = symmetric(swap, [Tap("n"), driver] + caps[::-1])
-    # trim bit inverters and the sign inverter, static
-    logic_p = [Tap("p")] + [mos("p", 0.6, 0.13, "vdd", [(trim[bit], trim_b[bit])]) for bit in range(5)]
-    logic_p += [mos("p", 1.0, 0.13, "vdd", [(trim[5], sign)]), mos("p", 0.5, 0.13, "vdd", [(sign, bank_p)]),
-                mos("p", 0.5, 0.13, n("bank_n"), [(trim[5], "vdd")]), Tap("p")]
-    logic_n = [Tap("n")] + [mos("n", 0.3, 0.13, "vss", [(trim[bit], trim_b[bit])]) for bit in range(5)]
-    logic_n += [mos("n", 0.5, 0.13, "vss", [(trim[5], sign)]), Tap("n")]
-    return [("n", [Tap("n")] + row_pair + [Tap("n")]), ("core", [Core(s)]), ("p", row_switch),
-            ("n", row_caps), ("p", logic_p), ("n", logic_n)]
+    row_reset = symmetric(swap, [Tap("p"), reset])
+    # trim: kick driver, transmission gates and pull-ups, capacitors on the held node
+    tg_w = [0.3, 0.3, 0.3, 1.2, 2.4]
+    nand_n = mos("n", 2.0, 0.13, kick, [(n("idle"), mid), (trim[5], "vss")])
+    nand_p = mos("p", 4.0, 0.13, "vdd", [(trim[5], kick), (idle, "vdd")])
+    gates_n = [mos("n", tg_w[bit], 0.13, kick, [(trim[bit], n(f"xp{bit}"))]) for bit in range(5)]
+    gates_p = [mos("p", 2 * tg_w[bit], 0.13, kick, [(trim_b[bit], n(f"xp{bit}"))]) for bit in range(5)]
+    pullups = [mos("p", 0.3, 0.13, n(f"xp{bit}"), [(trim[bit], "vdd")]) for bit in range(5)]
+    caps = [mos("n", 0.15, 0.13, n(f"xp{bit}"), [(hp, n(f"xp{bit}"))] * 2 ** bit) for bit in range(5)]
+    # shared logic on the axis: int delay, the precharge-phase nor, bit inverters
+    inputs = ["int_" + s, late_b] + trim
+    outputs = [late_b, late] + trim_b
+    order = [0, 2, 3, 4, None, 5, 6, 7, 1]
+    size_n = [0.6, 0.6] + [0.3] * 6
+    logic_n = [mos("n", 3.0, 0.13, "vss", [(late, idle), (clk, "vss")]) if k is None else
+               mos("n", size_n[k], 0.13, "vss", [(inputs[k], outputs[k])]) for k in order]
+    logic_p = [mos("p", 2.0, 0.13, "vdd", [(late, ia), (clk, idle)]) if k is None else
+               mos("p", 2 * size_n[k], 0.13, "vdd", [(inputs[k], outputs[k])]) for k in order]
+    row_logic_p = symmetric(swap, [Tap("p")] + pullups[::-1], logic_p)
+    row_kick_p = symmetric(swap, [Tap("p")] + gates_p[::-1] + [nand_p])
+    row_kick_n = symmetric(swap, [Tap("n")] + gates_n[::-1] + [nand_n], logic_n)
+    row_msb = symmetric(swap, [Tap("n"), caps[4]])
+    row_lsb = symmetric(swap, [Tap("n")] + caps[3::-1])
+    return [("p", row_logic_p), ("p", row_kick_p), ("n", row_kick_n), ("n", row_msb), ("n", row_lsb),
+            ("n", [Tap("n"), pair, Tap("n")]), ("p", row_reset), ("core", [Core(s)])]
 
 
 def mirror_chain(strips, gates, swap):
@@ -428,9 +425,10 @@ def integrator(s):
     row_p = symmetric(swap, [Tap("p"), mos("p", 2.0, 0.13, "vdd", unit(pre, hp, "vdd"))],
                       [mos("p", 2.0, 0.13, hp, [(pre, hn)])])
     # input pair interdigitated with dummies; inp pulls hold n
-    strips, gates = chain(tail, [("vss", tail)] + unit("inp", hn, tail) + unit("inn", hp, tail))
+    half_pair = (unit("inp", hn, tail) + unit("inn", hp, tail)) * 2
+    strips, gates = chain(tail, [("vss", tail)] + half_pair)
     r_strips, r_gates = mirror_chain(strips, gates, swap)
-    pair = Island("n", 1.25, 0.13, strips + r_strips[1:], gates + r_gates)
+    pair = Island("n", 1.25, 0.26, strips + r_strips[1:], gates + r_gates)
     check_symmetric(pair, swap)
     row_n = symmetric(swap, [Tap("n"), mos("n", 2.0, 0.26, "vss", unit("vbn", sink, "vss")),
                              mos("n", 1.5, 0.13, sink, [(int_, tail)])], [pair])
@@ -440,7 +438,7 @@ def integrator(s):
 def column(s):
     """Rows of phase s about its axis, bottom to top."""
     swap = phase_swap(s)
-    caps = symmetric(swap, [Capacitor(f"hold_{s}p", "vss", 6.5)])
+    caps = symmetric(swap, [Capacitor(f"hold_{s}p", "vss", 7.1)])
     return [("cap", caps)] + integrator(s) + strongarm(s)
 
 
@@ -594,7 +592,9 @@ def pack(found, side, swap):
             levels.append(list(names))
     near = [[f"vss:{side}0"]] if bundles else []
     for index, (a, b) in enumerate(bundles):
-        near += [[a], [b], [f"vss:{side}{index + 1}"]]
+        # the StrongARM's drains get a guard of their own between them
+        between = [[f"vss:{side}{index + 1}m"]] if a.startswith(GUARDED) else []
+        near += [[a]] + between + [[b], [f"vss:{side}{index + 1}"]]
     rails = [[net] for net in POWER if net in found]
     if side == "sd":
         return near + levels + rails
@@ -643,8 +643,7 @@ def build(out):
             tallest = max(element.height for element in elements)
             for element, x in zip(elements, xs):
                 if isinstance(element, Island):
-                    drop = tallest - element.height if element.top else 0.0
-                    draw_island(drawing, element, offset + x, ya + drop, index, column_track_y)
+                    draw_island(drawing, element, offset + x, ya, index, column_track_y)
                 elif isinstance(element, Tap):
                     draw_tap(drawing, element, offset + x, ya, index, column_track_y)
                 elif isinstance(element, Capacitor):
@@ -712,14 +711,15 @@ def draw_island(drawing, island, x, ya, row, track_y):
         draw("activ", strip_x(island, x, index) - half, ya, strip_x(island, x, index + 1) + half, ya + w)
         if island.kind == "p":
             draw("psd", strip_x(island, x, index) - half - 0.18, ya - 0.30,
-                 strip_x(island, x, index + 1) + half + 0.18, ya + w + 0.30)
+                 strip_x(island, x, index + 1) + half + 0.18, ya + max(w, BONE if island.bone else 0) + 0.30)
     for index, net in enumerate(island.strips):
         cx = strip_x(island, x, index)
         near = [island.widths[k] for k in (index - 1, index) if 0 <= k < len(island.widths)]
         w = min(near)
         base = ya
-        if net in island.light and w > 1.2:
-            base, w = ya + w - 1.0, 1.0
+        if island.bone:
+            draw("activ", cx - half, ya, cx + half, ya + BONE)
+            w = BONE
         count = max(1, int((w - 2 * ACTIV_CONT - CONT) / CONT_PITCH + 1e-6) + 1)
         for k in range(count):
             cy = base + w / 2 if count == 1 else base + ACTIV_CONT + CONT / 2 + k * (w - 2 * ACTIV_CONT - CONT) / (count - 1)
