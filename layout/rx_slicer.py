@@ -361,7 +361,7 @@ class Core:
 
 
 def strongarm(s):
-    """Rows of one StrongARM about its axis, bottom to top."""
+    """Trim rows and decision rows of one StrongARM about its axis, each bottom to top."""
     swap = phase_swap(s)
     n = lambda name: f"{name}_{s}"
     hp, clk, tail = f"hold_{s}p", f"clk_{s}", n("tail")
@@ -369,7 +369,7 @@ def strongarm(s):
     trim = [f"trim_{s}{bit}" for bit in range(6)]
     trim_b = [n(f"trim{bit}_b") for bit in range(5)] + [n("sign_b")]
     kick, mid = n("kick_p"), n("kp")
-    late_b, late, idle, ia = n("int_late_b"), n("int_late"), n("idle"), n("ia")
+    pre, pre_b1, pre_b2, idle = f"pre_{s}", n("pre_b1"), n("pre_b2"), n("idle")
     # input pair interdigitated, clocked tail in the middle, dummies at the ends
     a, b = unit(hp, dp, tail), unit(swap[hp], swap[dp], tail)
     strips, gates = chain(tail, [("vss", tail)] + a + b + a + b + unit(clk, "vss", tail) * 2)
@@ -387,22 +387,20 @@ def strongarm(s):
     gates_p = [mos("p", 2 * tg_w[bit], 0.13, kick, [(trim_b[bit], n(f"xp{bit}"))]) for bit in range(5)]
     pullups = [mos("p", 0.3, 0.13, n(f"xp{bit}"), [(trim[bit], "vdd")]) for bit in range(5)]
     caps = [mos("n", 0.15, 0.13, n(f"xp{bit}"), [(hp, n(f"xp{bit}"))] * 2 ** bit) for bit in range(5)]
-    # shared logic on the axis: int delay, the precharge-phase nor, bit inverters
-    inputs = ["int_" + s, late_b] + trim
-    outputs = [late_b, late] + trim_b
-    order = [0, 2, 3, 4, None, 5, 6, 7, 1]
-    size_n = [0.6, 0.6] + [0.3] * 6
-    logic_n = [mos("n", 3.0, 0.13, "vss", [(late, idle), (clk, "vss")]) if k is None else
-               mos("n", size_n[k], 0.13, "vss", [(inputs[k], outputs[k])]) for k in order]
-    logic_p = [mos("p", 2.0, 0.13, "vdd", [(late, ia), (clk, idle)]) if k is None else
-               mos("p", 2 * size_n[k], 0.13, "vdd", [(inputs[k], outputs[k])]) for k in order]
+    # shared logic on the axis: the precharge phase from pre, bit inverters
+    inputs = [pre, pre_b1, pre_b2] + trim
+    outputs = [pre_b1, pre_b2, idle] + trim_b
+    size_n = [0.6, 0.6, 1.5] + [0.3] * 6
+    order = [3, 4, 5, 0, 2, 1, 6, 7, 8]
+    logic_n = [mos("n", size_n[k], 0.13, "vss", [(inputs[k], outputs[k])]) for k in order]
+    logic_p = [mos("p", 2 * size_n[k], 0.13, "vdd", [(inputs[k], outputs[k])]) for k in order]
     row_logic_p = symmetric(swap, [Tap("p")] + pullups[::-1], logic_p)
     row_kick_p = symmetric(swap, [Tap("p")] + gates_p[::-1] + [nand_p])
     row_kick_n = symmetric(swap, [Tap("n")] + gates_n[::-1] + [nand_n], logic_n)
     row_msb = symmetric(swap, [Tap("n"), caps[4]])
     row_lsb = symmetric(swap, [Tap("n")] + caps[3::-1])
-    return [("p", row_logic_p), ("p", row_kick_p), ("n", row_kick_n), ("n", row_msb), ("n", row_lsb),
-            ("n", [Tap("n"), pair, Tap("n")]), ("p", row_reset), ("core", [Core(s)])]
+    trim_rows = [("p", row_logic_p), ("p", row_kick_p), ("n", row_kick_n), ("n", row_msb), ("n", row_lsb)]
+    return trim_rows, [("n", [Tap("n"), pair, Tap("n")]), ("p", row_reset), ("core", [Core(s)])]
 
 
 def mirror_chain(strips, gates, swap):
@@ -439,7 +437,10 @@ def column(s):
     """Rows of phase s about its axis, bottom to top."""
     swap = phase_swap(s)
     caps = symmetric(swap, [Capacitor(f"hold_{s}p", "vss", 7.1)])
-    return [("cap", caps)] + integrator(s) + strongarm(s)
+    # the trim rows stand under the integrating capacitors, so that their
+    # switching nets never run beside the held nodes' spines
+    trim_rows, decision_rows = strongarm(s)
+    return trim_rows + [("cap", caps)] + integrator(s) + decision_rows
 
 
 class Drawing:
@@ -495,8 +496,11 @@ def plan(placed, half, swap):
         for net, span in found.items():
             if net not in POWER and net not in GLOBAL:
                 nets.setdefault(net, []).append((order[channel], span))
-    # the capacitors' stacks hold Metal3 in the bottom channel
-    taken = [(xv, 0, 0) for _, _, xv in pins_of(placed[0])]
+    # the capacitors' stacks hold Metal3 in their row's channel
+    taken = []
+    for index, row in enumerate(placed):
+        if row[0] == "cap":
+            taken += [(xv, order[(index, "sd")], order[(index, "sd")]) for _, _, xv in pins_of(row)]
     spines = {}
 
     def free(xv, first, last):

@@ -1,5 +1,5 @@
 * strongarm: StrongARM latch with RS latch and signed offset trim
-.subckt strongarm inp inn clk int trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
+.subckt strongarm inp inn clk pre trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
 * junction areas from w and ng in the kit model (as, ad = 0)
 
 * clocked tail, as wide as one input device; twice that gains only 8 ps
@@ -28,27 +28,24 @@ xmr4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
 * offset trim: charge pushed into one held node as its integration starts
 * a selected bit's kick node is low while the integrator precharges, where
-* its nmos capacitor (gate on the held node) inverts; it rises as int does,
-* the channel empties, and the held node rises by that charge over its
-* capacitance and carries the step through the integration and the decision
-* the charge grows with the capacitor's width alone, so the transfer is
-* linear in code, and the held common mode can only rise
+* its nmos capacitor (gate on the held node) inverts; it rises just after
+* pre does, the channel empties, and the held node rises by that charge over
+* its capacitance and carries the step through the integration and the
+* decision; the charge grows with the capacitor's width alone, so the
+* transfer is linear in code, and the held common mode can only rise
 * a positive code kicks inn (threshold up), a negative one inp
 * unselected kick nodes stay at vdd, where the capacitors cannot invert and
 * load the held node with their overlap only
 
-* int delayed past the precharge: a kick while the precharge devices and
-* the equaliser still conduct is shared between the sides and lost
-xdn1 int_late_b int vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdp1 int_late_b int vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xdn2 int_late int_late_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdp2 int_late int_late_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-
-* precharge phase: neither int nor clk
-xan1 idle int_late vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xan2 idle clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xap1 ia int_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xap2 idle clk ia vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* precharge phase, pre inverted three times: a kick while the precharge
+* devices and the equaliser still conduct is shared between the sides and
+* lost, and one that ends late in the aperture is cut short at ss
+xdn1 pre_b1 pre vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdp1 pre_b1 pre vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xdn2 pre_b2 pre_b1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdp2 pre_b2 pre_b1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xdn3 idle pre_b2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xdp3 idle pre_b2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 
 * kick drivers: low in precharge for the side the sign picks
 xkpn1 kick_p idle kp vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -119,8 +119,9 @@ def test_narrow_fingers_get_dog_bones_clear_of_the_gate():
 
 
 def test_trim_capacitor_rows_hold_binary_units_on_each_held_node():
-    rows = layout.strongarm("a")
+    trim_rows, decision_rows = layout.strongarm("a")
     units = {}
+    rows = trim_rows + decision_rows
     for kind, elements in rows:
         for element in elements:
             if isinstance(element, layout.Island) and element.bone:
