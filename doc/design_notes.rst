@@ -725,17 +725,17 @@ The receive coil drives rx_preamp directly, with a coil_clamp on each port. The 
      - inp inn outp outn int pre vbn vdd vss
      - integrates while int is high, precharges both outputs to vdd while pre is low, holds while int is low and pre high; outp stays above outn when inp is above inn; int 3 to 5 fF, pre 9 to 15 fF
    * - strongarm
-     - inp inn clk trim5 .. trim0 q qb vdd vss
-     - evaluates while clk is high; q = 1 when inp - inn is above the threshold; q and qb hold through the reset; trim5 = 1 makes the code negative, and a positive code raises the threshold; clk 22 to 32 fF; q and qb each drive one 1u/0.5u inverter
+     - inp inn clk pre trim5 .. trim0 q qb vdd vss
+     - evaluates while clk is high; pre is its integrator's, and times the trim; q = 1 when inp - inn is above the threshold; q and qb hold through the reset; trim5 = 1 makes the code negative, and a positive code raises the threshold; clk 22 to 32 fF; q and qb each drive one 1u/0.5u inverter
    * - rx_slicer
      - inp inn int_a pre_a clk_a int_b pre_b clk_b trim_a5 .. trim_a0 trim_b5 .. trim_b0 qa qb vbn vdd vss
      - instances only; the held nodes are xia's outputs hold_ap, hold_an and xib's hold_bp, hold_bn
 
 The preamplifier is a 100u/0.13u NMOS pair at 10 uA/um (gm/ID 12) on 238 ohm rppd loads, with a tail of 24 bias units (2 mA at tt). Its gain is 2.5 and it clips at 0.47 V differential, the tail current times the load. The coil and its port capacitance ring near 8 GHz with a Q near 5, so we damp the coil with 184 ohm of rppd across the inputs and limit the bandwidth with 80 fF of cap_cmim across the outputs. Each received lobe then reaches the integrator about 100 ps wide and below the clip. vcm sits one rppd drop (0.15 V) above the bias diode's gate, so the tail keeps 0.19 V of headroom as the threshold moves with corner.
 
-The integrator is a 5u/0.13u pair at gm/ID 10 on a tail of two bias units (180 uA at tt) behind an NMOS switch on int. Each output carries 63 fF of cap_cmim in 113 fF, which gives gm/C of 7.9 per ns at tt and 5.7 at ss and a common-mode drop of 0.2 V over the 0.5 UI aperture. The held common mode at the sampling instant is 0.93 V (ff) to 0.99 V (ss). PMOS precharge and an equaliser bring both outputs within 2 mV of vdd 200 to 500 ps after pre falls, inside the 625 ps of precharge, and leave them less than 1 mV apart.
+The integrator is a 10u/0.26u pair at gm/ID 12 on a tail of two bias units (180 uA at tt) behind an NMOS switch on int. Each output carries 75 fF of cap_cmim. The pair has four times the area of the first 5u/0.13u pair, which halves its share of the held offset (Offset cancellation, below); its larger gm is taken back by the larger capacitor, so the held gain from the preamplifier output stays at 2.5 to 2.6 on the schematic at tt (2.62 before, 2.99 with the old 63 fF, 2.52 with 80 fF; coarse-code sweep by hand). Its gates put 15 fF more on each preamplifier output, which the preamplifier's bandwidth capacitor gives back (80 fF to 65 fF). PMOS precharge and an equaliser bring both outputs within 2 mV of vdd 200 to 500 ps after pre falls, inside the 625 ps of precharge, and leave them less than 1 mV apart.
 
-The StrongARM has 16u input devices, a 16u clocked tail, an NMOS and PMOS cross-coupled pair (8u, 4u) and reset devices on all four internal nodes. Its outputs drive an RS latch of NAND gates. The offset trim loads dp or dn with MOS capacitors through PMOS switches (one per bit, gates on the inverted magnitude bits). The capacitors' channel terminals form one bank per side. The bank of the selected side is held at vss, where its capacitors invert, and the other bank at vdd, where they cannot. trim5 picks the bank, so no gate is needed to combine sign and magnitude, and a code of zero leaves both sides loaded alike.
+The StrongARM has 16u input devices, a 16u clocked tail, an NMOS and PMOS cross-coupled pair (6u, 4u) and reset devices on all four internal nodes. Its outputs drive an RS latch of NAND gates. The offset trim pushes charge into one held node as its integration starts. Each magnitude bit has an nmos capacitor of 2^k units (0.15u/0.13u) on each held node, gate on the node. A selected bit's kick node sits at vss while the integrator precharges, so its capacitor inverts, and rises three gate delays after pre does, when the precharge devices are off, so the channel charge leaves and the held node rises by that charge over its capacitance. The step then rides through the integration and the decision. The charge grows with the capacitor's width alone, so the transfer is linear in code. trim5 picks the side (a positive code kicks inn and raises the threshold) through the kick driver of that side, a NAND of the precharge phase and the sign. Unselected kick nodes sit at vdd, where their capacitors cannot invert, and the held common mode can only rise with the code.
 
 .. list-table:: rx_front bench (channel model, quiet neighbours, transmit current 12 mA tt, 9 mA ss, 16 mA ff for 0.5 UI with 50 ps edges, trims at zero, schematic)
    :header-rows: 1
@@ -837,6 +837,8 @@ The capacitor trim first used NMOS switches. They pass dp only below vdd - vth, 
 With 1u reset devices on dp and dn, the trimmed node was not fully reset at ss, and codes +31 and -31 gave a smaller threshold than codes +8 and -8. 2u devices reset it and the transfer is monotonic at both corners.
 
 With binary widths the larger banks moved the threshold more per unit, and the step from code 15 to 16 was 15 mV against a mean of 2.8 mV. The switches of bits 1 to 4 are now 0.93 to 0.82 of their binary widths and their capacitors 0.71 to 0.37, and the largest step is 4.1 mV at tt and ss.
+
+The capacitor trim on dp and dn compressed as its side slowed (the shift of a bit fell as the loads already on grew), so its steps ran from 4.1 mV at code 1 and every carry down to 0.9 mV in the upper codes, and on the drawn slicer its range fell to +-58 mV at tt and +-43 mV at ss with the largest step 1.9 times the mean. Loading both sides about a midpoint would cancel the curvature, but half the bank on each side at code 0 slowed the 10 mV decision at ss from 273.3 to 296.1 ps on the schematic. The trim now acts on the held node instead, where a charge is linear. Its first version kicked as clk rose and reached only 0.3 mV a code, since the kick came after the StrongARM had taken its input; the second kicked as int rose and read +-2 mV with a wrong sign, because the precharge devices and the equaliser, still on, shared the charge between the sides. Behind two small inverters of 0.5 um length and a weak nor the kick at ss ended 100 ps after the strobe and codes 16 to 31 stepped 0.9 mV against 2.2 mV below. The kick now follows pre through three inverters sized for the NAND drivers' load.
 
 With the coupled-inductor stand-in the preamplifier was open to 10 GHz and the held signal was 73 mV at ss. On the project's channel model the port rang near 8 GHz, the preamplifier clipped the first lobe and the integrator pair ran out of tail current on it, while the later lobes of opposite sign were integrated in full. The held signal fell to 29 mV at ss for an isolated bit and 16 mV for a 1 0 0 1 pattern. The 184 ohm damping and the 80 fF output capacitor bring it to 97 mV at ss.
 
@@ -1126,6 +1128,126 @@ reset on three seeds (its phase run read it before it settled); the new bench ha
    * - CPU a sample (s)
      - 27 to 56, mean 40, with four workers on eight cores (207 s mean for the old bench on the same seeds)
 
+Offset cancellation
+~~~~~~~~~~~~~~~~~~~
+
+The offset at the StrongARM input has a part shared by both slicers of a lane (the preamplifier's,
+carried through either integrator) and a part of each slicer (its integrator pair and its StrongARM).
+The coarse DAC in rx_preamp takes the shared part and each StrongARM's trim the rest. The coarse search
+counts the ones of both slicers together, so it centres the mean of their two thresholds, and each
+slicer is left with half the difference of the two per-slicer parts, plus up to half a coarse step.
+
+The coarse DAC steers a fixed current between the preamplifier's two loads. Each magnitude bit has two
+equal halves of 2^k units (0.6u/1u from vbn, 8.4 uA at tt). At 0 one half feeds each load; at 1 both
+feed outp for a positive code and outn for a negative one. The current into the loads never moves with
+the code, so neither does the output common mode, which sits 30 mV under its value without the DAC
+(252 uA at tt). A half reaches its load through one switch, two in series or two in parallel. At code 0
+one half runs through one switch and the other through two, their sources see different drains, and code
+0 sits 0.38 mV off at the outputs at tt: that is the step from -1 to 0 below, 1.3 times the others.
+
+.. list-table:: Offset at the StrongARM input by block, tt, mismatch in one block at a time (scratch decks by hand: three seeds of eight receive fronts with bench phases; integrator and StrongARM fingers as separate devices, as Magic extracts them; preamplifier as its schematic)
+   :header-rows: 1
+
+   * - block
+     - samples
+     - first design, rms (mV)
+     - now, rms (mV)
+   * - preamplifier and bias, shared by A and B
+     - 24
+     - 15.4
+     - 15.4
+   * - integrator pair (5u/0.13u, now 10u/0.26u)
+     - 48
+     - 15.7
+     - 8.2
+   * - StrongARM (drain trim, now the held-node trim), at code 0
+     - 60
+     - 5.5
+     - 6.5
+   * - all, root sum of squares
+     -
+     - 22.7
+     - 18.6
+   * - per slicer after the coarse search (half the A-B difference of integrator and StrongARM)
+     -
+     - 11.8
+     - 7.4
+
+The kit draws mismatch as a length and width error of each device instance (2 nm and 4 nm rms for
+sg13_lv_nmos), so an offset shrinks with the length and the number of fingers drawn, not with the width.
+The StrongARM's figure is below the 9.4 mV of the first split, which drew one error for each ng device.
+
+.. list-table:: Coarse and fine DAC (threshold shift against code 0, mV; coarse: idle receive front with rx_div2 and rx_timing on the extracted slicer of e652036's successor, each code held four periods; fine: slicers with bench phases and a still 0.95 V input, held value at the strobe; hand runs)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - coarse range, codes -15 and +15, extracted
+     - -97.7, +96.0
+     - -49.2, +48.1
+     - {ff_range}
+   * - coarse mean step, largest step (-1 to 0), extracted
+     - 6.46, 8.24
+     - 3.24, 4.19
+     - {ff_step}
+   * - fine range, codes -31 and +31, schematic
+     - -79.8, +79.7
+     - -61.3, +61.1
+     - not run
+   * - fine mean step, largest step and its ratio, schematic
+     - 2.57, 2.58 (1.00)
+     - 1.97, 2.26 (1.15)
+     - not run
+   * - fine range, codes -31 and +31, extracted
+     - -49.3, +46.4
+     - -35.3, +30.9
+     - -58.8, +57.5
+   * - fine mean step, largest step and its ratio, extracted
+     - 1.54, 7.21 (4.7)
+     - 1.07, 7.59 (7.1)
+     - 1.88, 6.01 (3.2)
+
+On the schematic the fine trim is linear to within 2% at tt and its largest step is 1.15 times the mean
+at ss. On the drawn slicer it is not monotonic. Each kick node's wiring couples 0.15 to 0.37 fF into its
+held node (bit 0 the most), a fixed charge of the size of one to two units (0.25 fC a unit at tt) that
+each bit adds whatever its width: bit 0 weighs 4.3 mV where 1.5 is its share, bit 1 4.3 mV, and codes 4,
+8 and 16 read below codes 3, 7 and 15. At code 0 the n side's kick driver toggles with no bit selected,
+and the unselected kick nodes, held only by 0.3u pull-ups, pass 1.5 mV into the held node, so code 0 sits
+off the midpoint of codes -1 and +1. The fix is in the drawing: the kick nodes must reach their capacitors
+without crossing or running beside the held nodes' tracks (the capacitor rows above the gate rows, or a
+shield), and the unselected kick nodes need a stiffer hold. Until then the fine step row cannot pass on the
+drawn slicer.
+
+.. list-table:: Coverage of the offset (tt measured; ss and ff scale the preamplifier's and integrator's parts with the held gain, which the coarse step gives against the DAC current; the StrongARM's part kept at its tt value)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - offset at the StrongARM input, rms (mV)
+     - 18.6
+     - 13.0
+     - {ff_sigma}
+   * - coarse plus fine range, smaller side, extracted (mV)
+     - 142.4
+     - 79.0
+     - {ff_total}
+   * - the same in units of the rms
+     - 7.7
+     - 6.1
+     - {ff_cover}
+   * - per-slicer part after the coarse search, 4.5 rms, plus half the largest coarse step (mV)
+     - 37.4
+     - 28.8
+     - {ff_slicer}
+   * - fine range, smaller side, extracted (mV)
+     - 46.4
+     - 30.9
+     - 57.5
+
 The vmax warnings
 -----------------
 
@@ -1156,40 +1278,64 @@ regenerative pair, the resets and the output NAND latch are one hand-drawn cell:
 pmos share their gates, op and on leave the middle strip straight into the pmos, and op, on, q, qb and clk
 run on Metal2 in the gap between nmos and pmos in the order qb, op, clk, on, q, so that op and on see
 mirrored neighbours. The integrating capacitors are cap_cmim as the kit's cell draws them, top plate to
-the held node. KLayout's DRC finds no error, and Magic and netgen match it to the schematic
+the held node. The StrongARM's trim stands in five rows under the integrating capacitors: pull-ups and
+p-side logic, the transmission gates' pmos and the kick NANDs, their nmos with the n-side logic, then the
+two rows of trim capacitors (bit 4, then bits 3 to 0), whose 0.15 um fingers carry a dog bone at each
+strip, 0.07 um from the poly. The shared logic (the bit inverters and the three inverters from pre) stands
+on the axis, so every row is its own mirror image. Below the capacitors only static trim nets, pre and the
+kick nets run, and none of them beside a held node's spine. The dp reset row stands between the input
+pair and the latch cell, so dp and dn no longer cross the latch, and the two run in every channel with a
+vss guard track between them. KLayout's DRC finds no error, and Magic and netgen match it to the schematic
 (`signoff run signoff/rx_slicer.toml`).
 
-.. list-table:: Wiring capacitance of the drawn slicer, phase A (B is the same drawing), Magic's extraction, capacitance only
+.. list-table:: Wiring capacitance of the drawn slicer, phase A (B is the same drawing), Magic's extraction, capacitance only; the first drawing (d589cf7) against the redrawn one (e652036, hand run of `signoff run signoff/rx_slicer.toml`)
    :header-rows: 1
 
    * - net
      - estimate it replaced (fF)
-     - extracted (fF)
-     - p side against n side (fF)
+     - first drawing (fF)
+     - redrawn (fF)
+     - p side against n side, redrawn (fF)
    * - held node (hold_ap, hold_an)
      - 12 (8 in rx_integrator, 4 in rx_slicer)
      - 24.4
-     - 24.44, 24.37; clk couples 0.69 and 0.60
+     - 33.5
+     - 33.47, 33.45; 8.4 between them, clk 0.49 and 0.47, pre 1.41 and 1.41
    * - latch node (op, on)
      - 2
      - 4.5
-     - 4.50, 4.54
-   * - StrongARM drain (dp, dn), with the trim switches
+     - 4.4
+     - 4.41, 4.45
+   * - StrongARM drain (dp, dn)
      - 1
-     - 20.9
-     - 20.89, 20.91
+     - 20.9 (with the trim switches)
+     - 11.8
+     - 11.84, 11.79
    * - output latch (q, qb)
      - 3
      - 3.6
-     - 3.54, 3.59
+     - 3.5
+     - 3.47, 3.53
    * - clk_a
      - none
      - 10.8
+     - 9.4
      -
    * - inp, inn (preamplifier output, both integrators)
      - none
      - 30.7
-     - 30.76, 30.72
+     - 36.3
+     - 36.30, 36.23
+   * - all nets
+     - 
+     - 840
+     - 1354
+     -
+
+The redrawn slicer is 80.9 x 116.5 um (9425 um2, 7689 before) with 386 devices in Magic's netlist. It
+decides 10 mV against its previous decision in 178.0, 257.3 and 130.3 ps at tt, ss and ff (192.3, 267.1
+and 150.9 before), because dp and dn lost the bank's switches and the trim lifts the held common mode;
+the planted via fault is still caught by LVS (the same run, SIGNOFF PASS).
 
 Failures on the way:
 
@@ -1208,6 +1354,11 @@ Failures on the way:
   (0.07 needed; the taller drain now steps back above the short device).
 - LVS: the first extraction held four nmos more than the schematic: the input pairs' dummies. They are
   in the schematics now (off, gate at vss, both ends on the tail), which also adds their junctions.
+- In the first redrawing the trim rows stood between the integrator and the StrongARM pair, so the held
+  nodes' spines crossed them: 44.9 fF on each held node, 5.05 fF of it to the kick timing net beside the
+  spine (a 33 mV common-mode step at each kick) and 1.72 fF to clk. Under the integrating capacitors the
+  held node has 33.5 fF and no switching neighbour. The latch cell's clk spine also stopped at the reset
+  row below it, and LVS found its reset gates alone; the cell now asks for clk above it as well.
 - The trim bank's switches and capacitors had 2 to 22 fingers of 0.26 to 0.46 um; they are two fingers
   each (bit 0 one), which draws without dog bones. The input pairs went from 6 to 8 fingers (StrongARM)
   and 2 to 4 (integrator) for the interdigitation, m5 and m6 to one finger and the equaliser to one.

@@ -60,6 +60,17 @@ COLUMN_GAP = 4.0       # between the phase columns
 POWER = ("vss", "vdd")
 GLOBAL = ("inp", "inn", "vbn")
 GUARDED = ("dp_", "dn_")
+# spines that keep QUIET_GAP apart: the held nodes from every net that moves
+# while they integrate (a kick node beside a held node adds a fixed charge to
+# its bit), and the StrongARM's drains from the clocks and kick drivers
+NOISY = ("pre_", "idle_", "kick_", "kp_", "kn_", "clk_", "int_")
+KINDS = (("held", ("hold_",)), ("kick", ("xp", "xn")), ("drain", ("dp_", "dn_")), ("noisy", NOISY))
+APART = ({"held", "noisy"}, {"held", "kick"}, {"drain", "noisy"})
+QUIET_GAP = 3 * 0.56
+
+
+def kind_of(net):
+    return next((kind for kind, prefixes in KINDS if net.startswith(prefixes)), None)
 
 
 def snap(value):
@@ -369,7 +380,7 @@ def strongarm(s):
     trim = [f"trim_{s}{bit}" for bit in range(6)]
     trim_b = [n(f"trim{bit}_b") for bit in range(5)] + [n("sign_b")]
     kick, mid = n("kick_p"), n("kp")
-    pre, pre_b1, pre_b2, idle = f"pre_{s}", n("pre_b1"), n("pre_b2"), n("idle")
+    pre, idle = f"pre_{s}", n("idle")
     # input pair interdigitated, clocked tail in the middle, dummies at the ends
     a, b = unit(hp, dp, tail), unit(swap[hp], swap[dp], tail)
     strips, gates = chain(tail, [("vss", tail)] + a + b + a + b + unit(clk, "vss", tail) * 2)
@@ -380,18 +391,18 @@ def strongarm(s):
     reset = mos("p", 1.0, 0.13, "vdd", unit(clk, dp, "vdd"))
     row_reset = symmetric(swap, [Tap("p"), reset])
     # trim: kick driver, transmission gates and pull-ups, capacitors on the held node
-    tg_w = [0.3, 0.3, 0.3, 1.2, 2.4]
-    nand_n = mos("n", 2.0, 0.13, kick, [(n("idle"), mid), (trim[5], "vss")])
-    nand_p = mos("p", 4.0, 0.13, "vdd", [(trim[5], kick), (idle, "vdd")])
+    tg_w = [0.6, 0.6, 0.6, 2.4, 4.8]
+    nand_n = mos("n", 4.0, 0.13, kick, [(n("idle"), mid), (trim[5], "vss")])
+    nand_p = mos("p", 8.0, 0.13, "vdd", [(trim[5], kick), (idle, "vdd")])
     gates_n = [mos("n", tg_w[bit], 0.13, kick, [(trim[bit], n(f"xp{bit}"))]) for bit in range(5)]
     gates_p = [mos("p", 2 * tg_w[bit], 0.13, kick, [(trim_b[bit], n(f"xp{bit}"))]) for bit in range(5)]
     pullups = [mos("p", 0.3, 0.13, n(f"xp{bit}"), [(trim[bit], "vdd")]) for bit in range(5)]
     caps = [mos("n", 0.15, 0.13, n(f"xp{bit}"), [(hp, n(f"xp{bit}"))] * 2 ** bit) for bit in range(5)]
     # shared logic on the axis: the precharge phase from pre, bit inverters
-    inputs = [pre, pre_b1, pre_b2] + trim
-    outputs = [pre_b1, pre_b2, idle] + trim_b
-    size_n = [0.6, 0.6, 1.5] + [0.3] * 6
-    order = [3, 4, 5, 0, 2, 1, 6, 7, 8]
+    inputs = [pre] + trim
+    outputs = [idle] + trim_b
+    size_n = [4.0] + [0.3] * 6
+    order = [1, 2, 3, 0, 4, 5, 6]
     logic_n = [mos("n", size_n[k], 0.13, "vss", [(inputs[k], outputs[k])]) for k in order]
     logic_p = [mos("p", 2 * size_n[k], 0.13, "vdd", [(inputs[k], outputs[k])]) for k in order]
     row_logic_p = symmetric(swap, [Tap("p")] + pullups[::-1], logic_p)
@@ -399,7 +410,7 @@ def strongarm(s):
     row_kick_n = symmetric(swap, [Tap("n")] + gates_n[::-1] + [nand_n], logic_n)
     row_msb = symmetric(swap, [Tap("n"), caps[4]])
     row_lsb = symmetric(swap, [Tap("n")] + caps[3::-1])
-    trim_rows = [("p", row_logic_p), ("p", row_kick_p), ("n", row_kick_n), ("n", row_msb), ("n", row_lsb)]
+    trim_rows = [("p", row_kick_p), ("p", row_logic_p), ("n", row_kick_n), ("n", row_msb), ("n", row_lsb)]
     return trim_rows, [("n", [Tap("n"), pair, Tap("n")]), ("p", row_reset), ("core", [Core(s)])]
 
 
@@ -500,12 +511,15 @@ def plan(placed, half, swap):
     taken = []
     for index, row in enumerate(placed):
         if row[0] == "cap":
-            taken += [(xv, order[(index, "sd")], order[(index, "sd")]) for _, _, xv in pins_of(row)]
+            taken += [(xv, order[(index, "sd")], order[(index, "sd")], None) for _, _, xv in pins_of(row)]
     spines = {}
 
-    def free(xv, first, last):
-        return abs(xv) < half + 1.0 and all(abs(xv - other) >= SPINE_PITCH - 1e-6 or b < first or a > last
-                                            for other, a, b in taken)
+    def free(xv, first, last, kind=None):
+        """A spine place clear of every other spine, and of the other kind by QUIET_GAP."""
+        def clear(other, a, b, other_kind):
+            gap = QUIET_GAP if {kind, other_kind} in APART else SPINE_PITCH
+            return abs(xv - other) >= gap - 1e-6 or b < first or a > last
+        return abs(xv) < half + 1.0 and all(clear(*entry) for entry in taken)
 
     def reach(net):
         return min(c for c, _ in nets[net]), max(c for c, _ in nets[net])
@@ -524,17 +538,17 @@ def plan(placed, half, swap):
             if centre(net) > centre(other):
                 net, other = other, net
             first, last = min(reach(net)[0], reach(other)[0]), max(reach(net)[1], reach(other)[1])
-        elif free(0.0, first, last):
+        elif free(0.0, first, last, kind_of(net)):
             # a shared net on the axis
             spines[net] = [(0.0, first, last)]
-            taken.append((0.0, first, last))
+            taken.append((0.0, first, last, kind_of(net)))
             continue
         elif net.startswith("clk"):
             raise RuntimeError(f"{net} needs the axis")
         slot = min(-1, round(-abs(centre(net)) / SPINE_PITCH))
         for step in range(400):
             xv = snap((slot + (step + 1) // 2 * (1 if step % 2 else -1)) * SPINE_PITCH)
-            if xv < -SPINE_PITCH / 2 and free(xv, first, last) and free(-xv, first, last):
+            if xv < -SPINE_PITCH / 2 and free(xv, first, last, kind_of(net)) and free(-xv, first, last, kind_of(net)):
                 break
         else:
             raise RuntimeError(f"no spine place for {net}")
@@ -543,7 +557,7 @@ def plan(placed, half, swap):
             spines[other] = [(-xv,) + reach(other)]
         else:
             spines[net] = [(xv, first, last), (-xv, first, last)]
-        taken += [(xv, first, last), (-xv, first, last)]
+        taken += [(xv, first, last, kind_of(net)), (-xv, first, last, kind_of(net))]
     for net, places in spines.items():
         for xv, _, _ in places:
             for _, span in nets[net]:

@@ -37,25 +37,21 @@ xmr4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * unselected kick nodes stay at vdd, where the capacitors cannot invert and
 * load the held node with their overlap only
 
-* precharge phase, pre inverted three times: a kick while the precharge
-* devices and the equaliser still conduct is shared between the sides and
-* lost, and one that ends late in the aperture is cut short at ss
-xdn1 pre_b1 pre vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdp1 pre_b1 pre vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xdn2 pre_b2 pre_b1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdp2 pre_b2 pre_b1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xdn3 idle pre_b2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xdp3 idle pre_b2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+* precharge phase: pre inverted, one strong stage, since a chain drawn with
+* its wires (22 to 36 fF a net) ended the kick after the strobe; the stage
+* and the nand still put the kick past the precharge devices' turn-off
+xdn1 idle pre vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xdp1 idle pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * kick drivers: low in precharge for the side the sign picks
-xkpn1 kick_p idle kp vss sg13_lv_nmos w=2u l=0.13u ng=1
-xkpn2 kp trim5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xkpp1 kick_p idle vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xkpp2 kick_p trim5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xknn1 kick_n idle kn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xknn2 kn trim5_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xknp1 kick_n idle vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xknp2 kick_n trim5_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xkpn1 kick_p idle kp vss sg13_lv_nmos w=4u l=0.13u ng=1
+xkpn2 kp trim5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xkpp1 kick_p idle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xkpp2 kick_p trim5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xknn1 kick_n idle kn vss sg13_lv_nmos w=4u l=0.13u ng=1
+xknn2 kn trim5_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xknp1 kick_n idle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xknp2 kick_n trim5_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * sign and magnitude bit inverters
 xin5 trim5_b trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -73,44 +69,44 @@ xip4 trim4_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * per bit and side: transmission gate from the kick driver, pull-up when off;
 * capacitor units 0.15u/0.13u, bit k of 2^k units
-xtpn0 kick_p trim0 xp0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtpp0 kick_p trim0_b xp0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xtpn0 kick_p trim0 xp0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtpp0 kick_p trim0_b xp0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xup0 xp0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcp0 xp0 inp xp0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtnn0 kick_n trim0 xn0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtnp0 kick_n trim0_b xn0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xtnn0 kick_n trim0 xn0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtnp0 kick_n trim0_b xn0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xun0 xn0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcn0 xn0 inn xn0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtpn1 kick_p trim1 xp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtpp1 kick_p trim1_b xp1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xtpn1 kick_p trim1 xp1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtpp1 kick_p trim1_b xp1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xup1 xp1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcp1 xp1 inp xp1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-xtnn1 kick_n trim1 xn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtnp1 kick_n trim1_b xn1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xtnn1 kick_n trim1 xn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtnp1 kick_n trim1_b xn1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xun1 xn1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcn1 xn1 inn xn1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-xtpn2 kick_p trim2 xp2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtpp2 kick_p trim2_b xp2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xtpn2 kick_p trim2 xp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtpp2 kick_p trim2_b xp2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xup2 xp2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcp2 xp2 inp xp2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-xtnn2 kick_n trim2 xn2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtnp2 kick_n trim2_b xn2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xtnn2 kick_n trim2 xn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xtnp2 kick_n trim2_b xn2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xun2 xn2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcn2 xn2 inn xn2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-xtpn3 kick_p trim3 xp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xtpp3 kick_p trim3_b xp3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xtpn3 kick_p trim3 xp3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xtpp3 kick_p trim3_b xp3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 xup3 xp3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcp3 xp3 inp xp3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
-xtnn3 kick_n trim3 xn3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xtnp3 kick_n trim3_b xn3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xtnn3 kick_n trim3 xn3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xtnp3 kick_n trim3_b xn3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 xun3 xn3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcn3 xn3 inn xn3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
-xtpn4 kick_p trim4 xp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtpp4 kick_p trim4_b xp4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+xtpn4 kick_p trim4 xp4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1
+xtpp4 kick_p trim4_b xp4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=1
 xup4 xp4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcp4 xp4 inp xp4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
-xtnn4 kick_n trim4 xn4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtnp4 kick_n trim4_b xn4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+xtnn4 kick_n trim4 xn4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1
+xtnp4 kick_n trim4_b xn4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=1
 xun4 xn4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcn4 xn4 inn xn4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 

@@ -138,3 +138,18 @@ def test_the_picture_fails_clearly_without_its_layout(tmp_path):
     assert result.returncode != 0
     assert "klayout" in result.stderr or "no layout" in result.stderr
     assert not (tmp_path / "out.png").exists()
+
+
+def test_held_node_spines_keep_apart_from_switching_and_kick_spines():
+    placed, half = layout.place(layout.column("a"))
+    channels, spans, spines = layout.plan(placed, half, layout.phase_swap("a"))
+    assert layout.kind_of("hold_ap") == "held" and layout.kind_of("xp3_a") == "kick"
+    assert layout.kind_of("pre_a") == "noisy" and layout.kind_of("trim_a2") is None
+    held = [(x, a, b) for net, places in spines.items() if layout.kind_of(net) == "held" for x, a, b in places]
+    others = [(x, a, b) for net, places in spines.items() if layout.kind_of(net) in ("noisy", "kick")
+              for x, a, b in places]
+    assert held and others
+    for x, a, b in held:
+        for y, c, d in others:
+            if not (d < a or c > b):
+                assert abs(x - y) >= layout.QUIET_GAP - 1e-6
