@@ -735,7 +735,7 @@ The preamplifier is a 100u/0.13u NMOS pair at 10 uA/um (gm/ID 12) on 238 ohm rpp
 
 The integrator is a 10u/0.26u pair at gm/ID 12 on a tail of two bias units (180 uA at tt) behind an NMOS switch on int. Each output carries 75 fF of cap_cmim. The pair has four times the area of the first 5u/0.13u pair, which halves its share of the held offset (Offset cancellation, below); its larger gm is taken back by the larger capacitor, so the held gain from the preamplifier output stays at 2.5 to 2.6 on the schematic at tt (2.62 before, 2.99 with the old 63 fF, 2.52 with 80 fF; coarse-code sweep by hand). Its gates put 15 fF more on each preamplifier output, which the preamplifier's bandwidth capacitor gives back (80 fF to 65 fF). PMOS precharge and an equaliser bring both outputs within 2 mV of vdd 200 to 500 ps after pre falls, inside the 625 ps of precharge, and leave them less than 1 mV apart.
 
-The StrongARM has 16u input devices, a 16u clocked tail, an NMOS and PMOS cross-coupled pair (6u, 4u) and reset devices on all four internal nodes. Its outputs drive an RS latch of NAND gates. The offset trim pushes charge into one held node as its integration starts. Each magnitude bit has an nmos capacitor of 2^k units (0.15u/0.13u) on each held node, gate on the node. A selected bit's kick node sits at vss while the integrator precharges, so its capacitor inverts, and rises three gate delays after pre does, when the precharge devices are off, so the channel charge leaves and the held node rises by that charge over its capacitance. The step then rides through the integration and the decision. The charge grows with the capacitor's width alone, so the transfer is linear in code. trim5 picks the side (a positive code kicks inn and raises the threshold) through the kick driver of that side, a NAND of the precharge phase and the sign. Unselected kick nodes sit at vdd, where their capacitors cannot invert, and the held common mode can only rise with the code.
+The StrongARM has 16u input devices, a 16u clocked tail, an NMOS and PMOS cross-coupled pair (6u, 4u) and reset devices on all four internal nodes. Its outputs drive an RS latch of NAND gates. The offset trim pushes charge into one held node as its integration starts. Each magnitude bit has an nmos capacitor of 2^k units (0.15u/0.13u) on each held node, gate on the node. A selected bit's kick node sits at vss while the integrator precharges, so its capacitor inverts, and rises two gate delays (an inverter on pre and the kick NAND) and a transmission gate after pre does, when the precharge devices are off, so the channel charge leaves and the held node rises by that charge over its capacitance. The step then rides through the integration and the decision. The charge grows with the capacitor's width alone, so the transfer is linear in code. trim5 picks the side (a positive code kicks inn and raises the threshold) through the kick driver of that side, a NAND of the precharge phase and the sign. Unselected kick nodes sit at vdd, where their capacitors cannot invert, and the held common mode can only rise with the code.
 
 .. list-table:: rx_front bench (channel model, quiet neighbours, transmit current 12 mA tt, 9 mA ss, 16 mA ff for 0.5 UI with 50 ps edges, trims at zero, schematic)
    :header-rows: 1
@@ -838,7 +838,7 @@ With 1u reset devices on dp and dn, the trimmed node was not fully reset at ss, 
 
 With binary widths the larger banks moved the threshold more per unit, and the step from code 15 to 16 was 15 mV against a mean of 2.8 mV. The switches of bits 1 to 4 are now 0.93 to 0.82 of their binary widths and their capacitors 0.71 to 0.37, and the largest step is 4.1 mV at tt and ss.
 
-The capacitor trim on dp and dn compressed as its side slowed (the shift of a bit fell as the loads already on grew), so its steps ran from 4.1 mV at code 1 and every carry down to 0.9 mV in the upper codes, and on the drawn slicer its range fell to +-58 mV at tt and +-43 mV at ss with the largest step 1.9 times the mean. Loading both sides about a midpoint would cancel the curvature, but half the bank on each side at code 0 slowed the 10 mV decision at ss from 273.3 to 296.1 ps on the schematic. The trim now acts on the held node instead, where a charge is linear. Its first version kicked as clk rose and reached only 0.3 mV a code, since the kick came after the StrongARM had taken its input; the second kicked as int rose and read +-2 mV with a wrong sign, because the precharge devices and the equaliser, still on, shared the charge between the sides. Behind two small inverters of 0.5 um length and a weak nor the kick at ss ended 100 ps after the strobe and codes 16 to 31 stepped 0.9 mV against 2.2 mV below. The kick now follows pre through three inverters sized for the NAND drivers' load.
+The capacitor trim on dp and dn compressed as its side slowed (the shift of a bit fell as the loads already on grew), so its steps ran from 4.1 mV at code 1 and every carry down to 0.9 mV in the upper codes, and on the drawn slicer its range fell to +-58 mV at tt and +-43 mV at ss with the largest step 1.9 times the mean. Loading both sides about a midpoint would cancel the curvature, but half the bank on each side at code 0 slowed the 10 mV decision at ss from 273.3 to 296.1 ps on the schematic. The trim now acts on the held node instead, where a charge is linear. Its first version kicked as clk rose and reached only 0.3 mV a code, since the kick came after the StrongARM had taken its input; the second kicked as int rose and read +-2 mV with a wrong sign, because the precharge devices and the equaliser, still on, shared the charge between the sides. Behind two small inverters of 0.5 um length and a weak nor the kick at ss ended 100 ps after the strobe and codes 16 to 31 stepped 0.9 mV against 2.2 mV below. The kick then followed pre through three inverters, which was linear on the schematic, but drawn, each of their nets carried 33 to 45 fF of wire (13 to 18 fF of it between neighbouring stages), the kick at tt ended after the strobe and the extracted transfer was not monotonic. It now follows pre through one strong inverter (4u/8u).
 
 With the coupled-inductor stand-in the preamplifier was open to 10 GHz and the held signal was 73 mV at ss. On the project's channel model the port rang near 8 GHz, the preamplifier clipped the first lobe and the integrator pair ran out of tail current on it, while the later lobes of opposite sign were integrated in full. The held signal fell to 29 mV at ss for an isolated bit and 16 mV for a 1 0 0 1 pattern. The 184 ohm damping and the 80 fF output capacitor bring it to 97 mV at ss.
 
@@ -1177,7 +1177,7 @@ The kit draws mismatch as a length and width error of each device instance (2 nm
 sg13_lv_nmos), so an offset shrinks with the length and the number of fingers drawn, not with the width.
 The StrongARM's figure is below the 9.4 mV of the first split, which drew one error for each ng device.
 
-.. list-table:: Coarse and fine DAC (threshold shift against code 0, mV; coarse: idle receive front with rx_div2 and rx_timing on the extracted slicer of e652036's successor, each code held four periods; fine: slicers with bench phases and a still 0.95 V input, held value at the strobe; hand runs)
+.. list-table:: Coarse and fine DAC (threshold shift against code 0, mV; coarse: idle receive front with rx_div2 and rx_timing, each code held four periods; fine: slicers with bench phases and a still 0.95 V input, held value at the strobe; hand runs on 010d0b5)
    :header-rows: 1
 
    * - quantity
@@ -1185,21 +1185,21 @@ The StrongARM's figure is below the 9.4 mV of the first split, which drew one er
      - ss
      - ff
    * - coarse range, codes -15 and +15, extracted
-     - -97.7, +96.0
-     - -49.2, +48.1
-     - {ff_range}
+     - -98.2, +96.6
+     - -49.3, +48.3
+     - -189.3, +186.1
    * - coarse mean step, largest step (-1 to 0), extracted
-     - 6.46, 8.24
-     - 3.24, 4.19
-     - {ff_step}
+     - 6.49, 8.28
+     - 3.25, 4.22
+     - 12.51, 16.15
    * - fine range, codes -31 and +31, schematic
-     - -79.8, +79.7
-     - -61.3, +61.1
-     - not run
+     - -76.9, +76.9
+     - -66.1, +66.1
+     - -89.4, +89.4
    * - fine mean step, largest step and its ratio, schematic
-     - 2.57, 2.58 (1.00)
-     - 1.97, 2.26 (1.15)
-     - not run
+     - 2.48, 2.52 (1.02)
+     - 2.13, 2.16 (1.01)
+     - 2.88, 2.93 (1.02)
    * - fine range, codes -31 and +31, extracted
      - -49.3, +46.4
      - -35.3, +30.9
@@ -1209,16 +1209,15 @@ The StrongARM's figure is below the 9.4 mV of the first split, which drew one er
      - 1.07, 7.59 (7.1)
      - 1.88, 6.01 (3.2)
 
-On the schematic the fine trim is linear to within 2% at tt and its largest step is 1.15 times the mean
-at ss. On the drawn slicer it is not monotonic. Each kick node's wiring couples 0.15 to 0.37 fF into its
+On the schematic the fine trim is linear to within 2% at tt, and its largest step is 1.01 times the mean at ss and 1.02 at ff. On the drawn slicer it is not monotonic. Each kick node's wiring couples 0.15 to 0.37 fF into its
 held node (bit 0 the most), a fixed charge of the size of one to two units (0.25 fC a unit at tt) that
 each bit adds whatever its width: bit 0 weighs 4.3 mV where 1.5 is its share, bit 1 4.3 mV, and codes 4,
 8 and 16 read below codes 3, 7 and 15. At code 0 the n side's kick driver toggles with no bit selected,
 and the unselected kick nodes, held only by 0.3u pull-ups, pass 1.5 mV into the held node, so code 0 sits
 off the midpoint of codes -1 and +1. The fix is in the drawing: the kick nodes must reach their capacitors
-without crossing or running beside the held nodes' tracks (the capacitor rows above the gate rows, or a
-shield), and the unselected kick nodes need a stiffer hold. Until then the fine step row cannot pass on the
-drawn slicer.
+without crossing or running beside the held nodes' tracks (a shield, or rows placed so that no kick track
+meets a held one; pmos capacitors alone did not do it, Drawn slicer below), and the unselected kick nodes
+need a stiffer hold. Until then a row on the largest fine step cannot pass on the drawn slicer.
 
 .. list-table:: Coverage of the offset (tt measured; ss and ff scale the preamplifier's and integrator's parts with the held gain, which the coarse step gives against the DAC current; the StrongARM's part kept at its tt value)
    :header-rows: 1
@@ -1230,19 +1229,19 @@ drawn slicer.
    * - offset at the StrongARM input, rms (mV)
      - 18.6
      - 13.0
-     - {ff_sigma}
+     - 26.4
    * - coarse plus fine range, smaller side, extracted (mV)
-     - 142.4
-     - 79.0
-     - {ff_total}
+     - 143.0
+     - 79.2
+     - 243.6
    * - the same in units of the rms
      - 7.7
      - 6.1
-     - {ff_cover}
+     - 9.2
    * - per-slicer part after the coarse search, 4.5 rms, plus half the largest coarse step (mV)
      - 37.4
      - 28.8
-     - {ff_slicer}
+     - 51.6
    * - fine range, smaller side, extracted (mV)
      - 46.4
      - 30.9
@@ -1278,17 +1277,17 @@ regenerative pair, the resets and the output NAND latch are one hand-drawn cell:
 pmos share their gates, op and on leave the middle strip straight into the pmos, and op, on, q, qb and clk
 run on Metal2 in the gap between nmos and pmos in the order qb, op, clk, on, q, so that op and on see
 mirrored neighbours. The integrating capacitors are cap_cmim as the kit's cell draws them, top plate to
-the held node. The StrongARM's trim stands in five rows under the integrating capacitors: pull-ups and
-p-side logic, the transmission gates' pmos and the kick NANDs, their nmos with the n-side logic, then the
-two rows of trim capacitors (bit 4, then bits 3 to 0), whose 0.15 um fingers carry a dog bone at each
-strip, 0.07 um from the poly. The shared logic (the bit inverters and the three inverters from pre) stands
+the held node. The StrongARM's trim stands in five rows under the integrating capacitors: the
+transmission gates' pmos and the kick NANDs, the pull-ups with the p-side logic, the nmos with the n-side
+logic, then the two rows of trim capacitors (bit 4, then bits 3 to 0), whose 0.15 um fingers carry a dog bone at each
+strip, 0.07 um from the poly. The shared logic (the bit inverters and the inverter from pre) stands
 on the axis, so every row is its own mirror image. Below the capacitors only static trim nets, pre and the
-kick nets run, and none of them beside a held node's spine. The dp reset row stands between the input
+kick nets run, and the held nodes' spines keep three spine pitches from every switching or kick net's. The dp reset row stands between the input
 pair and the latch cell, so dp and dn no longer cross the latch, and the two run in every channel with a
 vss guard track between them. KLayout's DRC finds no error, and Magic and netgen match it to the schematic
 (`signoff run signoff/rx_slicer.toml`).
 
-.. list-table:: Wiring capacitance of the drawn slicer, phase A (B is the same drawing), Magic's extraction, capacitance only; the first drawing (d589cf7) against the redrawn one (e652036, hand run of `signoff run signoff/rx_slicer.toml`)
+.. list-table:: Wiring capacitance of the drawn slicer, phase A (B is the same drawing), Magic's extraction, capacitance only; the first drawing (d589cf7) against the redrawn one (010d0b5, hand run of `signoff run signoff/rx_slicer.toml`)
    :header-rows: 1
 
    * - net
@@ -1299,8 +1298,8 @@ vss guard track between them. KLayout's DRC finds no error, and Magic and netgen
    * - held node (hold_ap, hold_an)
      - 12 (8 in rx_integrator, 4 in rx_slicer)
      - 24.4
-     - 33.5
-     - 33.47, 33.45; 8.4 between them, clk 0.49 and 0.47, pre 1.41 and 1.41
+     - 32.8
+     - 32.79, 32.78; 8.1 between them, clk 0.46 and 0.44, pre 0.49 and 0.49
    * - latch node (op, on)
      - 2
      - 4.5
@@ -1310,7 +1309,7 @@ vss guard track between them. KLayout's DRC finds no error, and Magic and netgen
      - 1
      - 20.9 (with the trim switches)
      - 11.8
-     - 11.84, 11.79
+     - 11.83, 11.79; 0.27 between them
    * - output latch (q, qb)
      - 3
      - 3.6
@@ -1319,23 +1318,22 @@ vss guard track between them. KLayout's DRC finds no error, and Magic and netgen
    * - clk_a
      - none
      - 10.8
-     - 9.4
+     - 9.0
      -
    * - inp, inn (preamplifier output, both integrators)
      - none
      - 30.7
-     - 36.3
-     - 36.30, 36.23
+     - 34.0
+     - 33.98, 33.91
    * - all nets
      - 
      - 840
-     - 1354
+     - 1337
      -
 
-The redrawn slicer is 80.9 x 116.5 um (9425 um2, 7689 before) with 386 devices in Magic's netlist. It
-decides 10 mV against its previous decision in 178.0, 257.3 and 130.3 ps at tt, ss and ff (192.3, 267.1
-and 150.9 before), because dp and dn lost the bank's switches and the trim lifts the held common mode;
-the planted via fault is still caught by LVS (the same run, SIGNOFF PASS).
+The redrawn slicer is 74.7 x 124.5 um (9307 um2, 7689 before). It decides 10 mV against its previous
+decision in 179.5, 258.7 and 131.0 ps at tt, ss and ff (192.3, 267.1 and 150.9 before), because dp and dn
+lost the bank's switches; the planted via fault is still caught by LVS (the same run, SIGNOFF PASS).
 
 Failures on the way:
 
@@ -1357,8 +1355,13 @@ Failures on the way:
 - In the first redrawing the trim rows stood between the integrator and the StrongARM pair, so the held
   nodes' spines crossed them: 44.9 fF on each held node, 5.05 fF of it to the kick timing net beside the
   spine (a 33 mV common-mode step at each kick) and 1.72 fF to clk. Under the integrating capacitors the
-  held node has 33.5 fF and no switching neighbour. The latch cell's clk spine also stopped at the reset
+  held node has 32.8 fF, and its spines keep three spine pitches from every switching or kick net's. The latch cell's clk spine also stopped at the reset
   row below it, and LVS found its reset gates alone; the cell now asks for clk above it as well.
+- Each kick node still couples 0.15 to 0.37 fF of wire into its held node (Offset cancellation, above),
+  which leaves the fine trim non-monotonic on the extracted slicer. pmos capacitors, with the kick nodes on
+  the gates below and the held nodes on the strips above, halved that coupling (0.08 to 0.18 fF) but put
+  the two held nodes on neighbouring tracks through both capacitor rows (47.3 fF each, 17.4 fF between them)
+  and shrank the range at ss to +-20 mV, still not monotonic; they were not kept.
 - The trim bank's switches and capacitors had 2 to 22 fingers of 0.26 to 0.46 um; they are two fingers
   each (bit 0 one), which draws without dog bones. The input pairs went from 6 to 8 fingers (StrongARM)
   and 2 to 4 (integrator) for the interdigitation, m5 and m6 to one finger and the equaliser to one.

@@ -36,6 +36,10 @@ xmr4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * a positive code kicks inn (threshold up), a negative one inp
 * unselected kick nodes stay at vdd, where the capacitors cannot invert and
 * load the held node with their overlap only
+* held-node kick by code, schematic (hand run on 010d0b5): +-76.9 mV at tt,
+* +-66.1 at ss, +-89.4 at ff, every step within 2% of the mean; on the
+* extracted slicer the kick wires add a fixed charge to each bit and the
+* transfer is not monotonic
 
 * precharge phase: pre inverted, one strong stage, since a chain drawn with
 * its wires (22 to 36 fF a net) ended the kick after the strobe; the stage
