@@ -39,6 +39,8 @@ CONT = 0.16            # contact size
 CONT_PITCH = 0.34      # contact space 0.18
 ACTIV_CONT = 0.07      # activ around a contact
 STRIP_GATE = 0.11      # contact to gate
+BONE_GATE = 0.14       # contact to gate beside a dog bone: bone to poly 0.07 (Gat.d)
+BONE = CONT + 2 * ACTIV_CONT   # activ square around a strip of a narrow device
 GATE_END = 0.18        # poly past activ
 PAD = 0.30             # poly pad under a gate contact
 PAD_GAP = 0.14         # poly pad to activ
@@ -57,6 +59,18 @@ TRACK_GAP = 1.2        # end to end on one track
 COLUMN_GAP = 4.0       # between the phase columns
 POWER = ("vss", "vdd")
 GLOBAL = ("inp", "inn", "vbn")
+GUARDED = ("dp_", "dn_")
+# spines that keep QUIET_GAP apart: the held nodes from every net that moves
+# while they integrate (a kick node beside a held node adds a fixed charge to
+# its bit), and the StrongARM's drains from the clocks and kick drivers
+NOISY = ("pre_", "idle_", "kick_", "kp_", "kn_", "clk_", "int_")
+KINDS = (("held", ("hold_",)), ("kick", ("xp", "xn")), ("drain", ("dp_", "dn_")), ("noisy", NOISY))
+APART = ({"held", "noisy"}, {"held", "kick"}, {"drain", "noisy"})
+QUIET_GAP = 3 * 0.56
+
+
+def kind_of(net):
+    return next((kind for kind, prefixes in KINDS if net.startswith(prefixes)), None)
 
 
 def snap(value):
@@ -66,8 +80,8 @@ def snap(value):
 def phase_swap(s):
     """Net exchange of the mirror image in phase s."""
     pairs = [(f"hold_{s}p", f"hold_{s}n"), (f"dp_{s}", f"dn_{s}"), (f"q{s}", f"q{s}_b"),
-             (f"bank_p_{s}", f"bank_n_{s}"), (f"sign_b_{s}", f"trim_{s}5"), ("inp", "inn")]
-    pairs += [(f"cp{bit}_{s}", f"cn{bit}_{s}") for bit in range(5)]
+             (f"kick_p_{s}", f"kick_n_{s}"), (f"kp_{s}", f"kn_{s}"), (f"sign_b_{s}", f"trim_{s}5"), ("inp", "inn")]
+    pairs += [(f"xp{bit}_{s}", f"xn{bit}_{s}") for bit in range(5)]
     swap = {}
     for p_net, n_net in pairs:
         swap[p_net], swap[n_net] = n_net, p_net
@@ -82,9 +96,9 @@ class Island:
             raise ValueError("an island needs one strip more than gates")
         self.kind, self.l, self.strips, self.gates = kind, l, strips, gates
         self.widths = list(w) if isinstance(w, (list, tuple)) else [w] * len(gates)
-        self.pitch = snap(CONT + 2 * STRIP_GATE + l)
-        self.top = False       # hung from the top of its row
-        self.light = set()     # nets whose strips are contacted at the top end only
+        # fingers narrower than a contacted strip get a dog bone at each strip
+        self.bone = min(self.widths) < BONE - 1e-9
+        self.pitch = snap(CONT + 2 * (BONE_GATE if self.bone else STRIP_GATE) + l)
 
     @property
     def width(self):
@@ -92,15 +106,12 @@ class Island:
 
     @property
     def height(self):
-        return max(self.widths)
+        return max(self.widths + ([BONE] if self.bone else []))
 
     def mirrored(self, swap):
         name = lambda net: swap.get(net, net)
-        image = Island(self.kind, self.widths[::-1], self.l, [name(n) for n in self.strips[::-1]],
-                       [name(n) for n in self.gates[::-1]])
-        image.top = self.top
-        image.light = {name(net) for net in self.light}
-        return image
+        return Island(self.kind, self.widths[::-1], self.l, [name(n) for n in self.strips[::-1]],
+                      [name(n) for n in self.gates[::-1]])
 
     def pins(self, x):
         found = [("sd", net, strip_x(self, x, index)) for index, net in enumerate(self.strips)]
@@ -150,7 +161,7 @@ def strip_x(island, x, index):
 
 
 def gate_x(island, x, index):
-    return snap(strip_x(island, x, index) + CONT / 2 + STRIP_GATE + island.l / 2)
+    return snap(strip_x(island, x, index) + island.pitch / 2)
 
 
 def chain(first, fingers):
@@ -230,6 +241,8 @@ class Core:
                       ("gate", "vss", at(self.TAP_X + TAP / 2))]
             found += [("sd", "vdd", at(value)) for value in (self.S0, self.S2, self.T0, self.T2)]
             found += [("sd", "vdd", at(self.TAP_X + TAP / 2))]
+        # clk's spine runs up through the cell to its middle level
+        found.append(("sd", f"clk_{self.s}", snap(axis)))
         return found
 
     def draw(self, drawing, x, ya, row, track_y):
@@ -359,53 +372,46 @@ class Core:
 
 
 def strongarm(s):
-    """Rows of one StrongARM about its axis, bottom to top."""
+    """Trim rows and decision rows of one StrongARM about its axis, each bottom to top."""
     swap = phase_swap(s)
     n = lambda name: f"{name}_{s}"
     hp, clk, tail = f"hold_{s}p", f"clk_{s}", n("tail")
     dp = n("dp")
     trim = [f"trim_{s}{bit}" for bit in range(6)]
-    trim_b = [n(f"trim{bit}_b") for bit in range(5)]
-    sign, bank_p = n("sign_b"), n("bank_p")
+    trim_b = [n(f"trim{bit}_b") for bit in range(5)] + [n("sign_b")]
+    kick, mid = n("kick_p"), n("kp")
+    pre, idle = f"pre_{s}", n("idle")
     # input pair interdigitated, clocked tail in the middle, dummies at the ends
     a, b = unit(hp, dp, tail), unit(swap[hp], swap[dp], tail)
     strips, gates = chain(tail, [("vss", tail)] + a + b + a + b + unit(clk, "vss", tail) * 2)
     r_strips, r_gates = mirror_chain(strips, gates, swap)
     pair = Island("n", 2.0, 0.13, strips + r_strips[1:], gates + r_gates)
     check_symmetric(pair, swap)
-    row_pair = [pair]
-    # trim switches and dp reset, largest bit outside
-    switch_w = [0.85, 0.765, 1.5, 2.76, 6.49]
-    switches = []
-    for bit in range(5):
-        cp = n(f"cp{bit}")
-        if bit == 0:
-            switches.append(mos("p", switch_w[0], 0.13, cp, [(trim_b[0], dp)]))
-        else:
-            switches.append(mos("p", switch_w[bit], 0.13, cp, unit(trim_b[bit], dp, cp)))
+    # dp reset between the pair and the latch, so that dp stays off the latch
     reset = mos("p", 1.0, 0.13, "vdd", unit(clk, dp, "vdd"))
-    # hung from the top of the row, so that the short switches' dp and cp strips
-    # do not run side by side up to the channel (they coupled 1.8 fF a bit)
-    for element in switches + [reset]:
-        element.top = True
-    # the capacitor side of a tall switch is contacted at its top end only, so
-    # that its Metal1 does not run beside dp's
-    for bit, element in enumerate(switches):
-        element.light = {n(f"cp{bit}"), n(f"cn{bit}")}
-    row_switch = symmetric(swap, [Tap("p")] + switches[::-1] + [reset])
-    # trim capacitors and bank drivers
-    cap_w = [0.95, 1.315, 2.055, 3.34, 6.585]
-    caps = [mos("n", cap_w[bit], 0.3, bank_p, unit(n(f"cp{bit}"), bank_p, bank_p)) for bit in range(5)]
-    driver = mos("n", 4.0, 0.13, "vss", unit(sign, bank_p, "vss") + unit(sign, bank_p, "vss"))
-    row_caps = symmetric(swap, [Tap("n"), driver] + caps[::-1])
-    # trim bit inverters and the sign inverter, static
-    logic_p = [Tap("p")] + [mos("p", 0.6, 0.13, "vdd", [(trim[bit], trim_b[bit])]) for bit in range(5)]
-    logic_p += [mos("p", 1.0, 0.13, "vdd", [(trim[5], sign)]), mos("p", 0.5, 0.13, "vdd", [(sign, bank_p)]),
-                mos("p", 0.5, 0.13, n("bank_n"), [(trim[5], "vdd")]), Tap("p")]
-    logic_n = [Tap("n")] + [mos("n", 0.3, 0.13, "vss", [(trim[bit], trim_b[bit])]) for bit in range(5)]
-    logic_n += [mos("n", 0.5, 0.13, "vss", [(trim[5], sign)]), Tap("n")]
-    return [("n", [Tap("n")] + row_pair + [Tap("n")]), ("core", [Core(s)]), ("p", row_switch),
-            ("n", row_caps), ("p", logic_p), ("n", logic_n)]
+    row_reset = symmetric(swap, [Tap("p"), reset])
+    # trim: kick driver, transmission gates and pull-ups, capacitors on the held node
+    tg_w = [0.6, 0.6, 0.6, 2.4, 4.8]
+    nand_n = mos("n", 4.0, 0.13, kick, [(n("idle"), mid), (trim[5], "vss")])
+    nand_p = mos("p", 8.0, 0.13, "vdd", [(trim[5], kick), (idle, "vdd")])
+    gates_n = [mos("n", tg_w[bit], 0.13, kick, [(trim[bit], n(f"xp{bit}"))]) for bit in range(5)]
+    gates_p = [mos("p", 2 * tg_w[bit], 0.13, kick, [(trim_b[bit], n(f"xp{bit}"))]) for bit in range(5)]
+    pullups = [mos("p", 0.3, 0.13, n(f"xp{bit}"), [(trim[bit], "vdd")]) for bit in range(5)]
+    caps = [mos("n", 0.15, 0.13, n(f"xp{bit}"), [(hp, n(f"xp{bit}"))] * 2 ** bit) for bit in range(5)]
+    # shared logic on the axis: the precharge phase from pre, bit inverters
+    inputs = [pre] + trim
+    outputs = [idle] + trim_b
+    size_n = [4.0] + [0.3] * 6
+    order = [1, 2, 3, 0, 4, 5, 6]
+    logic_n = [mos("n", size_n[k], 0.13, "vss", [(inputs[k], outputs[k])]) for k in order]
+    logic_p = [mos("p", 2 * size_n[k], 0.13, "vdd", [(inputs[k], outputs[k])]) for k in order]
+    row_logic_p = symmetric(swap, [Tap("p")] + pullups[::-1], logic_p)
+    row_kick_p = symmetric(swap, [Tap("p")] + gates_p[::-1] + [nand_p])
+    row_kick_n = symmetric(swap, [Tap("n")] + gates_n[::-1] + [nand_n], logic_n)
+    row_msb = symmetric(swap, [Tap("n"), caps[4]])
+    row_lsb = symmetric(swap, [Tap("n")] + caps[3::-1])
+    trim_rows = [("p", row_kick_p), ("p", row_logic_p), ("n", row_kick_n), ("n", row_msb), ("n", row_lsb)]
+    return trim_rows, [("n", [Tap("n"), pair, Tap("n")]), ("p", row_reset), ("core", [Core(s)])]
 
 
 def mirror_chain(strips, gates, swap):
@@ -428,9 +434,10 @@ def integrator(s):
     row_p = symmetric(swap, [Tap("p"), mos("p", 2.0, 0.13, "vdd", unit(pre, hp, "vdd"))],
                       [mos("p", 2.0, 0.13, hp, [(pre, hn)])])
     # input pair interdigitated with dummies; inp pulls hold n
-    strips, gates = chain(tail, [("vss", tail)] + unit("inp", hn, tail) + unit("inn", hp, tail))
+    half_pair = (unit("inp", hn, tail) + unit("inn", hp, tail)) * 2
+    strips, gates = chain(tail, [("vss", tail)] + half_pair)
     r_strips, r_gates = mirror_chain(strips, gates, swap)
-    pair = Island("n", 1.25, 0.13, strips + r_strips[1:], gates + r_gates)
+    pair = Island("n", 1.25, 0.26, strips + r_strips[1:], gates + r_gates)
     check_symmetric(pair, swap)
     row_n = symmetric(swap, [Tap("n"), mos("n", 2.0, 0.26, "vss", unit("vbn", sink, "vss")),
                              mos("n", 1.5, 0.13, sink, [(int_, tail)])], [pair])
@@ -440,8 +447,11 @@ def integrator(s):
 def column(s):
     """Rows of phase s about its axis, bottom to top."""
     swap = phase_swap(s)
-    caps = symmetric(swap, [Capacitor(f"hold_{s}p", "vss", 6.5)])
-    return [("cap", caps)] + integrator(s) + strongarm(s)
+    caps = symmetric(swap, [Capacitor(f"hold_{s}p", "vss", 7.1)])
+    # the trim rows stand under the integrating capacitors, so that their
+    # switching nets never run beside the held nodes' spines
+    trim_rows, decision_rows = strongarm(s)
+    return trim_rows + [("cap", caps)] + integrator(s) + decision_rows
 
 
 class Drawing:
@@ -497,13 +507,19 @@ def plan(placed, half, swap):
         for net, span in found.items():
             if net not in POWER and net not in GLOBAL:
                 nets.setdefault(net, []).append((order[channel], span))
-    # the capacitors' stacks hold Metal3 in the bottom channel
-    taken = [(xv, 0, 0) for _, _, xv in pins_of(placed[0])]
+    # the capacitors' stacks hold Metal3 in their row's channel
+    taken = []
+    for index, row in enumerate(placed):
+        if row[0] == "cap":
+            taken += [(xv, order[(index, "sd")], order[(index, "sd")], None) for _, _, xv in pins_of(row)]
     spines = {}
 
-    def free(xv, first, last):
-        return abs(xv) < half + 1.0 and all(abs(xv - other) >= SPINE_PITCH - 1e-6 or b < first or a > last
-                                            for other, a, b in taken)
+    def free(xv, first, last, kind=None):
+        """A spine place clear of every other spine, and of the other kind by QUIET_GAP."""
+        def clear(other, a, b, other_kind):
+            gap = QUIET_GAP if {kind, other_kind} in APART else SPINE_PITCH
+            return abs(xv - other) >= gap - 1e-6 or b < first or a > last
+        return abs(xv) < half + 1.0 and all(clear(*entry) for entry in taken)
 
     def reach(net):
         return min(c for c, _ in nets[net]), max(c for c, _ in nets[net])
@@ -522,17 +538,17 @@ def plan(placed, half, swap):
             if centre(net) > centre(other):
                 net, other = other, net
             first, last = min(reach(net)[0], reach(other)[0]), max(reach(net)[1], reach(other)[1])
-        elif free(0.0, first, last):
+        elif free(0.0, first, last, kind_of(net)):
             # a shared net on the axis
             spines[net] = [(0.0, first, last)]
-            taken.append((0.0, first, last))
+            taken.append((0.0, first, last, kind_of(net)))
             continue
         elif net.startswith("clk"):
             raise RuntimeError(f"{net} needs the axis")
         slot = min(-1, round(-abs(centre(net)) / SPINE_PITCH))
         for step in range(400):
             xv = snap((slot + (step + 1) // 2 * (1 if step % 2 else -1)) * SPINE_PITCH)
-            if xv < -SPINE_PITCH / 2 and free(xv, first, last) and free(-xv, first, last):
+            if xv < -SPINE_PITCH / 2 and free(xv, first, last, kind_of(net)) and free(-xv, first, last, kind_of(net)):
                 break
         else:
             raise RuntimeError(f"no spine place for {net}")
@@ -541,7 +557,7 @@ def plan(placed, half, swap):
             spines[other] = [(-xv,) + reach(other)]
         else:
             spines[net] = [(xv, first, last), (-xv, first, last)]
-        taken += [(xv, first, last), (-xv, first, last)]
+        taken += [(xv, first, last, kind_of(net)), (-xv, first, last, kind_of(net))]
     for net, places in spines.items():
         for xv, _, _ in places:
             for _, span in nets[net]:
@@ -594,7 +610,9 @@ def pack(found, side, swap):
             levels.append(list(names))
     near = [[f"vss:{side}0"]] if bundles else []
     for index, (a, b) in enumerate(bundles):
-        near += [[a], [b], [f"vss:{side}{index + 1}"]]
+        # the StrongARM's drains get a guard of their own between them
+        between = [[f"vss:{side}{index + 1}m"]] if a.startswith(GUARDED) else []
+        near += [[a]] + between + [[b], [f"vss:{side}{index + 1}"]]
     rails = [[net] for net in POWER if net in found]
     if side == "sd":
         return near + levels + rails
@@ -643,8 +661,7 @@ def build(out):
             tallest = max(element.height for element in elements)
             for element, x in zip(elements, xs):
                 if isinstance(element, Island):
-                    drop = tallest - element.height if element.top else 0.0
-                    draw_island(drawing, element, offset + x, ya + drop, index, column_track_y)
+                    draw_island(drawing, element, offset + x, ya, index, column_track_y)
                 elif isinstance(element, Tap):
                     draw_tap(drawing, element, offset + x, ya, index, column_track_y)
                 elif isinstance(element, Capacitor):
@@ -712,14 +729,15 @@ def draw_island(drawing, island, x, ya, row, track_y):
         draw("activ", strip_x(island, x, index) - half, ya, strip_x(island, x, index + 1) + half, ya + w)
         if island.kind == "p":
             draw("psd", strip_x(island, x, index) - half - 0.18, ya - 0.30,
-                 strip_x(island, x, index + 1) + half + 0.18, ya + w + 0.30)
+                 strip_x(island, x, index + 1) + half + 0.18, ya + max(w, BONE if island.bone else 0) + 0.30)
     for index, net in enumerate(island.strips):
         cx = strip_x(island, x, index)
         near = [island.widths[k] for k in (index - 1, index) if 0 <= k < len(island.widths)]
         w = min(near)
         base = ya
-        if net in island.light and w > 1.2:
-            base, w = ya + w - 1.0, 1.0
+        if island.bone:
+            draw("activ", cx - half, ya, cx + half, ya + BONE)
+            w = BONE
         count = max(1, int((w - 2 * ACTIV_CONT - CONT) / CONT_PITCH + 1e-6) + 1)
         for k in range(count):
             cy = base + w / 2 if count == 1 else base + ACTIV_CONT + CONT / 2 + k * (w - 2 * ACTIV_CONT - CONT) / (count - 1)
