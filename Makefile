@@ -22,11 +22,11 @@ lane: $(ENV)
 
 # statistical eye from block runs at one corner, bathtub in build/
 model: $(ENV)
-	$(PYTHON) benches/lane.py --bench model --corner $(CORNER) --plot
+	$(PYTHON) benches/model.py --corner $(CORNER) --plot
 
 # committed model tables and bathtubs, after a circuit change
 model-tables: $(ENV)
-	for corner in tt ss ff; do $(PYTHON) -m sikir.model --corner $$corner --write-tables --plot-doc || exit 1; done
+	for corner in tt ss ff; do $(PYTHON) benches/model.py --corner $$corner --write-tables --plot-doc || exit 1; done
 
 logic: $(ENV)
 	$(PYTHON) -m sikir.logic

@@ -440,12 +440,6 @@ def plot_eye(result, corner, path, slicer="schematic"):
 
 # Benches
 
-def model_bench(context, args):
-    """Block runs at the corner, the statistical eye and the distance from the committed tables."""
-    result = model.run(context, plot=context.folder / f"bathtub_{context.corner}.png" if args.plot else None)
-    print(measure.format_figures(result), end="", flush=True)
-
-
 def lane_codes(context):
     """The corner's committed model tables, and the codes the logic trains on them.
 
@@ -514,7 +508,7 @@ def lane_bench(context, args):
         plot_eye(result, context.corner, ROOT / "doc" / "plots" / f"eye_{context.corner}.png", context.view("rx_slicer"))
 
 
-BENCHES = {"lane": lane_bench, "model": model_bench}
+BENCHES = {"lane": lane_bench}
 
 
 def main(argv):

@@ -2,7 +2,6 @@
 """Sikir offset bench: trim search on idle decisions and the residual offset at the StrongARM input."""
 
 import argparse
-import json
 import os
 import pathlib
 import re
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sikir import measure, spice, waves  # noqa: E402
+from sikir import measure, model, spice, waves  # noqa: E402
 from sikir.bench import UI, BenchError, Context, edges, say, trim_bits  # noqa: E402
 from sikir.transmit import run_timed  # noqa: E402
 
@@ -51,8 +50,8 @@ TABLE = ROOT / "tables" / "model_tt.json"
 def table_transfer(path=TABLE):
     """Thresholds of codes -31..31 from a model table's trim_mv."""
     try:
-        values = -np.asarray(json.loads(pathlib.Path(path).read_text())["trim_mv"], dtype=float)
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        values = -np.asarray(model.load_table(path)["trim_mv"], dtype=float)
+    except model.ModelError as error:
         raise BenchError(f"no trim transfer in {path}: {error}") from error
     if values.shape != (CODES,) or not np.isfinite(values).all() or (np.diff(values) <= 0).any():
         raise BenchError(f"the trim transfer in {path} must hold 63 rising thresholds, codes -31 to 31")

@@ -845,7 +845,7 @@ A first strongarm bench forced the previous decision with a 40 mV step 0.44 ns b
 Model
 -----
 
-The model is a statistical eye in sikir/eye.py, fed by block runs at the corner in sikir/model.py (doc/model.rst gives its equations, inputs and figures).
+The model is a statistical eye in sikir/eye.py, fed by block runs at the corner in benches/model.py through the integrator and cursors of sikir/model.py (doc/model.rst gives its equations, inputs and figures).
 
 The first front-end run put all four preamplifier copies on full rx_slicer loads, with six isolated bits, over 18.75 ns at a 2 ps step cap. It took 256 CPU s at tt. The copies that only need a load now carry two rx_integrators (the StrongARMs sit behind the integrator and do not load the preamplifier), the victim sends one isolated 1 and one 0, the integrator levels alternate between A and B, and the step cap is 5 ps. The run is 8.9 ns and about 50 CPU s.
 

@@ -1,7 +1,7 @@
 Statistical eye model
 =====================
 
-The model predicts the lane's error rate against the aperture phase from short block runs at one corner. It is built by ``python3 -m sikir.model --corner X`` (sikir/model.py), which simulates the blocks, writes the model table tables/model_X.json and prints the figures below. The eye itself is computed in sikir/eye.py. The logic bench trains its sixteen lanes on the same tables, and the lane bench compares the model's eye height with the transistor lane's.
+The model predicts the lane's error rate against the aperture phase from short block runs at one corner. The block runs are the model bench, ``python3 benches/model.py --corner X``, which simulates the blocks, builds the model table tables/model_X.json and prints the figures below. The model itself (integrator, cursors, table reader and figures) is sikir/model.py, and the eye is computed in sikir/eye.py. The logic bench trains its sixteen lanes on the same tables, and the lane bench compares the model's eye height with the transistor lane's.
 
 We describe the held value of one integrator by a small set of cursors at each aperture phase, build the distribution of the held value from the cursors of the victim and of its two neighbours, add noise and jitter, and read the margin off the BER curve. All voltages are the held differential at the StrongARM input (mV), all times in ps, and the UI is 625 ps.
 
@@ -95,7 +95,7 @@ The noise is 2 mV rms and Gaussian at the sampler input, and the random jitter 4
 Figures
 -------
 
-.. list-table:: Model figures (python3 -m sikir.model --corner X --write-tables, schematic blocks)
+.. list-table:: Model figures (python3 benches/model.py --corner X --write-tables, schematic blocks)
    :header-rows: 1
 
    * - figure

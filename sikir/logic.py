@@ -13,7 +13,7 @@ import time
 
 import numpy as np
 
-from sikir import prbs
+from sikir import model, prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -41,73 +41,12 @@ def say(text):
 
 # tables
 
-def _numbers(table, key, shape=None):
-    if key not in table:
-        raise LogicError(f"model table has no {key!r}")
-    try:
-        values = np.asarray(table[key], dtype=float)
-    except (TypeError, ValueError) as error:
-        raise LogicError(f"model table {key!r} is not numeric: {error}") from None
-    if not np.all(np.isfinite(values)):
-        raise LogicError(f"model table {key!r} holds a value that is not finite")
-    if shape is not None and values.shape != shape:
-        raise LogicError(f"model table {key!r} has shape {values.shape}, expected {shape}")
-    return values
-
-
 def load_table(path):
     """Read and check one corner's model table."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LogicError(f"model table {path} is missing")
     try:
-        table = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LogicError(f"model table {path} is not JSON: {error}") from None
-    if not isinstance(table, dict):
-        raise LogicError(f"model table {path} is not an object")
-    if table.get("corner") not in CORNERS:
-        raise LogicError(f"model table {path} names corner {table.get('corner')!r}")
-    ui = float(_numbers(table, "ui_ps", ()))
-    if ui <= 0:
-        raise LogicError("ui_ps must be positive")
-    _numbers(table, "noise_mv", ())
-    phase = _numbers(table, "phase_ps")
-    if phase.ndim != 1 or phase.size < 2 or phase[0] != 0 or phase[-1] >= ui:
-        raise LogicError("phase_ps must be a grid from 0 to below ui_ps")
-    step = np.diff(phase)
-    if np.any(step <= 0) or np.ptp(step) > 1e-6 * ui or step[0] > 5.0 + 1e-9 or phase.size > 1024:
-        raise LogicError("phase_ps must be uniform with a step of at most 5 ps")
-    if abs(phase[-1] + step[0] - ui) > 1e-6 * ui:
-        raise LogicError("phase_ps must cover one UI")
-    first = table.get("cursor_first")
-    if isinstance(first, bool) or not isinstance(first, int):
-        raise LogicError("cursor_first must be an integer")
-    cursors = _numbers(table, "cursors_mv")
-    if cursors.ndim != 2 or cursors.shape[0] != phase.size or not 1 <= cursors.shape[1] <= 16:
-        raise LogicError(f"cursors_mv has shape {cursors.shape}, expected ({phase.size}, K)")
-    if not first <= 0 < first + cursors.shape[1]:
-        raise LogicError("cursor_first must put the main cursor inside cursors_mv")
-    _numbers(table, "neighbour_mv", cursors.shape)
-    _numbers(table, "clock_neighbour_mv", phase.shape)
-    offset = table.get("offset_mv")
-    if not isinstance(offset, dict) or set(offset) != {"a", "b"}:
-        raise LogicError("offset_mv must be {\"a\": x, \"b\": y}")
-    _numbers(offset, "a", ())
-    _numbers(offset, "b", ())
-    trim = _numbers(table, "trim_mv", (63,))
-    if not (np.all(np.diff(trim) > 0) or np.all(np.diff(trim) < 0)):
-        raise LogicError("trim_mv must be monotonic")
-    delay = _numbers(table, "code_delay_ps", (128,))
-    if delay[0] != 0 or np.any(np.diff(delay) <= 0):
-        raise LogicError("code_delay_ps must start at 0 and rise")
-    _numbers(table, "code0_phase_ps", ())
-    path_delay = table.get("path_delay_ps")
-    if not isinstance(path_delay, dict) or set(path_delay) != {"fast", "nominal", "slow"}:
-        raise LogicError("path_delay_ps must hold fast, nominal and slow")
-    for key in ("fast", "nominal", "slow"):
-        _numbers(path_delay, key, ())
-    return table
+        return model.load_table(path)
+    except model.ModelError as error:
+        raise LogicError(str(error)) from None
 
 
 def write_bench_files(table, folder, corner):

@@ -1,3 +1,4 @@
+import importlib.util
 import pathlib
 import re
 
@@ -6,7 +7,11 @@ import pytest
 
 from sikir import eye, model, waves
 
-CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+blocks = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(blocks)
 UI = 625.0
 
 
@@ -187,10 +192,10 @@ def test_eye_height_takes_the_lower_integrator():
 def test_receiver_origin_is_half_a_ui_before_the_current_rises():
     time = np.arange(0, 1.5e-9, 2e-12)
     pulse = -0.012 * np.clip((time - 600e-12) / 60e-12, 0, 1) * np.clip((950e-12 - time) / 60e-12, 0, 1)
-    origin = model.receiver_origin_ps(time, pulse)
+    origin = blocks.receiver_origin_ps(time, pulse)
     assert origin == pytest.approx(630 + 186 - 312.5, abs=1.5)
     with pytest.raises(model.ModelError):
-        model.receiver_origin_ps(time, np.zeros_like(time))
+        blocks.receiver_origin_ps(time, np.zeros_like(time))
 
 
 def test_integrator_rate_is_odd_and_per_ps():
@@ -203,14 +208,14 @@ def test_integrator_rate_is_odd_and_per_ps():
 
 def linear_trips(step=2.0, side_offset={"a": 0.5, "b": -0.3}, hysteresis=-1.0):
     trips = {(side, code, previous): step * code + side_offset[side]
-             for side, code, previous in model.trim_cases() if previous == -1}
+             for side, code, previous in blocks.trim_cases() if previous == -1}
     for side in "ab":
         trips[(side, 0, 1)] = side_offset[side] + hysteresis
     return trips
 
 
 def test_trim_table_from_linear_thresholds():
-    trim, offset, hysteresis = model.trim_table(linear_trips())
+    trim, offset, hysteresis = blocks.trim_table(linear_trips())
     # each code against code 0 of its own StrongARM, so the sides' offsets cancel
     assert trim.tolist() == pytest.approx((-2.0 * np.arange(-31, 32)).tolist())
     assert offset == pytest.approx({"a": 0.0, "b": 0.8})
@@ -221,23 +226,23 @@ def test_trim_table_from_linear_thresholds():
     assert (side, 15, -1) in trips
     trips[(side, 16, -1)] = trips[(side, 15, -1)] - 1.0
     with pytest.raises(model.ModelError, match=f"StrongARM {side} is not monotonic: code 15"):
-        model.trim_table(trips)
+        blocks.trim_table(trips)
     # each side monotonic, the two together not
     trips = linear_trips()
     low_side, high_side = [next(side for side, code, _ in trips if code == wanted) for wanted in (-8, -4)]
     assert low_side != high_side
     trips[(high_side, -4, -1)] = trips[(high_side, 0, -1)] - 17.0
     with pytest.raises(model.ModelError, match="between the two"):
-        model.trim_table(trips)
+        blocks.trim_table(trips)
 
 
 def test_trim_cases_give_each_side_its_code_0_after_both_decisions():
-    cases = model.trim_cases()
-    assert len(cases) == 2 * len(model.TRIM_SLICERS) and len(set(cases)) == len(cases)
+    cases = blocks.trim_cases()
+    assert len(cases) == 2 * len(blocks.TRIM_SLICERS) and len(set(cases)) == len(cases)
     for side in "ab":
         assert (side, 0, -1) in cases and (side, 0, 1) in cases
-    assert {code for _, code, previous in cases if previous == -1} == set(model.TRIM_CODES)
-    assert {-31, -16, -15, 15, 16, 31} <= set(model.TRIM_CODES)
+    assert {code for _, code, previous in cases if previous == -1} == set(blocks.TRIM_CODES)
+    assert {-31, -16, -15, 15, 16, 31} <= set(blocks.TRIM_CODES)
 
 
 def trim_log(path, cases, low_mv=None, high_mv=None, kick_wrong=0):
@@ -253,38 +258,38 @@ def trim_log(path, cases, low_mv=None, high_mv=None, kick_wrong=0):
 
 
 def test_trim_log_with_a_missing_or_failed_value_fails(tmp_path):
-    cases = model.trim_cases()
+    cases = blocks.trim_cases()
     good = trim_log(tmp_path / "good.log", cases)
-    trips = model.read_trim(good, cases)
+    trips = blocks.read_trim(good, cases)
     assert trips[("a", 8, -1)] == pytest.approx(16.0)
     assert trips[("b", 0, 1)] == pytest.approx(0.0, abs=1e-9)
     missing = tmp_path / "missing.log"
     missing.write_text("\n".join(good.read_text().splitlines()[:-1]) + "\n")
     with pytest.raises(waves.WaveError):
-        model.read_trim(missing, cases)
+        blocks.read_trim(missing, cases)
     # a search that saw only high decisions keeps its starting value of 9 V
     with pytest.raises(model.ModelError, match="only high"):
-        model.read_trim(trim_log(tmp_path / "high.log", cases, low_mv=9000.0), cases)
+        blocks.read_trim(trim_log(tmp_path / "high.log", cases, low_mv=9000.0), cases)
     with pytest.raises(model.ModelError, match="only low"):
-        model.read_trim(trim_log(tmp_path / "low.log", cases, high_mv=9000.0), cases)
+        blocks.read_trim(trim_log(tmp_path / "low.log", cases, high_mv=9000.0), cases)
     # low above high, and a bracket wider than the resolution
     with pytest.raises(model.ModelError, match="bracket"):
-        model.read_trim(trim_log(tmp_path / "swapped.log", cases, low_mv=1.0, high_mv=0.5), cases)
+        blocks.read_trim(trim_log(tmp_path / "swapped.log", cases, low_mv=1.0, high_mv=0.5), cases)
     with pytest.raises(model.ModelError, match="bracket"):
-        model.read_trim(trim_log(tmp_path / "wide.log", cases, low_mv=0.0, high_mv=5.0), cases)
+        blocks.read_trim(trim_log(tmp_path / "wide.log", cases, low_mv=0.0, high_mv=5.0), cases)
     # a previous decision that did not follow its kick
     with pytest.raises(model.ModelError, match="not the forced one"):
-        model.read_trim(trim_log(tmp_path / "kick.log", cases, kick_wrong=1), cases)
+        blocks.read_trim(trim_log(tmp_path / "kick.log", cases, kick_wrong=1), cases)
 
 
 def test_level_of_inverts_the_integrator_transfer():
     transfer = (np.array([-0.1, 0.0, 0.1]), np.array([-0.25, 0.0, 0.25]))
-    assert model.level_of(50.0, transfer) == pytest.approx(0.02)
-    assert model.level_of(-125.0, transfer) == pytest.approx(-0.05)
+    assert blocks.level_of(50.0, transfer) == pytest.approx(0.02)
+    assert blocks.level_of(-125.0, transfer) == pytest.approx(-0.05)
     # the integrator's own offset is added back
-    assert model.level_of(55.0, transfer, offset_mv=5.0) == pytest.approx(0.02)
+    assert blocks.level_of(55.0, transfer, offset_mv=5.0) == pytest.approx(0.02)
     with pytest.raises(model.ModelError):
-        model.level_of(10.0, (np.array([-0.1, 0.0, 0.1]), np.array([0.25, 0.0, -0.25])))
+        blocks.level_of(10.0, (np.array([-0.1, 0.0, 0.1]), np.array([0.25, 0.0, -0.25])))
 
 
 def slicer_instances(deck):
@@ -304,39 +309,39 @@ def probes_of_slicers(deck, names):
 
 def test_trim_run_holds_its_inputs_on_whole_slicers():
     transfer = (np.array([-0.2, 0.0, 0.2]), np.array([-0.5, 0.0, 0.5]))
-    body, cases = model.trim_body(1.2, 0.96, transfer)
+    body, cases = blocks.trim_body(1.2, 0.96, transfer)
     masters = slicer_instances(body)
     assert "strongarm" not in masters and "rx_integrator" not in masters
     slicers = masters["rx_slicer"]
-    assert len(slicers) == len(model.TRIM_SLICERS) and cases == model.trim_cases()
+    assert len(slicers) == len(blocks.TRIM_SLICERS) and cases == blocks.trim_cases()
     # trims of A and B as the pairs say, sign bit first
-    first = model.TRIM_SLICERS[2]
+    first = blocks.TRIM_SLICERS[2]
     trims = slicers[2][9:21]
-    assert trims[:6] == model.rails(model.trim_bits(first[0][0])).split()
-    assert trims[6:] == model.rails(model.trim_bits(first[1][0])).split()
+    assert trims[:6] == blocks.rails(blocks.trim_bits(first[0][0])).split()
+    assert trims[6:] == blocks.rails(blocks.trim_bits(first[1][0])).split()
     # only the labelled held nets are probed
     assert probes_of_slicers(body, [words[0] for words in slicers]) == {"hold_ap", "hold_an", "hold_bp", "hold_bn"}
     # inputs through the preamplifier's load resistors, no ideal source on a slicer pin
-    assert body.count(model.PREAMP_LOAD) == 2 * len(slicers)
+    assert body.count(blocks.PREAMP_LOAD) == 2 * len(slicers)
     # brackets carry each side's integrator offset, and each side checks its forced decision
-    body, _ = model.trim_body(1.2, 0.96, transfer, {"a": 10.0, "b": -10.0})
-    low, high = model.search_range_mv(0)
-    assert f"let lo_a0 = {model.level_of(low, transfer, 10.0):.6g}" in body
-    assert f"let hi_b0 = {model.level_of(high, transfer, -10.0):.6g}" in body
-    assert model.level_of(low, transfer, 10.0) != model.level_of(low, transfer, -10.0)
+    body, _ = blocks.trim_body(1.2, 0.96, transfer, {"a": 10.0, "b": -10.0})
+    low, high = blocks.search_range_mv(0)
+    assert f"let lo_a0 = {blocks.level_of(low, transfer, 10.0):.6g}" in body
+    assert f"let hi_b0 = {blocks.level_of(high, transfer, -10.0):.6g}" in body
+    assert blocks.level_of(low, transfer, 10.0) != blocks.level_of(low, transfer, -10.0)
     assert "if qk_a0 > 0.6" in body and "if qk_a1 < 0.6" in body
 
 
 def test_front_run_loads_every_preamplifier_with_a_slicer():
     time = np.arange(0.0, 1.5e-9, 2e-12)
     pulse = -0.012 * ((time > 600e-12) & (time < 900e-12))
-    body = model.front_body(1.2, time, pulse)
+    body = blocks.front_body(1.2, time, pulse)
     masters = slicer_instances(body)
     assert "strongarm" not in masters and "rx_integrator" not in masters
     assert len(masters["rx_slicer"]) == 4
     assert len(masters["rx_preamp"]) == 4
     names = [words[0] for words in masters["rx_slicer"]]
-    assert probes_of_slicers(model.front_body(1.2, time, pulse) + " ".join(model.FRONT_VECTORS.values()), names) \
+    assert probes_of_slicers(blocks.front_body(1.2, time, pulse) + " ".join(blocks.FRONT_VECTORS.values()), names) \
         <= {"hold_ap", "hold_an", "hold_bp", "hold_bn"}
 
 
@@ -369,13 +374,13 @@ def test_clock_path_delays_from_the_last_edges(tmp_path):
     waves_["clk_a"] = square(time, sorted(np.concatenate([starts[::2] + 320, starts[::2] + 640.0])), False, vdd)
     waves_["i_ref"] = square(time, sorted(starts[::2].tolist() + starts[1::2].tolist()), False, vdd)
     waves_["q_ref"] = square(time, sorted((starts[::2] + 320).tolist() + (starts[1::2] + 320).tolist()), False, vdd)
-    names = list(model.clock_vectors(codes))
+    names = list(blocks.clock_vectors(codes))
     path = tmp_path / "clock.txt"
     columns = []
     for name in names:
         columns += [time * 1e-12, waves_[name]]
     np.savetxt(path, np.column_stack(columns))
-    result = model.read_clock(path, codes, vdd, freeze)
+    result = blocks.read_clock(path, codes, vdd, freeze)
     assert result["path_delay_ps"] == pytest.approx(3450.0 + 390.0, abs=1.0)
     assert result["line_ps"][127] - result["line_ps"][0] == pytest.approx(1600.0, abs=1.0)
     assert result["reversal_ps"] == pytest.approx(4150.0, abs=1.0)
@@ -387,33 +392,33 @@ def test_clock_run_that_stops_early_fails(tmp_path):
     codes = (0, 64, 127)
     time = np.arange(0.0, 3000.0, 1.0)
     columns = []
-    for _ in model.clock_vectors(codes):
+    for _ in blocks.clock_vectors(codes):
         columns += [time * 1e-12, np.zeros_like(time)]
     path = tmp_path / "flat.txt"
     np.savetxt(path, np.column_stack(columns))
     with pytest.raises(model.ModelError):
-        model.read_clock(path, codes, 1.2, 2000.0)
+        blocks.read_clock(path, codes, 1.2, 2000.0)
 
 
 def test_garbled_front_run_fails():
     with pytest.raises(waves.WaveError):
-        model.read_front(CASES / "wrdata_garbled.txt", 1.2, 1400.0)
+        blocks.read_front(CASES / "wrdata_garbled.txt", 1.2, 1400.0)
 
 
 def test_deck_at_another_temperature_replaces_every_setting():
     class Corner:
         header = ".lib models\n.option seed=1 temp=105 reltol=1e-3\n.temp 105\n.param vdd=1.14\n"
         netlist = "* blocks"
-    deck = model.deck_at(Corner(), "title", "body", (), -40.0)
+    deck = blocks.deck_at(Corner(), "title", "body", (), -40.0)
     assert deck.count(".temp") == 1 and ".temp -40" in deck
     assert "temp=105" not in deck and "reltol=1e-3" in deck
-    assert ".temp 105" in model.deck_at(Corner(), "title", "body", ())
+    assert ".temp 105" in blocks.deck_at(Corner(), "title", "body", ())
 
 
 def test_split_pulse_is_refused():
     time = np.arange(0, 1.5e-9, 2e-12)
     main = -0.012 * ((time > 600e-12) & (time < 900e-12))
-    model.check_pulse(time, main)
+    blocks.check_pulse(time, main)
     echo = main + 0.003 * ((time > 1000e-12) & (time < 1200e-12))
     with pytest.raises(model.ModelError):
-        model.check_pulse(time, echo)
+        blocks.check_pulse(time, echo)

@@ -125,8 +125,10 @@ def test_predicted_index_refuses_garbled_transfer():
 
 
 def test_table_transfer_reads_the_model_table_with_the_other_sign(tmp_path):
+    whole = json.loads((ROOT / "tables" / "model_tt.json").read_text())
+    whole["trim_mv"] = [float(31 - code) for code in range(63)]
     table = tmp_path / "model.json"
-    table.write_text(json.dumps({"trim_mv": [float(31 - code) for code in range(63)]}))
+    table.write_text(json.dumps(whole))
     transfer = offset.table_transfer(table)
     assert transfer[0] == -31.0 and transfer[31] == 0.0 and transfer[62] == 31.0
 
