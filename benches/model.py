@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from sikir import eye, measure, spice, stimulus, waves  # noqa: E402
 from sikir.bench import UI, BenchError, Context, code_bits, edges, say, trim_bits  # noqa: E402
 from sikir.model import (CURSOR_FIRST, JITTER_PS, NOISE_MV, PHASE_STEP_PS, UI_PS, ModelError,  # noqa: E402
-                         check_table, distance, figures, fit_cursors, integrator_rate, load_table,
+                         check_table, distance, figures, fit_cursors, fit_integrator, load_table,
                          plot_bathtub, table_path)
 from sikir.transmit import driver_pulse, thin  # noqa: E402
 
@@ -167,7 +167,7 @@ def front_body(vdd, pulse_time, pulse):
     idle_driver = "0 vdd 0 0 vdd vdd 0"
     copies = []
     for name in ("v", "n", "c"):
-        # the victim's slicer pair checks eq. 1; the other copies load their preamplifiers alike,
+        # the victim's slicer pair checks eq. 2; the other copies load their preamplifiers alike,
         # with StrongARM clocks of their own
         clocks = phases if name == "v" else "int_a pre_a clk_la int_b pre_b clk_lb"
         load = f"xs{name} pre{name}_p pre{name}_n {clocks} {trims} q{name}a q{name}b vbn_{name} vdd 0 rx_slicer"
@@ -292,12 +292,10 @@ xol tapo 0 cparasitic c={4 * others}f
 {reference}
 """, freeze, stop
 
-CLOCK_VECTORS = ["current", "ck", "tap", "int_a", "int_b", "clk_a", "i_ref", "q_ref"]
-
-
 def clock_vectors(codes):
     vectors = {"current": "i(vprobe)", "ck": "v(ck)", "tap": "v(tap)", "int_a": "v(int_a)", "int_b": "v(int_b)",
-               "clk_a": "v(clk_a)", "i_ref": f"v(i{REFERENCE_CODE})", "q_ref": f"v(q{REFERENCE_CODE})"}
+               "clk_a": "v(clk_a)", "i_ref": f"v(i{REFERENCE_CODE})", "q_ref": f"v(q{REFERENCE_CODE})",
+               "held_ref": "v(xsr.hold_ap,xsr.hold_an)", "input_ref": "v(pr_p,pr_n)"}
     for code in codes:
         vectors[f"dck{code}"] = f"v(dck{code})"
     return vectors
@@ -349,7 +347,7 @@ def read_front(path, vdd, start):
     # integrator transfer: held at clk rising against the preamplifier level over the aperture
     time = wave["time"] * 1e12
     half = vdd / 2
-    levels, held, windows = [], [], []
+    levels, held, windows, apertures = [], [], [], []
     for index in range(len(LEVELS_MV)):
         side = "a" if index % 2 == 0 else "b"
         nominal = start + index * UI_PS
@@ -360,7 +358,16 @@ def read_front(path, vdd, start):
         levels.append(float(v["level"][inside].mean()))
         held.append(float(np.interp(strobe, time, wave[f"level_{side}"])))
         windows.append(closes - opens)
+        apertures.append((side, opens, strobe))
     held_zero = [held[0], held[1]]
+
+    # held trajectories from each aperture start to its StrongARM clock, less those at level 0
+    samples = int(round(np.median([strobe - opens for _, opens, strobe in apertures]))) + 1
+    paths = np.array([np.interp(opens + np.arange(samples), time, wave[f"level_{side}"])
+                      for side, opens, _ in apertures])
+    paths -= paths[:, :1]
+    zero = {side: path for (side, _, _), path in zip(apertures[:2], paths[:2])}
+    paths = np.array([path - zero[side] for (side, _, _), path in zip(apertures[2:], paths[2:])])
 
     # held values of the victim copy's own integrators, for checking the integral against them
     checks = []
@@ -369,7 +376,8 @@ def read_front(path, vdd, start):
         nominal = start + index * UI_PS
         opens = crossing(time, wave[f"int_{side}"], half, nominal - UI_PS / 4)
         strobe = crossing(time, wave[f"clk_{side}"], half, nominal)
-        checks.append((opens, float(np.interp(strobe, time, wave[f"victim_{side}"]))))
+        checks.append((side, opens, float(np.interp(strobe, time, wave[f"victim_{side}"]))))
+    trajectory_levels = np.array(levels[2:])
     levels, held = np.array(levels[2:]), np.array(held[2:])
     held_offset = {"a": held_zero[0], "b": held_zero[1]}
     held = held - 0.5 * (held_offset["a"] + held_offset["b"])
@@ -384,7 +392,9 @@ def read_front(path, vdd, start):
             "held": np.concatenate([held[order][:np.searchsorted(levels[order], 0)], [0.0],
                                     held[order][np.searchsorted(levels[order], 0):]]),
             "held_offset": held_offset, "checks": checks, "victim_wave": v["victim"],
-            "window_dc_ps": float(np.mean(windows)), "preamp_cm": preamp_cm}
+            "window_dc_ps": float(np.mean(windows)), "preamp_cm": preamp_cm,
+            "trajectory_levels": trajectory_levels, "trajectories": paths,
+            "front_samples": samples}
 
 
 def read_clock(path, codes, vdd, freeze_ps):
@@ -421,11 +431,20 @@ def read_clock(path, codes, vdd, freeze_ps):
     b_rise = crossing(time, wave["int_b"], half, a_rise)
     i_rise = crossing(time, wave["i_ref"], half, settled - 2 * UI_PS)
     i_fall = crossing(time, wave["i_ref"], half, i_rise, rising=False)
+
+    # held trajectory of A on its constant input, from the aperture start to the StrongARM clock
+    strobe = crossing(time, wave["clk_a"], half, a_rise)
+    if strobe > a_rise + UI_PS:
+        raise ModelError(f"StrongARM A clock {strobe - a_rise:.0f} ps after its aperture start")
+    samples = np.arange(int(round(strobe - a_rise)) + 1)
+    trajectory = np.interp(a_rise + samples, time, wave["held_ref"])
+    inside = (time >= a_rise) & (time < a_fall)
     return {"reversal_ps": reversal, "driver_delay_ps": reversal - freeze_ps,
             "path_delay_ps": aperture - reversal,
             "line_ps": {code: at - tap for code, at in lines.items()},
             "window_ps": a_fall - a_rise, "ab_spacing_ps": b_rise - a_rise, "i_high_ps": i_fall - i_rise,
-            "origin_ps": freeze_ps - UI_PS / 2, "aperture_ps": aperture}
+            "origin_ps": freeze_ps - UI_PS / 2, "aperture_ps": aperture,
+            "trajectory": trajectory - trajectory[0], "trajectory_level": float(wave["input_ref"][inside].mean())}
 
 
 # StrongARM trim run
@@ -726,8 +745,10 @@ def build_tables(blocks, corner, command):
     front, clock, trips = blocks["front"], blocks["clock"], blocks["trips"]
     origin = receiver_origin_ps(pulse_time, pulse)
     phases = np.arange(0.0, UI_PS, PHASE_STEP_PS)
-    levels, rates = integrator_rate(front["levels"], front["held"], front["window_dc_ps"])
     nominal = clock["nominal"]
+    bench_integrator = fit_integrator(front["trajectory_levels"], front["trajectories"], front["window_dc_ps"])
+    integrator = bench_integrator.reweighted(nominal["trajectory_level"], nominal["trajectory"],
+                                             front["held_offset"]["a"])
 
     # responses from the receiver's UI start
     def received(response):
@@ -735,9 +756,9 @@ def build_tables(blocks, corner, command):
 
     clock_wave = np.roll(front["clock"], -(origin % int(UI_PS)))
     fit = fit_cursors(received(front["victim"]), [received(item) for item in front["neighbours"]], clock_wave,
-                      levels, rates, nominal["window_ps"], phases)
+                      integrator, phases)
 
-    check = integrator_check(front, levels, rates)
+    check_mv, check_pct = integrator_check(front, bench_integrator)
     trim_mv, offset, hysteresis = trim_table(trips)
     lines = nominal["line_ps"]
     codes = np.arange(128)
@@ -774,26 +795,33 @@ def build_tables(blocks, corner, command):
         "strongarm_offset_mv": {side: round(offset[side], 3) for side in ("a", "b")},
         "strongarm_hysteresis_mv": {side: round(hysteresis[side], 3) for side in ("a", "b")},
         "held_offset_mv": {side: round(1e3 * front["held_offset"][side], 3) for side in ("a", "b")},
-        "integrator_level_mv": rounded(1e3 * levels),
-        "integrator_rate_per_ns": rounded(np.divide(rates * 1e3, levels, out=np.zeros_like(rates), where=levels != 0)),
+        **integrator.to_table(),
+        "bench_aperture_weight": rounded(bench_integrator.weight, 5),
         "cursor_fit_error_mv": round(fit["fit_error_mv"], 3),
         "victim_asymmetry": round(front["asymmetry"], 4),
-        "integrator_check_mv": round(check, 3),
+        "integrator_check_mv": round(check_mv, 3),
+        "integrator_check_pct": round(check_pct, 3),
     }
 
 
-def integrator_check(front, levels, rates):
-    """Largest difference (mV) between the victim copy's held values and eq. 1 on its own preamplifier output."""
-    wave = front["victim_wave"]
-    window = int(round(front["window_dc_ps"]))
-    worst = 0.0
-    for opens, held in front["checks"]:
-        first = int(round(opens))
-        predicted = np.interp(wave[first:first + window], levels, rates).sum()   # eq. 1
-        offset = front["held_offset"]["a"]
-        worst = max(worst, abs(predicted - (held - offset)))
-    return 1e3 * worst
+def integrator_check(front, integrator):
+    """Eq. 2 against the victim copy's held value of each isolated bit, signed (mV and % of the held value, eq. 12).
 
+    The main aperture of each bit is the one that holds the most of its sign. Each error is
+    the model less the slicer, signed by the bit, so a model that reads low is negative; the
+    larger of the two in magnitude is returned.
+    """
+    wave = front["victim_wave"]
+    grid = np.arange(wave.size, dtype=float)
+    errors = []
+    for sign in (1, -1):
+        side, opens, held = max(front["checks"], key=lambda item: sign * (item[2] - front["held_offset"][item[0]]))
+        measured = held - front["held_offset"][side]
+        if sign * measured <= 0:
+            raise ModelError(f"the victim copy never held its isolated {'1' if sign > 0 else '0'}")
+        predicted = float(integrator.held(np.interp(opens + np.arange(integrator.samples), grid, wave)))
+        errors.append((1e3 * sign * (predicted - measured), 100 * (predicted - measured) / measured))
+    return max(errors, key=lambda error: abs(error[1]))
 
 
 # Bench and command
@@ -828,6 +856,7 @@ def run(context, write=False, plot=None, pulse=None):
     gap, worst = distance(table, committed, result["centre_code"], reference["centre_code"])
     result.update(gap)
     say(f"model {context.corner}: largest table difference in {worst}")
+    result["integrator_check_pct"] = table["integrator_check_pct"]
     result["cpu_s"] = cpu
     result["pulse_cpu_s"] = pulse_cpu
     if plot is not None:

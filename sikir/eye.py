@@ -70,12 +70,12 @@ def patterns(count):
     return 2.0 * rows - 1.0
 
 
-def held_values(signs, parts, levels_v, rates_v_per_ps, fixed=None):
-    """Held value (V) of each bit pattern at each phase (eq. 1).
+def held_values(signs, parts, integrate, fixed=None):
+    """Held value (V) of each bit pattern at each phase (eq. 2).
 
     parts: bits x phases x aperture samples, the preamplifier output (V) of each bit at 1 ps
-    steps through the aperture; levels_v, rates_v_per_ps: the integrator's held change per ps
-    against its input; fixed: a voltage that adds to every pattern (phases x samples).
+    steps through the aperture; integrate: the integrator, samples of its input (V) to the held
+    value (V); fixed: a voltage that adds to every pattern (phases x samples).
     """
     held = np.zeros((signs.shape[0], parts.shape[1]))
     for first in range(0, parts.shape[1], 16):
@@ -83,7 +83,7 @@ def held_values(signs, parts, levels_v, rates_v_per_ps, fixed=None):
         voltage = np.einsum("sk,kpw->spw", signs, parts[:, block])
         if fixed is not None:
             voltage += fixed[None, block]
-        held[:, block] = np.interp(voltage, levels_v, rates_v_per_ps).sum(axis=2)   # eq. 1
+        held[:, block] = integrate(voltage)
     return held
 
 
@@ -109,7 +109,7 @@ def spread(pdf, shift_bins):
 
 
 def interference_pdf(cursors_mv, step_mv=0.05):
-    """Distribution of sum_k c_k s_k with s_k = +-1 equally likely, at each phase (eq. 3).
+    """Distribution of sum_k c_k s_k with s_k = +-1 equally likely, at each phase (eq. 5).
 
     cursors_mv: phases x cursors (mV). Returns (grid_mv, pdf), pdf phases x bins, each row summing to one.
     """
@@ -121,12 +121,12 @@ def interference_pdf(cursors_mv, step_mv=0.05):
     pdf = np.zeros((cursors.shape[0], grid.size))
     pdf[:, bins] = 1.0
     for column in cursors.T:
-        pdf = 0.5 * (spread(pdf, column / step) + spread(pdf, -column / step))   # eq. 3
+        pdf = 0.5 * (spread(pdf, column / step) + spread(pdf, -column / step))   # eq. 5
     return grid, pdf
 
 
 def held_pdf(main_mv, cursors_mv, step_mv=0.05):
-    """Distribution of the held value for random data: main cursor of either sign plus interference (eq. 4)."""
+    """Distribution of the held value for random data: main cursor of either sign plus interference (eq. 6)."""
     main = np.asarray(main_mv, dtype=float)
     grid, pdf = interference_pdf(cursors_mv, step_mv)
     if main.shape != (pdf.shape[0],) or not np.isfinite(main).all():
@@ -134,7 +134,7 @@ def held_pdf(main_mv, cursors_mv, step_mv=0.05):
     pad = int(math.ceil(np.abs(main).max() / step_mv)) + 2
     wide = np.pad(pdf, ((0, 0), (pad, pad)))
     grid = step_mv * np.arange(-(grid.size // 2 + pad), grid.size // 2 + pad + 1)
-    return grid, 0.5 * (spread(wide, main / step_mv) + spread(wide, -main / step_mv))   # eq. 4
+    return grid, 0.5 * (spread(wide, main / step_mv) + spread(wide, -main / step_mv))   # eq. 6
 
 
 def split_main(cursors_mv, cursor_first):
@@ -149,7 +149,7 @@ def split_main(cursors_mv, cursor_first):
 # Error rate
 
 def ber_noise(main_mv, grid_mv, pdf, threshold_mv, noise_mv):
-    """BER at each phase from Gaussian noise on the held value (eq. 5).
+    """BER at each phase from Gaussian noise on the held value (eq. 7).
 
     A decision is 1 when held + threshold + noise > 0. threshold_mv: scalar or one a phase (mV).
     """
@@ -157,13 +157,13 @@ def ber_noise(main_mv, grid_mv, pdf, threshold_mv, noise_mv):
     main = np.asarray(main_mv, dtype=float)[:, None]
     threshold = np.broadcast_to(np.asarray(threshold_mv, dtype=float), main.shape[:1])[:, None]
     level = grid_mv[None, :] + threshold
-    wrong_one = ndtr(-(main + level) / sigma)          # eq. 5, a 1 sent
-    wrong_zero = ndtr((level - main) / sigma)          # eq. 5, a 0 sent
+    wrong_one = ndtr(-(main + level) / sigma)          # eq. 7, a 1 sent
+    wrong_zero = ndtr((level - main) / sigma)          # eq. 7, a 0 sent
     return 0.5 * np.einsum("pn,pn->p", pdf, wrong_one + wrong_zero)
 
 
 def jitter_average(ber, phase_step_ps, jitter_ps):
-    """BER averaged over Gaussian phase jitter, circular over one UI (eq. 6)."""
+    """BER averaged over Gaussian phase jitter, circular over one UI (eq. 8)."""
     sigma = positive(jitter_ps, "jitter_ps")
     step = positive(phase_step_ps, "phase_step_ps")
     reach = int(math.ceil(8 * sigma / step))
@@ -174,13 +174,13 @@ def jitter_average(ber, phase_step_ps, jitter_ps):
     weights /= weights.sum()
     out = np.zeros_like(ber)
     for offset, weight in zip(range(-reach, reach + 1), weights):
-        out += weight * np.roll(ber, offset, axis=0)   # eq. 6
+        out += weight * np.roll(ber, offset, axis=0)   # eq. 8
     return out
 
 
 def ber_map(cursors_mv, cursor_first, neighbours_mv=(), offset_mv=0.0, thresholds_mv=(0.0,),
             noise_mv=2.0, jitter_ps=4.0, phase_step_ps=1.0, step_mv=0.05):
-    """BER against phase and threshold for the victim's cursors and each neighbour's (eq. 2 to 6).
+    """BER against phase and threshold for the victim's cursors and each neighbour's (eq. 4 to 8).
 
     offset_mv: fixed held offset at each phase (scalar or one a phase), for example the clock coil's.
     Returns phases x thresholds.
@@ -192,7 +192,7 @@ def ber_map(cursors_mv, cursor_first, neighbours_mv=(), offset_mv=0.0, threshold
         if neighbour.shape[0] != main.size:
             raise EyeError(f"neighbour {index} has {neighbour.shape[0]} phases, the victim {main.size}")
         columns.append(neighbour)
-    interference = np.hstack(columns)                  # eq. 2
+    interference = np.hstack(columns)                  # eq. 4
     grid, pdf = interference_pdf(interference, step_mv)
     offset = np.broadcast_to(np.asarray(offset_mv, dtype=float), main.shape)
     if not np.isfinite(offset).all():
@@ -225,7 +225,7 @@ def open_run(passing):
 
 
 def margin(ber, phase_step_ps, ui_ps, target=TARGET_BER):
-    """Timing margin (UI) and eye centre (ps): the widest run of phases with BER under target (eq. 7)."""
+    """Timing margin (UI) and eye centre (ps): the widest run of phases with BER under target (eq. 9)."""
     first, length = open_run(np.asarray(ber) < target)
     width = length * phase_step_ps
     centre = (first * phase_step_ps + (width - phase_step_ps) / 2) % ui_ps if length else float("nan")
@@ -233,9 +233,9 @@ def margin(ber, phase_step_ps, ui_ps, target=TARGET_BER):
 
 
 def eye_height(cursors_mv, cursor_first, neighbours_mv=()):
-    """Smallest correctly signed held value at each phase, worst data on every cursor (eq. 8)."""
+    """Smallest correctly signed held value at each phase, worst data on every cursor (eq. 10)."""
     main, others = split_main(cursors_mv, cursor_first)
-    height = main - np.abs(others).sum(axis=1)         # eq. 8
+    height = main - np.abs(others).sum(axis=1)         # eq. 10
     for index, neighbour in enumerate(neighbours_mv):
         neighbour = check_cursors(neighbour, f"neighbour {index}")
         height = height - np.abs(neighbour).sum(axis=1)
@@ -243,7 +243,7 @@ def eye_height(cursors_mv, cursor_first, neighbours_mv=()):
 
 
 def pattern_held(cursors_mv, cursor_first, bits, phase_index):
-    """Held values (mV) of a bit sequence at one phase row, one a decided bit (eq. 1)."""
+    """Held values (mV) of a bit sequence at one phase row, one a decided bit (eq. 4)."""
     cursors = check_cursors(cursors_mv)
     signs = 2.0 * np.asarray(bits, dtype=float) - 1.0
     if signs.ndim != 1 or not np.isin(bits, (0, 1)).all():
@@ -254,7 +254,7 @@ def pattern_held(cursors_mv, cursor_first, bits, phase_index):
     decided = range(max(0, first + span - 1), signs.size + min(0, first))
     held = []
     for n in decided:
-        held.append(sum(row[k] * signs[n - (first + k)] for k in range(span)))   # eq. 1
+        held.append(sum(row[k] * signs[n - (first + k)] for k in range(span)))   # eq. 4
     return np.array(held)
 
 

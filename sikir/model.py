@@ -26,34 +26,164 @@ class ModelError(RuntimeError):
 
 # Integrator
 
-def integrator_rate(levels, held, window_ps):
-    """Held change per ps at each preamplifier level, made odd (V/ps against V)."""
-    positive_side = levels > 0
-    magnitude = np.abs(levels[positive_side])
-    rate = []
-    for value in magnitude:
-        plus = np.interp(value, levels, held)
-        minus = np.interp(-value, levels, held)
-        rate.append(0.5 * (plus - minus) / window_ps)
-    order = np.argsort(magnitude)
-    magnitude, rate = magnitude[order], np.array(rate)[order]
-    return np.concatenate([-magnitude[::-1], [0.0], magnitude]), np.concatenate([-rate[::-1], [0.0], rate])
+class Integrator:
+    """Held value of one aperture with state: dV/dt = r(v, V) w(t), from V = 0 at the aperture start (eq. 2).
+
+    level_v and held_v are the grids of r (V/ps) in preamplifier output v and held value V; weight
+    holds w at every step_ps from the aperture start (int rising) to the StrongARM clock.
+    Outside its grids r is held at its edge value.
+    """
+
+    def __init__(self, level_v, held_v, rate_v_per_ps, weight, step_ps=1.0):
+        self.level = np.asarray(level_v, dtype=float)
+        self.held_grid = np.asarray(held_v, dtype=float)
+        self.rates = np.asarray(rate_v_per_ps, dtype=float)
+        self.weight = np.asarray(weight, dtype=float)
+        self.step_ps = float(step_ps)
+        if self.level.ndim != 1 or self.level.size < 2 or np.any(np.diff(self.level) <= 0):
+            raise ModelError("integrator levels must rise")
+        if self.held_grid.ndim != 1 or self.held_grid.size < 2 or np.any(np.diff(self.held_grid) <= 0):
+            raise ModelError("integrator held grid must rise")
+        if self.rates.shape != (self.level.size, self.held_grid.size):
+            raise ModelError(f"integrator rates have shape {self.rates.shape}, expected "
+                             f"{(self.level.size, self.held_grid.size)}")
+        if self.weight.ndim != 1 or self.weight.size < 2 or np.any(self.weight < 0):
+            raise ModelError("aperture weight must hold at least two values, none negative")
+        if not (np.isfinite(self.rates).all() and np.isfinite(self.weight).all() and self.step_ps > 0):
+            raise ModelError("integrator rates, weight and step must be finite")
+
+    @property
+    def samples(self):
+        return self.weight.size
+
+    def rate(self, voltage, held):
+        """r(v, V) by bilinear interpolation, V/ps."""
+        def position(grid, values):
+            index = np.clip(np.searchsorted(grid, values) - 1, 0, grid.size - 2)
+            part = np.clip((values - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0)
+            return index, part
+
+        row, across = position(self.level, voltage)
+        column, along = position(self.held_grid, held)
+        low = self.rates[row, column] * (1 - along) + self.rates[row, column + 1] * along
+        high = self.rates[row + 1, column] * (1 - along) + self.rates[row + 1, column + 1] * along
+        return low * (1 - across) + high * across
+
+    def held(self, voltage):
+        """Held value (V) at the StrongARM clock; voltage (V) is ... x samples from the aperture start."""
+        voltage = np.asarray(voltage, dtype=float)
+        if voltage.shape[-1] != self.samples:
+            raise ModelError(f"{voltage.shape[-1]} input samples for an aperture of {self.samples}")
+        value = np.zeros(voltage.shape[:-1])
+        for sample in range(self.samples):
+            value = value + self.rate(voltage[..., sample], value) * self.weight[sample] * self.step_ps   # eq. 2
+        return value
+
+    def reweighted(self, level_v, trajectory_v, offset_v=0.0):
+        """The same r(v, V) under another aperture, from a held trajectory at a constant level (eq. 3).
+
+        trajectory_v: the held value at every step from that aperture's start, from 0; offset_v:
+        the part of its end that the integrator holds at level 0, taken out in proportion.
+        """
+        path = np.asarray(trajectory_v, dtype=float)
+        if path.ndim != 1 or path.size < 8 or not np.isfinite(path).all() or not math.isfinite(level_v):
+            raise ModelError("the aperture's held trajectory must be finite, of at least 8 samples")
+        if level_v * (path[-1] - offset_v) <= 0:
+            raise ModelError(f"a held trajectory ending at {1e3 * path[-1]:.2f} mV does not follow its level "
+                             f"of {1e3 * level_v:.2f} mV")
+        path = path * (1 - offset_v / path[-1])
+        rate = self.rate(np.full(path.shape, level_v), path)
+        weight = np.gradient(path) / (rate * self.step_ps)   # eq. 3
+        return Integrator(self.level, self.held_grid, self.rates, np.clip(weight, 0.0, None), self.step_ps)
+
+    def to_table(self):
+        return {"integrator_level_mv": np.round(1e3 * self.level, 3).tolist(),
+                "integrator_held_mv": np.round(1e3 * self.held_grid, 3).tolist(),
+                "integrator_rate_mv_per_ps": np.round(1e3 * self.rates, 5).tolist(),
+                "integrator_weight": np.round(self.weight, 5).tolist()}
+
+    @classmethod
+    def from_table(cls, table):
+        try:
+            return cls(np.asarray(table["integrator_level_mv"], dtype=float) / 1e3,
+                       np.asarray(table["integrator_held_mv"], dtype=float) / 1e3,
+                       np.asarray(table["integrator_rate_mv_per_ps"], dtype=float) / 1e3,
+                       table["integrator_weight"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ModelError(f"model table has no usable integrator: {error}") from None
+
+
+# weight above which a trajectory's slope is divided by it (the start and the close of the
+# aperture carry too little weight to read r from)
+WEIGHT_FIT = 0.5
+# held grid points of r, either sign
+HELD_POINTS = 41
+
+
+def fit_integrator(levels_v, trajectories_v, window_ps, linear=2):
+    """Aperture weight and r(v, V) from held trajectories at constant preamplifier levels (eq. 3).
+
+    levels_v: the preamplifier output of each run (V); trajectories_v: levels x samples, the held
+    value at 1 ps steps from the aperture start to the StrongARM clock, from 0 and less the held
+    value of the same aperture at level 0. The levels come in pairs of either sign. w is the
+    mean slope shape of the `linear` smallest pairs, scaled to a sum of window_ps; r is each
+    trajectory's slope over w where w passes WEIGHT_FIT, against the held value it had.
+    """
+    levels = np.asarray(levels_v, dtype=float)
+    paths = np.asarray(trajectories_v, dtype=float)
+    if paths.ndim != 2 or paths.shape[0] != levels.size or paths.shape[1] < 8:
+        raise ModelError(f"integrator trajectories have shape {paths.shape} for {levels.size} levels")
+    if not (np.isfinite(levels).all() and np.isfinite(paths).all()):
+        raise ModelError("integrator levels and trajectories must be finite")
+    positive = np.sort(levels[levels > 0])
+    negative = -np.sort(-levels[levels < 0])
+    if positive.size != negative.size or positive.size < linear or np.any(levels == 0):
+        raise ModelError("integrator levels must come in pairs of either sign, none at 0")
+    slope = np.gradient(paths, axis=1)
+    ends = paths[:, -1]
+    if np.any(ends * levels <= 0):
+        raise ModelError("an integrator trajectory ends on the other sign from its level")
+
+    # aperture weight from the smallest levels (eq. 3)
+    smallest = np.argsort(np.abs(levels))[:2 * linear]
+    weight = np.mean(slope[smallest] / ends[smallest, None], axis=0) * window_ps
+    weight = np.clip(weight, 0.0, None)
+
+    # r(v, V) on each level's trajectory, made odd (eq. 3)
+    fitted = weight > WEIGHT_FIT * weight.max()
+    top = float(np.abs(ends).max())
+    grid = np.linspace(-top, top, HELD_POINTS)
+    rows = []
+    for plus, minus in zip(positive, negative):
+        sides = []
+        for level, sign in ((plus, 1.0), (minus, -1.0)):
+            index = int(np.flatnonzero(levels == level)[0])
+            held = sign * paths[index, fitted]
+            rate = sign * slope[index, fitted] / weight[fitted]
+            order = np.argsort(held)
+            sides.append(np.interp(grid, held[order], rate[order]))
+        rows.append((0.5 * (plus - minus), 0.5 * (sides[0] + sides[1])))
+    magnitude = np.array([level for level, _ in rows])
+    table = np.array([rate for _, rate in rows])
+    level_grid = np.concatenate([-magnitude[::-1], [0.0], magnitude])
+    rates = np.vstack([-table[::-1, ::-1], np.zeros((1, grid.size)), table])
+    return Integrator(level_grid, grid, rates, weight)
 
 
 # Cursors
 
-def fit_cursors(victim, neighbours, clock, levels, rates, window_ps, phases_ps):
+def fit_cursors(victim, neighbours, clock, integrator, phases_ps):
     """Linear cursors (mV) fitted over every data pattern of the victim and of each neighbour with it.
 
     The integrator's compression makes the held value slightly nonlinear in the bits, so the
     cursors are the least-squares plane through the exact held values of all patterns.
     """
-    window = int(round(window_ps))
+    window = integrator.samples
     offsets = [UI_PS * (CURSOR_FIRST + k) for k in range(CURSORS)]
     victim_parts = np.stack([eye.aperture_parts(victim, phases_ps, offset, window) for offset in offsets])
     patterns = eye.patterns(CURSORS)
-    held = eye.held_values(patterns, victim_parts, levels, rates)
-    cursors = patterns.T @ held / len(patterns)   # eq. 2
+    held = eye.held_values(patterns, victim_parts, integrator.held)
+    cursors = patterns.T @ held / len(patterns)   # eq. 4
     residual = held - patterns @ cursors
     results = {"cursors": cursors.T * 1e3}
 
@@ -65,8 +195,8 @@ def fit_cursors(victim, neighbours, clock, levels, rates, window_ps, phases_ps):
     for response in neighbours:
         parts = np.concatenate([victim_parts, np.stack([eye.aperture_parts(response, phases_ps, offset, window)
                                                        for offset in offsets])])
-        held = eye.held_values(joint, parts, levels, rates)
-        coefficients = joint.T @ held / len(joint)   # eq. 2
+        held = eye.held_values(joint, parts, integrator.held)
+        coefficients = joint.T @ held / len(joint)   # eq. 4
         residual = held - joint @ coefficients
         worst = max(worst, float(np.abs(residual[:, inside]).max()) * 1e3)
         neighbour_tables.append(coefficients[CURSORS:].T * 1e3)
@@ -74,7 +204,7 @@ def fit_cursors(victim, neighbours, clock, levels, rates, window_ps, phases_ps):
 
     # clock coil: a periodic voltage of one UI, the same for every bit
     fixed = eye.aperture_parts(np.tile(clock, 3), phases_ps, 0.0, window)
-    held = eye.held_values(patterns, victim_parts, levels, rates, fixed=fixed)
+    held = eye.held_values(patterns, victim_parts, integrator.held, fixed=fixed)
     results["clock"] = held.mean(axis=0) * 1e3
     results["fit_error_mv"] = worst
     return results
@@ -161,6 +291,8 @@ def load_table(path):
 
 FINE_PS = 1.0
 THRESHOLDS_MV = np.arange(-10.0, 10.5, 1.0)
+# the largest residual offset after trim that the offset row allows
+RESIDUAL_OFFSET_MV = 8.0
 STEP_MV = 0.1
 
 
@@ -189,7 +321,7 @@ def code_phase(table, code, skew_ps=0.0, drift_ps=0.0):
     """Aperture phase of a deskew code within its UI (ps), and the whole UIs of latency."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 128:
         raise ModelError(f"deskew code must be an integer 0..127, got {code!r}")
-    phase = table["code0_phase_ps"] + table["code_delay_ps"][code] + skew_ps + drift_ps   # eq. 9
+    phase = table["code0_phase_ps"] + table["code_delay_ps"][code] + skew_ps + drift_ps   # eq. 11
     whole = math.floor(phase / table["ui_ps"])
     return phase - whole * table["ui_ps"], whole
 
@@ -215,12 +347,25 @@ def centre_code(table, passing_fine):
     return (first + last) // 2, (first, last)
 
 
+def residual_margin(ber_plus, ber_minus, table):
+    """Margin (UI) at RESIDUAL_OFFSET_MV of either sign, the worse of the two, and its BER curve (eq. 9)."""
+    runs = [(eye.open_run(both_sides(ber < eye.TARGET_BER, table))[1], index)
+            for index, ber in enumerate((ber_plus, ber_minus))]
+    length, worse = min(runs)
+    return length * FINE_PS / float(table["ui_ps"]), (ber_plus, ber_minus)[worse]
+
+
 def figures(table):
-    """Margin, eye height, centre and supporting figures of one corner's table."""
+    """Margin, eye height, centre and supporting figures of one corner's table.
+
+    The margin is that of a die left with the largest residual offset that the offset row
+    allows, of the worse sign; the eye centre and height are those at zero offset.
+    """
     ui = float(table["ui_ps"])
-    fine, cursors, neighbours, ber = eye_of(table, thresholds_mv=np.concatenate([[0.0], THRESHOLDS_MV]))
+    residual = [RESIDUAL_OFFSET_MV, -RESIDUAL_OFFSET_MV]
+    fine, cursors, neighbours, ber = eye_of(table, thresholds_mv=np.concatenate([[0.0], residual, THRESHOLDS_MV]))
     trimmed = both_sides(ber[:, 0] < eye.TARGET_BER, table)
-    best = both_sides(ber[:, 1:].min(axis=1) < eye.TARGET_BER, table)
+    best = both_sides(ber[:, 3:].min(axis=1) < eye.TARGET_BER, table)
     first, length = eye.open_run(trimmed)
     if length == 0:
         raise ModelError("the model eye is closed at BER 1e-12")
@@ -228,15 +373,17 @@ def figures(table):
     centre = fine[centre_index]
     height = eye.eye_height(cursors, table["cursor_first"], neighbours)
     _, best_length = eye.open_run(best)
-    clock_passing = both_sides(eye_of(table, clock_lane=True)[3][:, 0] < eye.TARGET_BER, table)
+    clock_ber = eye_of(table, clock_lane=True, thresholds_mv=residual)[3]
     code, run = centre_code(table, trimmed)
     main = cursors[centre_index, -table["cursor_first"]]
     crosstalk = sum(np.abs(item[centre_index]).sum() for item in neighbours)
     trim = np.asarray(table["trim_mv"])
+    margin, curve = residual_margin(ber[:, 1], ber[:, 2], table)
     return {
-        "margin_ui": length * FINE_PS / ui,
+        "margin_ui": margin,
+        "margin_zero_offset_ui": length * FINE_PS / ui,
         "margin_best_ui": best_length * FINE_PS / ui,
-        "margin_clock_lane_ui": eye.open_run(clock_passing)[1] * FINE_PS / ui,
+        "margin_clock_lane_ui": residual_margin(clock_ber[:, 0], clock_ber[:, 1], table)[0],
         "eye_height_mv": float(height[centre_index]),
         "eye_centre_ps": float(centre),
         "centre_code": code,
@@ -248,7 +395,7 @@ def figures(table):
         "drift_ps": float(table["path_delay_ps"]["slow"] - table["path_delay_ps"]["fast"]),
         "noise_mv": float(table["noise_mv"]),
         "jitter_ps": float(table["jitter_ps"]),
-    }, (fine, ber[:, 0])
+    }, (fine, curve)
 
 
 def distance(fresh, committed, fresh_centre, committed_centre):
@@ -296,15 +443,11 @@ def eye_height_mv(table, code, trims=(0, 0), skew_ps=0.0, drift_ps=0.0):
 
 
 def plot_bathtub(table, path, curve=None):
-    """log10 BER against aperture phase at the trimmed threshold, with the margin marked."""
+    """log10 BER against aperture phase at the residual offset of the worse sign."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    if curve is None:
-        fine, _, _, ber = eye_of(table)
-        ber = ber[:, 0]
-    else:
-        fine, ber = curve
+    fine, ber = figures(table)[1] if curve is None else curve
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(fine, np.log10(np.clip(ber, 1e-30, 1.0)), color="tab:blue", lw=1.0)
     axis.axhline(-12, color="k", lw=0.6, ls="--")
@@ -312,8 +455,8 @@ def plot_bathtub(table, path, curve=None):
     axis.set_xlim(0, table["ui_ps"])
     axis.set_xlabel("aperture start from the receiver UI start (ps)")
     axis.set_ylabel("log10 BER")
-    axis.set_title(f"Model bathtub at {table['corner']}, {table['noise_mv']:g} mV rms noise, "
-                   f"{table['jitter_ps']:g} ps rms jitter", fontsize=9)
+    axis.set_title(f"Model bathtub at {table['corner']}, {RESIDUAL_OFFSET_MV:g} mV residual offset (worse sign), "
+                   f"{table['noise_mv']:g} mV rms noise, {table['jitter_ps']:g} ps rms jitter", fontsize=8)
     figure.tight_layout()
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

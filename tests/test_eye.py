@@ -172,8 +172,9 @@ def bpm_coil_voltage(ui_samples, window_start, window):
 def test_full_ui_windows_cancel_on_repeated_bits():
     ui = 625
     response = bpm_coil_voltage(ui, 0, ui)
-    levels = np.array([-10.0, 10.0])
-    rates = levels.copy()
+    def integrate(voltage):
+        return voltage.sum(axis=-1)
+
     repeated = np.ones((1, 3))
     alternating = np.array([[1.0, -1.0, 1.0]])
 
@@ -181,11 +182,11 @@ def test_full_ui_windows_cancel_on_repeated_bits():
         return np.stack([eye.aperture_parts(response, np.array([phase]), ui * j, window) for j in (-1, 0, 1)])
 
     # half-UI aperture on the rising lobe holds the bit
-    assert eye.held_values(repeated, parts(250.0, ui // 2), levels, rates)[0, 0] == pytest.approx(1.0, rel=0.05)
+    assert eye.held_values(repeated, parts(250.0, ui // 2), integrate)[0, 0] == pytest.approx(1.0, rel=0.05)
     # abutting full-UI windows hold the difference of neighbouring bits, nothing on repeated data
     for phase in (0.0, 250.0, 500.0):
-        assert abs(eye.held_values(repeated, parts(phase, ui), levels, rates)[0, 0]) < 0.02
-    assert abs(eye.held_values(alternating, parts(500.0, ui), levels, rates)[0, 0]) == pytest.approx(2.0, rel=0.05)
+        assert abs(eye.held_values(repeated, parts(phase, ui), integrate)[0, 0]) < 0.02
+    assert abs(eye.held_values(alternating, parts(500.0, ui), integrate)[0, 0]) == pytest.approx(2.0, rel=0.05)
 
 
 # bad input

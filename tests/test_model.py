@@ -1,4 +1,6 @@
 import importlib.util
+import json
+import math
 import pathlib
 import re
 
@@ -187,6 +189,67 @@ def test_eye_height_takes_the_lower_integrator():
     assert early < 30 and late < 30
 
 
+# margin at the residual offset, noise and jitter apart
+
+def square_table(main_mv, noise_mv=2.0, jitter_ps=4.0):
+    """A table whose held value is main_mv from 150 to 450 ps and -main_mv elsewhere, no interference."""
+    table = synthetic_table()
+    phases = np.asarray(table["phase_ps"])
+    main = np.where((phases >= 150.0) & (phases < 450.0), main_mv, -main_mv)
+    zeros = np.zeros_like(main)
+    table["cursors_mv"] = np.stack([zeros, main, zeros, zeros, zeros], axis=1).tolist()
+    table["neighbour_mv"] = np.zeros((phases.size, 5)).tolist()
+    table["noise_mv"], table["jitter_ps"] = noise_mv, jitter_ps
+    return table
+
+
+def jitter_width_ui(jitter_ps, edges_ps=(147.5, 447.5)):
+    # half the BER from one edge: 0.5 Q(d / sigma) = 1e-12
+    reach = -float(eye.ndtri(2e-12)) * jitter_ps
+    return (edges_ps[1] - edges_ps[0] - 2 * reach) / UI
+
+
+def test_margin_takes_jitter_from_the_edges_and_noise_from_the_height():
+    result, _ = model.figures(square_table(30.0))
+    assert result["margin_ui"] == pytest.approx(jitter_width_ui(4.0), abs=3 / UI)
+    # twice the jitter narrows the eye by 28 ps; twice the noise closes it at 8 mV of residual offset
+    assert model.figures(square_table(30.0, jitter_ps=8.0))[0]["margin_ui"] == \
+        pytest.approx(jitter_width_ui(8.0), abs=5 / UI)
+    assert model.figures(square_table(30.0, noise_mv=4.0))[0]["margin_ui"] == 0.0
+    assert model.figures(square_table(30.0, noise_mv=4.0, jitter_ps=2.0))[0]["margin_ui"] == 0.0
+
+
+def test_margin_is_taken_at_the_residual_offset():
+    # 20 mV clears 2 mV of noise by 10 sigma at zero offset, by 6 sigma at 8 mV
+    result, _ = model.figures(square_table(20.0))
+    assert result["margin_ui"] == 0.0
+    assert result["margin_zero_offset_ui"] == pytest.approx(jitter_width_ui(4.0), abs=3 / UI)
+    assert result["margin_best_ui"] >= result["margin_zero_offset_ui"]
+
+
+def test_residual_margin_is_the_worse_sign_in_both_orders():
+    table = square_table(30.0)
+    wide = np.full(625, 1e-20)
+    narrow = wide.copy()
+    narrow[:300] = 1.0
+    assert model.residual_margin(wide, narrow, table)[0] == pytest.approx(325 / UI)
+    assert model.residual_margin(narrow, wide, table)[0] == pytest.approx(325 / UI)
+    assert model.residual_margin(narrow, wide, table)[1] is narrow
+
+
+def test_skew_and_drift_move_the_aperture_later():
+    table = synthetic_table()
+    table["code0_phase_ps"] = 0.0
+    table["code_delay_ps"] = list(np.arange(128) * 10.0)
+    # code 10 starts 100 ps into the UI, before the eye opens at 150 ps
+    assert model.eye_height_mv(table, 10) < 0
+    assert model.eye_height_mv(table, 10, skew_ps=200.0) > 80.0
+    assert model.eye_height_mv(table, 10, skew_ps=-100.0) < 0
+    assert model.eye_height_mv(table, 10, drift_ps=200.0) > 80.0
+    assert model.code_phase(table, 10, skew_ps=30.0) == (pytest.approx(130.0), 0)
+    assert model.code_phase(table, 10, skew_ps=-130.0) == (pytest.approx(595.0), -1)
+
+
 # block-run readers and reductions
 
 def test_receiver_origin_is_half_a_ui_before_the_current_rises():
@@ -198,12 +261,206 @@ def test_receiver_origin_is_half_a_ui_before_the_current_rises():
         blocks.receiver_origin_ps(time, np.zeros_like(time))
 
 
-def test_integrator_rate_is_odd_and_per_ps():
-    levels = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
-    held = np.array([-0.41, -0.21, 0.0, 0.19, 0.39])
-    grid, rate = model.integrator_rate(levels, held, 100.0)
-    assert grid.tolist() == pytest.approx([-0.2, -0.1, 0.0, 0.1, 0.2])
-    assert rate.tolist() == pytest.approx([-0.004, -0.002, 0.0, 0.002, 0.004])
+# integrator with state
+
+def linear_integrator(gain_per_ps=0.004, samples=313, weight=None):
+    """r(v, V) = gain v for any V, over an aperture of samples steps of 1 ps."""
+    level = np.array([-1.0, 0.0, 1.0])
+    held = np.array([-1.0, 1.0])
+    rates = gain_per_ps * np.array([[-1.0, -1.0], [0.0, 0.0], [1.0, 1.0]])
+    return model.Integrator(level, held, rates, np.ones(samples) if weight is None else weight)
+
+
+def test_linear_integrator_holds_gain_times_area():
+    integrator = linear_integrator()
+    assert integrator.held(np.full(313, 0.1)) == pytest.approx(0.004 * 0.1 * 313)
+    assert integrator.held(np.full((2, 3, 313), -0.05)) == pytest.approx(np.full((2, 3), -0.0626))
+    with pytest.raises(model.ModelError):
+        integrator.held(np.zeros(312))
+
+
+def test_aperture_weight_favours_a_late_lobe():
+    weight = np.concatenate([np.full(150, 0.5), np.full(150, 1.5)])
+    integrator = linear_integrator(samples=300, weight=weight)
+    early, late = np.zeros(300), np.zeros(300)
+    early[20:120] = 0.2
+    late[180:280] = 0.2
+    assert integrator.held(early) == pytest.approx(0.004 * 0.2 * 100 * 0.5)
+    assert integrator.held(late) == pytest.approx(0.004 * 0.2 * 100 * 1.5)
+
+
+def test_held_value_compresses_with_its_state():
+    # r = g v (1 - V / Vs): V(T) = Vs (1 - exp(-g v T / Vs))
+    gain, limit, level = 0.004, 0.3, 0.2
+    grid = np.linspace(-0.6, 0.6, 121)
+    levels = np.array([-0.4, 0.0, 0.4])
+    rates = gain * levels[:, None] * (1 - np.sign(levels)[:, None] * grid[None, :] / limit)
+    integrator = model.Integrator(levels, grid, rates, np.ones(300))
+    expected = limit * (1 - math.exp(-gain * level * 300 / limit))
+    assert integrator.held(np.full(300, level)) == pytest.approx(expected, rel=0.01)
+    assert integrator.held(np.full(300, -level)) == pytest.approx(-expected, rel=0.01)
+
+
+def weighted_trajectories(levels, weight, gain=0.004, limit=0.5):
+    """Held paths of a known integrator, r = g v / (1 + |v| / limit), at constant levels."""
+    rate = gain * levels / (1 + np.abs(levels) / limit)
+    return np.cumsum(rate[:, None] * weight[None, :], axis=1) - rate[:, None] * weight[None, :1]
+
+
+def test_integrator_fit_recovers_weight_and_rate():
+    weight = np.concatenate([np.linspace(0.0, 1.2, 80), np.full(220, 1.2), np.linspace(1.2, 0.0, 17)])
+    weight *= 312.0 / weight.sum()
+    levels = np.array([0.07, -0.07, 0.14, -0.14, 0.22, -0.22, 0.32, -0.32, 0.45, -0.45])
+    integrator = model.fit_integrator(levels, weighted_trajectories(levels, weight), 312.0)
+    assert integrator.weight[150] == pytest.approx(weight[150], rel=0.01)
+    assert integrator.weight[40] == pytest.approx(weight[40], rel=0.05)
+    # a 100 ps lobe at 450 mV late in the aperture, against the rate at the same level
+    lobe = np.zeros(weight.size)
+    lobe[200:300] = 0.45
+    expected = 0.004 * 0.45 / (1 + 0.45 / 0.5) * weight[200:300].sum()
+    assert integrator.held(lobe) == pytest.approx(expected, rel=0.01)
+    assert integrator.held(-lobe) == pytest.approx(-expected, rel=0.01)
+
+
+def test_integrator_fit_refuses_unpaired_or_garbled_levels():
+    weight = np.ones(300)
+    levels = np.array([0.07, -0.07, 0.14, -0.14])
+    paths = weighted_trajectories(levels, weight)
+    with pytest.raises(model.ModelError):
+        model.fit_integrator(levels[:3], paths[:3], 300.0)
+    with pytest.raises(model.ModelError):
+        model.fit_integrator(levels, paths[:, :5], 300.0)
+    garbled = paths.copy()
+    garbled[1, 50] = math.nan
+    with pytest.raises(model.ModelError):
+        model.fit_integrator(levels, garbled, 300.0)
+    with pytest.raises(model.ModelError):
+        model.fit_integrator(levels, -paths, 300.0)
+
+
+def test_weight_of_another_aperture_from_its_trajectory():
+    integrator = linear_integrator(samples=300)
+    # an aperture that starts 30 ps late and closes 20 ps early, on 20 mV
+    weight = np.concatenate([np.zeros(30), np.ones(250), np.zeros(20)])
+    path = np.cumsum(0.004 * 0.02 * weight)
+    other = integrator.reweighted(0.02, path)
+    assert other.weight.sum() == pytest.approx(250.0, abs=1.0)
+    assert other.held(np.full(300, 0.1)) == pytest.approx(0.004 * 0.1 * 250, rel=0.01)
+    # the level-0 part of the held value is taken out in proportion
+    offset = integrator.reweighted(0.02, path + 0.001 * weight.cumsum() / 250, offset_v=0.001)
+    assert offset.weight.sum() == pytest.approx(250.0, abs=1.0)
+    with pytest.raises(model.ModelError):
+        integrator.reweighted(-0.02, path)
+
+
+def test_integrator_round_trips_through_its_table():
+    integrator = linear_integrator(weight=np.linspace(0.5, 1.5, 313))
+    again = model.Integrator.from_table(json.loads(json.dumps(integrator.to_table())))
+    voltage = np.sin(np.arange(313) / 40.0) * 0.2
+    assert again.held(voltage) == pytest.approx(integrator.held(voltage), rel=1e-4)
+    with pytest.raises(model.ModelError):
+        model.Integrator.from_table({"integrator_level_mv": [0.0, 1.0]})
+
+
+# known answers through the front run's reader and the cursor fit
+
+GAIN = 0.004          # V per V and ps of the linear integrator
+APERTURE = 312.5
+FRONT_START = 1400.0
+
+
+def ramp_square(time, rises, width, vdd=1.2, edge=10.0):
+    points, values = [0.0], [0.0]
+    for rise in rises:
+        points += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        values += [0.0, vdd, vdd, 0.0]
+    return np.interp(time, points, values)
+
+
+def doublet(time, at, amplitude=0.2):
+    """BPM doublet at the preamplifier: a lobe 500 to 600 ps after the bit, the opposite one 812 to 912 ps,
+    and a small tail a UI after the first lobe."""
+    shifted = time - at
+    return amplitude * (((shifted >= 500) & (shifted < 600)) * 1.0 - ((shifted >= 812) & (shifted < 912))
+                        + 0.25 * ((shifted >= 1125) & (shifted < 1225)))
+
+
+def front_file(path):
+    """A front run of known answers: a linear integrator, one doublet of each sign, neighbours at a tenth."""
+    time = np.arange(0.0, blocks.FRONT_STOP_PS + 2.0, 1.0)
+    (first, first_sign), (second, second_sign) = blocks.VICTIM_AT_PS
+    waves_ = {"victim": first_sign * doublet(time, first) + second_sign * doublet(time, second)}
+    waves_["neighbour"] = 0.1 * (doublet(time, blocks.NEIGHBOUR_AT_PS[0]) + doublet(time, blocks.NEIGHBOUR_AT_PS[1]))
+    waves_["clock"] = np.zeros_like(time)
+    count = len(blocks.LEVELS_MV)
+    starts = FRONT_START + UI * np.arange(count + 3)
+    waves_["int_a"] = ramp_square(time, starts[::2], APERTURE)
+    waves_["int_b"] = ramp_square(time, starts[1::2], APERTURE)
+    waves_["clk_a"] = ramp_square(time, starts[::2] + APERTURE + 4.0, APERTURE)
+    waves_["clk_b"] = ramp_square(time, starts[1::2] + APERTURE + 4.0, APERTURE)
+    level = np.zeros_like(time)
+    for index, millivolts in enumerate(blocks.LEVELS_MV):
+        level[time >= FRONT_START + (index - 0.4) * UI] = 2e-3 * millivolts
+    waves_["level"] = level
+    waves_["level_p"] = 0.8 + level / 2
+    for side, first_index in (("a", 0), ("b", 1)):
+        held = np.zeros_like(time)
+        for start in starts[first_index::2]:
+            inside = (time >= start) & (time < start + APERTURE)
+            after = (time >= start + APERTURE) & (time < start + UI)
+            held[inside] = GAIN * np.cumsum(level[inside])
+            held[after] = held[inside][-1] if inside.any() else 0.0
+        waves_[f"level_{side}"] = held
+        waves_[f"victim_{side}"] = np.zeros_like(time)
+    waves_["clock_current"] = np.zeros_like(time)
+    columns = []
+    for name in blocks.FRONT_VECTORS:
+        columns += [time * 1e-12, waves_[name]]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+    return path
+
+
+@pytest.fixture(scope="module")
+def known_front(tmp_path_factory):
+    path = front_file(tmp_path_factory.mktemp("front") / "front.txt")
+    return blocks.read_front(path, 1.2, FRONT_START)
+
+
+def test_front_reader_and_cursor_fit_give_the_cursors_worked_by_hand(known_front):
+    front = known_front
+    integrator = model.fit_integrator(front["trajectory_levels"], front["trajectories"], front["window_dc_ps"])
+    assert integrator.held(np.full(integrator.samples, 0.1)) == pytest.approx(GAIN * 0.1 * APERTURE, rel=0.01)
+    fit = model.fit_cursors(front["victim"], front["neighbours"], front["clock"], integrator,
+                            np.array([480.0, 700.0]))
+    # at 480 ps the aperture holds the whole first lobe (100 ps at 0.2 V), and the tail a UI later;
+    # at 700 ps the whole opposite lobe
+    assert fit["cursors"][0] == pytest.approx([0.0, 80.0, 20.0, 0.0, 0.0], abs=1.0)
+    assert fit["cursors"][1] == pytest.approx([0.0, -80.0, 0.0, 0.0, 0.0], abs=1.0)
+    for neighbour in fit["neighbours"]:
+        assert neighbour[0] == pytest.approx([0.0, 8.0, 2.0, 0.0, 0.0], abs=0.2)
+    assert fit["clock"] == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert front["asymmetry"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_integrator_check_is_signed_and_picks_the_larger_error():
+    integrator = linear_integrator()
+    wave = np.zeros(4000)
+    wave[1000:1100] = 0.2            # held 80 mV on an aperture from 980
+    wave[2000:2100] = -0.2           # held -80 mV on an aperture from 1980
+
+    def front(one, zero):
+        return {"victim_wave": wave, "held_offset": {"a": 0.001, "b": -0.001},
+                "checks": [("a", 980.0, one + 0.001), ("b", 1980.0, zero - 0.001), ("a", 2980.0, 0.001)]}
+
+    # the slicer held 10 % more than the model on the 1 and 5 % less on the 0
+    check_mv, check_pct = blocks.integrator_check(front(0.088, -0.076), integrator)
+    assert check_pct == pytest.approx(100 * (0.080 - 0.088) / 0.088)
+    assert check_mv == pytest.approx(-8.0)
+    check_mv, check_pct = blocks.integrator_check(front(0.084, -0.072), integrator)
+    assert check_pct == pytest.approx(100 * (0.080 - 0.072) / 0.072)
+    assert check_mv == pytest.approx(8.0)
+    with pytest.raises(model.ModelError):
+        blocks.integrator_check(front(-0.01, -0.072), integrator)
 
 
 def linear_trips(step=2.0, side_offset={"a": 0.5, "b": -0.3}, hysteresis=-1.0):
@@ -374,6 +631,13 @@ def test_clock_path_delays_from_the_last_edges(tmp_path):
     waves_["clk_a"] = square(time, sorted(np.concatenate([starts[::2] + 320, starts[::2] + 640.0])), False, vdd)
     waves_["i_ref"] = square(time, sorted(starts[::2].tolist() + starts[1::2].tolist()), False, vdd)
     waves_["q_ref"] = square(time, sorted((starts[::2] + 320).tolist() + (starts[1::2] + 320).tolist()), False, vdd)
+    # A's held value rises 0.1 mV a ps through each aperture on 20 mV, and is reset between
+    waves_["held_ref"] = np.zeros_like(time)
+    for start in starts[::2]:
+        inside = (time >= start) & (time < start + 320.0)
+        waves_["held_ref"][inside] = 1e-4 * (time[inside] - start)
+        waves_["held_ref"][(time >= start + 320.0) & (time < start + 600.0)] = 0.032
+    waves_["input_ref"] = np.full_like(time, 0.02)
     names = list(blocks.clock_vectors(codes))
     path = tmp_path / "clock.txt"
     columns = []
@@ -386,6 +650,11 @@ def test_clock_path_delays_from_the_last_edges(tmp_path):
     assert result["reversal_ps"] == pytest.approx(4150.0, abs=1.0)
     assert result["window_ps"] == pytest.approx(320.0, abs=1.0)
     assert result["ab_spacing_ps"] == pytest.approx(UI, abs=1.0)
+    # the held trajectory runs from the aperture start to the StrongARM clock 320 ps later
+    assert result["trajectory"].size == pytest.approx(321, abs=1)
+    assert result["trajectory"][100] == pytest.approx(0.01, abs=2e-4)
+    assert result["trajectory"][-1] == pytest.approx(0.032, abs=1e-3)
+    assert result["trajectory_level"] == pytest.approx(0.02)
 
 
 def test_clock_run_that_stops_early_fails(tmp_path):
