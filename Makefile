@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/sikir.toml
 ENV := $(filter $(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all lane model model-tables logic logic-reset logic-reference plots check tables channel \
+.PHONY: all lane model model-split model-tables logic logic-reset logic-reference plots check tables channel \
 	driver deskew deskew-step clock clock-drift retime demux xtalk offset sim extract signoff lock clean \
 	layout layout-plot slicer
 
@@ -23,6 +23,10 @@ lane: $(ENV)
 # statistical eye from block runs at one corner, bathtub in build/
 model: $(ENV)
 	$(PYTHON) benches/model.py --corner $(CORNER) --plot
+
+# model-to-lane eye height gap by block, on the lane run in build/lane/<corner>/ at its deskew code
+model-split: $(ENV)
+	$(PYTHON) benches/model_split.py --corner $(CORNER) --code $(CODE)
 
 # committed model tables and bathtubs, after a circuit change
 model-tables: $(ENV)
