@@ -29,7 +29,11 @@ EDGE_PS = 30.0
 SOURCE_OHM = 100
 
 # front run: one isolated victim bit of each sign, then one bit on each neighbour
-VICTIM_AT_PS = ((1250.0, 1), (4375.0, -1))
+# The victim's bits come three UIs after the first bench aperture's UI, so that their main
+# apertures are not the first of either integrator: at tt and ss the first aperture of B
+# started about 20 ps late and held 8 and 16 % less than the same bit on A.
+APERTURES_FROM_PS = 1250.0
+VICTIM_AT_PS = ((APERTURES_FROM_PS + 3 * UI_PS, 1), (APERTURES_FROM_PS + 8 * UI_PS, -1))
 NEIGHBOUR_AT_PS = (1250.0, 4375.0)
 RESPONSE_PS = 5 * UI_PS
 QUIET_PS = (700.0, 1200.0)
@@ -148,9 +152,9 @@ wrdata {name}.txt {' '.join(vectors)}
 # Front run: channel, preamplifier and integrator
 
 def aperture_start_ps(pulse_time, pulse):
-    """First bench aperture of the front run, APERTURE_PHASE_PS into the first victim bit's receiver UI."""
+    """First bench aperture of the front run, APERTURE_PHASE_PS into a receiver UI of the victim's bits."""
     origin = receiver_origin_ps(pulse_time, pulse)
-    return VICTIM_AT_PS[0][0] + (origin + APERTURE_PHASE_PS) % UI_PS
+    return APERTURES_FROM_PS + (origin + APERTURE_PHASE_PS) % UI_PS
 
 
 def front_body(vdd, pulse_time, pulse):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model-to-lane eye height gap by block: phase, preamplifier and integrator, from a lane run and a model table."""
+"""Model-to-lane eye height gap by block: phase, data, preamplifier and integrator, from a lane run and a model table."""
 
 import argparse
 import importlib.util
@@ -31,6 +31,27 @@ def height_at(table, phase_ps):
     return float(np.interp(phase_ps % UI_PS, np.append(fine, UI_PS), np.append(height, height[0])))
 
 
+def plane_held(table, phase_ps, bits, neighbours, index):
+    """Held values (mV) of the cursor plane (eq. 4) on the bits a lane sent, signed by each held bit.
+
+    bits and neighbours are +-1 in the order sent; index holds the bit each aperture holds.
+    """
+    _, cursors = eye.refine(table["cursors_mv"], table["phase_ps"], UI_PS, 1.0)
+    _, neighbour = eye.refine(table["neighbour_mv"], table["phase_ps"], UI_PS, 1.0)
+    row = int(round(phase_ps % UI_PS)) % cursors.shape[0]
+    first = int(table["cursor_first"])
+    index = np.asarray(index)
+    if index.min() + first < 0 or index.max() + first + cursors.shape[1] - 1 >= len(bits):
+        raise BenchError("an aperture's cursors reach outside the bits sent")
+    held = np.zeros(index.size)
+    for column in range(cursors.shape[1]):
+        lag = first + column
+        held += cursors[row, column] * bits[index - lag]
+        for sequence in neighbours:
+            held += neighbour[row, column] * sequence[index - lag]
+    return held * bits[index]
+
+
 def integrated(integrator, time_ps, amp_v, starts_ps):
     """Held values (V) of eq. 2 on a recorded preamplifier output, one an aperture start."""
     starts = np.asarray(starts_ps, dtype=float)
@@ -52,13 +73,18 @@ def aperture_phase(starts_ps, bits_index, first_ps, origin_ps):
                                                  - stimulus.MUX_DELAY_NS * 1e3 + origin_ps)
 
 
-def split(model_at_code_mv, model_at_phase_mv, integrated_mv, lane_mv):
-    """The gap, model at the lane's code less the lane, in three parts that add up to it."""
-    values = (model_at_code_mv, model_at_phase_mv, integrated_mv, lane_mv)
+def split(model_at_code_mv, model_at_phase_mv, data_mv, integrated_mv, lane_mv):
+    """The gap, model at the lane's code less the lane, in parts that add up to it.
+
+    data_mv is the cursor plane on the lane's own bits at the lane's phase, which parts the
+    worst case over all data from the preamplifier's response.
+    """
+    values = (model_at_code_mv, model_at_phase_mv, data_mv, integrated_mv, lane_mv)
     if not np.isfinite(values).all():
         raise BenchError(f"split of figures that are not finite: {values}")
     return {"phase_mv": model_at_code_mv - model_at_phase_mv,
-            "preamplifier_mv": model_at_phase_mv - integrated_mv,
+            "data_mv": model_at_phase_mv - data_mv,
+            "preamplifier_mv": data_mv - integrated_mv,
             "integrator_mv": integrated_mv - lane_mv,
             "gap_mv": model_at_code_mv - lane_mv}
 
@@ -84,7 +110,11 @@ def lane_sides(folder, corner):
         index = measure.sent_index(ends * 1e-12, timing.current, lane.UI)
         sides[side] = {"starts_ps": starts, "bits_index": index, "sign": 2.0 * bits - 1.0,
                        "held_v": np.interp(strobes_ps, time_ps, held)}
+    sent = lane.lane_pattern()
+    # the lane drives its neighbour coils the other way round from the victim's driver
+    neighbours = [1.0 - 2.0 * np.asarray(bits) for bits in lane.neighbour_patterns(len(sent))]
     return {"time_ps": time_ps, "amp_v": wave["amp"], "first_ps": timing.first * 1e12, "sides": sides,
+            "sent": 2.0 * np.asarray(sent) - 1.0, "neighbours": neighbours,
             "signal_mv": result["signal_mv"], "bits": result["bits"], "errors": result["errors"]}
 
 
@@ -97,13 +127,15 @@ def gap(run, table, code):
         held = integrated(integrator, run["time_ps"], run["amp_v"], data["starts_ps"])
         rows[side] = {"phase_ps": float(np.mean(phases)), "phase_spread_ps": float(np.ptp(phases)),
                       "model_at_phase_mv": height_at(table, float(np.mean(phases))),
+                      "data_mv": float(plane_held(table, float(np.mean(phases)), run["sent"], run["neighbours"],
+                                                  data["bits_index"]).min()),
                       "integrated_mv": float((1e3 * held * data["sign"]).min()),
                       "lane_mv": float((1e3 * data["held_v"] * data["sign"]).min()),
                       "held_error_pct": float(100 * np.mean((held - data["held_v"]) / data["held_v"]))}
     worst = {key: min(row[key] for row in rows.values())
-             for key in ("model_at_phase_mv", "integrated_mv", "lane_mv")}
+             for key in ("model_at_phase_mv", "data_mv", "integrated_mv", "lane_mv")}
     at_code = model.eye_height_mv(table, code)
-    parts = split(at_code, worst["model_at_phase_mv"], worst["integrated_mv"], worst["lane_mv"])
+    parts = split(at_code, worst["model_at_phase_mv"], worst["data_mv"], worst["integrated_mv"], worst["lane_mv"])
     parts.update(model_at_code_mv=at_code, lane_mv=worst["lane_mv"], error_pct=100 * parts["gap_mv"] / worst["lane_mv"])
     return parts, rows
 
