@@ -455,8 +455,8 @@ def plot_bathtub(table, path, curve=None):
     axis.set_xlim(0, table["ui_ps"])
     axis.set_xlabel("aperture start from the receiver UI start (ps)")
     axis.set_ylabel("log10 BER")
-    axis.set_title(f"Model bathtub at {table['corner']}, {RESIDUAL_OFFSET_MV:g} mV residual offset (worse sign), "
-                   f"{table['noise_mv']:g} mV rms noise, {table['jitter_ps']:g} ps rms jitter", fontsize=8)
+    axis.set_title(f"Model bathtub at {table['corner']}: {RESIDUAL_OFFSET_MV:g} mV residual offset (worse sign),\n"
+                   f"{table['noise_mv']:g} mV rms noise, {table['jitter_ps']:g} ps rms jitter (estimate)", fontsize=8)
     figure.tight_layout()
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
