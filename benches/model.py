@@ -436,13 +436,23 @@ def read_clock(path, codes, vdd, freeze_ps):
     i_rise = crossing(time, wave["i_ref"], half, settled - 2 * UI_PS)
     i_fall = crossing(time, wave["i_ref"], half, i_rise, rising=False)
 
-    # held trajectory of A on its constant input, from the aperture start to the StrongARM clock
-    strobe = crossing(time, wave["clk_a"], half, a_rise)
-    if strobe > a_rise + UI_PS:
-        raise ModelError(f"StrongARM A clock {strobe - a_rise:.0f} ps after its aperture start")
-    samples = np.arange(int(round(strobe - a_rise)) + 1)
-    trajectory = np.interp(a_rise + samples, time, wave["held_ref"])
-    inside = (time >= a_rise) & (time < a_fall)
+    # held trajectory of A on its constant input, from the aperture start to the StrongARM clock,
+    # on the last aperture of A that has its clock: the aperture before the stop above comes
+    # from the first clock periods, and at tt it started integrating about 40 ps later
+    opens = edges(time, wave["int_a"], half, True)
+    strobes = edges(time, wave["clk_a"], half, True)
+    whole = [(at, strobes[strobes > at][0]) for at in opens[opens > settled - 2 * UI_PS]
+             if np.any((strobes > at) & (strobes < at + UI_PS))]
+    if not whole:
+        raise ModelError("no aperture of A with its StrongARM clock in the clock path run")
+    start, strobe = whole[-1]
+    closes = edges(time, wave["int_a"], half, False)
+    close = closes[closes > start]
+    if close.size == 0 or close[0] > strobe:
+        raise ModelError("the last whole aperture of A does not close before its StrongARM clock")
+    samples = np.arange(int(round(strobe - start)) + 1)
+    trajectory = np.interp(start + samples, time, wave["held_ref"])
+    inside = (time >= start) & (time < close[0])
     return {"reversal_ps": reversal, "driver_delay_ps": reversal - freeze_ps,
             "path_delay_ps": aperture - reversal,
             "line_ps": {code: at - tap for code, at in lines.items()},

@@ -869,9 +869,11 @@ The first front-end runs gave a victim response with lobes of both signs 600 ps 
 
 The victim copy's integrators first had no StrongARMs behind them, so their held values were 33 % larger than eq. 1 with the slicer's own transfer (82 mV at tt). With the slicer pair on the victim copy the difference is 24 mV in 421 mV at ff: the static transfer over-compresses a 100 ps lobe by about 6 %.
 
-The model's first integrator was memoryless: a rate r(v), the held value of each level run divided by the aperture length, summed over the aperture. On the drawn slicer it read the victim copy's held values 32.6, 21.2 and 41.0 mV low (tt, ss, ff), and the model's eye height lay 21.0 % under the lane's held signal at ff (276 against 350 mV). The level run's held trajectories show why. The tail current builds up from its sink at 0 V, so the aperture's thirds weigh 0.74, 1.13 and 1.09 of their mean (tt, bench apertures), while r hardly moves with the held value (1.39 to 1.43 mV/ps over a whole aperture at 457 mV, tt). A lobe late in the aperture therefore holds more than the mean rate gives, and the compression is in v, not in V. The integrator now has state and the aperture's own weight (the model document, eq. 2 and 3), with the weight taken on the reference slicer under rx_timing. Applied to the ff lane's own recorded preamplifier output at its own apertures, it reads the slicer's held values within 0.12 % on average and the smallest within 2.4 mV (hand run of the ff lane on the circuits of 744eba9, extracted slicer).
+The model's first integrator was memoryless: a rate r(v), the held value of each level run divided by the aperture length, summed over the aperture. On the drawn slicer it read the victim copy's held values 32.6, 21.2 and 41.0 mV low (tt, ss, ff), and the model's eye height lay 21.0 % under the lane's held signal at ff (276 against 350 mV). The level run's held trajectories show why. The tail current builds up from its sink at 0 V, so the aperture's thirds weigh 0.74, 1.13 and 1.09 of their mean (tt, bench apertures), while r hardly moves with the held value (1.39 to 1.43 mV/ps over a whole aperture at 457 mV, tt). A lobe late in the aperture therefore holds more than the mean rate gives, and the compression is in v, not in V. The integrator now has state and the aperture's own weight (the model document, eq. 2 and 3), with the weight taken on the reference slicer under rx_timing. Applied to the ff lane's own recorded preamplifier output at its own apertures, it reads the slicer's held values within 0.3 % on average and the smallest within 2.9 mV (hand run of the ff lane on the circuits of 744eba9, extracted slicer).
 
 The signed check at first read +4.5, +15.6 and -3.3 % (tt, ss, ff). At tt and ss the victim's isolated 1 fell on the first aperture of integrator B in the run, which started about 20 ps late and held 8 and 16 % less than the isolated 0 on A, whose trajectory the model followed within 2 to 4 %. The victim's bits now come three UIs later, off the first aperture of either integrator.
+
+The weight under rx_timing was first taken on the aperture of A that follows the clock path run's settled stop, which comes from the run's first clock periods. At tt that aperture began to integrate about 40 ps late and the weight summed to 271 ps against the bench's 313 ps. It is now taken on the last whole aperture of A, which the last clock edges make (309.5 ps at tt, 314.5 ps at ff).
 
 
 Logic
