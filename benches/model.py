@@ -397,8 +397,7 @@ def read_front(path, vdd, start):
                                     held[order][np.searchsorted(levels[order], 0):]]),
             "held_offset": held_offset, "checks": checks, "victim_wave": v["victim"],
             "window_dc_ps": float(np.mean(windows)), "preamp_cm": preamp_cm,
-            "trajectory_levels": trajectory_levels, "trajectories": paths,
-            "front_samples": samples}
+            "trajectory_levels": trajectory_levels, "trajectories": paths}
 
 
 def read_clock(path, codes, vdd, freeze_ps):
