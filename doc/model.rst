@@ -113,7 +113,7 @@ The noise is 2 mV rms and Gaussian at the sampler input, and the random jitter 4
 Figures
 -------
 
-The figures below are from hand runs of the model bench (``python3 benches/model.py --corner X``, its clock-path runs one after another) on the circuits of 744eba9 with the extracted slicer, the runs that wrote the committed tables. The CPU seconds were taken on a shared machine running six other benches.
+The figures below are from hand runs of the model bench (``python3 benches/model.py --corner X``, its clock-path runs one after another) on the circuits of 744eba9 with the extracted slicer, the runs whose tables are committed. The tt and ff tables were built again from those runs' saved outputs after the weight's aperture moved to the clock-path run's last one (design notes, Model). The CPU seconds were taken on a shared machine running six other benches.
 
 .. list-table:: Model figures (model bench, extracted slicer, other blocks from their schematics)
    :header-rows: 1
@@ -124,46 +124,46 @@ The figures below are from hand runs of the model bench (``python3 benches/model
      - ff
    * - timing margin at an estimated 1e-12, 8 mV residual offset of the worse sign (UI)
      - 0.419
-     - @SS_MARGIN@
+     - 0.389
      - 0.437
    * - the same at zero residual offset (UI)
      - 0.427
-     - @SS_ZERO@
+     - 0.405
      - 0.442
    * - the same for a lane beside the clock coil (UI)
      - 0.405
-     - @SS_CLOCK@
+     - 0.387
      - 0.416
    * - eye height at the eye centre (mV)
      - 202
-     - @SS_HEIGHT@
+     - 120
      - 305
    * - eye centre code of the reference lane
      - 68
-     - @SS_CODE@
+     - 77
      - 48
    * - main cursor at the eye centre (mV)
      - 235
-     - @SS_MAIN@
+     - 141
      - 353
    * - crosstalk of both neighbours at the centre (%)
      - 6.9
-     - @SS_XTALK@
+     - 8.1
      - 5.8
    * - integrator check, eq. 12 (%)
      - -3.4
-     - @SS_CHECK@
+     - -2.4
      - -3.3
    * - clock path drift, 1.26 V -40 C to 1.14 V 105 C, code 64 (ps)
      - 923
-     - @SS_DRIFT@
+     - 1342
      - 675
    * - CPU of the block runs without the transmit pulse (s)
      - 562
-     - @SS_CPU@
+     - 488
      - 490
 
-Every margin is an estimate under 2 mV rms noise and 4 ps rms jitter. The bathtub plots (doc/plots/bathtub_tt.png, bathtub_ss.png and bathtub_ff.png) are drawn from the committed tables at 8 mV of residual offset, the worse sign. The tt eye centre moved from code 13 to code 68, the next eye of the same sign one UI of codes later: with the new cursors two runs of codes lie within two codes of the same width, and the one with room both ways is taken.
+Every margin is an estimate under 2 mV rms noise and 4 ps rms jitter. At ss the margin meets the specification's 0.30 UI and misses the stretch goal of 0.40 UI at 8 mV of residual offset (0.389), which it met only at zero offset. The bathtub plots (doc/plots/bathtub_tt.png, bathtub_ss.png and bathtub_ff.png) are drawn from the committed tables at 8 mV of residual offset, the worse sign. The tt eye centre moved from code 13 to code 68, the next eye of the same sign one UI of codes later: with the new cursors two runs of codes lie within two codes of the same width, and the one with room both ways is taken.
 
 Agreement with the lane
 -----------------------
@@ -185,39 +185,39 @@ The lane bench compares the model's eye height at the deskew code that the lane 
      - ss
      - ff
    * - lane's deskew code
-     - @TT_LCODE@
-     - @SS_LCODE@
+     - 69
+     - 78
      - 50
    * - lane's held signal (mV)
-     - @TT_LANE@
-     - @SS_LANE@
+     - 218.5
+     - 118.0
      - 350.3
    * - model at that code (mV)
-     - @TT_MODEL@
-     - @SS_MODEL@
+     - 209.1
+     - 122.4
      - 313.6
    * - model against lane (%)
-     - @TT_PCT@
-     - @SS_PCT@
+     - -4.3
+     - +3.8
      - -10.5
    * - phase part (mV); lane's aperture phase against the code's (ps)
-     - @TT_PHASE@
-     - @SS_PHASE@
+     - -7.3; 252 against 234
+     - +2.4; 268 against 248
      - -12.0; 245 against 231
    * - data part (mV)
-     - @TT_DATA@
-     - @SS_DATA@
+     - -0.2
+     - -0.1
      - 0.0
    * - preamplifier part (mV)
-     - @TT_PRE@
-     - @SS_PRE@
+     - -2.7
+     - -1.0
      - -21.8
    * - integrator part (mV); mean held error over all apertures (%)
-     - @TT_INT@
-     - @SS_INT@
+     - +0.7; +0.18 (A), +0.55 (B)
+     - +3.1; +0.78 (A), +1.25 (B)
      - -2.9; -0.27 (A), -0.16 (B)
 
-With the memoryless rate the model read 276.4 mV at ff, 21.1 % under the lane, and its integrator part alone was about 38 mV. The integrator with state now reads the slicer's held values within 0.3 % on average, so the remaining gap is the preamplifier's response and the phase. The data part is nil: over 128 bits the lane's own data reach the model's worst case within 0.01 mV. The preamplifier part is the front run's isolated responses, superposed, against what the preamplifier gives for the lane's pattern. Two causes are likely and were not separated: the preamplifier runs near its clip at ff (448 mV peaks), where superposition does not hold, and the front run's preamplifier is loaded by a slicer on bench phases rather than on rx_timing. The phase part is the clock-path run's mapping of code to phase (code0_phase_ps with the interpolated line delays) against the lane's own clock path, 14 ps early at ff. Neither was changed here; both are causes the model can remove without a factor tuned to the lane.
+With the memoryless rate the model read 175.7, 105.4 and 276.4 mV at these codes (tt, ss, ff), 19.6, 10.7 and 21.1 % under the lane; the integrator with state raised it by 33, 17 and 37 mV. It now reads the slicer's held values within 1.3 % on average on every aperture of the three lanes, and the model lies within 10.5 % of the lane at every corner. What is left differs by corner. The data part is nil: over 128 bits the lane's own data reach the model's worst case within 0.2 mV. At ff the preamplifier part is the largest (-21.8 mV): the front run's isolated responses, superposed, under-read what the preamplifier gives for the lane's pattern. Two causes are likely and were not separated: the preamplifier runs near its clip at ff (448 mV peaks), where superposition does not hold, and the front run's preamplifier is loaded by a slicer on bench phases rather than on rx_timing. The phase part is the clock-path run's mapping of code to phase (code0_phase_ps with the interpolated line delays) against the lane's own clock path: the lane's apertures sit 18, 20 and 14 ps later than the model puts them (tt, ss, ff), which costs 7.3 mV at tt and 12.0 mV at ff. Neither was changed here; both are causes the model can remove without a factor tuned to the lane.
 
 Tables
 ------
