@@ -139,8 +139,10 @@ run.
 
 The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from hand
 runs of `benches/lane.py --corner C --doc-plot` on the schematic circuits of a79f17b and were not made
-again on the drawn slicer. The bathtubs (`doc/plots/bathtub_*.png`, model) are from `make model-tables`
-on the circuits of 325c5d6, which are those of d589cf7 (the model rows of the table hold them to 0%).
+again on the drawn slicer. The bathtubs (`doc/plots/bathtub_*.png`, model, at 8 mV of residual offset of the worse sign) are
+drawn from the committed tables of the integrator with state, built by hand runs of `benches/model.py`
+on the circuits of 744eba9 before the preamplifier's coarse offset pins; the model rows of the table
+above are from the tables before it.
 The training trace (`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt
 tables of a110eb9 and was not made again. The layout picture (`doc/plots/rx_slicer_layout.png`) is from
 `make layout-plot` on the GDS of d589cf7, and the channel loss (`doc/plots/channel_loss.png`) from
@@ -189,6 +191,7 @@ slicer's, `signoff/rx_slicer.toml`), and prints `signoff/pending`.
 | `make model CORNER=ss` | the statistical eye and its bathtub in `build/` |
 | `make logic`, `make logic-reset` | the logic bench on the committed model tables, the reset test |
 | `make model-tables` | renews the committed `tables/model_*.json` and bathtubs after a circuit change |
+| `make model-split CORNER=ff CODE=50` | the model-to-lane eye height gap by block on the lane run in `build/lane/ff/` |
 | `make plots` | renews the committed eye plots and the training trace |
 | `make clock-drift` | the clock path at eleven supply and temperature points, into `build/clock_drift/` |
 | `make offset` | the twenty mismatch samples of the offset bench by hand |
