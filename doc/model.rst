@@ -113,7 +113,7 @@ The noise is 2 mV rms and Gaussian at the sampler input, and the random jitter 4
 Figures
 -------
 
-The figures below are from hand runs of the model bench (``python3 benches/model.py --corner X``, its clock-path runs one after another) on the circuits of 744eba9 with the extracted slicer, the runs whose tables are committed. The tt and ff tables were built again from those runs' saved outputs after the weight's aperture moved to the clock-path run's last one (design notes, Model). The CPU seconds were taken on a shared machine running six other benches.
+The figures below are from hand runs of the model bench (``python3 benches/model.py --corner X``, its clock-path runs one after another) on the circuits of 744eba9 with the extracted slicer, the runs whose tables are committed. The tt and ff tables were built again from those runs' saved outputs after the weight's aperture moved to the clock-path run's last one (design notes, Model). The CPU seconds were taken on a shared machine running six other benches. These runs came before the preamplifier's coarse offset pins were merged. ``signoff sim signoff/sikir.toml model --corner ss`` on the merged circuits then gave the same margin (0.389 UI) and integrator check (-2.4 %), but an offset of B 0.25 mV lower, 17.7 % of a trim step from the committed table, so the tables must be built again on the merged circuits (``make model-tables``).
 
 .. list-table:: Model figures (model bench, extracted slicer, other blocks from their schematics)
    :header-rows: 1
