@@ -67,7 +67,7 @@ The model's integrator is checked against a slicer of its own front run. The vic
 
 (12) check = (V_model - V_slicer) / V_slicer, V_model from eq. 2 with w_bench on v_victim over that aperture, V_slicer the slicer's held value less its offset at level 0
 
-signed, so a model that reads low is negative; of the two bits the larger in magnitude is integrator_check_pct, a project row at every corner (at most 5% either way). The front run's apertures start 240 ps into the victim's receiver UI, within 11 ps of the phase of the code that the logic trains on the committed tables at every corner (237, 247 and 248 ps at ff, tt and ss), so the check is taken at the trained aperture.
+signed, so a model that reads low is negative; of the two bits the larger in magnitude is integrator_check_pct, a project row at every corner (at most 5% either way). The front run's apertures start 240 ps into the victim's receiver UI. The codes that the logic trains on the committed tables (67, 77 and 48 at tt, ss and ff) sit at 210, 229 and 218 ps on the model's phase axis, and the lane's own apertures lie 18, 20 and 14 ps later than that axis says (Agreement with the lane), so the check is taken within 12 ps of the trained lane's aperture at every corner.
 
 Inputs
 ------
