@@ -867,7 +867,7 @@ The clock-path run at ss found no operating point at 1.26 V and -40 C even with 
 
 The first front-end runs gave a victim response with lobes of both signs 600 ps apart and a post-cursor of 50 mV at tt. The transmit pulse of that run (sikir/transmit.py at a 5 ps step cap) came from a transmitter whose coil current followed the pattern only for the first eleven bits, so the fit spread the bit over three UIs at half its height (-6.3 mA against -11.9 mA). The model now refuses a pulse whose opposite lobe exceeds 15 % of its peak. The transmit pulse run was repaired meanwhile (-11.9 mA, opposite lobe 8 %), and the committed tables come from it.
 
-The victim copy's integrators first had no StrongARMs behind them, so their held values were 33 % larger than eq. 1 with the slicer's own transfer (82 mV at tt). With the slicer pair on the victim copy the difference is 24 mV in 421 mV at ff: the static transfer over-compresses a 100 ps lobe by about 6 %.
+The victim copy's integrators first had no StrongARMs behind them, so their held values were 33 % larger than the memoryless integral with the slicer's own transfer (82 mV at tt). With the slicer pair on the victim copy the difference is 24 mV in 421 mV at ff: the static transfer over-compresses a 100 ps lobe by about 6 %.
 
 The model's first integrator was memoryless: a rate r(v), the held value of each level run divided by the aperture length, summed over the aperture. On the drawn slicer it read the victim copy's held values 32.6, 21.2 and 41.0 mV low (tt, ss, ff), and the model's eye height lay 21.0 % under the lane's held signal at ff (276 against 350 mV). The level run's held trajectories show why. The tail current builds up from its sink at 0 V, so the aperture's thirds weigh 0.74, 1.13 and 1.09 of their mean (tt, bench apertures), while r hardly moves with the held value (1.39 to 1.43 mV/ps over a whole aperture at 457 mV, tt). A lobe late in the aperture therefore holds more than the mean rate gives, and the compression is in v, not in V. The integrator now has state and the aperture's own weight (the model document, eq. 2 and 3), with the weight taken on the reference slicer under rx_timing. Applied to the ff lane's own recorded preamplifier output at its own apertures, it reads the slicer's held values within 0.3 % on average and the smallest within 2.9 mV (hand run of the ff lane on the circuits of 744eba9, extracted slicer).
 
