@@ -67,7 +67,7 @@ The model's integrator is checked against a slicer of its own front run. The vic
 
 (12) check = (V_model - V_slicer) / V_slicer, V_model from eq. 2 with w_bench on v_victim over that aperture, V_slicer the slicer's held value less its offset at level 0
 
-signed, so a model that reads low is negative; of the two bits the larger in magnitude is integrator_check_pct, a project row at every corner (at most 5% either way). The front run's apertures start 240 ps into the victim's receiver UI. The codes that the logic trains on the committed tables (67, 77 and 48 at tt, ss and ff) sit at 210, 229 and 218 ps on the model's phase axis, and the lane's own apertures lie 18, 20 and 14 ps later than that axis says (Agreement with the lane), so the check is taken within 12 ps of the trained lane's aperture at every corner.
+signed, so a model that reads low is negative; of the two bits the larger in magnitude is integrator_check_pct, a project row at every corner (at most 5% either way). The front run's apertures start 240 ps into the victim's receiver UI. The codes that the logic trains on the committed tables (67, 77 and 48 at tt, ss and ff) sit at 210, 229 and 216 ps on the model's phase axis, and the lane's own apertures lie 18, 20 and 14 ps later than that axis says (Agreement with the lane), so the check is taken within 12 ps of the trained lane's aperture at every corner.
 
 Inputs
 ------
@@ -113,7 +113,7 @@ The noise is 2 mV rms and Gaussian at the sampler input, and the random jitter 4
 Figures
 -------
 
-The figures below are from hand runs of the model bench (``python3 benches/model.py --corner X``, its clock-path runs one after another) on the circuits of 744eba9 with the extracted slicer, the runs whose tables are committed. The tt and ff tables were built again from those runs' saved outputs after the weight's aperture moved to the clock-path run's last one (design notes, Model). The CPU seconds were taken on a shared machine running six other benches. These runs came before the preamplifier's coarse offset pins were merged. ``signoff sim signoff/sikir.toml model --corner ss`` on the merged circuits then gave the same margin (0.389 UI) and integrator check (-2.4 %), but an offset of B 0.25 mV lower, 17.7 % of a trim step from the committed table, so the tables must be built again on the merged circuits (``make model-tables``).
+The figures below are from hand runs of the model bench (``python3 benches/model.py --corner X --write-tables --plot-doc``, its clock-path runs one after another) on the circuits of e02b761 with the extracted slicer and the preamplifier's coarse offset pins at code 0, the runs that wrote the committed tables. The CPU seconds were taken on a shared machine running six other benches.
 
 .. list-table:: Model figures (model bench, extracted slicer, other blocks from their schematics)
    :header-rows: 1
@@ -125,43 +125,43 @@ The figures below are from hand runs of the model bench (``python3 benches/model
    * - timing margin at an estimated 1e-12, 8 mV residual offset of the worse sign (UI)
      - 0.419
      - 0.389
-     - 0.437
+     - 0.435
    * - the same at zero residual offset (UI)
-     - 0.427
+     - 0.429
      - 0.405
      - 0.442
    * - the same for a lane beside the clock coil (UI)
-     - 0.405
+     - 0.406
      - 0.387
      - 0.416
    * - eye height at the eye centre (mV)
-     - 202
-     - 120
-     - 305
+     - 203
+     - 119
+     - 310
    * - eye centre code of the reference lane
      - 68
      - 77
      - 48
    * - main cursor at the eye centre (mV)
-     - 235
-     - 141
-     - 353
+     - 236
+     - 140
+     - 358
    * - crosstalk of both neighbours at the centre (%)
-     - 6.9
-     - 8.1
-     - 5.8
+     - 7.2
+     - 8.3
+     - 5.9
    * - integrator check, eq. 12 (%)
-     - -3.4
+     - -3.5
      - -2.4
-     - -3.3
+     - -3.6
    * - clock path drift, 1.26 V -40 C to 1.14 V 105 C, code 64 (ps)
      - 923
      - 1342
-     - 675
+     - 676
    * - CPU of the block runs without the transmit pulse (s)
-     - 562
-     - 488
-     - 490
+     - 618
+     - 594
+     - 517
 
 Every margin is an estimate under 2 mV rms noise and 4 ps rms jitter. At ss the margin meets the specification's 0.30 UI and misses the stretch goal of 0.40 UI at 8 mV of residual offset (0.389), which it met only at zero offset. The bathtub plots (doc/plots/bathtub_tt.png, bathtub_ss.png and bathtub_ff.png) are drawn from the committed tables at 8 mV of residual offset, the worse sign. The tt eye centre moved from code 13 to code 68, the next eye of the same sign one UI of codes later: with the new cursors two runs of codes lie within two codes of the same width, and the one with room both ways is taken.
 
@@ -177,7 +177,7 @@ The lane bench compares the model's eye height at the deskew code that the lane 
 - preamplifier: that less eq. 2 on the lane's own preamplifier output, the error of the front run's superposed single-bit responses,
 - integrator: eq. 2 on the lane's preamplifier output less the slicer's own held value.
 
-.. list-table:: Model eye height against the lane's held signal (hand lane runs ``python3 benches/lane.py --corner X`` on the committed tables of 744eba9, extracted slicer, 128 bits, 0 errors; model from the tables above)
+.. list-table:: Model eye height against the lane's held signal (hand lane runs ``python3 benches/lane.py --corner X`` on the committed tables of 744eba9, extracted slicer, 128 bits, 0 errors; model from the tables of 5b90990, built by the model bench on the same circuits as the lanes, before the coarse offset pins)
    :header-rows: 1
 
    * - figure

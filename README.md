@@ -140,9 +140,9 @@ run.
 The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from hand
 runs of `benches/lane.py --corner C --doc-plot` on the schematic circuits of a79f17b and were not made
 again on the drawn slicer. The bathtubs (`doc/plots/bathtub_*.png`, model, at 8 mV of residual offset of the worse sign) are
-drawn from the committed tables of the integrator with state, built by hand runs of `benches/model.py`
-on the circuits of 744eba9 before the preamplifier's coarse offset pins; the model rows of the table
-above are from the tables before it.
+drawn from the committed tables of the integrator with state, written by hand runs of `benches/model.py`
+on the circuits of e02b761 (the preamplifier's coarse offset pins at code 0); the model rows of the
+table above are from the tables before it.
 The training trace (`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt
 tables of a110eb9 and was not made again. The layout picture (`doc/plots/rx_slicer_layout.png`) is from
 `make layout-plot` on the GDS of d589cf7, and the channel loss (`doc/plots/channel_loss.png`) from
