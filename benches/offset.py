@@ -18,45 +18,60 @@ from sikir.bench import UI, BenchError, Context, edges, say, trim_bits  # noqa: 
 from sikir.transmit import run_timed  # noqa: E402
 
 PERIOD = 2 * UI
+
+# Fine trim of each StrongARM and coarse cancellation in the preamplifier, sign and magnitude.
+# Ones rise as either code falls, since a positive code raises the threshold; each search runs
+# from its top code down.
 CODES = 63
-
-# Search order: ones rise as the code falls, since a positive code raises the threshold
 SCAN = tuple(range(31, -32, -1))
+COARSE_CODES = 31
+COARSE_SCAN = tuple(range(15, -16, -1))
 
-# Decisions counted at each code. The transient devices are noise-free, so the settled
-# decisions at one code repeat, but the first one after a change of trim sign follows
-# the idle bank's slow rise and can come out wrong. Two decisions make such a code read
-# 50%, which the 10% and 90% rule passes over, as it passes over noise in the logic.
+# Decisions counted at each code, each StrongARM. The transient devices are noise-free, so the
+# settled decisions at one code repeat, but the first one after a change of trim sign follows
+# the idle bank's slow rise and can come out wrong. Two decisions make such a code read 50%,
+# which the 10% and 90% rule passes over, as it passes over noise in the logic. The coarse search
+# counts both StrongARMs' decisions together.
 DECISIONS = 2
 LOW_ONES = 0.10
 HIGH_ONES = 0.90
+# two ones fractions this close are equally far from half
+TIE = 1e-9
 
-# The run stops at every strobe, reads the decision and sets the next trim word, as the
-# register block does. The idle held value at the first stop and the trim transfer below
-# give the code where ones should start; the search starts MARGIN codes above it and
-# steps up by SEEK codes while that first code decides any ones (the StrongARM's own
-# offset, 9 mV rms, is not in the held value). From a code of no ones it scans down in
-# the search order, one code at a time, to the first code of all ones or the end of the
-# range. With decisions monotonic in code this picks what the whole scan picks, and the
-# bench checks that the window it read opens on no ones and closes on all ones.
+# The run stops at every strobe, reads the decisions and sets the next words, as the register
+# block does. The idle held values at the first stop and the committed transfer of each code
+# give the code where ones should start; a search starts its margin above it and steps up by
+# its seek while that first code decides any ones (the StrongARMs' own offsets, 9 mV rms, are
+# not in the held value). From a code of no ones it scans down one code at a time to the first
+# code of all ones or the end of its range. With decisions monotonic in code this picks what
+# the whole scan picks, and the bench checks that the window it read opens on no ones and
+# closes on all ones. The coarse search runs first with both fine codes at 0; each fine search
+# then starts from its held value moved by the chosen coarse code.
 MARGIN = 3
 SEEK = 4
+COARSE_MARGIN = 2
+COARSE_SEEK = 3
 
-# Threshold shift of each code against code 0, codes -31 to 31, mV: the committed model
-# table at tt, whose trim run decides on the slicer's own held nodes; the table gives the
-# offset that each code adds, the other sign
+# Transfers of the codes: the committed model table of the corner, whose trim run decides on
+# the slicer's own held nodes; the table gives the offset that each code adds at the StrongARM
+# input, so the threshold that it sets against the held value has the other sign
 TABLE = ROOT / "tables" / "model_tt.json"
 
 
-def table_transfer(path=TABLE):
-    """Thresholds of codes -31..31 from a model table's trim_mv."""
+def table_transfer(path=TABLE, key="trim_mv", codes=CODES):
+    """Thresholds of every code of one table key, from the most negative code up."""
     try:
-        values = -np.asarray(json.loads(pathlib.Path(path).read_text())["trim_mv"], dtype=float)
+        values = -np.asarray(json.loads(pathlib.Path(path).read_text())[key], dtype=float)
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise BenchError(f"no trim transfer in {path}: {error}") from error
-    if values.shape != (CODES,) or not np.isfinite(values).all() or (np.diff(values) <= 0).any():
-        raise BenchError(f"the trim transfer in {path} must hold 63 rising thresholds, codes -31 to 31")
+        raise BenchError(f"no {key} transfer in {path}: {error}") from error
+    if values.shape != (codes,) or not np.isfinite(values).all() or (np.diff(values) <= 0).any():
+        raise BenchError(f"the {key} transfer in {path} must hold {codes} rising thresholds, "
+                         f"codes {-(codes // 2)} to {codes // 2}")
     return tuple(float(value) for value in values)
+
+
+def coarse_transfer(path=TABLE):
+    return table_transfer(path, "coarse_mv", COARSE_CODES)
 
 
 # Forwarded 1.6 GHz clock after the deskew line, through a source impedance with real
@@ -91,62 +106,85 @@ IDLE_OHM = 500
 STEP_CAP = "20p"
 
 TRIM_PINS = [f"t{side}{bit}" for side in "ab" for bit in range(5, -1, -1)]
-VECTORS = ["clk_a", "clk_b", "a_p", "a_n", "b_p", "b_n", "qa", "qb", "level"] + TRIM_PINS
+COARSE_PINS = [f"c{bit}" for bit in range(4, -1, -1)]
+WAVE_NODES = (["clk_a", "clk_b", "xslc.hold_ap", "xslc.hold_an", "xslc.hold_bp", "xslc.hold_bn", "qa", "qb", "level"]
+              + TRIM_PINS + COARSE_PINS)
+VECTORS = ["clk_a", "clk_b", "a_p", "a_n", "b_p", "b_n", "qa", "qb", "level"] + TRIM_PINS + COARSE_PINS
 
 
 # Search
 
+def _transfer(transfer, codes):
+    transfer = np.asarray(transfer, dtype=float)
+    if transfer.shape != (codes,) or not np.isfinite(transfer).all() or (np.diff(transfer) <= 0).any():
+        raise BenchError(f"a transfer must hold {codes} rising thresholds, codes {-(codes // 2)} to {codes // 2}")
+    return transfer
+
+
 def predicted_index(idle_mv, transfer=None):
     """Search-order index of the first code expected to decide ones: the highest code whose
     threshold lies below the idle held value."""
-    transfer = np.asarray(table_transfer() if transfer is None else transfer, dtype=float)
-    if transfer.shape != (CODES,) or not np.isfinite(transfer).all() or (np.diff(transfer) <= 0).any():
-        raise BenchError("the trim transfer must hold 63 rising thresholds, codes -31 to 31")
+    transfer = table_transfer() if transfer is None else transfer
+    transfer = _transfer(transfer, COARSE_CODES if len(transfer) == COARSE_CODES else CODES)
     if not np.isfinite(idle_mv):
         raise BenchError("the idle held value is not a number")
     below = np.nonzero(transfer[::-1] < idle_mv)[0]
-    return int(below[0]) if below.size else CODES - 1
+    return int(below[0]) if below.size else transfer.size - 1
 
 
 def start_code(idle_mv, transfer=None, margin=MARGIN):
     """Code at which the search starts, margin codes above the predicted step."""
-    return min(SCAN[predicted_index(idle_mv, transfer)] + margin, SCAN[0])
+    transfer = table_transfer() if transfer is None else transfer
+    top = len(transfer) // 2
+    return min(top - predicted_index(idle_mv, transfer) + margin, top)
 
 
-def trim_search(ones, low=LOW_ONES, high=HIGH_ONES):
-    """Index in the search order of the chosen code, and whether the search hit the end."""
+def _ones(ones, least):
     ones = np.asarray(ones, dtype=float)
-    if ones.ndim != 1 or ones.size < 2 or not np.isfinite(ones).all() or (ones < 0).any() or (ones > 1).any():
-        raise BenchError("ones fractions must be a list of at least two values from 0 to 1")
+    if ones.ndim != 1 or ones.size < least or not np.isfinite(ones).all() or (ones < 0).any() or (ones > 1).any():
+        raise BenchError(f"ones fractions must be a list of at least {least} values from 0 to 1")
+    return ones
+
+
+def midway(ones, low, high):
+    """Index midway between the last low code and the first high one. Where that falls between
+    two codes, the one whose ones lie nearer half; on a tie the later in the search order, which
+    is the lower code."""
+    ones = _ones(ones, 1)
+    if not (0 <= low < ones.size and 0 <= high < ones.size):
+        raise BenchError(f"codes {low} and {high} lie outside a window of {ones.size}")
+    first = (low + high) // 2
+    if (low + high) % 2 == 0:
+        return first
+    return first if abs(ones[first] - 0.5) < abs(ones[first + 1] - 0.5) - TIE else first + 1
+
+
+def _pick(ones, low, high):
     lows = np.nonzero(ones <= low)[0]
     highs = np.nonzero(ones >= high)[0]
     if highs.size == 0:
         return ones.size - 1, True
     if lows.size == 0:
         return 0, True
-    return (int(lows[-1]) + int(highs[0])) // 2, False
+    return midway(ones, int(lows[-1]), int(highs[0])), False
+
+
+def trim_search(ones, low=LOW_ONES, high=HIGH_ONES):
+    """Index in the search order of the chosen code, and whether the search hit the end."""
+    return _pick(_ones(ones, 2), low, high)
 
 
 def window_search(ones, start, total=CODES, low=LOW_ONES, high=HIGH_ONES):
-    """Trim search on a run of the search order from index start.
+    """Search on a run of the search order from index start, in a range of total codes.
 
     Returns (index in the whole order, flagged, misses): misses lists the ends ("first",
     "last") that fail to hold no ones or all ones without meeting the end of the range; only
     an empty list gives the whole scan's answer, and the index and flag are then valid.
     """
-    ones = np.asarray(ones, dtype=float)
-    if ones.ndim != 1 or ones.size == 0 or not np.isfinite(ones).all() or (ones < 0).any() or (ones > 1).any():
-        raise BenchError("ones fractions must be a list of values from 0 to 1")
+    ones = _ones(ones, 1)
     if start < 0 or start + ones.size > total:
-        raise BenchError(f"a window of {ones.size} codes from index {start} lies outside the range")
-    lows = np.nonzero(ones <= low)[0]
-    highs = np.nonzero(ones >= high)[0]
-    if highs.size == 0:
-        pick, flagged = ones.size - 1, True
-    elif lows.size == 0:
-        pick, flagged = 0, True
-    else:
-        pick, flagged = (int(lows[-1]) + int(highs[0])) // 2, False
+        raise BenchError(f"a window of {ones.size} codes from index {start} lies outside the range of {total}")
+    pick, flagged = _pick(ones, low, high)
     misses = []
     if start > 0 and ones[0] != 0:
         misses.append("first")
@@ -157,111 +195,198 @@ def window_search(ones, start, total=CODES, low=LOW_ONES, high=HIGH_ONES):
 
 # Deck
 
+def word_alters(name, variable, magnitude_bits):
+    """Sign and magnitude word on the pins v_NAME* from a control variable holding the signed code."""
+    lines = [f"let sign_{name} = {variable} lt 0",
+             f"let mag_{name} = abs({variable})",
+             f"alter v_{name}{magnitude_bits} dc = sign_{name}"]
+    for bit in range(magnitude_bits - 1, -1, -1):
+        lines.append(f"alter v_{name}{bit} dc = floor(mag_{name}/{2 ** bit}) - 2*floor(mag_{name}/{2 ** (bit + 1)})")
+    return "\n".join(lines)
+
+
 def trim_alters(side, variable):
-    """Trim word of one StrongARM from a control variable holding the signed code."""
-    return "\n".join([
-        f"let sign_{side} = {variable} lt 0",
-        f"let mag_{side} = abs({variable})",
-        f"alter v_t{side}5 dc = sign_{side}",
-        f"alter v_t{side}4 dc = floor(mag_{side}/16)",
-        f"alter v_t{side}3 dc = floor(mag_{side}/8) - 2*floor(mag_{side}/16)",
-        f"alter v_t{side}2 dc = floor(mag_{side}/4) - 2*floor(mag_{side}/8)",
-        f"alter v_t{side}1 dc = floor(mag_{side}/2) - 2*floor(mag_{side}/4)",
-        f"alter v_t{side}0 dc = mag_{side} - 2*floor(mag_{side}/2)",
-    ])
+    return word_alters(f"t{side}", variable, 5)
 
 
-def search_step(side):
-    """Control lines after a decision of the search: seek up while the first code decides any
-    ones, then scan down one code at a time; at the first code of all ones (or the end of the
-    range) trim midway between the last code of 10% ones or fewer and the first of 90% or
-    more, flagging a search that finds either end missing."""
-    s = side
+def choose_lines(name, top):
+    """Control lines that pick from the window win_NAME of wn_NAME codes under wtop_NAME, as
+    window_search does, into code_NAME and flag_NAME."""
+    n = name
     return f"""
-if state_{s} lt 2
-  let nd_{s} = nd_{s} + 1
-  let sum_{s} = sum_{s} + q_{s}
-  if nd_{s} ge {DECISIONS}
-    let ones_{s} = sum_{s}/{DECISIONS}
-    let nd_{s} = 0
-    let sum_{s} = 0
-    let accept_{s} = 0
-    if state_{s} = 0
-      let state_{s} = 1
-    else
-      let accept_{s} = 1
+let low_{n} = -1
+let high_{n} = -1
+let n = 0
+while n lt wn_{n}
+  if win_{n}[n] le {LOW_ONES}
+    let low_{n} = n
+  end
+  if win_{n}[n] ge {HIGH_ONES}
+    if high_{n} lt 0
+      let high_{n} = n
     end
-    if wn_{s} = 0
-      if ones_{s} gt 0
-        if code_{s} lt {SCAN[0]}
-          let accept_{s} = 0
-          let state_{s} = 0
-          let code_{s} = code_{s} + {SEEK}
-          if code_{s} gt {SCAN[0]}
-            let code_{s} = {SCAN[0]}
-          end
-        end
-      end
-    end
-    if accept_{s} = 1
-      if wn_{s} = 0
-        let wtop_{s} = code_{s}
-      end
-      let win_{s}[wn_{s}] = ones_{s}
-      let wn_{s} = wn_{s} + 1
-      echo "window {s} $&code_{s} $&ones_{s}"
-      let finish_{s} = 0
-      if ones_{s} ge {HIGH_ONES}
-        let finish_{s} = 1
-      end
-      if code_{s} le {SCAN[-1]}
-        let finish_{s} = 1
-      end
-      if finish_{s} = 1
-        let state_{s} = 2
-        let low_{s} = -1
-        let high_{s} = -1
-        let n = 0
-        while n lt wn_{s}
-          if win_{s}[n] le {LOW_ONES}
-            let low_{s} = n
-          end
-          if win_{s}[n] ge {HIGH_ONES}
-            if high_{s} lt 0
-              let high_{s} = n
-            end
-          end
-          let n = n + 1
-        end
-        let flag_{s} = 0
-        let pick_{s} = floor((low_{s} + high_{s})/2)
-        if low_{s} lt 0
-          let pick_{s} = 0
-          let flag_{s} = 1
-        end
-        if high_{s} lt 0
-          let pick_{s} = wn_{s} - 1
-          let flag_{s} = 1
-        end
-        let code_{s} = wtop_{s} - pick_{s}
-      else
-        let code_{s} = code_{s} - 1
+  end
+  let n = n + 1
+end
+let flag_{n} = 0
+let pick_{n} = floor((low_{n} + high_{n})/2)
+if low_{n} + high_{n} - 2*pick_{n} gt 0.5
+  let nx = pick_{n} + 1
+  let near_{n} = abs(win_{n}[pick_{n}] - 0.5)
+  let far_{n} = abs(win_{n}[nx] - 0.5)
+  if near_{n} ge far_{n} - {TIE}
+    let pick_{n} = nx
+  end
+end
+if low_{n} lt 0
+  let pick_{n} = 0
+  let flag_{n} = 1
+end
+if high_{n} lt 0
+  let pick_{n} = wn_{n} - 1
+  let flag_{n} = 1
+end
+let code_{n} = wtop_{n} - pick_{n}
+"""
+
+
+def window_lines(name, top, bottom, seek, discard):
+    """Control lines after the decisions at one code are counted (ones_NAME): seek up while the
+    first code decides any ones, then scan down one code at a time, and at the first code of all
+    ones or the end of the range choose the code; discard re-reads the first code once."""
+    n = name
+    first = (f"""
+if state_{n} = 0
+  let state_{n} = 1
+else
+  let keep_{n} = 1
+end""" if discard else f"""
+let keep_{n} = 1""")
+    return f"""
+let value_{n} = code_{n}
+let keep_{n} = 0
+{first}
+if wn_{n} = 0
+  if ones_{n} gt 0
+    if code_{n} lt {top}
+      let keep_{n} = 0
+      let state_{n} = 0
+      let code_{n} = code_{n} + {seek}
+      if code_{n} gt {top}
+        let code_{n} = {top}
       end
     end
+  end
+end
+echo "eval {n} $&value_{n} $&ones_{n} $&keep_{n}"
+if keep_{n} = 1
+  if wn_{n} = 0
+    let wtop_{n} = code_{n}
+  end
+  let win_{n}[wn_{n}] = ones_{n}
+  let wn_{n} = wn_{n} + 1
+  let finish_{n} = 0
+  if ones_{n} ge {HIGH_ONES}
+    let finish_{n} = 1
+  end
+  if code_{n} le {bottom}
+    let finish_{n} = 1
+  end
+  if finish_{n} = 1
+    let state_{n} = 2
+{choose_lines(n, top)}
+  else
+    let code_{n} = code_{n} - 1
   end
 end
 """
 
 
+def predict_lines(name, idle, table, codes, margin):
+    """Control lines: start code_NAME margin codes above the highest code whose threshold in
+    table lies below the held value idle, as start_code does."""
+    n = name
+    top = codes // 2
+    return f"""
+let code_{n} = {-top}
+let m = 0
+while m lt {codes}
+  if {table}[m] lt {idle}
+    let code_{n} = m - {top}
+  end
+  let m = m + 1
+end
+let code_{n} = code_{n} + {margin}
+if code_{n} gt {top}
+  let code_{n} = {top}
+end
+let start_{n} = code_{n}
+let state_{n} = 0
+let wn_{n} = 0
+let wtop_{n} = 0
+let win_{n} = vector({codes})*0
+let flag_{n} = 0
+"""
+
+
+def fine_start(side):
+    """Fine search of one StrongARM from its held value moved by the chosen coarse code."""
+    s = side
+    return f"""
+let ci = code_c + {COARSE_SCAN[0]}
+let idlec_{s} = idle0_{s} + coarse[ci]
+{predict_lines(s, f"idlec_{s}", "transfer", CODES, MARGIN)}
+let nd_{s} = 0
+let sum_{s} = 0
+"""
+
+
 def read_step(side, vhalf):
-    """Control lines at a stop: read the decision made half a period ago, log it, feed it to
-    the search or count it in the ramp."""
+    """Control lines at a stop: read the decision made half a period ago, log it with the words
+    and level it was made at, and feed it to the coarse search, to the side's fine search or to
+    the ramp. A search counts only decisions made at its own code."""
     s = side
     return f"""
 let q_{s} = v(q{s})[length(time)-1] gt {vhalf:.4f}
-echo "read {s} $&step $&applied_{s} $&lev_prev $&dir_prev $&q_{s}"
+echo "read {s} $&step $&applied_{s} $&coarse_prev $&lev_prev $&dir_prev $&q_{s}"
 if dir_prev = 0
-{search_step(s)}
+  if phase = 0
+    if coarse_prev = code_c
+      if nd_c{s} lt {DECISIONS}
+        let nd_c{s} = nd_c{s} + 1
+        let sum_c = sum_c + q_{s}
+      end
+      if nd_ca ge {DECISIONS}
+        if nd_cb ge {DECISIONS}
+          let ones_c = sum_c/{2 * DECISIONS}
+          let nd_ca = 0
+          let nd_cb = 0
+          let sum_c = 0
+{window_lines("c", COARSE_SCAN[0], COARSE_SCAN[-1], COARSE_SEEK, False)}
+          if state_c = 2
+            let phase = 1
+{fine_start("a")}
+{fine_start("b")}
+          end
+        end
+      end
+    end
+  else
+    if state_{s} lt 2
+      if coarse_prev = code_c
+        if applied_{s} = code_{s}
+          let nd_{s} = nd_{s} + 1
+          let sum_{s} = sum_{s} + q_{s}
+          if nd_{s} ge {DECISIONS}
+            let ones_{s} = sum_{s}/{DECISIONS}
+            let nd_{s} = 0
+            let sum_{s} = 0
+{window_lines(s, SCAN[0], SCAN[-1], SEEK, True)}
+          end
+        end
+      end
+    end
+  end
 end
 if dir_prev = 1
   if stage = 1
@@ -276,43 +401,20 @@ end
 """
 
 
-def control(vdd):
+def control(vdd, fine=None, coarse=None):
     vhalf = vdd / 2
-    transfer = "\n".join(f"let transfer[{index}] = {value:.3f}" for index, value in enumerate(table_transfer()))
+    fine = table_transfer() if fine is None else fine
+    coarse = coarse_transfer() if coarse is None else coarse
+    # thresholds for the start codes, and the offset each coarse code adds to the held value
+    tables = "\n".join([f"let transfer = vector({CODES})", f"let coarse = vector({COARSE_CODES})"]
+                       + [f"let transfer[{index}] = {value:.3f}" for index, value in enumerate(fine)]
+                       + [f"let coarse[{index}] = {-value:.3f}" for index, value in enumerate(coarse)])
     amps = UA_PER_MV * 1e-6
     stop_s = FIRST_STOP_NS * 1e-9 + (MAX_PERIODS + 2) * PERIOD
-    start = {}
-    for s in "ab":
-        start[s] = f"""
-let idle0_{s} = 1000*held0_{s}
-let top_{s} = {SCAN[-1]}
-let n = 0
-while n lt {CODES}
-  if transfer[n] lt idle0_{s}
-    let top_{s} = n - {SCAN[0]}
-  end
-  let n = n + 1
-end
-let code_{s} = top_{s} + {MARGIN}
-if code_{s} gt {SCAN[0]}
-  let code_{s} = {SCAN[0]}
-end
-let start_{s} = code_{s}
-let state_{s} = 0
-let nd_{s} = 0
-let sum_{s} = 0
-let wn_{s} = 0
-let wtop_{s} = 0
-let win_{s} = vector({CODES})*0
-let run_{s} = 0
-let trim_{s} = 0
-let flag_{s} = 0
-let applied_{s} = 0
-"""
     return f"""
 .control
-let transfer = vector({CODES})
-{transfer}
+{tables}
+let coarse_thresholds = -coarse
 stop when time = {FIRST_STOP_NS}n
 tran {STEP_CAP} {stop_s * 1e9:.3f}n
 echo progress {FIRST_STOP_NS}
@@ -322,8 +424,28 @@ let held_a = v(xslc.hold_ap)-v(xslc.hold_an)
 let held_b = v(xslc.hold_bp)-v(xslc.hold_bn)
 meas tran held0_a find held_a at=strobe0_a
 meas tran held0_b find held_b at=strobe0_b
-{start["a"]}
-{start["b"]}
+let idle0_a = 1000*held0_a
+let idle0_b = 1000*held0_b
+let idle0_c = (idle0_a + idle0_b)/2
+{predict_lines("c", "idle0_c", "coarse_thresholds", COARSE_CODES, COARSE_MARGIN)}
+let nd_ca = 0
+let nd_cb = 0
+let sum_c = 0
+let phase = 0
+let code_a = 0
+let code_b = 0
+let state_a = 0
+let state_b = 0
+let start_a = 0
+let start_b = 0
+let flag_a = 0
+let flag_b = 0
+let applied_a = 0
+let applied_b = 0
+let coarse_set = 0
+let coarse_prev = 0
+let run_a = 0
+let run_b = 0
 let t0 = strobe0_a + {PERIOD:.6e}
 let step = 0
 let stage = 0
@@ -347,12 +469,14 @@ while step lt {MAX_PERIODS}
   stop when time = $&t_stop
   resume
   if stage = 0
-    if state_a = 2
-      if state_b = 2
-        let stage = 1
-        let lev_mv = {-RAMP_MV}
-        let run_a = 0
-        let run_b = 0
+    if phase = 1
+      if state_a = 2
+        if state_b = 2
+          let stage = 1
+          let lev_mv = {-RAMP_MV}
+          let run_a = 0
+          let run_b = 0
+        end
       end
     end
   else
@@ -403,6 +527,8 @@ while step lt {MAX_PERIODS}
     let dir_set = -1
   end
   alter v_level dc = {amps:.6e}*lev_set
+  let coarse_set = code_c
+{word_alters("c", "coarse_set", 4)}
   let t_stop = t0 + step*{PERIOD:.6e} + {UI:.6e}
   delete all
   stop when time = $&t_stop
@@ -414,6 +540,7 @@ while step lt {MAX_PERIODS}
 {trim_alters("a", "code_a")}
   let lev_prev = lev_set
   let dir_prev = dir_set
+  let coarse_prev = coarse_set
   if stage = 3
     break
   end
@@ -423,28 +550,31 @@ let periods = step
 echo "stage = $&stage"
 echo "periods = $&periods"
 echo "t0 = $&t0"
+echo "start_coarse = $&start_c"
 echo "start_a = $&start_a"
 echo "start_b = $&start_b"
 echo "idle0_a = $&idle0_a"
 echo "idle0_b = $&idle0_b"
+echo "coarse = $&code_c"
 echo "trim_a = $&code_a"
 echo "trim_b = $&code_b"
+echo "flag_coarse = $&flag_c"
 echo "flag_a = $&flag_a"
 echo "flag_b = $&flag_b"
 echo progress done
-wrdata offset.txt v(clk_a) v(clk_b) v(xslc.hold_ap) v(xslc.hold_an) v(xslc.hold_bp) v(xslc.hold_bn) v(qa) v(qb) v(level) {" ".join(f"v({pin})" for pin in TRIM_PINS)}
+wrdata offset.txt {" ".join(f"v({vector})" for vector in WAVE_NODES)}
 rusage everything
 .endc
 """
 
 
-def offset_body(vdd):
+def offset_body(vdd, table=TABLE):
     edge = CLOCK_EDGE_PS * 1e-3
     delay = (CLOCK_DELAY_PS * 1e-3 - edge / 2) % (UI * 1e9)
     width = UI * 1e9 / 2 - edge
     trims = "".join(f"v_{pin} src_{pin} 0 dc 0\n"
                     f"b_{pin} drive_{pin} 0 v=v(vdd_stim)*v(src_{pin})\n"
-                    f"r_{pin} drive_{pin} {pin} {TRIM_OHM:g}\n" for pin in TRIM_PINS)
+                    f"r_{pin} drive_{pin} {pin} {TRIM_OHM:g}\n" for pin in TRIM_PINS + COARSE_PINS)
     return f"""
 * supplies
 vrx vdd_rx 0 {{vdd}}
@@ -469,14 +599,14 @@ b_test rxn rxp i=v(level)
 xcpr rxp vdd_rx 0 coil_clamp
 xcnr rxn vdd_rx 0 coil_clamp
 xbias vbn vcm vdd_rx 0 rx_bias
-xpre rxp rxn ampp ampn vbn vcm 0 0 0 0 0 vdd_rx 0 rx_preamp
+xpre rxp rxn ampp ampn vbn vcm c4 c3 c2 c1 c0 vdd_rx 0 rx_preamp
 xslc ampp ampn int_a pre_a clk_a int_b pre_b clk_b ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 qa qb vbn vdd_rx 0 rx_slicer
 xdiv ck i q vdd_rx 0 rx_div2
 xtim i q int_a pre_a clk_a int_b pre_b clk_b vdd_rx 0 rx_timing
 xla qa qab vdd_rx 0 load_inverter
 xlb qb qbb vdd_rx 0 load_inverter
 
-* trim words from the register block
+* trim and coarse words from the register block
 {trims}
 * retimer input, kit inverter
 .subckt load_inverter a y vdd vss
@@ -485,19 +615,21 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
 .option reltol=1e-3 method=gear
-{control(vdd)}
+{control(vdd, table_transfer(table), coarse_transfer(table))}
 """
 
 
 # Measurements
 
-READ = re.compile(r"^read ([ab]) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
-WINDOW_LINE = re.compile(r"^window ([ab]) (\S+) (\S+)\s*$", re.M)
+READ = re.compile(r"^read ([ab]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+EVAL = re.compile(r"^eval ([cab]) (\S+) (\S+) (\S+)\s*$")
+SEARCHES = {"c": (COARSE_SCAN, "coarse"), "a": (SCAN, "StrongARM a"), "b": (SCAN, "StrongARM b")}
 
 
 def parse_events(text):
-    """Reads (side, step, code, level mV, direction, decision) and window codes (side, code,
-    ones) in the order the run logged them; a garbled line fails."""
+    """Reads ("read", side, step, fine code, coarse code, level mV, direction, decision) and
+    evaluations ("eval", search, code, ones, kept) in the order the run logged them, the
+    coarse search as "c"; a garbled line fails."""
     events = []
     for line in text.splitlines():
         if line.startswith("read "):
@@ -505,16 +637,20 @@ def parse_events(text):
             if not match:
                 raise BenchError(f"garbled read line {line!r}")
             side, *numbers = match.groups()
-            step, code, level, direction, decided = _numbers(line, numbers)
-            if direction not in (-1, 0, 1) or decided not in (0, 1) or not -31 <= code <= 31:
+            step, fine, coarse, level, direction, decided = _numbers(line, numbers)
+            if (direction not in (-1, 0, 1) or decided not in (0, 1) or fine not in SCAN
+                    or coarse not in COARSE_SCAN or not isinstance(step, int)):
                 raise BenchError(f"read line out of range {line!r}")
-            events.append(("read", side, int(step), int(code), level, int(direction), int(decided)))
-        elif line.startswith("window "):
-            match = WINDOW_LINE.match(line)
+            events.append(("read", side, step, fine, coarse, level, direction, decided))
+        elif line.startswith("eval "):
+            match = EVAL.match(line)
             if not match:
-                raise BenchError(f"garbled window line {line!r}")
-            code, ones = _numbers(line, match.groups()[1:])
-            events.append(("window", match.group(1), int(code), ones))
+                raise BenchError(f"garbled eval line {line!r}")
+            name = match.group(1)
+            code, ones, kept = _numbers(line, match.groups()[1:])
+            if code not in SEARCHES[name][0] or not 0 <= ones <= 1 or kept not in (0, 1):
+                raise BenchError(f"eval line out of range {line!r}")
+            events.append(("eval", name, code, ones, kept))
     return events
 
 
@@ -588,34 +724,95 @@ def residual(delta_up, bits_up, delta_down, bits_down):
     return (up + down) / 2, up - down
 
 
-def window_of(events, side):
-    """Codes of the window in the order scanned and their ones fractions, each checked
-    against the side's last reads at that code."""
-    reads, codes, ones = [], [], []
+def _counted(reads, side, decisions):
+    own = [read for read in reads if read[1] == side][:decisions]
+    if len(own) < decisions:
+        return None
+    return [read[7] for read in own]
+
+
+def search_windows(events, decisions=DECISIONS):
+    """Codes kept by the coarse search and by each fine search, in the order scanned, with their
+    ones fractions, and the coarse code chosen.
+
+    Each evaluation is checked against the idle decisions that it counted: the first of each
+    StrongARM made at its code since the search's last evaluation, both StrongARMs at fine code 0
+    for the coarse search, one StrongARM at the chosen coarse code after the coarse search for
+    a fine search.
+    """
+    windows = {name: ([], []) for name in SEARCHES}
+    since = {name: [] for name in SEARCHES}
+    coarse = None
     for event in events:
-        if event[1] != side:
-            continue
         if event[0] == "read":
-            if event[5] == 0:
-                reads.append(event)
+            if event[6] == 0:
+                for name in SEARCHES:
+                    since[name].append(event)
             continue
-        _, _, code, fraction = event
-        last = reads[-DECISIONS:]
-        if len(last) < DECISIONS or any(read[3] != code for read in last):
-            raise BenchError(f"StrongARM {side}: window code {code} without {DECISIONS} reads at it")
-        if abs(np.mean([read[6] for read in last]) - fraction) > 1e-9:
-            raise BenchError(f"StrongARM {side}: window code {code} reads {fraction} ones, its decisions "
-                             f"{[read[6] for read in last]}")
-        codes.append(code)
-        ones.append(fraction)
-    if not codes:
-        raise BenchError(f"StrongARM {side}: the search read no window")
-    if any(later != earlier - 1 for earlier, later in zip(codes, codes[1:])):
-        raise BenchError(f"StrongARM {side}: window codes {codes} do not fall one at a time")
-    return codes, ones
+        _, name, code, ones, kept = event
+        label = SEARCHES[name][1]
+        if name == "c":
+            if coarse is not None:
+                raise BenchError(f"coarse code {code} evaluated after the coarse search ended")
+            reads = [read for read in since["c"] if read[3] == 0 and read[4] == code]
+            counted = [_counted(reads, side, decisions) for side in "ab"]
+            total = 2 * decisions
+        else:
+            if coarse is None:
+                raise BenchError(f"{label}: fine code {code} evaluated before the coarse search ended")
+            reads = [read for read in since[name] if read[3] == code and read[4] == coarse]
+            counted = [_counted(reads, name, decisions)]
+            total = decisions
+        if any(item is None for item in counted):
+            raise BenchError(f"{label}: code {code} evaluated without {decisions} decisions of each StrongARM at it")
+        decided = [bit for item in counted for bit in item]
+        if abs(sum(decided) / total - ones) > 1e-9:
+            raise BenchError(f"{label}: code {code} reads {ones} ones, its decisions {decided}")
+        since[name] = []
+        if kept:
+            windows[name][0].append(code)
+            windows[name][1].append(ones)
+        if name == "c" and windows["c"][0] and (ones >= HIGH_ONES or code == COARSE_SCAN[-1]) and kept:
+            coarse = _chosen(*windows["c"], COARSE_SCAN, label)[0]
+            for other in "ab":
+                since[other] = []
+    for name, (codes, _) in windows.items():
+        if not codes:
+            raise BenchError(f"{SEARCHES[name][1]}: the search kept no code")
+        if any(later != earlier - 1 for earlier, later in zip(codes, codes[1:])):
+            raise BenchError(f"{SEARCHES[name][1]}: window codes {codes} do not fall one at a time")
+    return windows, coarse
 
 
-def analyse_side(side, events, wave, vdd, t0, periods):
+def _chosen(codes, ones, order, label):
+    pick, flagged, misses = window_search(ones, order.index(codes[0]), total=len(order))
+    if misses:
+        raise BenchError(f"{label}: window {codes[0]} to {codes[-1]} reads {ones}, missing the step at its "
+                         f"{' and '.join(misses)} end")
+    return order[pick], flagged
+
+
+def window_of(events, side):
+    """Codes of one fine search's window in the order scanned and their ones fractions."""
+    return search_windows(events)[0][side]
+
+
+def coarse_of(bits):
+    """Signed coarse code from sign and four magnitude bits."""
+    bits = [int(bit) for bit in bits]
+    if len(bits) != 5 or any(bit not in (0, 1) for bit in bits):
+        raise BenchError(f"coarse word {bits} is not five bits")
+    magnitude = int("".join(str(bit) for bit in bits[1:]), 2)
+    return -magnitude if bits[0] else magnitude
+
+
+def coarse_bits(code):
+    if not COARSE_SCAN[-1] <= code <= COARSE_SCAN[0]:
+        raise BenchError(f"coarse code {code} outside -15..15")
+    return [1 if code < 0 else 0] + [(abs(code) >> bit) & 1 for bit in range(3, -1, -1)]
+
+
+def analyse_side(side, events, wave, vdd, t0, periods, windows, coarse):
     half = vdd / 2
     lag = 0.0 if side == "a" else UI
     strobes = edges(wave["time"], wave[f"clk_{side}"], half, rising=True)
@@ -623,12 +820,13 @@ def analyse_side(side, events, wave, vdd, t0, periods):
     check_grid(strobes, grid[grid > t0 - PERIOD / 2] if side == "b" else grid)
     held_wave = wave[f"{side}_p"] - wave[f"{side}_n"]
     pins = [wave[f"t{side}{bit}"] for bit in range(5, -1, -1)]
+    coarse_pins = [wave[pin] for pin in COARSE_PINS]
 
     rows = []
     for event in events:
         if event[0] != "read" or event[1] != side:
             continue
-        _, _, step, code, level, direction, decided = event
+        _, _, step, fine, coarse_code, level, direction, decided = event
         # A decides at its strobe and is read half a period later; B's read is its strobe's next
         strobe = t0 + step * PERIOD if side == "a" else t0 + (step - 1) * PERIOD + UI
         read = strobe + UI
@@ -636,35 +834,54 @@ def analyse_side(side, events, wave, vdd, t0, periods):
             raise BenchError(f"StrongARM {side}: logged decision {decided} at {read * 1e9:.3f} ns differs "
                              "from the waveform")
         word = [int(np.interp(strobe, wave["time"], pin) > half) for pin in pins]
-        if word != trim_bits(code):
+        if word != trim_bits(fine):
             raise BenchError(f"StrongARM {side}: trim pins hold {code_of(word)} at {strobe * 1e9:.3f} ns, "
-                             f"the search set {code}")
-        rows.append((direction, level, float(np.interp(strobe, wave["time"], held_wave)) * 1e3, decided))
+                             f"the search set {fine}")
+        word = [int(np.interp(strobe, wave["time"], pin) > half) for pin in coarse_pins]
+        if word != coarse_bits(coarse_code):
+            raise BenchError(f"StrongARM {side}: coarse pins hold {coarse_of(word)} at {strobe * 1e9:.3f} ns, "
+                             f"the log gives {coarse_code}")
+        held = float(np.interp(strobe, wave["time"], held_wave)) * 1e3
+        rows.append((direction, level, held, decided, coarse_code == coarse))
     if not rows:
         raise BenchError(f"StrongARM {side}: no decisions read")
     rows = np.array(rows, dtype=float)
-    search = rows[rows[:, 0] == 0]
+    search = rows[(rows[:, 0] == 0) & (rows[:, 4] == 1)]
     if search.size == 0:
-        raise BenchError(f"StrongARM {side}: no idle decisions")
+        raise BenchError(f"StrongARM {side}: no idle decisions at the chosen coarse code")
     idle_mv = float(np.median(search[:, 2]))
 
-    codes, ones = window_of(events, side)
-    pick, flagged, misses = window_search(ones, SCAN.index(codes[0]))
-    if misses:
-        raise BenchError(f"StrongARM {side}: window {codes[0]} to {codes[-1]} reads {ones}, missing the "
-                         f"step at its {' and '.join(misses)} end")
+    codes, ones = windows[side]
+    trim, flagged = _chosen(codes, ones, SCAN, f"StrongARM {side}")
 
-    up, down = rows[rows[:, 0] == 1], rows[rows[:, 0] == -1]
-    if len(up) < 2 or len(down) < 2:
-        raise BenchError(f"StrongARM {side}: ramp of {len(up)} rising and {len(down)} falling levels")
+    ramp = rows[rows[:, 4] == 1]
+    up, down = ramp[ramp[:, 0] == 1], ramp[ramp[:, 0] == -1]
+    if len(up) < 2 or len(down) < 2 or len(up) + len(down) != np.count_nonzero(rows[:, 0] != 0):
+        raise BenchError(f"StrongARM {side}: ramp of {len(up)} rising and {len(down)} falling levels "
+                         "at the chosen coarse code")
     if (np.diff(up[:, 1]) <= 0).any() or (np.diff(down[:, 1]) >= 0).any():
         raise BenchError(f"StrongARM {side}: logged ramp levels are not monotonic")
     delta_up, delta_down = up[:, 2] - idle_mv, down[:, 2] - idle_mv
     threshold, hysteresis = residual(delta_up, up[:, 3], delta_down, down[:, 3])
     delta = np.concatenate([delta_up, delta_down])
-    return {"idle_mv": idle_mv, "trim": SCAN[pick], "flagged": flagged, "window": codes, "ones": ones,
+    return {"idle_mv": idle_mv, "trim": trim, "flagged": flagged, "window": codes, "ones": ones,
             "threshold_mv": threshold, "hysteresis_mv": hysteresis,
             "span_mv": float(np.min(np.abs([delta.min(), delta.max()])))}
+
+
+def offset_before(held_mv, idle_mv, threshold_mv, trim, transfer):
+    """Offset at the StrongARM input before cancellation (mV): the held value at coarse and fine
+    code 0 less the StrongARM's threshold there, which is its threshold at the chosen codes (the
+    held value at those codes plus the residual) moved back by the chosen fine code's step in
+    the committed transfer. The coarse code moves the held value, not the threshold."""
+    transfer = _transfer(transfer, CODES)
+    if threshold_mv is None:
+        return None
+    values = (held_mv, idle_mv, threshold_mv)
+    if not np.isfinite(values).all():
+        raise BenchError("an idle held value or a threshold is not a number")
+    zero = CODES // 2
+    return float(held_mv - idle_mv - threshold_mv + transfer[zero + trim] - transfer[zero])
 
 
 def worst_residual(*sides):
@@ -683,10 +900,12 @@ def mismatch_header(seed):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Trim search and residual offset of one mismatch sample.")
+    parser = argparse.ArgumentParser(description="Coarse and fine offset searches and the residual offset of one "
+                                                 "mismatch sample.")
     parser.add_argument("--seed", type=int, default=None, help="hand run: mismatch sample at tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--schematic", action="store_true", help="schematics in place of extracted layouts (hand runs)")
+    parser.add_argument("--table", default=None, help="model table for the start codes (default: the committed tt table)")
     args = parser.parse_args(argv)
     try:
         if os.environ.get("SIGNOFF_HEADER"):
@@ -697,55 +916,86 @@ def main(argv):
             context = Context("tt", folder=args.folder or ROOT / "build" / "offset" / f"seed{args.seed}",
                               bench="offset", schematic=args.schematic)
             context.header = mismatch_header(args.seed)
+        table = pathlib.Path(args.table) if args.table else TABLE
+        fine, coarse_table = table_transfer(table), coarse_transfer(table)
         limit_ns = FIRST_STOP_NS + (MAX_PERIODS + 2) * PERIOD * 1e9
-        statistics = run_timed(context.deck(f"offset at {context.corner}", offset_body(context.vdd)),
+        statistics = run_timed(context.deck(f"offset at {context.corner}", offset_body(context.vdd, table)),
                                context.folder, "offset", f"offset at {context.corner}", limit_ns)
         log_text = (context.folder / "offset.log").read_text()
         found = waves.read_log(context.folder / "offset.log",
-                               ["stage", "periods", "t0", "start_a", "start_b", "idle0_a", "idle0_b",
-                                "trim_a", "trim_b", "flag_a", "flag_b"])
+                               ["stage", "periods", "t0", "start_coarse", "start_a", "start_b", "idle0_a", "idle0_b",
+                                "coarse", "trim_a", "trim_b", "flag_coarse", "flag_a", "flag_b"])
         if int(found["stage"]) != 3:
-            raise BenchError(f"the search and ramp did not end within {MAX_PERIODS} periods")
+            raise BenchError(f"the searches and ramp did not end within {MAX_PERIODS} periods")
         events = parse_events(log_text)
+        windows, coarse = search_windows(events)
+        coarse_code, coarse_flagged = _chosen(*windows["c"], COARSE_SCAN, "coarse")
+        if coarse_code != int(found["coarse"]) or coarse_flagged != bool(found["flag_coarse"]):
+            raise BenchError(f"the deck chose coarse code {found['coarse']:.0f}, the decisions give {coarse_code}")
+        predicted = start_code((found["idle0_a"] + found["idle0_b"]) / 2, coarse_table, COARSE_MARGIN)
+        if predicted != int(found["start_coarse"]):
+            raise BenchError(f"the deck started the coarse search at {found['start_coarse']:.0f}, the transfer "
+                             f"gives {predicted}")
         wave = waves.read_wrdata(context.folder / "offset.txt", VECTORS)
         periods = int(found["periods"])
         strobes = np.concatenate([edges(wave["time"], wave[f"clk_{side}"], context.vdd / 2) for side in "ab"])
         level = wave["level"]
         changes = np.nonzero(np.abs(np.diff(level)) > 0.1 * RAMP_STEP_MV * UA_PER_MV * 1e-6)[0]
         check_levels(wave["time"][changes + 1], strobes)
-        sides = {side: analyse_side(side, events, wave, context.vdd, found["t0"], periods) for side in "ab"}
+        for pin in COARSE_PINS:
+            check_levels(edges(wave["time"], wave[pin], context.vdd / 2, rising=True), strobes)
+            check_levels(edges(wave["time"], wave[pin], context.vdd / 2, rising=False), strobes)
+        sides = {side: analyse_side(side, events, wave, context.vdd, found["t0"], periods, windows, coarse)
+                 for side in "ab"}
+        shift = -coarse_table[COARSE_SCAN[::-1].index(coarse)]
         for side, result in sides.items():
-            if start_code(found[f"idle0_{side}"]) != int(found[f"start_{side}"]):
+            predicted = start_code(found[f"idle0_{side}"] + shift, fine, MARGIN)
+            if predicted != int(found[f"start_{side}"]):
                 raise BenchError(f"StrongARM {side}: the deck started at code {found[f'start_{side}']:.0f}, the "
-                                 f"transfer gives {start_code(found[f'idle0_{side}'])}")
+                                 f"transfer gives {predicted}")
             if result["trim"] != int(found[f"trim_{side}"]) or result["flagged"] != bool(found[f"flag_{side}"]):
                 raise BenchError(f"StrongARM {side}: the deck chose trim {found[f'trim_{side}']:.0f}, "
                                  f"the decisions give {result['trim']}")
+            result["held_mv"] = found[f"idle0_{side}"]
+            result["offset_mv"] = offset_before(result["held_mv"], result["idle_mv"], result["threshold_mv"],
+                                                result["trim"], fine)
             if result["flagged"]:
-                say(f"StrongARM {side}: trim search reached the end of the range")
+                say(f"StrongARM {side}: fine search reached the end of the range")
             if result["threshold_mv"] is None:
                 say(f"StrongARM {side}: no flip within the ramp of +-{result['span_mv']:.1f} mV, "
                     f"so the residual is at least that")
+        if coarse_flagged:
+            say("coarse search reached the end of the range")
     except (BenchError, spice.SpiceError, waves.WaveError, measure.MeasureError, ValueError) as error:
         say(f"offset bench failed: {error}")
         return 1
+    say(f"coarse: codes {windows['c'][0][0]} to {windows['c'][0][-1]} read {windows['c'][1]}, code {coarse}")
     for side in "ab":
         result = sides[side]
-        say(f"StrongARM {side}: idle held {result['idle_mv']:.2f} mV, codes {result['window'][0]} to "
-            f"{result['window'][-1]} read {result['ones']}, trim {result['trim']}, threshold "
+        say(f"StrongARM {side}: held {result['held_mv']:.2f} mV at codes 0, {result['idle_mv']:.2f} mV at coarse "
+            f"{coarse}, codes {result['window'][0]} to {result['window'][-1]} read {result['ones']}, trim "
+            f"{result['trim']}, threshold "
             f"{result['threshold_mv'] if result['threshold_mv'] is not None else float('nan'):.2f} mV, "
             f"hysteresis {result['hysteresis_mv'] if result['hysteresis_mv'] is not None else float('nan'):.2f} mV")
     figures = {
         "residual_mv": worst_residual(sides["a"], sides["b"]),
+        "coarse": coarse,
         "trim_a": sides["a"]["trim"],
         "trim_b": sides["b"]["trim"],
+        "held_a_mv": sides["a"]["held_mv"],
+        "held_b_mv": sides["b"]["held_mv"],
         "idle_a_mv": sides["a"]["idle_mv"],
         "idle_b_mv": sides["b"]["idle_mv"],
-        "flagged": int(sides["a"]["flagged"]) + int(sides["b"]["flagged"]),
+        "flagged": int(coarse_flagged) + int(sides["a"]["flagged"]) + int(sides["b"]["flagged"]),
+        "flag_coarse": int(coarse_flagged),
+        "flag_a": int(sides["a"]["flagged"]),
+        "flag_b": int(sides["b"]["flagged"]),
         "periods": periods,
         "cpu_s": statistics["cpu_s"],
     }
     for side in "ab":
+        if sides[side]["offset_mv"] is not None:
+            figures[f"offset_{side}_mv"] = sides[side]["offset_mv"]
         for key in ("threshold_mv", "hysteresis_mv"):
             if sides[side][key] is not None:
                 figures[f"{key.split('_')[0]}_{side}_mv"] = sides[side][key]

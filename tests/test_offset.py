@@ -17,16 +17,41 @@ spec.loader.exec_module(offset)
 
 
 def test_trim_search_midway_between_clean_codes():
-    ones = [0, 0, 0, 0.05, 0.4, 0.6, 0.95, 1, 1]
-    assert offset.trim_search(ones) == (4, False)
-    assert offset.trim_search([0, 0, 1, 1]) == (1, False)
-    assert offset.trim_search([0, 0, 0, 1]) == (2, False)
+    assert offset.trim_search([0, 0, 0, 0.05, 0.5, 0.95, 1]) == (4, False)
+    assert offset.trim_search([0, 0.5, 1, 1]) == (1, False)
+    assert offset.trim_search([0, 0, 0, 0.5, 1]) == (3, False)
+
+
+def test_trim_search_between_two_codes_takes_the_ones_nearer_half():
+    # last low at 0, first high at 3: midway lies between codes 1 and 2
+    assert offset.trim_search([0, 0.25, 0.5, 1]) == (2, False)
+    assert offset.trim_search([0, 0.5, 0.75, 1]) == (1, False)
+    # the same when the nearer code is not monotonic with its neighbour
+    assert offset.trim_search([0, 0.75, 0.5, 1]) == (2, False)
+    assert offset.trim_search([0, 0.5, 0.25, 1]) == (1, False)
+
+
+def test_trim_search_tie_takes_the_lower_code():
+    # equally far from half: the later code in the search order, which is the lower code
+    assert offset.trim_search([0, 0, 1, 1]) == (2, False)
+    assert offset.trim_search([0, 0, 0, 1]) == (3, False)
+    assert offset.trim_search([0, 0.25, 0.75, 1]) == (2, False)
+    assert offset.trim_search([0, 0, 0, 0.05, 0.4, 0.6, 0.95, 1, 1]) == (5, False)
+    assert offset.SCAN[offset.trim_search([0, 1])[0]] == 30
+    assert offset.COARSE_SCAN[offset.window_search([0, 1], 0, total=offset.COARSE_CODES)[0]] == 14
+
+
+def test_midway_refuses_codes_outside_the_window():
+    assert offset.midway([0, 0.5, 1], 0, 2) == 1
+    with pytest.raises(offset.BenchError):
+        offset.midway([0, 1], 0, 2)
+    with pytest.raises(offset.BenchError):
+        offset.midway([0, 1], -1, 1)
 
 
 def test_trim_search_uses_last_low_and_first_high():
     # a low code after the first high one moves the last low code, not the first high
-    ones = [0, 0, 1, 0, 1, 1, 1]
-    assert offset.trim_search(ones) == (2, False)
+    assert offset.trim_search([0, 0, 1, 0, 1, 1, 1]) == (3, False)
     assert offset.trim_search([0, 1, 0, 0, 1, 1]) == (2, False)
 
 
@@ -220,34 +245,73 @@ def test_code_of_inverts_trim_bits():
         offset.code_of([0, 1, 0])
 
 
-def test_events_and_window_known_answer():
+def test_events_and_windows_known_answer():
     events = offset.parse_events((CASES / "offset_events.txt").read_text())
-    assert events[0] == ("read", "b", 1, 5, 0.0, 0, 0)
-    assert events[-1] == ("read", "a", 7, 8, -9.0, 1, 1)
-    assert offset.window_of(events, "b") == ([5, 4], [0.0, 1.0])
-    assert offset.window_of(events, "a") == ([9], [0.0])
-    # b's window opens on no ones and closes on all ones: pick the upper code, as the whole scan
-    codes, ones = offset.window_of(events, "b")
-    whole = [0.0] * offset.SCAN.index(4) + [1.0] * (offset.CODES - offset.SCAN.index(4))
-    assert offset.window_search(ones, offset.SCAN.index(codes[0]))[:2] == offset.trim_search(whole)
-    assert offset.SCAN[offset.trim_search(whole)[0]] == 5
+    assert events[0] == ("read", "b", 1, 0, 2, 0.0, 0, 0)
+    assert events[4] == ("eval", "c", 2, 0.0, 1)
+    assert events[-1] == ("read", "b", 19, -3, 1, -9.0, 1, 0)
+    windows, coarse = offset.search_windows(events)
+    # coarse on both StrongARMs together, stale decisions at the previous code left out
+    assert windows["c"] == ([2, 1, 0], [0.0, 0.75, 1.0]) and coarse == 1
+    assert windows["a"] == ([3, 2, 1], [0.0, 0.5, 1.0])
+    assert windows["b"] == ([-2, -3], [0.0, 1.0])
+    assert offset.window_of(events, "b") == ([-2, -3], [0.0, 1.0])
+    assert offset._chosen(*windows["a"], offset.SCAN, "a") == (2, False)
+    # b's clean step: the lower of the two codes, as the whole scan picks
+    assert offset._chosen(*windows["b"], offset.SCAN, "b") == (-3, False)
+    whole = [0.0] * (offset.SCAN.index(-2) + 1) + [1.0] * (offset.CODES - offset.SCAN.index(-2) - 1)
+    assert offset.SCAN[offset.trim_search(whole)[0]] == -3
+
+
+def _replace(events, old, new):
+    assert old in events
+    return [new if event == old else event for event in events]
 
 
 def test_garbled_events_fail():
     with pytest.raises(offset.BenchError):
         offset.parse_events((CASES / "offset_events_garbled.txt").read_text())
+    with pytest.raises(offset.BenchError):
+        offset.parse_events("eval d 1 0 1\n")
+    with pytest.raises(offset.BenchError):
+        offset.parse_events("eval c 16 0 1\n")
+    with pytest.raises(offset.BenchError):
+        offset.parse_events("read a 1 0 0 0 0 2\n")
     events = offset.parse_events((CASES / "offset_events.txt").read_text())
-    # a window code whose reads disagree with its ones
-    wrong = [event if event[0] != "window" or event[1] != "b" else ("window", "b", event[2], 0.5)
-             for event in events]
+    # an evaluation whose ones disagree with its decisions, coarse and fine
     with pytest.raises(offset.BenchError):
-        offset.window_of(wrong, "b")
+        offset.search_windows(_replace(events, ("eval", "c", 1, 0.75, 1), ("eval", "c", 1, 0.5, 1)))
+    with pytest.raises(offset.BenchError):
+        offset.search_windows(_replace(events, ("eval", "b", -3, 1.0, 1), ("eval", "b", -3, 0.5, 1)))
+    # a stale decision at the previous coarse code counted as one at the new code
+    with pytest.raises(offset.BenchError):
+        offset.search_windows(_replace(events, ("read", "a", 5, 0, 1, 0.0, 0, 1), ("read", "a", 5, 0, 2, 0.0, 0, 1)))
+    # a fine decision at the coarse code before the chosen one
+    with pytest.raises(offset.BenchError):
+        offset.search_windows(_replace(events, ("read", "b", 14, -3, 1, 0.0, 0, 1), ("read", "b", 14, -3, 0, 0.0, 0, 1)))
     # a window that skips a code
-    skipped = [event if event != ("window", "b", 4, 1.0) else ("window", "b", 3, 1.0) for event in events]
     with pytest.raises(offset.BenchError):
-        offset.window_of(skipped, "b")
+        offset.search_windows(_replace(events, ("eval", "a", 1, 1.0, 1), ("eval", "a", 0, 1.0, 1)))
+    # a fine evaluation before the coarse search ends
+    early = list(events)
+    early.insert(3, ("eval", "a", 0, 0.0, 0))
     with pytest.raises(offset.BenchError):
-        offset.window_of([], "a")
+        offset.search_windows(early)
+    # no coarse search at all
+    with pytest.raises(offset.BenchError):
+        offset.search_windows([event for event in events if event[:2] != ("eval", "c")])
+    with pytest.raises(offset.BenchError):
+        offset.search_windows([])
+
+
+def test_window_that_misses_its_step_fails():
+    with pytest.raises(offset.BenchError):
+        offset._chosen([3, 2], [0.5, 1.0], offset.SCAN, "a")
+    with pytest.raises(offset.BenchError):
+        offset._chosen([3, 2], [0.0, 0.5], offset.COARSE_SCAN, "coarse")
+    # on the end of the range a window flags as the whole scan does
+    assert offset._chosen([-14, -15], [0.0, 0.0], offset.COARSE_SCAN, "coarse") == (-15, True)
+    assert offset._chosen([15, 14], [0.5, 1.0], offset.COARSE_SCAN, "coarse") == (15, True)
 
 
 def test_check_grid_and_levels():
@@ -264,11 +328,88 @@ def test_check_grid_and_levels():
         offset.check_levels(grid[:-1] + 300e-12, strobes)
 
 
-def test_deck_stops_reads_and_sets_both_trim_words():
-    text = offset.offset_body(1.2)
+def linear_table(path, trim_step=2.0, coarse_step=8.0):
+    path.write_text(json.dumps({"trim_mv": [-trim_step * code for code in range(-31, 32)],
+                                "coarse_mv": [-coarse_step * code for code in range(-15, 16)]}))
+    return path
+
+
+def test_deck_stops_reads_and_sets_every_word(tmp_path):
+    text = offset.offset_body(1.2, linear_table(tmp_path / "model.json"))
     assert text.count("stop when time") >= 4 and text.count("resume") >= 3
     for side in "ab":
         assert f'echo "read {side} ' in text and f"alter v_t{side}5 dc" in text and f"alter v_t{side}0 dc" in text
-    assert "let transfer[62] =" in text and "break" in text
+    assert "alter v_c4 dc" in text and "alter v_c0 dc" in text and "alter v_c5" not in text
+    assert 'echo "eval c ' in text and 'echo "eval a ' in text and 'echo "eval b ' in text
+    assert "let transfer[62] = 62.000" in text and "let coarse[0] = 120.000" in text and "break" in text
+    assert " c4 c3 c2 c1 c0 vdd_rx 0 rx_preamp" in text
     # the ramp reaches past the specification's 8 mV, so an offset beyond it cannot pass
     assert offset.RAMP_MV > 8.0 and offset.RAMP_STEP_MV <= 1.5
+
+
+def _word(lines, variable, code):
+    """Pin levels that the deck's alter lines give for one code."""
+    import math
+    names = {variable: code}
+    pins = {}
+    for line in lines.splitlines():
+        words = line.split()
+        if words[0] == "let":
+            expression = " ".join(words[3:]).replace(" lt ", " < ")
+            names[words[1]] = int(eval(expression, {"abs": abs}, names))
+        else:
+            expression = " ".join(words[4:])
+            pins[words[1]] = int(eval(expression, {"floor": math.floor}, names))
+    return pins
+
+
+def test_word_alters_give_sign_and_magnitude():
+    coarse = offset.word_alters("c", "code", 4)
+    for code in range(-15, 16):
+        pins = _word(coarse, "code", code)
+        assert [pins[f"v_c{bit}"] for bit in range(4, -1, -1)] == offset.coarse_bits(code)
+        assert offset.coarse_of(offset.coarse_bits(code)) == code
+    fine = offset.trim_alters("a", "code")
+    for code in (-31, -16, -1, 0, 5, 31):
+        pins = _word(fine, "code", code)
+        assert [pins[f"v_ta{bit}"] for bit in range(5, -1, -1)] == offset.trim_bits(code)
+    assert offset.coarse_bits(-5) == [1, 0, 1, 0, 1]
+    with pytest.raises(offset.BenchError):
+        offset.coarse_bits(16)
+    with pytest.raises(offset.BenchError):
+        offset.coarse_of([0, 1, 0])
+
+
+def test_coarse_transfer_reads_its_own_key(tmp_path):
+    table = linear_table(tmp_path / "model.json")
+    coarse = offset.coarse_transfer(table)
+    assert len(coarse) == offset.COARSE_CODES and coarse[0] == -120.0 and coarse[15] == 0.0 and coarse[30] == 120.0
+    # start above the predicted step: 20 mV of held value lies above code 2's threshold of 16 mV
+    assert offset.start_code(20.0, coarse, offset.COARSE_MARGIN) == 2 + offset.COARSE_MARGIN
+    assert offset.start_code(-500.0, coarse, 1) == -14
+    no_coarse = tmp_path / "old.json"
+    no_coarse.write_text(json.dumps({"trim_mv": [-2.0 * code for code in range(-31, 32)]}))
+    with pytest.raises(offset.BenchError):
+        offset.coarse_transfer(no_coarse)
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps({"coarse_mv": [-8.0 * code for code in range(-7, 8)]}))
+    with pytest.raises(offset.BenchError):
+        offset.coarse_transfer(short)
+    rising = tmp_path / "rising.json"
+    rising.write_text(json.dumps({"coarse_mv": [8.0 * code for code in range(-15, 16)]}))
+    with pytest.raises(offset.BenchError):
+        offset.coarse_transfer(rising)
+
+
+def test_offset_before_cancellation_known_answer():
+    transfer = tuple(2.0 * code for code in range(-31, 32))
+    # held 20 mV at codes 0; the coarse code brings it to 6 mV; fine code 3 raised the threshold
+    # 6 mV and the ramp finds it 1 mV above the held value: the StrongARM's own threshold is +1 mV
+    assert offset.offset_before(20.0, 6.0, 1.0, 3, transfer) == pytest.approx(19.0)
+    # the other signs
+    assert offset.offset_before(-20.0, -6.0, -1.0, -3, transfer) == pytest.approx(-19.0)
+    assert offset.offset_before(20.0, 6.0, None, 3, transfer) is None
+    with pytest.raises(offset.BenchError):
+        offset.offset_before(float("nan"), 6.0, 1.0, 3, transfer)
+    with pytest.raises(offset.BenchError):
+        offset.offset_before(20.0, 6.0, 1.0, 3, transfer[:-1])
