@@ -2,7 +2,6 @@
 """Sikir offset bench: trim search on idle decisions and the residual offset at the StrongARM input."""
 
 import argparse
-import json
 import os
 import pathlib
 import re
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sikir import measure, spice, waves  # noqa: E402
+from sikir import measure, model, spice, waves  # noqa: E402
 from sikir.bench import UI, BenchError, Context, edges, say, trim_bits  # noqa: E402
 from sikir.transmit import run_timed  # noqa: E402
 
@@ -61,8 +60,8 @@ TABLE = ROOT / "tables" / "model_tt.json"
 def table_transfer(path=TABLE, key="trim_mv", codes=CODES):
     """Thresholds of every code of one table key, from the most negative code up."""
     try:
-        values = -np.asarray(json.loads(pathlib.Path(path).read_text())[key], dtype=float)
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        values = -np.asarray(model.load_table(path)[key], dtype=float)
+    except (model.ModelError, KeyError, TypeError, ValueError) as error:
         raise BenchError(f"no {key} transfer in {path}: {error}") from error
     if values.shape != (codes,) or not np.isfinite(values).all() or (np.diff(values) <= 0).any():
         raise BenchError(f"the {key} transfer in {path} must hold {codes} rising thresholds, "

@@ -150,8 +150,10 @@ def test_predicted_index_refuses_garbled_transfer():
 
 
 def test_table_transfer_reads_the_model_table_with_the_other_sign(tmp_path):
+    whole = json.loads((ROOT / "tables" / "model_tt.json").read_text())
+    whole["trim_mv"] = [float(31 - code) for code in range(63)]
     table = tmp_path / "model.json"
-    table.write_text(json.dumps({"trim_mv": [float(31 - code) for code in range(63)]}))
+    table.write_text(json.dumps(whole))
     transfer = offset.table_transfer(table)
     assert transfer[0] == -31.0 and transfer[31] == 0.0 and transfer[62] == 31.0
 
@@ -328,9 +330,13 @@ def test_check_grid_and_levels():
         offset.check_levels(grid[:-1] + 300e-12, strobes)
 
 
-def linear_table(path, trim_step=2.0, coarse_step=8.0):
-    path.write_text(json.dumps({"trim_mv": [-trim_step * code for code in range(-31, 32)],
-                                "coarse_mv": [-coarse_step * code for code in range(-15, 16)]}))
+def linear_table(path, trim_step=2.0, coarse_step=8.0, **changes):
+    """The committed tt table with linear trim and coarse transfers."""
+    whole = json.loads((ROOT / "tables" / "model_tt.json").read_text())
+    whole["trim_mv"] = [-trim_step * code for code in range(-31, 32)]
+    whole["coarse_mv"] = [-coarse_step * code for code in range(-15, 16)]
+    whole.update(changes)
+    path.write_text(json.dumps(whole))
     return path
 
 
@@ -387,16 +393,16 @@ def test_coarse_transfer_reads_its_own_key(tmp_path):
     # start above the predicted step: 20 mV of held value lies above code 2's threshold of 16 mV
     assert offset.start_code(20.0, coarse, offset.COARSE_MARGIN) == 2 + offset.COARSE_MARGIN
     assert offset.start_code(-500.0, coarse, 1) == -14
-    no_coarse = tmp_path / "old.json"
-    no_coarse.write_text(json.dumps({"trim_mv": [-2.0 * code for code in range(-31, 32)]}))
+    no_coarse = linear_table(tmp_path / "old.json")
+    whole = json.loads(no_coarse.read_text())
+    del whole["coarse_mv"]
+    no_coarse.write_text(json.dumps(whole))
     with pytest.raises(offset.BenchError):
         offset.coarse_transfer(no_coarse)
-    short = tmp_path / "short.json"
-    short.write_text(json.dumps({"coarse_mv": [-8.0 * code for code in range(-7, 8)]}))
+    short = linear_table(tmp_path / "short.json", coarse_mv=[-8.0 * code for code in range(-7, 8)])
     with pytest.raises(offset.BenchError):
         offset.coarse_transfer(short)
-    rising = tmp_path / "rising.json"
-    rising.write_text(json.dumps({"coarse_mv": [8.0 * code for code in range(-15, 16)]}))
+    rising = linear_table(tmp_path / "rising.json", coarse_mv=[8.0 * code for code in range(-15, 16)])
     with pytest.raises(offset.BenchError):
         offset.coarse_transfer(rising)
 
