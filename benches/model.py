@@ -46,10 +46,10 @@ CLOCK_PERIODS = 5
 PATH_TAIL_PS = {"ff": 3800.0, "tt": 5000.0, "ss": 7000.0}
 OTHER_LANES = 16
 
-# StrongARM trim run: slicers whose integrators hold a level from the preamplifier's output
-# impedance. Each side's first aperture forces its previous decision, its second holds the
-# trial level; the phases run as in the lane (clk high 0.5 UI in 2 UI): with 590 ps of reset
-# the StrongARM's thresholds at ss still followed the last decision by 25 mV.
+# StrongARM trim run: slicers behind their own preamplifiers, each driven from a level through
+# the front run's generator resistance. Each side's first aperture forces its previous decision,
+# its second holds the trial level; the phases run as in the lane (clk high 0.5 UI in 2 UI):
+# with 590 ps of reset the StrongARM's thresholds at ss still followed the last decision by 25 mV.
 # (code, previous decision) of StrongARM A and B in each slicer. B's trial level steps while A
 # decides (at 2.95 UI in place of 2.8, A's thresholds did not move), and the two sides take
 # codes of nearby thresholds; each side has its own code 0, and each carry from 15 to 16 is
@@ -77,9 +77,24 @@ TRIM_STOP_PS = TRIM_START_PS + 4 * UI_PS + 100.0
 # values by under 0.04 mV and thresholds by under the search's resolution, at 0.5 to 0.6 times
 # the CPU
 TRIM_STEP_PS = 20.0
-# the preamplifier's output: rppd load and bandwidth capacitor of spice/rx_preamp.sp
-PREAMP_LOAD = "rppd w=4u l=3.4u b=0"
-PREAMP_CAP = "cap_cmim w=7.3u l=7.3u"
+# generator resistance into each preamplifier input, as in the front run
+INPUT_OHM = 10
+# the precharge ends before int rises and starts after clk falls, as rx_timing gives them: a trim
+# charge pushed into the held node while the precharge still conducts is lost
+PRE_LEAD_PS = 10.0
+PRE_LAG_PS = 15.0
+# coarse codes of the slicers' preamplifiers in short runs at zero input before the bisections:
+# the first at code 0 everywhere, then every carry and both ends, each slicer's held values
+# against its own in the first run; the codes between are interpolated. The first run also
+# gives each side's held value at its trim code against code 0, since a trim that charges the
+# held node moves it.
+COARSE_RUNS = ((0,) * 9, (0, 1, -1, 2, -2, 4, -4, 8, -8), (0, 3, -3, 7, -7, 11, -11, 15, -15))
+# the runs end after B's first strobe
+COARSE_STOP_PS = TRIM_START_PS + 1.5 * UI_PS + 100.0
+# the two code-0 references of the coarse runs must agree
+COARSE_REFERENCE_MV = 0.1
+# coarse pins from the register block
+PIN_OHM = 1000
 # largest held difference between the two trial levels that bracket a threshold (mV)
 TRIM_RESOLUTION_MV = 2.0
 
@@ -446,19 +461,44 @@ def level_of(held_mv, transfer, offset_mv=0.0):
     return float(np.interp((held_mv - offset_mv) / 1e3, held, levels))
 
 
-def trim_body(vdd, common_mode, transfer, held_offset_mv=None):
-    """Slicers at several trim codes, each side with its own level, searched in parallel by bisection.
+def input_of(held_mv, transfer, offset_mv=0.0):
+    """Generator level (V) at the preamplifier's input that the preamplifier and integrator turn
+    into a held value (mV): the front run's transfer to its output level, then back through the
+    front run's own generator levels, which drive the preamplifier alike."""
+    levels = np.asarray(transfer[0], dtype=float)
+    inputs = np.sort(np.append(np.asarray(LEVELS_MV[2:], dtype=float), 0.0)) / 1e3
+    if levels.shape != inputs.shape or np.any(np.diff(levels) <= 0):
+        raise ModelError("the preamplifier's transfer does not follow the front run's levels")
+    return float(np.interp(level_of(held_mv, transfer, offset_mv), levels, inputs))
+
+
+def coarse_cases():
+    """(run, slicer, code) of every preamplifier of the coarse runs."""
+    if any(len(codes) != len(TRIM_SLICERS) or codes[0] != 0 for codes in COARSE_RUNS) or any(COARSE_RUNS[0]):
+        raise ModelError("each coarse run needs one code a slicer, the first slicer and the first run at code 0")
+    return [(run, index, code) for run, codes in enumerate(COARSE_RUNS) for index, code in enumerate(codes)]
+
+
+def coarse_bits(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not -15 <= code <= 15:
+        raise ModelError(f"coarse code must be an integer -15..15, got {code!r}")
+    return [1 if code < 0 else 0] + code_bits(abs(code), 4)
+
+
+def trim_body(vdd, transfer, held_offset_mv=None):
+    """Slicers at several trim codes, each side with its own level, searched in parallel by bisection,
+    after two short runs at zero input with the preamplifiers at several coarse codes.
 
     Each side decides a kick of its previous decision, then a trial level; the held differential
     at the trial strobe is read for every bisection step, and the two steps that bracket the
     threshold give it in mV at the StrongARM input. The output at the trial strobe must show the
-    forced previous decision.
+    forced previous decision. The coarse runs read each side's held value at its first strobe.
     """
     offset = held_offset_mv or {"a": 0.0, "b": 0.0}
     start = TRIM_START_PS
     half = vdd / 2
     shapes = {"trial_a": (1.75, LEVEL_STEP_UI), "trial_b": (LEVEL_STEP_UI, None)}
-    lines = [f"vdd vdd 0 {vdd:g}"]
+    lines = [f"vdd vdd 0 {vdd:g}", "vkickon kickon 0 dc 1"]
     for name, (opens, closes) in shapes.items():
         times, values = [0.0], [0.0]
         for at, value in ((opens, 1.0), (closes, 0.0)):
@@ -471,37 +511,58 @@ def trim_body(vdd, common_mode, transfer, held_offset_mv=None):
         lines.append(f"v{name} {name} 0 {pwl_text(times, values)}")
     kick_edges = (start + 0.75 * UI_PS, start + 1.75 * UI_PS)
     for index, pair in enumerate(TRIM_SLICERS):
-        kick_a, kick_b = (level_of(KICK_MV * previous, transfer, offset[side])
+        kick_a, kick_b = (input_of(KICK_MV * previous, transfer, offset[side])
                           for side, (_, previous) in zip("ab", pair))
         kick = pwl_text([0.0, kick_edges[0] - EDGE_PS / 2, kick_edges[0] + EDGE_PS / 2,
                          kick_edges[1] - EDGE_PS / 2, kick_edges[1] + EDGE_PS / 2, TRIM_STOP_PS],
                         [kick_a, kick_a, kick_b, kick_b, 0.0, 0.0])
-        level = f"(v(kick{index}) + v(trial_a) * v(level_a{index}) + v(trial_b) * v(level_b{index}))"
+        level = f"(v(kickon) * v(kick{index}) + v(trial_a) * v(level_a{index}) + v(trial_b) * v(level_b{index}))"
         phases = ""
         for side, delay in (("a", start), ("b", start + UI_PS)):
             phases += (clock_source(f"int_{side}{index}", delay, UI_PS / 2, 2 * UI_PS, vdd)
                        + clock_source(f"clk_{side}{index}", delay + UI_PS / 2, UI_PS / 2, 2 * UI_PS, vdd)
-                       + clock_source(f"pre_{side}{index}", delay, UI_PS, 2 * UI_PS, vdd))
+                       + clock_source(f"pre_{side}{index}", delay - PRE_LEAD_PS, UI_PS + PRE_LEAD_PS + PRE_LAG_PS,
+                                      2 * UI_PS, vdd))
         trims = " ".join(rails(trim_bits(code)) for code, _ in pair)
+        sources = "\n".join(f"vc{index}_{bit} cw{index}_{bit} 0 dc 0\nrc{index}_{bit} cw{index}_{bit} c{index}_{bit} {PIN_OHM}"
+                            for bit in range(4, -1, -1))
         lines.append(f"""* slicer {index}: A at code {pair[0][0]}, B at code {pair[1][0]}
 {phases}vkick{index} kick{index} 0 {kick}
 vlevel_a{index} level_a{index} 0 0
 vlevel_b{index} level_b{index} 0 0
-bsp{index} sp{index} 0 v={common_mode:.4f} + 0.5 * {level}
-bsn{index} sn{index} 0 v={common_mode:.4f} - 0.5 * {level}
-xrp{index} sp{index} inp{index} 0 {PREAMP_LOAD}
-xrn{index} sn{index} inn{index} 0 {PREAMP_LOAD}
-xcd{index} inp{index} inn{index} {PREAMP_CAP}
-xs{index} inp{index} inn{index} int_a{index} pre_a{index} clk_a{index} int_b{index} pre_b{index} clk_b{index} {trims} qa{index} qb{index} vbn{index} vdd 0 rx_slicer
+bsp{index} sp{index} vcm{index} v=0.5 * {level}
+bsn{index} sn{index} vcm{index} v=-0.5 * {level}
+rsp{index} sp{index} inp{index} {INPUT_OHM}
+rsn{index} sn{index} inn{index} {INPUT_OHM}
+{sources}
+xp{index} inp{index} inn{index} outp{index} outn{index} vbn{index} vcm{index} c{index}_4 c{index}_3 c{index}_2 c{index}_1 c{index}_0 vdd 0 rx_preamp
+xs{index} outp{index} outn{index} int_a{index} pre_a{index} clk_a{index} int_b{index} pre_b{index} clk_b{index} {trims} qa{index} qb{index} vbn{index} vdd 0 rx_slicer
 xbias{index} vbn{index} vcm{index} vdd 0 rx_bias
 xlap{index} qal{index} qa{index} vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlan{index} qal{index} qa{index} 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xlbp{index} qbl{index} qb{index} vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlbn{index} qbl{index} qb{index} 0 0 sg13_lv_nmos w=0.5u l=0.13u""")
-    control = [".option method=gear", ".control"]
+    control = [".option method=gear", ".control", "alter vkickon dc = 0"]
+    coarse = coarse_cases()
+    for run in range(len(COARSE_RUNS)):
+        for _, index, code in (case for case in coarse if case[0] == run):
+            control += [f"alter vc{index}_{bit} dc = {vdd * level:g}"
+                        for bit, level in zip(range(4, -1, -1), coarse_bits(code))]
+        control.append(f"tran {TRIM_STEP_PS:g}p {COARSE_STOP_PS:g}p")
+        for _, index, code in (case for case in coarse if case[0] == run):
+            for side in "ab":
+                name = f"{side}{index}_{run}"
+                control += [
+                    f"meas tran cp_{name} find v(xs{index}.hold_{side}p) when v(clk_{side}{index})={half:g} rise=1",
+                    f"meas tran cn_{name} find v(xs{index}.hold_{side}n) when v(clk_{side}{index})={half:g} rise=1",
+                    f"let coarse_held_{name} = cp_{name} - cn_{name}",
+                    f"echo \"coarse_held_{name} = $&coarse_held_{name}\""]
+        control.append("destroy")
+    control += [f"alter vc{index}_{bit} dc = 0" for index in range(len(TRIM_SLICERS)) for bit in range(4, -1, -1)]
+    control.append("alter vkickon dc = 1")
     cases = trim_cases()
     for number, (side, code, _) in enumerate(cases):
-        low, high = (level_of(value, transfer, offset[side]) for value in search_range_mv(code))
+        low, high = (input_of(value, transfer, offset[side]) for value in search_range_mv(code))
         name = f"{side}{number // 2}"
         control += [f"let lo_{name} = {low:.6g}", f"let hi_{name} = {high:.6g}",
                     f"let held_lo_{name} = 9", f"let held_hi_{name} = 9", f"let kick_wrong_{name} = 0"]
@@ -567,13 +628,67 @@ def read_trim(log_path, cases):
     return trips
 
 
-def trim_table(trips):
+def read_coarse(log_path):
+    """Held value (mV) of each side at its first strobe at zero input, by (run, slicer, side)."""
+    cases = coarse_cases()
+    names = [f"coarse_held_{side}{index}_{run}" for run, index, _ in cases for side in "ab"]
+    figures = waves.read_log(log_path, names)
+    return {(run, index, side): 1e3 * figures[f"coarse_held_{side}{index}_{run}"]
+            for run, index, _ in cases for side in "ab"}
+
+
+def coarse_table(helds):
+    """Offset that each coarse code -15..15 adds at the StrongARM input (mV), the mean of both sides.
+
+    Each slicer's held value at a code is taken against its own in the first run, where every
+    code is 0, and the first slicer stays at code 0 in every run; the codes between the
+    measured ones are interpolated.
+    """
+    shifts = {}
+    for run, codes in enumerate(COARSE_RUNS):
+        for index, code in enumerate(codes):
+            values = [helds.get((run, index, side)) for side in "ab"]
+            zeros = [helds.get((0, index, side)) for side in "ab"]
+            if any(value is None or not math.isfinite(value) for value in values + zeros):
+                raise ModelError(f"coarse run {run} has no held value at code {code}")
+            shift = [value - zero for value, zero in zip(values, zeros)]
+            if code == 0 and max(abs(value) for value in shift) > COARSE_REFERENCE_MV:
+                raise ModelError(f"slicer {index} at coarse code 0 held {shift[0]:+.3f} and {shift[1]:+.3f} mV "
+                                 "away from the first run")
+            shifts.setdefault(code, []).append(float(np.mean(shift)))
+    measured = sorted(shifts)
+    if measured[0] != -15 or measured[-1] != 15:
+        raise ModelError("the coarse runs must measure codes -15 and 15")
+    values = [float(np.mean(shifts[code])) for code in measured]
+    if np.any(np.diff(values) >= 0):
+        raise ModelError("the coarse transfer is not monotonic: "
+                         + ", ".join(f"{code} {value:+.2f} mV" for code, value in zip(measured, values)))
+    return np.interp(np.arange(-15, 16), measured, values)
+
+
+def trim_charge(helds):
+    """Held value (mV) that each side's trim code adds at zero input, by (side, code, previous),
+    against the first slicer's sides at code 0, from the first coarse run."""
+    charge = {}
+    for index, pair in enumerate(TRIM_SLICERS):
+        for side, (code, previous) in zip("ab", pair):
+            value, zero = helds.get((0, index, side)), helds.get((0, 0, side))
+            if value is None or zero is None or not math.isfinite(value) or not math.isfinite(zero):
+                raise ModelError(f"the first coarse run has no held value of StrongARM {side} in slicer {index}")
+            charge[(side, code, previous)] = value - zero
+    return charge
+
+
+def trim_table(trips, charge=None):
     """Offset added at the StrongARM input for every code -31..31 (mV), and each side's code-0 offset and hysteresis.
 
-    Each code's shift is taken against code 0 of its own StrongARM. Codes between the measured
-    ones are interpolated; the measured codes include the carry from 15 to 16, the largest step
-    of the binary banks.
+    Each code's shift is taken against code 0 of its own StrongARM: its threshold's rise, less
+    the held value that its charge adds at zero input (charge, by the trips' keys), since a trip
+    is read in held value. Codes between the measured ones are interpolated; the measured codes
+    include the carry from 15 to 16, the largest step of the binary banks.
     """
+    charge = charge or {}
+    trips = {key: value - charge.get(key, 0.0) for key, value in trips.items()}
     zero = {side: trips[(side, 0, -1)] for side in "ab"}
     shifts = {}
     for (side, code, previous), value in trips.items():
@@ -687,9 +802,9 @@ def run_trim(context, front):
     say(f"model {context.corner}: StrongARM trim at {len(TRIM_CODES)} codes, {len(TRIM_SLICERS)} slicers")
     transfer = (front["levels"], front["held"])
     offset = {side: 1e3 * value for side, value in front["held_offset"].items()}
-    body, cases = trim_body(context.vdd, front["preamp_cm"], transfer, offset)
+    body, cases = trim_body(context.vdd, transfer, offset)
     spice.run(deck_at(context, f"model StrongARM trim at {context.corner}", body, ("rx_slicer",)), context.folder, "trim")
-    return read_trim(context.folder / "trim.log", cases)
+    return read_trim(context.folder / "trim.log", cases), read_coarse(context.folder / "trim.log")
 
 
 def measure_blocks(context, pulse=None):
@@ -711,11 +826,11 @@ def measure_blocks(context, pulse=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         running = {name: pool.submit(run_clock, context, *job) for name, job in jobs.items()}
         front = run_front(context, *pulse)
-        trips = run_trim(context, front)
+        trips, coarse = run_trim(context, front)
         clock = {name: future.result() for name, future in running.items()}
     for name in EXTREMES:
         clock.setdefault(name, clock["nominal"])
-    return {"pulse": pulse, "front": front, "clock": clock, "trips": trips,
+    return {"pulse": pulse, "front": front, "clock": clock, "trips": trips, "coarse": coarse,
             "pulse_cpu_s": pulse_cpu, "cpu_s": child_cpu() - started - pulse_cpu}
 
 
@@ -738,7 +853,8 @@ def build_tables(blocks, corner, command):
                       levels, rates, nominal["window_ps"], phases)
 
     check = integrator_check(front, levels, rates)
-    trim_mv, offset, hysteresis = trim_table(trips)
+    trim_mv, offset, hysteresis = trim_table(trips, trim_charge(blocks["coarse"]))
+    coarse_mv = coarse_table(blocks["coarse"])
     lines = nominal["line_ps"]
     codes = np.arange(128)
     code_delay = np.interp(codes, PATH_CODES, [lines[code] - lines[0] for code in PATH_CODES])
@@ -761,6 +877,7 @@ def build_tables(blocks, corner, command):
         "clock_neighbour_mv": rounded(fit["clock"]),
         "offset_mv": {side: round(offset[side] + 1e3 * front["held_offset"][side], 3) for side in ("a", "b")},
         "trim_mv": rounded(trim_mv),
+        "coarse_mv": rounded(coarse_mv),
         "code_delay_ps": rounded(code_delay, 2),
         "code0_phase_ps": round(code0_phase, 2),
         "path_delay_ps": {name: round(clock[name]["path_delay_ps"], 2) for name in ("fast", "nominal", "slow")},
@@ -796,6 +913,25 @@ def integrator_check(front, levels, rates):
 
 
 
+# Offset cancellation figures of a table
+
+def trim_figures(table):
+    """Offset at the StrongARM input that the coarse and fine codes cancel together, the smaller of
+    the two signs (mV), and the largest fine step over the mean fine step."""
+    fine = np.asarray(table["trim_mv"], dtype=float)
+    coarse = np.asarray(table["coarse_mv"], dtype=float)
+    if fine.shape != (63,) or coarse.shape != (31,) or not np.isfinite(fine).all() or not np.isfinite(coarse).all():
+        raise ModelError("trim_mv must hold 63 values and coarse_mv 31")
+    if np.any(np.diff(fine) >= 0) or np.any(np.diff(coarse) >= 0):
+        raise ModelError("trim_mv and coarse_mv must fall with the code")
+    # negative codes add a positive offset, so they cancel a negative one
+    negative = coarse[0] - coarse[15] + fine[0] - fine[31]
+    positive = coarse[15] - coarse[30] + fine[31] - fine[62]
+    mean_step = (fine[0] - fine[62]) / 62
+    return {"trim_cover_mv": float(min(negative, positive)),
+            "fine_step_ratio": float(np.max(-np.diff(fine)) / mean_step)}
+
+
 # Bench and command
 
 def command_text(corner):
@@ -827,6 +963,7 @@ def run(context, write=False, plot=None, pulse=None):
     reference, _ = figures(committed)
     gap, worst = distance(table, committed, result["centre_code"], reference["centre_code"])
     result.update(gap)
+    result.update(trim_figures(table))
     say(f"model {context.corner}: largest table difference in {worst}")
     result["cpu_s"] = cpu
     result["pulse_cpu_s"] = pulse_cpu

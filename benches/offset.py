@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sikir offset bench: trim search on idle decisions and the residual offset at the StrongARM input."""
+"""Sikir offset bench: coarse and fine offset searches on idle decisions and the residual offset at the StrongARM input."""
 
 import argparse
 import os
@@ -52,8 +52,9 @@ COARSE_MARGIN = 2
 COARSE_SEEK = 3
 
 # Transfers of the codes: the committed model table of the corner, whose trim run decides on
-# the slicer's own held nodes; the table gives the offset that each code adds at the StrongARM
-# input, so the threshold that it sets against the held value has the other sign
+# the slicers' own held nodes behind their own preamplifiers; the table gives the offset that
+# each code adds at the StrongARM input, so the threshold that it sets against the held value
+# has the other sign
 TABLE = ROOT / "tables" / "model_tt.json"
 
 
@@ -86,9 +87,11 @@ SOURCE_OHM = 100.0
 TRIM_OHM = 1000.0
 LEVEL_AFTER_STROBE_PS = 150.0
 STROBE_TOLERANCE_PS = 40.0
-# two strobes of A; the held value is within about 2 mV of settled, enough to start from
-FIRST_STOP_NS = 2.6
-MAX_PERIODS = 100
+# At least two strobes of each side at codes 0 whatever state the divider starts in: the
+# first held value of a side lies up to 10 mV from the settled ones, which agree within 0.05 mV
+FIRST_STOP_NS = 3.9
+SETTLED_MV = 0.5
+MAX_PERIODS = 150
 
 # Residual: a differential test current across the receive port, stepped up from -RAMP_MV
 # and then down, at the chosen codes; 6.2 uA gives about 1 mV at the StrongARM input at tt.
@@ -98,6 +101,8 @@ RAMP_MV = 9.0
 RAMP_STEP_MV = 1.5
 UA_PER_MV = 6.2
 SETTLED = 2
+# a ramp with no flip must span more than the specification's 8 mV each way
+LEAST_SPAN_MV = 8.5
 
 # Idle coil: transmit port as the idle driver's damping, neighbours as the lane's idle lanes
 IDLE_OHM = 500
@@ -796,6 +801,21 @@ def window_of(events, side):
     return search_windows(events)[0][side]
 
 
+def held_at_codes_0(wave, side, vdd, stop, logged_mv):
+    """Held value (mV) of one side at its last strobe before the first stop, where every code is 0,
+    checked against the one before it and against the value that the deck logged."""
+    strobes = edges(wave["time"], wave[f"clk_{side}"], vdd / 2, rising=True)
+    strobes = strobes[strobes < stop]
+    if strobes.size < 2:
+        raise BenchError(f"StrongARM {side}: {strobes.size} strobes before the first stop, not two")
+    held = np.interp(strobes[-2:], wave["time"], wave[f"{side}_p"] - wave[f"{side}_n"]) * 1e3
+    if abs(held[1] - held[0]) > SETTLED_MV:
+        raise BenchError(f"StrongARM {side}: held {held[0]:.2f} then {held[1]:.2f} mV at codes 0, not settled")
+    if abs(held[1] - logged_mv) > 0.05:
+        raise BenchError(f"StrongARM {side}: the deck read {logged_mv:.3f} mV at codes 0, the waveform {held[1]:.3f}")
+    return float(held[1])
+
+
 def coarse_of(bits):
     """Signed coarse code from sign and four magnitude bits."""
     bits = [int(bit) for bit in bits]
@@ -841,17 +861,23 @@ def analyse_side(side, events, wave, vdd, t0, periods, windows, coarse):
             raise BenchError(f"StrongARM {side}: coarse pins hold {coarse_of(word)} at {strobe * 1e9:.3f} ns, "
                              f"the log gives {coarse_code}")
         held = float(np.interp(strobe, wave["time"], held_wave)) * 1e3
-        rows.append((direction, level, held, decided, coarse_code == coarse))
+        rows.append((direction, level, held, decided, coarse_code == coarse, fine))
     if not rows:
         raise BenchError(f"StrongARM {side}: no decisions read")
     rows = np.array(rows, dtype=float)
-    search = rows[(rows[:, 0] == 0) & (rows[:, 4] == 1)]
-    if search.size == 0:
-        raise BenchError(f"StrongARM {side}: no idle decisions at the chosen coarse code")
-    idle_mv = float(np.median(search[:, 2]))
-
     codes, ones = windows[side]
     trim, flagged = _chosen(codes, ones, SCAN, f"StrongARM {side}")
+
+    # held values at zero input: the chosen codes, and the chosen coarse code at fine code 0; a
+    # trim that charges the held node moves it with the fine code
+    idle = (rows[:, 0] == 0) & (rows[:, 4] == 1)
+    chosen = rows[idle & (rows[:, 5] == trim)]
+    coarse_only = rows[idle & (rows[:, 5] == 0)]
+    if chosen.size == 0 or coarse_only.size == 0:
+        raise BenchError(f"StrongARM {side}: no idle decisions at coarse code {coarse} and fine code "
+                         f"{trim if chosen.size == 0 else 0}")
+    idle_mv = float(np.median(chosen[:, 2]))
+    coarse_held_mv = float(np.median(coarse_only[:, 2]))
 
     ramp = rows[rows[:, 4] == 1]
     up, down = ramp[ramp[:, 0] == 1], ramp[ramp[:, 0] == -1]
@@ -863,30 +889,38 @@ def analyse_side(side, events, wave, vdd, t0, periods, windows, coarse):
     delta_up, delta_down = up[:, 2] - idle_mv, down[:, 2] - idle_mv
     threshold, hysteresis = residual(delta_up, up[:, 3], delta_down, down[:, 3])
     delta = np.concatenate([delta_up, delta_down])
-    return {"idle_mv": idle_mv, "trim": trim, "flagged": flagged, "window": codes, "ones": ones,
+    return {"idle_mv": idle_mv, "coarse_held_mv": coarse_held_mv, "trim": trim, "flagged": flagged,
+            "window": codes, "ones": ones,
             "threshold_mv": threshold, "hysteresis_mv": hysteresis,
             "span_mv": float(np.min(np.abs([delta.min(), delta.max()])))}
 
 
-def offset_before(held_mv, idle_mv, threshold_mv, trim, transfer):
+def offset_before(held_mv, coarse_held_mv, threshold_mv, trim, transfer):
     """Offset at the StrongARM input before cancellation (mV): the held value at coarse and fine
-    code 0 less the StrongARM's threshold there, which is its threshold at the chosen codes (the
-    held value at those codes plus the residual) moved back by the chosen fine code's step in
-    the committed transfer. The coarse code moves the held value, not the threshold."""
+    code 0 less the StrongARM's threshold there. The ramp gives the threshold at the chosen codes
+    against the held value there; the committed transfer takes the chosen fine code back to 0,
+    and the held value at the chosen coarse code and fine code 0 takes the coarse code back,
+    whether a fine code moves the threshold or charges the held node."""
     transfer = _transfer(transfer, CODES)
     if threshold_mv is None:
         return None
-    values = (held_mv, idle_mv, threshold_mv)
-    if not np.isfinite(values).all():
-        raise BenchError("an idle held value or a threshold is not a number")
+    if not np.isfinite((held_mv, coarse_held_mv, threshold_mv)).all():
+        raise BenchError("a held value or a threshold is not a number")
     zero = CODES // 2
-    return float(held_mv - idle_mv - threshold_mv + transfer[zero + trim] - transfer[zero])
+    return float(held_mv - coarse_held_mv - threshold_mv + transfer[zero + trim] - transfer[zero])
 
 
-def worst_residual(*sides):
-    """Largest residual magnitude; a side with no flip in the ramp counts the ramp's span."""
-    magnitudes = [abs(side["threshold_mv"]) if side["threshold_mv"] is not None else side["span_mv"]
-                  for side in sides]
+def worst_residual(*sides, least_span=LEAST_SPAN_MV):
+    """Largest residual magnitude; a side with no flip in the ramp counts the ramp's span, which
+    must then reach past the specification's 8 mV."""
+    magnitudes = []
+    for side in sides:
+        if side["threshold_mv"] is not None:
+            magnitudes.append(abs(side["threshold_mv"]))
+        elif side["span_mv"] < least_span:
+            raise BenchError(f"no flip within a ramp of +-{side['span_mv']:.1f} mV, short of +-{least_span:g} mV")
+        else:
+            magnitudes.append(side["span_mv"])
     return measure.worst(magnitudes, key="max")[0]
 
 
@@ -955,8 +989,9 @@ def main(argv):
             if result["trim"] != int(found[f"trim_{side}"]) or result["flagged"] != bool(found[f"flag_{side}"]):
                 raise BenchError(f"StrongARM {side}: the deck chose trim {found[f'trim_{side}']:.0f}, "
                                  f"the decisions give {result['trim']}")
-            result["held_mv"] = found[f"idle0_{side}"]
-            result["offset_mv"] = offset_before(result["held_mv"], result["idle_mv"], result["threshold_mv"],
+            result["held_mv"] = held_at_codes_0(wave, side, context.vdd, FIRST_STOP_NS * 1e-9,
+                                                found[f"idle0_{side}"])
+            result["offset_mv"] = offset_before(result["held_mv"], result["coarse_held_mv"], result["threshold_mv"],
                                                 result["trim"], fine)
             if result["flagged"]:
                 say(f"StrongARM {side}: fine search reached the end of the range")
@@ -965,6 +1000,7 @@ def main(argv):
                     f"so the residual is at least that")
         if coarse_flagged:
             say("coarse search reached the end of the range")
+        residual_mv = worst_residual(sides["a"], sides["b"])
     except (BenchError, spice.SpiceError, waves.WaveError, measure.MeasureError, ValueError) as error:
         say(f"offset bench failed: {error}")
         return 1
@@ -977,7 +1013,7 @@ def main(argv):
             f"{result['threshold_mv'] if result['threshold_mv'] is not None else float('nan'):.2f} mV, "
             f"hysteresis {result['hysteresis_mv'] if result['hysteresis_mv'] is not None else float('nan'):.2f} mV")
     figures = {
-        "residual_mv": worst_residual(sides["a"], sides["b"]),
+        "residual_mv": residual_mv,
         "coarse": coarse,
         "trim_a": sides["a"]["trim"],
         "trim_b": sides["b"]["trim"],

@@ -30,6 +30,7 @@ def synthetic_table(main_peak=100.0, offset=0.4, lsb=2.2, drift=(3000.0, 3300.0,
         "phase_ps": phases.tolist(), "cursor_first": -1, "cursors_mv": cursors.tolist(),
         "neighbour_mv": neighbour.tolist(), "clock_neighbour_mv": (5.0 * np.sin(2 * np.pi * phases / UI)).tolist(),
         "offset_mv": {"a": offset, "b": offset}, "trim_mv": (-lsb * np.arange(-31, 32)).tolist(),
+        "coarse_mv": (-5.0 * np.arange(-15, 16)).tolist(),
         "code_delay_ps": (12.0 * codes).tolist(), "code0_phase_ps": 3 * UI + 10.0,
         "path_delay_ps": {"fast": drift[0], "nominal": drift[1], "slow": drift[2]},
     }
@@ -308,8 +309,9 @@ def probes_of_slicers(deck, names):
 
 
 def test_trim_run_holds_its_inputs_on_whole_slicers():
-    transfer = (np.array([-0.2, 0.0, 0.2]), np.array([-0.5, 0.0, 0.5]))
-    body, cases = blocks.trim_body(1.2, 0.96, transfer)
+    inputs = np.sort(np.append(np.asarray(blocks.LEVELS_MV[2:], dtype=float), 0.0)) / 1e3
+    transfer = (2.5 * inputs, 6.25 * inputs)
+    body, cases = blocks.trim_body(1.2, transfer)
     masters = slicer_instances(body)
     assert "strongarm" not in masters and "rx_integrator" not in masters
     slicers = masters["rx_slicer"]
@@ -321,14 +323,15 @@ def test_trim_run_holds_its_inputs_on_whole_slicers():
     assert trims[6:] == blocks.rails(blocks.trim_bits(first[1][0])).split()
     # only the labelled held nets are probed
     assert probes_of_slicers(body, [words[0] for words in slicers]) == {"hold_ap", "hold_an", "hold_bp", "hold_bn"}
-    # inputs through the preamplifier's load resistors, no ideal source on a slicer pin
-    assert body.count(blocks.PREAMP_LOAD) == 2 * len(slicers)
+    # inputs from the slicers' own preamplifiers, each fed through the generator resistance
+    assert all(words[1:3] == [f"outp{index}", f"outn{index}"] for index, words in enumerate(slicers))
+    assert body.count(f" {blocks.INPUT_OHM}\n") >= 2 * len(slicers)
     # brackets carry each side's integrator offset, and each side checks its forced decision
-    body, _ = blocks.trim_body(1.2, 0.96, transfer, {"a": 10.0, "b": -10.0})
+    body, _ = blocks.trim_body(1.2, transfer, {"a": 10.0, "b": -10.0})
     low, high = blocks.search_range_mv(0)
-    assert f"let lo_a0 = {blocks.level_of(low, transfer, 10.0):.6g}" in body
-    assert f"let hi_b0 = {blocks.level_of(high, transfer, -10.0):.6g}" in body
-    assert blocks.level_of(low, transfer, 10.0) != blocks.level_of(low, transfer, -10.0)
+    assert f"let lo_a0 = {blocks.input_of(low, transfer, 10.0):.6g}" in body
+    assert f"let hi_b0 = {blocks.input_of(high, transfer, -10.0):.6g}" in body
+    assert blocks.input_of(low, transfer, 10.0) != blocks.input_of(low, transfer, -10.0)
     assert "if qk_a0 > 0.6" in body and "if qk_a1 < 0.6" in body
 
 

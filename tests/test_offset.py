@@ -122,6 +122,10 @@ def test_worst_residual_either_order_and_out_of_ramp():
     assert offset.worst_residual(large, small) == 6.0
     assert offset.worst_residual(small, {"threshold_mv": -7.0, "span_mv": 9.2}) == 7.0
     assert offset.worst_residual(small, outside) == 9.2
+    assert offset.worst_residual(outside, small) == 9.2
+    # a ramp that stops short of 8 mV with no flip proves nothing
+    with pytest.raises(offset.BenchError):
+        offset.worst_residual(small, {"threshold_mv": None, "span_mv": 5.4})
 
 
 LINEAR_MV = tuple(3.0 * code for code in range(-31, 32))
@@ -409,9 +413,12 @@ def test_coarse_transfer_reads_its_own_key(tmp_path):
 
 def test_offset_before_cancellation_known_answer():
     transfer = tuple(2.0 * code for code in range(-31, 32))
-    # held 20 mV at codes 0; the coarse code brings it to 6 mV; fine code 3 raised the threshold
+    # held 20 mV at codes 0, 6 mV at the chosen coarse code; fine code 3 raised the threshold
     # 6 mV and the ramp finds it 1 mV above the held value: the StrongARM's own threshold is +1 mV
     assert offset.offset_before(20.0, 6.0, 1.0, 3, transfer) == pytest.approx(19.0)
+    # the same die with a trim that charges the held node by -6 mV: held 0 mV at the chosen
+    # codes, the ramp finds the threshold 1 mV above it
+    assert offset.offset_before(20.0, 6.0, 1.0, 3, transfer) == pytest.approx(20.0 - 1.0)
     # the other signs
     assert offset.offset_before(-20.0, -6.0, -1.0, -3, transfer) == pytest.approx(-19.0)
     assert offset.offset_before(20.0, 6.0, None, 3, transfer) is None
@@ -419,3 +426,29 @@ def test_offset_before_cancellation_known_answer():
         offset.offset_before(float("nan"), 6.0, 1.0, 3, transfer)
     with pytest.raises(offset.BenchError):
         offset.offset_before(20.0, 6.0, 1.0, 3, transfer[:-1])
+
+
+def _held_wave(held_mv, strobes_ns):
+    """A wave with clk_a rising at each strobe and side a's held value stepping to each value."""
+    time = np.arange(0.0, 5e-9, 5e-12)
+    clock = np.zeros_like(time)
+    held = np.zeros_like(time)
+    for at, value in zip(strobes_ns, held_mv):
+        clock[(time >= at * 1e-9) & (time < at * 1e-9 + 0.3e-9)] = 1.2
+        held[time >= at * 1e-9 - 0.2e-9] = value / 1e3
+    return {"time": time, "clk_a": clock, "a_p": held / 2, "a_n": -held / 2}
+
+
+def test_held_at_codes_0_takes_the_settled_strobe():
+    wave = _held_wave([-20.4, -10.28, -10.25], [1.46, 2.71, 3.96])
+    assert offset.held_at_codes_0(wave, "a", 1.2, 4.0e-9, -10.25) == pytest.approx(-10.25, abs=0.01)
+    # the first strobe is not settled
+    with pytest.raises(offset.BenchError):
+        offset.held_at_codes_0(wave, "a", 1.2, 2.9e-9, -10.28)
+    # one strobe only
+    with pytest.raises(offset.BenchError):
+        offset.held_at_codes_0(wave, "a", 1.2, 2.0e-9, -20.4)
+    # the deck read another value
+    with pytest.raises(offset.BenchError):
+        offset.held_at_codes_0(wave, "a", 1.2, 4.0e-9, -10.5)
+    assert offset.FIRST_STOP_NS * 1e-9 >= 2.1e-9 + offset.PERIOD
