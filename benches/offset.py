@@ -87,9 +87,9 @@ SOURCE_OHM = 100.0
 TRIM_OHM = 1000.0
 LEVEL_AFTER_STROBE_PS = 150.0
 STROBE_TOLERANCE_PS = 40.0
-# At least two strobes of each side at codes 0 whatever state the divider starts in: the
-# first held value of a side lies up to 10 mV from the settled ones, which agree within 0.05 mV
-FIRST_STOP_NS = 3.9
+# Three strobes of each side at codes 0 whatever state the divider starts in: the first two
+# held values of a side can lie 3 to 10 mV from the settled ones, which agree within 0.05 mV
+FIRST_STOP_NS = 5.2
 SETTLED_MV = 0.5
 MAX_PERIODS = 150
 

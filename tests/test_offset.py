@@ -451,4 +451,4 @@ def test_held_at_codes_0_takes_the_settled_strobe():
     # the deck read another value
     with pytest.raises(offset.BenchError):
         offset.held_at_codes_0(wave, "a", 1.2, 4.0e-9, -10.5)
-    assert offset.FIRST_STOP_NS * 1e-9 >= 2.1e-9 + offset.PERIOD
+    assert offset.FIRST_STOP_NS * 1e-9 >= 2.1e-9 + 2 * offset.PERIOD
