@@ -455,10 +455,31 @@ def level_of(held_mv, transfer, offset_mv=0.0):
 
     The transfer is taken without the integrator's offset, which is added back.
     """
-    levels, held = transfer
-    if np.any(np.diff(held) <= 0):
-        raise ModelError("integrator transfer is not monotonic")
-    return float(np.interp((held_mv - offset_mv) / 1e3, held, levels))
+    levels, held = (np.asarray(values, dtype=float) for values in transfer)
+    first, last = rising_core(levels, held)
+    target = (held_mv - offset_mv) / 1e3
+    if not held[first] <= target <= held[last]:
+        raise ModelError(f"a held value of {held_mv:.1f} mV lies outside the integrator transfer's rising part")
+    return float(np.interp(target, held[first:last + 1], levels[first:last + 1]))
+
+
+def rising_core(levels, held):
+    """First and last index of the run of levels about level 0 over which the held value rises.
+
+    Far from 0 the held value of a large level can fold back (the ff integrator at 250 mV),
+    which the trim run's levels never reach.
+    """
+    if levels.shape != held.shape or levels.ndim != 1 or np.any(np.diff(levels) <= 0) or not np.isfinite(held).all():
+        raise ModelError("integrator transfer needs rising levels and one finite held value each")
+    zero = int(np.argmin(np.abs(levels)))
+    first = last = zero
+    while first > 0 and held[first - 1] < held[first]:
+        first -= 1
+    while last < held.size - 1 and held[last + 1] > held[last]:
+        last += 1
+    if first == zero or last == zero:
+        raise ModelError("integrator transfer does not rise through level 0")
+    return first, last
 
 
 def input_of(held_mv, transfer, offset_mv=0.0):
@@ -934,14 +955,16 @@ def trim_figures(table):
 
 # Bench and command
 
-def command_text(corner):
-    return f"python3 benches/model.py --corner {corner} --write-tables (generated from block runs, do not edit)"
+def command_text(corner, schematic=False):
+    view = " --schematic" if schematic else ""
+    return f"python3 benches/model.py --corner {corner}{view} --write-tables (generated from block runs, do not edit)"
 
 
 def fresh_table(context, pulse=None):
     """Block runs and the model table at the context's corner, with the CPU seconds they took."""
     blocks = measure_blocks(context, pulse)
-    table = check_table(build_tables(blocks, context.corner, command_text(context.corner)))
+    schematic = "rx_slicer" not in context.extracted
+    table = check_table(build_tables(blocks, context.corner, command_text(context.corner, schematic)))
     return table, blocks["cpu_s"], blocks["pulse_cpu_s"]
 
 

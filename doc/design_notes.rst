@@ -1126,6 +1126,143 @@ reset on three seeds (its phase run read it before it settled); the new bench ha
    * - CPU a sample (s)
      - 27 to 56, mean 40, with four workers on eight cores (207 s mean for the old bench on the same seeds)
 
+Coarse and fine offset search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset is now cancelled in two steps. A coarse code of -15 to +15 steers the preamplifier's DAC
+current between its loads and moves the held value of both integrators, and each StrongARM's fine code
+of -31 to +31 cancels what is left on its own side. Both codes are sign and magnitude, and a positive code
+of either kind adds a negative offset at the StrongARM input, so ones rise as either code falls. With both
+drivers idle and both fine codes at 0, the logic and the offset bench search the coarse code first, on the
+ones of both StrongARMs of the lane counted together (two decisions of each at every code). Each fine
+search then runs at that coarse code on its own StrongARM's ones. Every search applies the same rule to
+the codes that it read, in its scan order from the top code down:
+
+* the last code with 10% ones or fewer and the first with 90% or more are found, and the code midway
+  between them is set;
+* where midway falls between two codes, the one whose ones lie nearer half is set, and on a tie (a clean
+  step from no ones to all ones, say) the lower code;
+* a search with no code of 90% or more sets its last code, and one with no code of 10% or fewer its first
+  code, and either is flagged: the coarse search flags the lane, a fine search its StrongARM.
+
+For example, a coarse scan that reads 0, 0, 0.5, 0.75 and 1 at codes 1 to -3 sets code -1 (between code 0
+and code -3 midway falls on -1.5, and -1 reads 0.5 against -2's 0.75). The rule is window_search in
+benches/offset.py, with its ties and both orders in tests/test_offset.py.
+
+The bench writes the coarse word 150 ps after A's strobe, with the test level, so that B's next
+integration and A's next one both see it. Each read is logged with the fine and coarse words that were on
+the pins at its strobe, and a search counts only decisions made at its own codes. A decision made at the
+old coarse code after the search has moved on is left out, so a coarse code takes three periods for two
+decisions of each StrongARM. The Python side recounts every evaluation from the logged reads, checks the
+logged decisions against the waveform and both words against the pins at every strobe, and checks that
+each window opens on no ones and closes on all ones or on the end of its range.
+
+The bench prints each StrongARM's held value at coarse and fine code 0 (held_a_mv, held_b_mv) and its
+offset at the StrongARM input before cancellation (offset_a_mv, offset_b_mv). The second is the held
+value at codes 0 less the StrongARM's threshold there, which the ramp gives at the chosen codes and the
+held value at the chosen coarse code and fine code 0, with the committed fine transfer, takes back to
+codes 0. The same formula holds whether a fine code moves the threshold or charges the held node. The
+rows offset_spread_a and offset_spread_b take the standard deviation of these over the 20 samples
+(signoff's statistic "sigma", about the mean); signoff has no rms statistic, and one sample's run cannot
+print a figure of twenty.
+
+The model bench measures the coarse transfer on the slicers of its trim run, each now behind its own
+rx_preamp and rx_bias, fed from the level through the front run's 10 ohm generator resistance (the
+preamplifier's rppd load and capacitor stood in before). Three short runs at zero input come before the
+bisections: all coarse codes at 0, then the nine preamplifiers at codes 0, +-1, +-2, +-4 and +-8, then at
+0, +-3, +-7, +-11 and +-15, so every carry and both ends are measured and the rest interpolated. Each
+slicer's held value is taken against its own in the first run, and the first run also gives the held
+value that each side's fine code adds at zero input, which the trim table takes off the trips, since a
+trip is read in held value. The model bench prints the covered range (coarse and fine together, the
+smaller of the two signs, trim_cover_mv) and the largest fine step over the mean one (fine_step_ratio)
+at every corner, and its table comparison covers coarse_mv (its largest difference at any code against
+the committed transfer's largest magnitude).
+
+.. list-table:: Offset bench, 20 mismatch samples at tt (hand runs, seeds 1 to 20 as signoff draws them, schematic of e652036, committed tables of the same circuits)
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - offset at the StrongARM input before cancellation, rms over 40 StrongARMs (mV)
+     - 23.6 (mean -2.2)
+   * - the same, standard deviation of A and of B over the 20 samples (mV)
+     - 25.1, 23.1
+   * - the same, largest (mV)
+     - -46.4 (sample 1, B)
+   * - held value at coarse and fine code 0, rms (mV)
+     - 21.5
+   * - coarse codes chosen, fine codes chosen
+     - -4 to +3, -10 to +10
+   * - searches that reached the end of their range
+     - 0
+   * - residual offset, worst (mV)
+     - 1.75 (sample 8); 0.76 to 1.70 in the others
+   * - clock periods after the first stop
+     - 37 to 69
+   * - CPU a sample (s)
+     - 63 to 97, mean 77, three at a time on a shared machine
+
+The covered range needs 4.5 times 23.6 mV, 106 mV. The row asks 117 mV (4.5 times 26 mV), and the spread
+rows hold each StrongARM's standard deviation to 26 mV, so that the two rows together keep the 4.5 times.
+These samples are not the dies of the earlier runs (the 28.7 mV rms of the drawn slicer): the same seeds
+now draw over a netlist that holds the DAC's devices, and the integrator pair is four times its old area.
+
+.. list-table:: Coarse and fine transfers of the committed tables (model bench, schematic of e652036)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - coarse code -15 and +15 (mV)
+     - +127.0, -125.3
+     - +62.8, -61.9
+     - +246.6, -243.5
+   * - fine code -31 and +31 (mV)
+     - +76.8, -75.5
+     - +61.0, -60.3
+     - +88.8, -87.5
+   * - covered range, the smaller sign (mV)
+     - 200.8
+     - 122.1
+     - 331.0
+   * - largest fine step over the mean step
+     - 1.17
+     - 1.23
+     - 1.22
+   * - model bench CPU, transmit pulse run apart (s)
+     - 655
+     - 657
+     - 693
+
+The coarse range at ss is half that at tt and at ff twice, so the ss corner sets the covered range,
+5 mV over the row.
+These tables were made by the model bench on the schematics (their generated_by says --schematic),
+because the extracted slicer's fine trim of e652036 moves the held value the wrong way (below). The
+model bench in CI simulates the extracted slicer, and it was not run against these tables; they are
+to be made again on the extracted slicer once its trim is repaired.
+
+Failures on the way:
+
+* The first stop at 2.6 ns read a side's held value at codes 0 at its first strobe whenever the divider
+  started late. That value lay up to 10 mV from the settled ones (sample 7, B: -20.4 mV, then -10.28 and
+  -10.25 on the extracted slicer of 69a16ae), which agree within 0.05 mV from the second strobe on. On
+  the schematic of e652036 the same sample settled one strobe later (A: -32.92 mV, then -35.91 and
+  -35.91). The first stop is now at 5.2 ns, after three strobes of each side in either divider state,
+  and the bench fails when the last two held values before it differ by more than 0.5 mV.
+* On the slicer of the offset-circuit branch (46ffa30) the test current moved the held value by 5.4 mV
+  for a nominal 9 mV, and a ramp with no flip reported its span, 3.6 mV, as the residual. A ramp with no
+  flip must now span more than 8.5 mV each way, or the bench fails.
+* A fine trim that charges the held node moves the held value with the fine code, so the ramp's
+  reference is now the held value at the chosen codes alone, not the median over the search.
+* On the extracted slicer of 46ffa30 and of e652036 a positive fine code raised the held value (sample
+  7, StrongARM A at coarse code 0: -0.5 mV at fine code 0, +17.7 mV at +31), the wrong way, and both
+  fine searches ran to the end of their range. On the schematic the same sample's searches closed
+  (46ffa30: trims -5 and +8, residual 0.8 mV). The extracted trim is not repaired here.
+* The trim run's clocks raised pre with int, while the new trim pushes its charge as int rises. pre now
+  leads int by 10 ps and trails clk by 15 ps, as rx_timing gives them. Either way code +31 moved the held
+  value at zero input by only -1.3 mV at the first strobe on the extracted slicer of 46ffa30.
+
 The vmax warnings
 -----------------
 

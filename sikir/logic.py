@@ -213,6 +213,7 @@ def synthetic_table(corner="tt", code_step_ps=None, lsb_mv=None, eye_sigma_ui=0.
         "clock_neighbour_mv": clock.round(4).tolist(),
         "offset_mv": {"a": 0.8, "b": -0.6},
         "trim_mv": trim.round(4).tolist(),
+        "coarse_mv": (-8.0 * np.arange(-15, 16)).tolist(),
         "code_delay_ps": delay.round(3).tolist(),
         "code0_phase_ps": {"tt": 180.0, "ss": 90.0, "ff": 300.0}[corner],
         "path_delay_ps": dict(zip(("fast", "nominal", "slow"), path)),

@@ -16,7 +16,7 @@ CURSORS = 5
 NOISE_MV = 2.0
 JITTER_PS = 4.0
 TABLE_KEYS = ("generated_by", "corner", "ui_ps", "noise_mv", "jitter_ps", "phase_ps", "cursor_first",
-              "cursors_mv", "neighbour_mv", "clock_neighbour_mv", "offset_mv", "trim_mv", "code_delay_ps",
+              "cursors_mv", "neighbour_mv", "clock_neighbour_mv", "offset_mv", "trim_mv", "coarse_mv", "code_delay_ps",
               "code0_phase_ps", "path_delay_ps")
 
 
@@ -133,6 +133,9 @@ def check_table(table):
     trim = np.asarray(table["trim_mv"], dtype=float)
     if trim.shape != (63,) or not np.isfinite(trim).all() or not (np.all(np.diff(trim) > 0) or np.all(np.diff(trim) < 0)):
         raise ModelError("trim_mv must hold 63 finite monotonic values")
+    coarse = np.asarray(table["coarse_mv"], dtype=float)
+    if coarse.shape != (31,) or not np.isfinite(coarse).all() or np.any(np.diff(coarse) >= 0):
+        raise ModelError("coarse_mv must hold 31 finite values falling with the code, codes -15 to 15")
     delay = np.asarray(table["code_delay_ps"], dtype=float)
     if delay.shape != (128,) or not np.isfinite(delay).all() or delay[0] != 0 or np.any(np.diff(delay) <= 0):
         raise ModelError("code_delay_ps must hold 128 finite rising values from 0 at code 0")
@@ -252,10 +255,12 @@ def figures(table):
 
 
 def distance(fresh, committed, fresh_centre, committed_centre):
-    """How far fresh tables lie from committed ones: centre in codes, trim step, offset and drift in %.
+    """How far fresh tables lie from committed ones: centre in codes, trim step, coarse transfer,
+    offset and drift in %.
 
     An offset near zero has no useful relative error, so its difference is taken against the
-    larger of the committed offset and one trim step.
+    larger of the committed offset and one trim step. The coarse transfer's largest difference at
+    any code is taken against the committed transfer's largest magnitude.
     """
     def step(table):
         trim = np.asarray(table["trim_mv"], dtype=float)
@@ -268,6 +273,10 @@ def distance(fresh, committed, fresh_centre, committed_centre):
         raise ModelError("committed table has no trim step or no drift to compare with")
     errors = {"trim_step": abs(step(fresh) - step(committed)) / step(committed),
               "drift": abs(drift(fresh) - drift(committed)) / abs(drift(committed))}
+    coarse = np.asarray(committed["coarse_mv"], dtype=float)
+    if np.max(np.abs(coarse)) <= 0:
+        raise ModelError("committed table has no coarse transfer to compare with")
+    errors["coarse"] = float(np.max(np.abs(np.asarray(fresh["coarse_mv"], dtype=float) - coarse)) / np.max(np.abs(coarse)))
     for side in ("a", "b"):
         scale = max(abs(committed["offset_mv"][side]), step(committed))
         errors[f"offset_{side}"] = abs(fresh["offset_mv"][side] - committed["offset_mv"][side]) / scale

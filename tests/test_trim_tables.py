@@ -210,3 +210,57 @@ def test_trim_figures_refuse_a_garbled_table():
         blocks.trim_figures({"trim_mv": linear_fine(), "coarse_mv": linear_coarse()[::-1]})
     with pytest.raises(KeyError):
         blocks.trim_figures({"trim_mv": linear_fine()})
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_tables_hold_a_coarse_transfer(corner):
+    table = model.load_table(model.table_path(corner))
+    coarse = np.asarray(table["coarse_mv"])
+    assert coarse.shape == (31,) and coarse[15] == pytest.approx(0.0, abs=0.5) and coarse[0] > 0 > coarse[30]
+
+
+def test_table_with_a_garbled_coarse_transfer_is_refused(tmp_path):
+    table = model.load_table(model.table_path("tt"))
+    for garbled in (table["coarse_mv"][:-1], table["coarse_mv"][::-1], [float("nan")] * 31):
+        broken = copy.deepcopy(table)
+        broken["coarse_mv"] = garbled
+        with pytest.raises(model.ModelError):
+            model.check_table(broken)
+    missing = copy.deepcopy(table)
+    del missing["coarse_mv"]
+    with pytest.raises(model.ModelError):
+        model.check_table(missing)
+
+
+def test_distance_covers_the_coarse_transfer_in_both_orders():
+    committed = model.load_table(model.table_path("tt"))
+    fresh = copy.deepcopy(committed)
+    fresh["coarse_mv"] = (np.asarray(committed["coarse_mv"]) * 1.1).tolist()
+    gap, worst = model.distance(fresh, committed, 40, 40)
+    assert worst == "coarse" and gap["table_error_pct"] == pytest.approx(10.0, rel=1e-3)
+    gap, worst = model.distance(committed, fresh, 40, 40)
+    assert worst == "coarse" and gap["table_error_pct"] == pytest.approx(100 * 0.1 / 1.1, rel=1e-3)
+    # one code moved
+    fresh = copy.deepcopy(committed)
+    fresh["coarse_mv"][20] += 0.08 * max(abs(value) for value in committed["coarse_mv"])
+    assert model.distance(fresh, committed, 40, 40)[0]["table_error_pct"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_tables_name_the_view_they_were_built_on():
+    assert "--schematic" in blocks.command_text("ss", schematic=True)
+    assert "--schematic" not in blocks.command_text("ss") and "--corner ss" in blocks.command_text("ss")
+
+
+def test_level_of_uses_the_rising_part_about_level_0():
+    # the held value of the largest levels folds back, as the ff integrator's did at 250 mV
+    levels = np.array([-0.25, -0.15, -0.1, 0.0, 0.1, 0.15, 0.25])
+    held = np.array([-0.30, -0.36, -0.25, 0.0, 0.25, 0.36, 0.30])
+    assert blocks.level_of(125.0, (levels, held)) == pytest.approx(0.05)
+    assert blocks.level_of(-305.0, (levels, held)) == pytest.approx(-0.1 - 0.05 * 55 / 110)
+    with pytest.raises(model.ModelError):
+        blocks.level_of(370.0, (levels, held))
+    # a transfer that does not rise through 0
+    with pytest.raises(model.ModelError):
+        blocks.level_of(10.0, (levels, -held))
+    with pytest.raises(model.ModelError):
+        blocks.level_of(10.0, (levels[::-1], held))
