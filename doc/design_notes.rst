@@ -1380,7 +1380,36 @@ Failures on the way:
 * On the extracted slicer of 46ffa30 and of e652036 a positive fine code raised the held value (sample
   7, StrongARM A at coarse code 0: -0.5 mV at fine code 0, +17.7 mV at +31), the wrong way, and both
   fine searches ran to the end of their range. On the schematic the same sample's searches closed
-  (46ffa30: trims -5 and +8, residual 0.8 mV). The extracted trim is not repaired here.
+  (46ffa30: trims -5 and +8, residual 0.8 mV). The kick from one inverter on pre (010d0b5) repaired it.
+* On the extracted slicer of 010d0b5 the step between fine codes 0 and -1, where the kicked side
+  changes, reaches about 8 mV: in samples 14 (A) and 16 (B) code 0 decided no ones and code -1 all ones,
+  the search set -1, and the ramp found its threshold near -7.5 mV, below the ramp's turn, so the bench
+  fails there. Sample 8 kept 5.2 mV at the same step. Not repaired here.
+
+.. list-table:: Offset bench on the extracted slicer of 010d0b5, 20 mismatch samples at tt (hand runs, seeds 1 to 20, committed tables of the schematic of e652036)
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - samples with figures
+     - 18 (14 and 16 fail, above)
+   * - offset at the StrongARM input before cancellation, rms over 36 StrongARMs (mV)
+     - 17.7 (mean 0.2); the fine transfer that takes the chosen fine code back is the schematic's
+   * - the same, standard deviation of A and of B (mV)
+     - 20.9, 14.9
+   * - held value at coarse and fine code 0, rms (mV)
+     - 17.7
+   * - coarse codes chosen, fine codes chosen
+     - -4 to +5, -4 to +9
+   * - searches that reached the end of their range
+     - 0
+   * - residual offset, worst (mV)
+     - 5.21 (sample 8)
+   * - CPU a sample (s)
+     - 84 to 162, mean 119, three at a time on a shared machine
+
+These samples draw over the extracted netlist and are other dies than those of the schematic run. The
+rows keep the schematic run's 23.6 mV, the larger of the two.
 * The trim run's clocks raised pre with int, while the new trim pushes its charge as int rises. pre now
   leads int by 10 ps and trails clk by 15 ps, as rx_timing gives them. Either way code +31 moved the held
   value at zero input by only -1.3 mV at the first strobe on the extracted slicer of 46ffa30.
