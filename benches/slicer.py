@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Slicer bench: rx_slicer alone, each StrongARM deciding 10 mV held against its previous decision.
 
-inp and inn come from the preamplifier's output as it stands at the corner: its
-output common mode behind rppd loads of its size, with its 80 fF across the pair.
-rx_timing makes the six phases from I and Q as in the lane, where they are
-rx_div2's quadrature 800 MHz outputs: here two sources through 100 ohm with the
-divider's output edge at the corner. vbn is one bias unit fed with rx_bias's
-reference current at the corner, with rx_bias's decoupling. Both trims are at
-code 0, and qa and qb each drive one unit inverter, the input of rx_retime.
+A differential source of 100 ohm with 40 ps edges drives rx_preamp, biased by
+rx_bias as in the lane, and the preamplifier drives the slicer pair. rx_bias's
+vbn also feeds the slicer's tails. rx_timing makes the six phases from I and Q
+as in the lane, where they are rx_div2's quadrature 800 MHz outputs: here two
+sources through 100 ohm with the divider's output edge at the corner. Both
+trims are at code 0, and qa and qb each drive one unit inverter, the input of
+rx_retime.
 
 Each StrongARM decides a large input of one sign and then a small one of the
 other, for both signs. The source stays still through every measured decision. The
@@ -39,9 +39,10 @@ TOLERANCE_MV = 0.5
 AIM_MV = 0.25
 RUNS = 4
 
-# Differential source, mV: large inputs set the previous decision, small ones start here
-LARGE_MV = 80.0
-FIRST_MV = 5.0
+# Differential source at the preamplifier input, mV: large inputs set the previous
+# decision, small ones start here (about 1.6 times more at the preamplifier output)
+LARGE_MV = 50.0
+FIRST_MV = 3.0
 # A previous decision counts as large from this held magnitude
 LARGE_HELD_MV = 40.0
 
@@ -71,20 +72,19 @@ LINEAR_20_80 = 0.6
 WINDOW_DELAY_PS = (100.0, 280.0)
 
 # Input steps start this long after the edge of Q that ends the window before,
-# past that window's close, and settle through the preamplifier's load and 80 fF
-# (about 40 ps) before the next window opens
+# past that window's close, and settle through the preamplifier (about 60 ps at
+# ss) before the next window opens
 INPUT_DELAY_PS = 300.0
 INPUT_EDGE_PS = 40.0
+SOURCE_OHM = 100.0
 # Largest move of the differential source from a case's window start to the end of its decision
 STILL_MV = 0.5
 
-# rx_bias at the corner: reference current into its bias unit, uA, and the
-# preamplifier's output common mode, V (operating point of rx_bias and rx_preamp)
-BIAS_UA = {"tt": 104.1, "ss": 83.7, "ff": 129.2}
-COMMON_MODE_V = {"tt": 0.967, "ss": 0.938, "ff": 0.991}
-
 # Largest time step
 STEP_PS = 2.0
+
+# blocks that the deck includes when the netlist does not hold them
+PARENTS = ("rx_slicer", "rx_timing", "rx_bias", "rx_preamp")
 
 VECTORS = ["int_a", "clk_a", "int_b", "clk_b", "qa", "qb", "held_a", "held_b", "source"]
 
@@ -158,11 +158,10 @@ def divider_sources(corner, start_ns=START_NS):
 
 
 def body(corner, small_mv, stop_ns, starts):
-    if corner not in BIAS_UA:
-        raise BenchError(f"no rx_bias current or common mode for corner {corner!r}")
     points = source_points(levels(small_mv), starts)
+    half = SOURCE_OHM / 2
     return f"""
-* supplies: slicer, divider outputs, timing block, next stage
+* supplies: slicer and front end, divider outputs, timing block, next stage
 vsup vdd 0 {{vdd}}
 vdiv vdd_div 0 {{vdd}}
 vtim vdd_tim 0 {{vdd}}
@@ -171,18 +170,12 @@ vret vdd_ret 0 {{vdd}}
 * divider outputs and the timing block
 {divider_sources(corner)}xtim i q int_a pre_a clk_a int_b pre_b clk_b vdd_tim 0 rx_timing
 
-* preamplifier output: common mode behind its loads, 80 fF across
-vcm cm 0 {COMMON_MODE_V[corner]}
-vsp sp cm {pwl(points, 0.5)}
-vsn sn cm {pwl(points, -0.5)}
-xrp sp inp 0 rppd w=4u l=3.4u b=0
-xrn sn inn 0 rppd w=4u l=3.4u b=0
-xcd inp inn cap_cmim w=7.3u l=7.3u
-
-* tail bias: rx_bias's reference current, bias unit and decoupling
-ibias vdd vbn {BIAS_UA[corner]}u
-xmd vbn vbn 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
-xcb vbn 0 cap_cmim w=12u l=12u
+* held input: differential source into the preamplifier, biased by rx_bias
+vsig sp sn {pwl(points, 1.0)}
+rsp sp rx_p {half:g}
+rsn sn rx_n {half:g}
+xbias vbn vcm vdd 0 rx_bias
+xpre rx_p rx_n inp inn vbn vcm vdd 0 rx_preamp
 
 * slicer, trims at code 0
 xdut inp inn int_a pre_a clk_a int_b pre_b clk_b 0 0 0 0 0 0 0 0 0 0 0 0 qa qb vbn vdd 0 rx_slicer
@@ -380,9 +373,10 @@ def simulate(context, small_mv, run):
     """One run of the sequence: its waves, the edges of I that open the windows and ngspice's time in s."""
     starts = window_starts()
     stop_ns = starts[-1] * 1e9 + UI * 1e9 + TAIL_NS
-    # rx_slicer's files by hand; rx_timing is no cell of the slicer's configuration
+    # rx_timing, rx_bias and rx_preamp are no cells of the slicer's configuration: an analog
+    # configuration takes only blocks that it draws, so their schematics are included here
     deck = context.deck(f"slicer at {context.corner}, run {run}",
-                        body(context.corner, small_mv, stop_ns, starts), parents=("rx_slicer", "rx_timing"))
+                        body(context.corner, small_mv, stop_ns, starts), parents=PARENTS)
     folder = context.folder / f"run{run}"
     began = clock_time.monotonic()
     spice.run(deck, folder, "slicer")

@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from sikir import waves
+from sikir import spice, waves
 from sikir.bench import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -349,6 +349,45 @@ def test_deck_drives_rx_timing():
     text = slicer.body("tt", SMALL, 12.0, slicer.window_starts())
     assert "xtim i q int_a pre_a clk_a int_b pre_b clk_b vdd_tim 0 rx_timing" in text
     assert "xdut inp inn int_a pre_a clk_a int_b pre_b clk_b " in text
+
+
+def test_deck_drives_the_real_front_end():
+    # rx_bias and rx_preamp as in the lane: no ideal bias current or common mode
+    text = slicer.body("ss", SMALL, 12.0, slicer.window_starts())
+    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith(("*", "+", "."))]
+    assert ["xbias", "vbn", "vcm", "vdd", "0", "rx_bias"] in lines
+    assert ["xpre", "rx_p", "rx_n", "inp", "inn", "vbn", "vcm", "vdd", "0", "rx_preamp"] in lines
+    slicer_line = next(words for words in lines if words[0] == "xdut")
+    assert slicer_line[1:3] == ["inp", "inn"] and slicer_line[-4:] == ["vbn", "vdd", "0", "rx_slicer"]
+    assert not [words for words in lines if words[0][0] in "ie"]
+    assert not [words for words in lines if words[0][0] == "v" and "vcm" in words[1:3]]
+    # 100 ohm differential source between sp and sn, 50 ohm into each input
+    assert ["rsp", "sp", "rx_p", "50"] in lines and ["rsn", "sn", "rx_n", "50"] in lines
+    assert next(words for words in lines if words[0] == "vsig")[1:3] == ["sp", "sn"]
+
+
+def test_source_holds_the_levels():
+    # the differential source carries each window's level in mV, unscaled, first level at zero time
+    text = slicer.body("tt", SMALL, 12.0, slicer.window_starts())
+    start = text.index("vsig sp sn pwl(") + len("vsig sp sn pwl(")
+    words = text[start:text.index(")", start)].replace("+", " ").split()
+    values = [float(word.rstrip("m")) for word in words[1::2]]
+    levels = slicer.levels(SMALL)
+    assert words[0] == "0.00000n"
+    assert values[0] == pytest.approx(levels[0])
+    assert set(np.round(values, 6)) == set(np.round(levels, 6))
+
+
+def test_parents_hold_the_front_end():
+    # an analog configuration hands the bench only the slicer: the rest is included
+    lines = spice.parent_includes("", slicer.PARENTS).splitlines()
+    for name in ("rx_timing", "rx_bias", "rx_preamp"):
+        path = ROOT / "spice" / f"{name}.sp"
+        assert f".include {path}" in lines
+        assert path.is_file()
+    held = ".subckt rx_bias vbn vcm vdd vss\n.ends\n.subckt rx_preamp a b c d e f g h\n.ends"
+    assert not [line for line in spice.parent_includes(held, slicer.PARENTS).splitlines() if "rx_bias" in line
+                or "rx_preamp" in line]
 
 
 def test_first_step_fits_gain_and_offset():
