@@ -170,12 +170,13 @@ vret vdd_ret 0 {{vdd}}
 * divider outputs and the timing block
 {divider_sources(corner)}xtim i q int_a pre_a clk_a int_b pre_b clk_b vdd_tim 0 rx_timing
 
-* held input: differential source into the preamplifier, biased by rx_bias
+* held input: differential source into the preamplifier, biased by rx_bias,
+* coarse offset at code 0
 vsig sp sn {pwl(points, 1.0)}
 rsp sp rx_p {half:g}
 rsn sn rx_n {half:g}
 xbias vbn vcm vdd 0 rx_bias
-xpre rx_p rx_n inp inn vbn vcm vdd 0 rx_preamp
+xpre rx_p rx_n inp inn vbn vcm 0 0 0 0 0 vdd 0 rx_preamp
 
 * slicer, trims at code 0
 xdut inp inn int_a pre_a clk_a int_b pre_b clk_b 0 0 0 0 0 0 0 0 0 0 0 0 qa qb vbn vdd 0 rx_slicer

@@ -257,3 +257,49 @@ low): gmin and source stepping fail and the transient stops with "timestep too s
 is found and neither step nor range is measured. The committed 128-code deskew bench at the same crossing
 fails the same way, at 30 codes. At the other three crossings the line steps at most 16 ps and spans 1083 to 1881 ps.
 The deskew line and divider belong to the clock path and are listed here, not changed.
+The cause was the solver, not the line: the same operating point at -40 C fails with the sparse solver,
+with the plate holds as drawn and with a transmission gate from every plate to its node, and converges at once with KLU or with a starting guess for the line's nodes, which the deskew bench has
+carried since it became one running line. On that bench the line steps at most 20.8 ps and spans
+2302 ps at ss_cold (`signoff sim signoff/sikir.toml deskew --corner ss --at temp=-40`, schematic).
+
+Rows
+----
+
+Two crossings are now held by project rows, which run in CI with the configuration that holds the bench.
+The figures below are from hand runs of those benches through `signoff sim` on the blocks as committed
+with the rows; the clock rows' figures are from the CI run of d589cf7 in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - row
+     - bench
+     - figure
+     - limit, result
+   * - ss_cold
+     - clock_strobe_spacing_cold
+     - clock (schematic, extracted slicer)
+     - 2.26 ps
+     - at most 5 ps: met
+   * - ff_hot_low
+     - clock_strobe_spacing_hot_low
+     - clock (schematic, extracted slicer)
+     - 2.57 ps
+     - at most 5 ps: met
+   * - ss_cold
+     - deskew_step_cold, deskew_range_cold
+     - deskew (schematic)
+     - 20.8 ps, 2302 ps
+     - at most 25 ps, at least 350 ps: met
+   * - ss_cold
+     - slicer_decision_cold (rx_slicer's configuration)
+     - slicer (extracted, real rx_bias and rx_preamp)
+     - 295.4 ps
+     - at most 280 ps: missed, pending
+
+The slicer row misses on the StrongARM's falling output: q rises 246 ps after the clock and falls 295 ps
+after it, because q falls only once the winning side's op has come back up from the common-mode dip. One
+UI of StrongARM clock in rx_timing did not help, since the decision is not cut short by the clock, and
+both ways of giving it (Design notes, Divider and phases) left the held nodes higher and the
+decision slower. The StrongARM's output path must gain 15.4 ps at this crossing.

@@ -101,6 +101,10 @@ The line now interleaves its bits: in each eight nodes B S1 S2 S3 S1 B S3 S2 (B 
 
 The hold PMOS add junction capacitance to every node: the line at code 64 is 2764 ps at tt in the clock path (2723 ps before), and the range at ff is 886 ps, 20 ps short of a whole eye (906 ps), where the first line had 929 ps.
 
+At ss, 1.14 V and -40 C the first deskew bench, which started every code from its own operating point with the sparse solver and no starting guess, found none from code 63 down. The off plates were suspected, since a plate-hold PMOS pulls a plate only to about |Vtp| and the plate of a low node is then held by neither device. They are not the cause. The line alone (no divider) at code 63 finds no operating point with the sparse solver at -40 C, with the present holds and with a transmission gate from every plate to its node, and it converges at once with KLU or with the bench's starting guess. In the converged point every off plate of a low node sits at its node, 0.000 V at -40 C and 20 mV at 105 C (ss, code 0), held there by leakage. The deskew bench as it now stands (KLU, the starting guess, one running line) gives a largest step of 20.8 ps (codes 63 to 64, rising edge) and a range of 2302 ps at ss and -40 C (`signoff sim`), which the project rows deskew_step_cold and deskew_range_cold now hold.
+
+A transmission-gate hold (a minimum nmos from each plate to its node, gated by the complement of its control taken after the control's driver) was measured and not kept. At ss and -40 C its largest step is 26.0 ps (codes 63 to 64, rising; 23.2 ps at 31 to 32 and 95 to 96), its range 2174 ps and its delay at code 0 3049 ps against 2838 ps. The hold's channel (about 0.3 fF from its gate area, an estimate) sits on its node whenever the hold is on, against about 4.5 fF that a two-unit cap switches, and the thermometer carries no longer match the binary units. On the step bench at ss it lost and added no edge and kept the divider's phase (narrowest pulse 225 ps). A hold that reaches both rails needs the unit caps matched again, at every corner, and the committed model tables rebuilt for the slower line.
+
 .. list-table:: Deskew bench (benches/deskew.sp, 128 codes, both edges, interleaved line, schematic)
    :header-rows: 1
 
@@ -141,6 +145,15 @@ rx_div2 is two differential clocked-inverter latches in a loop with one crossing
 The first splitter (one inverter against two) made the i-to-q spacing on falling edges 6 to 9 ps longer than on rising edges. The complement inverter now has a weaker NMOS, and the two spacings agree within 0.5 ps at every corner.
 
 rx_timing splits i and q into true and complement phases of equal edges (an inverter against an always-on transmission gate, then equal inverters, cross-coupled) and makes each output from one NAND2 and one driver. In the first version the q phases drove two gates and the i phases three, so clk_a and clk_b rose 10 to 17 ps before int_a and int_b fell. A third gate load on the q phases removed the overlap. The NAND pull-up and driver pull-down are sized so that an output falls as fast as it rises, which keeps each integration window within 5 ps of the i-to-q spacing. The precharge gates first had wider NMOS so that pre_a and pre_b ended 7 to 13 ps before their integration started on 20 fF loads; on the slicer's real loads (each pre drives 10 um of precharge gates) they ended 7 to 12 ps after it, through a driver sized for int's 3 um tail switch behind a NAND stack. pre_a and pre_b are now two inverters skewed for a fast rise (unstacked 2u NMOS with a 0.9u PMOS, then a 5u PMOS with a 1.5u NMOS), and the q phases' dummy loads match the new input: the precharge ends 17.6 to 32.1 ps before the aperture opens at tt, ss, ff and both crossings, and starts 11 to 26 ps after the StrongARM clock falls, for 2 to 5 % more rx_timing power (clock bench). The StrongARM clocks then rose in 83 to 109 ps (20-80 %, tt and ss) behind a 2.6u driver into 22 um of clk gates, 99 to 133 ps on the drawn slicer's 10.8 fF of wire, and the drawn slicer took 304 ps at ss to decide 10 mV (slicer bench). clk_a and clk_b now come from a NAND2 of 3.6u pull-ups and 2.4u stacks into a 12u/3u driver: 33, 43 and 26 ps of rise on the schematic (34, 45, 27 ps drawn), and the drawn slicer decides in 265 ps at ss; rx_timing takes 0.1 mW more. The larger NAND2 inputs load the splitters, so the q splitter's pass gate went to 1u PMOS and 0.4u NMOS: clk_b rises one UI after clk_a within 3.4 ps, and the cold row (ss, -40 C) reads 2.26 ps (5.20 ps before the retune). A NAND2 with three inverters, or a NOR2 with two, was 40 to 110 ps late against int. At 50 % clk rises 10 to 19 ps after int falls, and the precharge starts 16 to 41 ps after clk falls (clock bench).
+
+Each StrongARM has its clock for half a UI (clk_a is i and q), and the precharge of its integrator starts as i falls, so a decision slower than about 312 ps is reset before it resolves. A longer clock and a later precharge were tried on the slicer bench with the real bias (drawn slicer, held 10 mV, ss at 1.14 V and -40 C unless stated), and neither was kept:
+
+- clk_a = q and clk_b = its complement (one UI of clock), the precharge from q falling to i rising (pre_a = i | q from a NOR2 and the same skewed driver), dummy loads moved so that every splitter output carries the same gates. The precharge then lasts 224 to 236 ps at tt (552 to 560 ps before), and at the last instant that it is fully on the held nodes lie up to 7.0 mV from vdd and 2.9 mV apart after a large decision of the other sign (1.5 mV and 0.2 mV before). That residue reads as about 3 mV of hysteresis on a 10 mV input, and the held nodes start their aperture 8 mV higher (41 against 33 mV above vdd, after the precharge's release kick). The same rx_timing at ss and -40 C found no operating point in the slicer bench (sparse solver), and it was not pursued.
+- clk_a = q with the precharge from i falling as now, so the integrator precharges while its StrongARM still holds its clock. The StrongARM's reset then falls inside the precharge and lifts both held nodes about 40 mV, which the precharge has not removed when it lets go (32 mV above vdd against 2.4 mV), and the decision took 315.5 ps against 295.9 ps with the clock as it is (scratch runs of the slicer bench's deck at fixed sources, 10.0 to 10.1 mV held in both).
+
+The decision at the cold end is not limited by the clock. At ss, 1.14 V and -40 C the StrongARM raises q in 246 ps and lowers it in 295 ps (slicer bench, extracted), because q falls one NAND after qb rises and only once the winning side's op has come back up from the common-mode dip, and a higher common mode on the held nodes deepens that dip: with the same 10.0 mV held, the second variant started the aperture 43 mV higher (73 against 30 mV above vdd) and decided 20 ps later, about 0.5 ps a mV. The clock stays as it was, and the 15 ps that the cold row lacks must come from the StrongARM's output path.
+
+With that clock each precharge runs from i falling to i rising, 525 to 536 ps at ss (pre at half the supply), and lets go 45 ps before the aperture opens. At the last instant that it is fully on, the held nodes lie within 3.4 mV of vdd and 0.3 mV of each other at ss, 2.4 mV and 0.2 mV at ss and -40 C, and 1.5 mV and 0.2 mV at tt (the slicer bench's deck at fixed sources). They sit above vdd there: the StrongARM's reset lifts them about 12 mV as its clock falls, and they settle back with a time constant near 100 ps at ss.
 
 rx_retime first sampled qa and qb together on one edge of i, delayed through a copy of an rx_timing path and four inverters. qa then had about 750 ps of setup, but qb, decided by a StrongARM clocked half a period later, had only what was left of the half period after clk_b: 220 ps at ss on the retime bench, against decisions up to 290 ps after clk_b rises. In the lane at ss, where clk_b rose within 2.4 ps of i, integrator B's falling decisions reached d1 one period late, so rxd1 was the OR of its last two decisions. Each bit is now taken half a period after its own StrongARM clock's edge: the local clock ck (i through the copy of one rx_timing path and two inverters) closes qa's first latch as it rises and qb's as it falls, 937.5 ps plus two gates after clk_a or clk_b rises. A latch open while ck is low then hands both bits out on the falling edge of ck. On the real slicer pair, divider and timing block qa and qb now have 757 ps (ss) to 834 ps (ff) of setup after the StrongARM decides, and 356 to 375 ps before the next decision.
 
@@ -411,7 +424,7 @@ The bench still took 1139, 1420 and 867 CPU s (tt, ss, ff) on a machine running 
 Drift of the clock path
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Clock path delay at deskew code 64, from the clock coil current's reversal to int_a falling (benches/clock.py, schematic; hand runs with the corner's models and the supply and temperature changed)
+.. list-table:: Clock path delay at deskew code 64, from the clock coil current's reversal to int_a falling (benches/clock.py through `make clock-drift` on the circuits of af010e2: schematic blocks, the drawn slicer's extracted netlist as rx_timing's load; the corner's models with the supply and temperature changed)
    :header-rows: 1
 
    * - transistors
@@ -424,82 +437,82 @@ Drift of the clock path
    * - typical
      - 1.20
      - 27
-     - 3751
+     - 3767
      - 222
      - 368
      - 2764
    * - typical
      - 1.14
      - 27
-     - 4187
+     - 4204
      - 243
      - 408
      - 3092
    * - typical
      - 1.26
      - 27
-     - 3405
+     - 3419
      - 206
      - 336
-     - 2501
+     - 2502
    * - typical
      - 1.20
      - -40
-     - 3689
+     - 3703
      - 217
      - 359
      - 2723
    * - typical
      - 1.20
      - 105
-     - 3839
+     - 3855
      - 234
      - 379
      - 2817
    * - typical
      - 1.26
      - -40
-     - 3315
+     - 3328
      - 200
      - 324
      - 2440
    * - typical
      - 1.14
      - 105
-     - 4231
+     - 4248
      - 254
      - 415
      - 3112
    * - slow
      - 1.14
      - 105
-     - 5462
+     - 5484
      - 315
      - 545
      - 4045
    * - slow
      - 1.26
      - -40
-     - 4130
+     - 4145
      - 231
      - 412
-     - 3068
+     - 3067
    * - fast
      - 1.26
      - -40
-     - 2619
+     - 2631
      - 171
      - 250
      - 1911
    * - fast
      - 1.14
      - 105
-     - 3289
+     - 3304
      - 210
-     - 316
+     - 315
      - 2401
 
-On typical transistors the path moves 6.5 ps per mV of supply at 27 C (4187 ps at 1.14 V, 3405 ps at 1.26 V) and 1.0 ps per degree at 1.2 V (3689 ps at -40 C, 3839 ps at 105 C; 0.9 ps per degree below 27 C and 1.1 above). From one supply and temperature extreme to the other it moves 916 ps (1.46 UI) on typical, 1332 ps (2.13 UI) on slow and 669 ps (1.07 UI) on fast transistors. The deskew line is three quarters of it. The margin of some 40 ps over the 0.30 UI row then allows about 6 mV of supply change on the clock path above the re-centring rate. The first lane's figures (2933, 3320 and 3736 ps) ended at the divider input; these end at int_a, through rx_div2 and rx_timing (about 400 ps at tt), and the line now carries the plate-hold devices (41 ps more at code 64 and tt).
+On typical transistors the path moves 6.5 ps per mV of supply at 27 C (4204 ps at 1.14 V, 3419 ps at 1.26 V) and 1.05 ps per degree at 1.2 V (3703 ps at -40 C, 3855 ps at 105 C; 0.96 ps per degree below 27 C and 1.12 above). From one supply and temperature extreme to the other it moves 920 ps (1.47 UI) on typical, 1339 ps (2.14 UI) on slow and 673 ps (1.08 UI) on fast transistors. The sweep before the clock driver's splitter repair and rx_timing's faster clk gave 6.5 ps per mV and 1.0 ps per degree as well, with every delay 12 to 22 ps shorter. The deskew line is three quarters of it. The margin of some 40 ps over the 0.30 UI row then allows about 6 mV of supply change on the clock path above the re-centring rate. The first lane's figures (2933, 3320 and 3736 ps) ended at the divider input; these end at int_a, through rx_div2 and rx_timing (about 400 ps at tt), and the line now carries the plate-hold devices (41 ps more at code 64 and tt).
 
 Away from the corners the clock driver's alternation grows: the aperture spacing is 4.8 ps off at 1.26 V and -40 C on typical transistors, 7.3 ps on slow transistors at 1.26 V and -40 C, and 11.2 ps on fast transistors at 1.14 V and 105 C, where the driver's reversals alternate by 10 ps.
 
@@ -1235,6 +1248,17 @@ Failures on the way:
   when it idles, so the sign bit itself moved the threshold. The switches now hang from the top of
   their row and their capacitor side is contacted at its top end only: dp couples 0.7 to 0.85 fF to
   each bit, dp carries 20.9 fF, and code -1 and +1 read 5.0 and -3.6 mV.
+- The slicer bench fed one bias unit with an ideal reference current and the slicer's inputs from an
+  ideal common mode through rppd loads, both looked up by corner name, so its run at ss and -40 C used
+  the 105 C values (83.7 uA and 0.938 V against 79.9 uA and 0.960 V from the real blocks). It now drives
+  rx_preamp (coarse offset at code 0), biased by rx_bias as in the lane, from a 100 ohm differential source with 40 ps edges, and
+  rx_bias's vbn feeds the slicer's tails. The slicer's own configuration is of kind analog, which takes
+  only blocks that it draws (a cell there without a layout leaves the row unmeasured), so the bench
+  includes the schematics of rx_timing, rx_bias and rx_preamp itself. The drawn slicer decides 10 mV in
+  191.2, 266.8 and 147.9 ps at tt, ss and ff (192.3, 267.1 and 150.9 ps before) and in 295.4 ps at ss,
+  1.14 V and -40 C (294.5 ps before), where q rises in 246 ps and falls in 295 ps (`signoff sim` of the
+  slicer bench at each corner, extracted). The cold case is the project row slicer_decision_cold, and
+  misses (Divider and phases, above).
 - A netlist with each device's fingers joined into one (summed width and junctions, ng the finger count)
   ran the slicer bench 1.8 times faster but decided 32 ps earlier at ss than Magic's netlist of single
   fingers, which the kit's model reads with its junction perimeters per finger. It is not used: every
@@ -1298,3 +1322,9 @@ inputs (10.8 mV apparent hysteresis), which costs offset calibration margin at t
 unchanged, because a change now would void the lane and offset runs. The clock path's A to B strobe
 spacing is 11.6 and 11.2 ps from a UI at ss cold and ff hot at 1.14 V, against 5 ps. The deskew bench at
 24 codes loses its operating point at some codes at ss and -40 C.
+
+Two of these crossings are now project rows. At ss, 1.14 V and -40 C the drawn slicer decides 10 mV in
+295.4 ps on the slicer bench with the real bias (slicer_decision_cold, at most 280 ps, pending), and the
+deskew line steps at most 20.8 ps over a range of 2302 ps (deskew_step_cold and deskew_range_cold, met).
+The strobe spacing at both crossings was already held by clock_strobe_spacing_cold and
+clock_strobe_spacing_hot_low.

@@ -356,7 +356,7 @@ def test_deck_drives_the_real_front_end():
     text = slicer.body("ss", SMALL, 12.0, slicer.window_starts())
     lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith(("*", "+", "."))]
     assert ["xbias", "vbn", "vcm", "vdd", "0", "rx_bias"] in lines
-    assert ["xpre", "rx_p", "rx_n", "inp", "inn", "vbn", "vcm", "vdd", "0", "rx_preamp"] in lines
+    assert ["xpre", "rx_p", "rx_n", "inp", "inn", "vbn", "vcm", "0", "0", "0", "0", "0", "vdd", "0", "rx_preamp"] in lines
     slicer_line = next(words for words in lines if words[0] == "xdut")
     assert slicer_line[1:3] == ["inp", "inn"] and slicer_line[-4:] == ["vbn", "vdd", "0", "rx_slicer"]
     assert not [words for words in lines if words[0][0] in "ie"]
@@ -385,7 +385,7 @@ def test_parents_hold_the_front_end():
         path = ROOT / "spice" / f"{name}.sp"
         assert f".include {path}" in lines
         assert path.is_file()
-    held = ".subckt rx_bias vbn vcm vdd vss\n.ends\n.subckt rx_preamp a b c d e f g h\n.ends"
+    held = ".subckt rx_bias vbn vcm vdd vss\n.ends\n.subckt rx_preamp a b c d e f g h i j k l m\n.ends"
     assert not [line for line in spice.parent_includes(held, slicer.PARENTS).splitlines() if "rx_bias" in line
                 or "rx_preamp" in line]
 

@@ -99,13 +99,18 @@ nets of a pair on neighbouring Metal2 tracks between vss guards, and the StrongA
 and output latch in one hand-drawn cell whose latch wiring runs between its nmos and pmos.
 `signoff run signoff/rx_slicer.toml` inside `.ci/run` on commit 325c5d6 gave SIGNOFF PASS: KLayout DRC
 clean, Magic and netgen LVS matched, the locked decision row met at every corner, and the planted
-layout fault (a via left out of the op wire) caught by LVS.
+layout fault (a via left out of the op wire) caught by LVS. Since then the slicer bench drives the
+slicer through the real rx_bias and rx_preamp from a 100 ohm differential source, in place of an ideal
+bias current and common mode looked up by corner name, and the configuration holds a second project
+row at ss, 1.14 V and -40 C (slicer_decision_cold), which misses and stands on the pending list, so
+that configuration now ends SIGNOFF OPEN. Its whole run was not repeated here.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | area | 7689 um2 (74.4 x 103.8 um) | | | |
 | clk rising to q, 10 mV held against the previous decision, worse side (extracted) | 192.3 ps | 267.1 ps | 150.9 ps | at most 280 ps |
-| the same at ss, 1.14 V, -40 C (hand run, extracted) | | 294.5 ps | | (crossing, pending) |
+| the same, driven by the real rx_bias and rx_preamp (hand runs of `signoff sim`, extracted) | 191.2 ps | 266.8 ps | 147.9 ps | at most 280 ps |
+| the same at ss, 1.14 V, -40 C (hand run of `signoff sim`, extracted) | | **295.4 ps** | | at most 280 ps (project row, pending) |
 
 Wiring capacitance from Magic's extraction (capacitance only) against the estimated wire loads that
 the schematics carried before:
@@ -123,19 +128,19 @@ schematic size (+-58 mV at tt, +-43 mV at ss, +-63 mV at ff in the committed mod
 
 The clock path from the clock coil's current to the aperture moves with supply and temperature, which
 the logic's re-centring windows follow (typical transistors, code 64, clock bench by hand through
-`make clock-drift`, schematic):
+`make clock-drift` on the circuits of af010e2, schematic blocks with the drawn slicer's extracted
+netlist as the load):
 
 | clock path delay | 1.14 V | 1.20 V | 1.26 V |
 |---|---|---|---|
-| -40 C | | 3689 ps | 3315 ps |
-| 27 C | 4187 ps | 3752 ps | 3405 ps |
-| 105 C | 4231 ps | 3839 ps | |
+| -40 C | | 3703 ps | 3328 ps |
+| 27 C | 4204 ps | 3767 ps | 3419 ps |
+| 105 C | 4248 ps | 3855 ps | |
 
-That is 6.5 ps per mV of supply at 27 C and 1.0 ps per degree at 1.2 V, so the clock path's supply must
-stay within about 6 mV of its value at training faster than the re-centring rate. These runs were made
-before the clock driver's splitter repair, which made the driver 5 ps slower at tt (11 ps at ss), and
-before rx_timing's faster clk and precharge outputs (phases 6 to 11 ps later); no new drift sweep was
-run.
+That is 6.5 ps per mV of supply at 27 C and 1.05 ps per degree at 1.2 V, so the clock path's supply
+must stay within about 6 mV of its value at training faster than the re-centring rate. From one supply
+and temperature extreme to the other the path moves 920 ps on typical, 1339 ps on slow and 673 ps on
+fast transistors.
 
 The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from hand
 runs of `benches/lane.py --corner C --doc-plot` on the schematic circuits of a79f17b and were not made
