@@ -302,4 +302,5 @@ The slicer row misses on the StrongARM's falling output: q rises 246 ps after th
 after it, because q falls only once the winning side's op has come back up from the common-mode dip. One
 UI of StrongARM clock in rx_timing did not help, since the decision is not cut short by the clock, and
 both ways of giving it (Design notes, Divider and phases) left the held nodes higher and the
-decision slower. The StrongARM's output path must gain 15.4 ps at this crossing.
+decision slower. The StrongARM must gain 15.4 ps at this crossing, more than its output NANDs and clocked
+tails made 1.5 times wider gave in a hand-scaled netlist (12.7 ps).

@@ -151,7 +151,7 @@ Each StrongARM has its clock for half a UI (clk_a is i and q), and the precharge
 - clk_a = q and clk_b = its complement (one UI of clock), the precharge from q falling to i rising (pre_a = i | q from a NOR2 and the same skewed driver), dummy loads moved so that every splitter output carries the same gates. The precharge then lasts 224 to 236 ps at tt (552 to 560 ps before), and at the last instant that it is fully on the held nodes lie up to 7.0 mV from vdd and 2.9 mV apart after a large decision of the other sign (1.5 mV and 0.2 mV before). That residue reads as about 3 mV of hysteresis on a 10 mV input, and the held nodes start their aperture 8 mV higher (41 against 33 mV above vdd, after the precharge's release kick). The same rx_timing at ss and -40 C found no operating point in the slicer bench (sparse solver), and it was not pursued.
 - clk_a = q with the precharge from i falling as now, so the integrator precharges while its StrongARM still holds its clock. The StrongARM's reset then falls inside the precharge and lifts both held nodes about 40 mV, which the precharge has not removed when it lets go (32 mV above vdd against 2.4 mV), and the decision took 315.5 ps against 295.9 ps with the clock as it is (scratch runs of the slicer bench's deck at fixed sources, 10.0 to 10.1 mV held in both).
 
-The decision at the cold end is not limited by the clock. At ss, 1.14 V and -40 C the StrongARM raises q in 246 ps and lowers it in 295 ps (slicer bench, extracted), because q falls one NAND after qb rises and only once the winning side's op has come back up from the common-mode dip, and a higher common mode on the held nodes deepens that dip: with the same 10.0 mV held, the second variant started the aperture 43 mV higher (73 against 30 mV above vdd) and decided 20 ps later, about 0.5 ps a mV. The clock stays as it was, and the 15 ps that the cold row lacks must come from the StrongARM's output path.
+The decision at the cold end is not limited by the clock. At ss, 1.14 V and -40 C the StrongARM raises q in 246 ps and lowers it in 295 ps (slicer bench, extracted), because q falls one NAND after qb rises and only once the winning side's op has come back up from the common-mode dip, and a higher common mode on the held nodes deepens that dip: with the same 10.0 mV held, the second variant started the aperture 43 mV higher (73 against 30 mV above vdd) and decided 20 ps later, about 0.5 ps a mV. The clock stays as it was, and the 15 ps that the cold row lacks must come from the StrongARM. Widths scaled by hand in the extracted netlist (junctions left as drawn, so an estimate; 10.3 to 10.6 mV held, 293.6 ps as drawn) gave: the output NANDs 1.5 times, 286.8 ps (2 times, 287.1 ps); the clocked tails 1.5 times, 287.5 ps; both, 280.9 ps; the regenerative PMOS 1.5 times, 296.7 ps. Sizing alone stops short of 280 ps, so the StrongARM needs an output stage that does not wait for op's recovery.
 
 With that clock each precharge runs from i falling to i rising, 525 to 536 ps at ss (pre at half the supply), and lets go 45 ps before the aperture opens. At the last instant that it is fully on, the held nodes lie within 3.4 mV of vdd and 0.3 mV of each other at ss, 2.4 mV and 0.2 mV at ss and -40 C, and 1.5 mV and 0.2 mV at tt (the slicer bench's deck at fixed sources). They sit above vdd there: the StrongARM's reset lifts them about 12 mV as its clock falls, and they settle back with a time constant near 100 ps at ss.
 
