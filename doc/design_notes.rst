@@ -512,7 +512,7 @@ Drift of the clock path
      - 315
      - 2401
 
-On typical transistors the path moves 6.5 ps per mV of supply at 27 C (4204 ps at 1.14 V, 3419 ps at 1.26 V) and 1.05 ps per degree at 1.2 V (3703 ps at -40 C, 3855 ps at 105 C; 0.96 ps per degree below 27 C and 1.12 above). From one supply and temperature extreme to the other it moves 920 ps (1.47 UI) on typical, 1339 ps (2.14 UI) on slow and 673 ps (1.08 UI) on fast transistors. The sweep before the clock driver's splitter repair and rx_timing's faster clk gave 6.5 ps per mV and 1.0 ps per degree as well, with every delay 12 to 22 ps shorter. The deskew line is three quarters of it. The margin of some 40 ps over the 0.30 UI row then allows about 6 mV of supply change on the clock path above the re-centring rate. The first lane's figures (2933, 3320 and 3736 ps) ended at the divider input; these end at int_a, through rx_div2 and rx_timing (about 400 ps at tt), and the line now carries the plate-hold devices (41 ps more at code 64 and tt).
+On typical transistors the path moves 6.5 ps per mV of supply at 27 C (4204 ps at 1.14 V, 3419 ps at 1.26 V) and 1.05 ps per degree at 1.2 V (3703 ps at -40 C, 3855 ps at 105 C; 0.96 ps per degree below 27 C and 1.12 above). From one supply and temperature extreme to the other it moves 920 ps (1.47 UI) on typical, 1339 ps (2.14 UI) on slow and 673 ps (1.08 UI) on fast transistors. The deskew line is three quarters of it. The sweep before the clock driver's splitter repair and rx_timing's faster clk gave 6.5 ps per mV and 1.0 ps per degree as well, with every delay 12 to 22 ps shorter. The margin of some 40 ps over the 0.30 UI row then allows about 6 mV of supply change on the clock path above the re-centring rate. The first lane's figures (2933, 3320 and 3736 ps) ended at the divider input; these end at int_a, through rx_div2 and rx_timing (about 400 ps at tt), and the line now carries the plate-hold devices (41 ps more at code 64 and tt).
 
 Away from the corners the clock driver's alternation grows: the aperture spacing is 4.8 ps off at 1.26 V and -40 C on typical transistors, 7.3 ps on slow transistors at 1.26 V and -40 C, and 11.2 ps on fast transistors at 1.14 V and 105 C, where the driver's reversals alternate by 10 ps.
 

@@ -103,7 +103,9 @@ layout fault (a via left out of the op wire) caught by LVS. Since then the slice
 slicer through the real rx_bias and rx_preamp from a 100 ohm differential source, in place of an ideal
 bias current and common mode looked up by corner name, and the configuration holds a second project
 row at ss, 1.14 V and -40 C (slicer_decision_cold), which misses and stands on the pending list, so
-that configuration now ends SIGNOFF OPEN. Its whole run was not repeated here.
+that configuration now ends SIGNOFF OPEN. A hand run of it on commit 3531caa found DRC, LVS and
+extraction clean, the locked row met, the cold row open and, rerun with the venv's Python on the
+path for the fault's build, the layout fault caught.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
