@@ -7,7 +7,7 @@ ENV := $(filter $(VENV)/bin/python,$(PYTHON))
 
 .PHONY: all lane model model-tables logic logic-reset logic-reference plots check tables channel \
 	driver deskew deskew-step clock clock-drift retime demux xtalk offset sim extract signoff lock clean \
-	layout layout-plot slicer
+	layout layout-plot slicer slicer-merge
 
 all: check
 
@@ -97,11 +97,19 @@ layout-plot: layout
 
 # decision time of the drawn slicer at one corner
 slicer: layout
+	$(MAKE) extract
 	signoff sim signoff/rx_slicer.toml slicer --corner $(CORNER)
 
-# netlists of the drawn cells into build/extracted/, which hand runs simulate
-extract:
-	signoff extract $(CONFIG)
+# the slicer's decisions on the merged netlist against Magic's, at one corner
+slicer-merge: layout
+	$(MAKE) extract
+	signoff sim signoff/rx_slicer.toml slicer_merge --corner $(CORNER)
+
+# netlists of the drawn cells into build/extracted/: Magic's, and the slicer's with its
+# fingers merged by m, which the benches simulate
+extract: $(ENV)
+	signoff extract $(CONFIG) -D merged_slicer=
+	$(PYTHON) -m sikir.fingers build/extracted/rx_slicer.spice build/extracted/rx_slicer_merged.spice
 
 signoff:
 	signoff run $(CONFIG)

@@ -80,17 +80,22 @@ def leaf_cells(path=None):
 
 
 def cell_settings(name, path=None):
-    """A cell's keys, its [[cell]] entry over [library], with {cell} filled in."""
+    """A cell's keys, its [[cell]] entry over [library], with {cell} and the [vars] entries filled in."""
     found = config(path)
     settings = {key: value for key, value in found.get("library", {}).items() if key != "cells"}
     for entry in found.get("cell", []):
         if entry.get("name") == name:
             settings.update(entry)
+    names = sorted(found.get("vars", {}), key=len, reverse=True)
 
     def fill(value):
         if isinstance(value, list):
             return [fill(part) for part in value]
-        return value.replace("{cell}", name) if isinstance(value, str) else value
+        if not isinstance(value, str):
+            return value
+        for key in names:
+            value = value.replace(f"${key}", str(found["vars"][key]))
+        return value.replace("{cell}", name)
 
     return {key: fill(value) for key, value in settings.items() if value not in ("", [], [""])}
 
@@ -110,13 +115,18 @@ def drawn(name, path=None):
 
 
 def extracted_netlist(name, path=None, root=ROOT):
-    """The extracted netlist of a drawn cell, newer than its layout and schematic."""
+    """The extracted netlist of a drawn cell, newer than its layout and schematic.
+
+    The project's own extraction (extracted =) is made from Magic's by `make extract`, and
+    must be newer than Magic's too.
+    """
     settings = cell_settings(name, path)
-    netlist = root / settings.get("extracted", f"build/extracted/{name}.spice")
+    magic = root / "build" / "extracted" / f"{name}.spice"
+    netlist = root / settings.get("extracted", magic.relative_to(root))
     configuration = pathlib.Path(path or CONFIG)
     if configuration.is_relative_to(root):
         configuration = configuration.relative_to(root)
-    command = f"signoff extract {configuration} {name}"
+    command = "make extract" if netlist != magic else f"signoff extract {configuration} {name}"
     if not netlist.is_file():
         raise SpiceError(f"{name} is drawn, and its extracted netlist {netlist} is missing: "
                          f"run `{command}` (or a bench with --schematic)")
@@ -126,6 +136,8 @@ def extracted_netlist(name, path=None, root=ROOT):
         if not layout.is_file():
             raise SpiceError(f"{name} is drawn, and its layout {layout} is missing")
         sources.append(layout)
+    if netlist != magic:
+        sources.append(magic)
     newer = [str(source) for source in sources if source.is_file() and source.stat().st_mtime > netlist.stat().st_mtime]
     if newer:
         raise SpiceError(f"the extracted netlist {netlist} is older than {', '.join(newer)}: run `{command}`")

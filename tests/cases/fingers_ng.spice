@@ -1,0 +1,5 @@
+* cell, extracted by Magic
+.subckt cell d g s b
+X0 d g s b sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.13u ng=1
+X1 d g s b sg13_lv_nmos ad=0.4p pd=2.8u as=0.4p ps=2.8u w=2u l=0.13u ng=2
+.ends cell
