@@ -172,12 +172,17 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
-* operating point guess: the line's stages alternate from a high spine and the divider
-* sits in one of its states; without it gmin and source stepping failed at ss
+* start state, held through the operating point: a high spine, the line's stages
+* alternating from it and the divider in the state that high ck gives; the StrongARMs
+* reset with their output latches low; rx_retime and rx_demux holding zeros behind them,
+* their dividers as i high gives; the serialiser and the driver's data latches at the
+* first word. As .nodeset they were lost in gmin stepping, which failed at tt and at ss
+* left the divider at its metastable middle.
 {start_guess(context.vdd)}
-* the slicer's StrongARMs reset and their output latches in one state; on the drawn
-* slicer, gmin and source stepping failed at tt without it
 {slicer_guess(context.vdd, context.view("rx_slicer") == "extracted")}
+{retime_guess(context.vdd)}
+{demux_guess(context.vdd)}
+{transmit_guess(context.vdd, pattern)}
 
 .option reltol=1e-3 method=gear
 .tran {LANE_STEP_PS:g}p {stop_ns:.3f}n
@@ -185,25 +190,128 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 """
 
 
+def initial(values, per_line=5):
+    """.ic lines from node names and voltages: held through the operating point, free from t = 0."""
+    guesses = [f"v({node})={value:g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(guesses[k:k + per_line]) for k in range(0, len(guesses), per_line))
+
+
 def start_guess(vdd, nodes=LINE_NODES):
-    """Nodeset lines for the deskew line and the divider, from a high spine."""
-    guesses = [f"v(xdsk.n{node})={0 if node % 2 else vdd:g}" for node in range(1, nodes + 1)]
-    guesses += [f"v(dck)={0 if nodes % 2 == 0 else vdd:g}", "v(xdiv.y)=0", f"v(xdiv.yb)={vdd:g}",
-                f"v(xdiv.w)={vdd:g}", "v(xdiv.wb)=0"]
-    return "\n".join(".nodeset " + " ".join(guesses[k:k + 5]) for k in range(0, len(guesses), 5))
+    """Start state of the receive clock path: a high spine, the deskew line and the divider.
+
+    clk_rx_amp's output latches hold ck high. dck is high, so the divider's latch open on
+    high ck passes: y follows w and i is high.
+    """
+    if nodes % 2 != 1:
+        raise BenchError(f"a line of {nodes} stages does not end high from a high spine")
+    values = {"xcamp.y1": 0, "xcamp.y2": vdd, "xcamp.z1": vdd, "xcamp.z2": 0, "ck": vdd, "ckb": 0,
+              "spine": vdd}
+    values.update({f"xdsk.n{node}": 0 if node % 2 else vdd for node in range(1, nodes + 1)})
+    values.update({"dck": vdd, "xdiv.y": vdd, "xdiv.yb": 0, "xdiv.w": vdd, "xdiv.wb": 0, "i": vdd, "q": 0})
+    return initial(values)
+
+
+# rx_demux's dividers with i high: the master latches hold, the slaves pass, clk200 high
+DEMUX_DIVIDERS = {"c8": 1, "c8b": 0, "v4m_s": 1, "v4m": 0, "v4s_s": 1, "t4": 0, "c4b": 1, "c4": 0,
+                  "v2m_s": 1, "v2m": 0, "v2s_s": 1, "t2": 0, "c2b": 1, "c2": 0}
+DEMUX_OUTPUTS = ("clk200", *WORD_ORDER)
+
+
+def retime_guess(vdd):
+    """Start state of rx_retime, holding the StrongARMs' low q, with i high.
+
+    ck follows i, so the first latch of d0 and the second of d1 hold; both chains carry
+    zeros from qa and qb low.
+    """
+    values = {"xret.ck": vdd, "xret.ckb": 0,
+              "xret.a1": vdd, "xret.a2": 0, "xret.a3": vdd, "rxd0": 0,
+              "xret.bb": vdd, "xret.b1": 0, "xret.b2": vdd, "rxd1": 0}
+    return initial(values)
+
+
+def demux_latches(text):
+    """Storage nodes (NAME_s) of rx_demux's data latches, from its schematic."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower().startswith("x") and words[1].endswith("_s") \
+                and words[1] not in found:
+            found.append(words[1])
+    missing = [node for node in DEMUX_DIVIDERS if node.endswith("_s") and node not in found]
+    if missing:
+        raise BenchError(f"rx_demux has no divider latch {', '.join(missing)}")
+    latches = [node for node in found if node not in DEMUX_DIVIDERS]
+    if not latches:
+        raise BenchError("rx_demux has no data latch")
+    return latches
+
+
+def demux_guess(vdd, text=None):
+    """Start state of rx_demux: every data latch holding a zero, the dividers as i high gives."""
+    text = (ROOT / "spice" / "rx_demux.sp").read_text() if text is None else text
+    values = {f"xdmx.{node}": vdd for node in demux_latches(text)}
+    values.update({f"xdmx.{node}": vdd * level for node, level in DEMUX_DIVIDERS.items()})
+    values.update({node: vdd if node == "clk200" else 0 for node in DEMUX_OUTPUTS})
+    return initial(values)
+
+
+def tree_muxes(text):
+    """ser_tree's muxes in the order of its schematic: name, d0 and d1 inputs, outputs."""
+    muxes = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in ("ser_mux2", "ser_mux2_hs"):
+            outputs = words[5:-3]
+            if len(words) < 9 or len(outputs) != (2 if words[-1] == "ser_mux2_hs" else 1):
+                raise BenchError(f"ser_tree: cannot read {line.strip()!r}")
+            muxes.append((words[0], words[1], words[2], outputs))
+    if not muxes:
+        raise BenchError("ser_tree holds no mux")
+    return muxes
+
+
+def transmit_guess(vdd, pattern, text=None):
+    """Start state of ser_tree and tx_driver's data latches at the first word.
+
+    Every bench clock that is not a complement starts low (stimulus.clock_pulse), so each mux passes its d0 input and its d1 latch is
+    open: each stream carries its d0 input's bit and each latch its d1 input's. ck0 and
+    ck90 start low, so tx_driver's window is open and its data latches hold; they hold
+    the bit at d as if it came before the window.
+    """
+    text = (ROOT / "spice" / "ser_tree.sp").read_text() if text is None else text
+    first = {name: int(bits[0]) for name, bits in stimulus.to_streams(pattern).items()}
+    ports = set(first) | {"d", "db"}
+    level = dict(first)
+    values = {}
+    for name, data, held, outputs in tree_muxes(text):
+        for node in (data, held):
+            if node not in level:
+                raise BenchError(f"ser_tree: {name} reads {node} before it is driven")
+        level[outputs[0]] = level[data]
+        values.update({f"xser.{name}.held": vdd * level[held], f"xser.{name}.held_n": vdd * (1 - level[held]),
+                       f"xser.{name}.mux_n": vdd * (1 - level[data])})
+        for output, value in zip(outputs, (level[data], 1 - level[data])):
+            values[output if output in ports else f"xser.{output}"] = vdd * value
+    if "d" not in level:
+        raise BenchError("ser_tree does not drive d")
+    bit = level["d"]
+    values.update({"xdrv.d_held": vdd * bit, "xdrv.d_store_n": vdd * (1 - bit),
+                   "xdrv.db_held": vdd * (1 - bit), "xdrv.db_store_n": vdd * bit})
+    return initial(values)
 
 
 def slicer_guess(vdd, extracted=True):
-    """Nodeset lines for both StrongARMs: reset nodes high, q low and its complement high.
+    """Start state of both StrongARMs: reset nodes high (clk_a and clk_b are low with i high),
+    q low and its complement high.
 
     The extracted slicer is flat (xsa_op); the schematic keeps its hierarchy (xsa.op).
     """
     join = "_" if extracted else "."
-    guesses = []
+    values = {}
     for side in "ab":
-        guesses += [f"v(xslc.xs{side}{join}{node})={vdd:g}" for node in ("op", "on", "dp", "dn")]
-        guesses += [f"v(q{side})=0", f"v(xslc.q{side}_b)={vdd:g}"]
-    return "\n".join(".nodeset " + " ".join(guesses[k:k + 4]) for k in range(0, len(guesses), 4))
+        values.update({f"xslc.xs{side}{join}{node}": vdd for node in ("op", "on", "dp", "dn")})
+        values.update({f"q{side}": 0, f"xslc.q{side}_b": vdd})
+    return initial(values, per_line=4)
 
 
 def neighbour_patterns(length):
@@ -233,9 +341,15 @@ def lane_pattern(compare_bits=COMPARE_BITS):
     return np.resize(prbs.prbs7(seed=0x7F, length=127), words * WORD)
 
 
-def stop_time_ns(timing, bits):
-    """The word that holds the last bit, taken by rx_demux, with half a UI spare."""
-    last = timing.current + (bits - 1) * UI + RECEIVE_UI["rxd1"] * UI + DEMUX_S + 0.5 * UI
+def last_compared_bit(compare_bits=COMPARE_BITS, warm_bits=WARM_BITS):
+    """Latest bit that the comparison reads: the first whole word after the warm-up starts
+    anywhere in the WORD bits that follow it, since the demultiplexer has no reset."""
+    return warm_bits + WORD - 1 + compare_bits - 1
+
+
+def stop_time_ns(timing, last_bit):
+    """The word that holds last_bit, taken by rx_demux, with half a UI spare."""
+    last = timing.current + last_bit * UI + RECEIVE_UI["rxd1"] * UI + DEMUX_S + 0.5 * UI
     return last * 1e9
 
 
@@ -246,7 +360,7 @@ def run_lane(context, pulse_time, pulse, deskew_code=DESKEW_CODE, trim_a=TRIM_A,
         raise BenchError(f"{compare_bits} compared bits is less than one PRBS7 period (127)")
     timing = Timing(pulse_time, pulse)
     pattern = lane_pattern(compare_bits)
-    stop_ns = stop_time_ns(timing, len(pattern))
+    stop_ns = stop_time_ns(timing, last_compared_bit(compare_bits))
     body = lane_body(context, pattern, pulse_time, pulse, deskew_code, trim_a, trim_b, drive_code, stop_ns)
     statistics = run_timed(context.deck(f"lane at {context.corner}", body), context.folder, name,
                            f"lane at {context.corner}", stop_ns)

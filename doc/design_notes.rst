@@ -591,6 +591,33 @@ both: the line's nodes alternate from a high spine and the divider starts in one
 the model's clock-path runs already set it. The operating point then converges in dynamic gmin
 stepping at ss, and took 26 s instead of 61 to 91 s in a short run of the same deck.
 
+Those guesses were .nodeset lines, and ngspice drops a nodeset once gmin stepping starts: from a
+diagonal gmin of 1e-2 every symmetric latch sits at its middle, and the stepping follows that branch.
+In operating-point runs of the lane decks (each deck's .tran replaced by an operating point: the tt
+deck of 744eba9 on Magic's netlist, and both corners' decks of this change on the merged one), dynamic
+gmin stepping at ss converged with the divider at its metastable
+middle (y at 0.81 V), StrongARM B's output latch at 0.98 V and both driver data latches high, whatever
+the guesses said, and at tt every stepping failed and the transient operating point chose the latch
+states (117 CPU s, 5734 iterations). Nodesets on all 900 node voltages of that transient operating point
+did not make the stepping converge either. It converged at tt with the data driver taken out (28 s) or
+the data receive chain (17 s), and failed with the mutual inductances near zero, so no one block was
+found to blame. The guesses are now .ic lines, which ngspice holds through the operating point and frees
+at the first time step: a high spine with clk_rx_amp's output latches holding ck high, the deskew line
+and the divider (the old divider guess, y low with dck high, was no state of the circuit: y follows w
+while ck is high), the StrongARMs reset with q low, rx_retime and rx_demux holding zeros with their
+dividers as i high gives, and the serialiser and the driver's data latches at the first word. Each is a
+state that the circuit holds at t = 0, when every bench clock is low. In a 10 ps transient of the same
+decks, dynamic gmin stepping then converged at tt in 578 iterations and at ss in 407 (1050 with the
+nodesets), and every guessed node started at its guess.
+
+Each lane ran on after its last compared word, to the word that holds the last bit sent (bit 143). The
+first whole word after the warm-up starts in one of the eight bits after it, so the last compared bit is
+at most bit 136 (2 + 7 + 127); the run now stops half a UI after the word that holds it is taken, 98.6 ns
+instead of 102.9 ns at tt. A test cuts a synthetic lane there with its words at the latest boundary and
+a word earlier. The tt and ss lanes on these guesses, the merged slicer and the earlier stop both made
+0 errors in 128 bits, with the held signal and energy of the earlier runs (tt 218.5 mV and 9.77 pJ, as
+on 744eba9 by hand; ss 117.9 mV and 7.76 pJ against 118 mV and 7.76 pJ in CI on d589cf7).
+
 Transmitter
 -----------
 
@@ -1237,14 +1264,42 @@ Failures on the way:
   each bit, dp carries 20.9 fF, and code -1 and +1 read 5.0 and -3.6 mV.
 - A netlist with each device's fingers joined into one (summed width and junctions, ng the finger count)
   ran the slicer bench 1.8 times faster but decided 32 ps earlier at ss than Magic's netlist of single
-  fingers, which the kit's model reads with its junction perimeters per finger. It is not used: every
-  bench runs Magic's netlist, and the extracted slicer makes a lane run slower.
+  fingers: the kit's sg13_lv cards scale the fringe capacitance as cfrw/ng, so the joined device carried
+  1/ng of its fingers' fringe. The benches now simulate the project's own extraction: Magic's netlist
+  with each group of parallel fingers (one model, equal w and l, the same gate, bulk, drain and source,
+  the last two either way round) written as one device with m equal to its count and the group's mean
+  junction area and perimeter per finger, so each net keeps its sums (`sikir/fingers.py`, run by
+  `make extract`; 254 transistors become 128 devices). A netlist with ng above 1 is refused. Magic writes
+  as=0 for a finger whose shared diffusion it counts on its neighbour, and the cards then compute that
+  finger's junctions from w and ignore its ad, pd and ps; the merge takes the computed values for it, as
+  the kit simulates Magic's netlist. signoff matches the merged netlist against the schematic (132
+  devices, with the capacitors), and the slicer_merge bench holds it to Magic's own: the slicer bench's
+  sources scaled on the merged netlist, then Magic's netlist on the same sources. The merged devices
+  draw their dw and dl mismatch once a device, where Magic's fingers drew it once a finger, so the
+  offset bench's mismatch samples are other dies on the merged netlist, with about 1 % more offset (Design
+  review, P5); the offset bench has not been run again on it here.
+
+.. list-table:: Merged netlist against Magic's, worst of the slicer bench's four decisions (extracted; ss by hand, ff through signoff sim, the code of 7e9bc69, eight cores shared with other runs)
+   :header-rows: 1
+
+   * - corner
+     - decision time, largest difference
+     - held input, largest difference
+     - CPU a run, merged against Magic's
+   * - ss
+     - 0.057 ps (a+: 222.04 against 221.98 ps)
+     - 0.089 % (a+: 10.066 against 10.075 mV)
+     - 21.1 s against 36.4 s
+   * - ff
+     - 8e-6 ps
+     - 1e-6 %
+     - 22.6 s against 44.6 s
 
 CI time
 -------
 
-CI must end within 30 minutes on eight cores and use under 150 CPU minutes. Four rounds of work went
-into it, each measured by `.ci/run` on a clean clone:
+CI must end within 30 minutes on eight cores and use under 150 CPU minutes. Five rounds of work went
+into it, the first four measured by `.ci/run` on a clean clone, the fifth by hand:
 
 .. list-table::
    :header-rows: 1
@@ -1274,6 +1329,14 @@ into it, each measured by `.ci/run` on a clean clone:
        its decision bench (4.5 CPU minutes)
      - 3100 s, 295.1 (325c5d6, other runs beside it part of the time); 2393 s, 236.3 (d589cf7): lanes
        10.1 to 11.6 CPU s a bit
+   * - 5
+     - the slicer's netlist with its fingers merged by m (254 transistors in 128 devices) in every bench
+       that holds it; the lane's start state as .ic, so that dynamic gmin stepping converges at tt; each
+       lane ends after its last compared word (98.6 ns instead of 102.9 at tt); the slicer_merge bench
+       added (ss and ff)
+     - not run through .ci/run; by hand, eight cores shared with other runs: the tt lane run 1140 CPU s
+       against 1238 (7.9 against 8.6 CPU s a bit sent), the slicer bench at ss 51.8 CPU s against 82.4,
+       the slicer's configuration 411 CPU s with the new bench
 
 In round 3 the lanes set the wall time: each ran 27 to 28 minutes beside seven other simulations,
 at 10.4 to 10.7 CPU s a bit sent against about 6 on a quiet machine, and the four faults then ran side by
@@ -1285,6 +1348,23 @@ and trim runs (each ngspice on one thread), since they need no transmit pulse: b
 machine the bench took 204 s of wall time and wrote the same table to the last digit. What is left to
 try is a lane that needs fewer device evaluations a bit, since its time points are set by the 5 ps cap,
 or a lane run split in two halves side by side.
+
+Round 5 was measured by hand on the code of its commit, one run each, beside up to six other
+simulations, so its CPU seconds carry the load's spread; the counts do not. The tt lane (`benches/lane.py
+--corner tt`, extracted slicer) took 1238 CPU s in ngspice before (744eba9: 23441 time points, 90169
+iterations, 5734 of them in the failed steppings and the transient operating point, which took 117 CPU s
+in an operating-point run of its deck) and 1140 after (22459 time points, 80788 iterations; 1323.8 and
+1251.1 CPU s for the whole bench with the pulse run and the logic). The operating point took 578
+iterations in a short run of the new deck. The merge takes 126 of the lane's 1,496 PSP devices out, 8 %
+of every iteration's device evaluations; the slicer bench, where the slicer is most of the deck, took 37 %
+less (`signoff sim signoff/rx_slicer.toml slicer --corner ss`, with `-D merged_slicer=` for Magic's
+netlist: 51.8 against 82.4 CPU s, 267.126 against 267.134 ps), and each slicer run of the slicer_merge
+bench 21 to 24 CPU s against 36 to 45. The ss lane after took 1017 CPU s (23016 time points, 73887
+iterations; no run before it here, 10.1 CPU s a bit in CI). `signoff run signoff/rx_slicer.toml -j 1`
+with the slicer_merge bench took 411 CPU s and 730 s of wall time, of which 509 s of DRC (all checks
+passed; its fault passed on a second run with the venv on PATH, which .ci/run sets). From these runs the
+three lanes would save about 5 to 8 % of their CPU and the benches that hold the slicer alone about a
+third; the whole of CI was not run, so CI's figure stays that of d589cf7.
 
 Crossed corners
 ---------------

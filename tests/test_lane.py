@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from sikir import prbs, waves
+from sikir import prbs, stimulus, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
@@ -250,6 +250,28 @@ def test_lane_words_other_boundary():
     assert result["errors"] == 0 and result["expected_shift"] == 4 and result["shift"] == 4
 
 
+def cut(wave, stop):
+    keep = wave["time"] <= stop
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def test_lane_stops_after_its_last_compared_word():
+    timing = known_timing()
+    # a longer synthetic run, cut where the bench stops
+    pattern = lane.lane_pattern(144)
+    assert lane.last_compared_bit(128) == 2 + 7 + 127
+    stop = lane.stop_time_ns(timing, lane.last_compared_bit(128)) * 1e-9
+    assert stop == pytest.approx(timing.current + (136 + 2.8 + 0.5) * UI + lane.DEMUX_S)
+    # the latest boundary the words take: the first word after the warm-up starts at pair 4
+    wave = synthetic_lane(pattern, timing, word_offset=4)
+    assert wave["time"][-1] > stop
+    result = lane.analyse(cut(wave, stop), pattern, timing, VDD, 128)
+    assert result["errors"] == 0 and result["bits"] == 128 and result["shift"] == 8
+    # one word less is too short
+    with pytest.raises(lane.BenchError, match="bits received"):
+        lane.analyse(cut(wave, stop - 8 * UI), pattern, timing, VDD, 128)
+
+
 def test_lane_words_in_wrong_order_fail():
     timing = known_timing()
     pattern = lane.lane_pattern(128)
@@ -385,8 +407,84 @@ def test_start_guess_alternates_from_a_high_spine():
     assert len([name for name in values if name.startswith("v(xdsk.n")]) == 65
     assert values["v(xdsk.n1)"] == "0" and values["v(xdsk.n2)"] == "1.2" and values["v(xdsk.n65)"] == "0"
     assert values["v(dck)"] == "1.2"
-    assert (values["v(xdiv.y)"], values["v(xdiv.yb)"]) == ("0", "1.2")
-    assert all(line.startswith(".nodeset ") for line in text.splitlines())
+    # high ck opens the latch that drives i: y follows w
+    assert (values["v(xdiv.w)"], values["v(xdiv.wb)"]) == ("1.2", "0")
+    assert (values["v(xdiv.y)"], values["v(xdiv.yb)"]) == ("1.2", "0")
+    assert (values["v(i)"], values["v(q)"]) == ("1.2", "0")
+    # clk_rx_amp's output latches hold ck high into a high spine
+    assert (values["v(xcamp.y2)"], values["v(ck)"], values["v(ckb)"], values["v(spine)"]) == ("1.2", "1.2", "0", "1.2")
+    assert all(line.startswith(".ic ") for line in text.splitlines())
+
+
+def guessed(text):
+    assert all(line.startswith(".ic ") for line in text.splitlines())
+    values = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
+    return {name[2:-1]: float(value) for name, value in values.items()}
+
+
+def test_retime_guess_carries_zeros_with_i_high():
+    values = guessed(lane.retime_guess(1.2))
+    assert values["xret.ck"] == 1.2 and values["xret.ckb"] == 0
+    assert [values[f"xret.a{k}"] for k in (1, 2, 3)] == [1.2, 0, 1.2] and values["rxd0"] == 0
+    assert [values[name] for name in ("xret.bb", "xret.b1", "xret.b2")] == [1.2, 0, 1.2] and values["rxd1"] == 0
+
+
+def test_demux_guess_holds_zeros_and_the_dividers_of_i_high():
+    values = guessed(lane.demux_guess(1.14))
+    latches = [name for name in values if name.endswith("_s") and name[5:7] not in ("v4", "v2")]
+    # five latches an input at 400 MHz (d0, d1) and at 200 MHz (four streams)
+    assert len(latches) == 30 and all(values[name] == 1.14 for name in latches)
+    assert (values["xdmx.c8"], values["xdmx.c4"], values["xdmx.c2"]) == (1.14, 0, 0)
+    assert (values["xdmx.v4m"], values["xdmx.v4s_s"], values["xdmx.t4"]) == (0, 1.14, 0)
+    assert values["clk200"] == 1.14 and all(values[f"q{k}"] == 0 for k in range(8))
+
+
+def test_demux_guess_needs_its_latches():
+    with pytest.raises(lane.BenchError, match="divider latch v4m_s"):
+        lane.demux_guess(1.2, "xa1 ed0a_s c4 a vdd sg13_lv_pmos w=1u l=0.13u\n")
+    divider = "\n".join(f"x{k} {node} c a vdd sg13_lv_pmos w=1u l=0.13u" for k, node in
+                         enumerate(("v4m_s", "v4s_s", "v2m_s", "v2s_s")))
+    with pytest.raises(lane.BenchError, match="no data latch"):
+        lane.demux_guess(1.2, divider)
+
+
+def first_word(*ones):
+    pattern = np.zeros(16, dtype=int)
+    pattern[list(ones)] = 1
+    return pattern
+
+
+def test_transmit_guess_follows_the_first_word():
+    # serial bit k is ser_tree's input dk; every mux passes its d0 input and holds its d1 input
+    values = guessed(lane.transmit_guess(1.2, first_word(0)))
+    assert values["d"] == 1.2 and values["db"] == 0
+    assert values["xser.stream_p"] == 1.2 and values["xser.stream_a"] == 1.2 and values["xser.xmux_d.mux_n"] == 0
+    assert values["xdrv.d_held"] == 1.2 and values["xdrv.db_held"] == 0 and values["xdrv.d_store_n"] == 0
+    assert all(values[f"xser.xmux_{name}.held"] == 0 for name in "pqrsabd")
+    values = guessed(lane.transmit_guess(1.2, first_word(6)))
+    assert values["xser.xmux_q.held"] == 1.2 and values["xser.xmux_q.held_n"] == 0
+    assert values["d"] == 0 and values["xdrv.db_held"] == 1.2 and values["xdrv.db_store_n"] == 0
+    values = guessed(lane.transmit_guess(1.2, first_word(1)))
+    assert values["xser.stream_r"] == 1.2 and values["xser.stream_b"] == 1.2
+    assert values["xser.xmux_d.held"] == 1.2 and values["d"] == 0
+    values = guessed(lane.transmit_guess(1.2, first_word(2)))
+    assert values["xser.xmux_a.held"] == 1.2 and values["xser.stream_q"] == 1.2
+
+
+def test_bench_clocks_start_low():
+    sources = stimulus.tx_sources(lane.lane_pattern(), lane.START_NS)
+    for name, _, _, inverted in stimulus.CLOCKS:
+        unit = next(line for line in sources.splitlines() if line.startswith(f"v_stim_{name} "))
+        assert unit.split("pulse(")[1].split()[0] == ("1" if inverted else "0")
+
+
+def test_transmit_guess_refuses_a_tree_it_cannot_read():
+    with pytest.raises(lane.BenchError, match="before it is driven"):
+        lane.transmit_guess(1.2, first_word(0), "xmux_a stream_p stream_q ck400 ck400b stream_a vdd vss ser_mux2\n")
+    with pytest.raises(lane.BenchError, match="no mux"):
+        lane.transmit_guess(1.2, first_word(0), "* empty\n")
+    with pytest.raises(lane.BenchError, match="does not drive d"):
+        lane.transmit_guess(1.2, first_word(0), "xmux_p d0 d4 ck200 ck200b stream_p vdd vss ser_mux2\n")
 
 
 def test_slicer_guess_resets_both_strongarms_on_either_netlist():
@@ -397,4 +495,4 @@ def test_slicer_guess_resets_both_strongarms_on_either_netlist():
         assert values["v(qa)"] == "0" and values["v(qb)"] == "0"
         assert values["v(xslc.qa_b)"] == "1.14" and values["v(xslc.qb_b)"] == "1.14"
         assert len(values) == 12
-        assert all(line.startswith(".nodeset ") for line in text.splitlines())
+        assert all(line.startswith(".ic ") for line in text.splitlines())

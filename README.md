@@ -9,8 +9,9 @@ that set the half-UI integration aperture. The logic (sikir_tx on the core die, 
 retimer die) calibrates each StrongARM's offset, trains each lane's deskew code on a lock-free sweep,
 aligns words to a framed word and re-centres the lanes while they carry traffic. The slicer pair
 (rx_slicer: both integrators and both StrongARMs with their trim banks) is drawn (`layout/rx_slicer.py`,
-built into `build/gds/` by `make layout`), and every bench that holds it simulates its extracted netlist;
-the other blocks are simulated from their schematics.
+built into `build/gds/` by `make layout`), and every bench that holds it simulates its extracted netlist,
+Magic's with each group of parallel fingers merged into one device by m (`make extract`); the other
+blocks are simulated from their schematics.
 
 ```
  core die (transmit)                                  retimer die (receive)
@@ -179,8 +180,8 @@ Pass the tests:
 
     make check
 
-CI (`.ci/run`) installs the same environment, runs `make check`, draws the slicer (`make layout`), then
-`signoff run` on every configuration in `signoff/` (the lane's, `signoff/sikir.toml`, and the drawn
+CI (`.ci/run`) installs the same environment, runs `make check`, draws the slicer (`make layout`),
+extracts it and merges its fingers (`make extract`), then `signoff run` on every configuration in `signoff/` (the lane's, `signoff/sikir.toml`, and the drawn
 slicer's, `signoff/rx_slicer.toml`), and prints `signoff/pending`.
 
 | target | what it runs |
@@ -194,8 +195,9 @@ slicer's, `signoff/rx_slicer.toml`), and prints `signoff/pending`.
 | `make offset` | the twenty mismatch samples of the offset bench by hand |
 | `make driver`, `deskew`, `deskew-step`, `clock`, `retime`, `demux`, `xtalk`, `channel` | one block bench |
 | `make sim BENCH=xtalk CORNER=ss` | one bench of the configuration through `signoff sim` |
-| `make layout`, `make extract` | the drawn slicer into `build/gds/`, its extracted netlist into `build/extracted/` (hand runs read it) |
+| `make layout`, `make extract` | the drawn slicer into `build/gds/`; Magic's netlist of it and the one with its fingers merged by m (`sikir/fingers.py`) into `build/extracted/` (every bench reads the merged one) |
 | `make slicer CORNER=ss` | the drawn slicer's decision bench at one corner |
+| `make slicer-merge CORNER=ss` | the slicer bench's decisions on the merged netlist against Magic's at one corner |
 | `make layout-plot` | renews the committed layout picture with KLayout's Python |
 
 ## Documents
