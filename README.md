@@ -108,6 +108,18 @@ layout fault (a via left out of the op wire) caught by LVS.
 | clk rising to q, 10 mV held against the previous decision, worse side (extracted) | 192.3 ps | 267.1 ps | 150.9 ps | at most 280 ps |
 | the same at ss, 1.14 V, -40 C (hand run, extracted) | | 294.5 ps | | (crossing, pending) |
 
+The benches simulate Magic's netlist with each group of parallel fingers written as one device by m
+(`make extract`, 254 transistors in 128 devices; the kit scales the fringe capacitance by 1/ng, so a merge
+by ng would decide early). Two project rows hold it to Magic's own netlist on the slicer bench's sources
+at ss and ff (bench slicer_merge, extracted; `signoff run signoff/rx_slicer.toml -j 1` by hand on the
+slicer files of 7e9bc69, every check passed, its layout fault on a second run):
+
+| figure | ss | ff | limit |
+|---|---|---|---|
+| largest decision time difference, merged against Magic's | 0.057 ps | 0.000008 ps | at most 1 ps |
+| largest held input difference, in % of Magic's | 0.089 % | 0.000001 % | at most 1 % |
+| the slicer bench at ss, CPU s (`signoff sim`) | 51.8 (merged) against 82.4 | | |
+
 Wiring capacitance from Magic's extraction (capacitance only) against the estimated wire loads that
 the schematics carried before:
 
