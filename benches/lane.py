@@ -273,10 +273,10 @@ def tree_muxes(text):
 def transmit_guess(vdd, pattern, text=None):
     """Start state of ser_tree and tx_driver's data latches at the first word.
 
-    Every bench clock that is not a complement starts low (stimulus.clock_pulse), so each mux passes its d0 input and its d1 latch is
-    open: each stream carries its d0 input's bit and each latch its d1 input's. ck0 and
-    ck90 start low, so tx_driver's window is open and its data latches hold; they hold
-    the bit at d as if it came before the window.
+    Every bench clock that is not a complement starts low (stimulus.clock_pulse), so each
+    mux passes its d0 input and its d1 latch is open: each stream carries its d0 input's
+    bit and each latch its d1 input's. ck0 and ck90 start low, so tx_driver's window is
+    open and its data latches hold; they hold the bit at d as if it came before the window.
     """
     text = (ROOT / "spice" / "ser_tree.sp").read_text() if text is None else text
     first = {name: int(bits[0]) for name, bits in stimulus.to_streams(pattern).items()}
