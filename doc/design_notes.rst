@@ -616,7 +616,10 @@ at most bit 136 (2 + 7 + 127); the run now stops half a UI after the word that h
 instead of 102.9 ns at tt. A test cuts a synthetic lane there with its words at the latest boundary and
 a word earlier. The tt and ss lanes on these guesses, the merged slicer and the earlier stop both made
 0 errors in 128 bits, with the held signal and energy of the earlier runs (tt 218.5 mV and 9.77 pJ, as
-on 744eba9 by hand; ss 117.9 mV and 7.76 pJ against 118 mV and 7.76 pJ in CI on d589cf7).
+on 744eba9 by hand; ss 117.9 mV and 7.76 pJ against 118 mV and 7.76 pJ in CI on d589cf7). The ff lane,
+run after the preamplifier's coarse offset pins came in (tied to code 0), also made 0 errors in 128
+(346.2 mV, 12.35 pJ, against 350 mV and 12.12 pJ in CI on d589cf7); its operating point converged in
+dynamic gmin stepping.
 
 Transmitter
 -----------
@@ -1360,7 +1363,8 @@ of every iteration's device evaluations; the slicer bench, where the slicer is m
 less (`signoff sim signoff/rx_slicer.toml slicer --corner ss`, with `-D merged_slicer=` for Magic's
 netlist: 51.8 against 82.4 CPU s, 267.126 against 267.134 ps), and each slicer run of the slicer_merge
 bench 21 to 24 CPU s against 36 to 45. The ss lane after took 1017 CPU s (23016 time points, 73887
-iterations; no run before it here, 10.1 CPU s a bit in CI). `signoff run signoff/rx_slicer.toml -j 1`
+iterations; no run before it here, 10.1 CPU s a bit in CI), and the ff lane, with the preamplifier's
+coarse offset pins, 1220 CPU s (23630 time points, 89871 iterations; 11.6 CPU s a bit in CI). `signoff run signoff/rx_slicer.toml -j 1`
 with the slicer_merge bench took 411 CPU s and 730 s of wall time, of which 509 s of DRC (all checks
 passed; its fault passed on a second run with the venv on PATH, which .ci/run sets). From these runs the
 three lanes would save about 5 to 8 % of their CPU and the benches that hold the slicer alone about a
