@@ -34,13 +34,25 @@ Training
 Training runs in this order, each step with its own time-out (``TIMEOUT``).
 
 1. Both dies idle: every ``driver_enable`` low while the forwarded clock runs.
-   Each lane sweeps both trim codes from -31 to +31 together and, after 8 words
-   for the new code to reach the lane word, counts ones in 64 decisions of each
-   StrongARM (even bits for A, odd bits for B). The trim is set midway between
-   the last code with 10% ones or fewer and the first with 90% or more. With
-   2 mV of noise and steps of 1 to 6 mV, zero to a few codes lie between them. Eight codes or more between 25% and 75% ones mean that data is still on
+   Each lane first searches the preamplifier's coarse code from -15 to +15 with
+   both trims at 0. After 8 words for the new code to reach the lane word it
+   counts ones in 64 decisions of each StrongARM (even bits for A, odd bits for
+   B), and files the code by the ones of both together. At that coarse code it
+   then searches both trim codes from -31 to +31 together, each StrongARM on its
+   own bits. Each search sets its code midway between the last code with 10%
+   ones or fewer and the first with 90% or more. When the middle falls between
+   two codes, both are counted again and the one whose count is nearer half is
+   kept (the lower on an exact tie). For example, with the last 10% code at -3
+   and the first 90% code at 0, codes -2 and -1 are counted once more, and -1
+   is kept if it reads 40 ones of 64 where -2 reads 12. With 2 mV of noise,
+   trim steps of 1 to 6 mV and coarse steps of 6 to 9 mV, zero to a few codes
+   lie between the 10% and 90% codes. Eight codes or more between 25% and 75%
+   ones (in either StrongARM, for the coarse search) mean that data is still on
    the coils: ``STATUS`` shows link not idle and the search is retried after a
-   pause. A search that sees no step flags that StrongARM and the lane fails.
+   pause. The same holds for a trim search whose 10% and 90% codes lie more
+   than 8 codes apart, but not for the coarse search, whose step is spread by
+   the difference of the two StrongARMs' own offsets. A search that sees no
+   step flags the lane (coarse) or that StrongARM (trim), and the lane fails.
 2. The transmitter sends PRBS7. Each lane visits all 128 deskew codes without
    holding a lock. At each code it waits 8 words, takes one word as the seed of
    the self-synchronising checker and counts errors and ones over 512 bits. A
@@ -55,10 +67,13 @@ Training runs in this order, each step with its own time-out (``TIMEOUT``).
 4. The transmitter sends the alignment word ``F4C8``, whose 16 rotations all
    differ. Each lane takes the bit offset (0 to 15) at which it sees that word
    three times running, which fixes both the byte pairing and the bit order.
-5. Both dies idle again, and the trim search is repeated at the trained phase,
-   because the clock coil's offset on its two neighbours depends on the phase.
+5. Both dies idle again, and the offset search (coarse, then trims) is repeated
+   at the trained phase, because the clock coil's offset on its two neighbours
+   depends on the phase.
 6. The receiver waits for the start word ``0B37``, and the transmitter sends
-   eight alignment words, the start word and then payload.
+   eight alignment words, the start word and then payload. The receiver takes
+   the start word only after it has aligned on the alignment words, because
+   the idle decisions before them are random bits.
 
 Re-centring
 -----------
@@ -111,6 +126,7 @@ demux_clock       input     16      each lane's 200 MHz word clock from rx_demux
 demux_word        input     16 x 8  each lane's ``q7..q0``, ``q0`` first
 deskew_code       output    16 x 7  deskew_line ``code[6:0]``
 trim_a, trim_b    output    16 x 6  StrongARM trims, sign and magnitude
+coarse            output    16 x 5  rx_preamp ``coarse4..coarse0``, sign and magnitude
 payload           output    16 x 16 aligned payload words
 payload_valid     output    16      a payload word this cycle
 trained           output    1       training has finished and traffic runs
@@ -121,17 +137,33 @@ Verification
 
 ``python3 -m sikir.logic`` converts the committed model tables of every corner
 to plain files, builds the bench with Verilator and runs its cases, and prints
-``failures = N``. Each lane of the  bench computes every decision from the model
-tables with 2 mV rms of Gaussian noise (seeded), including idle decisions. The
-cases are sixteen lanes with drawn skews over a whole UI, drawn offsets and
-every starting word offset at each corner, PRBS15 through the trained link, a
-trim offset beyond the range, data left on during the trim search, a lane stuck
-at zero from the start and one stuck from the sweep on, drift of the clock path
+``failures = N``. A table without ``coarse_mv`` (the coarse code's offset at the
+StrongARM input, codes -15 to +15) stops the bench with an error. Each lane of
+the bench computes every decision from the model tables with 2 mV rms of
+Gaussian noise (seeded), including idle decisions. Its offset is a part shared
+by both StrongARMs (the preamplifier's, 19 mV rms) and a part of each (16.6 mV
+rms), drawn with fixed seeds and clipped to 0.8 of the coarse range and 0.6 of
+the trim range (``SHARED_OFFSET_MV``, ``SLICER_OFFSET_MV``, ``SHARED_REACH``
+and ``SLICER_REACH`` at the top of ``tb/sikir_bench.sv``).
+
+The cases are sixteen lanes with drawn skews over a whole UI, drawn offsets and
+every starting word offset at each corner, PRBS15 through the trained link,
+offsets beyond the ranges (one lane beyond coarse and trim together, one whose
+StrongARMs lie further apart than the trims take), shared offsets that only the
+coarse code can take (at ss), a coarse search whose middle falls between two
+codes with the nearer-half code the lower of them on one lane and the upper on
+another (offsets placed from the tables by ``sikir.logic.tie_offsets``, 256
+decisions a StrongARM), data left on during the offset search, a lane stuck at
+zero from the start and one stuck from the sweep on, drift of the clock path
 from its fast to its slow delay and back while payload flows, and the 2^16-word
 window timer. Training checks each lane's code against the centre of the eye
 computed from the same tables without noise, its residual offset after the
-re-trim, and the spacing to the inverted eye. ``python3 -m sikir.logic --reset``
+second offset search (within the larger of the two trim steps beside the code
+taken), and the spacing to the inverted eye. ``python3 -m sikir.logic --reset``
 runs the reset test in Icarus and prints ``unknown_outputs = N``.
+
+The reference lane's hand-off (``python3 -m sikir.logic --reference CORNER``)
+gives the deskew, coarse and trim codes that the transistor lane takes.
 
 .. image:: plots/training_tt.png
 

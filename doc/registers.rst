@@ -62,16 +62,17 @@ address name         access reset        fields
 02      LINK_MODE    RW     0            [2:0] the transmit ``MODE`` that software has set
 03      STATUS       RO     0            [3:0] step (table below), [6:4] transmit mode the step
                                          needs, [7] trained, [8] link not idle (data seen during
-                                         a trim search), [9] training failed, [10] FIFO over- or
+                                         an offset search), [9] training failed, [10] FIFO over- or
                                          underflow in traffic, [31:16] time-out of step 0 to 15
                                          (bit 16 + step)
 04      LANE_ENABLE  RW     FFFF         [15:0] lanes that train
 05      LANES        RO     0            [15:0] failed lanes, [31:16] lanes in traffic
 06      TIMEOUT      RW     FFFF         [23:0] words (100 MHz cycles) allowed for any step
-07      CAL          RW     08080808     [7:0] settle words at each trim code (8), [15:8] words
-                                         counted (8, 64 decisions a slicer), [21:16] codes near
-                                         50% that mean data on the coils (8), [29:24] most codes
-                                         allowed between the 10% and 90% codes (8)
+07      CAL          RW     08080808     [7:0] settle words at each coarse or trim code (8),
+                                         [15:8] words counted (8, 64 decisions a slicer),
+                                         [21:16] codes near 50% that mean data on the coils (8),
+                                         [29:24] most codes allowed between the 10% and 90%
+                                         codes of a trim search (8)
 08      SWEEP        RW     03032008     [7:0] settle words at each deskew code (8), [15:8]
                                          words counted (32, 512 bits), [19:16] width tolerance
                                          of equal runs (3 codes), [30:24] narrowest run (3)
@@ -90,7 +91,8 @@ address name         access reset        fields
                                          idle, [9] trim A at the end of its range, [10] trim B at
                                          the end of its range, [11] sweep found no eye, [12] no
                                          whole inverted eye, [13] step time-out, [14] start word
-                                         missed in a window, [15] failed, [19:16] word offset,
+                                         missed in a window, [15] failed (any flag of 9 to 13 or
+                                         the coarse flag of ``LANE_COARSE``), [19:16] word offset,
                                          [25:20] trim A, [31:26] trim B (sign and magnitude)
 41+4l   LANE_EYE     RO     40           [6:0] trained centre, [14:8] low edge, [22:16] high
                                          edge (error-free codes at training), [30:24] codes from
@@ -99,10 +101,16 @@ address name         access reset        fields
 43+4l   LANE_ERRORS  RO     0            [31:0] errors in check mode (saturating)
 80-BF   reserved                         margin scan
 C0+l    LANE_BITS    RO     0            [31:0] bits checked in check mode (saturating)
-D0-FF   reserved
+D0+l    LANE_COARSE  RO     0            [4:0] coarse code of the lane's preamplifier (sign and
+                                         magnitude, ``coarse4..coarse0``), [8] coarse search at
+                                         the end of its range
+E0-FF   reserved
 ======= ============ ====== ============ =====================================================
 
-The steps of ``STATUS`` are 0 idle, 1 wait for idle, 2 trim search, 3 pause
+The steps of ``STATUS`` are 0 idle, 1 wait for idle, 2 offset search, 3 pause
 before a retry, 4 wait for PRBS7, 5 deskew sweep, 6 wait for the alignment word,
-7 word alignment, 8 wait for idle, 9 re-trim at the trained phase, 10 wait for
-the start word, 11 traffic, 12 PRBS check and 13 failed.
+7 word alignment, 8 wait for idle, 9 offset search again at the trained phase,
+10 wait for the start word, 11 traffic, 12 PRBS check and 13 failed.
+
+The coarse and trim codes are found by training and are read only: the register
+map has no register that sets them.

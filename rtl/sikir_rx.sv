@@ -1,6 +1,6 @@
 // Sikir receive logic on the retimer die.
 // Every lane has its own deserialiser, FIFO and training engine. The sequencer
-// runs the training steps in order (trim search, deskew sweep, word alignment,
+// runs the training steps in order (offset search, deskew sweep, word alignment,
 // re-trim at the trained phase, start of traffic) and at each step asks for the
 // transmit mode it needs in STATUS.request, then waits for software to confirm it
 // in LINK_MODE. Every step has a time-out that leaves a status bit.
@@ -24,6 +24,7 @@ module sikir_rx #(
     output logic [7*LANES-1:0]    deskew_code,
     output logic [6*LANES-1:0]    trim_a,
     output logic [6*LANES-1:0]    trim_b,
+    output logic [5*LANES-1:0]    coarse,
 
     // payload
     output logic [16*LANES-1:0]   payload,
@@ -146,7 +147,7 @@ module sikir_rx #(
         end
 
     // lanes
-    logic [LANES-1:0] raw_valid, busy, running, tracking, not_idle, range_a, range_b;
+    logic [LANES-1:0] raw_valid, busy, running, tracking, not_idle, range_a, range_b, range_coarse;
     logic [LANES-1:0] sweep_fail, no_inverted, step_timeout, lost, overflow, underflow;
     logic [16*LANES-1:0] raw_word;
     logic [7*LANES-1:0]  centre, edge_low, edge_high, spacing, tracking_code;
@@ -202,8 +203,10 @@ module sikir_rx #(
             .tracking_code(tracking_code[7*lane +: 7]),
             .trim_a(trim_a[6*lane +: 6]),
             .trim_b(trim_b[6*lane +: 6]),
+            .coarse(coarse[5*lane +: 5]),
             .busy(busy[lane]),
             .not_idle(not_idle[lane]),
+            .range_coarse(range_coarse[lane]),
             .range_a(range_a[lane]),
             .range_b(range_b[lane]),
             .sweep_fail(sweep_fail[lane]),
@@ -281,7 +284,7 @@ module sikir_rx #(
             // lanes that time out or end a search at the end of a range drop out
             // flags of the last training clear a cycle after a command
             if (!command_strobe)
-                failed <= failed | (lane_enable & (step_timeout | range_a | range_b | sweep_fail));
+                failed <= failed | (lane_enable & (step_timeout | range_coarse | range_a | range_b | sweep_fail));
 
             if (step == STEP_IDLE || step == STEP_RUN || step == STEP_CHECK || step == STEP_FAIL)
                 step_timer <= '0;
@@ -406,6 +409,9 @@ module sikir_rx #(
             endcase
         end else if (register_address >= 8'hC0 && register_address < 8'hD0)
             register_read_data <= check_bits[32*register_address[3:0] +: 32];
+        else if (register_address >= 8'hD0 && register_address < 8'hE0)
+            register_read_data <= {23'd0, range_coarse[register_address[3:0]], 3'd0,
+                                   coarse[5*register_address[3:0] +: 5]};
         else
             case (register_address)
                 8'h00: register_read_data <= IDENTITY;

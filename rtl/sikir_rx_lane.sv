@@ -1,6 +1,6 @@
 // Training and tracking engine of one receive lane, on the 100 MHz logic clock.
-// It runs the steps that the sequencer commands: trim search of both StrongARMs,
-// the lock-free sweep of all 128 deskew codes with a reseeded PRBS7 checker, word
+// It runs the steps that the sequencer commands: offset search (the preamplifier's
+// coarse code on both StrongARMs, then each StrongARM's trim), the lock-free sweep of all 128 deskew codes with a reseeded PRBS7 checker, word
 // alignment, and traffic with a re-centring window every PERIOD words that probes
 // the stored eye edges, steps one code or jumps one UI of codes, and re-aligns.
 module sikir_rx_lane (
@@ -39,10 +39,12 @@ module sikir_rx_lane (
     output logic [6:0]  tracking_code,
     output logic [5:0]  trim_a,
     output logic [5:0]  trim_b,
+    output logic [4:0]  coarse,
 
     // results
     output logic        busy,
     output logic        not_idle,
+    output logic        range_coarse,
     output logic        range_a,
     output logic        range_b,
     output logic        sweep_fail,
@@ -90,6 +92,16 @@ module sikir_rx_lane (
     localparam logic [4:0] DECIDE = 5'd14;
     localparam logic [4:0] REALIGN = 5'd15;
     localparam logic [4:0] CHECK = 5'd16;
+    localparam logic [4:0] CAL_NEXT = 5'd17;
+
+    // offset search: coarse code first, then both trims; a search whose middle falls
+    // between two codes counts both again
+    localparam logic [2:0] PHASE_COARSE = 3'd0;
+    localparam logic [2:0] PHASE_COARSE_TIE_LOW = 3'd1;
+    localparam logic [2:0] PHASE_COARSE_TIE_HIGH = 3'd2;
+    localparam logic [2:0] PHASE_FINE = 3'd3;
+    localparam logic [2:0] PHASE_FINE_TIE_LOW = 3'd4;
+    localparam logic [2:0] PHASE_FINE_TIE_HIGH = 3'd5;
 
     logic [4:0] state;
 
@@ -127,7 +139,7 @@ module sikir_rx_lane (
     logic [3:0]  candidate;
     logic [1:0]  match_count;
     logic        aligned_now;
-    logic        realigned;     // alignment words seen since the window's last step
+    logic        realigned;     // alignment words seen since the start command or the window's last step
 
     assign window = {raw_word, previous_word};
     assign aligned = window[{1'b0, word_offset} +: 16];
@@ -164,18 +176,28 @@ module sikir_rx_lane (
     logic [15:0] ones_total;
     logic        seed_good;
 
-    // trim search, even bits for A and odd bits for B
+    // offset search: coarse on both StrongARMs, then A on even bits and B on odd bits
     logic signed [5:0] search_code;
+    logic [2:0]  cal_phase;
+    logic        coarse_phase;
     logic [11:0] decisions;
     logic        timed_out;
     logic        command_taken;
     logic        trim_start, trim_stop, trim_new_code, trim_count, trim_last_word, trim_finish;
+    logic        tie_low, tie_high;
     logic [1:0][4:0] slicer_ones;
     logic [1:0][5:0] slicer_result;
+    logic [1:0]  slicer_tie;
     logic [1:0]  slicer_not_idle;
     logic [1:0]  slicer_range;
+    logic signed [5:0] coarse_result;
+    logic        coarse_tie;
+    logic        coarse_not_idle;
 
     assign decisions = {1'b0, cal_words, 3'b000};
+    assign coarse_phase = cal_phase < PHASE_FINE;
+    assign tie_low = cal_phase == PHASE_COARSE_TIE_LOW || cal_phase == PHASE_FINE_TIE_LOW;
+    assign tie_high = cal_phase == PHASE_COARSE_TIE_HIGH || cal_phase == PHASE_FINE_TIE_HIGH;
 
     assign timed_out = busy && step_timer >= timeout;
     assign command_taken = command_strobe && !timed_out;
@@ -194,6 +216,30 @@ module sikir_rx_lane (
     assign trim_last_word = count_words + 8'd1 >= cal_words;
     assign trim_finish = !timed_out && !command_strobe && raw_valid && state == CAL_END;
 
+    sikir_trim_search coarse_search (
+        .clock(clock),
+        .reset_n(reset_n),
+        .start(trim_start),
+        .stop(trim_stop),
+        .new_code(trim_new_code),
+        .count(trim_count && coarse_phase),
+        .last_word(trim_last_word),
+        .finish(trim_finish && coarse_phase),
+        .tie_low(tie_low),
+        .tie_high(tie_high),
+        .pair(1'b1),
+        .word_ones(slicer_ones[0]),
+        .word_ones_pair(slicer_ones[1]),
+        .code(search_code),
+        .decisions(decisions),
+        .mid_limit(mid_limit),
+        .gap_limit(gap_limit),
+        .result(coarse_result),
+        .tie(coarse_tie),
+        .not_idle(coarse_not_idle),
+        .range(range_coarse)
+    );
+
     genvar slicer;
     generate
         for (slicer = 0; slicer < 2; slicer = slicer + 1) begin : search
@@ -205,22 +251,27 @@ module sikir_rx_lane (
                 .start(trim_start),
                 .stop(trim_stop),
                 .new_code(trim_new_code),
-                .count(trim_count),
+                .count(trim_count && !coarse_phase),
                 .last_word(trim_last_word),
-                .finish(trim_finish),
+                .finish(trim_finish && !coarse_phase),
+                .tie_low(tie_low),
+                .tie_high(tie_high),
+                .pair(1'b0),
                 .word_ones(slicer_ones[slicer]),
+                .word_ones_pair(5'd0),
                 .code(search_code),
                 .decisions(decisions),
                 .mid_limit(mid_limit),
                 .gap_limit(gap_limit),
                 .result(slicer_result[slicer]),
+                .tie(slicer_tie[slicer]),
                 .not_idle(slicer_not_idle[slicer]),
                 .range(slicer_range[slicer])
             );
         end
     endgenerate
 
-    assign not_idle = |slicer_not_idle;
+    assign not_idle = coarse_not_idle || |slicer_not_idle;
     assign {range_b, range_a} = slicer_range;
 
     // sweep maps and scan
@@ -286,13 +337,34 @@ module sikir_rx_lane (
             default: deskew_code = code;
         endcase
 
-    // sign and magnitude for the StrongARM trim DAC
+    // sign and magnitude for the StrongARM trim DAC and the preamplifier's coarse code
     function automatic logic [5:0] sign_magnitude(input logic signed [5:0] value);
         return value < 0 ? {1'b1, 5'(-value)} : {1'b0, value[4:0]};
     endfunction
 
-    assign trim_a = sign_magnitude(state == CAL_SETTLE || state == CAL_COUNT ? search_code : slicer_result[0]);
-    assign trim_b = sign_magnitude(state == CAL_SETTLE || state == CAL_COUNT ? search_code : slicer_result[1]);
+    logic searching;
+    logic signed [5:0] trim_code_a, trim_code_b, coarse_code;
+
+    assign searching = state == CAL_SETTLE || state == CAL_COUNT || state == CAL_END || state == CAL_NEXT;
+
+    // fine codes rest at 0 while the coarse code is searched
+    assign coarse_code = !searching ? coarse_result
+                       : cal_phase == PHASE_COARSE ? search_code
+                       : coarse_result + 6'(coarse_phase && tie_high && coarse_tie);
+    assign trim_code_a = !searching ? slicer_result[0]
+                       : coarse_phase ? 6'sd0
+                       : cal_phase == PHASE_FINE ? search_code
+                       : slicer_result[0] + 6'(tie_high && slicer_tie[0]);
+    assign trim_code_b = !searching ? slicer_result[1]
+                       : coarse_phase ? 6'sd0
+                       : cal_phase == PHASE_FINE ? search_code
+                       : slicer_result[1] + 6'(tie_high && slicer_tie[1]);
+
+    assign trim_a = sign_magnitude(trim_code_a);
+    assign trim_b = sign_magnitude(trim_code_b);
+    logic [5:0] coarse_bits;
+    assign coarse_bits = sign_magnitude(coarse_code);
+    assign coarse = {coarse_bits[5], coarse_bits[3:0]};
 
     assign busy = state != IDLE && state != RUN && state != CHECK;
     assign running = state == RUN;
@@ -327,6 +399,7 @@ module sikir_rx_lane (
             ones_total <= '0;
             seed_good <= 1'b0;
             search_code <= '0;
+            cal_phase <= PHASE_COARSE;
             sweep_fail <= 1'b0;
             no_inverted <= 1'b0;
             step_timeout <= 1'b0;
@@ -386,7 +459,8 @@ module sikir_rx_lane (
                 case (command)
                     COMMAND_CAL: begin
                         state <= CAL_SETTLE;
-                        search_code <= -6'sd31;
+                        cal_phase <= PHASE_COARSE;
+                        search_code <= -6'sd15;
                     end
                     COMMAND_SWEEP: begin
                         state <= SWEEP_SETTLE;
@@ -400,6 +474,7 @@ module sikir_rx_lane (
                     COMMAND_START: begin
                         state <= START;
                         lost <= 1'b0;
+                        realigned <= 1'b0;
                     end
                     COMMAND_CHECK: begin
                         state <= CHECK;
@@ -427,15 +502,23 @@ module sikir_rx_lane (
                     CAL_COUNT:
                         if (trim_last_word) begin
                             settle_count <= '0;
-                            if (search_code == 6'sd31)
-                                state <= CAL_END;
-                            else begin
-                                search_code <= search_code + 6'sd1;
-                                state <= CAL_SETTLE;
-                            end
+                            state <= CAL_SETTLE;
+                            case (cal_phase)
+                                PHASE_COARSE, PHASE_FINE:
+                                    if (search_code == (cal_phase == PHASE_COARSE ? 6'sd15 : 6'sd31))
+                                        state <= CAL_END;
+                                    else
+                                        search_code <= search_code + 6'sd1;
+                                PHASE_COARSE_TIE_HIGH: begin
+                                    cal_phase <= PHASE_FINE;
+                                    search_code <= -6'sd31;
+                                end
+                                PHASE_FINE_TIE_HIGH: state <= IDLE;
+                                default: cal_phase <= cal_phase + 3'd1;
+                            endcase
                         end else
                             count_words <= count_words + 8'd1;
-                    CAL_END: state <= IDLE;
+                    CAL_END: state <= CAL_NEXT;
 
                     // lock-free sweep of every deskew code
                     SWEEP_SETTLE:
@@ -489,10 +572,12 @@ module sikir_rx_lane (
                             state <= IDLE;
                         end
 
+                    // idle decisions before the alignment words could read as the start word
                     START:
-                        if (aligned_now)
+                        if (aligned_now) begin
                             word_offset <= candidate;
-                        else if (aligned == START_WORD) begin
+                            realigned <= 1'b1;
+                        end else if (realigned && aligned == START_WORD) begin
                             state <= RUN;
                             word_count <= '0;
                         end
@@ -573,6 +658,24 @@ module sikir_rx_lane (
             // steps that need no word
             if (!command_strobe && !timed_out)
                 case (state)
+                    // after a search: tie, next search or done
+                    CAL_NEXT: begin
+                        settle_count <= '0;
+                        state <= CAL_SETTLE;
+                        if (cal_phase == PHASE_COARSE) begin
+                            if (coarse_not_idle || range_coarse)
+                                state <= IDLE;
+                            else if (coarse_tie)
+                                cal_phase <= PHASE_COARSE_TIE_LOW;
+                            else begin
+                                cal_phase <= PHASE_FINE;
+                                search_code <= -6'sd31;
+                            end
+                        end else if (|slicer_tie)
+                            cal_phase <= PHASE_FINE_TIE_LOW;
+                        else
+                            state <= IDLE;
+                    end
                     SWEEP_SCAN: begin
                         if (scan_bit && !in_run) begin
                             in_run <= 1'b1;

@@ -21,11 +21,22 @@ RTL = ("sikir_prbs.sv", "sikir_rx_fifo.sv", "sikir_trim_search.sv", "sikir_rx_la
 BENCH = "sikir_bench.sv"
 NOISE_POINTS = 65536
 REFERENCE_LANE = 4
+COARSE_CODES = 31
+
+# offset search settings at reset (register CAL)
+CAL_WORDS = 8
+MID_LIMIT = 8
+GAP_LIMIT = 8
+
+# words counted at each code in the tie case, and the margin its placement needs
+TIE_WORDS = 32
+TIE_SIGMAS = 3.0
 
 # case, corner, seed
 CASES = (
     ("train", "tt", 11), ("train", "ss", 12), ("train", "ff", 13),
     ("offset", "tt", 21), ("not_idle", "tt", 22), ("stuck", "tt", 23),
+    ("coarse", "ss", 25), ("tie", "tt", 26),
     ("drift", "tt", 31), ("drift", "ss", 32), ("drift", "ff", 33),
     ("timeout", "tt", 24), ("timer", "tt", 41),
 )
@@ -110,8 +121,21 @@ def load_table(path):
     return table
 
 
+def check_coarse(table):
+    """The preamplifier's coarse offset steps: 31 numbers, codes -15..15, in the sense of trim_mv."""
+    coarse = _numbers(table, "coarse_mv", (COARSE_CODES,))
+    trim = np.asarray(table["trim_mv"], dtype=float)
+    step = np.diff(coarse)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise LogicError("coarse_mv must be monotonic")
+    if np.sign(step[0]) != np.sign(trim[-1] - trim[0]):
+        raise LogicError("coarse_mv must move with the code the way trim_mv does")
+    return coarse
+
+
 def write_bench_files(table, folder, corner):
     """The table as plain numbers for the bench, and the noise and PRBS files."""
+    check_coarse(table)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"{table['ui_ps']} {table['noise_mv']} {len(table['phase_ps'])} "
@@ -122,6 +146,7 @@ def write_bench_files(table, folder, corner):
     lines.append(" ".join(f"{value:.6g}" for value in table["clock_neighbour_mv"]))
     lines.append(f"{table['offset_mv']['a']:.6g} {table['offset_mv']['b']:.6g}")
     lines.append(" ".join(f"{value:.6g}" for value in table["trim_mv"]))
+    lines.append(" ".join(f"{value:.6g}" for value in table["coarse_mv"]))
     lines.append(" ".join(f"{value:.6g}" for value in table["code_delay_ps"]))
     path_delay = table["path_delay_ps"]
     lines.append(f"{table['code0_phase_ps']:.6g} {path_delay['fast']:.6g} "
@@ -224,10 +249,112 @@ def inverted_spacing(inverted, centre, min_width=3):
     return min(distances) if distances else None
 
 
+# offset search, as the RTL runs it
+
+def _counts(values, decisions, name):
+    try:
+        counts = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise LogicError(f"{name} must be numbers") from None
+    if counts.ndim != 1 or counts.size < 2 or not np.all(np.isfinite(counts)):
+        raise LogicError(f"{name} must be a list of at least two counts")
+    if np.any(counts < 0) or np.any(counts > decisions):
+        raise LogicError(f"{name} must lie between 0 and {decisions}")
+    return counts
+
+
+def offset_search(ones, decisions, pair_ones=None, mid_limit=MID_LIMIT, gap_limit=GAP_LIMIT):
+    """The RTL's search on the ones counted at consecutive codes, lowest code first.
+
+    ones are one StrongARM's counts of `decisions` each; with pair_ones (the other
+    StrongARM's, for the coarse code) the steps are filed on the sum and mid codes on
+    either. Returns (index, tie, flag): index the middle code, or the lower of the two
+    middle ones when tie, and flag "", "not_idle" or "range".
+    """
+    if isinstance(decisions, bool) or not isinstance(decisions, (int, np.integer)) or decisions <= 0:
+        raise LogicError("decisions must be a positive integer")
+    ones = _counts(ones, decisions, "ones")
+    pair = pair_ones is not None
+    other = _counts(pair_ones, decisions, "pair_ones") if pair else np.zeros_like(ones)
+    if other.shape != ones.shape:
+        raise LogicError("ones and pair_ones must be counted at the same codes")
+    total = (2 if pair else 1) * decisions
+    both = ones + other
+    low = np.nonzero(both * 10 <= total)[0]
+    high = np.nonzero(both * 10 >= 9 * total)[0]
+
+    def mid(counts):
+        return (4 * counts >= decisions) & (4 * counts <= 3 * decisions)
+
+    mids = int(np.sum(mid(ones) | (mid(other) if pair else False)))
+    if low.size and high.size and low[-1] < high[0]:
+        below, above = int(low[-1]), int(high[0])
+    elif low.size and high.size and high[-1] < low[0]:
+        below, above = int(high[-1]), int(low[0])
+    else:
+        return 0, False, "not_idle" if mids >= mid_limit else "range"
+    if mids >= mid_limit or (not pair and above - below > gap_limit):
+        return 0, False, "not_idle"
+    return (below + above) // 2, (below + above) % 2 == 1, ""
+
+
+def nearer_half(index, lower_ones, upper_ones, total):
+    """Of the two middle codes index and index + 1, the one whose count is nearer half."""
+    for value in (lower_ones, upper_ones):
+        if not np.isfinite(value) or not 0 <= value <= total:
+            raise LogicError(f"a count must lie between 0 and {total}")
+    return index + 1 if abs(2 * upper_ones - total) < abs(2 * lower_ones - total) else index
+
+
+def tie_offsets(table, words=TIE_WORDS, sigmas=TIE_SIGMAS):
+    """Shared offsets whose coarse search ends between two codes, for the tie case.
+
+    Both StrongARMs carry the table's own offsets plus the shared offset and count
+    `words` words at each code. Returns, for "lower" and "upper", the shared offset
+    whose nearer-half code is the lower or the upper of the two middle codes, and that
+    coarse code; each class of every code, and the tie, hold by `sigmas` noise sigmas
+    of the counts.
+    """
+    from scipy.special import ndtr
+
+    coarse = check_coarse(table)
+    noise = float(table["noise_mv"])
+    if noise <= 0:
+        raise LogicError("noise_mv must be positive")
+    decisions = 8 * words
+    own = np.array([float(table["offset_mv"]["a"]), float(table["offset_mv"]["b"])])
+    span = min(abs(coarse[0]), abs(coarse[-1]))
+    best = {}
+    for shared in np.arange(-span, span, 0.05):
+        held = own[:, None] + shared + coarse[None, :]
+        ones = ndtr(held / noise)
+        index, tie, flag = offset_search(decisions * ones[0], decisions, decisions * ones[1])
+        if flag or not tie:
+            continue
+        fraction = ones.mean(axis=0)
+        sigma = np.sqrt((ones * (1 - ones)).sum(axis=0) / (4 * decisions))
+        edge = np.minimum(np.abs(fraction - 0.1), np.abs(fraction - 0.9))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            classes = np.where(sigma > 0, edge / sigma, np.inf)
+        lower, upper = np.abs(2 * fraction[index:index + 2] - 1)
+        spread = 2 * np.hypot(sigma[index], sigma[index + 1])
+        score = min(classes.min(), abs(lower - upper) / spread if spread > 0 else np.inf)
+        side = "upper" if upper < lower else "lower"
+        if side not in best or score > best[side][0]:
+            best[side] = (score, float(round(shared, 2)), int(index + (side == "upper") - 15))
+    for side in ("lower", "upper"):
+        if side not in best or best[side][0] < sigmas:
+            found = f"{best[side][0]:.1f}" if side in best else "none"
+            raise LogicError(f"no shared offset gives a coarse tie kept at the {side} code by "
+                             f"{sigmas} sigmas (best {found})")
+    return {side: {"offset_mv": best[side][1], "code": best[side][2], "sigmas": round(float(best[side][0]), 2)}
+            for side in ("lower", "upper")}
+
+
 # synthetic tables for development and tests
 
 def synthetic_table(corner="tt", code_step_ps=None, lsb_mv=None, eye_sigma_ui=0.11, amplitude_mv=150.0,
-                    crosstalk=0.04):
+                    crosstalk=0.04, coarse_mv=None):
     """A table with a known eye: BPM pulses integrated over half a UI.
 
     The coil current of one bit is on for the second half of its UI, smoothed
@@ -258,7 +385,9 @@ def synthetic_table(corner="tt", code_step_ps=None, lsb_mv=None, eye_sigma_ui=0.
     delay = step * codes * (1.0 + 0.0004 * (codes - 64) / 64)
     delay -= delay[0]
     trims = np.arange(-31, 32)
-    trim = lsb * trims * (1.0 + 0.03 * np.sin(trims / 5.0))
+    trim = -lsb * trims * (1.0 + 0.03 * np.sin(trims / 5.0))
+    coarse_step = {"tt": 8.0, "ss": 6.5, "ff": 9.0}[corner] if coarse_mv is None else coarse_mv
+    coarse = synthetic_coarse(coarse_step)
     path = {"tt": (2933.0, 3320.0, 3736.0), "ss": (3210.0, 3650.0, 4160.0),
             "ff": (2720.0, 3050.0, 3420.0)}[corner]
     return {
@@ -274,10 +403,17 @@ def synthetic_table(corner="tt", code_step_ps=None, lsb_mv=None, eye_sigma_ui=0.
         "clock_neighbour_mv": clock.round(4).tolist(),
         "offset_mv": {"a": 0.8, "b": -0.6},
         "trim_mv": trim.round(4).tolist(),
+        "coarse_mv": coarse.tolist(),
         "code_delay_ps": delay.round(3).tolist(),
         "code0_phase_ps": {"tt": 180.0, "ss": 90.0, "ff": 300.0}[corner],
         "path_delay_ps": dict(zip(("fast", "nominal", "slow"), path)),
     }
+
+
+def synthetic_coarse(step_mv):
+    """Coarse offsets of codes -15..15 with steps of about step_mv, a positive code adding a negative offset."""
+    codes = np.arange(-15, 16)
+    return (-step_mv * codes * (1.0 + 0.03 * np.sin(codes / 4.0))).round(4)
 
 
 def write_synthetic(folder):
@@ -308,8 +444,8 @@ def build(folder):
     return folder / "obj" / "sikir_bench"
 
 
-def run_case(binary, folder, case, corner, seed, trace=None):
-    arguments = [str(binary), f"+case={case}", f"+tables=model_{corner}.txt", f"+seed={seed}"]
+def run_case(binary, folder, case, corner, seed, trace=None, options=()):
+    arguments = [str(binary), f"+case={case}", f"+tables=model_{corner}.txt", f"+seed={seed}"] + list(options)
     if trace:
         arguments.append(f"+trace={trace}")
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
@@ -326,25 +462,42 @@ def table_folder(tables):
 
 
 def prepare(folder, tables):
+    """Bench files of every corner; returns the tables."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    loaded = {}
     for corner in CORNERS:
         table = load_table(table_folder(tables) / f"model_{corner}.json")
         if table["corner"] != corner:
             raise LogicError(f"model_{corner}.json holds corner {table['corner']}")
         write_bench_files(table, folder, corner)
+        loaded[corner] = table
+    return loaded
+
+
+def case_options(case, table):
+    """Plusargs that a case takes from the table."""
+    if case != "tie":
+        return []
+    placed = tie_offsets(table)
+    say(f"logic: tie case offsets {placed['lower']['offset_mv']} mV (code {placed['lower']['code']}) and "
+        f"{placed['upper']['offset_mv']} mV (code {placed['upper']['code']})")
+    return [f"+tie_words={TIE_WORDS}",
+            f"+tie_lower_mv={placed['lower']['offset_mv']}", f"+tie_lower_code={placed['lower']['code']}",
+            f"+tie_upper_mv={placed['upper']['offset_mv']}", f"+tie_upper_code={placed['upper']['code']}"]
 
 
 def bench(folder, tables=None, cases=CASES):
     """Every case of the logic bench; returns the count of failed checks."""
     start = time.process_time()
-    prepare(folder, tables)
+    loaded = prepare(folder, tables)
+    options = {(case, corner): case_options(case, loaded[corner]) for case, corner, _ in cases}
     say("logic: compiling the bench")
     binary = build(folder)
     failures = 0
     for case, corner, seed in cases:
         say(f"logic: case {case} at {corner}")
-        count, lines, _ = run_case(binary, folder, case, corner, seed)
+        count, lines, _ = run_case(binary, folder, case, corner, seed, options=options[(case, corner)])
         failures += count
         for line in lines:
             print(f"{line} ({corner})", file=sys.stderr)
@@ -379,22 +532,29 @@ def parse_reference(stdout, lane=REFERENCE_LANE):
         words = line.split()
         if len(words) >= 2 and words[0] == "lane" and words[1] == str(lane) and "deskew" in words:
             values = dict(zip(words[2::2], words[3::2]))
-            return {
-                "lane": lane,
-                "deskew": int(values["deskew"]),
-                "trim_a": int(values["trim_a"]),
-                "trim_b": int(values["trim_b"]),
-                "edges": [int(values["edge_low"]), int(values["edge_high"])],
-                "spacing": int(values["spacing"]),
-                "latency_bits": int(values["whole"]),
-                "phase_ps": float(values["phase_ps"]),
-            }
+            try:
+                return {
+                    "lane": lane,
+                    "deskew": int(values["deskew"]),
+                    "coarse": int(values["coarse"]),
+                    "trim_a": int(values["trim_a"]),
+                    "trim_b": int(values["trim_b"]),
+                    "edges": [int(values["edge_low"]), int(values["edge_high"])],
+                    "spacing": int(values["spacing"]),
+                    "latency_bits": int(values["whole"]),
+                    "phase_ps": float(values["phase_ps"]),
+                }
+            except KeyError as error:
+                raise LogicError(f"the reference run printed no {error.args[0]} for lane {lane}") from None
+            except ValueError as error:
+                raise LogicError(f"the reference run printed a garbled code for lane {lane}: {error}") from None
     raise LogicError(f"the reference run printed no codes for lane {lane}")
 
 
 def train_reference(tables_path, folder):
     """Train a lane with no drawn skew or offset on one corner's table and return its codes."""
     table = load_table(tables_path)
+    check_coarse(table)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = table["corner"]
@@ -408,7 +568,7 @@ def train_reference(tables_path, folder):
     # the same choice on the eye without noise
     chosen = choose_eye(eye_map(table) == 1)
     codes["model_centre"] = chosen[2] if chosen else None
-    say(f"logic: reference lane {codes['lane']} at {corner}: deskew {codes['deskew']}, "
+    say(f"logic: reference lane {codes['lane']} at {corner}: deskew {codes['deskew']}, coarse {codes['coarse']}, "
         f"trim_a {codes['trim_a']}, trim_b {codes['trim_b']} (noiseless eye centre {codes['model_centre']})")
     return codes
 

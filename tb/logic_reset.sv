@@ -19,6 +19,7 @@ module logic_reset;
     logic [2*LANES-1:0] driver_code;
     logic [7*LANES-1:0] deskew_code;
     logic [6*LANES-1:0] trim_a, trim_b;
+    logic [5*LANES-1:0] coarse;
     logic [16*LANES-1:0] rx_payload;
 
     sikir_tx #(.LANES(LANES)) transmit (
@@ -33,7 +34,7 @@ module logic_reset;
         .clock(rx_clock), .reset_n(reset_n),
         .register_write(1'b0), .register_address(8'h00), .register_write_data(32'd0),
         .register_read_data(rx_read_data), .demux_clock({LANES{demux_clock}}),
-        .demux_word({8*LANES{1'b0}}), .deskew_code(deskew_code), .trim_a(trim_a), .trim_b(trim_b),
+        .demux_word({8*LANES{1'b0}}), .deskew_code(deskew_code), .trim_a(trim_a), .trim_b(trim_b), .coarse(coarse),
         .payload(rx_payload), .payload_valid(rx_payload_valid), .trained(rx_trained)
     );
 
@@ -55,6 +56,7 @@ module logic_reset;
              + unknown_bits(rx_read_data, 32) + unknown_bits(rx_trained, 1)
              + unknown_bits(rx_payload_valid, LANES) + unknown_bits(deskew_code, 7 * LANES)
              + unknown_bits(trim_a, 6 * LANES) + unknown_bits(trim_b, 6 * LANES)
+             + unknown_bits(coarse, 5 * LANES)
              + unknown_bits(rx_payload, 16 * LANES);
         if (here != 0) $display("%0d unknown output bits %s", here, when);
         if (here > unknown) unknown = here;

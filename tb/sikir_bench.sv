@@ -12,6 +12,14 @@ module sikir_bench;
     localparam int CLOCK_LEFT = 7;
     localparam int CLOCK_RIGHT = 8;
 
+    // Drawn offsets at the StrongARM input, rms: the preamplifier's, shared by a lane's
+    // two slicers, and each slicer's own (integrator and StrongARM). Draws are clipped to
+    // the given share of the coarse and fine ranges.
+    localparam real SHARED_OFFSET_MV = 19.0;
+    localparam real SLICER_OFFSET_MV = 16.6;
+    localparam real SHARED_REACH = 0.8;
+    localparam real SLICER_REACH = 0.6;
+
     // clocks: transmit 100 and 200 MHz, receive logic clock and demux words
     logic tx_clock = 0, tx_serial_clock = 0, rx_clock = 0, demux_clock = 0;
     logic reset_n = 0;
@@ -56,6 +64,7 @@ module sikir_bench;
     logic [8*LANES-1:0] demux_word = 0;
     logic [7*LANES-1:0] deskew_code;
     logic [6*LANES-1:0] trim_a, trim_b;
+    logic [5*LANES-1:0] coarse;
     logic [16*LANES-1:0] rx_payload;
     logic [LANES-1:0] rx_payload_valid;
     logic        rx_trained;
@@ -65,7 +74,7 @@ module sikir_bench;
         .register_write(rx_write), .register_address(rx_address),
         .register_write_data(rx_write_data), .register_read_data(rx_read_data),
         .demux_clock({LANES{demux_clock}}), .demux_word(demux_word),
-        .deskew_code(deskew_code), .trim_a(trim_a), .trim_b(trim_b),
+        .deskew_code(deskew_code), .trim_a(trim_a), .trim_b(trim_b), .coarse(coarse),
         .payload(rx_payload), .payload_valid(rx_payload_valid), .trained(rx_trained)
     );
 
@@ -77,6 +86,7 @@ module sikir_bench;
     real clock_mv [MAX_PHASES];
     real offset_mv [2];
     real trim_mv [63];
+    real coarse_mv [31];
     real code_delay_ps [128];
     real code0_phase_ps;
     real path_fast, path_nominal, path_slow;
@@ -86,6 +96,8 @@ module sikir_bench;
 
     // lanes
     real skew_ps [LANES];
+    real shared_mv [LANES];
+    real own_mv [LANES][2];
     real lane_offset_mv [LANES][2];
     int  word_shift [LANES];
     bit  stuck [LANES];
@@ -154,6 +166,7 @@ module sikir_bench;
         begin count = $fscanf(file, "%f", value); offset_mv[0] = value; end
         begin count = $fscanf(file, "%f", value); offset_mv[1] = value; end
         for (int t = 0; t < 63; t++) begin count = $fscanf(file, "%f", value); trim_mv[t] = value; end
+        for (int t = 0; t < 31; t++) begin count = $fscanf(file, "%f", value); coarse_mv[t] = value; end
         for (int c = 0; c < 128; c++) begin count = $fscanf(file, "%f", value); code_delay_ps[c] = value; end
         count = $fscanf(file, "%f %f %f %f", code0_phase_ps, path_fast, path_nominal, path_slow);
         if (count != 4) $fatal(1, "table file %s ends early", path);
@@ -210,6 +223,16 @@ module sikir_bench;
         return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
     endfunction
 
+    function automatic int coarse_value(input logic [4:0] code);
+        return code[4] ? -int'(code[3:0]) : int'(code[3:0]);
+    endfunction
+
+    // offset that a lane's codes add to one slicer's held value
+    function automatic real code_offset_mv(input int lane, input int side);
+        return coarse_mv[coarse_value(coarse[5*lane +: 5]) + 15]
+               + trim_mv[trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31];
+    endfunction
+
     function automatic int lane_code(input int lane);
         return int'(deskew_code[7*lane +: 7]);
     endfunction
@@ -253,8 +276,7 @@ module sikir_bench;
                     if (left >= 0) held += lane_neighbour_uv[lane][k] * int'(sent[left][n & (HISTORY - 1)]);
                     if (right < LANES && right >= 0) held += lane_neighbour_uv[lane][k] * int'(sent[right][n & (HISTORY - 1)]);
                 end
-                held += int'(1000.0 * (lane_offset_mv[lane][side]
-                    + trim_mv[trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31]));
+                held += int'(1000.0 * (lane_offset_mv[lane][side] + code_offset_mv(lane, side)));
                 held += int'(real'(noise_uv[next_random() & (NOISE_POINTS - 1)]) * noise_mv);
                 word[8*lane + t] = held > 0;
             end
@@ -354,8 +376,7 @@ module sikir_bench;
         residual = 0;
         for (int side = 0; side < 2; side++) begin
             int value;
-            value = lane_clock_uv[lane] + int'(1000.0 * (lane_offset_mv[lane][side]
-                    + trim_mv[trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31]));
+            value = lane_clock_uv[lane] + int'(1000.0 * (lane_offset_mv[lane][side] + code_offset_mv(lane, side)));
             if (value < 0) value = -value;
             if (value > residual) residual = value;
         end
@@ -458,6 +479,19 @@ module sikir_bench;
         return low < high ? low : high;
     endfunction
 
+    // smaller end of the coarse range
+    function automatic real coarse_span();
+        real low, high;
+        low = coarse_mv[0] < 0 ? -coarse_mv[0] : coarse_mv[0];
+        high = coarse_mv[30] < 0 ? -coarse_mv[30] : coarse_mv[30];
+        return low < high ? low : high;
+    endfunction
+
+    function automatic real clipped(input real value, input real limit);
+        if (limit < 0.0) limit = 0.0;
+        return value > limit ? limit : value < -limit ? -limit : value;
+    endfunction
+
     function automatic real clock_peak();
         real peak;
         peak = 0.0;
@@ -469,7 +503,7 @@ module sikir_bench;
     endfunction
 
     // draw lanes
-    task automatic draw_lanes(input bit drawn, input real offset_sigma);
+    task automatic draw_lanes(input bit drawn);
         int order [LANES];
         for (int lane = 0; lane < LANES; lane++) order[lane] = lane;
         for (int lane = LANES - 1; lane > 0; lane--) begin
@@ -487,16 +521,13 @@ module sikir_bench;
             // skews spread over a whole UI, every starting offset once
             skew_ps[lane] = drawn ? ui_ps * (lane + uniform()) / LANES : 0.0;
             word_shift[lane] = drawn ? order[lane] : 0;
+            // beside the clock coil its offset takes part of the coarse range
+            shared_mv[lane] = drawn ? clipped(SHARED_OFFSET_MV * gaussian(), SHARED_REACH * coarse_span()
+                                              - (lane == CLOCK_LEFT || lane == CLOCK_RIGHT ? clock_peak() : 0.0))
+                                    : 0.0;
             for (int side = 0; side < 2; side++) begin
-                real value, limit;
-                value = drawn ? offset_sigma * gaussian() : 0.0;
-                // beside the clock coil its offset takes part of the range
-                limit = lane == CLOCK_LEFT || lane == CLOCK_RIGHT ? 0.8 * trim_span() - clock_peak()
-                                                                   : 0.6 * trim_span();
-                if (limit < 0.0) limit = 0.0;
-                if (value > limit) value = limit;
-                if (value < -limit) value = -limit;
-                lane_offset_mv[lane][side] = offset_mv[side] + value;
+                own_mv[lane][side] = drawn ? clipped(SLICER_OFFSET_MV * gaussian(), SLICER_REACH * trim_span()) : 0.0;
+                lane_offset_mv[lane][side] = offset_mv[side] + shared_mv[lane] + own_mv[lane][side];
             end
         end
         // the shuffle of skews keeps neighbours unrelated
@@ -542,17 +573,23 @@ module sikir_bench;
         end else if (code - centre > tolerance || centre - code > tolerance)
             fail($sformatf("lane %0d code %0d is %0d codes from the centre of its eye %0d..%0d",
                            lane, code, code - centre, low, high));
-        // residual offset after the re-trim, at the phase it was made
+        // residual offset after the re-trim, at the phase it was made, within the
+        // larger of the two fine steps beside the code taken
         for (int side = 0; side < 2 && check_trim; side++) begin
-            real residual, step_mv;
+            real residual, step_mv, below, above;
+            int index;
             set_phase(lane, code, drift);
-            residual = lane_offset_mv[lane][side] + lane_clock_uv[lane] / 1000.0
-                       + trim_mv[trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31];
-            step_mv = (trim_mv[62] > trim_mv[0] ? trim_mv[62] - trim_mv[0] : trim_mv[0] - trim_mv[62]) / 62.0;
+            residual = lane_offset_mv[lane][side] + lane_clock_uv[lane] / 1000.0 + code_offset_mv(lane, side);
+            index = trim_value(side == 0 ? trim_a[6*lane +: 6] : trim_b[6*lane +: 6]) + 31;
+            below = index > 0 ? trim_mv[index] - trim_mv[index - 1] : 0.0;
+            above = index < 62 ? trim_mv[index + 1] - trim_mv[index] : 0.0;
+            if (below < 0.0) below = -below;
+            if (above < 0.0) above = -above;
+            step_mv = below > above ? below : above;
             cached_code[lane] = -1;
-            // each end of the 10% to 90% step is found from 64 noisy decisions
-            if (residual > 2.0 * step_mv + 1.0 || residual < -2.0 * step_mv - 1.0)
-                fail($sformatf("lane %0d slicer %s residual offset %0.2f mV after trim", lane, side ? "B" : "A", residual));
+            if (residual > step_mv || residual < -step_mv)
+                fail($sformatf("lane %0d slicer %s residual offset %0.2f mV after trim (coarse %0d, trim %0d, fine step %0.2f mV)",
+                               lane, side ? "B" : "A", residual, coarse_value(coarse[5*lane +: 5]), index - 31, step_mv));
         end
         // spacing to the nearest inverted eye
         spacing_found = int'(eye[30:24]);
@@ -643,14 +680,20 @@ module sikir_bench;
         for (int lane = 0; lane < LANES; lane++) begin
             if (!modelled[lane]) continue;
             if (lane == bad_lane || lane == other_lane) begin
-                logic [31:0] status;
+                logic [31:0] status, offset;
                 string kind;
                 kind = lane == bad_lane ? bad_kind : other_kind;
                 rx_read(8'h40 + 4 * lane, status);
                 if (!status[15])
                     fail($sformatf("lane %0d (%s) was not failed", lane, kind));
-                if ((kind == "offset" || kind == "stuck_cal") && !status[9] && !status[10])
-                    fail($sformatf("lane %0d (%s): no trim range flag", lane, kind));
+                rx_read(8'hD0 + lane, offset);
+                if (kind == "coarse_range" && !offset[8])
+                    fail($sformatf("lane %0d (%s): no coarse range flag", lane, kind));
+                if (kind == "fine_range" && (offset[8] || !status[9] || !status[10]))
+                    fail($sformatf("lane %0d (%s): flags coarse %0d, trim A %0d, trim B %0d", lane, kind,
+                                   offset[8], status[9], status[10]));
+                if (kind == "stuck_cal" && !offset[8] && !status[9] && !status[10])
+                    fail($sformatf("lane %0d (%s): no range flag", lane, kind));
                 if (kind == "stuck" && !status[11])
                     fail($sformatf("lane %0d (%s): no sweep failure flag", lane, kind));
                 continue;
@@ -683,7 +726,7 @@ module sikir_bench;
         period = 512;
 
         if (case_name == "train") begin
-            draw_lanes(1, 12.0);
+            draw_lanes(1);
             check_patterns();
             configure(period);
             train_and_check(3000, -1, "");
@@ -700,7 +743,7 @@ module sikir_bench;
                     fail($sformatf("lane %0d PRBS15 check: %0d errors in %0d bits", lane, errors, bits));
             end
         end else if (case_name == "reference") begin
-            draw_lanes(0, 0.0);
+            draw_lanes(0);
             configure(period);
             run_training(40000, step);
             if (step != 11) fail($sformatf("reference training ended in step %0d", step));
@@ -709,27 +752,73 @@ module sikir_bench;
                 rx_read(8'h40 + 4 * lane, status);
                 rx_read(8'h41 + 4 * lane, eye);
                 set_phase(lane, int'(status[6:0]), 0.0);
-                $display("lane %0d deskew %0d trim_a %0d trim_b %0d edge_low %0d edge_high %0d spacing %0d whole %0d phase_ps %0.1f",
-                         lane, status[6:0], trim_value(status[25:20]), trim_value(status[31:26]),
+                $display("lane %0d deskew %0d coarse %0d trim_a %0d trim_b %0d edge_low %0d edge_high %0d spacing %0d whole %0d phase_ps %0.1f",
+                         lane, status[6:0], coarse_value(coarse[5*lane +: 5]), trim_value(status[25:20]), trim_value(status[31:26]),
                          eye[14:8], eye[22:16], eye[30:24], lane_whole[lane],
                          code0_phase_ps + code_delay_ps[status[6:0]]);
                 cached_code[lane] = -1;
             end
             for (int lane = 0; lane < LANES; lane++) check_lane(lane, 0.0, 1, 1);
         end else if (case_name == "offset") begin
-            draw_lanes(1, 6.0);
-            lane_offset_mv[3][0] = trim_span() + 20.0;
+            // lane 3 beyond both ranges, lane 12's slicers apart by more than the trims take
+            draw_lanes(1);
+            for (int side = 0; side < 2; side++) begin
+                lane_offset_mv[3][side] = offset_mv[side] + coarse_span() + trim_span() + 20.0;
+                lane_offset_mv[12][side] = offset_mv[side] + (side == 0 ? 1.0 : -1.0) * (trim_span() + 20.0);
+            end
             configure(period);
-            train_and_check(2000, 3, "offset");
+            train_and_check(2000, 3, "coarse_range", 12, "fine_range");
+        end else if (case_name == "coarse") begin
+            // shared offsets that only the coarse code takes, both signs
+            draw_lanes(1);
+            for (int lane = 1; lane < LANES; lane += 4)
+                for (int side = 0; side < 2; side++)
+                    lane_offset_mv[lane][side] = offset_mv[side] + own_mv[lane][side]
+                                                 + (lane % 8 == 1 ? 1.0 : -1.0) * (trim_span() + 15.0);
+            configure(period);
+            train_and_check(2000, -1, "");
+            for (int lane = 1; lane < LANES; lane += 4) begin
+                int found;
+                rx_read(8'hD0 + lane, value);
+                found = coarse_value(value[4:0]);
+                // a positive offset takes a positive code
+                if ((lane % 8 == 1) != (found > 0) || found == 0)
+                    fail($sformatf("lane %0d coarse code %0d for a shared offset of %0.1f mV", lane, found,
+                                   lane_offset_mv[lane][0] - own_mv[lane][0] - offset_mv[0]));
+            end
+        end else if (case_name == "tie") begin
+            // the coarse middle falls between two codes, and the ones count decides
+            real lower_mv, upper_mv;
+            int lower_code, upper_code, words;
+            if (!$value$plusargs("tie_lower_mv=%f", lower_mv) || !$value$plusargs("tie_upper_mv=%f", upper_mv)
+                || !$value$plusargs("tie_lower_code=%d", lower_code) || !$value$plusargs("tie_upper_code=%d", upper_code)
+                || !$value$plusargs("tie_words=%d", words))
+                $fatal(1, "tie case needs +tie_lower_mv, +tie_upper_mv, +tie_lower_code, +tie_upper_code and +tie_words");
+            draw_lanes(1);
+            for (int side = 0; side < 2; side++) begin
+                lane_offset_mv[2][side] = offset_mv[side] + lower_mv;
+                lane_offset_mv[13][side] = offset_mv[side] + upper_mv;
+            end
+            configure(period);
+            rx_register(8'h07, {8'd8, 8'd8, 8'(words), 8'd8});
+            train_and_check(2000, -1, "");
+            rx_read(8'hD0 + 2, value);
+            if (coarse_value(value[4:0]) != lower_code)
+                fail($sformatf("lane 2 coarse code %0d, expected %0d (lower middle code nearer half)",
+                               coarse_value(value[4:0]), lower_code));
+            rx_read(8'hD0 + 13, value);
+            if (coarse_value(value[4:0]) != upper_code)
+                fail($sformatf("lane 13 coarse code %0d, expected %0d (upper middle code nearer half)",
+                               coarse_value(value[4:0]), upper_code));
         end else if (case_name == "not_idle") begin
-            draw_lanes(1, 6.0);
+            draw_lanes(1);
             leave_data_on = 1;
             configure(period);
             train_and_check(2000, -1, "");
             if (!saw_not_idle) fail("data on the coils during calibration gave no link-not-idle status");
         end else if (case_name == "stuck") begin
             // lane 9 stuck from the start, lane 5 from the sweep on
-            draw_lanes(1, 6.0);
+            draw_lanes(1);
             stuck[9] = 1;
             stuck_from_sweep = 5;
             configure(period);
@@ -737,7 +826,7 @@ module sikir_bench;
         end else if (case_name == "drift") begin
             real start, finish, codes_moved, step_size;
             int windows;
-            draw_lanes(1, 8.0);
+            draw_lanes(1);
             slip_chance = 16;
             start = path_fast - path_nominal;
             finish = path_slow - path_nominal;
@@ -786,7 +875,7 @@ module sikir_bench;
             end
         end else if (case_name == "timeout") begin
             // lanes that overrun a step, then software that never answers
-            draw_lanes(1, 6.0);
+            draw_lanes(1);
             rx_register(8'h06, 3000);
             run_training(40000, step);
             rx_read(8'h03, value);
@@ -805,7 +894,7 @@ module sikir_bench;
                 fail($sformatf("no time-out waiting for PRBS7 (status %h)", value));
         end else if (case_name == "timer") begin
             int first, second;
-            draw_lanes(1, 6.0);
+            draw_lanes(1);
             for (int lane = 1; lane < LANES; lane++) modelled[lane] = 0;
             rx_register(8'h04, 1);
             tx_register(8'h02, 1);

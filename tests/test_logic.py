@@ -122,7 +122,7 @@ def test_bench_files_hold_every_number(tmp_path):
     target = logic.write_bench_files(table, tmp_path, "ff")
     values = target.read_text().split()
     phases = len(table["phase_ps"])
-    expected = 5 + phases * (1 + 2 * 5 + 1) + 2 + 63 + 128 + 4
+    expected = 5 + phases * (1 + 2 * 5 + 1) + 2 + 63 + 31 + 128 + 4
     assert len(values) == expected
     noise = np.loadtxt(tmp_path / "noise.txt")
     assert noise.size == logic.NOISE_POINTS
@@ -132,10 +132,141 @@ def test_bench_files_hold_every_number(tmp_path):
 def test_reference_codes_parse():
     codes = logic.parse_reference((CASES / "logic_reference_stdout.txt").read_text())
     assert codes["lane"] == logic.REFERENCE_LANE
-    assert (codes["deskew"], codes["trim_a"], codes["trim_b"]) == (43, -2, 1)
+    assert (codes["deskew"], codes["coarse"], codes["trim_a"], codes["trim_b"]) == (43, -3, -2, 1)
     assert codes["edges"] == [33, 54]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("lane 4 deskew 43 trim_a -2 trim_b 1 edge_low 33 edge_high 54 spacing 22 whole 1 phase_ps 781.9", "coarse"),
+    ("lane 4 deskew 43 coarse x3 trim_a -2 trim_b 1 edge_low 33 edge_high 54 spacing 22 whole 1 phase_ps 1",
+     "garbled"),
+])
+def test_reference_codes_without_coarse_fail(line, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.parse_reference(line + "\nfailures = 0\n")
 
 
 def test_reference_codes_missing_lane_fails():
     with pytest.raises(logic.LogicError, match="no codes"):
         logic.parse_reference("lane 3 deskew 44 trim_a 0\nfailures = 0\n")
+
+
+# coarse offset table
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.pop("coarse_mv"), "no 'coarse_mv'"),
+    (lambda table: table.__setitem__("coarse_mv", table["coarse_mv"][:30]), "coarse_mv"),
+    (lambda table: table["coarse_mv"].__setitem__(4, table["coarse_mv"][6]), "monotonic"),
+    (lambda table: table.__setitem__("coarse_mv", table["coarse_mv"][::-1]), "the way trim_mv does"),
+    (lambda table: table["coarse_mv"].__setitem__(2, math.inf), "not finite"),
+])
+def test_bench_files_need_a_coarse_table(tmp_path, change, message):
+    table = logic.synthetic_table("tt")
+    change(table)
+    with pytest.raises(logic.LogicError, match=message):
+        logic.write_bench_files(table, tmp_path, "tt")
+    assert not (tmp_path / "model_tt.txt").exists()
+
+
+def test_coarse_table_is_written_after_the_trims(tmp_path):
+    table = logic.synthetic_table("ss")
+    lines = logic.write_bench_files(table, tmp_path, "ss").read_text().splitlines()
+    assert [float(value) for value in lines[-3].split()] == pytest.approx(table["coarse_mv"])
+    assert [float(value) for value in lines[-4].split()] == pytest.approx(table["trim_mv"])
+
+
+def test_synthetic_coarse_step_and_sign():
+    coarse = logic.synthetic_coarse(8.0)
+    assert coarse.size == logic.COARSE_CODES and coarse[15] == 0
+    # a positive code adds a negative offset, about 8 mV a code
+    assert coarse[16] < 0 < coarse[14]
+    assert np.mean(np.abs(np.diff(coarse))) == pytest.approx(8.0, rel=0.05)
+
+
+# offset search
+
+def test_search_sets_the_middle_code():
+    # ones fall with the code: last high at index 2, first low at index 4
+    ones = [64, 64, 60, 30, 5, 0, 0]
+    assert logic.offset_search(ones, 64) == (3, False, "")
+    assert logic.offset_search(ones[::-1], 64) == (3, False, "")
+
+
+def test_search_between_two_codes_is_a_tie_in_both_orders():
+    # last high at index 1, first low at index 4: the middle falls between 2 and 3
+    ones = [64, 58, 40, 20, 6, 0]
+    assert logic.offset_search(ones, 64) == (2, True, "")
+    # rising: last low at index 1, first high at index 4
+    assert logic.offset_search(ones[::-1], 64) == (2, True, "")
+
+
+def test_nearer_half_keeps_either_code():
+    assert logic.nearer_half(2, 40, 20, 64) == 2
+    assert logic.nearer_half(2, 44, 30, 64) == 3
+    assert logic.nearer_half(2, 20, 40, 64) == 3
+    assert logic.nearer_half(2, 30, 34, 64) == 2
+
+
+def test_search_flags_range_and_live_data():
+    assert logic.offset_search([0] * 10, 64)[2] == "range"
+    assert logic.offset_search([64] * 10, 64)[2] == "range"
+    assert logic.offset_search([32] * 10, 64)[2] == "not_idle"
+    # eight codes between the 10% and 90% codes pass, nine do not
+    assert logic.offset_search([64] + [32] * 7 + [0], 64, mid_limit=63)[2] == ""
+    assert logic.offset_search([64] + [32] * 8 + [0], 64, mid_limit=63)[2] == "not_idle"
+
+
+def test_pair_is_tested_on_each_slicers_mid_codes():
+    # slicer A steps at index 3, B at index 13: their sum sits at half in between
+    first = [64] * 3 + [0] * 17
+    second = [64] * 13 + [0] * 7
+    assert logic.offset_search(first, 64, second) == (7, True, "")
+    assert logic.offset_search(second, 64, first) == (7, True, "")
+    # the same sum from one slicer holds ten mid codes
+    assert logic.offset_search(np.add(first, second) / 2, 64)[2] == "not_idle"
+    # live data: both slicers near half everywhere
+    assert logic.offset_search([32] * 20, 64, [31] * 20)[2] == "not_idle"
+
+
+@pytest.mark.parametrize("ones, decisions, message", [
+    ([64, -1, 0], 64, "between 0 and 64"),
+    ([64, 65, 0], 64, "between 0 and 64"),
+    ([64, math.nan, 0], 64, "at least two"),
+    ([64], 64, "at least two"),
+    ("garbled", 64, "numbers"),
+    ([64, 0], 0, "positive integer"),
+])
+def test_search_refuses_bad_counts(ones, decisions, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.offset_search(ones, decisions)
+
+
+def test_search_refuses_unequal_pairs():
+    with pytest.raises(logic.LogicError, match="same codes"):
+        logic.offset_search([64, 32, 0], 64, [64, 0])
+
+
+def test_tie_offsets_keep_each_middle_code():
+    from scipy.special import ndtr
+    table = logic.synthetic_table("tt")
+    placed = logic.tie_offsets(table)
+    coarse = np.asarray(table["coarse_mv"])
+    decisions = 8 * logic.TIE_WORDS
+    for side, step in (("lower", 0), ("upper", 1)):
+        shared = placed[side]["offset_mv"]
+        ones = [decisions * ndtr((table["offset_mv"][slicer] + shared + coarse) / table["noise_mv"])
+                for slicer in ("a", "b")]
+        index, tie, flag = logic.offset_search(ones[0], decisions, ones[1])
+        assert tie and flag == ""
+        total = ones[0] + ones[1]
+        kept = logic.nearer_half(index, total[index], total[index + 1], 2 * decisions)
+        assert kept == index + step
+        assert placed[side]["code"] == kept - 15
+        assert placed[side]["sigmas"] >= logic.TIE_SIGMAS
+
+
+def test_tie_offsets_fail_when_noise_hides_the_tie():
+    table = logic.synthetic_table("tt")
+    table["noise_mv"] = 20.0
+    with pytest.raises(logic.LogicError, match="no shared offset"):
+        logic.tie_offsets(table)
