@@ -62,7 +62,16 @@ def load_table(path):
 
 def check_coarse(table):
     """The preamplifier's coarse offset steps: 31 numbers, codes -15..15, in the sense of trim_mv."""
-    coarse = _numbers(table, "coarse_mv", (COARSE_CODES,))
+    if "coarse_mv" not in table:
+        raise LogicError("model table has no 'coarse_mv'")
+    try:
+        coarse = np.asarray(table["coarse_mv"], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise LogicError(f"model table 'coarse_mv' is not numeric: {error}") from None
+    if coarse.shape != (COARSE_CODES,):
+        raise LogicError(f"model table 'coarse_mv' has shape {coarse.shape}, expected ({COARSE_CODES},)")
+    if not np.all(np.isfinite(coarse)):
+        raise LogicError("model table 'coarse_mv' holds a value that is not finite")
     trim = np.asarray(table["trim_mv"], dtype=float)
     step = np.diff(coarse)
     if not (np.all(step > 0) or np.all(step < 0)):
