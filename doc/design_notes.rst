@@ -971,6 +971,45 @@ before any alignment word, a PRBS7 word read through errors at the new code matc
 alignment words in that window. All eleven cases pass, the drift case at ss on eight other seeds too,
 and the reset test finds no unknown output.
 
+The StrongARM's trim alone cannot cover the offset at its input (28.7 mV rms on the drawn slicer against
++-43 to +-63 mV of trim), so the preamplifier gained a coarse code, and the offset search now runs in two
+parts. Each lane searches the coarse code from -15 to +15 with both trims at 0 on the ones of both
+StrongARMs together, then both trims at that coarse code. The coarse search files its codes on the sum
+but counts a code as near 50% when either StrongARM's own count is, and it has no test on the distance
+between its 10% and 90% codes. Two StrongARMs whose offsets differ by d put the sum at half for about
+d divided by the coarse step codes: StrongARMs 116 mV apart, which a +-58 mV trim still takes at tt,
+give some 15 codes at 8 mV a code, which the trim search's rules (8 codes) would read as data on the
+coils, failing the whole training for one lane. Live data still reads near 50% on each StrongARM at
+every code.
+
+The trim search used to take the lower of the two middle codes when the middle fell between them,
+which leaves up to one trim step less 2.6 mV of residual. The logic cannot keep every code's count, so
+it counts both middle codes again (two more codes of settle and count, 32 words at the reset settings)
+and keeps the one whose count is nearer half, the lower on an exact tie. The fine searches settle their
+ties together, each StrongARM at its own codes. A hand run of the same rule in Python
+(``sikir.logic.offset_search``, 64 decisions with 2 mV of noise, 20,000 offsets drawn evenly over
++-30 mV at each corner on the committed trim tables) left every residual within the larger trim step
+beside the code taken (at most 0.83, 1.00 and 0.79 of it at tt, ss and ff), where the lower middle code
+put 0.7% to 1.4% of the StrongARMs beyond it (at most 1.5 of it). The bench's residual check is now
+that step, where it was two mean steps and 1 mV.
+
+The bench draws each lane's offset as a part shared by both StrongARMs (19 mV rms, the preamplifier's)
+and a part of each (16.6 mV rms), clipped to 0.8 of the coarse range and 0.6 of the trim range
+(``SHARED_OFFSET_MV``, ``SLICER_OFFSET_MV``, ``SHARED_REACH`` and ``SLICER_REACH`` at the top of
+``tb/sikir_bench.sv``), where it drew one part of 6 to 12 mV rms. With those draws the stuck case at tt
+lost 36 payload words on lane 4: the lane took a start word 4 words after the start command, out of the
+random idle decisions of a trimmed lane, so its window timer ran 36 words ahead of the transmitter's
+and its first window cut payload short. Realignment in a window already waited for the alignment
+words; the start of traffic now does too.
+
+The committed model tables have no ``coarse_mv`` yet, so the bench on them stops with "model table has
+no 'coarse_mv'". Until they do, the bench was run on copies of them in build/ with coarse steps of 7.1
+to 8.9, 5.8 to 7.2 and 8.0 to 10.0 mV a code at tt, ss and ff (``sikir.logic.synthetic_coarse`` at a
+mean of 8.0, 6.5 and 9.0 mV). All thirteen cases pass there (98 CPU s), with the tie case's offsets placed 4.8 count sigmas from every class boundary and from a tie
+of the two counts, and the reset test finds no unknown output. The reference lane on them trained to
+deskew 69, coarse 0 and trims 0 and 0 at tt, deskew 78 at ss and deskew 50 at ff, with coarse and trims
+0 at both, each deskew code the centre of the noiseless eye.
+
 Crosstalk and offset benches
 ----------------------------
 

@@ -39,12 +39,13 @@ Training runs in this order, each step with its own time-out (``TIMEOUT``).
    counts ones in 64 decisions of each StrongARM (even bits for A, odd bits for
    B), and files the code by the ones of both together. At that coarse code it
    then searches both trim codes from -31 to +31 together, each StrongARM on its
-   own bits. Each search sets its code midway between the last code with 10%
-   ones or fewer and the first with 90% or more. When the middle falls between
+   own bits. A positive code lowers the held value, so ones fall as the search
+   climbs, and each search sets its code midway between the last code with 90%
+   ones or more and the first with 10% or fewer. When the middle falls between
    two codes, both are counted again and the one whose count is nearer half is
-   kept (the lower on an exact tie). For example, with the last 10% code at -3
-   and the first 90% code at 0, codes -2 and -1 are counted once more, and -1
-   is kept if it reads 40 ones of 64 where -2 reads 12. With 2 mV of noise,
+   kept (the lower on an exact tie). For example, with the last 90% code at -3
+   and the first 10% code at 0, codes -2 and -1 are counted once more, and -1
+   is kept if it reads 28 ones of 64 where -2 reads 50. With 2 mV of noise,
    trim steps of 1 to 6 mV and coarse steps of 6 to 9 mV, zero to a few codes
    lie between the 10% and 90% codes. Eight codes or more between 25% and 75%
    ones (in either StrongARM, for the coarse search) mean that data is still on

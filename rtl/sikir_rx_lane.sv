@@ -1,8 +1,9 @@
 // Training and tracking engine of one receive lane, on the 100 MHz logic clock.
 // It runs the steps that the sequencer commands: offset search (the preamplifier's
-// coarse code on both StrongARMs, then each StrongARM's trim), the lock-free sweep of all 128 deskew codes with a reseeded PRBS7 checker, word
-// alignment, and traffic with a re-centring window every PERIOD words that probes
-// the stored eye edges, steps one code or jumps one UI of codes, and re-aligns.
+// coarse code on both StrongARMs, then each StrongARM's trim), the lock-free sweep
+// of all 128 deskew codes with a reseeded PRBS7 checker, word alignment, and traffic
+// with a re-centring window every PERIOD words that probes the stored eye edges,
+// steps one code or jumps one UI of codes, and re-aligns.
 module sikir_rx_lane (
     input  logic        clock,
     input  logic        reset_n,
@@ -139,7 +140,7 @@ module sikir_rx_lane (
     logic [3:0]  candidate;
     logic [1:0]  match_count;
     logic        aligned_now;
-    logic        realigned;     // alignment words seen since the start command or the window's last step
+    logic        realigned;     // alignment words seen since the start or the window's last step
 
     assign window = {raw_word, previous_word};
     assign aligned = window[{1'b0, word_offset} +: 16];
@@ -337,13 +338,14 @@ module sikir_rx_lane (
             default: deskew_code = code;
         endcase
 
-    // sign and magnitude for the StrongARM trim DAC and the preamplifier's coarse code
+    // sign and magnitude for the StrongARM trim DAC and the preamplifier's coarse DAC
     function automatic logic [5:0] sign_magnitude(input logic signed [5:0] value);
         return value < 0 ? {1'b1, 5'(-value)} : {1'b0, value[4:0]};
     endfunction
 
     logic searching;
     logic signed [5:0] trim_code_a, trim_code_b, coarse_code;
+    logic signed [5:0] coarse_size;
 
     assign searching = state == CAL_SETTLE || state == CAL_COUNT || state == CAL_END || state == CAL_NEXT;
 
@@ -362,9 +364,8 @@ module sikir_rx_lane (
 
     assign trim_a = sign_magnitude(trim_code_a);
     assign trim_b = sign_magnitude(trim_code_b);
-    logic [5:0] coarse_bits;
-    assign coarse_bits = sign_magnitude(coarse_code);
-    assign coarse = {coarse_bits[5], coarse_bits[3:0]};
+    assign coarse_size = coarse_code < 0 ? -coarse_code : coarse_code;
+    assign coarse = {coarse_code < 0, coarse_size[3:0]};
 
     assign busy = state != IDLE && state != RUN && state != CHECK;
     assign running = state == RUN;

@@ -1,9 +1,10 @@
-// Offset search of one code, driven by the lane's training engine: the coarse code on
-// both StrongARMs' decisions together (pair high), or one StrongARM's trim. Each code
-// is filed by its ones as low (10% or fewer), high (90% or more) or mid (25% to 75%, in
-// either StrongARM), and the code is set midway between the last code of one class and
-// the first of the other; where that falls between two codes, the engine counts both
-// again and the one nearer half is kept.
+// Offset search of one code for the lane's training engine, either the coarse code
+// on both StrongARMs' decisions together (pair high) or one StrongARM's trim.
+// Each searched code is filed by its ones as low (10% or fewer), high (90% or more)
+// or mid (25% to 75%, in either StrongARM), and the code is set midway between the
+// last code of one class and the first of the other. Where that falls between two
+// codes, the engine counts both again and the one nearer half is kept. No step in
+// range sets the range flag, and too many mid codes set the not-idle flag.
 module sikir_trim_search (
     input  logic              clock,
     input  logic              reset_n,
