@@ -29,7 +29,7 @@ MID_LIMIT = 8
 GAP_LIMIT = 8
 
 # words counted at each code in the tie case, and the margin its placement needs
-TIE_WORDS = 32
+TIE_WORDS = 64
 TIE_SIGMAS = 3.0
 
 # case, corner, seed
@@ -254,49 +254,95 @@ def nearer_half(index, lower_ones, upper_ones, total):
     return index + 1 if abs(2 * upper_ones - total) < abs(2 * lower_ones - total) else index
 
 
-def tie_offsets(table, words=TIE_WORDS, sigmas=TIE_SIGMAS):
-    """Shared offsets whose coarse search ends between two codes, for the tie case.
-
-    Both StrongARMs carry the table's own offsets plus the shared offset and count
-    `words` words at each code. Returns, for "lower" and "upper", the shared offset
-    whose nearer-half code is the lower or the upper of the two middle codes, and that
-    coarse code; each class of every code, and the tie, hold by `sigmas` noise sigmas
-    of the counts.
-    """
+def _ones(held_mv, noise_mv):
     from scipy.special import ndtr
+    return ndtr(np.atleast_2d(np.asarray(held_mv, dtype=float)) / noise_mv)
 
+
+def expected_search(held_mv, noise_mv, decisions):
+    """The search on the expected counts of held values (one row a StrongARM, one column a code).
+
+    Returns (index, kept, tie, flag, sigmas): the middle code index (the lower one on
+    a tie), the one kept after the tie, whether the middle fell between two codes,
+    the flag, and how many count sigmas every code's class and the tie's choice
+    stand from changing.
+    """
+    ones = _ones(held_mv, noise_mv)
+    index, tie, flag = offset_search(decisions * ones[0], decisions,
+                                     decisions * ones[1] if len(ones) == 2 else None)
+    fraction = ones.mean(axis=0)
+    sigma = np.sqrt((ones * (1 - ones)).sum(axis=0) / (len(ones) ** 2 * decisions))
+    edge = np.minimum(np.abs(fraction - 0.1), np.abs(fraction - 0.9))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        sigmas = float(np.where(sigma > 0, edge / sigma, np.inf).min())
+    if flag or not tie:
+        return index, index, tie, flag, sigmas
+    lower, upper = np.abs(2 * fraction[index:index + 2] - 1)
+    spread = 2 * np.hypot(sigma[index], sigma[index + 1])
+    sigmas = min(sigmas, abs(lower - upper) / spread if spread > 0 else np.inf)
+    return index, index + int(upper < lower), tie, flag, sigmas
+
+
+def tie_offsets(table, words=TIE_WORDS, sigmas=TIE_SIGMAS):
+    """Offsets whose searches end between two codes, for the tie case.
+
+    Each StrongARM carries the table's own offset plus the offsets placed here and
+    counts `words` words at each code. "lower" and "upper" are shared offsets whose
+    coarse search keeps the lower or the upper of its two middle codes; "fine" holds
+    an offset each for the StrongARMs of a lane whose trim search keeps the lower
+    middle code on A and the upper on B, and the lane's coarse code. Every class of
+    every code, and each tie's choice, stands `sigmas` count sigmas from changing.
+    """
     coarse = check_coarse(table)
+    trim = np.asarray(table["trim_mv"], dtype=float)
     noise = float(table["noise_mv"])
     if noise <= 0:
         raise LogicError("noise_mv must be positive")
     decisions = 8 * words
     own = np.array([float(table["offset_mv"]["a"]), float(table["offset_mv"]["b"])])
+
+    # coarse ties, both StrongARMs at the shared offset
     span = min(abs(coarse[0]), abs(coarse[-1]))
     best = {}
-    for shared in np.arange(-span, span, 0.05):
-        held = own[:, None] + shared + coarse[None, :]
-        ones = ndtr(held / noise)
-        index, tie, flag = offset_search(decisions * ones[0], decisions, decisions * ones[1])
+    for shared in np.arange(-span, span, 0.1):
+        index, kept, tie, flag, score = expected_search(own[:, None] + shared + coarse[None, :], noise, decisions)
         if flag or not tie:
             continue
-        fraction = ones.mean(axis=0)
-        sigma = np.sqrt((ones * (1 - ones)).sum(axis=0) / (4 * decisions))
-        edge = np.minimum(np.abs(fraction - 0.1), np.abs(fraction - 0.9))
-        with np.errstate(divide="ignore", invalid="ignore"):
-            classes = np.where(sigma > 0, edge / sigma, np.inf)
-        lower, upper = np.abs(2 * fraction[index:index + 2] - 1)
-        spread = 2 * np.hypot(sigma[index], sigma[index + 1])
-        score = min(classes.min(), abs(lower - upper) / spread if spread > 0 else np.inf)
-        side = "upper" if upper < lower else "lower"
+        side = "upper" if kept > index else "lower"
         if side not in best or score > best[side][0]:
-            best[side] = (score, float(round(shared, 2)), int(index + (side == "upper") - 15))
+            best[side] = (score, float(round(shared, 2)), kept - 15)
     for side in ("lower", "upper"):
         if side not in best or best[side][0] < sigmas:
             found = f"{best[side][0]:.1f}" if side in best else "none"
             raise LogicError(f"no shared offset gives a coarse tie kept at the {side} code by "
                              f"{sigmas} sigmas (best {found})")
-    return {side: {"offset_mv": best[side][1], "code": best[side][2], "sigmas": round(float(best[side][0]), 2)}
-            for side in ("lower", "upper")}
+    placed = {side: {"offset_mv": best[side][1], "code": best[side][2], "sigmas": round(float(best[side][0]), 2)}
+              for side in ("lower", "upper")}
+
+    # trim ties: A kept at its lower middle code, B at its upper, from the held value
+    # that each trim search starts from; then a coarse code that the lane keeps there
+    candidates = {0: [], 1: []}
+    for slicer in (0, 1):
+        for start in np.arange(-8.0, 8.0, 0.02):
+            index, kept, tie, flag, score = expected_search(start + trim, noise, decisions)
+            if not flag and tie and score >= sigmas and kept - index == slicer:
+                candidates[slicer].append((score, float(start), kept - 31))
+    pairs = []
+    for first in sorted(candidates[0], reverse=True)[:15]:
+        for second in sorted(candidates[1], reverse=True)[:15]:
+            for code in range(-14, 15):
+                drawn = np.array([first[1], second[1]]) - own - coarse[code + 15]
+                _, kept, _, flag, score = expected_search((own + drawn)[:, None] + coarse[None, :], noise, decisions)
+                if not flag and kept == code + 15:
+                    pairs.append((min(first[0], second[0], score), tuple(drawn.round(2)), code, first[2], second[2]))
+    if not pairs or max(pairs)[0] < sigmas:
+        found = f"{max(pairs)[0]:.1f}" if pairs else "none"
+        raise LogicError(f"no StrongARM offsets give trim ties kept at both middle codes by {sigmas} sigmas "
+                         f"(best {found})")
+    score, drawn, code, trim_a, trim_b = max(pairs)
+    placed["fine"] = {"offset_a_mv": float(drawn[0]), "offset_b_mv": float(drawn[1]), "coarse": code,
+                      "trim_a": trim_a, "trim_b": trim_b, "sigmas": round(float(score), 2)}
+    return placed
 
 
 # synthetic tables for development and tests
@@ -428,11 +474,16 @@ def case_options(case, table):
     if case != "tie":
         return []
     placed = tie_offsets(table)
-    say(f"logic: tie case offsets {placed['lower']['offset_mv']} mV (code {placed['lower']['code']}) and "
-        f"{placed['upper']['offset_mv']} mV (code {placed['upper']['code']})")
+    fine = placed["fine"]
+    say(f"logic: tie case shared offsets {placed['lower']['offset_mv']} mV (coarse {placed['lower']['code']}) and "
+        f"{placed['upper']['offset_mv']} mV (coarse {placed['upper']['code']}), StrongARM offsets "
+        f"{fine['offset_a_mv']} and {fine['offset_b_mv']} mV (coarse {fine['coarse']}, trims {fine['trim_a']} "
+        f"and {fine['trim_b']})")
     return [f"+tie_words={TIE_WORDS}",
             f"+tie_lower_mv={placed['lower']['offset_mv']}", f"+tie_lower_code={placed['lower']['code']}",
-            f"+tie_upper_mv={placed['upper']['offset_mv']}", f"+tie_upper_code={placed['upper']['code']}"]
+            f"+tie_upper_mv={placed['upper']['offset_mv']}", f"+tie_upper_code={placed['upper']['code']}",
+            f"+tie_fine_a_mv={fine['offset_a_mv']}", f"+tie_fine_b_mv={fine['offset_b_mv']}",
+            f"+tie_fine_coarse={fine['coarse']}", f"+tie_trim_a={fine['trim_a']}", f"+tie_trim_b={fine['trim_b']}"]
 
 
 def bench(folder, tables=None, cases=CASES):

@@ -787,17 +787,21 @@ module sikir_bench;
                                    lane_offset_mv[lane][0] - own_mv[lane][0] - offset_mv[0]));
             end
         end else if (case_name == "tie") begin
-            // the coarse middle falls between two codes, and the ones count decides
-            real lower_mv, upper_mv;
-            int lower_code, upper_code, words;
+            // searches whose middle falls between two codes, where the ones count decides:
+            // coarse on lanes 2 (lower code kept) and 13 (upper), trims on lane 6 (A lower, B upper)
+            real lower_mv, upper_mv, fine_mv [2];
+            int lower_code, upper_code, words, fine_coarse, fine_trim [2];
             if (!$value$plusargs("tie_lower_mv=%f", lower_mv) || !$value$plusargs("tie_upper_mv=%f", upper_mv)
                 || !$value$plusargs("tie_lower_code=%d", lower_code) || !$value$plusargs("tie_upper_code=%d", upper_code)
-                || !$value$plusargs("tie_words=%d", words))
-                $fatal(1, "tie case needs +tie_lower_mv, +tie_upper_mv, +tie_lower_code, +tie_upper_code and +tie_words");
+                || !$value$plusargs("tie_fine_a_mv=%f", fine_mv[0]) || !$value$plusargs("tie_fine_b_mv=%f", fine_mv[1])
+                || !$value$plusargs("tie_fine_coarse=%d", fine_coarse) || !$value$plusargs("tie_trim_a=%d", fine_trim[0])
+                || !$value$plusargs("tie_trim_b=%d", fine_trim[1]) || !$value$plusargs("tie_words=%d", words))
+                $fatal(1, "tie case needs the offsets and codes that sikir.logic.case_options places");
             draw_lanes(1);
             for (int side = 0; side < 2; side++) begin
                 lane_offset_mv[2][side] = offset_mv[side] + lower_mv;
                 lane_offset_mv[13][side] = offset_mv[side] + upper_mv;
+                lane_offset_mv[6][side] = offset_mv[side] + fine_mv[side];
             end
             configure(period);
             rx_register(8'h07, {8'd8, 8'd8, 8'(words), 8'd8});
@@ -810,6 +814,13 @@ module sikir_bench;
             if (coarse_value(value[4:0]) != upper_code)
                 fail($sformatf("lane 13 coarse code %0d, expected %0d (upper middle code nearer half)",
                                coarse_value(value[4:0]), upper_code));
+            rx_read(8'hD0 + 6, value);
+            if (coarse_value(value[4:0]) != fine_coarse)
+                fail($sformatf("lane 6 coarse code %0d, expected %0d", coarse_value(value[4:0]), fine_coarse));
+            rx_read(8'h40 + 4 * 6, value);
+            if (trim_value(value[25:20]) != fine_trim[0] || trim_value(value[31:26]) != fine_trim[1])
+                fail($sformatf("lane 6 trims %0d and %0d, expected %0d (A, lower middle code) and %0d (B, upper)",
+                               trim_value(value[25:20]), trim_value(value[31:26]), fine_trim[0], fine_trim[1]));
         end else if (case_name == "not_idle") begin
             draw_lanes(1);
             leave_data_on = 1;

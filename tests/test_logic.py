@@ -246,23 +246,48 @@ def test_search_refuses_unequal_pairs():
         logic.offset_search([64, 32, 0], 64, [64, 0])
 
 
-def test_tie_offsets_keep_each_middle_code():
+@pytest.fixture(scope="module")
+def tie_table():
+    # trim steps of 3 mV, where ties of the trim search can be placed
+    return logic.synthetic_table("tt", lsb_mv=3.0)
+
+
+@pytest.fixture(scope="module")
+def tie_placed(tie_table):
+    return logic.tie_offsets(tie_table)
+
+
+def kept_code(table, offsets, codes_mv, pair):
+    """The search and its tie on the noiseless counts of offsets plus the code steps."""
     from scipy.special import ndtr
-    table = logic.synthetic_table("tt")
-    placed = logic.tie_offsets(table)
-    coarse = np.asarray(table["coarse_mv"])
     decisions = 8 * logic.TIE_WORDS
+    ones = [decisions * ndtr((offset + np.asarray(codes_mv)) / table["noise_mv"]) for offset in offsets]
+    index, tie, flag = logic.offset_search(ones[0], decisions, ones[1] if pair else None)
+    assert tie and flag == ""
+    total = ones[0] + ones[1] if pair else ones[0]
+    return index, logic.nearer_half(index, total[index], total[index + 1], (2 if pair else 1) * decisions)
+
+
+def test_tie_offsets_keep_each_middle_code(tie_table, tie_placed):
+    own = [tie_table["offset_mv"]["a"], tie_table["offset_mv"]["b"]]
     for side, step in (("lower", 0), ("upper", 1)):
-        shared = placed[side]["offset_mv"]
-        ones = [decisions * ndtr((table["offset_mv"][slicer] + shared + coarse) / table["noise_mv"])
-                for slicer in ("a", "b")]
-        index, tie, flag = logic.offset_search(ones[0], decisions, ones[1])
-        assert tie and flag == ""
-        total = ones[0] + ones[1]
-        kept = logic.nearer_half(index, total[index], total[index + 1], 2 * decisions)
+        shared = tie_placed[side]["offset_mv"]
+        index, kept = kept_code(tie_table, [own[0] + shared, own[1] + shared], tie_table["coarse_mv"], True)
         assert kept == index + step
-        assert placed[side]["code"] == kept - 15
-        assert placed[side]["sigmas"] >= logic.TIE_SIGMAS
+        assert tie_placed[side]["code"] == kept - 15
+        assert tie_placed[side]["sigmas"] >= logic.TIE_SIGMAS
+
+
+def test_tie_offsets_keep_each_trim_middle_code(tie_table, tie_placed):
+    fine = tie_placed["fine"]
+    coarse = np.asarray(tie_table["coarse_mv"])
+    held = [tie_table["offset_mv"]["a"] + fine["offset_a_mv"], tie_table["offset_mv"]["b"] + fine["offset_b_mv"]]
+    for slicer, key, step in ((0, "trim_a", 0), (1, "trim_b", 1)):
+        start = held[slicer] + coarse[fine["coarse"] + 15]
+        index, kept = kept_code(tie_table, [start], tie_table["trim_mv"], False)
+        assert kept == index + step
+        assert fine[key] == kept - 31
+    assert fine["sigmas"] >= logic.TIE_SIGMAS
 
 
 def test_tie_offsets_fail_when_noise_hides_the_tie():
@@ -270,3 +295,23 @@ def test_tie_offsets_fail_when_noise_hides_the_tie():
     table["noise_mv"] = 20.0
     with pytest.raises(logic.LogicError, match="no shared offset"):
         logic.tie_offsets(table)
+
+
+def test_tie_case_gets_its_offsets_and_no_other_case_does(tie_table, tie_placed):
+    assert logic.case_options("train", tie_table) == []
+    options = dict(option[1:].split("=") for option in logic.case_options("tie", tie_table))
+    assert float(options["tie_lower_mv"]) == tie_placed["lower"]["offset_mv"]
+    assert int(options["tie_upper_code"]) == tie_placed["upper"]["code"]
+    assert float(options["tie_fine_b_mv"]) == tie_placed["fine"]["offset_b_mv"]
+    assert int(options["tie_trim_a"]) == tie_placed["fine"]["trim_a"]
+    assert int(options["tie_words"]) == logic.TIE_WORDS
+    table = dict(tie_table)
+    del table["coarse_mv"]
+    with pytest.raises(logic.LogicError, match="coarse_mv"):
+        logic.case_options("tie", table)
+
+
+def test_tie_offsets_fail_without_a_trim_tie():
+    # even 2 mV trim steps leave the two middle codes too close to half to tell apart
+    with pytest.raises(logic.LogicError, match="trim ties"):
+        logic.tie_offsets(logic.synthetic_table("tt", lsb_mv=2.0))
