@@ -1005,14 +1005,15 @@ words; the start of traffic now does too.
 The committed model tables have no ``coarse_mv`` yet, so the bench on them stops with "model table has
 no 'coarse_mv'". Until they do, the bench was run on copies of them in build/ with coarse steps of 7.1
 to 8.9, 5.8 to 7.2 and 8.0 to 10.0 mV a code at tt, ss and ff (``sikir.logic.synthetic_coarse`` at a
-mean of 8.0, 6.5 and 9.0 mV). All thirteen cases pass there (104 CPU s), and the reset test finds no
-unknown output. The tie case's offsets stand 6.8 count sigmas (coarse) and 3.7 (trims) from changing the
-codes it expects. Its trims need 64 words a code: at 32 the trim tie kept at the upper code stood only
-2.6 sigmas from the lower one at tt. On copies of the logic, a trim that stayed at its lower middle code
-failed the tie case on lane 6 (trim B -2 where -1 was expected), and a coarse code that did so failed it
-on lane 13, and the planted fault logic_eye_edge failed the bench (623 failed checks). The reference
-lane on the copies trained to deskew 69, coarse 0 and trims 0 and 0 at tt, deskew 78 at ss and deskew 50
-at ff, with coarse and trims 0 at both, each deskew code the centre of the noiseless eye.
+mean of 8.0, 6.5 and 9.0 mV). All thirteen cases pass there (95 CPU s with the Verilator build), and the
+reset test finds no unknown output. The tie case's offsets stand 6.7 count sigmas (coarse) and 3.7
+(trims) from changing the codes it expects. Its trims need 64 words a code: at 32 the trim tie kept at
+the upper code stood only 2.6 sigmas from the lower one at tt. On copies of the logic, a search that
+kept the lower middle code failed the tie case on lane 13 (coarse -15 where -14 was expected) and lane 6
+(trim B -2 where -1 was expected), a trim tie counted twice at the lower code failed it on lane 6 alone,
+and the planted fault logic_eye_edge failed the bench (623 failed checks). The reference lane on the
+copies trained to deskew 69, coarse 0 and trims 0 and 0 at tt, deskew 78 at ss and deskew 50 at ff, with
+coarse and trims 0 at both, each deskew code the centre of the noiseless eye.
 
 Crosstalk and offset benches
 ----------------------------

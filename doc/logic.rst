@@ -151,18 +151,19 @@ The cases are sixteen lanes with drawn skews over a whole UI, drawn offsets and
 every starting word offset at each corner, PRBS15 through the trained link,
 offsets beyond the ranges (one lane beyond coarse and trim together, one whose
 StrongARMs lie further apart than the trims take), shared offsets that only the
-coarse code can take (at ss), searches whose middle falls between two codes
-with the nearer-half code the lower of them or the upper (the coarse code of two
+coarse code can take (at ss), searches whose middle falls between two codes with
+the nearer-half code the lower of them or the upper (the coarse code of two
 lanes, and the trims of a third, A kept at its lower code and B at its upper,
 with offsets placed from the tables by ``sikir.logic.tie_offsets`` and 512
-decisions a StrongARM at each code), data left on during the offset search, a lane stuck at
-zero from the start and one stuck from the sweep on, drift of the clock path
-from its fast to its slow delay and back while payload flows, and the 2^16-word
-window timer. Training checks each lane's code against the centre of the eye
-computed from the same tables without noise, its residual offset after the
-second offset search (within the larger of the two trim steps beside the code
-taken), and the spacing to the inverted eye. ``python3 -m sikir.logic --reset``
-runs the reset test in Icarus and prints ``unknown_outputs = N``.
+decisions a StrongARM at each code), data left on during the offset search, a
+lane stuck at zero from the start and one stuck from the sweep on, drift of the
+clock path from its fast to its slow delay and back while payload flows, and the
+2^16-word window timer. Training checks each lane's code against the centre of
+the eye computed from the same tables without noise, its residual offset after
+the second offset search (within the larger of the two trim steps beside the
+code taken), and the spacing to the inverted eye.
+``python3 -m sikir.logic --reset`` runs the reset test in Icarus and prints
+``unknown_outputs = N``.
 
 The reference lane's hand-off (``python3 -m sikir.logic --reference CORNER``)
 gives the deskew, coarse and trim codes that the transistor lane takes.

@@ -91,8 +91,8 @@ address name         access reset        fields
                                          idle, [9] trim A at the end of its range, [10] trim B at
                                          the end of its range, [11] sweep found no eye, [12] no
                                          whole inverted eye, [13] step time-out, [14] start word
-                                         missed in a window, [15] failed (any flag of 9 to 13 or
-                                         the coarse flag of ``LANE_COARSE``), [19:16] word offset,
+                                         missed in a window, [15] failed (a flag of 9 to 11 or
+                                         13, or the coarse flag), [19:16] word offset,
                                          [25:20] trim A, [31:26] trim B (sign and magnitude)
 41+4l   LANE_EYE     RO     40           [6:0] trained centre, [14:8] low edge, [22:16] high
                                          edge (error-free codes at training), [30:24] codes from
@@ -112,5 +112,4 @@ before a retry, 4 wait for PRBS7, 5 deskew sweep, 6 wait for the alignment word,
 7 word alignment, 8 wait for idle, 9 offset search again at the trained phase,
 10 wait for the start word, 11 traffic, 12 PRBS check and 13 failed.
 
-The coarse and trim codes are found by training and are read only: the register
-map has no register that sets them.
+Training finds the coarse and trim codes, and no register sets them.
