@@ -165,6 +165,12 @@ code taken), and the spacing to the inverted eye.
 ``python3 -m sikir.logic --reset`` runs the reset test in Icarus and prints
 ``unknown_outputs = N``.
 
+The offset search module (``sikir_trim_search``) is also checked by pytest in
+Icarus against its Python mirror (``sikir.logic.offset_search`` and
+``nearer_half``): 120 searches on noisy counts, single and paired, in both
+senses, with live data, ends of range and ties kept at either code
+(``tb/trim_search_check.sv``).
+
 The reference lane's hand-off (``python3 -m sikir.logic --reference CORNER``)
 gives the deskew, coarse and trim codes that the transistor lane takes.
 

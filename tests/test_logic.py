@@ -315,3 +315,73 @@ def test_tie_offsets_fail_without_a_trim_tie():
     # even 2 mV trim steps leave the two middle codes too close to half to tell apart
     with pytest.raises(logic.LogicError, match="trim ties"):
         logic.tie_offsets(logic.synthetic_table("tt", lsb_mv=2.0))
+
+
+# the RTL's search against its mirror
+
+def search_vectors(seed=7, searches=120):
+    """Searches on counts of noisy decisions: both senses, pairs, live data, ties and ranges."""
+    from scipy.special import ndtr
+    rng = np.random.default_rng(seed)
+    cases = []
+    for number in range(searches):
+        pair = number % 2 == 1
+        codes = 31 if pair else 63
+        first = -15 if pair else -31
+        decisions = int(rng.choice([64, 128, 512]))
+        step = rng.uniform(1.0, 8.0) * (1 if number % 4 < 2 else -1)
+        centre = rng.uniform(-1.2, 1.2) * codes / 2 * abs(step)
+        kind = number % 10
+        held = [step * np.arange(codes) - centre, step * np.arange(codes) - centre - rng.normal(0, 20) * pair]
+        if kind == 8:
+            held = [np.zeros(codes), np.zeros(codes)]
+        noise = 2.0 if kind != 9 else 15.0
+        ones = [rng.binomial(decisions, ndtr(values / noise)) for values in held]
+        if not pair:
+            ones[1] = np.zeros(codes, dtype=int)
+        limits = (int(rng.integers(4, 12)), int(rng.integers(4, 12)))
+        index, tie, flag = logic.offset_search(ones[0], decisions, ones[1] if pair else None, *limits)
+        total = (2 if pair else 1) * decisions
+        recount = [int(rng.integers(0, total + 1)), int(rng.integers(0, total + 1))]
+        side = None
+        if flag:
+            expected = (0, flag)
+        else:
+            kept = logic.nearer_half(index, *recount, total) if tie else index
+            expected = (first + kept, "")
+            side = ("upper" if kept > index else "lower") if tie else None
+        cases.append(((int(pair), decisions, *limits, first, codes, *recount), np.stack(ones, axis=1), expected,
+                      side))
+    return cases
+
+
+def test_rtl_search_agrees_with_its_mirror(tmp_path):
+    import shutil
+    import subprocess
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    cases = search_vectors()
+    lines = [str(len(cases))]
+    for header, counts, _, _ in cases:
+        lines.append(" ".join(str(value) for value in header))
+        lines += [f"{a} {b}" for a, b in counts]
+    (tmp_path / "vectors.txt").write_text("\n".join(lines) + "\n")
+    sources = [str(logic.ROOT / "rtl" / "sikir_trim_search.sv"), str(logic.ROOT / "tb" / "trim_search_check.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "check.vvp", "-s", "trim_search_check"] + sources,
+                              cwd=tmp_path, capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr.strip(), compiled.stderr
+    run = subprocess.run(["vvp", "-n", "check.vvp", "+vectors=vectors.txt"], cwd=tmp_path, capture_output=True,
+                         text=True)
+    found = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["search"]:
+            flag = "not_idle" if words[5] == "1" else "range" if words[7] == "1" else ""
+            found[int(words[1])] = (int(words[3]), flag)
+    assert f"searches = {len(cases)}" in run.stdout
+    expected = {number: case[2] for number, case in enumerate(cases)}
+    assert found == expected
+    # the vectors reach every outcome, and ties kept at either code
+    assert {flag for _, flag in expected.values()} == {"", "range", "not_idle"}
+    sides = [case[3] for case in cases]
+    assert sides.count("lower") >= 5 and sides.count("upper") >= 5
