@@ -1015,6 +1015,10 @@ and the planted fault logic_eye_edge failed the bench (623 failed checks). The r
 copies trained to deskew 69, coarse 0 and trims 0 and 0 at tt, deskew 78 at ss and deskew 50 at ff, with
 coarse and trims 0 at both, each deskew code the centre of the noiseless eye.
 
+The search module itself runs in Icarus under pytest against the Python mirror on 120 searches of
+noisy counts (``tb/trim_search_check.sv``), and agrees on every code and flag. The same module keeping
+the lower middle code disagreed on 11 of them, each a tie that the count kept at the upper code.
+
 Crosstalk and offset benches
 ----------------------------
 
