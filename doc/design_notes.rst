@@ -1019,6 +1019,10 @@ The search module itself runs in Icarus under pytest against the Python mirror o
 noisy counts (``tb/trim_search_check.sv``), and agrees on every code and flag. The same module keeping
 the lower middle code disagreed on 11 of them, each a tie that the count kept at the upper code.
 
+The coarse search costs area in every lane until the engine is shared. A generic Yosys synthesis of
+sikir_rx_lane (``read_slang``, ``synth -flatten``, no Liberty) gave 8,717 cells and 860 flops, against
+6,877 and 754 before, most of it the third search module with its paired counts and tie compare.
+
 Crosstalk and offset benches
 ----------------------------
 
