@@ -23,8 +23,7 @@ NOISE_POINTS = 65536
 REFERENCE_LANE = 4
 COARSE_CODES = 31
 
-# offset search settings at reset (register CAL)
-CAL_WORDS = 8
+# offset search limits at reset (register CAL)
 MID_LIMIT = 8
 GAP_LIMIT = 8
 
