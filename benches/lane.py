@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sikir import eye, logic, measure, model, prbs, spice, stimulus, waves  # noqa: E402
-from sikir.bench import UI, BenchError, Context, code_bits, edges, rail, say, trim_bits  # noqa: E402,F401
+from sikir.bench import UI, BenchError, Context, code_bits, coarse_bits, edges, rail, say, trim_bits  # noqa: E402,F401
 from sikir.transmit import (LANE_STEP_PS, START_NS, control_block, driver_pulse, fit_pulse,  # noqa: E402,F401
                             neighbour_pwl, pulse_centre, run_timed, thin)
 
@@ -22,8 +22,9 @@ WORD = 8
 # Deskew: the tt lane at code 64 held every bit; integrating its preamplifier output over
 # apertures shifted by -350 to +350 ps gave the correctly signed eye from -70 to +215 ps,
 # so the centre lies 72 ps (six codes of 11.8 ps) later.
-# Trims: the schematic has no mismatch, so both stay at zero.
+# Offset codes: the schematic has no mismatch, so all stay at zero.
 DESKEW_CODE = 70
+COARSE = 0
 TRIM_A = 0
 TRIM_B = 0
 DRIVE_CODE = 3
@@ -92,7 +93,7 @@ class Timing:
 
 # Lane deck
 
-def lane_body(context, pattern, pulse_time, pulse, deskew_code, trim_a, trim_b, drive_code, stop_ns):
+def lane_body(context, pattern, pulse_time, pulse, deskew_code, coarse, trim_a, trim_b, drive_code, stop_ns):
     sources = stimulus.tx_sources(pattern, START_NS, vdd_node="vdd_stim")
     start = (START_NS + stimulus.serial_latency_ns()) * 1e-9
     neighbours = [neighbour_source(name, plus, minus, neighbour_pwl(pulse_time, pulse, bits, start))
@@ -101,6 +102,7 @@ def lane_body(context, pattern, pulse_time, pulse, deskew_code, trim_a, trim_b, 
     drive = code_bits(drive_code, 2)
     deskew = " ".join(rail(bit, "vdd_rx") for bit in code_bits(deskew_code, 7))
     trims = " ".join(rail(bit, "vdd_rx") for bit in trim_bits(trim_a) + trim_bits(trim_b))
+    c4, c3, c2, c1, c0 = (rail(bit, "vdd_rx") for bit in coarse_bits(coarse))
     commands = [f"wrdata lane.txt {' '.join(SAVED[:-2])} v(ampp,ampn)"]
     return f"""
 * supplies: data transmit, clock transmit, data receive, clock receive, bench
@@ -137,7 +139,7 @@ rca2 ca2p ca2n 500
 xcpr rxp vdd_rx 0 coil_clamp
 xcnr rxn vdd_rx 0 coil_clamp
 xbias vbn vcm vdd_rx 0 rx_bias
-xpre rxp rxn ampp ampn vbn vcm 0 0 0 0 0 vdd_rx 0 rx_preamp
+xpre rxp rxn ampp ampn vbn vcm {c4} {c3} {c2} {c1} {c0} vdd_rx 0 rx_preamp
 xslc ampp ampn int_a pre_a clk_a int_b pre_b clk_b {trims} qa qb vbn vdd_rx 0 rx_slicer
 xret qa qb i rxd0 rxd1 vdd_rx 0 rx_retime
 xdmx rxd0 rxd1 i q7 q6 q5 q4 q3 q2 q1 q0 clk200 vdd_rx 0 rx_demux
@@ -353,7 +355,7 @@ def stop_time_ns(timing, last_bit):
     return last * 1e9
 
 
-def run_lane(context, pulse_time, pulse, deskew_code=DESKEW_CODE, trim_a=TRIM_A, trim_b=TRIM_B,
+def run_lane(context, pulse_time, pulse, deskew_code=DESKEW_CODE, coarse=COARSE, trim_a=TRIM_A, trim_b=TRIM_B,
              drive_code=DRIVE_CODE, compare_bits=COMPARE_BITS, name="lane"):
     """Whole transistor lane at its codes; the figures, the waves and the run's CPU seconds."""
     if compare_bits < 127:
@@ -361,14 +363,15 @@ def run_lane(context, pulse_time, pulse, deskew_code=DESKEW_CODE, trim_a=TRIM_A,
     timing = Timing(pulse_time, pulse)
     pattern = lane_pattern(compare_bits)
     stop_ns = stop_time_ns(timing, last_compared_bit(compare_bits))
-    body = lane_body(context, pattern, pulse_time, pulse, deskew_code, trim_a, trim_b, drive_code, stop_ns)
+    body = lane_body(context, pattern, pulse_time, pulse, deskew_code, coarse, trim_a, trim_b, drive_code, stop_ns)
     statistics = run_timed(context.deck(f"lane at {context.corner}", body), context.folder, name,
                            f"lane at {context.corner}", stop_ns)
     wave = waves.read_wrdata(context.folder / "lane.txt", LANE_VECTORS)
     result = analyse(wave, pattern, timing, context.vdd, compare_bits)
     result.update(cpu_s=statistics["cpu_s"], cpu_s_per_bit=statistics["cpu_s"] / len(pattern),
                   sent_bits=len(pattern), statistics=statistics,
-                  codes={"deskew_code": deskew_code, "trim_a": trim_a, "trim_b": trim_b, "drive_code": drive_code})
+                  codes={"deskew_code": deskew_code, "coarse": coarse, "trim_a": trim_a, "trim_b": trim_b,
+                         "drive_code": drive_code})
     return result
 
 
@@ -568,10 +571,10 @@ def lane_codes(context):
         raise BenchError(f"{path} holds the tables of corner {table.get('corner')!r}, not {context.corner}")
     say(f"lane at {context.corner}: model tables {path.relative_to(ROOT)}")
     trained = logic.train_reference(path, context.folder / "logic")
-    codes = {"deskew_code": int(trained["deskew"]), "trim_a": int(trained["trim_a"]),
-             "trim_b": int(trained["trim_b"]), "drive_code": DRIVE_CODE}
+    codes = {"deskew_code": int(trained["deskew"]), "coarse": int(trained["coarse"]),
+             "trim_a": int(trained["trim_a"]), "trim_b": int(trained["trim_b"]), "drive_code": DRIVE_CODE}
     say(f"lane at {context.corner}: reference lane {trained.get('lane', 'without drawn skew or offset')}, "
-        f"logic codes deskew {codes['deskew_code']}, trims {codes['trim_a']} and {codes['trim_b']}, "
+        f"logic codes deskew {codes['deskew_code']}, coarse {codes['coarse']}, trims {codes['trim_a']} and {codes['trim_b']}, "
         f"drive code {DRIVE_CODE}")
     return table, codes
 
@@ -610,6 +613,7 @@ def lane_bench(context, args):
         "eye_error_pct": agreement,
         "cpu_s_per_bit": result["cpu_s_per_bit"],
         "deskew_code": codes["deskew_code"],
+        "coarse": codes["coarse"],
         "trim_a": codes["trim_a"],
         "trim_b": codes["trim_b"],
     }), end="", flush=True)

@@ -67,6 +67,13 @@ def trim_bits(trim):
     return [1 if trim < 0 else 0] + code_bits(abs(trim), 5)
 
 
+def coarse_bits(coarse):
+    """Signed coarse code of the preamplifier: sign bit then four magnitude bits."""
+    if isinstance(coarse, bool) or not isinstance(coarse, (int, np.integer)) or not -15 <= coarse <= 15:
+        raise BenchError(f"coarse code {coarse!r} outside -15..15")
+    return [1 if coarse < 0 else 0] + code_bits(abs(coarse), 4)
+
+
 def rail(bit, high, low="0"):
     return high if bit else low
 

@@ -377,6 +377,15 @@ def test_trim_bits_signed():
         lane.trim_bits(32)
 
 
+def test_coarse_bits_signed():
+    assert lane.coarse_bits(5) == [0, 0, 1, 0, 1]
+    assert lane.coarse_bits(-12) == [1, 1, 1, 0, 0]
+    assert lane.coarse_bits(0) == [0, 0, 0, 0, 0]
+    for wrong in (16, -16, 2.0, True):
+        with pytest.raises(lane.BenchError):
+            lane.coarse_bits(wrong)
+
+
 def test_lane_output_missing_vector_fails(tmp_path):
     broken = tmp_path / "lane.txt"
     broken.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
