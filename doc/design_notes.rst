@@ -1385,10 +1385,10 @@ Failures on the way:
   changes, reaches about 8 mV: in samples 14 (A) and 16 (B) code 0 decided no ones and code -1 all ones,
   the search set -1, and the ramp found its threshold near -7.5 mV, below the ramp's turn, so the bench
   fails there. Sample 8 kept 5.2 mV at the same step. The model bench on the same extracted slicer at tt
-  (hand run) shows both faults of the bank: code -1 adds 7.2 mV where codes -2 to -15 add about 1.5 mV
-  a code, and the carry from 15 to 16 steps back (A: -28.1 mV at -15, -25.9 mV at -16; B: +22.8 mV at
-  +15, +21.3 mV at +16), so its trim table fails and it writes no table. Its coarse transfer spans
-  +81.2 and -80.1 mV there. Not repaired here.
+  (hand run) shows both faults of the bank: code -1 moves the threshold 5.4 mV from code 0 (code +1 on B
+  3.6 mV), while the codes above step 0.9 to 1.7 mV, and the carry from 15 to 16 steps back (A: -26.3 mV
+  at -15, -24.1 mV at -16; B: +24.3 mV at +15, +22.8 mV at +16), so its trim table fails and it writes
+  no table. Its coarse transfer spans +81.2 and -80.1 mV there. Not repaired here.
 
 .. list-table:: Offset bench on the extracted slicer of 010d0b5, 20 mismatch samples at tt (hand runs, seeds 1 to 20, committed tables of the schematic of e652036)
    :header-rows: 1
