@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sikir import eye, measure, spice, stimulus, waves  # noqa: E402
-from sikir.bench import UI, BenchError, Context, code_bits, edges, say, trim_bits  # noqa: E402
+from sikir.bench import UI, BenchError, Context, coarse_bits, code_bits, edges, say, trim_bits  # noqa: E402
 from sikir.model import (CURSOR_FIRST, JITTER_PS, NOISE_MV, PHASE_STEP_PS, UI_PS, ModelError,  # noqa: E402
                          check_table, distance, figures, fit_cursors, fit_integrator, load_table,
                          plot_bathtub, table_path)
@@ -531,11 +531,6 @@ def coarse_cases():
         raise ModelError("each coarse run needs one code a slicer, the first slicer and the first run at code 0")
     return [(run, index, code) for run, codes in enumerate(COARSE_RUNS) for index, code in enumerate(codes)]
 
-
-def coarse_bits(code):
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not -15 <= code <= 15:
-        raise ModelError(f"coarse code must be an integer -15..15, got {code!r}")
-    return [1 if code < 0 else 0] + code_bits(abs(code), 4)
 
 
 def trim_body(vdd, transfer, held_offset_mv=None):

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sikir import measure, model, spice, waves  # noqa: E402
-from sikir.bench import UI, BenchError, Context, edges, say, trim_bits  # noqa: E402
+from sikir.bench import UI, BenchError, Context, coarse_bits, edges, say, trim_bits  # noqa: E402
 from sikir.transmit import run_timed  # noqa: E402
 
 PERIOD = 2 * UI
@@ -824,11 +824,6 @@ def coarse_of(bits):
     magnitude = int("".join(str(bit) for bit in bits[1:]), 2)
     return -magnitude if bits[0] else magnitude
 
-
-def coarse_bits(code):
-    if not COARSE_SCAN[-1] <= code <= COARSE_SCAN[0]:
-        raise BenchError(f"coarse code {code} outside -15..15")
-    return [1 if code < 0 else 0] + [(abs(code) >> bit) & 1 for bit in range(3, -1, -1)]
 
 
 def analyse_side(side, events, wave, vdd, t0, periods, windows, coarse):

@@ -132,7 +132,7 @@ def test_coarse_runs_measure_every_carry_and_both_ends():
     assert all(codes[0] == 0 and len(codes) == len(blocks.TRIM_SLICERS) for codes in blocks.COARSE_RUNS)
     assert not any(blocks.COARSE_RUNS[0])
     assert blocks.coarse_bits(-5) == [1, 0, 1, 0, 1] and blocks.coarse_bits(12) == [0, 1, 1, 0, 0]
-    with pytest.raises(model.ModelError):
+    with pytest.raises(blocks.BenchError):
         blocks.coarse_bits(16)
 
 
