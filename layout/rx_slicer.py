@@ -56,7 +56,9 @@ SPINE = 0.28           # Metal3 spine
 SPINE_PITCH = 0.56
 CHANNEL_MARGIN = 0.45  # device edge to the first track
 TRACK_GAP = 1.2        # end to end on one track
-COLUMN_GAP = 4.0       # between the phase columns
+COLUMN_GAP = 9.6       # between the phase columns
+SPINE_REACH = 3.8      # spines up to this far past the widest row
+MARGIN = 5.8           # column edge to the outer power spines
 POWER = ("vss", "vdd")
 GLOBAL = ("inp", "inn", "vbn")
 GUARDED = ("dp_", "dn_")
@@ -67,6 +69,11 @@ NOISY = ("pre_", "idle_", "kick_", "kp_", "kn_", "clk_", "int_")
 KINDS = (("held", ("hold_",)), ("kick", ("xp", "xn")), ("drain", ("dp_", "dn_")), ("noisy", NOISY))
 APART = ({"held", "noisy"}, {"held", "kick"}, {"drain", "noisy"})
 QUIET_GAP = 3 * 0.56
+# a kick spine keeps this far from the end of any held-node track it passes
+KICK_CLEAR = 0.6
+# middle of the trim capacitor rows: held spine at QUIET_GAP, its track end
+# KICK_CLEAR from the nearest kick track's end
+CAP_MIDDLE = round(2 * (QUIET_GAP + SPINE / 2 + KICK_CLEAR + 0.2 - 0.72 - 0.15), 2)
 
 
 def kind_of(net):
@@ -180,6 +187,23 @@ def mos(kind, w, l, first, fingers):
 def unit(gate, drain, source):
     """Two fingers around a shared drain."""
     return [(gate, drain), (gate, source)]
+
+
+class Space:
+    """Empty room on the axis of a row, for the held nodes' spines."""
+
+    def __init__(self, width):
+        self.width = width
+        self.height = 0.0
+
+    def mirrored(self, swap):
+        return self
+
+    def pins(self, x):
+        return []
+
+    def draw(self, drawing, x, ya, row, track_y):
+        pass
 
 
 def symmetric(swap, left, centre=()):
@@ -396,7 +420,7 @@ def strongarm(s):
     nand_p = mos("p", 8.0, 0.13, "vdd", [(trim[5], kick), (idle, "vdd")])
     gates_n = [mos("n", tg_w[bit], 0.13, kick, [(trim[bit], n(f"xp{bit}"))]) for bit in range(5)]
     gates_p = [mos("p", 2 * tg_w[bit], 0.13, kick, [(trim_b[bit], n(f"xp{bit}"))]) for bit in range(5)]
-    pullups = [mos("p", 0.3, 0.13, n(f"xp{bit}"), [(trim[bit], "vdd")]) for bit in range(5)]
+    pullups = [mos("p", 2.0, 0.13, n(f"xp{bit}"), [(trim[bit], "vdd")]) for bit in range(5)]
     caps = [mos("n", 0.15, 0.13, n(f"xp{bit}"), [(hp, n(f"xp{bit}"))] * 2 ** bit) for bit in range(5)]
     # shared logic on the axis: the precharge phase from pre, bit inverters
     inputs = [pre] + trim
@@ -408,8 +432,11 @@ def strongarm(s):
     row_logic_p = symmetric(swap, [Tap("p")] + pullups[::-1], logic_p)
     row_kick_p = symmetric(swap, [Tap("p")] + gates_p[::-1] + [nand_p])
     row_kick_n = symmetric(swap, [Tap("n")] + gates_n[::-1] + [nand_n], logic_n)
-    row_msb = symmetric(swap, [Tap("n"), caps[4]])
-    row_lsb = symmetric(swap, [Tap("n")] + caps[3::-1])
+    # the held spines pass the capacitor rows in an empty middle, clear of
+    # every kick track; the kick spines pass outboard of the held tracks
+    middle = [Space(CAP_MIDDLE)]
+    row_msb = symmetric(swap, [Tap("n"), caps[4]], middle)
+    row_lsb = symmetric(swap, [Tap("n")] + caps[3::-1], middle)
     trim_rows = [("p", row_kick_p), ("p", row_logic_p), ("n", row_kick_n), ("n", row_msb), ("n", row_lsb)]
     return trim_rows, [("n", [Tap("n"), pair, Tap("n")]), ("p", row_reset), ("core", [Core(s)])]
 
@@ -519,7 +546,7 @@ def plan(placed, half, swap):
         def clear(other, a, b, other_kind):
             gap = QUIET_GAP if {kind, other_kind} in APART else SPINE_PITCH
             return abs(xv - other) >= gap - 1e-6 or b < first or a > last
-        return abs(xv) < half + 1.0 and all(clear(*entry) for entry in taken)
+        return abs(xv) < half + SPINE_REACH and all(clear(*entry) for entry in taken)
 
     def reach(net):
         return min(c for c, _ in nets[net]), max(c for c, _ in nets[net])
@@ -528,6 +555,37 @@ def plan(placed, half, swap):
         return sorted((span[0] + span[1]) / 2 for _, span in nets[net])[len(nets[net]) // 2]
 
     spread = [net for net in nets if len(nets[net]) > 1]
+
+    def pin(net, xv):
+        spines[net] = [(xv,) + reach(net)]
+        spines[swap[net]] = [(-xv,) + reach(swap[net])]
+        taken.extend([(xv,) + reach(net) + (kind_of(net),), (-xv,) + reach(net) + (kind_of(net),)])
+
+    # held spines inboard, QUIET_GAP off the axis that clk and pre take; kick spines outboard of every
+    # held track they pass, bit 0 outermost
+    for net in sorted(n for n in spread if kind_of(n) == "held" and n.endswith("p")):
+        xv = next(-k * SPINE_PITCH for k in range(round(QUIET_GAP / SPINE_PITCH), 40) if free(-k * SPINE_PITCH, *reach(net), "held")
+                  and free(k * SPINE_PITCH, *reach(net), "held"))
+        pin(net, snap(xv))
+    kicks = sorted((n for n in spread if kind_of(n) == "kick" and n.startswith("xp")), reverse=True)
+    if kicks:
+        first, last = min(reach(n)[0] for n in kicks), max(reach(n)[1] for n in kicks)
+        held_edge = min(span[0] for net in nets if kind_of(net) == "held"
+                        for channel, span in nets[net] if first <= channel <= last)
+        k = int(-(held_edge - 0.2 - SPINE / 2 - KICK_CLEAR) // SPINE_PITCH) + 1
+        for net in kicks:
+            while not (free(-k * SPINE_PITCH, *reach(net), "kick") and free(k * SPINE_PITCH, *reach(net), "kick")):
+                if k * SPINE_PITCH > half + SPINE_REACH:
+                    raise RuntimeError(f"no spine place for {net} outboard of the held tracks")
+                k += 1
+            pin(net, snap(-k * SPINE_PITCH))
+            if net != kicks[-1]:
+                # a vss shield spine between two kick spines
+                shield = f"vss:kick{net}"
+                spines[shield] = [(snap(-(k + 1) * SPINE_PITCH), first, last),
+                                  (snap((k + 1) * SPINE_PITCH), first, last)]
+                taken.extend([(xv, first, last, None) for xv, _, _ in spines[shield]])
+            k += 2
     for net in sorted(spread, key=lambda net: (not net.startswith("clk"), -len(nets[net]), net)):
         if net in spines:
             continue
@@ -560,7 +618,7 @@ def plan(placed, half, swap):
         taken += [(xv, first, last, kind_of(net)), (-xv, first, last, kind_of(net))]
     for net, places in spines.items():
         for xv, _, _ in places:
-            for _, span in nets[net]:
+            for _, span in nets.get(net, []):
                 span[0], span[1] = min(span[0], xv), max(span[1], xv)
     for channel, found in spans.items():
         for net in found:
@@ -608,6 +666,18 @@ def pack(found, side, swap):
                 break
         else:
             levels.append(list(names))
+    # a vss guard on each side of every level with a kick node, so that a
+    # selected bit's edge reaches no unselected kick node, and none passes
+    # over the held gates' poly ends next to the devices
+    guarded = []
+    for level in levels:
+        kick = any(kind_of(net) == "kick" for net in level)
+        if kick and not (guarded and guarded[-1][0].startswith("vss:")):
+            guarded.append([f"vss:{side}k{len(guarded)}"])
+        guarded.append(level)
+        if kick:
+            guarded.append([f"vss:{side}k{len(guarded)}"])
+    levels = guarded
     near = [[f"vss:{side}0"]] if bundles else []
     for index, (a, b) in enumerate(bundles):
         # the StrongARM's drains get a guard of their own between them
@@ -626,9 +696,9 @@ def build(out):
     channels, spans, spines = plan(placed_a, half, phase_swap("a"))
     rename = lambda net: net.replace("_a", "_b").replace("hold_ap", "hold_bp").replace("hold_an", "hold_bn") \
         .replace("qa", "qb") if net not in POWER and net not in GLOBAL else net
-    offset_a = half + 3.0
+    offset_a = half + MARGIN
     offset_b = offset_a + 2 * half + COLUMN_GAP
-    width = offset_b + half + 3.0
+    width = offset_b + half + MARGIN
     drawing = Drawing("rx_slicer")
     draw = drawing.rect
     # vertical stack, the same for both columns
@@ -652,7 +722,11 @@ def build(out):
             draw("metal2", offset + x0 - grow, ty - TRACK / 2, offset + x1 + grow, ty + TRACK / 2)
         for net, places in spines.items():
             for xv, first, last in places:
-                ys = [track_y[(channels[c], net)] for c in range(first, last + 1) if (channels[c], net) in track_y]
+                if net.startswith("vss:"):
+                    ys = [ty for (channel, name), ty in track_y.items()
+                          if name.split(":")[0] == "vss" and channel in channels[first:last + 1]]
+                else:
+                    ys = [track_y[(channels[c], net)] for c in range(first, last + 1) if (channels[c], net) in track_y]
                 draw("metal3", offset + xv - SPINE / 2, min(ys) - 0.15, offset + xv + SPINE / 2, max(ys) + 0.15)
                 for ty in ys:
                     drawing.square("via2", offset + xv, ty, VIA)

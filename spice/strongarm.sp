@@ -73,45 +73,48 @@ xip4 trim4_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * per bit and side: transmission gate from the kick driver, pull-up when off;
 * capacitor units 0.15u/0.13u, bit k of 2^k units
+* pull-ups 2u: the idle side's kick driver toggles at code 0 and bumps the
+* unselected kick nodes through the gates' overlap; a 0.3u pull-up left 1.5 mV
+* of that in the held node at the strobe (extracted, tt)
 xtpn0 kick_p trim0 xp0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xtpp0 kick_p trim0_b xp0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xup0 xp0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xup0 xp0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcp0 xp0 inp xp0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xtnn0 kick_n trim0 xn0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xtnp0 kick_n trim0_b xn0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xun0 xn0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xun0 xn0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcn0 xn0 inn xn0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xtpn1 kick_p trim1 xp1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xtpp1 kick_p trim1_b xp1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xup1 xp1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xup1 xp1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcp1 xp1 inp xp1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
 xtnn1 kick_n trim1 xn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xtnp1 kick_n trim1_b xn1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xun1 xn1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xun1 xn1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcn1 xn1 inn xn1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
 xtpn2 kick_p trim2 xp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xtpp2 kick_p trim2_b xp2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xup2 xp2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xup2 xp2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcp2 xp2 inp xp2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
 xtnn2 kick_n trim2 xn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xtnp2 kick_n trim2_b xn2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xun2 xn2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xun2 xn2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcn2 xn2 inn xn2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
 xtpn3 kick_p trim3 xp3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 xtpp3 kick_p trim3_b xp3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xup3 xp3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xup3 xp3 trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcp3 xp3 inp xp3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
 xtnn3 kick_n trim3 xn3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 xtnp3 kick_n trim3_b xn3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xun3 xn3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xun3 xn3 trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcn3 xn3 inn xn3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
 xtpn4 kick_p trim4 xp4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1
 xtpp4 kick_p trim4_b xp4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=1
-xup4 xp4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xup4 xp4 trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcp4 xp4 inp xp4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 xtnn4 kick_n trim4 xn4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1
 xtnp4 kick_n trim4_b xn4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=1
-xun4 xn4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xun4 xn4 trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcn4 xn4 inn xn4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 
 * output latch, q set by op low

@@ -32,7 +32,7 @@ def test_every_port_is_labelled_on_metal2_in_the_top_cell(drawn):
 def test_the_two_columns_are_one_drawing(drawn):
     top = [cell for cell in drawn.cells if cell.name == "rx_slicer"][0]
     placed, half = layout.place(layout.column("a"))
-    offset_a = half + 3.0
+    offset_a = half + layout.MARGIN
     offset_b = offset_a + 2 * half + layout.COLUMN_GAP
     middle = (offset_a + half + offset_b - half) / 2
 
@@ -52,7 +52,7 @@ def test_the_two_columns_are_one_drawing(drawn):
 def test_a_column_is_its_own_mirror_image_in_devices(drawn):
     top = [cell for cell in drawn.cells if cell.name == "rx_slicer"][0]
     placed, half = layout.place(layout.column("a"))
-    axis = half + 3.0
+    axis = half + layout.MARGIN
     devices = set()
     for polygon in top.polygons:
         (x0, y0), (x1, y1) = polygon.bounding_box()
@@ -153,3 +153,33 @@ def test_held_node_spines_keep_apart_from_switching_and_kick_spines():
         for y, c, d in others:
             if not (d < a or c > b):
                 assert abs(x - y) >= layout.QUIET_GAP - 1e-6
+
+
+def test_kick_wiring_neither_crosses_nor_runs_beside_a_held_track():
+    placed, half = layout.place(layout.column("a"))
+    channels, spans, spines = layout.plan(placed, half, layout.phase_swap("a"))
+    grow = 0.2 + layout.SPINE / 2 + layout.KICK_CLEAR
+
+    def tracks(kind):
+        return [(channel, x0, x1) for channel, found in spans.items() for net, (x0, x1) in found.items()
+                if layout.kind_of(net) == kind]
+
+    def spines_of(kind):
+        return [place for net, places in spines.items() if layout.kind_of(net) == kind for place in places]
+
+    held, kick = tracks("held"), tracks("kick")
+    assert held and kick
+    assert not {channel for channel, _, _ in held} & {channel for channel, _, _ in kick}
+    for kind, other in (("kick", held), ("held", kick)):
+        for x, first, last in spines_of(kind):
+            for channel, x0, x1 in other:
+                if first <= channels.index(channel) <= last:
+                    assert x <= x0 - grow + 1e-6 or x >= x1 + grow - 1e-6, (kind, x, channel)
+
+
+def test_kick_spines_stand_outboard_with_bit_0_outermost():
+    placed, half = layout.place(layout.column("a"))
+    _, _, spines = layout.plan(placed, half, layout.phase_swap("a"))
+    xs = [spines[f"xp{bit}_a"][0][0] for bit in range(5)]
+    assert xs == sorted(xs) and all(x < spines["hold_ap"][0][0] for x in xs)
+    assert [spines[f"xn{bit}_a"][0][0] for bit in range(5)] == [-x for x in xs]
