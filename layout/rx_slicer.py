@@ -415,9 +415,9 @@ def strongarm(s):
     reset = mos("p", 1.0, 0.13, "vdd", unit(clk, dp, "vdd"))
     row_reset = symmetric(swap, [Tap("p"), reset])
     # trim: kick driver, transmission gates and pull-ups, capacitors on the held node
-    tg_w = [0.6, 0.6, 0.6, 2.4, 4.8]
+    tg_w = [2.4, 2.4, 2.4, 2.4, 4.8]
     nand_n = mos("n", 4.0, 0.13, kick, [(n("idle"), mid), (trim[5], "vss")])
-    nand_p = mos("p", 8.0, 0.13, "vdd", [(trim[5], kick), (idle, "vdd")])
+    nand_p = mos("p", 8.0, 0.13, "vdd", [(trim[5], kick), (idle, "vdd"), (idle, kick)])
     gates_n = [mos("n", tg_w[bit], 0.13, kick, [(trim[bit], n(f"xp{bit}"))]) for bit in range(5)]
     gates_p = [mos("p", 2 * tg_w[bit], 0.13, kick, [(trim_b[bit], n(f"xp{bit}"))]) for bit in range(5)]
     pullups = [mos("p", 2.0, 0.13, n(f"xp{bit}"), [(trim[bit], "vdd")]) for bit in range(5)]

@@ -36,10 +36,11 @@ xmr4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * a positive code kicks inn (threshold up), a negative one inp
 * unselected kick nodes stay at vdd, where the capacitors cannot invert and
 * load the held node with their overlap only
-* held-node kick by code, schematic (hand run on 010d0b5): +-76.9 mV at tt,
-* +-66.1 at ss, +-89.4 at ff, every step within 2% of the mean; on the
-* extracted slicer the kick wires add a fixed charge to each bit and the
-* transfer is not monotonic
+* held-node kick by code, schematic (hand run on 010d0b5, smaller gates and
+* pull-ups): +-76.9 mV at tt, +-66.1 at ss, +-89.4 at ff, every step within
+* 2% of the mean; extracted, the kick nodes carry 27 to 44 fF of wire and
+* the kick driver does not finish a large code before the strobe: the
+* transfer compresses at the carry into bit 4 (design notes, Drawn slicer)
 
 * precharge phase: pre inverted, one strong stage, since a chain drawn with
 * its wires (22 to 36 fF a net) ended the kick after the strobe; the stage
@@ -48,13 +49,15 @@ xdn1 idle pre vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xdp1 idle pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * kick drivers: low in precharge for the side the sign picks
+* rising pmos 2 x 8u: at code 15 it drives four kick nodes of about 45 fF of
+* wire each, and one 8u device left that code's kick unfinished at the strobe
 xkpn1 kick_p idle kp vss sg13_lv_nmos w=4u l=0.13u ng=1
 xkpn2 kp trim5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xkpp1 kick_p idle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xkpp1 kick_p idle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=2
 xkpp2 kick_p trim5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xknn1 kick_n idle kn vss sg13_lv_nmos w=4u l=0.13u ng=1
 xknn2 kn trim5_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xknp1 kick_n idle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xknp1 kick_n idle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=2
 xknp2 kick_n trim5_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * sign and magnitude bit inverters
@@ -73,31 +76,33 @@ xip4 trim4_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * per bit and side: transmission gate from the kick driver, pull-up when off;
 * capacitor units 0.15u/0.13u, bit k of 2^k units
+* gates 2.4u/4.8u for bits 0 to 3: each kick node carries about 40 fF of
+* guarded wire, which 0.6u gates did not swing before the strobe
 * pull-ups 2u: the idle side's kick driver toggles at code 0 and bumps the
 * unselected kick nodes through the gates' overlap; a 0.3u pull-up left 1.5 mV
 * of that in the held node at the strobe (extracted, tt)
-xtpn0 kick_p trim0 xp0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtpp0 kick_p trim0_b xp0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xtpn0 kick_p trim0 xp0 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xtpp0 kick_p trim0_b xp0 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 xup0 xp0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcp0 xp0 inp xp0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtnn0 kick_n trim0 xn0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtnp0 kick_n trim0_b xn0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xtnn0 kick_n trim0 xn0 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xtnp0 kick_n trim0_b xn0 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 xun0 xn0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcn0 xn0 inn xn0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtpn1 kick_p trim1 xp1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtpp1 kick_p trim1_b xp1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xtpn1 kick_p trim1 xp1 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xtpp1 kick_p trim1_b xp1 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 xup1 xp1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcp1 xp1 inp xp1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-xtnn1 kick_n trim1 xn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtnp1 kick_n trim1_b xn1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xtnn1 kick_n trim1 xn1 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xtnp1 kick_n trim1_b xn1 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 xun1 xn1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcn1 xn1 inn xn1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-xtpn2 kick_p trim2 xp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtpp2 kick_p trim2_b xp2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xtpn2 kick_p trim2 xp2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xtpp2 kick_p trim2_b xp2 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 xup2 xp2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcp2 xp2 inp xp2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-xtnn2 kick_n trim2 xn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xtnp2 kick_n trim2_b xn2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xtnn2 kick_n trim2 xn2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xtnp2 kick_n trim2_b xn2 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 xun2 xn2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcn2 xn2 inn xn2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
 xtpn3 kick_p trim3 xp3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
