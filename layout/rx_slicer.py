@@ -39,8 +39,6 @@ CONT = 0.16            # contact size
 CONT_PITCH = 0.34      # contact space 0.18
 ACTIV_CONT = 0.07      # activ around a contact
 STRIP_GATE = 0.11      # contact to gate
-BONE_GATE = 0.14       # contact to gate beside a dog bone: bone to poly 0.07 (Gat.d)
-BONE = CONT + 2 * ACTIV_CONT   # activ square around a strip of a narrow device
 GATE_END = 0.18        # poly past activ
 PAD = 0.30             # poly pad under a gate contact
 PAD_GAP = 0.14         # poly pad to activ
@@ -56,28 +54,9 @@ SPINE = 0.28           # Metal3 spine
 SPINE_PITCH = 0.56
 CHANNEL_MARGIN = 0.45  # device edge to the first track
 TRACK_GAP = 1.2        # end to end on one track
-COLUMN_GAP = 9.6       # between the phase columns
-SPINE_REACH = 3.8      # spines up to this far past the widest row
-MARGIN = 5.8           # column edge to the outer power spines
+COLUMN_GAP = 4.0       # between the phase columns
 POWER = ("vss", "vdd")
 GLOBAL = ("inp", "inn", "vbn")
-GUARDED = ("dp_", "dn_")
-# spines that keep QUIET_GAP apart: the held nodes from every net that moves
-# while they integrate (a kick node beside a held node adds a fixed charge to
-# its bit), and the StrongARM's drains from the clocks and kick drivers
-NOISY = ("pre_", "idle_", "kick_", "kp_", "kn_", "clk_", "int_")
-KINDS = (("held", ("hold_",)), ("kick", ("xp", "xn")), ("drain", ("dp_", "dn_")), ("noisy", NOISY))
-APART = ({"held", "noisy"}, {"held", "kick"}, {"drain", "noisy"})
-QUIET_GAP = 3 * 0.56
-# a kick spine keeps this far from the end of any held-node track it passes
-KICK_CLEAR = 0.6
-# middle of the trim capacitor rows: held spine at QUIET_GAP, its track end
-# KICK_CLEAR from the nearest kick track's end
-CAP_MIDDLE = round(2 * (QUIET_GAP + SPINE / 2 + KICK_CLEAR + 0.2 - 0.72 - 0.15), 2)
-
-
-def kind_of(net):
-    return next((kind for kind, prefixes in KINDS if net.startswith(prefixes)), None)
 
 
 def snap(value):
@@ -87,8 +66,8 @@ def snap(value):
 def phase_swap(s):
     """Net exchange of the mirror image in phase s."""
     pairs = [(f"hold_{s}p", f"hold_{s}n"), (f"dp_{s}", f"dn_{s}"), (f"q{s}", f"q{s}_b"),
-             (f"kick_p_{s}", f"kick_n_{s}"), (f"kp_{s}", f"kn_{s}"), (f"sign_b_{s}", f"trim_{s}5"), ("inp", "inn")]
-    pairs += [(f"xp{bit}_{s}", f"xn{bit}_{s}") for bit in range(5)]
+             (f"bank_p_{s}", f"bank_n_{s}"), (f"sign_b_{s}", f"trim_{s}5"), ("inp", "inn")]
+    pairs += [(f"cp{bit}_{s}", f"cn{bit}_{s}") for bit in range(5)]
     swap = {}
     for p_net, n_net in pairs:
         swap[p_net], swap[n_net] = n_net, p_net
@@ -103,9 +82,9 @@ class Island:
             raise ValueError("an island needs one strip more than gates")
         self.kind, self.l, self.strips, self.gates = kind, l, strips, gates
         self.widths = list(w) if isinstance(w, (list, tuple)) else [w] * len(gates)
-        # fingers narrower than a contacted strip get a dog bone at each strip
-        self.bone = min(self.widths) < BONE - 1e-9
-        self.pitch = snap(CONT + 2 * (BONE_GATE if self.bone else STRIP_GATE) + l)
+        self.pitch = snap(CONT + 2 * STRIP_GATE + l)
+        self.top = False       # hung from the top of its row
+        self.light = set()     # nets whose strips are contacted at the top end only
 
     @property
     def width(self):
@@ -113,12 +92,15 @@ class Island:
 
     @property
     def height(self):
-        return max(self.widths + ([BONE] if self.bone else []))
+        return max(self.widths)
 
     def mirrored(self, swap):
         name = lambda net: swap.get(net, net)
-        return Island(self.kind, self.widths[::-1], self.l, [name(n) for n in self.strips[::-1]],
-                      [name(n) for n in self.gates[::-1]])
+        image = Island(self.kind, self.widths[::-1], self.l, [name(n) for n in self.strips[::-1]],
+                       [name(n) for n in self.gates[::-1]])
+        image.top = self.top
+        image.light = {name(net) for net in self.light}
+        return image
 
     def pins(self, x):
         found = [("sd", net, strip_x(self, x, index)) for index, net in enumerate(self.strips)]
@@ -168,7 +150,7 @@ def strip_x(island, x, index):
 
 
 def gate_x(island, x, index):
-    return snap(strip_x(island, x, index) + island.pitch / 2)
+    return snap(strip_x(island, x, index) + CONT / 2 + STRIP_GATE + island.l / 2)
 
 
 def chain(first, fingers):
@@ -187,23 +169,6 @@ def mos(kind, w, l, first, fingers):
 def unit(gate, drain, source):
     """Two fingers around a shared drain."""
     return [(gate, drain), (gate, source)]
-
-
-class Space:
-    """Empty room on the axis of a row, for the held nodes' spines."""
-
-    def __init__(self, width):
-        self.width = width
-        self.height = 0.0
-
-    def mirrored(self, swap):
-        return self
-
-    def pins(self, x):
-        return []
-
-    def draw(self, drawing, x, ya, row, track_y):
-        pass
 
 
 def symmetric(swap, left, centre=()):
@@ -265,8 +230,6 @@ class Core:
                       ("gate", "vss", at(self.TAP_X + TAP / 2))]
             found += [("sd", "vdd", at(value)) for value in (self.S0, self.S2, self.T0, self.T2)]
             found += [("sd", "vdd", at(self.TAP_X + TAP / 2))]
-        # clk's spine runs up through the cell to its middle level
-        found.append(("sd", f"clk_{self.s}", snap(axis)))
         return found
 
     def draw(self, drawing, x, ya, row, track_y):
@@ -396,49 +359,53 @@ class Core:
 
 
 def strongarm(s):
-    """Trim rows and decision rows of one StrongARM about its axis, each bottom to top."""
+    """Rows of one StrongARM about its axis, bottom to top."""
     swap = phase_swap(s)
     n = lambda name: f"{name}_{s}"
     hp, clk, tail = f"hold_{s}p", f"clk_{s}", n("tail")
     dp = n("dp")
     trim = [f"trim_{s}{bit}" for bit in range(6)]
-    trim_b = [n(f"trim{bit}_b") for bit in range(5)] + [n("sign_b")]
-    kick, mid = n("kick_p"), n("kp")
-    pre, idle = f"pre_{s}", n("idle")
+    trim_b = [n(f"trim{bit}_b") for bit in range(5)]
+    sign, bank_p = n("sign_b"), n("bank_p")
     # input pair interdigitated, clocked tail in the middle, dummies at the ends
     a, b = unit(hp, dp, tail), unit(swap[hp], swap[dp], tail)
     strips, gates = chain(tail, [("vss", tail)] + a + b + a + b + unit(clk, "vss", tail) * 2)
     r_strips, r_gates = mirror_chain(strips, gates, swap)
     pair = Island("n", 2.0, 0.13, strips + r_strips[1:], gates + r_gates)
     check_symmetric(pair, swap)
-    # dp reset between the pair and the latch, so that dp stays off the latch
+    row_pair = [pair]
+    # trim switches and dp reset, largest bit outside
+    switch_w = [0.85, 0.765, 1.5, 2.76, 6.49]
+    switches = []
+    for bit in range(5):
+        cp = n(f"cp{bit}")
+        if bit == 0:
+            switches.append(mos("p", switch_w[0], 0.13, cp, [(trim_b[0], dp)]))
+        else:
+            switches.append(mos("p", switch_w[bit], 0.13, cp, unit(trim_b[bit], dp, cp)))
     reset = mos("p", 1.0, 0.13, "vdd", unit(clk, dp, "vdd"))
-    row_reset = symmetric(swap, [Tap("p"), reset])
-    # trim: kick driver, transmission gates and pull-ups, capacitors on the held node
-    tg_w = [2.4, 2.4, 2.4, 2.4, 4.8]
-    nand_n = mos("n", 4.0, 0.13, kick, [(n("idle"), mid), (trim[5], "vss")])
-    nand_p = mos("p", 8.0, 0.13, "vdd", [(trim[5], kick), (idle, "vdd"), (idle, kick)])
-    gates_n = [mos("n", tg_w[bit], 0.13, kick, [(trim[bit], n(f"xp{bit}"))]) for bit in range(5)]
-    gates_p = [mos("p", 2 * tg_w[bit], 0.13, kick, [(trim_b[bit], n(f"xp{bit}"))]) for bit in range(5)]
-    pullups = [mos("p", 2.0, 0.13, n(f"xp{bit}"), [(trim[bit], "vdd")]) for bit in range(5)]
-    caps = [mos("n", 0.15, 0.13, n(f"xp{bit}"), [(hp, n(f"xp{bit}"))] * 2 ** bit) for bit in range(5)]
-    # shared logic on the axis: the precharge phase from pre, bit inverters
-    inputs = [pre] + trim
-    outputs = [idle] + trim_b
-    size_n = [4.0] + [0.3] * 6
-    order = [1, 2, 3, 0, 4, 5, 6]
-    logic_n = [mos("n", size_n[k], 0.13, "vss", [(inputs[k], outputs[k])]) for k in order]
-    logic_p = [mos("p", 2 * size_n[k], 0.13, "vdd", [(inputs[k], outputs[k])]) for k in order]
-    row_logic_p = symmetric(swap, [Tap("p")] + pullups[::-1], logic_p)
-    row_kick_p = symmetric(swap, [Tap("p")] + gates_p[::-1] + [nand_p])
-    row_kick_n = symmetric(swap, [Tap("n")] + gates_n[::-1] + [nand_n], logic_n)
-    # the held spines pass the capacitor rows in an empty middle, clear of
-    # every kick track; the kick spines pass outboard of the held tracks
-    middle = [Space(CAP_MIDDLE)]
-    row_msb = symmetric(swap, [Tap("n"), caps[4]], middle)
-    row_lsb = symmetric(swap, [Tap("n")] + caps[3::-1], middle)
-    trim_rows = [("p", row_kick_p), ("p", row_logic_p), ("n", row_kick_n), ("n", row_msb), ("n", row_lsb)]
-    return trim_rows, [("n", [Tap("n"), pair, Tap("n")]), ("p", row_reset), ("core", [Core(s)])]
+    # hung from the top of the row, so that the short switches' dp and cp strips
+    # do not run side by side up to the channel (they coupled 1.8 fF a bit)
+    for element in switches + [reset]:
+        element.top = True
+    # the capacitor side of a tall switch is contacted at its top end only, so
+    # that its Metal1 does not run beside dp's
+    for bit, element in enumerate(switches):
+        element.light = {n(f"cp{bit}"), n(f"cn{bit}")}
+    row_switch = symmetric(swap, [Tap("p")] + switches[::-1] + [reset])
+    # trim capacitors and bank drivers
+    cap_w = [0.95, 1.315, 2.055, 3.34, 6.585]
+    caps = [mos("n", cap_w[bit], 0.3, bank_p, unit(n(f"cp{bit}"), bank_p, bank_p)) for bit in range(5)]
+    driver = mos("n", 4.0, 0.13, "vss", unit(sign, bank_p, "vss") + unit(sign, bank_p, "vss"))
+    row_caps = symmetric(swap, [Tap("n"), driver] + caps[::-1])
+    # trim bit inverters and the sign inverter, static
+    logic_p = [Tap("p")] + [mos("p", 0.6, 0.13, "vdd", [(trim[bit], trim_b[bit])]) for bit in range(5)]
+    logic_p += [mos("p", 1.0, 0.13, "vdd", [(trim[5], sign)]), mos("p", 0.5, 0.13, "vdd", [(sign, bank_p)]),
+                mos("p", 0.5, 0.13, n("bank_n"), [(trim[5], "vdd")]), Tap("p")]
+    logic_n = [Tap("n")] + [mos("n", 0.3, 0.13, "vss", [(trim[bit], trim_b[bit])]) for bit in range(5)]
+    logic_n += [mos("n", 0.5, 0.13, "vss", [(trim[5], sign)]), Tap("n")]
+    return [("n", [Tap("n")] + row_pair + [Tap("n")]), ("core", [Core(s)]), ("p", row_switch),
+            ("n", row_caps), ("p", logic_p), ("n", logic_n)]
 
 
 def mirror_chain(strips, gates, swap):
@@ -461,10 +428,9 @@ def integrator(s):
     row_p = symmetric(swap, [Tap("p"), mos("p", 2.0, 0.13, "vdd", unit(pre, hp, "vdd"))],
                       [mos("p", 2.0, 0.13, hp, [(pre, hn)])])
     # input pair interdigitated with dummies; inp pulls hold n
-    half_pair = (unit("inp", hn, tail) + unit("inn", hp, tail)) * 2
-    strips, gates = chain(tail, [("vss", tail)] + half_pair)
+    strips, gates = chain(tail, [("vss", tail)] + unit("inp", hn, tail) + unit("inn", hp, tail))
     r_strips, r_gates = mirror_chain(strips, gates, swap)
-    pair = Island("n", 1.25, 0.26, strips + r_strips[1:], gates + r_gates)
+    pair = Island("n", 1.25, 0.13, strips + r_strips[1:], gates + r_gates)
     check_symmetric(pair, swap)
     row_n = symmetric(swap, [Tap("n"), mos("n", 2.0, 0.26, "vss", unit("vbn", sink, "vss")),
                              mos("n", 1.5, 0.13, sink, [(int_, tail)])], [pair])
@@ -474,11 +440,8 @@ def integrator(s):
 def column(s):
     """Rows of phase s about its axis, bottom to top."""
     swap = phase_swap(s)
-    caps = symmetric(swap, [Capacitor(f"hold_{s}p", "vss", 7.1)])
-    # the trim rows stand under the integrating capacitors, so that their
-    # switching nets never run beside the held nodes' spines
-    trim_rows, decision_rows = strongarm(s)
-    return trim_rows + [("cap", caps)] + integrator(s) + decision_rows
+    caps = symmetric(swap, [Capacitor(f"hold_{s}p", "vss", 6.5)])
+    return [("cap", caps)] + integrator(s) + strongarm(s)
 
 
 class Drawing:
@@ -534,19 +497,13 @@ def plan(placed, half, swap):
         for net, span in found.items():
             if net not in POWER and net not in GLOBAL:
                 nets.setdefault(net, []).append((order[channel], span))
-    # the capacitors' stacks hold Metal3 in their row's channel
-    taken = []
-    for index, row in enumerate(placed):
-        if row[0] == "cap":
-            taken += [(xv, order[(index, "sd")], order[(index, "sd")], None) for _, _, xv in pins_of(row)]
+    # the capacitors' stacks hold Metal3 in the bottom channel
+    taken = [(xv, 0, 0) for _, _, xv in pins_of(placed[0])]
     spines = {}
 
-    def free(xv, first, last, kind=None):
-        """A spine place clear of every other spine, and of the other kind by QUIET_GAP."""
-        def clear(other, a, b, other_kind):
-            gap = QUIET_GAP if {kind, other_kind} in APART else SPINE_PITCH
-            return abs(xv - other) >= gap - 1e-6 or b < first or a > last
-        return abs(xv) < half + SPINE_REACH and all(clear(*entry) for entry in taken)
+    def free(xv, first, last):
+        return abs(xv) < half + 1.0 and all(abs(xv - other) >= SPINE_PITCH - 1e-6 or b < first or a > last
+                                            for other, a, b in taken)
 
     def reach(net):
         return min(c for c, _ in nets[net]), max(c for c, _ in nets[net])
@@ -555,37 +512,6 @@ def plan(placed, half, swap):
         return sorted((span[0] + span[1]) / 2 for _, span in nets[net])[len(nets[net]) // 2]
 
     spread = [net for net in nets if len(nets[net]) > 1]
-
-    def pin(net, xv):
-        spines[net] = [(xv,) + reach(net)]
-        spines[swap[net]] = [(-xv,) + reach(swap[net])]
-        taken.extend([(xv,) + reach(net) + (kind_of(net),), (-xv,) + reach(net) + (kind_of(net),)])
-
-    # held spines inboard, QUIET_GAP off the axis that clk and pre take; kick spines outboard of every
-    # held track they pass, bit 0 outermost
-    for net in sorted(n for n in spread if kind_of(n) == "held" and n.endswith("p")):
-        xv = next(-k * SPINE_PITCH for k in range(round(QUIET_GAP / SPINE_PITCH), 40) if free(-k * SPINE_PITCH, *reach(net), "held")
-                  and free(k * SPINE_PITCH, *reach(net), "held"))
-        pin(net, snap(xv))
-    kicks = sorted((n for n in spread if kind_of(n) == "kick" and n.startswith("xp")), reverse=True)
-    if kicks:
-        first, last = min(reach(n)[0] for n in kicks), max(reach(n)[1] for n in kicks)
-        held_edge = min(span[0] for net in nets if kind_of(net) == "held"
-                        for channel, span in nets[net] if first <= channel <= last)
-        k = int(-(held_edge - 0.2 - SPINE / 2 - KICK_CLEAR) // SPINE_PITCH) + 1
-        for net in kicks:
-            while not (free(-k * SPINE_PITCH, *reach(net), "kick") and free(k * SPINE_PITCH, *reach(net), "kick")):
-                if k * SPINE_PITCH > half + SPINE_REACH:
-                    raise RuntimeError(f"no spine place for {net} outboard of the held tracks")
-                k += 1
-            pin(net, snap(-k * SPINE_PITCH))
-            if net != kicks[-1]:
-                # a vss shield spine between two kick spines
-                shield = f"vss:kick{net}"
-                spines[shield] = [(snap(-(k + 1) * SPINE_PITCH), first, last),
-                                  (snap((k + 1) * SPINE_PITCH), first, last)]
-                taken.extend([(xv, first, last, None) for xv, _, _ in spines[shield]])
-            k += 2
     for net in sorted(spread, key=lambda net: (not net.startswith("clk"), -len(nets[net]), net)):
         if net in spines:
             continue
@@ -596,17 +522,17 @@ def plan(placed, half, swap):
             if centre(net) > centre(other):
                 net, other = other, net
             first, last = min(reach(net)[0], reach(other)[0]), max(reach(net)[1], reach(other)[1])
-        elif free(0.0, first, last, kind_of(net)):
+        elif free(0.0, first, last):
             # a shared net on the axis
             spines[net] = [(0.0, first, last)]
-            taken.append((0.0, first, last, kind_of(net)))
+            taken.append((0.0, first, last))
             continue
         elif net.startswith("clk"):
             raise RuntimeError(f"{net} needs the axis")
         slot = min(-1, round(-abs(centre(net)) / SPINE_PITCH))
         for step in range(400):
             xv = snap((slot + (step + 1) // 2 * (1 if step % 2 else -1)) * SPINE_PITCH)
-            if xv < -SPINE_PITCH / 2 and free(xv, first, last, kind_of(net)) and free(-xv, first, last, kind_of(net)):
+            if xv < -SPINE_PITCH / 2 and free(xv, first, last) and free(-xv, first, last):
                 break
         else:
             raise RuntimeError(f"no spine place for {net}")
@@ -615,10 +541,10 @@ def plan(placed, half, swap):
             spines[other] = [(-xv,) + reach(other)]
         else:
             spines[net] = [(xv, first, last), (-xv, first, last)]
-        taken += [(xv, first, last, kind_of(net)), (-xv, first, last, kind_of(net))]
+        taken += [(xv, first, last), (-xv, first, last)]
     for net, places in spines.items():
         for xv, _, _ in places:
-            for _, span in nets.get(net, []):
+            for _, span in nets[net]:
                 span[0], span[1] = min(span[0], xv), max(span[1], xv)
     for channel, found in spans.items():
         for net in found:
@@ -666,23 +592,9 @@ def pack(found, side, swap):
                 break
         else:
             levels.append(list(names))
-    # a vss guard on each side of every level with a kick node, so that a
-    # selected bit's edge reaches no unselected kick node, and none passes
-    # over the held gates' poly ends next to the devices
-    guarded = []
-    for level in levels:
-        kick = any(kind_of(net) == "kick" for net in level)
-        if kick and not (guarded and guarded[-1][0].startswith("vss:")):
-            guarded.append([f"vss:{side}k{len(guarded)}"])
-        guarded.append(level)
-        if kick:
-            guarded.append([f"vss:{side}k{len(guarded)}"])
-    levels = guarded
     near = [[f"vss:{side}0"]] if bundles else []
     for index, (a, b) in enumerate(bundles):
-        # the StrongARM's drains get a guard of their own between them
-        between = [[f"vss:{side}{index + 1}m"]] if a.startswith(GUARDED) else []
-        near += [[a]] + between + [[b], [f"vss:{side}{index + 1}"]]
+        near += [[a], [b], [f"vss:{side}{index + 1}"]]
     rails = [[net] for net in POWER if net in found]
     if side == "sd":
         return near + levels + rails
@@ -696,9 +608,9 @@ def build(out):
     channels, spans, spines = plan(placed_a, half, phase_swap("a"))
     rename = lambda net: net.replace("_a", "_b").replace("hold_ap", "hold_bp").replace("hold_an", "hold_bn") \
         .replace("qa", "qb") if net not in POWER and net not in GLOBAL else net
-    offset_a = half + MARGIN
+    offset_a = half + 3.0
     offset_b = offset_a + 2 * half + COLUMN_GAP
-    width = offset_b + half + MARGIN
+    width = offset_b + half + 3.0
     drawing = Drawing("rx_slicer")
     draw = drawing.rect
     # vertical stack, the same for both columns
@@ -722,11 +634,7 @@ def build(out):
             draw("metal2", offset + x0 - grow, ty - TRACK / 2, offset + x1 + grow, ty + TRACK / 2)
         for net, places in spines.items():
             for xv, first, last in places:
-                if net.startswith("vss:"):
-                    ys = [ty for (channel, name), ty in track_y.items()
-                          if name.split(":")[0] == "vss" and channel in channels[first:last + 1]]
-                else:
-                    ys = [track_y[(channels[c], net)] for c in range(first, last + 1) if (channels[c], net) in track_y]
+                ys = [track_y[(channels[c], net)] for c in range(first, last + 1) if (channels[c], net) in track_y]
                 draw("metal3", offset + xv - SPINE / 2, min(ys) - 0.15, offset + xv + SPINE / 2, max(ys) + 0.15)
                 for ty in ys:
                     drawing.square("via2", offset + xv, ty, VIA)
@@ -735,7 +643,8 @@ def build(out):
             tallest = max(element.height for element in elements)
             for element, x in zip(elements, xs):
                 if isinstance(element, Island):
-                    draw_island(drawing, element, offset + x, ya, index, column_track_y)
+                    drop = tallest - element.height if element.top else 0.0
+                    draw_island(drawing, element, offset + x, ya + drop, index, column_track_y)
                 elif isinstance(element, Tap):
                     draw_tap(drawing, element, offset + x, ya, index, column_track_y)
                 elif isinstance(element, Capacitor):
@@ -803,15 +712,14 @@ def draw_island(drawing, island, x, ya, row, track_y):
         draw("activ", strip_x(island, x, index) - half, ya, strip_x(island, x, index + 1) + half, ya + w)
         if island.kind == "p":
             draw("psd", strip_x(island, x, index) - half - 0.18, ya - 0.30,
-                 strip_x(island, x, index + 1) + half + 0.18, ya + max(w, BONE if island.bone else 0) + 0.30)
+                 strip_x(island, x, index + 1) + half + 0.18, ya + w + 0.30)
     for index, net in enumerate(island.strips):
         cx = strip_x(island, x, index)
         near = [island.widths[k] for k in (index - 1, index) if 0 <= k < len(island.widths)]
         w = min(near)
         base = ya
-        if island.bone:
-            draw("activ", cx - half, ya, cx + half, ya + BONE)
-            w = BONE
+        if net in island.light and w > 1.2:
+            base, w = ya + w - 1.0, 1.0
         count = max(1, int((w - 2 * ACTIV_CONT - CONT) / CONT_PITCH + 1e-6) + 1)
         for k in range(count):
             cy = base + w / 2 if count == 1 else base + ACTIV_CONT + CONT / 2 + k * (w - 2 * ACTIV_CONT - CONT) / (count - 1)

@@ -23,13 +23,10 @@ xmt tail vbn vss vss sg13_lv_nmos w=96u l=0.26u ng=48
 xrlp vdd outp vss rppd w=4u l=3.4u b=0
 xrln vdd outn vss rppd w=4u l=3.4u b=0
 
-* bandwidth limit across the outputs: 3.2 GHz at tt, 2.7 at ss
+* bandwidth limit, 80 fF across the outputs: 3.2 GHz at tt, 2.7 at ss
 * spreads each received lobe so that neither the clip nor the integrator
 * pair saturates on it
-* 65 fF: the integrator pairs' gates (10u/0.26u, 2.3 fF/um, tables/
-* gmid_nmos_tt.csv) put 15 fF more on each output than 5u/0.13u did, so
-* this capacitor gives up 15 fF of the 80 fF it had
-xcd outp outn cap_cmim w=6.6u l=6.6u
+xcd outp outn cap_cmim w=7.3u l=7.3u
 
 * coarse offset DAC, sign-magnitude, coarse4 the sign
 * each bit has two equal halves: at 0 one half feeds each load, at 1 both

@@ -1,5 +1,5 @@
 * strongarm: StrongARM latch with RS latch and signed offset trim
-.subckt strongarm inp inn clk pre trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
+.subckt strongarm inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
 * junction areas from w and ng in the kit model (as, ad = 0)
 
 * clocked tail, as wide as one input device; twice that gains only 8 ps
@@ -21,48 +21,24 @@ xm5 op on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xm6 on op vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * reset while clk is low
+* dp and dn carry the trim capacitors; 2u resets them fully at ss,
+* where 1u left the trimmed side low and folded the top codes back
 xmr1 op clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmr2 on clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmr3 dp clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xmr4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
-* offset trim: charge pushed into one held node as its integration starts
-* a selected bit's kick node is low while the integrator precharges, where
-* its nmos capacitor (gate on the held node) inverts; it rises just after
-* pre does, the channel empties, and the held node rises by that charge over
-* its capacitance and carries the step through the integration and the
-* decision; the charge grows with the capacitor's width alone, so the
-* transfer is linear in code, and the held common mode can only rise
-* a positive code kicks inn (threshold up), a negative one inp
-* unselected kick nodes stay at vdd, where the capacitors cannot invert and
-* load the held node with their overlap only
-* held-node kick by code, schematic (hand run on 010d0b5, smaller gates and
-* pull-ups): +-76.9 mV at tt, +-66.1 at ss, +-89.4 at ff, every step within
-* 2% of the mean; extracted, the kick nodes carry 27 to 44 fF of wire and
-* the kick driver does not finish a large code before the strobe: the
-* transfer compresses at the carry into bit 4 (design notes, Drawn slicer)
+* trim sign
+* the active bank has its capacitor channels held at vss; the idle bank is
+* held at vdd, where its capacitors cannot invert and load dp or dn little
+xmsi sign_b trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmsp sign_b trim5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmbp bank_p sign_b vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmhp bank_p sign_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmbn bank_n trim5 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmhn bank_n trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* precharge phase: pre inverted, one strong stage, since a chain drawn with
-* its wires (22 to 36 fF a net) ended the kick after the strobe; the stage
-* and the nand still put the kick past the precharge devices' turn-off
-xdn1 idle pre vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdp1 idle pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-
-* kick drivers: low in precharge for the side the sign picks
-* rising pmos 2 x 8u: at code 15 it drives four kick nodes of about 45 fF of
-* wire each, and one 8u device left that code's kick unfinished at the strobe
-xkpn1 kick_p idle kp vss sg13_lv_nmos w=4u l=0.13u ng=1
-xkpn2 kp trim5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xkpp1 kick_p idle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=2
-xkpp2 kick_p trim5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-xknn1 kick_n idle kn vss sg13_lv_nmos w=4u l=0.13u ng=1
-xknn2 kn trim5_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xknp1 kick_n idle vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=2
-xknp2 kick_n trim5_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-
-* sign and magnitude bit inverters
-xin5 trim5_b trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xip5 trim5_b trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* magnitude bit inverters
 xin0 trim0_b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xip0 trim0_b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xin1 trim1_b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -74,53 +50,38 @@ xip3 trim3_b trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xin4 trim4_b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xip4 trim4_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* per bit and side: transmission gate from the kick driver, pull-up when off;
-* capacitor units 0.15u/0.13u, bit k of 2^k units
-* gates 2.4u/4.8u for bits 0 to 3: each kick node carries about 40 fF of
-* guarded wire, which 0.6u gates did not swing before the strobe
-* pull-ups 2u: the idle side's kick driver toggles at code 0 and bumps the
-* unselected kick nodes through the gates' overlap; a 0.3u pull-up left 1.5 mV
-* of that in the held node at the strobe (extracted, tt)
-xtpn0 kick_p trim0 xp0 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtpp0 kick_p trim0_b xp0 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xup0 xp0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcp0 xp0 inp xp0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtnn0 kick_n trim0 xn0 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtnp0 kick_n trim0_b xn0 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xun0 xn0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcn0 xn0 inn xn0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtpn1 kick_p trim1 xp1 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtpp1 kick_p trim1_b xp1 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xup1 xp1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcp1 xp1 inp xp1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-xtnn1 kick_n trim1 xn1 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtnp1 kick_n trim1_b xn1 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xun1 xn1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcn1 xn1 inn xn1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-xtpn2 kick_p trim2 xp2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtpp2 kick_p trim2_b xp2 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xup2 xp2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcp2 xp2 inp xp2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-xtnn2 kick_n trim2 xn2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtnp2 kick_n trim2_b xn2 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xun2 xn2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcn2 xn2 inn xn2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-xtpn3 kick_p trim3 xp3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtpp3 kick_p trim3_b xp3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xup3 xp3 trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcp3 xp3 inp xp3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
-xtnn3 kick_n trim3 xn3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-xtnp3 kick_n trim3_b xn3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-xun3 xn3 trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcn3 xn3 inn xn3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
-xtpn4 kick_p trim4 xp4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1
-xtpp4 kick_p trim4_b xp4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=1
-xup4 xp4 trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcp4 xp4 inp xp4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
-xtnn4 kick_n trim4 xn4 vss sg13_lv_nmos w=4.8u l=0.13u ng=1
-xtnp4 kick_n trim4_b xn4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=1
-xun4 xn4 trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcn4 xn4 inn xn4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
+* trim magnitude: mos capacitors switched onto dp and dn
+* pmos switches pass dp from vdd down to |vtp|, the part of its fall that
+* sets the decision
+* a bit's shift shrinks as its side slows (input pair range, about 0.4 V)
+* switch and capacitor scale together, since the switch limits the charge
+* drawn, dp carries 22 fF of wire, which took the range from +-67 to +-50 mV
+* at tt on the same bank: the bank is 1.5 times its schematic size, and bit 4
+* 1.2 times more, since the wires also pulled it under code 15
+* two fingers a switch and capacitor, as drawn; off, the switches cost 2 ps
+* of decision at ss
+xap0 dp trim0_b cp0 vdd sg13_lv_pmos w=0.85u l=0.13u ng=1
+xap1 dp trim1_b cp1 vdd sg13_lv_pmos w=1.53u l=0.13u ng=2
+xap2 dp trim2_b cp2 vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xap3 dp trim3_b cp3 vdd sg13_lv_pmos w=5.52u l=0.13u ng=2
+xap4 dp trim4_b cp4 vdd sg13_lv_pmos w=12.98u l=0.13u ng=2
+* capacitors, each sized with its switch
+xcp0 bank_p cp0 bank_p vss sg13_lv_nmos w=1.9u l=0.3u ng=2
+xcp1 bank_p cp1 bank_p vss sg13_lv_nmos w=2.63u l=0.3u ng=2
+xcp2 bank_p cp2 bank_p vss sg13_lv_nmos w=4.11u l=0.3u ng=2
+xcp3 bank_p cp3 bank_p vss sg13_lv_nmos w=6.68u l=0.3u ng=2
+xcp4 bank_p cp4 bank_p vss sg13_lv_nmos w=13.17u l=0.3u ng=2
+* dn side, the same as dp
+xan0 dn trim0_b cn0 vdd sg13_lv_pmos w=0.85u l=0.13u ng=1
+xan1 dn trim1_b cn1 vdd sg13_lv_pmos w=1.53u l=0.13u ng=2
+xan2 dn trim2_b cn2 vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xan3 dn trim3_b cn3 vdd sg13_lv_pmos w=5.52u l=0.13u ng=2
+xan4 dn trim4_b cn4 vdd sg13_lv_pmos w=12.98u l=0.13u ng=2
+xcn0 bank_n cn0 bank_n vss sg13_lv_nmos w=1.9u l=0.3u ng=2
+xcn1 bank_n cn1 bank_n vss sg13_lv_nmos w=2.63u l=0.3u ng=2
+xcn2 bank_n cn2 bank_n vss sg13_lv_nmos w=4.11u l=0.3u ng=2
+xcn3 bank_n cn3 bank_n vss sg13_lv_nmos w=6.68u l=0.3u ng=2
+xcn4 bank_n cn4 bank_n vss sg13_lv_nmos w=13.17u l=0.3u ng=2
 
 * output latch, q set by op low
 * op and on drive the lower nmos, whose gate load does not depend on the
