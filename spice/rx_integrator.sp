@@ -3,8 +3,9 @@
 * junction areas from w and ng in the kit model (as, ad = 0)
 
 * input pair, inp discharges outn
-* 18 uA/um, gm/ID 10 (tables/gmid_nmos_tt.csv, l 0.13), so gm/C of 8 per ns
-* at tt costs a common-mode drop of only 0.2 V
+* 18 uA/um, gm/ID 10 (tables/gmid_nmos_tt.csv, l 0.13): a common-mode drop of
+* only 0.2 V; gm/C is 6.3 per ns at tt for small inputs on the drawn slicer
+* (integrator rate of the model tables of d589cf7), 3.1 per ns at 457 mV
 xm1 outn inp tail vss sg13_lv_nmos w=5u l=0.13u ng=4
 xm2 outp inn tail vss sg13_lv_nmos w=5u l=0.13u ng=4
 * dummies at both ends of the pair, off
@@ -20,7 +21,8 @@ xmpp outp pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmpn outn pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmeq outp pre outn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* integrating capacitors, 63 fF of the 113 fF on each output
+* integrating capacitors, 63 fF on each output; the drawn held node adds
+* 24.4 fF of wire (Magic, d589cf7) to the drains and the StrongARM's gates
 xcp outp vss cap_cmim w=6.5u l=6.5u
 xcn outn vss cap_cmim w=6.5u l=6.5u
 

@@ -55,9 +55,10 @@ xip4 trim4_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * sets the decision
 * a bit's shift shrinks as its side slows (input pair range, about 0.4 V)
 * switch and capacitor scale together, since the switch limits the charge
-* drawn, dp carries 22 fF of wire, which took the range from +-67 to +-50 mV
-* at tt on the same bank: the bank is 1.5 times its schematic size, and bit 4
-* 1.2 times more, since the wires also pulled it under code 15
+* drawn, dp carries 20.9 fF of wire (Magic, d589cf7), which took the range
+* from +-67 to +-50 mV at tt on the same bank: the bank is 1.5 times its
+* schematic size, and bit 4 1.2 times more, since the wires also pulled it
+* under code 15
 * two fingers a switch and capacitor, as drawn; off, the switches cost 2 ps
 * of decision at ss
 xap0 dp trim0_b cp0 vdd sg13_lv_pmos w=0.85u l=0.13u ng=1
