@@ -768,17 +768,17 @@ The receive coil drives rx_preamp directly, with a coil_clamp on each port. The 
      - inp inn outp outn int pre vbn vdd vss
      - integrates while int is high, precharges both outputs to vdd while pre is low, holds while int is low and pre high; outp stays above outn when inp is above inn; int 3 to 5 fF, pre 9 to 15 fF
    * - strongarm
-     - inp inn clk pre trim5 .. trim0 q qb vdd vss
-     - evaluates while clk is high; pre is its integrator's, and times the trim; q = 1 when inp - inn is above the threshold; q and qb hold through the reset; trim5 = 1 makes the code negative, and a positive code raises the threshold; clk 22 to 32 fF; q and qb each drive one 1u/0.5u inverter
+     - inp inn clk trim5 .. trim0 q qb vdd vss
+     - evaluates while clk is high; q = 1 when inp - inn is above the threshold; q and qb hold through the reset; trim5 = 1 makes the code negative, and a positive code raises the threshold; clk 22 to 32 fF; q and qb each drive one 1u/0.5u inverter
    * - rx_slicer
      - inp inn int_a pre_a clk_a int_b pre_b clk_b trim_a5 .. trim_a0 trim_b5 .. trim_b0 qa qb vbn vdd vss
      - instances only; the held nodes are xia's outputs hold_ap, hold_an and xib's hold_bp, hold_bn
 
-The preamplifier is a 100u/0.13u NMOS pair at 10 uA/um (gm/ID 12) on 238 ohm rppd loads, with a tail of 24 bias units (2 mA at tt). Its gain is 2.5 and it clips at 0.47 V differential, the tail current times the load. The coil and its port capacitance ring near 8 GHz with a Q near 5, so we damp the coil with 184 ohm of rppd across the inputs and limit the bandwidth with 80 fF of cap_cmim across the outputs. Each received lobe then reaches the integrator about 100 ps wide and below the clip. vcm sits one rppd drop (0.15 V) above the bias diode's gate, so the tail keeps 0.19 V of headroom as the threshold moves with corner.
+The preamplifier is a 100u/0.13u NMOS pair at 10 uA/um (gm/ID 12) on 238 ohm rppd loads, with a tail of 24 bias units (2 mA at tt). Its gain is 2.5 and it clips at 0.47 V differential, the tail current times the load. The coil and its port capacitance ring near 8 GHz with a Q near 5, so we damp the coil with 184 ohm of rppd across the inputs and limit the bandwidth with 80 fF of cap_cmim across the outputs. Each received lobe then reaches the integrator about 100 ps wide and below the clip. vcm sits one rppd drop (0.15 V) above the bias diode's gate, so the tail keeps 0.19 V of headroom as the threshold moves with corner. A coarse offset DAC on coarse4 .. coarse0 steers a fixed current of binary units between the two loads, so it moves the held value of both integrators while the output common mode stays where it is (Offset cancellation, below).
 
-The integrator is a 10u/0.26u pair at gm/ID 12 on a tail of two bias units (180 uA at tt) behind an NMOS switch on int. Each output carries 75 fF of cap_cmim. The pair has four times the area of the first 5u/0.13u pair, which halves its share of the held offset (Offset cancellation, below); its larger gm is taken back by the larger capacitor, so the held gain from the preamplifier output stays at 2.5 to 2.6 on the schematic at tt (2.62 before, 2.99 with the old 63 fF, 2.52 with 80 fF; coarse-code sweep by hand). Its gates put 15 fF more on each preamplifier output, which the preamplifier's bandwidth capacitor gives back (80 fF to 65 fF). PMOS precharge and an equaliser bring both outputs within 2 mV of vdd 200 to 500 ps after pre falls, inside the 625 ps of precharge, and leave them less than 1 mV apart.
+The integrator is a 5u/0.13u pair at gm/ID 10 on a tail of two bias units (180 uA at tt) behind an NMOS switch on int. Each output carries 63 fF of cap_cmim in 113 fF, which gives gm/C of 7.9 per ns at tt and 5.7 at ss and a common-mode drop of 0.2 V over the 0.5 UI aperture. The held common mode at the sampling instant is 0.93 V (ff) to 0.99 V (ss). PMOS precharge and an equaliser bring both outputs within 2 mV of vdd 200 to 500 ps after pre falls, inside the 625 ps of precharge, and leave them less than 1 mV apart.
 
-The StrongARM has 16u input devices, a 16u clocked tail, an NMOS and PMOS cross-coupled pair (6u, 4u) and reset devices on all four internal nodes. Its outputs drive an RS latch of NAND gates. The offset trim pushes charge into one held node as its integration starts. Each magnitude bit has an nmos capacitor of 2^k units (0.15u/0.13u) on each held node, gate on the node. A selected bit's kick node sits at vss while the integrator precharges, so its capacitor inverts, and rises two gate delays (an inverter on pre and the kick NAND) and a transmission gate after pre does, when the precharge devices are off, so the channel charge leaves and the held node rises by that charge over its capacitance. The step then rides through the integration and the decision. The charge grows with the capacitor's width alone, so the transfer is linear in code. trim5 picks the side (a positive code kicks inn and raises the threshold) through the kick driver of that side, a NAND of the precharge phase and the sign. Unselected kick nodes sit at vdd, where their capacitors cannot invert, and the held common mode can only rise with the code.
+The StrongARM has 16u input devices, a 16u clocked tail, an NMOS and PMOS cross-coupled pair (6u, 4u) and reset devices on all four internal nodes. Its outputs drive an RS latch of NAND gates. The offset trim loads dp or dn with MOS capacitors through PMOS switches (one per bit, gates on the inverted magnitude bits). The capacitors' channel terminals form one bank per side. The bank of the selected side is held at vss, where its capacitors invert, and the other bank at vdd, where they cannot. trim5 picks the bank, so no gate is needed to combine sign and magnitude, and a code of zero leaves both sides loaded alike.
 
 .. list-table:: rx_front bench (channel model, quiet neighbours, transmit current 12 mA tt, 9 mA ss, 16 mA ff for 0.5 UI with 50 ps edges, trims at zero, schematic)
    :header-rows: 1
@@ -880,8 +880,6 @@ The capacitor trim first used NMOS switches. They pass dp only below vdd - vth, 
 With 1u reset devices on dp and dn, the trimmed node was not fully reset at ss, and codes +31 and -31 gave a smaller threshold than codes +8 and -8. 2u devices reset it and the transfer is monotonic at both corners.
 
 With binary widths the larger banks moved the threshold more per unit, and the step from code 15 to 16 was 15 mV against a mean of 2.8 mV. The switches of bits 1 to 4 are now 0.93 to 0.82 of their binary widths and their capacitors 0.71 to 0.37, and the largest step is 4.1 mV at tt and ss.
-
-The capacitor trim on dp and dn compressed as its side slowed (the shift of a bit fell as the loads already on grew), so its steps ran from 4.1 mV at code 1 and every carry down to 0.9 mV in the upper codes, and on the drawn slicer its range fell to +-58 mV at tt and +-43 mV at ss with the largest step 1.9 times the mean. Loading both sides about a midpoint would cancel the curvature, but half the bank on each side at code 0 slowed the 10 mV decision at ss from 273.3 to 296.1 ps on the schematic. The trim now acts on the held node instead, where a charge is linear. Its first version kicked as clk rose and reached only 0.3 mV a code, since the kick came after the StrongARM had taken its input; the second kicked as int rose and read +-2 mV with a wrong sign, because the precharge devices and the equaliser, still on, shared the charge between the sides. Behind two small inverters of 0.5 um length and a weak nor the kick at ss ended 100 ps after the strobe and codes 16 to 31 stepped 0.9 mV against 2.2 mV below. The kick then followed pre through three inverters, which was linear on the schematic, but drawn, each of their nets carried 33 to 45 fF of wire (13 to 18 fF of it between neighbouring stages), the kick at tt ended after the strobe and the extracted transfer was not monotonic. It now follows pre through one strong inverter (4u/8u).
 
 With the coupled-inductor stand-in the preamplifier was open to 10 GHz and the held signal was 73 mV at ss. On the project's channel model the port rang near 8 GHz, the preamplifier clipped the first lobe and the integrator pair ran out of tail current on it, while the later lobes of opposite sign were integrated in full. The held signal fell to 29 mV at ss for an isolated bit and 16 mV for a 1 0 0 1 pattern. The 184 ohm damping and the 80 fF output capacitor bring it to 97 mV at ss.
 
@@ -1240,29 +1238,49 @@ counts the ones of both slicers together, so it centres the mean of their two th
 slicer is left with half the difference of the two per-slicer parts, plus up to half a coarse step.
 
 The coarse DAC steers a fixed current between the preamplifier's two loads. Each magnitude bit has two
-equal halves of 2^k units (0.6u/1u from vbn, 8.4 uA at tt). At 0 one half feeds each load; at 1 both
-feed outp for a positive code and outn for a negative one. The current into the loads never moves with
+equal halves of 2^k units (0.6u/1u from vbn, 8.4 uA at tt). At 0 one half feeds each load, and at 1
+both feed outp for a positive code and outn for a negative one. The current into the loads never moves with
 the code, so neither does the output common mode, which sits 30 mV under its value without the DAC
 (252 uA at tt). A half reaches its load through one switch, two in series or two in parallel. At code 0
 one half runs through one switch and the other through two, their sources see different drains, and code
-0 sits 0.38 mV off at the outputs at tt: that is the step from -1 to 0 below, 1.3 times the others.
+0 sits 0.38 mV off at the outputs at tt. That is the step from -1 to 0 below, 1.3 times the others.
+
+The coarse figures below were taken on the extracted slicer of 010d0b5, whose preamplifier had a 65 fF
+bandwidth capacitor (Held-node trim (not kept), below). The preamplifier that is kept has 80 fF, and with it the
+coarse trim spans FIGURE mV and the drain trim FIGURE mV at ss, the smaller sign of each.
+
+.. list-table:: Coarse DAC (threshold shift against code 0, mV; idle receive front with rx_div2 and rx_timing, each code held four periods; hand runs on the extracted slicer of 010d0b5, preamplifier with 65 fF)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - coarse range, codes -15 and +15
+     - -98.2, +96.6
+     - -49.3, +48.3
+     - -189.3, +186.1
+   * - coarse mean step, largest step (-1 to 0)
+     - 6.49, 8.28
+     - 3.25, 4.22
+     - 12.51, 16.15
 
 .. list-table:: Offset at the StrongARM input by block, tt, mismatch in one block at a time (scratch decks by hand: three seeds of eight receive fronts with bench phases; integrator and StrongARM fingers as separate devices, as Magic extracts them; preamplifier as its schematic)
    :header-rows: 1
 
    * - block
      - samples
-     - first design, rms (mV)
-     - now, rms (mV)
+     - kept: 5u/0.13u pair, drain trim, rms (mV)
+     - not kept: 10u/0.26u pair, held-node trim, rms (mV)
    * - preamplifier and bias, shared by A and B
      - 24
      - 15.4
      - 15.4
-   * - integrator pair (5u/0.13u, now 10u/0.26u)
+   * - integrator pair
      - 48
      - 15.7
      - 8.2
-   * - StrongARM (drain trim, now the held-node trim), at code 0
+   * - StrongARM, at code 0
      - 60
      - 5.5
      - 6.5
@@ -1278,76 +1296,83 @@ one half runs through one switch and the other through two, their sources see di
 The kit draws mismatch as a length and width error of each device instance (2 nm and 4 nm rms for
 sg13_lv_nmos), so an offset shrinks with the length and the number of fingers drawn, not with the width.
 The StrongARM's figure is below the 9.4 mV of the first split, which drew one error for each ng device.
+With the kept pair and trim, each slicer is left with 11.8 mV rms at tt after the coarse search.
 
-.. list-table:: Coarse and fine DAC (threshold shift against code 0, mV; coarse: idle receive front with rx_div2 and rx_timing, each code held four periods; fine: slicers with bench phases and a still 0.95 V input, held value at the strobe; hand runs on 010d0b5)
+Held-node trim (not kept)
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The fine step has been tried three ways, and the first is the one kept. The drain trim compresses as
+its side slows (the shift of a bit falls as the loads already on grow), so its steps run from 4.1 mV at
+code 1 and every carry down to 0.9 mV in the upper codes. On the drawn slicer the upper codes saturate,
+so its range fell to +-58 mV at tt and +-43 mV at ss, with the largest step up to 1.9 times the mean. Loading both sides about
+a midpoint would cancel the curvature, but half the bank on each side at code 0 slowed the 10 mV decision
+at ss from 273.3 to 296.1 ps on the schematic.
+
+The second and third tries were one design, drawn twice. The trim pushed charge into one held node as
+its integration started, where a charge is linear in code. Each magnitude bit had an nmos capacitor of
+2^k units (0.15u/0.13u) on each held node, gate on the node, and the StrongARM took a pre port to time
+it. A selected bit's kick node sat at vss during the precharge, so its capacitor inverted, and it rose
+just after pre, when the precharge devices were off, so the channel charge went into the held node. With
+it came a 10u/0.26u integrator pair on 75 fF plates, four times the old pair's area, which halves the
+pair's share of the offset (table above). Its gates put 15 fF more on each preamplifier output, and the
+preamplifier's bandwidth capacitor went from 80 fF to 65 fF to give it back.
+
+On the schematic the kick first came as clk rose and moved the threshold only 0.3 mV a code, because the
+StrongARM had already taken its input. Kicked as int rose, it read +-2 mV with the wrong sign, because the
+precharge devices and the equaliser, still on, shared the charge between the sides. Behind two small
+inverters of 0.5 um length and a weak NOR, the kick at ss ended 100 ps after the strobe. Through three
+inverters it was linear, but drawn, each of their nets carried 33 to 45 fF of wire and the kick at tt
+ended after the strobe. From one strong inverter on pre (4u/8u) the largest step was 1.01 to 1.02 times
+the mean at tt, ss and ff on the schematic.
+
+On the drawn slicer the transfer was not monotonic. In the first drawing (010d0b5) each kick node's wiring coupled 0.15
+to 0.37 fF into its held node, bit 0 the most. That is a fixed charge of one to two units (0.25 fC a unit
+at tt), which each bit added whatever its width. Bit 0 weighed 4.3 mV where 1.5 mV was its share, and
+codes 4, 8 and 16 read below codes 3, 7 and 15. The unselected kick nodes, held only by 0.3u pull-ups,
+also passed 1.5 mV into the held node at code 0. The second drawing (e9574c4 and ff88fa4) ran the kick
+tracks inside vss guards, held the unselected kick nodes with 2u pull-ups, and widened the gates of bits
+0 to 3 and the kick driver's pmos. Each guarded kick node then carried 27 to 44 fF of wire that one kick
+driver had to swing. The range shrank at every corner, and at ss code 31 read below code 16. The model's
+trim table refuses a transfer that is not monotonic, so that slicer could not give model tables at ss.
+
+.. list-table:: Held-node trim, codes -31 and +31 against code 0 (mV), and its largest step over the mean step (schematic and first drawing: slicers with bench phases and a still 0.95 V input, held value at the strobe, hand runs on 010d0b5; second drawing: extracted slicer of ff88fa4)
    :header-rows: 1
 
    * - quantity
      - tt
      - ss
      - ff
-   * - coarse range, codes -15 and +15, extracted
-     - -98.2, +96.6
-     - -49.3, +48.3
-     - -189.3, +186.1
-   * - coarse mean step, largest step (-1 to 0), extracted
-     - 6.49, 8.28
-     - 3.25, 4.22
-     - 12.51, 16.15
-   * - fine range, codes -31 and +31, schematic
+   * - schematic, range
      - -76.9, +76.9
      - -66.1, +66.1
      - -89.4, +89.4
-   * - fine mean step, largest step and its ratio, schematic
-     - 2.48, 2.52 (1.02)
-     - 2.13, 2.16 (1.01)
-     - 2.88, 2.93 (1.02)
-   * - fine range, codes -31 and +31, extracted
+   * - schematic, largest step over mean
+     - 1.02
+     - 1.01
+     - 1.02
+   * - first drawing, extracted, range
      - -49.3, +46.4
      - -35.3, +30.9
      - -58.8, +57.5
-   * - fine mean step, largest step and its ratio, extracted
-     - 1.54, 7.21 (4.7)
-     - 1.07, 7.59 (7.1)
-     - 1.88, 6.01 (3.2)
+   * - first drawing, extracted, largest step over mean
+     - 4.7
+     - 7.1
+     - 3.2
+   * - second drawing, extracted, range
+     - -37.2, +37.4
+     - -18.5, +18.7
+     - -51.1, +51.1
+   * - second drawing, extracted, largest step over mean
+     - 3.6
+     - 17.3, not monotonic
+     - 1.27
 
-On the schematic the fine trim is linear to within 2% at tt, and its largest step is 1.01 times the mean at ss and 1.02 at ff. On the drawn slicer it is not monotonic. Each kick node's wiring couples 0.15 to 0.37 fF into its
-held node (bit 0 the most), a fixed charge of the size of one to two units (0.25 fC a unit at tt) that
-each bit adds whatever its width: bit 0 weighs 4.3 mV where 1.5 is its share, bit 1 4.3 mV, and codes 4,
-8 and 16 read below codes 3, 7 and 15. At code 0 the n side's kick driver toggles with no bit selected,
-and the unselected kick nodes, held only by 0.3u pull-ups, pass 1.5 mV into the held node, so code 0 sits
-off the midpoint of codes -1 and +1. The fix is in the drawing: the kick nodes must reach their capacitors
-without crossing or running beside the held nodes' tracks (a shield, or rows placed so that no kick track
-meets a held one; pmos capacitors alone did not do it, Drawn slicer below), and the unselected kick nodes
-need a stiffer hold. Until then a row on the largest fine step cannot pass on the drawn slicer.
-
-.. list-table:: Coverage of the offset (tt measured; ss and ff scale the preamplifier's and integrator's parts with the held gain, which the coarse step gives against the DAC current; the StrongARM's part kept at its tt value)
-   :header-rows: 1
-
-   * - quantity
-     - tt
-     - ss
-     - ff
-   * - offset at the StrongARM input, rms (mV)
-     - 18.6
-     - 13.0
-     - 26.4
-   * - coarse plus fine range, smaller side, extracted (mV)
-     - 143.0
-     - 79.2
-     - 243.6
-   * - the same in units of the rms
-     - 7.7
-     - 6.1
-     - 9.2
-   * - per-slicer part after the coarse search, 4.5 rms, plus half the largest coarse step (mV)
-     - 37.4
-     - 28.8
-     - 51.6
-   * - fine range, smaller side, extracted (mV)
-     - 46.4
-     - 30.9
-     - 57.5
+The offset bench ran on this design as well. On the schematic of e652036 its 20 samples at tt read
+23.6 mV rms before cancellation, and every search closed with a residual of 1.75 mV at worst. On the
+extracted slicer of 010d0b5 the step between fine codes 0 and -1, where the kicked side changes, reached
+about 8 mV, and two of the 20 samples failed their ramp there. The larger pair and the held-node trim were
+drawn in one redrawing, so both went back together. The integrator, the StrongARM and the drawn slicer
+are again those of the drain trim, and the preamplifier keeps its coarse DAC and its 80 fF.
 
 Coarse and fine offset search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1396,74 +1421,18 @@ bisections: all coarse codes at 0, then the nine preamplifiers at codes 0, +-1, 
 0, +-3, +-7, +-11 and +-15, so every carry and both ends are measured and the rest interpolated. Each
 slicer's held value is taken against its own in the first run, and the first run also gives the held
 value that each side's fine code adds at zero input, which the trim table takes off the trips, since a
-trip is read in held value. The model bench prints the covered range (coarse and fine together, the
-smaller of the two signs, trim_cover_mv) and the largest fine step over the mean one (fine_step_ratio)
-at every corner, and its table comparison covers coarse_mv (its largest difference at any code against
-the committed transfer's largest magnitude).
+trip is read in held value. The drain trim loads dp and dn and not the held node, so that value is near
+zero. The model bench prints the covered range (coarse and fine together, the smaller of the two signs,
+trim_cover_mv) and the largest fine step over the mean one (fine_step_ratio) at every corner, and its
+table comparison covers coarse_mv (its largest difference at any code against the committed transfer's
+largest magnitude).
 
-.. list-table:: Offset bench, 20 mismatch samples at tt (hand runs, seeds 1 to 20 as signoff draws them, schematic of e652036, committed tables of the same circuits)
-   :header-rows: 1
-
-   * - quantity
-     - value
-   * - offset at the StrongARM input before cancellation, rms over 40 StrongARMs (mV)
-     - 23.6 (mean -2.2)
-   * - the same, standard deviation of A and of B over the 20 samples (mV)
-     - 25.1, 23.1
-   * - the same, largest (mV)
-     - -46.4 (sample 1, B)
-   * - held value at coarse and fine code 0, rms (mV)
-     - 21.5
-   * - coarse codes chosen, fine codes chosen
-     - -4 to +3, -10 to +10
-   * - searches that reached the end of their range
-     - 0
-   * - residual offset, worst (mV)
-     - 1.75 (sample 8); 0.76 to 1.70 in the others
-   * - clock periods after the first stop
-     - 37 to 69
-   * - CPU a sample (s)
-     - 63 to 97, mean 77, three at a time on a shared machine
-
-The covered range needs 4.5 times 23.6 mV, 106 mV. The row asks 117 mV (4.5 times 26 mV), and the spread
-rows hold each StrongARM's standard deviation to 26 mV, so that the two rows together keep the 4.5 times.
-These samples are not the dies of the earlier runs (the 28.7 mV rms of the drawn slicer): the same seeds
-now draw over a netlist that holds the DAC's devices, and the integrator pair is four times its old area.
-
-.. list-table:: Coarse and fine transfers of the committed tables (model bench, schematic of e652036)
-   :header-rows: 1
-
-   * - quantity
-     - tt
-     - ss
-     - ff
-   * - coarse code -15 and +15 (mV)
-     - +127.0, -125.3
-     - +62.8, -61.9
-     - +246.6, -243.5
-   * - fine code -31 and +31 (mV)
-     - +76.8, -75.5
-     - +61.0, -60.3
-     - +88.8, -87.5
-   * - covered range, the smaller sign (mV)
-     - 200.8
-     - 122.1
-     - 331.0
-   * - largest fine step over the mean step
-     - 1.17
-     - 1.23
-     - 1.22
-   * - model bench CPU, transmit pulse run apart (s)
-     - 655
-     - 657
-     - 693
-
-The coarse range at ss is half that at tt and at ff twice, so the ss corner sets the covered range,
-5 mV over the row.
-These tables were made by the model bench on the schematics (their generated_by says --schematic),
-because the extracted slicer's fine trim of e652036 moves the held value the wrong way (below). The
-model bench in CI simulates the extracted slicer, and it was not run against these tables; they are
-to be made again on the extracted slicer once its trim is repaired.
+The covered range needs 4.5 times the offset's rms at the StrongARM input. The row asks 117 mV (4.5
+times 26 mV), and the spread rows hold each StrongARM's standard deviation to 26 mV, so that the two rows
+together keep the 4.5 times. The coarse range at ss is half that at tt and at ff twice, so the ss corner
+sets the covered range. On the kept design the model bench covers FIGURE mV at ss, with the largest fine
+step FIGURE times the mean, and the offset bench's 20 samples at tt read FIGURE mV rms before
+cancellation and a worst residual of FIGURE mV.
 
 Failures on the way:
 
@@ -1476,48 +1445,11 @@ Failures on the way:
 * On the slicer of the offset-circuit branch (46ffa30) the test current moved the held value by 5.4 mV
   for a nominal 9 mV, and a ramp with no flip reported its span, 3.6 mV, as the residual. A ramp with no
   flip must now span more than 8.5 mV each way, or the bench fails.
-* A fine trim that charges the held node moves the held value with the fine code, so the ramp's
-  reference is now the held value at the chosen codes alone, not the median over the search.
-* On the extracted slicer of 46ffa30 and of e652036 a positive fine code raised the held value (sample
-  7, StrongARM A at coarse code 0: -0.5 mV at fine code 0, +17.7 mV at +31), the wrong way, and both
-  fine searches ran to the end of their range. On the schematic the same sample's searches closed
-  (46ffa30: trims -5 and +8, residual 0.8 mV). The kick from one inverter on pre (010d0b5) repaired it.
-* On the extracted slicer of 010d0b5 the step between fine codes 0 and -1, where the kicked side
-  changes, reaches about 8 mV: in samples 14 (A) and 16 (B) code 0 decided no ones and code -1 all ones,
-  the search set -1, and the ramp found its threshold near -7.5 mV, below the ramp's turn, so the bench
-  fails there. Sample 8 kept 5.2 mV at the same step. The model bench on the same extracted slicer at tt
-  (hand run) shows both faults of the bank: code -1 moves the threshold 5.4 mV from code 0 (code +1 on B
-  3.6 mV), while the codes above step 0.9 to 1.7 mV, and the carry from 15 to 16 steps back (A: -26.3 mV
-  at -15, -24.1 mV at -16; B: +24.3 mV at +15, +22.8 mV at +16), so its trim table fails and it writes
-  no table. Its coarse transfer spans +81.2 and -80.1 mV there. Not repaired here.
-
-.. list-table:: Offset bench on the extracted slicer of 010d0b5, 20 mismatch samples at tt (hand runs, seeds 1 to 20, committed tables of the schematic of e652036)
-   :header-rows: 1
-
-   * - quantity
-     - value
-   * - samples with figures
-     - 18 (14 and 16 fail, above)
-   * - offset at the StrongARM input before cancellation, rms over 36 StrongARMs (mV)
-     - 17.7 (mean 0.2); the fine transfer that takes the chosen fine code back is the schematic's
-   * - the same, standard deviation of A and of B (mV)
-     - 20.9, 14.9
-   * - held value at coarse and fine code 0, rms (mV)
-     - 17.7
-   * - coarse codes chosen, fine codes chosen
-     - -4 to +5, -4 to +9
-   * - searches that reached the end of their range
-     - 0
-   * - residual offset, worst (mV)
-     - 5.21 (sample 8)
-   * - CPU a sample (s)
-     - 84 to 162, mean 119, three at a time on a shared machine
-
-These samples draw over the extracted netlist and are other dies than those of the schematic run. The
-rows keep the schematic run's 23.6 mV, the larger of the two.
-* The trim run's clocks raised pre with int, while the new trim pushes its charge as int rises. pre now
-  leads int by 10 ps and trails clk by 15 ps, as rx_timing gives them. Either way code +31 moved the held
-  value at zero input by only -1.3 mV at the first strobe on the extracted slicer of 46ffa30.
+* The held-node trim moved the held value with the fine code, so the ramp's reference is now the held
+  value at the chosen codes alone, not the median over the search.
+* The trim run's clocks raised pre with int, and the held-node trim, which pushed its charge as int rose,
+  moved the held value at zero input by only -1.3 mV at code +31 on the extracted slicer of 46ffa30. pre
+  now leads int by 10 ps and trails clk by 15 ps, as rx_timing gives them.
 
 The vmax warnings
 -----------------
@@ -1549,63 +1481,51 @@ regenerative pair, the resets and the output NAND latch are one hand-drawn cell:
 pmos share their gates, op and on leave the middle strip straight into the pmos, and op, on, q, qb and clk
 run on Metal2 in the gap between nmos and pmos in the order qb, op, clk, on, q, so that op and on see
 mirrored neighbours. The integrating capacitors are cap_cmim as the kit's cell draws them, top plate to
-the held node. The StrongARM's trim stands in five rows under the integrating capacitors: the
-transmission gates' pmos and the kick NANDs, the pull-ups with the p-side logic, the nmos with the n-side
-logic, then the two rows of trim capacitors (bit 4, then bits 3 to 0), whose 0.15 um fingers carry a dog bone at each
-strip, 0.07 um from the poly. The shared logic (the bit inverters and the inverter from pre) stands
-on the axis, so every row is its own mirror image. Below the capacitors only static trim nets, pre and the
-kick nets run, and the held nodes' spines keep three spine pitches from every switching or kick net's. The dp reset row stands between the input
-pair and the latch cell, so dp and dn no longer cross the latch, and the two run in every channel with a
-vss guard track between them. KLayout's DRC finds no error, and Magic and netgen match it to the schematic
+the held node. KLayout's DRC finds no error, and Magic and netgen match it to the schematic
 (`signoff run signoff/rx_slicer.toml`).
 
-.. list-table:: Wiring capacitance of the drawn slicer, phase A (B is the same drawing), Magic's extraction, capacitance only; the first drawing (d589cf7) against the redrawn one (010d0b5, hand run of `signoff run signoff/rx_slicer.toml`)
+.. list-table:: Wiring capacitance of the drawn slicer, phase A (B is the same drawing), Magic's extraction, capacitance only
    :header-rows: 1
 
    * - net
      - estimate it replaced (fF)
-     - first drawing (fF)
-     - redrawn (fF)
-     - p side against n side, redrawn (fF)
+     - extracted (fF)
+     - p side against n side (fF)
    * - held node (hold_ap, hold_an)
      - 12 (8 in rx_integrator, 4 in rx_slicer)
      - 24.4
-     - 32.8
-     - 32.79, 32.78; 8.1 between them, clk 0.46 and 0.44, pre 0.49 and 0.49
+     - 24.44, 24.37; clk couples 0.69 and 0.60
    * - latch node (op, on)
      - 2
      - 4.5
-     - 4.4
-     - 4.41, 4.45
-   * - StrongARM drain (dp, dn)
+     - 4.50, 4.54
+   * - StrongARM drain (dp, dn), with the trim switches
      - 1
-     - 20.9 (with the trim switches)
-     - 11.8
-     - 11.83, 11.79; 0.27 between them
+     - 20.9
+     - 20.89, 20.91
    * - output latch (q, qb)
      - 3
      - 3.6
-     - 3.5
-     - 3.47, 3.53
+     - 3.54, 3.59
    * - clk_a
      - none
      - 10.8
-     - 9.0
      -
    * - inp, inn (preamplifier output, both integrators)
      - none
      - 30.7
-     - 34.0
-     - 33.98, 33.91
-   * - all nets
-     - 
-     - 840
-     - 1337
-     -
+     - 30.76, 30.72
 
-The redrawn slicer is 74.7 x 124.5 um (9307 um2, 7689 before). It decides 10 mV against its previous
-decision in 179.5, 258.7 and 131.0 ps at tt, ss and ff (192.3, 267.1 and 150.9 before), because dp and dn
-lost the bank's switches; the planted via fault is still caught by LVS (the same run, SIGNOFF PASS).
+The held-node trim (Offset cancellation, above) was drawn twice in this layout and not kept. Its
+five trim rows stood under the integrating capacitors, and a dp reset row stood between the input pair
+and the latch cell. That slicer was 74.7 x 124.5 um (9307 um2 against 7689), its held nodes carried
+32.8 fF of wire, and it decided 10 mV in 179.5, 258.7 and 131.0 ps at tt, ss and ff, since dp and dn no
+longer carried the bank's switches (hand run of the slicer's signoff on 010d0b5, extracted). With the
+trim rows first between the integrator and the StrongARM pair, the held nodes' spines crossed them and
+carried 44.9 fF each, 5.05 fF of it to the kick timing net (a 33 mV common-mode step at each kick). pmos
+trim capacitors halved each kick node's coupling into its held node (0.08 to 0.18 fF), but they put the
+two held nodes on neighbouring tracks through both capacitor rows (47.3 fF each, 17.4 fF between them),
+and the range at ss shrank to +-20 mV, still not monotonic.
 
 Failures on the way:
 
@@ -1624,16 +1544,6 @@ Failures on the way:
   (0.07 needed; the taller drain now steps back above the short device).
 - LVS: the first extraction held four nmos more than the schematic: the input pairs' dummies. They are
   in the schematics now (off, gate at vss, both ends on the tail), which also adds their junctions.
-- In the first redrawing the trim rows stood between the integrator and the StrongARM pair, so the held
-  nodes' spines crossed them: 44.9 fF on each held node, 5.05 fF of it to the kick timing net beside the
-  spine (a 33 mV common-mode step at each kick) and 1.72 fF to clk. Under the integrating capacitors the
-  held node has 32.8 fF, and its spines keep three spine pitches from every switching or kick net's. The latch cell's clk spine also stopped at the reset
-  row below it, and LVS found its reset gates alone; the cell now asks for clk above it as well.
-- Each kick node still couples 0.15 to 0.37 fF of wire into its held node (Offset cancellation, above),
-  which leaves the fine trim non-monotonic on the extracted slicer. pmos capacitors, with the kick nodes on
-  the gates below and the held nodes on the strips above, halved that coupling (0.08 to 0.18 fF) but put
-  the two held nodes on neighbouring tracks through both capacitor rows (47.3 fF each, 17.4 fF between them)
-  and shrank the range at ss to +-20 mV, still not monotonic; they were not kept.
 - The trim bank's switches and capacitors had 2 to 22 fingers of 0.26 to 0.46 um; they are two fingers
   each (bit 0 one), which draws without dog bones. The input pairs went from 6 to 8 fingers (StrongARM)
   and 2 to 4 (integrator) for the interdigitation, m5 and m6 to one finger and the equaliser to one.
