@@ -101,7 +101,7 @@ The line now interleaves its bits: in each eight nodes B S1 S2 S3 S1 B S3 S2 (B 
 
 The hold PMOS add junction capacitance to every node: the line at code 64 is 2764 ps at tt in the clock path (2723 ps before), and the range at ff is 886 ps, 20 ps short of a whole eye (906 ps), where the first line had 929 ps.
 
-At ss, 1.14 V and -40 C the first deskew bench, which started every code from its own operating point with the sparse solver and no starting guess, found none from code 63 down. The off plates were suspected, since a plate-hold PMOS pulls a plate only to about |Vtp| and the plate of a low node is then held by neither device. They are not the cause. The line alone (no divider) at code 63 finds no operating point with the sparse solver at -40 C, with the present holds and with a transmission gate from every plate to its node, and it converges at once with KLU or with the bench's starting guess. In the converged point every off plate of a low node sits at its node, 0.000 V at -40 C and 20 mV at 105 C (ss, code 0), held there by leakage. The deskew bench as it now stands (KLU, the starting guess, one running line) gives a largest step of 20.8 ps (codes 63 to 64, rising edge) and a range of 2302 ps at ss and -40 C (`signoff sim`), which the project rows deskew_step_cold and deskew_range_cold now hold.
+At ss, 1.14 V and -40 C the first deskew bench, which started every code from its own operating point with the sparse solver and no starting guess, found none from code 63 down. The off plates were suspected, since a plate-hold PMOS pulls a plate only to about the PMOS threshold and the plate of a low node is then held by neither device. They are not the cause. The line alone (no divider) at code 63 finds no operating point with the sparse solver at -40 C, with the present holds and with a transmission gate from every plate to its node, and it converges at once with KLU or with the bench's starting guess. In the converged point every off plate of a low node sits at its node, 0.000 V at -40 C and 20 mV at 105 C (ss, code 0), held there by leakage. The deskew bench as it now stands (KLU, the starting guess, one running line) gives a largest step of 20.8 ps (codes 63 to 64, rising edge) and a range of 2302 ps at ss and -40 C (`signoff sim`), which the project rows deskew_step_cold and deskew_range_cold now hold.
 
 A transmission-gate hold (a minimum nmos from each plate to its node, gated by the complement of its control taken after the control's driver) was measured and not kept. At ss and -40 C its largest step is 26.0 ps (codes 63 to 64, rising; 23.2 ps at 31 to 32 and 95 to 96), its range 2174 ps and its delay at code 0 3049 ps against 2838 ps. The hold's channel (about 0.3 fF from its gate area, an estimate) sits on its node whenever the hold is on, against about 4.5 fF that a two-unit cap switches, and the thermometer carries no longer match the binary units. On the step bench at ss it lost and added no edge and kept the divider's phase (narrowest pulse 225 ps). A hold that reaches both rails needs the unit caps matched again, at every corner, and the committed model tables rebuilt for the slower line.
 
@@ -1427,9 +1427,11 @@ trim_cover_mv) and the largest fine step over the mean one (fine_step_ratio) at 
 table comparison covers coarse_mv (its largest difference at any code against the committed transfer's
 largest magnitude).
 
-The covered range needs 4.5 times the offset's rms at the StrongARM input. The row asks 117 mV (4.5
-times 26 mV), and the spread rows hold each StrongARM's standard deviation to 26 mV, so that the two rows
-together keep the 4.5 times. The coarse range at ss is half that at tt and at ff twice, so the ss corner
+The covered range needs 4.5 times the offset's rms at the StrongARM input. The row asks 135 mV (4.5
+times 30 mV), and the spread rows hold each StrongARM's standard deviation to 30 mV, so that the two rows
+together keep the 4.5 times. On this drawing the idle held value spread 27 mV rms over 20 samples at tt
+before the coarse step (Crosstalk and offset benches); the 26 mV first chosen came from samples of the
+larger integrator pair that was not kept. The coarse range at ss is half that at tt and at ff twice, so the ss corner
 sets the covered range. On the kept design the model bench covers FIGURE mV at ss, with the largest fine
 step FIGURE times the mean, and the offset bench's 20 samples at tt read FIGURE mV rms before
 cancellation and a worst residual of FIGURE mV.

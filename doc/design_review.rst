@@ -318,3 +318,100 @@ the one that led to them.
      - the logic bench's noise cases and the trim search ran noise-free; one code of trim error
      - Noise scaled once; calibration settle reset value 8 words (register CAL). Eleven cases pass.
      - logic bench (train, drift and noise cases); doc/registers.rst
+
+Review of the drawn slicer and the trained lanes
+------------------------------------------------
+
+After the drawn slicer landed, the whole design was read again with scratch benches and mutants. Its
+findings D1 to D14, and P1 to P5 from the review of the plan's changes, are entered here with the work
+that answers them. D6 to D11, P1 and P4 concern the training logic's size and its sequences and are
+entered with the shared training engine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - The StrongARM drain trim spans +-58, +-43 and +-63 mV (tt, ss, ff) against about 28.7 mV rms of
+       offset at its input; about 4% of slicers run out of range (tt sample 11 took code 31).
+     - blocks offset_trim_in_range
+     - A coarse DAC in rx_preamp (five bits, sign and magnitude) steers a fixed current between the loads
+       and takes the offset that both slicers of a lane share, without moving the held common mode; the
+       StrongARM's drain trim is the fine step. The logic and the offset bench search the coarse code first
+       on both slicers' ones. A larger integrator pair with a held-node trim was drawn twice and not kept
+       (design notes, Offset cancellation).
+     - offset bench, 20 samples (offset_trim_in_range, offset_residual, offset_spread_a and _b); model
+       rows offset_trim_cover and offset_fine_step at every corner
+   * - D2
+     - The model's integrator is a memoryless rate; a lobe late in the aperture holds 20 to 25% more than
+       it predicts, and its check (13 to 17% of the main cursor) gates nothing.
+     - blocks eye_agreement at ff
+     - An integrator with state and the aperture's own weight, fitted on the real slicer under rx_timing;
+       the gap to the lane split by block in the model document.
+     - eye_agreement at every corner; row model_integrator_check at every corner
+   * - D3
+     - The margin is taken at a threshold of exactly zero.
+     - the stretch row claimed on an ideal threshold
+     - Threshold at 8 mV of residual offset, the worse sign; zero and best thresholds as side figures.
+     - margin_slow, margin_slow_stretch
+   * - D4
+     - 10 of 13 mutants of the model pass its tests; fit_cursors and read_front have no known-answer test.
+     - a wrong model passes
+     - Known-answer tests through fit_cursors and read_front, a margin test that pins noise and jitter
+       apart, sign-dependent skew, offset and isolated-zero tests. All 13 mutants fail a test (applied by
+       hand to a copy).
+     - ``tests/test_model.py``, ``tests/test_eye.py``
+   * - D5
+     - The slicer bench fed an ideal bias current and common mode looked up by corner name, so its cold run
+       used the hot values.
+     - the cold decision time is not the circuit's
+     - The bench drives the slicer from the real rx_bias and rx_preamp through a 100 ohm differential
+       source. The divider's output edge into rx_timing is still a corner table (the 105 C value at -40 C).
+     - slicer bench; row slicer_decision_cold
+   * - D12
+     - The lane costs 12 to 13 CPU s a bit; an ng merge of the slicer's fingers decided 25 ps early.
+     - CI at 236 CPU minutes against 150
+     - The project's own extraction: Magic's netlist with parallel fingers merged by m
+       (``sikir/fingers.py``), declared with extracted =; the lanes start from .ic guesses of every latch
+       and stop after their last compared word.
+     - rows slicer_merge_decision and slicer_merge_held at ss and ff; ``tests/test_fingers.py``; ci-time
+       (pending)
+   * - D13
+     - Stale figures in the model document, netlist comments and the README's drift table; block benches
+       that nothing ran, one with an ideal source.
+     - minor
+     - Remade from current runs, each naming its run; benches/blocks removed.
+     - none
+   * - D14
+     - The StrongARM has 312.5 ps because clk is i and q; at ss, 1.14 V and -40 C it took 294.5 ps for
+       10 mV. The deskew bench found no operating point at ss cold from code 63 down.
+     - crossed corners pending
+     - StrongARM: a longer clock and a later precharge were tried and made it slower; q falls only once the
+       winning side's op recovers (design notes, Divider and phases); not fixed. Deskew: the cause was the
+       bench's solver, not the plates (an off plate of a low node sits at its node through leakage); a
+       transmission-gate hold on every plate gave a 26.0 ps step and was not kept.
+     - rows slicer_decision_cold (pending) and deskew_step_cold, deskew_range_cold
+   * - P2
+     - A sinking DAC on the held nodes lowers the StrongARM's input common mode by about 65 mV at ss.
+     - blocks slicer_decision at ss
+     - Not used; the coarse DAC at the preamplifier keeps the held common mode.
+     - slicer_decision at every corner
+   * - P3
+     - A 6-bit code cannot hold both 4.5 sigma of range and the 8 mV residual; the search took the lower of
+       two middle codes.
+     - loses offset_residual at ff
+     - Coarse and fine steps; the search takes the middle code whose ones count is nearer half, in the
+       logic and in the offset bench alike.
+     - offset bench; rows offset_trim_cover and offset_fine_step; logic bench tie case
+   * - P5
+     - The project's extraction is held only to the schematic and to half of Magic's capacitance; merged
+       devices draw their mismatch once per instance.
+     - a silent bias in every lane row
+     - A row on the decision and held value of the merged netlist against Magic's; the merge script's
+       tests; the mismatch run measured on the merged netlist.
+     - rows slicer_merge_decision and slicer_merge_held; offset bench in CI

@@ -34,11 +34,9 @@ xcd outp outn cap_cmim w=7.3u l=7.3u
 * into the loads, and the output common mode, never move with the code
 * half a = outn iff bit and sign, else outp
 * half b = outp iff bit and not sign, else outn
-* units 0.3u/0.5u from vbn: 6.5 uA at tt (21.8 uA/um at 0.55 V, l 0.5,
-* tables/gmid_nmos_tt.csv); l 0.5 for matching
-* cascodes from vcm hold each unit's drain near 0.3 V: without them a
-* half's current followed the number of switches on in its path, and
-* code 0 sat 0.34 mV off at the outputs (0.7 mV held)
+* units 0.6u/1u from vbn, 8.4 uA at tt; l 1 for matching
+* at code 0 one half runs through one switch and the other through two,
+* so code 0 sits 0.38 mV off at the outputs at tt
 xsgn coarse4_b coarse4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsgp coarse4_b coarse4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * bit 0, 1 unit a half
