@@ -1246,8 +1246,42 @@ one half runs through one switch and the other through two, their sources see di
 0 sits 0.38 mV off at the outputs at tt. That is the step from -1 to 0 below, 1.3 times the others.
 
 The coarse figures below were taken on the extracted slicer of 010d0b5, whose preamplifier had a 65 fF
-bandwidth capacitor (Held-node trim (not kept), below). The preamplifier that is kept has 80 fF, and with it the
-coarse trim spans FIGURE mV and the drain trim FIGURE mV at ss, the smaller sign of each.
+bandwidth capacitor and 0.6u units (Held-node trim (not kept), below). With the kept slicer, 80 fF and
+those units the model's trim run gave a coarse span of +-47 mV at ss against the drain trim's +-43 mV, so
+the coarse step took little that the fine step could not, and a shared offset of 58 mV in the logic bench's
+coarse case at ss flagged its lanes. The units and their switches are now twice as wide (1.2u/1u, 17 uA
+at tt). The model tables of 6a6bd1f (merged extraction of the kept slicer) give:
+
+.. list-table:: Coarse and fine offset steps at the StrongARM input (model tables of 6a6bd1f, extracted slicer)
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - coarse span, codes -15 and +15 (mV)
+     - +171.7, -169.0
+     - +92.7, -91.2
+     - +305.2, -300.1
+   * - coarse mean step, largest step (mV)
+     - 11.36, 14.85
+     - 6.13, 7.92
+     - 20.18, 27.35
+   * - fine span, codes -31 and +31 (mV)
+     - +59.8, -58.9
+     - +43.8, -43.7
+     - +66.2, -65.7
+   * - fine mean step, largest step (mV), at codes -1 to 0
+     - 1.92, 5.25
+     - 1.41, 4.71
+     - 2.13, 5.95
+   * - covered range, smaller sign (mV), and the largest fine step over the mean
+     - 227.9, 2.74
+     - 135.0, 3.34
+     - 365.8, 2.80
+
+The largest fine step is the change of sign, where the drain trim moves its capacitors from one bank to
+the other.
 
 .. list-table:: Coarse DAC (threshold shift against code 0, mV; idle receive front with rx_div2 and rx_timing, each code held four periods; hand runs on the extracted slicer of 010d0b5, preamplifier with 65 fF)
    :header-rows: 1
@@ -1432,9 +1466,11 @@ times 30 mV), and the spread rows hold each StrongARM's standard deviation to 30
 together keep the 4.5 times. On this drawing the idle held value spread 27 mV rms over 20 samples at tt
 before the coarse step (Crosstalk and offset benches); the 26 mV first chosen came from samples of the
 larger integrator pair that was not kept. The coarse range at ss is half that at tt and at ff twice, so the ss corner
-sets the covered range. On the kept design the model bench covers FIGURE mV at ss, with the largest fine
-step FIGURE times the mean, and the offset bench's 20 samples at tt read FIGURE mV rms before
-cancellation and a worst residual of FIGURE mV.
+sets the covered range. On the kept design the model bench covers 134.96 mV at ss (model tables of
+6a6bd1f), 0.04 mV short of the row, with the largest fine step 3.34 times the mean, and the offset bench's
+20 samples at tt (CI run of 6a6bd1f, merged extraction) read a standard deviation of 23.7 mV (A) and
+17.2 mV (B), 20.7 mV rms over both, before cancellation, no search at an end of its range, and a worst
+residual of 6.88 mV (sample 20). The coarse search took codes -2 to +2.
 
 Failures on the way:
 

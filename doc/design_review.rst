@@ -341,19 +341,21 @@ entered with the shared training engine.
        offset at its input; about 4% of slicers run out of range (tt sample 11 took code 31).
      - blocks offset_trim_in_range
      - A coarse DAC in rx_preamp (five bits, sign and magnitude) steers a fixed current between the loads
-       and takes the offset that both slicers of a lane share, without moving the held common mode; the
-       StrongARM's drain trim is the fine step. The logic and the offset bench search the coarse code first
+       and takes the offset that both slicers of a lane share, without moving the held common mode (+-92
+       mV at ss); the StrongARM's drain trim is the fine step. The logic and the offset bench search the coarse code first
        on both slicers' ones. A larger integrator pair with a held-node trim was drawn twice and not kept
        (design notes, Offset cancellation).
-     - offset bench, 20 samples (offset_trim_in_range, offset_residual, offset_spread_a and _b); model
-       rows offset_trim_cover and offset_fine_step at every corner
+     - offset bench, 20 samples (offset_trim_in_range, offset_residual, offset_spread_a and _b, met in
+       CI on 6a6bd1f); model rows offset_trim_cover (134.96 mV at ss against 135) and offset_fine_step
+       (2.7 to 3.3 mean steps against 1.5), both pending after three recorded attempts
    * - D2
      - The model's integrator is a memoryless rate; a lobe late in the aperture holds 20 to 25% more than
        it predicts, and its check (13 to 17% of the main cursor) gates nothing.
      - blocks eye_agreement at ff
      - An integrator with state and the aperture's own weight, fitted on the real slicer under rx_timing;
        the gap to the lane split by block in the model document.
-     - eye_agreement at every corner; row model_integrator_check at every corner
+     - eye_agreement at every corner (5.9, 2.4 and 7.5% in CI on 6a6bd1f); row model_integrator_check at
+       every corner (-3.8, -2.4 and -3.8%)
    * - D3
      - The margin is taken at a threshold of exactly zero.
      - the stretch row claimed on an ideal threshold

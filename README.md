@@ -38,45 +38,61 @@ blocks are simulated from their schematics.
 ## Results
 
 Every figure below comes from one `signoff run signoff/sikir.toml` inside `.ci/run` on a clean clone of
-commit d589cf7 (SIGNOFF OPEN: every failure on the pending list). The view column says what was
-simulated: the drawn slicer's extracted netlist (Magic, capacitance only) with every other block from
-its schematic, the schematics alone, the statistical eye model, or the logic. The bench that printed
-each figure is in the last column. A cell in **bold** misses its limit.
+commit 6a6bd1f (its pending list then still held rows that had come to pass, so that run ended SIGNOFF
+FAIL on those stale rows alone; the list was corrected after it). The view column says what was
+simulated: the drawn slicer's extracted netlist (Magic, capacitance only, parallel fingers merged by m)
+with every other block from its schematic, the schematics alone, the statistical eye model, or the
+logic. The bench that printed each figure is in the last column. A cell in **bold** misses its limit.
 
 | figure | tt | ss | ff | limit | view | bench |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors in the lane words, both neighbours toggling | 0 | 0 | 0 | 0 | extracted slicer | lane |
 | bits compared (whole PRBS7 period) | 128 | 128 | 128 | at least 127 | extracted slicer | lane |
-| codes found by the logic on the corner's model (deskew, trim A, trim B) | 69, 0, 0 | 78, 0, 0 | 50, 0, 0 | | model, logic | lane |
-| energy per bit, top code, with 1/16 of the clock path | 9.77 pJ | 7.76 pJ | 12.12 pJ | at most 19 pJ at tt | extracted slicer | lane |
-| smallest held signal at the StrongARM input, signed by the bit sent | 219 mV | 118 mV | 350 mV | | extracted slicer | lane |
-| model eye height at the same code | 176 mV | 105 mV | 276 mV | | model | lane |
-| model against transistor eye height | 19.6% | 10.7% | **21.0%** | at most 20% | model, extracted slicer | lane |
-| lane transient, CPU s a bit sent (eight simulations at once) | 11.0 | 10.1 | 11.6 | | extracted slicer | lane |
-| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter | | 0.40 UI | | at least 0.30 UI at ss (0.40 stretch) | model | model |
-| held signal with aggressors, worst of both neighbours and clock coil | | 125 mV | | at least 60 mV at ss | extracted slicer | xtalk |
-| loss of that signal from crosstalk | | 9.1% | | at most 15% at ss | extracted slicer | xtalk |
-| residual offset after the trim search, worst of 20 mismatch samples | 3.80 mV | | | at most 8 mV | extracted slicer | offset |
-| trim searches that reach the end of the range, 20 samples | **1** | | | 0 (project row) | extracted slicer | offset |
-| clk rising to q, 10 mV held against the previous decision, worse side | 192.3 ps | 267.1 ps | 150.9 ps | at most 280 ps | extracted slicer | slicer |
+| codes found by the logic on the corner's model (deskew, coarse, trim A, trim B) | 67, 0, 0, 0 | 77, 0, 0, 0 | 48, 0, 0, 0 | | model, logic | lane |
+| energy per bit, top code, with 1/16 of the clock path | 10.15 pJ | 8.02 pJ | 12.70 pJ | at most 19 pJ at tt | extracted slicer | lane |
+| smallest held signal at the StrongARM input, signed by the bit sent | 206 mV | 116 mV | 334 mV | | extracted slicer | lane |
+| model eye height at the same code | 193 mV | 119 mV | 309 mV | | model | lane |
+| model against transistor eye height | 5.9% | 2.4% | 7.5% | at most 20% | model, extracted slicer | lane |
+| lane transient, CPU s a bit sent | 8.36 | 7.70 | 8.91 | | extracted slicer | lane |
+| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter, 8 mV residual offset | | 0.405 UI | | at least 0.30 UI at ss (0.40 stretch) | model | model |
+| model integrator against the slicer's held value, isolated bit | -3.8% | -2.4% | -3.8% | within 5% (project row) | model, extracted slicer | model |
+| held signal with aggressors, worst of both neighbours and clock coil | | 119 mV | | at least 60 mV at ss | extracted slicer | xtalk |
+| loss of that signal from crosstalk | | 8.6% | | at most 15% at ss | extracted slicer | xtalk |
+| residual offset after the coarse and fine searches, worst of 20 mismatch samples | 6.88 mV | | | at most 8 mV | extracted slicer | offset |
+| searches that reach the end of the range, 20 samples | 0 | | | 0 (project row) | extracted slicer | offset |
+| offset before cancellation, standard deviation of 20 samples (A, B) | 23.7, 17.2 mV | | | at most 30 mV (project rows) | extracted slicer | offset |
+| offset that the coarse and fine codes cover together, smaller sign | 227.9 mV | **134.96 mV** | 365.8 mV | at least 135 mV (project row) | model, extracted slicer | model |
+| largest fine step over the mean fine step | **2.74** | **3.34** | **2.80** | at most 1.5 (project row) | model, extracted slicer | model |
 | largest deskew step | 14.6 ps | 21.5 ps | 8.7 ps | at most 25 ps | schematic | deskew |
 | deskew range | 1445 ps | 2294 ps | 886 ps | at least 350 ps | schematic | deskew |
+| the same step and range at ss, 1.14 V, -40 C | | 20.8 ps, 2302 ps | | 25 ps, 350 ps (project rows) | schematic | deskew |
 | peak coil current, top code | | 9.39 mA | | at least 8 mA at ss | schematic | driver |
 | coil current with the driver enable low, clocks running | 1.22 uA | 1.03 uA | 1.21 uA | at most 10 uA (project row) | schematic | driver |
-| integrator A-to-B aperture spacing from one UI, both divider states | 1.66 ps | 1.37 ps | 1.57 ps | at most 5 ps (project row) | extracted slicer | clock |
-| the same at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C | | 2.26 ps | 2.57 ps | at most 5 ps (project rows) | extracted slicer | clock |
+| integrator A-to-B aperture spacing from one UI, both divider states | 1.65 ps | 1.37 ps | 1.57 ps | at most 5 ps (project row) | extracted slicer | clock |
+| the same at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C | | 2.04 ps | 2.57 ps | at most 5 ps (project rows) | extracted slicer | clock |
 | clock edges lost or added, divider slips, over 30 one-code steps | | 0, 0, 0 | | 0 (project rows) | schematic | deskew_step |
-| StrongARM decision to its capture in rx_retime | 859 ps | 839 ps | 870 ps | at least 312 ps (project row) | extracted slicer | retime |
+| StrongARM decision to its capture in rx_retime | 859 ps | 839 ps | 871 ps | at least 312 ps (project row) | extracted slicer | retime |
 | rx_demux bit errors in 144, word setup and hold at clk200 | 0, 2519, 2387 ps | 0, 2529, 2335 ps | 0, 2508, 2424 ps | 0, 1000 ps (project rows) | schematic | demux |
-| model tables rebuilt against the committed ones (centre, trim, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model | model |
-| logic bench failed checks (16 lanes on the tables of every corner, 11 cases) | 0 | | | 0 | logic | logic |
+| model tables rebuilt against the committed ones (centre; trim, coarse, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model | model |
+| logic bench failed checks (16 lanes on the tables of every corner, 13 cases) | 0 | | | 0 | logic | logic |
 | outputs unknown after reset in Icarus | 0 | | | 0 | logic | logic_reset |
 | coil pair transimpedance at 800 MHz | 10.69 ohm | | | (datasheet) | schematic | channel |
 
-The decision row is from `signoff run signoff/rx_slicer.toml` in the same CI run (SIGNOFF PASS).
-The held signal fell from 159 to 118 mV at ss against the schematic's estimated wire loads (the held
-nodes carry 24 fF of wire, the preamplifier's outputs 31 fF), and the model's eye with it; the two
-bold cells are on the pending list with their causes.
+The drawn slicer's rows come from `signoff run signoff/rx_slicer.toml` in the same CI run (SIGNOFF OPEN,
+its cold row on the pending list): clk rising to q for 10 mV held against the previous decision takes
+190.5, 266.6 and 146.0 ps at tt, ss and ff (at most 280 ps) and **295.5 ps** at ss, 1.14 V and -40 C
+(project row, at most 280 ps), and the merged netlist decides within 0.0014 ps and holds within 0.004% of
+Magic's own at ss (0.000006 ps and 0.00003% at ff; project rows, 1 ps and 1%). The three bold rows are
+on the pending list with their causes and attempts.
+
+The offset is cancelled in two steps. A coarse DAC in rx_preamp (five bits, sign and magnitude) steers a
+fixed current between the preamplifier's loads and takes the offset that both slicers of a lane share,
+and each StrongARM's drain trim (six bits) takes what is left on its side. The logic and the offset bench
+search the coarse code first on the ones of both slicers together, then each fine code, and where the
+middle of a search falls between two codes they keep the one whose ones count is nearer half. A larger
+integrator pair with a trim that kicks charge into the held node was built and drawn twice; it was linear
+on the schematic but not monotonic when drawn, and was not kept (doc/design_notes.rst, Offset
+cancellation).
 
 The lane bench reads the corner's committed model tables (the model bench at the same corner rebuilds
 them from block runs and fails when they have moved), lets the logic train a reference lane with no
@@ -104,28 +120,25 @@ layout fault (a via left out of the op wire) caught by LVS. Since then the slice
 slicer through the real rx_bias and rx_preamp from a 100 ohm differential source, in place of an ideal
 bias current and common mode looked up by corner name, and the configuration holds a second project
 row at ss, 1.14 V and -40 C (slicer_decision_cold), which misses and stands on the pending list, so
-that configuration now ends SIGNOFF OPEN. A hand run of it on commit 3531caa found DRC, LVS and
-extraction clean, the locked row met, the cold row open and, rerun with the venv's Python on the
-path for the fault's build, the layout fault caught.
+that configuration now ends SIGNOFF OPEN (CI run of 6a6bd1f: DRC, LVS and extraction clean, the locked
+row met, the cold row open, the layout fault caught).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | area | 7689 um2 (74.4 x 103.8 um) | | | |
-| clk rising to q, 10 mV held against the previous decision, worse side (extracted) | 192.3 ps | 267.1 ps | 150.9 ps | at most 280 ps |
-| the same, driven by the real rx_bias and rx_preamp (hand runs of `signoff sim`, extracted) | 191.2 ps | 266.8 ps | 147.9 ps | at most 280 ps |
-| the same at ss, 1.14 V, -40 C (hand run of `signoff sim`, extracted) | | **295.4 ps** | | at most 280 ps (project row, pending) |
+| clk rising to q, 10 mV held against the previous decision, worse side (extracted, real rx_bias and rx_preamp) | 190.5 ps | 266.6 ps | 146.0 ps | at most 280 ps |
+| the same at ss, 1.14 V, -40 C | | **295.5 ps** | | at most 280 ps (project row, pending) |
 
 The benches simulate Magic's netlist with each group of parallel fingers written as one device by m
 (`make extract`, 254 transistors in 128 devices; the kit scales the fringe capacitance by 1/ng, so a merge
 by ng would decide early). Two project rows hold it to Magic's own netlist on the slicer bench's sources
-at ss and ff (bench slicer_merge, extracted; `signoff run signoff/rx_slicer.toml -j 1` by hand on the
-slicer files of 7e9bc69, every check passed, its layout fault on a second run):
+at ss and ff (bench slicer_merge, extracted, CI run of 6a6bd1f):
 
 | figure | ss | ff | limit |
 |---|---|---|---|
-| largest decision time difference, merged against Magic's | 0.057 ps | 0.000008 ps | at most 1 ps |
-| largest held input difference, in % of Magic's | 0.089 % | 0.000001 % | at most 1 % |
-| the slicer bench at ss, CPU s (`signoff sim`) | 51.8 (merged) against 82.4 | | |
+| largest decision time difference, merged against Magic's | 0.0014 ps | 0.000006 ps | at most 1 ps |
+| largest held input difference, in % of Magic's | 0.004 % | 0.00003 % | at most 1 % |
+| the slicer bench at ss, CPU s (`signoff sim` by hand on 7e9bc69) | 51.8 (merged) against 82.4 | | |
 
 Wiring capacitance from Magic's extraction (capacitance only) against the estimated wire loads that
 the schematics carried before:
@@ -139,7 +152,8 @@ the schematics carried before:
 | clk_a | none | 10.8 fF | |
 
 The wire on dp and dn took the trim range from +-67 to +-50 mV at tt; the bank is now 1.5 times its
-schematic size (+-58 mV at tt, +-43 mV at ss, +-63 mV at ff in the committed model tables).
+schematic size (+59.8/-58.9 mV at tt, +43.8/-43.7 mV at ss, +66.2/-65.7 mV at ff in the committed model
+tables of 6a6bd1f, which measure it behind the real preamplifier).
 
 The clock path from the clock coil's current to the aperture moves with supply and temperature, which
 the logic's re-centring windows follow (typical transistors, code 64, clock bench by hand through
@@ -157,16 +171,14 @@ must stay within about 6 mV of its value at training faster than the re-centring
 and temperature extreme to the other the path moves 920 ps on typical, 1339 ps on slow and 673 ps on
 fast transistors.
 
-The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are from hand
-runs of `benches/lane.py --corner C --doc-plot` on the schematic circuits of a79f17b and were not made
-again on the drawn slicer. The bathtubs (`doc/plots/bathtub_*.png`, model, at 8 mV of residual offset of the worse sign) are
-drawn from the committed tables of the integrator with state, written by hand runs of `benches/model.py`
-on the circuits of e02b761 (the preamplifier's coarse offset pins at code 0); the model rows of the
-table above are from the tables before it.
-The training trace (`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt
-tables of a110eb9 and was not made again. The layout picture (`doc/plots/rx_slicer_layout.png`) is from
-`make layout-plot` on the GDS of d589cf7, and the channel loss (`doc/plots/channel_loss.png`) from
-`make channel`.
+The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are the lane
+bench's own plots from the CI run of 6a6bd1f (the bench writes them into its run folder; they were
+copied by hand). The bathtubs (`doc/plots/bathtub_*.png`, model, at 8 mV of residual offset of the worse
+sign) and the committed tables are from `benches/model.py --write-tables --plot-doc` on 6a6bd1f at each
+corner, which the model rows of the table hold to 0 codes and 0%. The training trace
+(`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt tables of 6a6bd1f. The
+layout picture (`doc/plots/rx_slicer_layout.png`) is from `make layout-plot` on the GDS of d589cf7, whose
+drawing is the one simulated, and the channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
 `.ci/run` took 2393 s of wall time (40 min) and 236.3 CPU minutes on an 8-core machine on commit
 d589cf7 (SIGNOFF OPEN and SIGNOFF PASS, the figures of the table), measured by the script itself,
