@@ -1052,10 +1052,13 @@ random idle decisions of a trimmed lane, so its window timer ran 36 words ahead 
 and its first window cut payload short. Realignment in a window already waited for the alignment
 words; the start of traffic now does too.
 
-The committed model tables have no ``coarse_mv`` yet, so the bench on them stops with "model table has
-no 'coarse_mv'". Until they do, the bench was run on copies of them in build/ with coarse steps of 7.1
-to 8.9, 5.8 to 7.2 and 8.0 to 10.0 mV a code at tt, ss and ff (``sikir.logic.synthetic_coarse`` at a
-mean of 8.0, 6.5 and 9.0 mV). All thirteen cases pass there (95 CPU s with the Verilator build), and the
+The bench was first run on copies of the committed tables in build/ with coarse steps of 7.1 to 8.9,
+5.8 to 7.2 and 8.0 to 10.0 mV a code at tt, ss and ff (``sikir.logic.synthetic_coarse`` at a mean of
+8.0, 6.5 and 9.0 mV), before the tables had a coarse transfer. On the first tables with one (coarse
+units of 0.6u, +-47 mV at ss) the coarse case at ss failed: its shared offset of 58.5 mV, 15 mV past the
+fine range, lay past the coarse range too, so the coarse search flagged four lanes. With the units
+doubled (+-92 mV at ss, tables of 6a6bd1f) every case passes, in CI on 6a6bd1f as well (0 failures, 122
+CPU s). On the synthetic copies all thirteen cases passed (95 CPU s with the Verilator build), and the
 reset test finds no unknown output. The tie case's offsets stand 6.7 count sigmas (coarse) and 3.7
 (trims) from changing the codes it expects. Its trims need 64 words a code: at 32 the trim tie kept at
 the upper code stood only 2.6 sigmas from the lower one at tt. On copies of the logic, a search that
@@ -1723,7 +1726,9 @@ coarse offset pins, 1220 CPU s (23630 time points, 89871 iterations; 11.6 CPU s 
 with the slicer_merge bench took 411 CPU s and 730 s of wall time, of which 509 s of DRC (all checks
 passed; its fault passed on a second run with the venv on PATH, which .ci/run sets). From these runs the
 three lanes would save about 5 to 8 % of their CPU and the benches that hold the slicer alone about a
-third; the whole of CI was not run, so CI's figure stays that of d589cf7.
+third. Round 5 in CI: a clean clone of d4ea92f took 1926 s and 200.1 CPU minutes (2393 s and 236.3 on
+d589cf7), with the lanes at 8.38, 7.55 and 8.71 CPU s a bit sent (tt, ss, ff) against 11.0, 10.1 and 11.6,
+and with one deskew run, one slicer run and two slicer_merge runs more than before.
 
 Crossed corners
 ---------------

@@ -6,7 +6,8 @@ coils. Each lane sends bi-phase modulated (BPM) current pulses through a clock-g
 them with a preamplifier and two interleaved integrators, each sampled by a trimmed StrongARM. The
 forwarded 1.6 GHz pulse clock is rebuilt, deskewed per lane and divided into the 800 MHz I and Q phases
 that set the half-UI integration aperture. The logic (sikir_tx on the core die, sikir_rx on the
-retimer die) calibrates each StrongARM's offset, trains each lane's deskew code on a lock-free sweep,
+retimer die) calibrates each lane's coarse offset code in the preamplifier and then each StrongARM's
+fine trim, trains each lane's deskew code on a lock-free sweep,
 aligns words to a framed word and re-centres the lanes while they carry traffic. The slicer pair
 (rx_slicer: both integrators and both StrongARMs with their trim banks) is drawn (`layout/rx_slicer.py`,
 built into `build/gds/` by `make layout`), and every bench that holds it simulates its extracted netlist,
@@ -180,13 +181,13 @@ corner, which the model rows of the table hold to 0 codes and 0%. The training t
 layout picture (`doc/plots/rx_slicer_layout.png`) is from `make layout-plot` on the GDS of d589cf7, whose
 drawing is the one simulated, and the channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
-`.ci/run` took 2393 s of wall time (40 min) and 236.3 CPU minutes on an 8-core machine on commit
-d589cf7 (SIGNOFF OPEN and SIGNOFF PASS, the figures of the table), measured by the script itself,
-against the 30 minutes and 150 CPU minutes that CI must keep (see `signoff/pending`, item ci-time);
-before the slicer was drawn it took 1896 s and 179.6 CPU minutes (c35da6d). The three lanes set both:
-on the drawn slicer's extracted netlist (258 devices and 840 fF of wire, against 128 instances) each
-ran about 35 minutes beside the other simulations, at 10.1 to 11.6 CPU s a bit sent (8.4 to 10.2 on
-the schematic).
+`.ci/run` took 1926 s of wall time (32 min) and 200.1 CPU minutes on an 8-core machine on a clean clone
+of d4ea92f (SIGNOFF OPEN on both configurations, 527 tests passed, the four faults of the lane's
+configuration and the layout fault caught; figures the same as those of 6a6bd1f in the table above),
+measured by the script itself, against the 30 minutes and 150 CPU minutes that CI must keep (see
+`signoff/pending`, item ci-time). On d589cf7 it took 2393 s and 236.3 CPU minutes. The three lanes set
+both: on the drawn slicer's merged extraction each ran about 20 minutes beside the other simulations,
+at 7.6 to 8.7 CPU s a bit sent.
 
 ## Set-up
 
