@@ -39,8 +39,9 @@ blocks are simulated from their schematics.
 ## Results
 
 Every figure below comes from one `signoff run signoff/sikir.toml` inside `.ci/run` on a clean clone of
-commit 6a6bd1f (its pending list then still held rows that had come to pass, so that run ended SIGNOFF
-FAIL on those stale rows alone; the list was corrected after it). The view column says what was
+commit 6a6bd1f (its pending list then still held rows that had come to pass, so its spec check failed
+on those stale rows alone; the run was stopped during its faults and the list corrected, and the run of
+d4ea92f below gave the same figures). The view column says what was
 simulated: the drawn slicer's extracted netlist (Magic, capacitance only, parallel fingers merged by m)
 with every other block from its schematic, the schematics alone, the statistical eye model, or the
 logic. The bench that printed each figure is in the last column. A cell in **bold** misses its limit.
