@@ -34,12 +34,13 @@ xcd outp outn cap_cmim w=7.3u l=7.3u
 * into the loads, and the output common mode, never move with the code
 * half a = outn iff bit and sign, else outp
 * half b = outp iff bit and not sign, else outn
-* units 1.2u/1u from vbn, 17 uA at tt; l 1 for matching; 0.6u units gave
-* +-47 mV at ss against the fine trim's +-43 (model tables), too little to
-* take a shared offset that the fine trim cannot
+* units 1.2u/1u from vbn, about 17 uA at tt (twice the 8.4 uA of 0.6u
+* units); l 1 for matching; 0.6u units gave +-47 mV at ss against the fine
+* trim's +-43 (model tables), too little to take a shared offset that the
+* fine trim cannot
 * switches scale with their units
-* at code 0 one half runs through one switch and the other through two,
-* so code 0 sits 0.38 mV off at the outputs at tt
+* at code 0 one half runs through one switch and the other through two:
+* with 0.6u units code 0 sat 0.38 mV off at the outputs at tt
 xsgn coarse4_b coarse4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsgp coarse4_b coarse4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * bit 0, 1 unit a half
