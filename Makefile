@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/sikir.toml
 ENV := $(filter $(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all lane model model-split model-tables logic logic-reset logic-reference plots check tables channel \
+.PHONY: all lane model model-split model-tables logic logic-reset logic-reference synth plots check tables channel \
 	driver deskew deskew-step clock clock-drift retime demux xtalk offset sim extract signoff lock clean \
 	layout layout-plot slicer slicer-merge
 
@@ -40,6 +40,10 @@ logic-reset: $(ENV)
 
 logic-reference: $(ENV)
 	$(PYTHON) -m sikir.logic --reference $(CORNER)
+
+# both logic tops through Yosys on the kit's slow library, into build/synth/
+synth: $(ENV)
+	$(PYTHON) benches/synth.py
 
 # committed plots: eyes at every corner and the training trace
 plots: $(ENV)

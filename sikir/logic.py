@@ -17,7 +17,10 @@ from sikir import model, prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-RTL = ("sikir_prbs.sv", "sikir_rx_fifo.sv", "sikir_trim_search.sv", "sikir_rx_lane.sv", "sikir_rx.sv", "sikir_tx.sv")
+# sources of each die's top, which the benches and the synthesis bench read
+RX_RTL = ("sikir_prbs.sv", "sikir_rx_fifo.sv", "sikir_trim_search.sv", "sikir_rx_lane.sv", "sikir_rx.sv")
+TX_RTL = ("sikir_prbs.sv", "sikir_tx.sv")
+RTL = RX_RTL + tuple(name for name in TX_RTL if name not in RX_RTL)
 BENCH = "sikir_bench.sv"
 NOISE_POINTS = 65536
 REFERENCE_LANE = 4
