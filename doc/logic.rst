@@ -165,6 +165,30 @@ code taken), and the spacing to the inverted eye.
 ``python3 -m sikir.logic --reset`` runs the reset test in Icarus and prints
 ``unknown_outputs = N``.
 
+``python3 benches/synth.py`` (bench ``synth``, ``make synth``) reads each top
+from its source list in ``sikir.logic`` (``RX_RTL``, ``TX_RTL``) with Yosys'
+slang frontend, flattens it, maps its flops and latches and then its logic onto
+the kit's slow library (1.08 V, 125 C) with ``dfflibmap`` and ``abc``, and
+counts it with ``stat``. The two tops run side by side, one Yosys thread each,
+in ``rx/`` and ``tx/`` of the run folder. It prints ``rx_cells``,
+``rx_area_um2``, ``rx_flops`` (the library's ff cells), ``rx_latches`` (its
+latch cells and any latch that Yosys left unmapped), ``rx_cpu_s``, the same for
+``tx_``, and ``latches``, the larger of the two latch counts. A cell that is not
+in the library, a report without a section it needs or a failed Yosys run stops
+the bench with an error.
+
+======== ========= ========== ====== ======= ============
+top      cells     area (um2) flops  latches Yosys CPU s
+======== ========= ========== ====== ======= ============
+sikir_rx 133,179   1,998,171  17,188 0       225
+sikir_tx 2,555     69,105     1,088  0       1.8
+======== ========= ========== ====== ======= ============
+
+These come from ``signoff sim signoff/sikir.toml synth`` on commit 26a61e8
+(Yosys 0.69, logic synthesis only, no placement). The rows allow no
+latch, at most 20,000 cells in sikir_rx and at most 3,000 in sikir_tx;
+sikir_rx misses its row by a factor of 6.7.
+
 The offset search module (``sikir_trim_search``) is also checked by pytest in
 Icarus against its Python mirror (``sikir.logic.offset_search`` and
 ``nearer_half``): 120 searches on noisy counts, single and paired, in both

@@ -201,6 +201,7 @@ The machine needs:
 | ngspice 45 with OSDI | every circuit bench |
 | the IHP SG13G2 kit under `PDK_ROOT`, with its compiled models (`libs.tech/ngspice/osdi`) | device models |
 | Verilator 5 and Icarus Verilog | the logic bench and the reset test |
+| Yosys with its built-in slang frontend | the synthesis bench |
 | `signoff` | the project's sign-off tool (installed on the project's machines as `/usr/local/bin/signoff`) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
@@ -224,6 +225,7 @@ slicer's, `signoff/rx_slicer.toml`), and prints `signoff/pending`.
 | `make lane CORNER=ss` | the lane at one corner: logic training on the committed model tables, transistor lane |
 | `make model CORNER=ss` | the statistical eye and its bathtub in `build/` |
 | `make logic`, `make logic-reset` | the logic bench on the committed model tables, the reset test |
+| `make synth` | both logic tops through Yosys on the kit's slow library: cells, area, flops and latches, runs in `build/synth/` |
 | `make model-tables` | renews the committed `tables/model_*.json` and bathtubs after a circuit change |
 | `make model-split CORNER=ff CODE=50` | the model-to-lane eye height gap by block on the lane run in `build/lane/ff/` |
 | `make plots` | renews the committed eye plots and the training trace |
