@@ -1,9 +1,12 @@
 // Sikir receive logic on the retimer die.
-// Every lane has its own deserialiser, FIFO and training engine. The sequencer
-// runs the training steps in order (offset search, deskew sweep, word alignment,
-// re-trim at the trained phase, start of traffic) and at each step asks for the
-// transmit mode it needs in STATUS.request, then waits for software to confirm it
-// in LINK_MODE. Every step has a time-out that leaves a status bit.
+// Every lane keeps its deserialiser, FIFO, word alignment, checker, codes and
+// re-centring; one training engine, stepped from lane to lane, runs offset
+// calibration, the deskew sweep and the margin scan. The sequencer runs the
+// training steps in order (offset search, deskew sweep, word alignment, re-trim
+// at the trained phase, start of traffic) and at each step asks for the transmit
+// mode it needs in STATUS.request, then waits for software to confirm it in
+// LINK_MODE. A step that waits has a time-out that leaves a status bit; a lane's
+// time-out counts only while the engine serves it.
 module sikir_rx #(
     parameter int LANES = 16
 ) (
@@ -39,12 +42,17 @@ module sikir_rx #(
     localparam logic [2:0] MODE_ALIGN = 3'd3;
     localparam logic [2:0] MODE_TRAFFIC = 3'd4;
 
+    // lane commands
     localparam logic [2:0] COMMAND_STOP = 3'd0;
-    localparam logic [2:0] COMMAND_CAL = 3'd1;
-    localparam logic [2:0] COMMAND_SWEEP = 3'd2;
+    localparam logic [2:0] COMMAND_HOLD = 3'd1;
     localparam logic [2:0] COMMAND_ALIGN = 3'd3;
     localparam logic [2:0] COMMAND_START = 3'd4;
     localparam logic [2:0] COMMAND_CHECK = 3'd5;
+
+    // engine commands
+    localparam logic [1:0] ENGINE_CAL = 2'd1;
+    localparam logic [1:0] ENGINE_SWEEP = 2'd2;
+    localparam logic [1:0] ENGINE_SCAN = 2'd3;
 
     localparam logic [3:0] STEP_IDLE = 4'd0;
     localparam logic [3:0] STEP_CAL_WAIT = 4'd1;
@@ -60,6 +68,7 @@ module sikir_rx #(
     localparam logic [3:0] STEP_RUN = 4'd11;
     localparam logic [3:0] STEP_CHECK = 4'd12;
     localparam logic [3:0] STEP_FAIL = 4'd13;
+    localparam logic [3:0] STEP_SCAN = 4'd14;
 
     // registers
     logic [2:0]  link_mode;
@@ -78,13 +87,17 @@ module sikir_rx #(
     logic        check_long;
     logic [15:0] retry_words;
     logic [7:0]  step_settle;
-    logic        train_strobe, check_strobe, traffic_strobe, abort_strobe;
+    logic        train_strobe, check_strobe, traffic_strobe, abort_strobe, scan_strobe;
+    logic [3:0]  scan_lane;
+    logic [5:0]  scan_first, scan_last;
+    logic [4:0]  scan_step;
+    logic        scan_next, scan_stop;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             link_mode <= MODE_IDLE;
             lane_enable <= '1;
-            timeout <= 24'd65535;
+            timeout <= 24'h020000;
             cal_settle <= 8'd8;
             cal_words <= 8'd8;
             mid_limit <= 6'd8;
@@ -104,12 +117,19 @@ module sikir_rx #(
             check_long <= 1'b0;
             retry_words <= 16'd256;
             step_settle <= 8'd16;
-            {train_strobe, check_strobe, traffic_strobe, abort_strobe} <= '0;
+            {train_strobe, check_strobe, traffic_strobe, abort_strobe, scan_strobe} <= '0;
+            scan_lane <= 4'd0;
+            scan_first <= 6'h28;
+            scan_last <= 6'h18;
+            scan_step <= 5'd8;
+            {scan_next, scan_stop} <= '0;
         end else begin
-            {train_strobe, check_strobe, traffic_strobe, abort_strobe} <= '0;
+            {train_strobe, check_strobe, traffic_strobe, abort_strobe, scan_strobe} <= '0;
+            {scan_next, scan_stop} <= '0;
             if (register_write)
                 case (register_address)
-                    8'h01: {abort_strobe, traffic_strobe, check_strobe, train_strobe} <= register_write_data[3:0];
+                    8'h01: {scan_strobe, abort_strobe, traffic_strobe, check_strobe, train_strobe}
+                               <= register_write_data[4:0];
                     8'h02: link_mode <= register_write_data[2:0];
                     8'h04: lane_enable <= register_write_data[LANES-1:0];
                     8'h06: timeout <= register_write_data[23:0];
@@ -142,6 +162,13 @@ module sikir_rx #(
                         retry_words <= register_write_data[15:0];
                         step_settle <= register_write_data[23:16];
                     end
+                    8'h80: {scan_stop, scan_next} <= register_write_data[1:0];
+                    8'h81: begin
+                        scan_lane <= register_write_data[3:0];
+                        scan_first <= register_write_data[13:8];
+                        scan_last <= register_write_data[21:16];
+                        scan_step <= register_write_data[28:24];
+                    end
                     default: ;
                 endcase
         end
@@ -158,8 +185,79 @@ module sikir_rx #(
     logic [LANES-1:0] active;
     logic [2:0]  command;
     logic        command_strobe;
+    logic        align_timeout;
 
     assign active = lane_enable & ~failed;
+
+    // engine
+    logic [1:0]  engine_command;
+    logic        engine_strobe;
+    logic        engine_stop;
+    logic        engine_busy;
+    logic        engine_not_idle;
+    logic [3:0]  served;
+    logic        write_coarse, write_trims, write_code, write_eye, write_cal_flags, write_sweep_flags, write_timeout;
+    logic [4:0]  coarse_value;
+    logic [5:0]  trim_a_value, trim_b_value;
+    logic [6:0]  code_value, distance_low_value, distance_high_value, spacing_value;
+    logic        flag_not_idle, flag_range_coarse, flag_range_a, flag_range_b, flag_sweep_fail, flag_no_inverted;
+    logic [31:0] scan_row, scan_edges;
+
+    assign engine_stop = abort_strobe || train_strobe;
+
+    sikir_rx_engine #(.LANES(LANES)) engine (
+        .clock(clock),
+        .reset_n(reset_n),
+        .raw_word(raw_word),
+        .raw_valid(raw_valid),
+        .command(engine_command),
+        .command_strobe(engine_strobe),
+        .stop(engine_stop),
+        .lanes(active),
+        .timeout(timeout),
+        .cal_settle(cal_settle),
+        .cal_words(cal_words),
+        .mid_limit(mid_limit),
+        .gap_limit(gap_limit),
+        .sweep_settle(sweep_settle),
+        .sweep_words(sweep_words),
+        .width_tolerance(width_tolerance),
+        .min_width(min_width),
+        .scan_lane(scan_lane),
+        .scan_first(scan_first),
+        .scan_last(scan_last),
+        .scan_step(scan_step),
+        .scan_next(scan_next),
+        .scan_stop(scan_stop),
+        .lane_code(tracking_code),
+        .lane_trim_a(trim_a),
+        .lane_trim_b(trim_b),
+        .busy(engine_busy),
+        .not_idle(engine_not_idle),
+        .served(served),
+        .write_coarse(write_coarse),
+        .write_trims(write_trims),
+        .write_code(write_code),
+        .write_eye(write_eye),
+        .write_cal_flags(write_cal_flags),
+        .write_sweep_flags(write_sweep_flags),
+        .write_timeout(write_timeout),
+        .coarse_value(coarse_value),
+        .trim_a_value(trim_a_value),
+        .trim_b_value(trim_b_value),
+        .code_value(code_value),
+        .distance_low(distance_low_value),
+        .distance_high(distance_high_value),
+        .spacing(spacing_value),
+        .flag_not_idle(flag_not_idle),
+        .flag_range_coarse(flag_range_coarse),
+        .flag_range_a(flag_range_a),
+        .flag_range_b(flag_range_b),
+        .flag_sweep_fail(flag_sweep_fail),
+        .flag_no_inverted(flag_no_inverted),
+        .scan_row(scan_row),
+        .scan_edges(scan_edges)
+    );
 
     genvar lane;
     generate
@@ -175,22 +273,35 @@ module sikir_rx #(
             .underflow(underflow[lane])
         );
 
-        sikir_rx_lane engine (
+        sikir_rx_lane keep (
             .clock(clock),
             .reset_n(reset_n),
             .raw_word(raw_word[16*lane +: 16]),
             .raw_valid(raw_valid[lane]),
             .command(command),
-            .command_strobe(command_strobe && active[lane]),
-            .timeout(timeout),
-            .cal_settle(cal_settle),
-            .cal_words(cal_words),
-            .mid_limit(mid_limit),
-            .gap_limit(gap_limit),
-            .sweep_settle(sweep_settle),
-            .sweep_words(sweep_words),
-            .width_tolerance(width_tolerance),
-            .min_width(min_width),
+            .command_strobe(command_strobe && (command == COMMAND_STOP || active[lane])),
+            .served(served == lane),
+            .write_coarse(write_coarse),
+            .write_trims(write_trims),
+            .write_code(write_code),
+            .write_eye(write_eye),
+            .write_cal_flags(write_cal_flags),
+            .write_sweep_flags(write_sweep_flags),
+            .write_timeout(write_timeout),
+            .coarse_value(coarse_value),
+            .trim_a_value(trim_a_value),
+            .trim_b_value(trim_b_value),
+            .code_value(code_value),
+            .distance_low_value(distance_low_value),
+            .distance_high_value(distance_high_value),
+            .spacing_value(spacing_value),
+            .flag_not_idle(flag_not_idle),
+            .flag_range_coarse(flag_range_coarse),
+            .flag_range_a(flag_range_a),
+            .flag_range_b(flag_range_b),
+            .flag_sweep_fail(flag_sweep_fail),
+            .flag_no_inverted(flag_no_inverted),
+            .align_timeout(align_timeout),
             .period(period),
             .window_prbs_words(window_prbs_words),
             .window_align_words(window_align_words),
@@ -232,11 +343,14 @@ module sikir_rx #(
 
     // sequencer
     logic [3:0]  step;
+    logic [3:0]  step_seen;
     logic [2:0]  request;
     logic [24:0] step_timer;
-    logic [24:0] step_limit;
+    logic [24:0] timer_now;
+    logic        timed_step;
     logic [15:0] wait_count;
     logic        issued;
+    logic        engine_seen;
     logic [7:0]  retries;
     logic        link_not_idle;
     logic        fifo_error;
@@ -245,15 +359,11 @@ module sikir_rx #(
     logic        waits_for_mode;
 
     assign lanes_busy = |(busy & active);
-
-    // lanes time out first in their own steps
-    assign step_limit = step == STEP_CAL || step == STEP_SWEEP || step == STEP_ALIGN || step == STEP_RETRIM
-                        ? {timeout, 1'b0} : {1'b0, timeout};
     assign trained = step == STEP_RUN;
 
     always_comb
         case (step)
-            STEP_SWEEP_WAIT, STEP_SWEEP: request = MODE_PRBS7;
+            STEP_SWEEP_WAIT, STEP_SWEEP, STEP_SCAN: request = MODE_PRBS7;
             STEP_ALIGN_WAIT, STEP_ALIGN: request = MODE_ALIGN;
             STEP_START, STEP_RUN: request = MODE_TRAFFIC;
             STEP_CHECK: request = check_long ? MODE_PRBS15 : MODE_PRBS7;
@@ -263,12 +373,22 @@ module sikir_rx #(
     assign waits_for_mode = step == STEP_CAL_WAIT || step == STEP_SWEEP_WAIT
                             || step == STEP_ALIGN_WAIT || step == STEP_RETRIM_WAIT;
 
+    // The step timer restarts on every step change. Steps that wait for software or
+    // for the lanes end at TIMEOUT; the engine's steps leave it to the engine, which
+    // gives each lane TIMEOUT while it serves it; retry pauses, traffic, checks, scans
+    // and the fail step have none.
+    assign timer_now = step != step_seen ? 25'd0 : step_timer;
+    assign timed_step = waits_for_mode || step == STEP_ALIGN || step == STEP_START;
+    assign align_timeout = step == STEP_ALIGN && timer_now >= {1'b0, timeout} && !train_strobe && !abort_strobe;
+
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             step <= STEP_IDLE;
+            step_seen <= STEP_IDLE;
             step_timer <= '0;
             wait_count <= '0;
             issued <= 1'b0;
+            engine_seen <= 1'b0;
             retries <= '0;
             link_not_idle <= 1'b0;
             fifo_error <= 1'b0;
@@ -276,8 +396,13 @@ module sikir_rx #(
             failed <= '0;
             command <= COMMAND_STOP;
             command_strobe <= 1'b0;
+            engine_command <= ENGINE_CAL;
+            engine_strobe <= 1'b0;
         end else begin
             command_strobe <= 1'b0;
+            engine_strobe <= 1'b0;
+            step_seen <= step;
+            step_timer <= timer_now + 25'd1;
             if (|(overflow | underflow) && step == STEP_RUN)
                 fifo_error <= 1'b1;
 
@@ -286,18 +411,12 @@ module sikir_rx #(
             if (!command_strobe)
                 failed <= failed | (lane_enable & (step_timeout | range_coarse | range_a | range_b | sweep_fail));
 
-            if (step == STEP_IDLE || step == STEP_RUN || step == STEP_CHECK || step == STEP_FAIL)
-                step_timer <= '0;
-            else
-                step_timer <= step_timer + 25'd1;
-
             if (abort_strobe) begin
                 step <= STEP_IDLE;
                 command <= COMMAND_STOP;
                 command_strobe <= 1'b1;
             end else if (train_strobe) begin
                 step <= STEP_CAL_WAIT;
-                step_timer <= '0;
                 wait_count <= '0;
                 retries <= '0;
                 link_not_idle <= 1'b0;
@@ -306,11 +425,21 @@ module sikir_rx #(
                 failed <= '0;
                 command <= COMMAND_STOP;
                 command_strobe <= 1'b1;
-            end else if (step_timer >= step_limit && step != STEP_START) begin
+            end else if (timed_step && timer_now >= {1'b0, timeout}) begin
                 timeouts[step] <= 1'b1;
-                step <= STEP_FAIL;
-                command <= COMMAND_STOP;
-                command_strobe <= 1'b1;
+                case (step)
+                    // lanes still aligning are flagged and drop out
+                    STEP_ALIGN: step <= (active & ~busy) != '0 ? STEP_RETRIM_WAIT : STEP_FAIL;
+                    STEP_START: begin
+                        failed <= failed | (lane_enable & ~running);
+                        step <= |(running & active) ? STEP_RUN : STEP_FAIL;
+                    end
+                    default: begin
+                        step <= STEP_FAIL;
+                        command <= COMMAND_STOP;
+                        command_strobe <= 1'b1;
+                    end
+                endcase
             end else if (waits_for_mode) begin
                 // the transmitter has changed mode, then words settle
                 if (link_mode != request)
@@ -318,9 +447,13 @@ module sikir_rx #(
                 else if (wait_count + 16'd1 >= {8'd0, step_settle}) begin
                     wait_count <= '0;
                     issued <= 1'b0;
-                    command <= step == STEP_SWEEP_WAIT ? COMMAND_SWEEP
-                             : step == STEP_ALIGN_WAIT ? COMMAND_ALIGN : COMMAND_CAL;
-                    command_strobe <= 1'b1;
+                    if (step == STEP_ALIGN_WAIT) begin
+                        command <= COMMAND_ALIGN;
+                        command_strobe <= 1'b1;
+                    end else begin
+                        engine_command <= step == STEP_SWEEP_WAIT ? ENGINE_SWEEP : ENGINE_CAL;
+                        engine_strobe <= 1'b1;
+                    end
                     step <= step + 4'd1;
                 end else
                     wait_count <= wait_count + 16'd1;
@@ -329,8 +462,8 @@ module sikir_rx #(
                     STEP_CAL, STEP_RETRIM:
                         if (!issued)
                             issued <= 1'b1;
-                        else if (!lanes_busy) begin
-                            if (|(not_idle & active)) begin
+                        else if (!engine_busy) begin
+                            if (engine_not_idle) begin
                                 // data on the coils: retry after a pause
                                 link_not_idle <= 1'b1;
                                 if (retries >= retry_limit) begin
@@ -356,31 +489,61 @@ module sikir_rx #(
                             step <= STEP_CAL_WAIT;
                         end else
                             wait_count <= wait_count + 16'd1;
-                    STEP_SWEEP, STEP_ALIGN:
+                    STEP_SWEEP:
+                        if (!issued)
+                            issued <= 1'b1;
+                        else if (!engine_busy)
+                            step <= active == '0 ? STEP_FAIL : STEP_ALIGN_WAIT;
+                    STEP_ALIGN:
                         if (!issued)
                             issued <= 1'b1;
                         else if (!lanes_busy)
-                            step <= active == '0 ? STEP_FAIL : step + 4'd1;
+                            step <= active == '0 ? STEP_FAIL : STEP_RETRIM_WAIT;
                     STEP_START:
                         if (active != '0 && (running & active) == active)
                             step <= STEP_RUN;
-                        else if (step_timer >= step_limit) begin
-                            timeouts[STEP_START] <= 1'b1;
-                            failed <= failed | (lane_enable & ~running);
-                            step <= |(running & active) ? STEP_RUN : STEP_FAIL;
-                        end
                     STEP_RUN:
                         if (check_strobe) begin
                             command <= COMMAND_CHECK;
                             command_strobe <= 1'b1;
                             step <= STEP_CHECK;
+                        end else if (scan_strobe) begin
+                            // tracking is held off during the scan
+                            command <= COMMAND_HOLD;
+                            command_strobe <= 1'b1;
+                            wait_count <= '0;
+                            issued <= 1'b0;
+                            step <= STEP_SCAN;
                         end
                     STEP_CHECK:
                         if (traffic_strobe) begin
                             command <= COMMAND_START;
                             command_strobe <= 1'b1;
                             step <= STEP_START;
-                            step_timer <= '0;
+                        end
+                    STEP_SCAN:
+                        if (!issued) begin
+                            // PRBS7 from the transmitter, then words settle
+                            if (scan_stop) begin
+                                command <= COMMAND_START;
+                                command_strobe <= 1'b1;
+                                step <= STEP_START;
+                            end else if (link_mode != request)
+                                wait_count <= '0;
+                            else if (wait_count + 16'd1 >= {8'd0, step_settle}) begin
+                                engine_command <= ENGINE_SCAN;
+                                engine_strobe <= 1'b1;
+                                issued <= 1'b1;
+                                engine_seen <= 1'b0;
+                            end else
+                                wait_count <= wait_count + 16'd1;
+                        end else if (engine_busy)
+                            engine_seen <= 1'b1;
+                        else if (engine_seen) begin
+                            // trained codes restored: every lane re-aligns
+                            command <= COMMAND_START;
+                            command_strobe <= 1'b1;
+                            step <= STEP_START;
                         end
                     default: ;
                 endcase
@@ -428,6 +591,9 @@ module sikir_rx #(
                 8'h0B: register_read_data <= {8'd0, retry_limit, 1'b0, end_margin, hysteresis};
                 8'h0C: register_read_data <= {31'd0, check_long};
                 8'h0D: register_read_data <= {8'd0, step_settle, retry_words};
+                8'h81: register_read_data <= {3'd0, scan_step, 2'd0, scan_last, 2'd0, scan_first, 4'd0, scan_lane};
+                8'h82: register_read_data <= scan_row;
+                8'h83: register_read_data <= scan_edges;
                 default: register_read_data <= '0;
             endcase
 endmodule

@@ -17,7 +17,8 @@ from sikir import model, prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-RTL = ("sikir_prbs.sv", "sikir_rx_fifo.sv", "sikir_trim_search.sv", "sikir_rx_lane.sv", "sikir_rx.sv", "sikir_tx.sv")
+RTL = ("sikir_prbs.sv", "sikir_rx_fifo.sv", "sikir_trim_search.sv", "sikir_run_finder.sv", "sikir_rx_engine.sv",
+       "sikir_rx_lane.sv", "sikir_rx.sv", "sikir_tx.sv")
 BENCH = "sikir_bench.sv"
 NOISE_POINTS = 65536
 REFERENCE_LANE = 4
@@ -170,10 +171,29 @@ def runs(flags):
 
 
 def choose_eye(passes, tolerance=3, min_width=3):
-    """The RTL's choice: among runs within tolerance of the widest, the most room both ways.
+    """The RTL's choice, made as the codes go by: of the runs within tolerance of the
+    widest seen so far, the one with most room both ways (the first on a tie).
 
-    Returns (start, end, centre) or None when no run passes.
+    A new widest run drops a best that falls out of tolerance, and a run passed
+    over earlier is not recalled, so this can differ from choose_eye_two_pass:
+    a narrow run with much room beats a wider one, and a later, wider still run
+    then leaves only itself. Returns (start, end, centre) or None when no run passes.
     """
+    best, widest = None, 0
+    for start, end in runs(passes):
+        width = end - start + 1
+        room = min(start, 127 - end)
+        widest = max(widest, width)
+        holds = best is not None and best[3] + tolerance >= widest
+        if width >= min_width and width + tolerance >= widest and (not holds or room > best[0]):
+            best = (room, start, end, width)
+    if best is None:
+        return None
+    return best[1], best[2], (best[1] + best[2]) // 2
+
+
+def choose_eye_two_pass(passes, tolerance=3, min_width=3):
+    """The same rule with every run known first: among runs within tolerance of the widest, the most room."""
     candidates = runs(passes)
     if not candidates:
         return None
@@ -190,10 +210,50 @@ def choose_eye(passes, tolerance=3, min_width=3):
 
 
 def inverted_spacing(inverted, centre, min_width=3):
-    """Codes from the centre to the nearest whole inverted eye, or None."""
+    """Codes from the centre to the nearest whole inverted eye, or None.
+
+    The RTL keeps the last whole inverted eye below the chosen run and the first
+    above it, which gives the same distance.
+    """
     distances = [abs((start + end) // 2 - centre) for start, end in runs(inverted)
                  if end - start + 1 >= min_width and start > 0 and end < 127]
     return min(distances) if distances else None
+
+
+def nearest_run(passes, target):
+    """A scan row's run: the one holding the target code, else the nearest (the first on a tie), or None."""
+    best = None
+    for start, end in runs(passes):
+        distance = start - target if target < start else target - end if target > end else 0
+        if best is None or distance < best[0]:
+            best = (distance, start, end)
+    return None if best is None else best[1:]
+
+
+def find_runs(outcomes, tolerance=3, min_width=3, target=None):
+    """The run finder on one map of 128 outcomes (0 failing, 1 passing, 2 inverted).
+
+    Returns (start, end, spacing): the chosen run, or the scan row's run when a
+    target is given, and the spacing to the nearest whole inverted eye (None
+    when there is none, and always None for a scan row); (None, None, None) when
+    no run passes.
+    """
+    try:
+        outcomes = np.asarray(outcomes)
+        values = outcomes.astype(int)
+    except (TypeError, ValueError):
+        raise LogicError("outcomes must be numbers") from None
+    if values.shape != (128,) or not np.array_equal(values, outcomes) or not np.isin(values, (0, 1, 2)).all():
+        raise LogicError("outcomes must be 128 codes of 0, 1 or 2")
+    if target is not None:
+        if isinstance(target, bool) or not isinstance(target, (int, np.integer)) or not 0 <= target <= 127:
+            raise LogicError("target must be a code from 0 to 127")
+        chosen = nearest_run(values == 1, int(target))
+        return (None, None, None) if chosen is None else (chosen[0], chosen[1], None)
+    chosen = choose_eye(values == 1, tolerance, min_width)
+    if chosen is None:
+        return None, None, None
+    return chosen[0], chosen[1], inverted_spacing(values == 2, chosen[2], min_width)
 
 
 # offset search, as the RTL runs it

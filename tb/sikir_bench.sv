@@ -11,6 +11,8 @@ module sikir_bench;
     localparam int NOISE_POINTS = 65536;
     localparam int CLOCK_LEFT = 7;
     localparam int CLOCK_RIGHT = 8;
+    // one shared engine trains the lanes one after another
+    localparam int TRAINING_WORDS = 400000;
 
     // Drawn offsets at the StrongARM input, rms: the preamplifier's, shared by a lane's
     // two slicers, and each slicer's own (integrator and StrongARM). Draws are clipped to
@@ -667,7 +669,7 @@ module sikir_bench;
     task automatic train_and_check(input int payload_words, input int bad_lane, input string bad_kind,
                                    input int other_lane = -1, input string other_kind = "");
         int step;
-        run_training(40000, step);
+        run_training(TRAINING_WORDS, step);
         if (step != 11) begin
             fail($sformatf("training ended in step %0d", step));
             return;
@@ -745,7 +747,7 @@ module sikir_bench;
         end else if (case_name == "reference") begin
             draw_lanes(0);
             configure(period);
-            run_training(40000, step);
+            run_training(TRAINING_WORDS, step);
             if (step != 11) fail($sformatf("reference training ended in step %0d", step));
             for (int lane = 0; lane < LANES; lane++) begin
                 logic [31:0] status, eye;
@@ -843,7 +845,7 @@ module sikir_bench;
             finish = path_slow - path_nominal;
             drift_ps = start;
             configure(period);
-            run_training(40000, step);
+            run_training(TRAINING_WORDS, step);
             if (step != 11) fail($sformatf("training ended in step %0d", step));
             else begin
                 int low_code, high_code;
@@ -888,7 +890,7 @@ module sikir_bench;
             // lanes that overrun a step, then software that never answers
             draw_lanes(1);
             rx_register(8'h06, 3000);
-            run_training(40000, step);
+            run_training(TRAINING_WORDS, step);
             rx_read(8'h03, value);
             if (step != 13 || !value[9]) fail($sformatf("sweep longer than the time-out: step %0d", step));
             rx_read(8'h05, value);
@@ -899,7 +901,7 @@ module sikir_bench;
             rx_register(8'h02, 0);
             set_tx_mode(0);
             rx_register(8'h01, 1);
-            wait_words(25000);
+            wait_words(60000);
             rx_read(8'h03, value);
             if (value[3:0] != 13 || !value[9] || !value[16 + 4])
                 fail($sformatf("no time-out waiting for PRBS7 (status %h)", value));
@@ -911,7 +913,7 @@ module sikir_bench;
             tx_register(8'h02, 1);
             rx_read(8'h09, value);
             if (value != 65536) fail($sformatf("reset window period %0d words", value));
-            run_training(40000, step);
+            run_training(TRAINING_WORDS, step);
             if (step != 11) fail($sformatf("training ended in step %0d", step));
             // window to window on both dies
             @(posedge tx_window);

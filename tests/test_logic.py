@@ -385,3 +385,137 @@ def test_rtl_search_agrees_with_its_mirror(tmp_path):
     assert {flag for _, flag in expected.values()} == {"", "range", "not_idle"}
     sides = [case[3] for case in cases]
     assert sides.count("lower") >= 5 and sides.count("upper") >= 5
+
+
+# the run finder against its mirror
+
+def outcome_map(*spans):
+    """128 outcomes with (start, end, value) spans set, the rest failing."""
+    values = np.zeros(128, dtype=int)
+    for start, end, value in spans:
+        values[start:end + 1] = value
+    return values
+
+
+def test_on_the_fly_choice_in_both_orders_of_nearly_equal_runs():
+    # widths 20 and 21, within tolerance: the one with more room, whichever comes first
+    values = outcome_map((2, 21, 1), (50, 70, 1))
+    assert logic.find_runs(values)[:2] == (50, 70)
+    assert logic.find_runs(values[::-1])[:2] == (57, 77)
+    values = outcome_map((2, 22, 1), (50, 69, 1))
+    assert logic.find_runs(values)[:2] == (50, 69)
+    assert logic.find_runs(values[::-1])[:2] == (58, 77)
+
+
+def test_on_the_fly_choice_differs_where_a_wider_run_drops_the_best():
+    # 10 wide with room 30, 12 wide with room 20, then 14 wide with room 5
+    passes = outcome_map((30, 39, 1), (96, 107, 1), (109, 122, 1)) == 1
+    assert logic.choose_eye_two_pass(passes)[:2] == (96, 107)
+    assert logic.choose_eye(passes)[:2] == (109, 122)
+    # the other order: the wide run first keeps both choices equal
+    assert logic.choose_eye(passes[::-1]) == logic.choose_eye_two_pass(passes[::-1])
+
+
+def test_scan_row_takes_the_run_holding_the_target_else_the_nearest():
+    values = outcome_map((10, 20, 1), (40, 60, 1))
+    assert logic.find_runs(values, target=45)[:2] == (40, 60)
+    assert logic.find_runs(values, target=28)[:2] == (10, 20)
+    # equal distance: the first
+    assert logic.find_runs(values, target=30)[:2] == (10, 20)
+    assert logic.find_runs(values, target=31)[:2] == (40, 60)
+    assert logic.find_runs(np.zeros(128, dtype=int), target=64) == (None, None, None)
+
+
+@pytest.mark.parametrize("outcomes, target, message", [
+    (np.zeros(127, dtype=int), None, "128 codes"),
+    (np.full(128, 3), None, "128 codes"),
+    (np.full(128, 0.5), None, "128 codes"),
+    ("garbled", None, "128 codes|numbers"),
+    (np.zeros(128, dtype=int), 128, "target"),
+])
+def test_run_finder_mirror_refuses_bad_maps(outcomes, target, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.find_runs(outcomes, target=target)
+
+
+def finder_vectors(seed=5, maps=160):
+    """Random eye maps (true and inverted runs of drawn widths) and crafted ones."""
+    rng = np.random.default_rng(seed)
+    cases = [
+        (outcome_map((2, 21, 1), (50, 70, 1)), 3, 3),
+        (outcome_map((2, 21, 1), (50, 70, 1))[::-1].copy(), 3, 3),
+        (outcome_map((0, 20, 1), (30, 50, 2), (107, 127, 1)), 3, 3),
+        (outcome_map((0, 127, 1)), 3, 3),
+        (outcome_map((0, 0, 1), (127, 127, 1)), 3, 1),
+        (np.zeros(128, dtype=int), 3, 3),
+        (outcome_map((0, 127, 2)), 3, 3),
+        (outcome_map((30, 39, 1), (96, 107, 1), (109, 122, 1)), 3, 3),
+        (outcome_map((5, 6, 1), (20, 21, 1)), 3, 3),
+        (outcome_map((10, 30, 1), (31, 50, 2), (51, 70, 1), (71, 90, 2), (91, 110, 1)), 0, 3),
+    ]
+    for _ in range(maps):
+        values = np.zeros(128, dtype=int)
+        code = int(rng.integers(0, 12))
+        kind = int(rng.integers(1, 3))
+        while code < 128:
+            width = int(rng.integers(1, 30))
+            if rng.random() < 0.8:
+                values[code:code + width] = kind
+            kind = 3 - kind
+            code += width + int(rng.integers(0, 8))
+        cases.append((values, int(rng.integers(0, 6)), int(rng.integers(1, 6))))
+    vectors = []
+    for number, (values, tolerance, min_width) in enumerate(cases):
+        target = int(rng.integers(0, 128)) if number % 3 == 2 else None
+        vectors.append((values, tolerance, min_width, target,
+                        logic.find_runs(values, tolerance, min_width, target)))
+    return vectors
+
+
+def test_rtl_run_finder_agrees_with_its_mirror(tmp_path):
+    import shutil
+    import subprocess
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    vectors = finder_vectors()
+    lines = [str(len(vectors))]
+    for values, tolerance, min_width, target, _ in vectors:
+        lines.append(f"{int(target is not None)} {target or 0} {tolerance} {min_width} "
+                     + "".join(str(value) for value in values))
+    (tmp_path / "vectors.txt").write_text("\n".join(lines) + "\n")
+    sources = [str(logic.ROOT / "rtl" / "sikir_run_finder.sv"), str(logic.ROOT / "tb" / "run_finder_check.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "check.vvp", "-s", "run_finder_check"] + sources,
+                              cwd=tmp_path, capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr.strip(), compiled.stderr
+    run = subprocess.run(["vvp", "-n", "check.vvp", "+vectors=vectors.txt"], cwd=tmp_path, capture_output=True,
+                         text=True)
+    assert f"maps = {len(vectors)}" in run.stdout, run.stdout[-2000:] + run.stderr[-2000:]
+    found = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["map"]:
+            values = dict(zip(words[2::2], (int(word) for word in words[3::2])))
+            row = (values["low"], values["high"]) if values["found"] else (None, None)
+            target = vectors[int(words[1])][3]
+            spacing = values["spacing"] if values["spacing_found"] and target is None else None
+            found[int(words[1])] = row + (spacing,)
+    expected = {number: vector[4] for number, vector in enumerate(vectors)}
+    assert found == expected
+    # the vectors reach no run, runs at both ends, scan rows and spacings
+    results = list(expected.values())
+    assert (None, None, None) in results
+    assert any(result[0] == 0 for result in results) and any(result[1] == 127 for result in results)
+    assert sum(vector[3] is not None for vector in vectors) >= 40
+    assert sum(result[2] is not None for result in results) >= 40
+
+
+def test_run_finder_check_fails_on_a_garbled_map(tmp_path):
+    import subprocess
+    (tmp_path / "vectors.txt").write_text("1\n0 0 3 3 0101\n")
+    sources = [str(logic.ROOT / "rtl" / "sikir_run_finder.sv"), str(logic.ROOT / "tb" / "run_finder_check.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", "check.vvp", "-s", "run_finder_check"] + sources,
+                   cwd=tmp_path, check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", "check.vvp", "+vectors=vectors.txt"], cwd=tmp_path, capture_output=True,
+                         text=True)
+    assert "maps = " not in run.stdout
+    assert "bad map" in run.stdout + run.stderr
