@@ -5,8 +5,11 @@ The logic is two SystemVerilog tops: ``sikir_tx`` on the core die and
 ``sikir_rx`` on the retimer die, each with a 100 MHz logic clock and a register
 bus (see Registers). Software drives training through both register blocks, and
 the receive sequencer says in ``STATUS`` which transmit mode each step needs.
-Each receive lane has its own deserialiser, FIFO and training engine, so a lane
-that fails drops out and the others train on.
+Each receive lane keeps what traffic needs: its deserialiser and FIFO, word
+alignment, a PRBS checker, its codes, stored eye edges and status, and its
+re-centring. One training engine, shared by all lanes and stepped from lane to
+lane, runs the offset search, the deskew sweep and the margin scan. A lane that
+fails drops out and the others train on.
 
 Data path
 ---------
@@ -31,13 +34,21 @@ different frequency would need rate matching, which this slice does not have.
 Training
 --------
 
-Training runs in this order, each step with its own time-out (``TIMEOUT``).
+Training runs in this order. The engine serves one lane at a time in steps 1,
+2 and 5: it takes that lane's words, drives its codes and writes the results
+into the lane's registers, then moves to the next enabled lane. A lane's
+time-out (``TIMEOUT`` words) counts only while the engine serves it; a lane that
+runs out is flagged, drops out, and the engine moves on, so these steps have no
+time-out of their own. Steps that wait for software (the mode changes) or for
+all lanes at once (word alignment, the start word) end at ``TIMEOUT`` after the
+step began; the step timer restarts at every step. Retry pauses, traffic,
+checks, scans and the fail step have no time-out.
 
 1. Both dies idle: every ``driver_enable`` low while the forwarded clock runs.
-   Each lane first searches the preamplifier's coarse code from -15 to +15 with
-   both trims at 0. After 8 words for the new code to reach the lane word it
-   counts ones in 64 decisions of each StrongARM (even bits for A, odd bits for
-   B), and files the code by the ones of both together. At that coarse code it
+   For each lane in turn the engine first searches the preamplifier's coarse
+   code from -15 to +15 with both trims at 0. After 8 words for the new code
+   to reach the lane word it counts ones in 64 decisions of each StrongARM
+   (even bits for A, odd bits for B), and files the code by the ones of both together. At that coarse code it
    then searches both trim codes from -31 to +31 together, each StrongARM on its
    own bits. A positive code lowers the held value, so ones fall as the search
    climbs, and each search sets its code midway between the last code with 90%
@@ -54,17 +65,30 @@ Training runs in this order, each step with its own time-out (``TIMEOUT``).
    than 8 codes apart, but not for the coarse search, whose step is spread by
    the difference of the two StrongARMs' own offsets. A search that sees no
    step flags the lane (coarse) or that StrongARM (trim), and the lane fails.
-2. The transmitter sends PRBS7. Each lane visits all 128 deskew codes without
-   holding a lock. At each code it waits 8 words, takes one word as the seed of
+   Both trims are counted from the same words on two count paths (A on even
+   bits, B on odd bits), the first of which also takes the coarse search: one
+   path for both would add about 32,000 words to training.
+   Data seen on a lane stops the pass, and the whole pass is retried.
+2. The transmitter sends PRBS7. The engine visits all 128 deskew codes of each
+   lane in turn without holding a lock, 16 lanes of 128 codes at 41 words,
+   83,968 words (0.84 ms) at the register defaults. At each code it waits 8 words, takes one word as the seed of
    the self-synchronising checker and counts errors and ones over 512 bits. A
    code passes with no error, a non-zero seed and at least 3/8 ones, so a stuck
    lane never passes. A code where nearly every bit is in error, with between
    3/8 and 5/8 ones, lies in an inverted eye (a constant stream errs on every
    bit too, so the share of ones keeps an offset-bound lane from faking one).
-3. Of the runs of passing codes within 3 codes of the widest, the lane takes the
-   one with the most codes left on both sides and sets its middle. It stores the
-   run's two edges as distances from the centre, and the codes from the centre
-   to the nearest whole inverted eye.
+3. Runs of passing codes are found as the codes go by, with no stored map: the
+   engine keeps the current run and the best one. Of the runs within 3 codes of
+   the widest seen so far it keeps the one with the most codes left on both
+   sides (the first on a tie); a new widest run drops a best that falls out of
+   tolerance. A run passed over is not recalled, so where a narrow run with
+   much room beat a wider one and a still wider run comes later, only the
+   latest is left, where a choice over all runs would take the middle one (for
+   runs 30..39, 96..107 and 109..122 it takes 109..122, not 96..107). The lane
+   sets the middle of the run kept, stores its two edges as distances from the
+   centre, and the codes from the centre to the nearest whole inverted eye
+   (the last one below the run or the first above it, the same distance as
+   over all runs).
 4. The transmitter sends the alignment word ``F4C8``, whose 16 rotations all
    differ. Each lane takes the bit offset (0 to 15) at which it sees that word
    three times running, which fixes both the byte pairing and the bit order.
@@ -73,8 +97,28 @@ Training runs in this order, each step with its own time-out (``TIMEOUT``).
    depends on the phase.
 6. The receiver waits for the start word ``0B37``, and the transmitter sends
    eight alignment words, the start word and then payload. The receiver takes
-   the start word only after it has aligned on the alignment words, because
-   the idle decisions before them are random bits.
+   the start word only after it has aligned on the alignment words since the
+   start command, because the idle decisions before them are random bits; this
+   holds in training, after a check and after a scan. A lane that misses the
+   start word sets its ``lost`` bit and waits for the next alignment words,
+   those of the next window at the latest. The reset ``TIMEOUT`` (2^17 words)
+   is longer than one window period plus a window.
+
+Margin scan
+-----------
+
+From traffic, ``CONTROL`` [4] starts a scan of the lane in ``SCAN_SETUP``.
+Every lane stops tracking and the sequencer asks for PRBS7 (step 14). The engine
+then sweeps that lane's deskew code 0..127 against a signed offset added to both
+of its trims, one offset row at a time from the first offset to the last,
+with the sweep's settle and count (``SWEEP``). A sum beyond +-31 saturates and
+marks the row clipped. Of the row's error-free runs it keeps the one holding
+the trained code, else the nearest one (the first on a tie), and hands the row
+out in ``SCAN_ROW`` and ``SCAN_EDGES``; it waits for ``SCAN_CONTROL`` [0]
+before the next row. A row with no error-free code reports closed and fails
+nothing. After the last row, or ``SCAN_CONTROL`` [1], the trained codes are
+restored and every lane re-aligns and waits for the start word, as after a
+check; the sequencer asks for traffic.
 
 Re-centring
 -----------
@@ -157,8 +201,17 @@ lanes, and the trims of a third, A kept at its lower code and B at its upper,
 with offsets placed from the tables by ``sikir.logic.tie_offsets`` and 512
 decisions a StrongARM at each code), data left on during the offset search, a
 lane stuck at zero from the start and one stuck from the sweep on, drift of the
-clock path from its fast to its slow delay and back while payload flows, and the
-2^16-word window timer. Training checks each lane's code against the centre of
+clock path from its fast to its slow delay and back while payload flows, the
+2^16-word window timer, and margin scans: one lane's offsets -16 to +16 by 8 at
+each corner, whose offset-0 row must hold the trained code and match the eye on
+the tables without noise (within a fifth of its width or 2 codes), and which
+prints each row (``scan CORNER offset O low L high H width W clipped C closed
+X``) and the eye centre (``scan_centre CORNER code N offset O``, the deskew
+centre of the offset-0 row and the offset of the widest run); a lane whose
+trims sit near both ends of their range (rows marked clipped, at tt); and a
+weak lane (a fifth of the signal) whose row at offset +31 must report closed
+without failing the lane (at tt). After every scan the trained codes must be
+back and every lane must carry its payload again. Training checks each lane's code against the centre of
 the eye computed from the same tables without noise, its residual offset after
 the second offset search (within the larger of the two trim steps beside the
 code taken), and the spacing to the inverted eye.
@@ -169,7 +222,11 @@ The offset search module (``sikir_trim_search``) is also checked by pytest in
 Icarus against its Python mirror (``sikir.logic.offset_search`` and
 ``nearer_half``): 120 searches on noisy counts, single and paired, in both
 senses, with live data, ends of range and ties kept at either code
-(``tb/trim_search_check.sv``).
+(``tb/trim_search_check.sv``). The run finder (``sikir_run_finder``) is checked
+the same way against ``sikir.logic.find_runs`` on 170 maps, random and crafted:
+two nearly equal runs in both orders, runs touching code 0 and code 127, no
+run, the case where the choice as the codes go by differs from a choice over
+all runs, and scan rows with a target code (``tb/run_finder_check.sv``).
 
 The reference lane's hand-off (``python3 -m sikir.logic --reference CORNER``)
 gives the deskew, coarse and trim codes that the transistor lane takes.

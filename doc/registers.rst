@@ -58,7 +58,8 @@ address name         access reset        fields
 ======= ============ ====== ============ =====================================================
 00      IDENTITY     RO     53495201
 01      CONTROL      WO                  [0] train, [1] PRBS check from traffic, [2] back to
-                                         traffic, [3] abort to idle (each bit a strobe)
+                                         traffic, [3] abort to idle, [4] margin scan from
+                                         traffic (each bit a strobe)
 02      LINK_MODE    RW     0            [2:0] the transmit ``MODE`` that software has set
 03      STATUS       RO     0            [3:0] step (table below), [6:4] transmit mode the step
                                          needs, [7] trained, [8] link not idle (data seen during
@@ -67,7 +68,9 @@ address name         access reset        fields
                                          (bit 16 + step)
 04      LANE_ENABLE  RW     FFFF         [15:0] lanes that train
 05      LANES        RO     0            [15:0] failed lanes, [31:16] lanes in traffic
-06      TIMEOUT      RW     FFFF         [23:0] words (100 MHz cycles) allowed for any step
+06      TIMEOUT      RW     20000        [23:0] words (100 MHz cycles, 2^17 at reset) allowed
+                                         for a lane while the engine serves it, and for a
+                                         step that waits for software or for all lanes
 07      CAL          RW     08080808     [7:0] settle words at each coarse or trim code (8),
                                          [15:8] words counted (8, 64 decisions a slicer),
                                          [21:16] codes near 50% that mean data on the coils (8),
@@ -90,8 +93,9 @@ address name         access reset        fields
 40+4l   LANE_STATUS  RO     40           lane ``l``: [6:0] deskew code, [7] in traffic, [8] not
                                          idle, [9] trim A at the end of its range, [10] trim B at
                                          the end of its range, [11] sweep found no eye, [12] no
-                                         whole inverted eye, [13] step time-out, [14] start word
-                                         missed in a window, [15] failed (a flag of 9 to 11 or
+                                         whole inverted eye, [13] time-out while served or
+                                         aligning, [14] start word missed (the lane waits
+                                         for the next alignment words), [15] failed (a flag of 9 to 11 or
                                          13, or the coarse flag), [19:16] word offset,
                                          [25:20] trim A, [31:26] trim B (sign and magnitude)
 41+4l   LANE_EYE     RO     40           [6:0] trained centre, [14:8] low edge, [22:16] high
@@ -99,7 +103,20 @@ address name         access reset        fields
                                          the centre to the nearest inverted eye
 42+4l   LANE_TRACK   RO     0            [15:0] windows, [31:16] jumps of one UI of codes
 43+4l   LANE_ERRORS  RO     0            [31:0] errors in check mode (saturating)
-80-BF   reserved                         margin scan
+80      SCAN_CONTROL WO                  [0] next row (software has read the row), [1] stop
+                                         the scan (each bit a strobe)
+81      SCAN_SETUP   RW     08182800     [3:0] lane, [13:8] first offset, [21:16] last offset
+                                         (both 6-bit two's complement, -31..31), [28:24]
+                                         offset step (1..31, 0 taken as 1); -24 to +24 by 8
+82      SCAN_ROW     RO     0            [5:0] the row's offset (two's complement), [11:6]
+                                         trim A applied, [17:12] trim B applied (sign and
+                                         magnitude), [18] clipped (either sum saturated),
+                                         [19] closed (no error-free code), [20] row ready,
+                                         [21] scan running, [22] scan done
+83      SCAN_EDGES   RO     0            [6:0] low edge (first error-free code of the run),
+                                         [14:8] high edge (last), [22:16] trained code of the
+                                         lane, [30:24] width of the run (127 for all 128)
+84-BF   reserved
 C0+l    LANE_BITS    RO     0            [31:0] bits checked in check mode (saturating)
 D0+l    LANE_COARSE  RO     0            [4:0] coarse code of the lane's preamplifier (sign and
                                          magnitude, ``coarse4..coarse0``), [8] coarse search at
@@ -110,6 +127,19 @@ E0-FF   reserved
 The steps of ``STATUS`` are 0 idle, 1 wait for idle, 2 offset search, 3 pause
 before a retry, 4 wait for PRBS7, 5 deskew sweep, 6 wait for the alignment word,
 7 word alignment, 8 wait for idle, 9 offset search again at the trained phase,
-10 wait for the start word, 11 traffic, 12 PRBS check and 13 failed.
+10 wait for the start word, 11 traffic, 12 PRBS check, 13 failed and 14 margin
+scan (the transmitter sends PRBS7).
+
+Steps 2, 5 and 9 are the engine's: it serves one lane at a time, and a lane that
+runs past ``TIMEOUT`` while served is flagged (``LANE_STATUS`` [13]) and fails.
+Steps 1, 4, 6, 7, 8 and 10 end at ``TIMEOUT`` after the step began; in step 7
+the lanes not yet aligned are flagged and fail, in step 10 the lanes not yet in
+traffic fail, and training goes on while a lane is left. The other steps have no
+time-out.
+
+A margin scan row is kept until software writes ``SCAN_CONTROL`` [0]; the rows
+run from the first offset by the step while the offset is at most the last.
+The row's run is the error-free run holding the lane's trained code, else the
+nearest one.
 
 Training finds the coarse and trim codes, and no register sets them.

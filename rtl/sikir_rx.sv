@@ -177,7 +177,7 @@ module sikir_rx #(
     logic [LANES-1:0] raw_valid, busy, running, tracking, not_idle, range_a, range_b, range_coarse;
     logic [LANES-1:0] sweep_fail, no_inverted, step_timeout, lost, overflow, underflow;
     logic [16*LANES-1:0] raw_word;
-    logic [7*LANES-1:0]  centre, edge_low, edge_high, spacing, tracking_code;
+    logic [7*LANES-1:0]  centre, distance_low, distance_high, spacing, tracking_code;
     logic [4*LANES-1:0]  word_offset;
     logic [16*LANES-1:0] window_count, jump_count;
     logic [32*LANES-1:0] check_errors, check_bits;
@@ -188,6 +188,17 @@ module sikir_rx #(
     logic        align_timeout;
 
     assign active = lane_enable & ~failed;
+
+    // settings that every lane compares with, made once
+    logic [31:0] payload_words, payload_last;
+    logic [9:0]  window_limit, start_limit;
+    logic signed [8:0] end_high;
+
+    assign payload_words = period - {24'd0, window_prbs_words} - {24'd0, window_align_words} - 32'd1;
+    assign payload_last = payload_words == 32'd0 ? 32'd0 : payload_words - 32'd1;
+    assign window_limit = {2'd0, window_prbs_words} + {2'd0, window_align_words} + 10'd16;
+    assign start_limit = {2'd0, window_align_words} + 10'd16;
+    assign end_high = 9'sd127 - $signed({2'b00, end_margin});
 
     // engine
     logic [1:0]  engine_command;
@@ -302,13 +313,14 @@ module sikir_rx #(
             .flag_sweep_fail(flag_sweep_fail),
             .flag_no_inverted(flag_no_inverted),
             .align_timeout(align_timeout),
-            .period(period),
-            .window_prbs_words(window_prbs_words),
-            .window_align_words(window_align_words),
+            .payload_last(payload_last),
+            .window_limit(window_limit),
+            .start_limit(start_limit),
             .probe_settle(probe_settle),
             .probe_words(probe_words),
             .hysteresis(hysteresis),
             .end_margin(end_margin),
+            .end_high(end_high),
             .check_long(check_long),
             .deskew_code(deskew_code[7*lane +: 7]),
             .tracking_code(tracking_code[7*lane +: 7]),
@@ -327,8 +339,8 @@ module sikir_rx #(
             .running(running[lane]),
             .tracking(tracking[lane]),
             .centre(centre[7*lane +: 7]),
-            .edge_low(edge_low[7*lane +: 7]),
-            .edge_high(edge_high[7*lane +: 7]),
+            .distance_low(distance_low[7*lane +: 7]),
+            .distance_high(distance_high[7*lane +: 7]),
             .spacing(spacing[7*lane +: 7]),
             .word_offset(word_offset[4*lane +: 4]),
             .window_count(window_count[16*lane +: 16]),
@@ -551,7 +563,11 @@ module sikir_rx #(
 
     // register read
     logic [3:0] lane_select;
+    logic [6:0] centre_read, edge_low_read, edge_high_read;
     assign lane_select = register_address[5:2];
+    assign centre_read = centre[7*lane_select +: 7];
+    assign edge_low_read = centre_read - distance_low[7*lane_select +: 7];
+    assign edge_high_read = centre_read + distance_high[7*lane_select +: 7];
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n)
@@ -565,8 +581,8 @@ module sikir_rx #(
                                              range_b[lane_select], range_a[lane_select],
                                              not_idle[lane_select], tracking[lane_select],
                                              tracking_code[7*lane_select +: 7]};
-                2'd1: register_read_data <= {1'b0, spacing[7*lane_select +: 7], 1'b0, edge_high[7*lane_select +: 7],
-                                             1'b0, edge_low[7*lane_select +: 7], 1'b0, centre[7*lane_select +: 7]};
+                2'd1: register_read_data <= {1'b0, spacing[7*lane_select +: 7], 1'b0, edge_high_read,
+                                             1'b0, edge_low_read, 1'b0, centre_read};
                 2'd2: register_read_data <= {jump_count[16*lane_select +: 16], window_count[16*lane_select +: 16]};
                 default: register_read_data <= check_errors[32*lane_select +: 32];
             endcase

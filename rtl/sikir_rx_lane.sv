@@ -40,13 +40,15 @@ module sikir_rx_lane (
     input  logic        align_timeout,
 
     // settings
-    input  logic [31:0] period,
-    input  logic [7:0]  window_prbs_words,
-    input  logic [7:0]  window_align_words,
+    // settings, the shared sums made once for all lanes
+    input  logic [31:0] payload_last,
+    input  logic [9:0]  window_limit,
+    input  logic [9:0]  start_limit,
     input  logic [7:0]  probe_settle,
     input  logic [7:0]  probe_words,
     input  logic [7:0]  hysteresis,
     input  logic [6:0]  end_margin,
+    input  logic signed [8:0] end_high,
     input  logic        check_long,
 
     // analog controls, trims and coarse in sign and magnitude
@@ -69,8 +71,8 @@ module sikir_rx_lane (
     output logic        running,
     output logic        tracking,
     output logic [6:0]  centre,
-    output logic [6:0]  edge_low,
-    output logic [6:0]  edge_high,
+    output logic [6:0]  distance_low,
+    output logic [6:0]  distance_high,
     output logic [6:0]  spacing,
     output logic [3:0]  word_offset,
     output logic [15:0] window_count,
@@ -172,31 +174,21 @@ module sikir_rx_lane (
     logic [11:0] probe_low_errors;
     logic [9:0]  window_words;
     logic        seed_good;
-    logic [31:0] payload_words;
     logic [6:0]  code;
-    logic [6:0]  distance_low;
-    logic [6:0]  distance_high;
     logic        probe_side;
     logic        moving_up;
     logic        moving_down;
     logic signed [8:0] low_edge_now;
     logic signed [8:0] high_edge_now;
-    logic [9:0]  window_limit;
-    logic [9:0]  start_limit;
 
-    assign payload_words = period - {24'd0, window_prbs_words} - {24'd0, window_align_words} - 32'd1;
     assign low_edge_now = $signed({2'b00, code}) - $signed({2'b00, distance_low});
     assign high_edge_now = $signed({2'b00, code}) + $signed({2'b00, distance_high});
-    assign window_limit = {2'd0, window_prbs_words} + {2'd0, window_align_words} + 10'd16;
-    assign start_limit = {2'd0, window_align_words} + 10'd16;
 
     // probes clamp to the range
     logic [6:0] probe_code;
     assign probe_code = probe_side ? (high_edge_now > 9'sd127 ? 7'd127 : high_edge_now[6:0])
                                    : (low_edge_now < 9'sd0 ? 7'd0 : low_edge_now[6:0]);
 
-    assign edge_low = centre - distance_low;
-    assign edge_high = centre + distance_high;
     assign deskew_code = state == PROBE_SETTLE || state == PROBE_SEED || state == PROBE_COUNT ? probe_code : code;
     assign tracking_code = code;
 
@@ -350,7 +342,7 @@ module sikir_rx_lane (
                     end
 
                     RUN:
-                        if (word_count + 32'd1 >= payload_words) begin
+                        if (word_count == payload_last) begin
                             state <= PROBE_SETTLE;
                             probe_side <= 1'b0;
                             settle_count <= '0;
@@ -418,10 +410,12 @@ module sikir_rx_lane (
                                     count_words <= count_words + 8'd1;
                             end else
                                 count_words <= '0;
-                        end else begin
-                            check_errors <= check_errors + {27'd0, word_errors} < check_errors
-                                            ? '1 : check_errors + {27'd0, word_errors};
-                            check_bits <= check_bits + 32'd16 < check_bits ? '1 : check_bits + 32'd16;
+                        end else begin : count_check
+                            logic [32:0] errors_sum, bits_sum;
+                            errors_sum = {1'b0, check_errors} + {28'd0, word_errors};
+                            bits_sum = {1'b0, check_bits} + 33'd16;
+                            check_errors <= errors_sum[32] ? '1 : errors_sum[31:0];
+                            check_bits <= bits_sum[32] ? '1 : bits_sum[31:0];
                         end
                     default: ;
                 endcase
@@ -436,10 +430,10 @@ module sikir_rx_lane (
                 // range shorter than one UI plus an eye cannot bounce it back. The
                 // new code must stay in range; an edge beyond it is probed at the end.
                 if (spacing != 7'd0 && moving_down && low_edge_now < margin
-                    && code_now + jump <= 9'sd127 - margin) begin
+                    && code_now + jump <= end_high) begin
                     code <= 7'(code_now + jump);
                     jump_count <= jump_count + 16'd1;
-                end else if (spacing != 7'd0 && moving_up && high_edge_now > 9'sd127 - margin
+                end else if (spacing != 7'd0 && moving_up && high_edge_now > end_high
                              && code_now - jump >= margin) begin
                     code <= 7'(code_now - jump);
                     jump_count <= jump_count + 16'd1;

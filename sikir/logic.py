@@ -39,6 +39,7 @@ CASES = (
     ("coarse", "ss", 25), ("tie", "tt", 26),
     ("drift", "tt", 31), ("drift", "ss", 32), ("drift", "ff", 33),
     ("timeout", "tt", 24), ("timer", "tt", 41),
+    ("scan", "tt", 61), ("scan", "ss", 62), ("scan", "ff", 63), ("scan_clip", "tt", 64), ("scan_closed", "tt", 65),
 )
 
 
@@ -555,10 +556,14 @@ def bench(folder, tables=None, cases=CASES):
     failures = 0
     for case, corner, seed in cases:
         say(f"logic: case {case} at {corner}")
-        count, lines, _ = run_case(binary, folder, case, corner, seed, options=options[(case, corner)])
+        count, lines, stdout = run_case(binary, folder, case, corner, seed, options=options[(case, corner)])
         failures += count
         for line in lines:
             print(f"{line} ({corner})", file=sys.stderr)
+        # margin scan rows and eye centre
+        for line in stdout.splitlines():
+            if line.startswith(("scan ", "scan_centre ")):
+                print(line)
     children = os.times()
     return failures, time.process_time() - start + children.children_user + children.children_system
 

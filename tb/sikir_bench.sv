@@ -105,6 +105,7 @@ module sikir_bench;
     bit  stuck [LANES];
     bit  modelled [LANES];
     real drift_ps = 0;
+    real lane_gain [LANES];
     int  slip_chance = 0;
     int  slips = 0;
 
@@ -208,7 +209,7 @@ module sikir_bench;
             low = cursor_mv[index][k];
             // past the last point: the next bit at phase 0
             high = index + 1 < phases ? cursor_mv[index + 1][k] : (k + 1 < cursors ? cursor_mv[0][k + 1] : 0.0);
-            lane_cursor_uv[lane][k] = int'(1000.0 * (low + fraction * (high - low)));
+            lane_cursor_uv[lane][k] = int'(1000.0 * lane_gain[lane] * (low + fraction * (high - low)));
             low = neighbour_mv[index][k];
             high = index + 1 < phases ? neighbour_mv[index + 1][k] : (k + 1 < cursors ? neighbour_mv[0][k + 1] : 0.0);
             lane_neighbour_uv[lane][k] = int'(1000.0 * (low + fraction * (high - low)));
@@ -518,6 +519,7 @@ module sikir_bench;
         for (int lane = 0; lane < LANES; lane++) begin
             modelled[lane] = 1;
             stuck[lane] = 0;
+            lane_gain[lane] = 1.0;
             cached_code[lane] = -1;
             last_traced[lane] = -1;
             // skews spread over a whole UI, every starting offset once
@@ -614,6 +616,154 @@ module sikir_bench;
             if (check_spacing && lane != CLOCK_LEFT && lane != CLOCK_RIGHT && best < 1000
                 && (spacing_found - best > 3 || best - spacing_found > 3))
                 fail($sformatf("lane %0d spacing %0d codes, ideal %0d", lane, spacing_found, best));
+        end
+    endtask
+
+    // margin scan of one lane as software runs it, one row at a time
+    localparam int SCAN_ROWS = 64;
+    int scan_rows;
+    int scan_offset [SCAN_ROWS], scan_low [SCAN_ROWS], scan_high [SCAN_ROWS], scan_width [SCAN_ROWS];
+    int scan_trim_a [SCAN_ROWS], scan_trim_b [SCAN_ROWS], scan_ideal_low [SCAN_ROWS], scan_ideal_high [SCAN_ROWS];
+    bit scan_clipped [SCAN_ROWS], scan_closed [SCAN_ROWS], scan_open [SCAN_ROWS];
+    int scan_trained;
+    string corner;
+
+    function automatic int saturated(input int value);
+        return value > 31 ? 31 : value < -31 ? -31 : value;
+    endfunction
+
+    task automatic run_scan(input int lane, input int first, input int last, input int step_size);
+        logic [31:0] status, value, edges;
+        int trained_a, trained_b, trained_code, waited;
+        bit done;
+        scan_rows = 0;
+        rx_read(8'h40 + 4 * lane, status);
+        trained_code = int'(status[6:0]);
+        trained_a = trim_value(status[25:20]);
+        trained_b = trim_value(status[31:26]);
+        rx_register(8'h81, {3'd0, 5'(step_size), 2'd0, 6'(last), 2'd0, 6'(first), 4'd0, 4'(lane)});
+        rx_register(8'h01, 32'h10);
+        // the sequencer holds tracking and asks for PRBS7
+        for (waited = 0; waited < 4000; waited += 16) begin
+            wait_words(16);
+            rx_read(8'h03, value);
+            if (value[3:0] == 14 && value[6:4] == 1) break;
+        end
+        if (value[3:0] != 14 || value[6:4] != 1) begin
+            fail($sformatf("margin scan: status %h, not step 14 asking for PRBS7", value));
+            return;
+        end
+        checking_payload = 0;
+        set_tx_mode(1);
+        rx_register(8'h02, 1);
+        done = 0;
+        for (waited = 0; waited < 2000000 && !done; waited += 64) begin
+            wait_words(64);
+            rx_read(8'h82, value);
+            done = value[22];
+            if (done || !value[20]) continue;
+            if (scan_rows == SCAN_ROWS) begin
+                fail("margin scan: more rows than asked for");
+                break;
+            end
+            rx_read(8'h83, edges);
+            scan_offset[scan_rows] = int'($signed(value[5:0]));
+            scan_trim_a[scan_rows] = trim_value(value[11:6]);
+            scan_trim_b[scan_rows] = trim_value(value[17:12]);
+            scan_clipped[scan_rows] = value[18];
+            scan_closed[scan_rows] = value[19];
+            scan_low[scan_rows] = value[19] ? -1 : int'(edges[6:0]);
+            scan_high[scan_rows] = value[19] ? -1 : int'(edges[14:8]);
+            scan_width[scan_rows] = value[19] ? 0 : int'(edges[30:24]);
+            scan_trained = int'(edges[22:16]);
+            if (!value[21]) fail("margin scan: a row is ready but the scan is not running");
+            if (trim_value(trim_a[6*lane +: 6]) != scan_trim_a[scan_rows]
+                || trim_value(trim_b[6*lane +: 6]) != scan_trim_b[scan_rows])
+                fail($sformatf("margin scan row %0d: trims %0d and %0d applied, row says %0d and %0d", scan_offset[scan_rows],
+                               trim_value(trim_a[6*lane +: 6]), trim_value(trim_b[6*lane +: 6]),
+                               scan_trim_a[scan_rows], scan_trim_b[scan_rows]));
+            // the eye without noise at the applied trims, around the trained code
+            ideal_run(lane, scan_trained, drift_ps, scan_ideal_low[scan_rows], scan_ideal_high[scan_rows]);
+            scan_open[scan_rows] = 0;
+            for (int c = 0; c < 128; c++)
+                if (ideal_class(lane, c, drift_ps) == 1) scan_open[scan_rows] = 1;
+            $display("scan %s offset %0d low %0d high %0d width %0d clipped %0d closed %0d", corner,
+                     scan_offset[scan_rows], scan_low[scan_rows], scan_high[scan_rows], scan_width[scan_rows],
+                     scan_clipped[scan_rows], scan_closed[scan_rows]);
+            scan_rows++;
+            rx_register(8'h80, 1);
+        end
+        if (!done) begin
+            fail("margin scan did not finish");
+            return;
+        end
+        if (scan_trained != trained_code)
+            fail($sformatf("margin scan: trained code %0d reported, lane had %0d", scan_trained, trained_code));
+        // rows in order, trims moved by the offset and saturated
+        for (int row = 0; row < scan_rows; row++) begin
+            int offset, want_a, want_b;
+            offset = first + row * step_size;
+            want_a = saturated(trained_a + offset);
+            want_b = saturated(trained_b + offset);
+            if (scan_offset[row] != offset || scan_trim_a[row] != want_a || scan_trim_b[row] != want_b)
+                fail($sformatf("margin scan row %0d: offset %0d trims %0d and %0d, expected %0d, %0d and %0d", row,
+                               scan_offset[row], scan_trim_a[row], scan_trim_b[row], offset, want_a, want_b));
+            if (scan_clipped[row] != (want_a != trained_a + offset || want_b != trained_b + offset))
+                fail($sformatf("margin scan offset %0d: clipped %0d for trims %0d and %0d", offset, scan_clipped[row],
+                               trained_a + offset, trained_b + offset));
+            // a row with no open code on the model reports closed; an open row holds the
+            // trained code or lies nearest to it
+            if (!scan_open[row] && !scan_closed[row])
+                fail($sformatf("margin scan offset %0d: codes %0d..%0d error-free where the model has no open code",
+                               offset, scan_low[row], scan_high[row]));
+            if (scan_ideal_high[row] >= scan_ideal_low[row] && scan_closed[row])
+                fail($sformatf("margin scan offset %0d: closed where the model is open at %0d..%0d", offset,
+                               scan_ideal_low[row], scan_ideal_high[row]));
+        end
+        if (scan_rows != (last - first) / step_size + 1)
+            fail($sformatf("margin scan: %0d rows, expected %0d", scan_rows, (last - first) / step_size + 1));
+        // trained codes back, tracking held, every lane re-aligns on the start word
+        rx_read(8'h40 + 4 * lane, value);
+        if (value[6:0] != status[6:0] || value[31:20] != status[31:20])
+            fail($sformatf("margin scan: lane %0d status %h after the scan, %h before", lane, value, status));
+        rx_read(8'h03, value);
+        if (value[3:0] != 10 || value[6:4] != 4)
+            fail($sformatf("margin scan: status %h after the scan, not waiting for the start word", value));
+        set_tx_mode(4);
+        for (waited = 0; waited < 4000; waited += 16) begin
+            wait_words(16);
+            rx_read(8'h03, value);
+            if (value[3:0] == 11) break;
+        end
+        if (value[3:0] != 11) fail($sformatf("no traffic after the margin scan (status %h)", value));
+    endtask
+
+    // offset-0 row against the eye on the model, as a trained lane is checked
+    task automatic check_scan_row(input int row);
+        int tolerance;
+        tolerance = (scan_ideal_high[row] - scan_ideal_low[row] + 1) / 5;
+        if (tolerance < 2) tolerance = 2;
+        if (scan_closed[row] || scan_low[row] > scan_trained || scan_high[row] < scan_trained)
+            fail($sformatf("margin scan offset %0d: run %0d..%0d (closed %0d) does not hold the trained code %0d",
+                           scan_offset[row], scan_low[row], scan_high[row], scan_closed[row], scan_trained));
+        else if (scan_low[row] - scan_ideal_low[row] > tolerance || scan_ideal_low[row] - scan_low[row] > tolerance
+                 || scan_high[row] - scan_ideal_high[row] > tolerance
+                 || scan_ideal_high[row] - scan_high[row] > tolerance)
+            fail($sformatf("margin scan offset %0d: run %0d..%0d, eye on the model %0d..%0d", scan_offset[row],
+                           scan_low[row], scan_high[row], scan_ideal_low[row], scan_ideal_high[row]));
+    endtask
+
+    // traffic after a scan: every lane running with its payload
+    task automatic check_traffic(input int words);
+        start_payload();
+        wait_words(words);
+        checking_payload = 0;
+        for (int lane = 0; lane < LANES; lane++) begin
+            logic [31:0] status;
+            rx_read(8'h40 + 4 * lane, status);
+            if (!status[7] || status[15])
+                fail($sformatf("lane %0d not in traffic after the scan (status %h)", lane, status));
+            check_payload(lane, words * 3 / 4);
         end
     endtask
 
@@ -715,9 +865,11 @@ module sikir_bench;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         random_state = 32'h9E37_79B9 ^ seed;
         read_tables(tables);
+        corner = tables.substr(6, tables.len() - 5);
         if ($value$plusargs("trace=%s", trace)) trace_file = $fopen(trace, "w");
         for (int lane = 0; lane < LANES; lane++) begin
             modelled[lane] = 1;
+            lane_gain[lane] = 1.0;
             cached_code[lane] = -1;
             for (int n = 0; n < HISTORY; n++) sent[lane][n] = 0;
         end
@@ -905,6 +1057,60 @@ module sikir_bench;
             rx_read(8'h03, value);
             if (value[3:0] != 13 || !value[9] || !value[16 + 4])
                 fail($sformatf("no time-out waiting for PRBS7 (status %h)", value));
+        end else if (case_name == "scan") begin
+            // the model's eye at this corner, scanned on one lane
+            int zero_row, widest_row;
+            draw_lanes(1);
+            configure(period);
+            train_and_check(1000, -1, "");
+            run_scan(4, -16, 16, 8);
+            zero_row = -1;
+            widest_row = -1;
+            for (int row = 0; row < scan_rows; row++) begin
+                if (scan_offset[row] == 0) zero_row = row;
+                if (widest_row < 0 || scan_width[row] > scan_width[widest_row]) widest_row = row;
+            end
+            if (zero_row < 0) fail("margin scan has no offset-0 row");
+            else begin
+                check_scan_row(zero_row);
+                $display("scan_centre %s code %0d offset %0d", corner, (scan_low[zero_row] + scan_high[zero_row]) / 2,
+                         scan_offset[widest_row]);
+            end
+            check_traffic(1000);
+        end else if (case_name == "scan_clip") begin
+            // lane 13's StrongARMs apart, so its trims sit near both ends of their range
+            bit any_clipped;
+            draw_lanes(1);
+            for (int side = 0; side < 2; side++)
+                lane_offset_mv[13][side] = offset_mv[side] + shared_mv[13] + (side == 0 ? 0.85 : -0.85) * trim_span();
+            configure(period);
+            train_and_check(1000, -1, "");
+            rx_read(8'h81, value);
+            if (value != 32'h0818_2800) fail($sformatf("reset scan setup %h", value));
+            run_scan(13, -24, 24, 8);
+            any_clipped = 0;
+            for (int row = 0; row < scan_rows; row++) begin
+                any_clipped |= scan_clipped[row];
+                if (scan_offset[row] == 0) check_scan_row(row);
+            end
+            if (!any_clipped) fail("margin scan of a lane with trims near both ends marked no row clipped");
+            check_traffic(1000);
+        end else if (case_name == "scan_closed") begin
+            // a weak lane whose eye a large offset closes
+            draw_lanes(1);
+            lane_gain[10] = 0.2;
+            for (int side = 0; side < 2; side++) lane_offset_mv[10][side] = offset_mv[side];
+            configure(period);
+            train_and_check(1000, -1, "");
+            run_scan(10, 0, 31, 31);
+            if (scan_rows == 2) begin
+                check_scan_row(0);
+                if (!scan_closed[1]) fail($sformatf("margin scan offset 31 of a weak lane error-free at %0d..%0d",
+                                                    scan_low[1], scan_high[1]));
+            end
+            rx_read(8'h05, value);
+            if (value[10]) fail("a closed scan row failed the lane");
+            check_traffic(1000);
         end else if (case_name == "timer") begin
             int first, second;
             draw_lanes(1);
