@@ -922,8 +922,8 @@ The weight under rx_timing was first taken on the aperture of A that follows the
 Logic
 -----
 
-The logic is two tops, sikir_tx and sikir_rx, with a training engine per receive lane and one
-sequencer that asks software, through STATUS, for the transmit mode each step needs. The logic bench
+The logic is two tops, sikir_tx and sikir_rx, with one training engine shared by the receive lanes
+(at first one a lane, see below) and one sequencer that asks software, through STATUS, for the transmit mode each step needs. The logic bench
 (``python3 -m sikir.logic``) runs both tops in Verilator with a lane model per lane that computes
 every decision from the model tables with 2 mV rms of seeded noise, and checks the codes found
 against the eye computed from the same tables without noise. Until the model's tables were
@@ -1075,6 +1075,32 @@ the lower middle code disagreed on 11 of them, each a tie that the count kept at
 The coarse search costs area in every lane until the engine is shared. A generic Yosys synthesis of
 sikir_rx_lane (``read_slang``, ``synth -flatten``, no Liberty) gave 8,717 cells and 860 flops, against
 6,877 and 754 before, most of it the third search module with its paired counts and tie compare.
+
+sikir_rx with an engine in every lane synthesised to 108,521 cells and 1.69 mm2 on the slow library
+(15,492 flops), too large for the flow in CI. One engine now serves the lanes in turn: offset search
+(two count paths, the first taking the coarse code and trim A, the second trim B, in the same words),
+deskew sweep and margin scan, with its own reseeded checker on the served lane's word. Runs are found
+as the codes go by (``sikir_run_finder``): current run, best run, widest so far, and the last whole
+inverted eye below the best run and the first above it. The choice differs from one over all runs
+only where a run passed over would have come back into tolerance after a later, wider run dropped
+the best; ``sikir.logic.choose_eye`` follows the RTL and ``choose_eye_two_pass`` keeps the old rule,
+and pytest runs the RTL against the mirror in Icarus on 170 maps. Training is 16 lanes in turn:
+about 134,000 words at the register defaults (two offset passes of about 25,000 and the sweep of
+83,968), so the bench allows 400,000 words and TIMEOUT is 2^17 at reset. A lane's time-out counts only
+while the engine serves it, the sequencer's step timer restarts at every step, and tracking never
+counts: a lane that misses the start word sets ``lost`` and waits for the next alignment words. The
+lane steps time out in the sequencer, which flags the lanes still aligning or not in traffic.
+
+The same synthesis (``read_slang``, ``synth -flatten``, ``dfflibmap`` and ``abc`` on
+sg13g2_stdcell_slow_1p08V_125C, run by hand on the engine branch) now gives 54,953 cells, 0.90 mm2
+and 8,498 flops for sikir_rx, no latches, against the aim of 20,000. Each lane alone is 2,164 cells
+with 292 flops and its FIFO 568 with 193 (16 lanes, 43,700), the engine 4,740 (each trim search
+1,136, the run finder 776), and the register reads with the counters that only they show (check
+errors and bits, windows, jumps) about 10,500: without the lane reads the top is 44,402 cells. What
+each lane must keep (alignment on 16 offsets, a PRBS7/15 checker, 32-bit check counters, a 32-bit
+window timer, probes and step arithmetic) costs more than the 1,100 to 1,400 cells a lane that the
+plan counted, so the aim needs a smaller per-lane list (check counters shared or narrower, a shared
+window timer) or a smaller FIFO.
 
 Crosstalk and offset benches
 ----------------------------

@@ -233,6 +233,8 @@ gives the deskew, coarse and trim codes that the transistor lane takes.
 
 .. image:: plots/training_tt.png
 
-The plot (``python3 -m sikir.logic --plot``) shows each lane's deskew code at tt
-through the sweep, training and the drift case, with the edge probes of every
-window and the jumps of one UI of codes.
+The plot (``python3 -m sikir.logic --plot``, the logic bench's drift case at tt
+on the committed model tables, RTL with the shared engine) shows the deskew
+codes of lanes 0, 7 and 12 through the sweep, which the engine runs on one lane
+after another, training and the drift case, with the edge probes of every
+window left out and the jumps of one UI of codes.

@@ -560,10 +560,12 @@ def bench(folder, tables=None, cases=CASES):
         failures += count
         for line in lines:
             print(f"{line} ({corner})", file=sys.stderr)
-        # margin scan rows and eye centre
+        # margin scan rows, eye centre and training length
         for line in stdout.splitlines():
             if line.startswith(("scan ", "scan_centre ")):
                 print(line)
+            elif line.startswith("training_words "):
+                print(f"{line} case {case} corner {corner}")
     children = os.times()
     return failures, time.process_time() - start + children.children_user + children.children_system
 

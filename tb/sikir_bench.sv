@@ -453,6 +453,7 @@ module sikir_bench;
             if (status[8]) saw_not_idle = 1;
             if (step == 11 || step == 13) begin
                 final_step = step;
+                $display("training_words %0d step %0d", waited + 16, step);
                 return;
             end
             if (leave_data_on && saw_not_idle) leave_data_on = 0;
@@ -632,7 +633,8 @@ module sikir_bench;
         return value > 31 ? 31 : value < -31 ? -31 : value;
     endfunction
 
-    task automatic run_scan(input int lane, input int first, input int last, input int step_size);
+    task automatic run_scan(input int lane, input int first, input int last, input int step_size,
+                            input int stop_after = 0);
         logic [31:0] status, value, edges;
         int trained_a, trained_b, trained_code, waited;
         bit done;
@@ -691,7 +693,7 @@ module sikir_bench;
                      scan_offset[scan_rows], scan_low[scan_rows], scan_high[scan_rows], scan_width[scan_rows],
                      scan_clipped[scan_rows], scan_closed[scan_rows]);
             scan_rows++;
-            rx_register(8'h80, 1);
+            rx_register(8'h80, scan_rows == stop_after ? 2 : 1);
         end
         if (!done) begin
             fail("margin scan did not finish");
@@ -720,8 +722,9 @@ module sikir_bench;
                 fail($sformatf("margin scan offset %0d: closed where the model is open at %0d..%0d", offset,
                                scan_ideal_low[row], scan_ideal_high[row]));
         end
-        if (scan_rows != (last - first) / step_size + 1)
-            fail($sformatf("margin scan: %0d rows, expected %0d", scan_rows, (last - first) / step_size + 1));
+        if (scan_rows != (stop_after > 0 ? stop_after : (last - first) / step_size + 1))
+            fail($sformatf("margin scan: %0d rows, expected %0d", scan_rows,
+                           stop_after > 0 ? stop_after : (last - first) / step_size + 1));
         // trained codes back, tracking held, every lane re-aligns on the start word
         rx_read(8'h40 + 4 * lane, value);
         if (value[6:0] != status[6:0] || value[31:20] != status[31:20])
@@ -1110,6 +1113,9 @@ module sikir_bench;
             end
             rx_read(8'h05, value);
             if (value[10]) fail("a closed scan row failed the lane");
+            check_traffic(1000);
+            // a scan stopped after its first row
+            run_scan(10, -8, 8, 8, 1);
             check_traffic(1000);
         end else if (case_name == "timer") begin
             int first, second;
