@@ -37,9 +37,9 @@ CASES = (
     ("train", "tt", 11), ("train", "ss", 12), ("train", "ff", 13),
     ("offset", "tt", 21), ("not_idle", "tt", 22), ("stuck", "tt", 23),
     ("coarse", "ss", 25), ("tie", "tt", 26),
+    ("scan", "tt", 71), ("scan", "ss", 72), ("scan", "ff", 73), ("scan_clip", "tt", 74), ("scan_closed", "tt", 75),
     ("drift", "tt", 31), ("drift", "ss", 32), ("drift", "ff", 33),
     ("timeout", "tt", 24), ("timer", "tt", 41),
-    ("scan", "tt", 61), ("scan", "ss", 62), ("scan", "ff", 63), ("scan_clip", "tt", 64), ("scan_closed", "tt", 65),
 )
 
 

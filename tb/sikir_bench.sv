@@ -11,7 +11,7 @@ module sikir_bench;
     localparam int NOISE_POINTS = 65536;
     localparam int CLOCK_LEFT = 7;
     localparam int CLOCK_RIGHT = 8;
-    // one shared engine trains the lanes one after another
+    // words that a whole training may take: 16 lanes through one shared engine
     localparam int TRAINING_WORDS = 400000;
 
     // Drawn offsets at the StrongARM input, rms: the preamplifier's, shared by a lane's
