@@ -178,7 +178,8 @@ bench's own plots from the CI run of 6a6bd1f (the bench writes them into its run
 copied by hand). The bathtubs (`doc/plots/bathtub_*.png`, model, at 8 mV of residual offset of the worse
 sign) and the committed tables are from `benches/model.py --write-tables --plot-doc` on 6a6bd1f at each
 corner, which the model rows of the table hold to 0 codes and 0%. The training trace
-(`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt tables of 6a6bd1f. The
+(`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt tables of 6a6bd1f with
+the shared training engine's RTL of 7517239 (lanes swept one after another). The
 layout picture (`doc/plots/rx_slicer_layout.png`) is from `make layout-plot` on the GDS of d589cf7, whose
 drawing is the one simulated, and the channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
