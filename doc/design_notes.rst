@@ -1086,7 +1086,9 @@ only where a run passed over would have come back into tolerance after a later, 
 the best; ``sikir.logic.choose_eye`` follows the RTL and ``choose_eye_two_pass`` keeps the old rule,
 and pytest runs the RTL against the mirror in Icarus on 170 maps. Training is 16 lanes in turn:
 about 134,000 words at the register defaults (two offset passes of about 25,000 and the sweep of
-83,968), so the bench allows 400,000 words and TIMEOUT is 2^17 at reset. A lane's time-out counts only
+83,968; 133,600 to 134,600 words from the train command to traffic in the logic bench's cases, and
+306,000 in the tie case, which counts 64 words a code), so the bench allows 400,000 words and TIMEOUT
+is 2^17 at reset. The bench's 18 cases took 203 CPU s, about 84 of them Verilator's build. A lane's time-out counts only
 while the engine serves it, the sequencer's step timer restarts at every step, and tracking never
 counts: a lane that misses the start word sets ``lost`` and waits for the next alignment words. The
 lane steps time out in the sequencer, which flags the lanes still aligning or not in traffic.

@@ -441,10 +441,11 @@ module sikir_bench;
 
     task automatic run_training(input int limit_words, output int final_step);
         logic [31:0] status;
-        int request, step;
+        int request, step, started;
         rx_register(8'h02, 0);
         if (!leave_data_on) set_tx_mode(0);
         rx_register(8'h01, 1);
+        started = cycle;
         for (int waited = 0; waited < limit_words; waited += 16) begin
             wait_words(16);
             rx_read(8'h03, status);
@@ -453,7 +454,7 @@ module sikir_bench;
             if (status[8]) saw_not_idle = 1;
             if (step == 11 || step == 13) begin
                 final_step = step;
-                $display("training_words %0d step %0d", waited + 16, step);
+                $display("training_words %0d step %0d", cycle - started, step);
                 return;
             end
             if (leave_data_on && saw_not_idle) leave_data_on = 0;
