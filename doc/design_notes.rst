@@ -1104,6 +1104,18 @@ window timer, probes and step arithmetic) costs more than the 1,100 to 1,400 cel
 plan counted, so the aim needs a smaller per-lane list (check counters shared or narrower, a shared
 window timer) or a smaller FIFO.
 
+The row's history by attempt: attempt 1 is the shared engine above, 54,953 cells. Attempt 2 shares
+what the lanes counted only for the registers. One window timer serves the die: the first lane to
+take the start word restarts it, and each lane keeps how many words later it took the same start word
+(0 to 3) and opens its window that many words after the die's. Windows are counted once for the die,
+jumps count to 255, and check mode counts words once from the first lane whose checker is seeded,
+each lane keeping the words before its own seed (up to 1023), with 16-bit saturating error counts.
+The two probe counts of a window became one signed balance, the low probe's errors less the high
+probe's. The synthesis bench (``benches/synth.py --top rx``, by hand on the engine branch) gives
+44,858 cells, 0.74 mm2 and 6,974 flops, each lane alone 1,678 cells with 192 flops. The logic
+bench's 18 cases pass in 182.5 CPU s, the reset test finds no unknown output, and the planted fault
+logic_eye_edge still fails it (51 failed checks in the train case at tt and the drift case at ff).
+
 Crosstalk and offset benches
 ----------------------------
 

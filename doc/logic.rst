@@ -125,6 +125,10 @@ Re-centring
 
 Both dies count words from the start word, and after ``PERIOD`` words (2^16 by
 default, 2^9 in the logic bench) less the window they open a re-centring window.
+The receiver has one window timer for the die. The lanes take the same start word
+within a word or two of each other, so the first lane that takes it restarts the
+timer, and each lane keeps how many words later it took it (0 to 3) and opens its
+window that many words after the die's.
 The transmitter sends 64 words of PRBS7, eight alignment words and the start
 word. In the window each lane moves its stored edges with its current code,
 counts errors over 256 bits at each, and steps one code toward the edge with

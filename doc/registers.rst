@@ -101,8 +101,10 @@ address name         access reset        fields
 41+4l   LANE_EYE     RO     40           [6:0] trained centre, [14:8] low edge, [22:16] high
                                          edge (error-free codes at training), [30:24] codes from
                                          the centre to the nearest inverted eye
-42+4l   LANE_TRACK   RO     0            [15:0] windows, [31:16] jumps of one UI of codes
-43+4l   LANE_ERRORS  RO     0            [31:0] errors in check mode (saturating)
+42+4l   LANE_TRACK   RO     0            [15:0] windows the die has opened (one count for
+                                         every lane), [23:16] jumps of one UI of codes
+                                         (saturating at 255)
+43+4l   LANE_ERRORS  RO     0            [15:0] errors in check mode (saturating at 65535)
 80      SCAN_CONTROL WO                  [0] next row (software has read the row), [1] stop
                                          the scan (each bit a strobe)
 81      SCAN_SETUP   RW     08182800     [3:0] lane, [13:8] first offset, [21:16] last offset
@@ -117,7 +119,8 @@ address name         access reset        fields
                                          [14:8] high edge (last), [22:16] trained code of the
                                          lane, [30:24] width of the run (127 for all 128)
 84-BF   reserved
-C0+l    LANE_BITS    RO     0            [31:0] bits checked in check mode (saturating)
+C0+l    LANE_BITS    RO     0            [31:0] bits checked in check mode since the lane's
+                                         checker was seeded, 0 before (stops at 2^32 - 16)
 D0+l    LANE_COARSE  RO     0            [4:0] coarse code of the lane's preamplifier (sign and
                                          magnitude, ``coarse4..coarse0``), [8] coarse search at
                                          the end of its range
@@ -143,3 +146,9 @@ The row's run is the error-free run holding the lane's trained code, else the
 nearest one.
 
 Training finds the coarse and trim codes, and no register sets them.
+
+Check mode counts words once for the die, from the first word after the first
+lane's checker is seeded (four error-free words in a row). Each lane keeps how
+many of those words came before its own seed, up to 1023, and ``LANE_BITS``
+reads the die's count less that, times 16. A lane seeded more than 1023 words
+after the first reads up to 16 bits a word too many for the words beyond that.

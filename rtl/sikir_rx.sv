@@ -179,13 +179,16 @@ module sikir_rx #(
     logic [16*LANES-1:0] raw_word;
     logic [7*LANES-1:0]  centre, distance_low, distance_high, spacing, tracking_code;
     logic [4*LANES-1:0]  word_offset;
-    logic [16*LANES-1:0] window_count, jump_count;
-    logic [32*LANES-1:0] check_errors, check_bits;
+    logic [8*LANES-1:0]  jump_count;
+    logic [16*LANES-1:0] check_errors;
+    logic [10*LANES-1:0] check_lag;
+    logic [LANES-1:0] started, checked;
     logic [LANES-1:0] failed;
     logic [LANES-1:0] active;
     logic [2:0]  command;
     logic        command_strobe;
     logic        align_timeout;
+    logic [3:0]  step;
 
     assign active = lane_enable & ~failed;
 
@@ -199,6 +202,53 @@ module sikir_rx #(
     assign window_limit = {2'd0, window_prbs_words} + {2'd0, window_align_words} + 10'd16;
     assign start_limit = {2'd0, window_align_words} + 10'd16;
     assign end_high = 9'sd127 - $signed({2'b00, end_margin});
+
+    // One window timer for the die. Every lane takes the same start word within a
+    // word or two of the others, so the first one restarts the timer and each lane
+    // keeps how many words it came after. The transmitter counts PERIOD from the
+    // same start word.
+    logic [31:0] window_timer, window_offset;
+    logic [3:0]  window_at;
+    logic [1:0]  start_lag;
+    logic [15:0] window_count;
+
+    assign window_offset = window_timer - payload_last;
+    assign start_lag = window_timer >= 32'd3 ? 2'd0 : 2'(window_timer + 32'd1);
+    always_comb
+        for (int lag = 0; lag < 4; lag++)
+            window_at[lag] = window_offset == 32'(lag);
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            window_timer <= '1;
+            window_count <= '0;
+        end else begin
+            if (|started && window_timer >= 32'd3)
+                window_timer <= '0;
+            else if (window_timer != '1)
+                window_timer <= window_timer + 32'd1;
+            // windows of the die
+            if (window_at[0] && |(running & active))
+                window_count <= window_count + 16'd1;
+        end
+
+    // Check mode counts words once for the die, from the first lane whose checker
+    // is seeded; a lane seeded later keeps how many words it came after.
+    logic [27:0] check_words, check_words_next;
+    logic [9:0]  check_lag_value;
+    logic        check_counting;
+
+    assign check_counting = |(checked & active) && step == STEP_CHECK && !command_strobe;
+    assign check_words_next = check_counting && check_words != '1 ? check_words + 28'd1 : check_words;
+    assign check_lag_value = check_words_next > 28'd1023 ? 10'd1023 : check_words_next[9:0];
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            check_words <= '0;
+        else if (check_strobe && step == STEP_RUN)
+            check_words <= '0;
+        else
+            check_words <= check_words_next;
 
     // engine
     logic [1:0]  engine_command;
@@ -313,7 +363,9 @@ module sikir_rx #(
             .flag_sweep_fail(flag_sweep_fail),
             .flag_no_inverted(flag_no_inverted),
             .align_timeout(align_timeout),
-            .payload_last(payload_last),
+            .window_at(window_at),
+            .start_lag(start_lag),
+            .check_lag_value(check_lag_value),
             .window_limit(window_limit),
             .start_limit(start_limit),
             .probe_settle(probe_settle),
@@ -343,10 +395,11 @@ module sikir_rx #(
             .distance_high(distance_high[7*lane +: 7]),
             .spacing(spacing[7*lane +: 7]),
             .word_offset(word_offset[4*lane +: 4]),
-            .window_count(window_count[16*lane +: 16]),
-            .jump_count(jump_count[16*lane +: 16]),
-            .check_errors(check_errors[32*lane +: 32]),
-            .check_bits(check_bits[32*lane +: 32]),
+            .started(started[lane]),
+            .jump_count(jump_count[8*lane +: 8]),
+            .checked(checked[lane]),
+            .check_lag(check_lag[10*lane +: 10]),
+            .check_errors(check_errors[16*lane +: 16]),
             .payload(payload[16*lane +: 16]),
             .payload_valid(payload_valid[lane])
         );
@@ -354,7 +407,6 @@ module sikir_rx #(
     endgenerate
 
     // sequencer
-    logic [3:0]  step;
     logic [3:0]  step_seen;
     logic [2:0]  request;
     logic [24:0] step_timer;
@@ -563,6 +615,8 @@ module sikir_rx #(
 
     // register read
     logic [3:0] lane_select;
+    logic [27:0] lane_words;
+    assign lane_words = check_words - {18'd0, check_lag[10*register_address[3:0] +: 10]};
     logic [6:0] centre_read, edge_low_read, edge_high_read;
     assign lane_select = register_address[5:2];
     assign centre_read = centre[7*lane_select +: 7];
@@ -583,11 +637,11 @@ module sikir_rx #(
                                              tracking_code[7*lane_select +: 7]};
                 2'd1: register_read_data <= {1'b0, spacing[7*lane_select +: 7], 1'b0, edge_high_read,
                                              1'b0, edge_low_read, 1'b0, centre_read};
-                2'd2: register_read_data <= {jump_count[16*lane_select +: 16], window_count[16*lane_select +: 16]};
-                default: register_read_data <= check_errors[32*lane_select +: 32];
+                2'd2: register_read_data <= {8'd0, jump_count[8*lane_select +: 8], window_count};
+                default: register_read_data <= {16'd0, check_errors[16*lane_select +: 16]};
             endcase
         end else if (register_address >= 8'hC0 && register_address < 8'hD0)
-            register_read_data <= check_bits[32*register_address[3:0] +: 32];
+            register_read_data <= checked[register_address[3:0]] ? {lane_words, 4'd0} : 32'd0;
         else if (register_address >= 8'hD0 && register_address < 8'hE0)
             register_read_data <= {23'd0, range_coarse[register_address[3:0]], 3'd0,
                                    coarse[5*register_address[3:0] +: 5]};

@@ -39,9 +39,14 @@ module sikir_rx_lane (
     input  logic        flag_no_inverted,
     input  logic        align_timeout,
 
-    // settings
+    // the die's window timer: a window opens at window_at[lag], where lag is the
+    // lane's start word behind the first lane's, and start_lag is the lag a start
+    // word taken now would have
+    input  logic [3:0]  window_at,
+    input  logic [1:0]  start_lag,
+    input  logic [9:0]  check_lag_value,
+
     // settings, the shared sums made once for all lanes
-    input  logic [31:0] payload_last,
     input  logic [9:0]  window_limit,
     input  logic [9:0]  start_limit,
     input  logic [7:0]  probe_settle,
@@ -75,10 +80,11 @@ module sikir_rx_lane (
     output logic [6:0]  distance_high,
     output logic [6:0]  spacing,
     output logic [3:0]  word_offset,
-    output logic [15:0] window_count,
-    output logic [15:0] jump_count,
-    output logic [31:0] check_errors,
-    output logic [31:0] check_bits,
+    output logic        started,
+    output logic [7:0]  jump_count,
+    output logic        checked,
+    output logic [9:0]  check_lag,
+    output logic [15:0] check_errors,
     output logic [15:0] payload,
     output logic        payload_valid
 );
@@ -167,11 +173,10 @@ module sikir_rx_lane (
     assign aligned_now = raw_valid && match_found && match_offset == candidate && match_count == 2'd2;
 
     // tracking
-    logic [31:0] word_count;
+    logic [1:0]  lag;
     logic [7:0]  settle_count;
     logic [7:0]  count_words;
-    logic [11:0] error_total;
-    logic [11:0] probe_low_errors;
+    logic signed [12:0] balance;   // low probe's errors less the high probe's
     logic [9:0]  window_words;
     logic        seed_good;
     logic [6:0]  code;
@@ -193,6 +198,9 @@ module sikir_rx_lane (
     assign tracking_code = code;
 
     assign busy = state == ALIGN;
+    assign checked = seed_good;
+    assign started = raw_valid && !command_strobe && realigned && aligned == START_WORD && !aligned_now
+                     && (state == START || state == REALIGN);
     assign running = state == RUN;
     assign tracking = state == RUN || state == PROBE_SETTLE || state == PROBE_SEED
                       || state == PROBE_COUNT || state == DECIDE || state == REALIGN;
@@ -258,11 +266,10 @@ module sikir_rx_lane (
             match_count <= '0;
             word_offset <= '0;
             realigned <= 1'b0;
-            word_count <= '0;
+            lag <= '0;
             settle_count <= '0;
             count_words <= '0;
-            error_total <= '0;
-            probe_low_errors <= '0;
+            balance <= '0;
             window_words <= '0;
             seed_good <= 1'b0;
             lost <= 1'b0;
@@ -270,10 +277,9 @@ module sikir_rx_lane (
             probe_side <= 1'b0;
             moving_up <= 1'b0;
             moving_down <= 1'b0;
-            window_count <= '0;
             jump_count <= '0;
+            check_lag <= '0;
             check_errors <= '0;
-            check_bits <= '0;
         end else begin
             if (raw_valid) begin
                 previous_word <= raw_word;
@@ -306,7 +312,6 @@ module sikir_rx_lane (
                     COMMAND_CHECK: begin
                         state <= CHECK;
                         check_errors <= '0;
-                        check_bits <= '0;
                         seed_good <= 1'b0;
                     end
                     COMMAND_HOLD: state <= IDLE;
@@ -331,9 +336,9 @@ module sikir_rx_lane (
                             word_offset <= candidate;
                             realigned <= 1'b1;
                             window_words <= '0;
-                        end else if (realigned && aligned == START_WORD) begin
+                        end else if (started) begin
                             state <= RUN;
-                            word_count <= '0;
+                            lag <= start_lag;
                         end else if (realigned && window_words > start_limit) begin
                             // a missed start word waits for the next alignment words
                             lost <= 1'b1;
@@ -342,14 +347,13 @@ module sikir_rx_lane (
                     end
 
                     RUN:
-                        if (word_count == payload_last) begin
+                        if (window_at[lag]) begin
                             state <= PROBE_SETTLE;
                             probe_side <= 1'b0;
                             settle_count <= '0;
                             window_words <= '0;
-                            window_count <= window_count + 16'd1;
-                        end else
-                            word_count <= word_count + 32'd1;
+                            balance <= '0;
+                        end
 
                     // re-centring window
                     PROBE_SETTLE: begin
@@ -361,19 +365,16 @@ module sikir_rx_lane (
                     end
                     PROBE_SEED: begin
                         window_words <= window_words + 10'd1;
-                        error_total <= '0;
                         count_words <= '0;
                         state <= PROBE_COUNT;
                     end
-                    PROBE_COUNT: begin : count_probe
-                        logic [11:0] errors_now;
-                        errors_now = error_total + {7'd0, word_errors};
+                    PROBE_COUNT: begin
                         window_words <= window_words + 10'd1;
-                        error_total <= errors_now;
+                        balance <= probe_side ? balance - $signed({8'd0, word_errors})
+                                              : balance + $signed({8'd0, word_errors});
                         if (count_words + 8'd1 >= probe_words) begin
                             settle_count <= '0;
                             if (!probe_side) begin
-                                probe_low_errors <= errors_now;
                                 probe_side <= 1'b1;
                                 state <= PROBE_SETTLE;
                             end else
@@ -389,9 +390,9 @@ module sikir_rx_lane (
                         if (aligned_now) begin
                             word_offset <= candidate;
                             realigned <= 1'b1;
-                        end else if (realigned && aligned == START_WORD) begin
+                        end else if (started) begin
                             state <= RUN;
-                            word_count <= '0;
+                            lag <= start_lag;
                         end
                         // a missed start word waits for the next window's alignment words
                         if (window_words > window_limit && !lost) begin
@@ -404,18 +405,17 @@ module sikir_rx_lane (
                         // count once four words in a row are clean
                         if (!seed_good) begin
                             if (error_bits == 16'd0) begin
-                                if (count_words + 8'd1 >= 8'd4)
+                                if (count_words + 8'd1 >= 8'd4) begin
                                     seed_good <= 1'b1;
-                                else
+                                    check_lag <= check_lag_value;
+                                end else
                                     count_words <= count_words + 8'd1;
                             end else
                                 count_words <= '0;
                         end else begin : count_check
-                            logic [32:0] errors_sum, bits_sum;
-                            errors_sum = {1'b0, check_errors} + {28'd0, word_errors};
-                            bits_sum = {1'b0, check_bits} + 33'd16;
-                            check_errors <= errors_sum[32] ? '1 : errors_sum[31:0];
-                            check_bits <= bits_sum[32] ? '1 : bits_sum[31:0];
+                            logic [16:0] errors_sum;
+                            errors_sum = {1'b0, check_errors} + {12'd0, word_errors};
+                            check_errors <= errors_sum[16] ? '1 : errors_sum[15:0];
                         end
                     default: ;
                 endcase
@@ -432,17 +432,17 @@ module sikir_rx_lane (
                 if (spacing != 7'd0 && moving_down && low_edge_now < margin
                     && code_now + jump <= end_high) begin
                     code <= 7'(code_now + jump);
-                    jump_count <= jump_count + 16'd1;
+                    if (jump_count != '1)
+                        jump_count <= jump_count + 8'd1;
                 end else if (spacing != 7'd0 && moving_up && high_edge_now > end_high
                              && code_now - jump >= margin) begin
                     code <= 7'(code_now - jump);
-                    jump_count <= jump_count + 16'd1;
-                end else if ({1'b0, probe_low_errors} > {1'b0, error_total} + {5'd0, hysteresis}
-                             && code != 7'd127) begin
+                    if (jump_count != '1)
+                        jump_count <= jump_count + 8'd1;
+                end else if (balance > $signed({5'd0, hysteresis}) && code != 7'd127) begin
                     code <= code + 7'd1;
                     {moving_up, moving_down} <= 2'b10;
-                end else if ({1'b0, error_total} > {1'b0, probe_low_errors} + {5'd0, hysteresis}
-                             && code != 7'd0) begin
+                end else if (balance < -$signed({5'd0, hysteresis}) && code != 7'd0) begin
                     code <= code - 7'd1;
                     {moving_up, moving_down} <= 2'b01;
                 end
