@@ -1116,6 +1116,35 @@ probe's. The synthesis bench (``benches/synth.py --top rx``, by hand on the engi
 bench's 18 cases pass in 182.5 CPU s, the reset test finds no unknown output, and the planted fault
 logic_eye_edge still fails it (51 failed checks in the train case at tt and the drift case at ff).
 
+Attempt 3 takes the re-centring arithmetic out of the lanes. In traffic the engine visits one lane a
+cycle and keeps in it its two probe codes and whether its next window ends in a jump, and to which
+code. The lane keeps the balance of its two probes and steps one code, or takes the jump, straight
+after the second probe as before, 14 words before the alignment words at the register defaults and
+in the logic bench, which changes only PERIOD. That step alone gave 43,880 cells and 7,330 flops
+(about 1,000 cells fewer for 356 more flops). The lane's 10-bit window counter went next: a lane
+that has aligned and then reads anything but the start word, or has not taken it three words after
+the first lane did, has missed it. Jumps count to 15, and the die's timer counts down to the window,
+306 cells fewer than counting up and subtracting. The synthesis bench (``benches/synth.py --top rx``,
+by hand) gives 41,460 cells, 0.71 mm2 and 7,109 flops, each lane alone 1,390 cells with 200 flops and
+the engine alone 5,474 with 370. The logic bench's 18 cases pass in 195.8 CPU s, the reset test finds
+no unknown output, and logic_eye_edge still fails the bench (51 failed checks in the train case at tt
+and the drift case at ff). Icarus, which the reset test runs, warned on a part select inside
+``always_comb`` in the engine's visit, and those lines are plain assignments now.
+
+Word alignment moved into the engine was tried in attempt 3 and not kept. The lane looked for the
+alignment word at its own offset and one bit either side, and the engine aligned each lane on all 16
+offsets in training and the scanned lane after a scan (39,918 cells). The drift case then lost
+payload on nearly every lane at all three corners, and lanes that lost it never came back. In a
+window the deskew
+code changes three times (to each probe and back), the bench slips the divider by a bit at one
+change in 16 as a code step may in the circuit, and a jump moves the data by one bit, so a lane can
+move by more than one bit between two alignments. With two bits either side (40,613 cells) lanes 8
+and 10 still stayed lost at tt, and lanes 0, 8, 10 and 15 at ff. With the engine also finding again,
+in the background during traffic, the offset of every lane that missed a start word (40,712 cells),
+no lane stayed lost, but one payload word was garbled on lane 8 at tt and on lanes 0, 9 and 15 at ff,
+and that was not looked into. Against attempt 3 as kept, the whole change saves about 1,000 cells, so
+the lanes keep their alignment on all 16 offsets.
+
 Crosstalk and offset benches
 ----------------------------
 

@@ -7,9 +7,10 @@ bus (see Registers). Software drives training through both register blocks, and
 the receive sequencer says in ``STATUS`` which transmit mode each step needs.
 Each receive lane keeps what traffic needs: its deserialiser and FIFO, word
 alignment, a PRBS checker, its codes, stored eye edges and status, and its
-re-centring. One training engine, shared by all lanes and stepped from lane to
-lane, runs the offset search, the deskew sweep and the margin scan. A lane that
-fails drops out and the others train on.
+re-centring steps. One training engine, shared by all lanes and stepped from lane
+to lane, runs the offset search, the deskew sweep and the margin scan, and in
+traffic works out each lane's probe codes and jumps. A lane that fails drops out
+and the others train on.
 
 Data path
 ---------
@@ -140,8 +141,21 @@ the end code. Jumping only in the direction of travel matters at ff, where the
 range holds less than one UI plus an eye, because there a lane that has jumped
 would otherwise sit near the other end and jump straight back. The lane then
 aligns again on the alignment words, because a code step can slip the divider
-by a bit, and resumes payload after the start word. A lane that misses the start
-word sets its ``lost`` bit and keeps looking until the next window.
+by a bit, and resumes payload after the start word. After the alignment words
+only the start word may follow: a lane that reads another word at its offset, or
+has not taken the start word three words after the first lane took it, sets its
+``lost`` bit and waits for the next window's alignment words.
+
+The engine visits every lane in turn, one a cycle, and keeps in the lane its two
+probe codes (each stored edge moved with the current code, held to the range)
+and whether its next window ends in a jump, and to which code. A lane's code,
+edges and direction change only when it steps, at the end of a window, so the
+values it holds are at most 16 cycles old when the next window opens a
+``PERIOD`` later. The lane itself only sums the two probes' error counts and
+steps one code, or takes the jump, straight after the second probe, as before.
+At the register defaults (and in the logic bench, which changes only
+``PERIOD``) the second probe ends 50 words into the window (twice 8 settle
+words, a seed word and 16 counted words), 14 words before the alignment words.
 
 Ports
 -----

@@ -102,8 +102,8 @@ address name         access reset        fields
                                          edge (error-free codes at training), [30:24] codes from
                                          the centre to the nearest inverted eye
 42+4l   LANE_TRACK   RO     0            [15:0] windows the die has opened (one count for
-                                         every lane), [23:16] jumps of one UI of codes
-                                         (saturating at 255)
+                                         every lane), [19:16] jumps of one UI of codes
+                                         (saturating at 15)
 43+4l   LANE_ERRORS  RO     0            [15:0] errors in check mode (saturating at 65535)
 80      SCAN_CONTROL WO                  [0] next row (software has read the row), [1] stop
                                          the scan (each bit a strobe)

@@ -1,7 +1,9 @@
 // Sikir receive logic on the retimer die.
 // Every lane keeps its deserialiser, FIFO, word alignment, checker, codes and
-// re-centring; one training engine, stepped from lane to lane, runs offset
-// calibration, the deskew sweep and the margin scan. The sequencer runs the
+// re-centring steps; one training engine, stepped from lane to lane, runs offset
+// calibration, the deskew sweep and the margin scan, and works out the lanes'
+// probe codes and jumps in traffic. The die keeps one window timer and one count
+// of checked words for all lanes. The sequencer runs the
 // training steps in order (offset search, deskew sweep, word alignment, re-trim
 // at the trained phase, start of traffic) and at each step asks for the transmit
 // mode it needs in STATUS.request, then waits for software to confirm it in
@@ -179,10 +181,10 @@ module sikir_rx #(
     logic [16*LANES-1:0] raw_word;
     logic [7*LANES-1:0]  centre, distance_low, distance_high, spacing, tracking_code;
     logic [4*LANES-1:0]  word_offset;
-    logic [8*LANES-1:0]  jump_count;
+    logic [4*LANES-1:0]  jump_count;
     logic [16*LANES-1:0] check_errors;
     logic [10*LANES-1:0] check_lag;
-    logic [LANES-1:0] started, checked;
+    logic [LANES-1:0] started, checked, moving_up, moving_down;
     logic [LANES-1:0] failed;
     logic [LANES-1:0] active;
     logic [2:0]  command;
@@ -194,39 +196,44 @@ module sikir_rx #(
 
     // settings that every lane compares with, made once
     logic [31:0] payload_words, payload_last;
-    logic [9:0]  window_limit, start_limit;
     logic signed [8:0] end_high;
 
     assign payload_words = period - {24'd0, window_prbs_words} - {24'd0, window_align_words} - 32'd1;
     assign payload_last = payload_words == 32'd0 ? 32'd0 : payload_words - 32'd1;
-    assign window_limit = {2'd0, window_prbs_words} + {2'd0, window_align_words} + 10'd16;
-    assign start_limit = {2'd0, window_align_words} + 10'd16;
     assign end_high = 9'sd127 - $signed({2'b00, end_margin});
 
     // One window timer for the die. Every lane takes the same start word within a
     // word or two of the others, so the first one restarts the timer and each lane
     // keeps how many words it came after. The transmitter counts PERIOD from the
-    // same start word.
-    logic [31:0] window_timer, window_offset;
+    // same start word. The timer counts down to the window; a lane that came k
+    // words after the first opens its window at -k.
+    logic [31:0] window_timer;
+    logic [2:0]  since_start;    // words since the first lane's start word, up to 4
     logic [3:0]  window_at;
     logic [1:0]  start_lag;
+    logic        start_passed;
     logic [15:0] window_count;
 
-    assign window_offset = window_timer - payload_last;
-    assign start_lag = window_timer >= 32'd3 ? 2'd0 : 2'(window_timer + 32'd1);
+    assign start_lag = since_start >= 3'd3 ? 2'd0 : 2'(since_start + 3'd1);
+    assign start_passed = since_start == 3'd3;
     always_comb
         for (int lag = 0; lag < 4; lag++)
-            window_at[lag] = window_offset == 32'(lag);
+            window_at[lag] = window_timer == -32'(lag);
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             window_timer <= '1;
+            since_start <= 3'd4;
             window_count <= '0;
         end else begin
-            if (|started && window_timer >= 32'd3)
-                window_timer <= '0;
-            else if (window_timer != '1)
-                window_timer <= window_timer + 32'd1;
+            if (|started && since_start >= 3'd3) begin
+                window_timer <= payload_last;
+                since_start <= '0;
+            end else begin
+                window_timer <= window_timer - 32'd1;
+                if (since_start != 3'd4)
+                    since_start <= since_start + 3'd1;
+            end
             // windows of the die
             if (window_at[0] && |(running & active))
                 window_count <= window_count + 16'd1;
@@ -263,6 +270,9 @@ module sikir_rx #(
     logic [6:0]  code_value, distance_low_value, distance_high_value, spacing_value;
     logic        flag_not_idle, flag_range_coarse, flag_range_a, flag_range_b, flag_sweep_fail, flag_no_inverted;
     logic [31:0] scan_row, scan_edges;
+    logic [3:0]  visit;
+    logic [6:0]  probe_low, probe_high, jump_code;
+    logic        jump;
 
     assign engine_stop = abort_strobe || train_strobe;
 
@@ -293,6 +303,13 @@ module sikir_rx #(
         .lane_code(tracking_code),
         .lane_trim_a(trim_a),
         .lane_trim_b(trim_b),
+        .lane_distance_low(distance_low),
+        .lane_distance_high(distance_high),
+        .lane_spacing(spacing),
+        .lane_moving_up(moving_up),
+        .lane_moving_down(moving_down),
+        .end_margin(end_margin),
+        .end_high(end_high),
         .busy(engine_busy),
         .not_idle(engine_not_idle),
         .served(served),
@@ -317,7 +334,12 @@ module sikir_rx #(
         .flag_sweep_fail(flag_sweep_fail),
         .flag_no_inverted(flag_no_inverted),
         .scan_row(scan_row),
-        .scan_edges(scan_edges)
+        .scan_edges(scan_edges),
+        .visit(visit),
+        .probe_low(probe_low),
+        .probe_high(probe_high),
+        .jump(jump),
+        .jump_code(jump_code)
     );
 
     genvar lane;
@@ -363,16 +385,18 @@ module sikir_rx #(
             .flag_sweep_fail(flag_sweep_fail),
             .flag_no_inverted(flag_no_inverted),
             .align_timeout(align_timeout),
+            .visited(visit == lane),
+            .probe_low_value(probe_low),
+            .probe_high_value(probe_high),
+            .jump_value(jump),
+            .jump_code_value(jump_code),
             .window_at(window_at),
             .start_lag(start_lag),
+            .start_passed(start_passed),
             .check_lag_value(check_lag_value),
-            .window_limit(window_limit),
-            .start_limit(start_limit),
             .probe_settle(probe_settle),
             .probe_words(probe_words),
             .hysteresis(hysteresis),
-            .end_margin(end_margin),
-            .end_high(end_high),
             .check_long(check_long),
             .deskew_code(deskew_code[7*lane +: 7]),
             .tracking_code(tracking_code[7*lane +: 7]),
@@ -395,8 +419,10 @@ module sikir_rx #(
             .distance_high(distance_high[7*lane +: 7]),
             .spacing(spacing[7*lane +: 7]),
             .word_offset(word_offset[4*lane +: 4]),
+            .moving_up(moving_up[lane]),
+            .moving_down(moving_down[lane]),
             .started(started[lane]),
-            .jump_count(jump_count[8*lane +: 8]),
+            .jump_count(jump_count[4*lane +: 4]),
             .checked(checked[lane]),
             .check_lag(check_lag[10*lane +: 10]),
             .check_errors(check_errors[16*lane +: 16]),
@@ -637,7 +663,7 @@ module sikir_rx #(
                                              tracking_code[7*lane_select +: 7]};
                 2'd1: register_read_data <= {1'b0, spacing[7*lane_select +: 7], 1'b0, edge_high_read,
                                              1'b0, edge_low_read, 1'b0, centre_read};
-                2'd2: register_read_data <= {8'd0, jump_count[8*lane_select +: 8], window_count};
+                2'd2: register_read_data <= {12'd0, jump_count[4*lane_select +: 4], window_count};
                 default: register_read_data <= {16'd0, check_errors[16*lane_select +: 16]};
             endcase
         end else if (register_address >= 8'hC0 && register_address < 8'hD0)

@@ -7,7 +7,9 @@
 // finds the eye on the fly. The margin scan sweeps one lane's deskew code against
 // a signed offset added to both trims, one row at a time, and hands each row out
 // until software asks for the next. A lane's time-out counts only while it is
-// served; a lane that runs out is flagged and the engine moves on.
+// served; a lane that runs out is flagged and the engine moves on. In traffic the
+// engine also visits the lanes in turn, one a cycle, and works out each lane's
+// two probe codes and whether its next window ends in a jump.
 module sikir_rx_engine #(
     parameter int LANES = 16
 ) (
@@ -46,6 +48,15 @@ module sikir_rx_engine #(
     input  logic [6*LANES-1:0]   lane_trim_a,
     input  logic [6*LANES-1:0]   lane_trim_b,
 
+    // re-centring
+    input  logic [7*LANES-1:0]   lane_distance_low,
+    input  logic [7*LANES-1:0]   lane_distance_high,
+    input  logic [7*LANES-1:0]   lane_spacing,
+    input  logic [LANES-1:0]     lane_moving_up,
+    input  logic [LANES-1:0]     lane_moving_down,
+    input  logic [6:0]           end_margin,
+    input  logic signed [8:0]    end_high,
+
     // state
     output logic                 busy,
     output logic                 not_idle,
@@ -75,7 +86,14 @@ module sikir_rx_engine #(
 
     // one scan row
     output logic [31:0]          scan_row,
-    output logic [31:0]          scan_edges
+    output logic [31:0]          scan_edges,
+
+    // the visited lane's probe codes and jump
+    output logic [3:0]           visit,
+    output logic [6:0]           probe_low,
+    output logic [6:0]           probe_high,
+    output logic                 jump,
+    output logic [6:0]           jump_code
 );
     localparam logic [1:0] COMMAND_CAL = 2'd1;
     localparam logic [1:0] COMMAND_SWEEP = 2'd2;
@@ -324,6 +342,36 @@ module sikir_rx_engine #(
                        trim_b_value, trim_a_value, 6'(offset)};
     assign scan_edges = {1'b0, row_width[7] ? 7'd127 : row_width[6:0], 1'b0, saved_code,
                          1'b0, finder_high, 1'b0, finder_low};
+
+    // Re-centring. The inputs of a lane change only when it steps, at the end of a
+    // window, and the next window is a PERIOD away, so a visit every LANES cycles
+    // keeps every lane's values current. An edge beyond the range is probed at the
+    // end code. A lane jumps by twice the spacing, one UI of codes, only toward the
+    // end it has been stepping to, so that a range shorter than one UI plus an eye
+    // cannot bounce it back, and only if the new code stays in range.
+    logic signed [8:0] visit_code, low_edge, high_edge, jump_step, margin;
+    logic              moving_up, moving_down, jump_down, jump_up;
+
+    assign visit_code = $signed({2'b00, lane_code[7*visit +: 7]});
+    assign low_edge = visit_code - $signed({2'b00, lane_distance_low[7*visit +: 7]});
+    assign high_edge = visit_code + $signed({2'b00, lane_distance_high[7*visit +: 7]});
+    assign jump_step = $signed({1'b0, lane_spacing[7*visit +: 7], 1'b0});
+    assign margin = $signed({2'b00, end_margin});
+    assign moving_up = lane_moving_up[visit];
+    assign moving_down = lane_moving_down[visit];
+
+    assign probe_low = low_edge < 9'sd0 ? 7'd0 : low_edge[6:0];
+    assign probe_high = high_edge > 9'sd127 ? 7'd127 : high_edge[6:0];
+    assign jump_down = jump_step != 9'sd0 && moving_down && low_edge < margin && visit_code + jump_step <= end_high;
+    assign jump_up = jump_step != 9'sd0 && moving_up && high_edge > end_high && visit_code - jump_step >= margin;
+    assign jump = jump_down || jump_up;
+    assign jump_code = jump_down ? 7'(visit_code + jump_step) : 7'(visit_code - jump_step);
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            visit <= '0;
+        else
+            visit <= visit == 4'(LANES - 1) ? '0 : visit + 4'd1;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin

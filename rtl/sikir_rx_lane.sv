@@ -1,8 +1,9 @@
 // What one receive lane keeps for traffic, on the 100 MHz logic clock: its codes,
 // stored eye edges and spacing, word alignment, a PRBS checker, and traffic with a
-// re-centring window every PERIOD words that probes the stored eye edges, steps
-// one code or jumps one UI of codes, and re-aligns. The shared training engine
-// writes the lane's codes and results through the write port while it serves it.
+// re-centring window every PERIOD words, opened by the die's timer, that probes
+// the two codes the engine keeps here, steps one code or takes the engine's jump,
+// and re-aligns. The shared training engine writes the lane's codes and results
+// through the write port while it serves it.
 module sikir_rx_lane (
     input  logic        clock,
     input  logic        reset_n,
@@ -39,21 +40,25 @@ module sikir_rx_lane (
     input  logic        flag_no_inverted,
     input  logic        align_timeout,
 
+    // probe codes and jump, worked out by the engine's visits
+    input  logic        visited,
+    input  logic [6:0]  probe_low_value,
+    input  logic [6:0]  probe_high_value,
+    input  logic        jump_value,
+    input  logic [6:0]  jump_code_value,
+
     // the die's window timer: a window opens at window_at[lag], where lag is the
     // lane's start word behind the first lane's, and start_lag is the lag a start
     // word taken now would have
     input  logic [3:0]  window_at,
     input  logic [1:0]  start_lag,
+    input  logic        start_passed,
     input  logic [9:0]  check_lag_value,
 
     // settings, the shared sums made once for all lanes
-    input  logic [9:0]  window_limit,
-    input  logic [9:0]  start_limit,
     input  logic [7:0]  probe_settle,
     input  logic [7:0]  probe_words,
     input  logic [7:0]  hysteresis,
-    input  logic [6:0]  end_margin,
-    input  logic signed [8:0] end_high,
     input  logic        check_long,
 
     // analog controls, trims and coarse in sign and magnitude
@@ -80,8 +85,10 @@ module sikir_rx_lane (
     output logic [6:0]  distance_high,
     output logic [6:0]  spacing,
     output logic [3:0]  word_offset,
+    output logic        moving_up,
+    output logic        moving_down,
     output logic        started,
-    output logic [7:0]  jump_count,
+    output logic [3:0]  jump_count,
     output logic        checked,
     output logic [9:0]  check_lag,
     output logic [15:0] check_errors,
@@ -177,28 +184,25 @@ module sikir_rx_lane (
     logic [7:0]  settle_count;
     logic [7:0]  count_words;
     logic signed [12:0] balance;   // low probe's errors less the high probe's
-    logic [9:0]  window_words;
     logic        seed_good;
     logic [6:0]  code;
     logic        probe_side;
-    logic        moving_up;
-    logic        moving_down;
-    logic signed [8:0] low_edge_now;
-    logic signed [8:0] high_edge_now;
+    logic [6:0]  probe_low, probe_high, jump_code;
+    logic        jump;
 
-    assign low_edge_now = $signed({2'b00, code}) - $signed({2'b00, distance_low});
-    assign high_edge_now = $signed({2'b00, code}) + $signed({2'b00, distance_high});
-
-    // probes clamp to the range
     logic [6:0] probe_code;
-    assign probe_code = probe_side ? (high_edge_now > 9'sd127 ? 7'd127 : high_edge_now[6:0])
-                                   : (low_edge_now < 9'sd0 ? 7'd0 : low_edge_now[6:0]);
+    assign probe_code = probe_side ? probe_high : probe_low;
 
     assign deskew_code = state == PROBE_SETTLE || state == PROBE_SEED || state == PROBE_COUNT ? probe_code : code;
     assign tracking_code = code;
 
     assign busy = state == ALIGN;
     assign checked = seed_good;
+    // After the alignment words only the start word may follow. Any other word
+    // means that it was missed, and a payload word must not be taken for it.
+    logic stray;
+    assign stray = realigned && aligned != ALIGN_WORD && aligned != START_WORD;
+
     assign started = raw_valid && !command_strobe && realigned && aligned == START_WORD && !aligned_now
                      && (state == START || state == REALIGN);
     assign running = state == RUN;
@@ -270,13 +274,16 @@ module sikir_rx_lane (
             settle_count <= '0;
             count_words <= '0;
             balance <= '0;
-            window_words <= '0;
             seed_good <= 1'b0;
             lost <= 1'b0;
             code <= 7'd64;
             probe_side <= 1'b0;
             moving_up <= 1'b0;
             moving_down <= 1'b0;
+            probe_low <= '0;
+            probe_high <= '0;
+            jump <= 1'b0;
+            jump_code <= '0;
             jump_count <= '0;
             check_lag <= '0;
             check_errors <= '0;
@@ -296,6 +303,12 @@ module sikir_rx_lane (
                 code <= code_value;
             if (served && write_eye)
                 {moving_up, moving_down} <= 2'b00;
+            if (visited) begin
+                probe_low <= probe_low_value;
+                probe_high <= probe_high_value;
+                jump <= jump_value;
+                jump_code <= jump_code_value;
+            end
 
             if (align_timeout && state == ALIGN)
                 state <= IDLE;
@@ -329,47 +342,38 @@ module sikir_rx_lane (
                         end
 
                     // idle decisions before the alignment words could read as the start word
-                    START: begin
-                        if (window_words != 10'h3FF)
-                            window_words <= window_words + 10'd1;
+                    START:
                         if (aligned_now) begin
                             word_offset <= candidate;
                             realigned <= 1'b1;
-                            window_words <= '0;
                         end else if (started) begin
                             state <= RUN;
                             lag <= start_lag;
-                        end else if (realigned && window_words > start_limit) begin
+                        end else if (stray || start_passed && !lost) begin
                             // a missed start word waits for the next alignment words
                             lost <= 1'b1;
                             realigned <= 1'b0;
                         end
-                    end
 
                     RUN:
                         if (window_at[lag]) begin
                             state <= PROBE_SETTLE;
                             probe_side <= 1'b0;
                             settle_count <= '0;
-                            window_words <= '0;
                             balance <= '0;
                         end
 
                     // re-centring window
-                    PROBE_SETTLE: begin
-                        window_words <= window_words + 10'd1;
+                    PROBE_SETTLE:
                         if (settle_count + 8'd1 >= probe_settle)
                             state <= PROBE_SEED;
                         else
                             settle_count <= settle_count + 8'd1;
-                    end
                     PROBE_SEED: begin
-                        window_words <= window_words + 10'd1;
                         count_words <= '0;
                         state <= PROBE_COUNT;
                     end
                     PROBE_COUNT: begin
-                        window_words <= window_words + 10'd1;
                         balance <= probe_side ? balance - $signed({8'd0, word_errors})
                                               : balance + $signed({8'd0, word_errors});
                         if (count_words + 8'd1 >= probe_words) begin
@@ -383,8 +387,6 @@ module sikir_rx_lane (
                             count_words <= count_words + 8'd1;
                     end
                     REALIGN: begin
-                        if (window_words != 10'h3FF)
-                            window_words <= window_words + 10'd1;
                         // the start word counts only after the alignment words: at the old
                         // offset a PRBS7 word with errors could read as the start word
                         if (aligned_now) begin
@@ -395,7 +397,7 @@ module sikir_rx_lane (
                             lag <= start_lag;
                         end
                         // a missed start word waits for the next window's alignment words
-                        if (window_words > window_limit && !lost) begin
+                        if (!aligned_now && !started && (stray || start_passed && !lost)) begin
                             lost <= 1'b1;
                             realigned <= 1'b0;
                         end
@@ -420,25 +422,12 @@ module sikir_rx_lane (
                     default: ;
                 endcase
 
-            // steps that need no word
-            if (!command_strobe && state == DECIDE) begin : decide_step
-                logic signed [8:0] jump, margin, code_now;
-                jump = $signed({1'b0, spacing, 1'b0});
-                margin = $signed({2'b00, end_margin});
-                code_now = $signed({2'b00, code});
-                // Jump only toward the end the lane has been moving to, so that a
-                // range shorter than one UI plus an eye cannot bounce it back. The
-                // new code must stay in range; an edge beyond it is probed at the end.
-                if (spacing != 7'd0 && moving_down && low_edge_now < margin
-                    && code_now + jump <= end_high) begin
-                    code <= 7'(code_now + jump);
+            // steps that need no word; the engine has worked out the jump
+            if (!command_strobe && state == DECIDE) begin
+                if (jump) begin
+                    code <= jump_code;
                     if (jump_count != '1)
-                        jump_count <= jump_count + 8'd1;
-                end else if (spacing != 7'd0 && moving_up && high_edge_now > end_high
-                             && code_now - jump >= margin) begin
-                    code <= 7'(code_now - jump);
-                    if (jump_count != '1)
-                        jump_count <= jump_count + 8'd1;
+                        jump_count <= jump_count + 4'd1;
                 end else if (balance > $signed({5'd0, hysteresis}) && code != 7'd127) begin
                     code <= code + 7'd1;
                     {moving_up, moving_down} <= 2'b10;
