@@ -251,14 +251,17 @@ the bench with an error.
 ======== ========= ========== ====== ======= ============
 top      cells     area (um2) flops  latches Yosys CPU s
 ======== ========= ========== ====== ======= ============
-sikir_rx 133,179   1,998,171  17,188 0       225
-sikir_tx 2,555     69,105     1,088  0       1.8
+sikir_rx 41,460    711,626    7,109  0       51
+sikir_tx 2,555     69,105     1,088  0       1.4
 ======== ========= ========== ====== ======= ============
 
-These come from ``signoff sim signoff/sikir.toml synth`` on commit 26a61e8
+These come from ``signoff sim signoff/sikir.toml synth`` on commit 28319dc
 (Yosys 0.69, logic synthesis only, no placement). The rows allow no
 latch, at most 20,000 cells in sikir_rx and at most 3,000 in sikir_tx;
-sikir_rx misses its row by a factor of 6.7.
+sikir_rx misses its row by a factor of 2.1. Synthesised alone by hand, a FIFO
+is 568 cells, a lane 1,390 and the engine 5,474, so the sixteen FIFOs take about
+9,100, the sixteen lanes about 22,200 and the registers, sequencer and shared
+counters about 4,700.
 
 The offset search module (``sikir_trim_search``) is also checked by pytest in
 Icarus against its Python mirror (``sikir.logic.offset_search`` and
