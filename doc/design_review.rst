@@ -324,8 +324,8 @@ Review of the drawn slicer and the trained lanes
 
 After the drawn slicer landed, the whole design was read again with scratch benches and mutants. Its
 findings D1 to D14, and P1 to P5 from the review of the plan's changes, are entered here with the work
-that answers them. D6 to D11, P1 and P4 concern the training logic's size and its sequences and are
-entered with the shared training engine.
+that answers them. D6 to D11, P1 and P4 concern the training logic's size and its sequences. Logic bench
+cases are named as in ``sikir.logic.CASES``.
 
 .. list-table::
    :header-rows: 1
@@ -375,6 +375,49 @@ entered with the shared training engine.
      - The bench drives the slicer from the real rx_bias and rx_preamp through a 100 ohm differential
        source. The divider's output edge into rx_timing is still a corner table (the 105 C value at -40 C).
      - slicer bench; row slicer_decision_cold
+   * - D6
+     - sikir_rx synthesised to 108,521 cells and 1.69 mm2 on the slow library (15,492 flops): each lane kept
+       two 128-bit code maps, its own sweep, counters and trim searches.
+     - blocks the flow rows in CI
+     - One training engine shared by the lanes (offset search, deskew sweep, margin scan, error and ones
+       counters), runs found as the codes go by, one window timer and check word count for the die, the
+       re-centring arithmetic done by the engine's visits. Four attempts at the cell count are in the design
+       notes (Logic); the row is not met.
+     - synth bench: rows synth_latches, synth_tx_cells, synth_rx_cells (pending); run-finder tests against
+       ``sikir.logic.choose_eye`` in Icarus
+   * - D7
+     - REALIGN counted as busy and the reset TIMEOUT (65,535 words) was shorter than the window period, so a
+       lane that missed one start word timed out for good.
+     - loses a lane until retraining
+     - Tracking never counts toward a lane's time-out; a lane that misses the start word sets lost and takes
+       the next window's.
+     - logic bench case missed_window (reset PERIOD and TIMEOUT)
+   * - D8
+     - START took the start word with no alignment words before it; after a PRBS15 check all lanes entered
+       traffic on a PRBS15 word.
+     - garbage delivered as payload
+     - The start word counts only after alignment words since the start command, in training, after a check
+       and after a scan.
+     - logic bench cases idle_start (300,000 idle words) and check_return
+   * - D9
+     - The transmitter advanced the window's PRBS7 only inside the window, so lane l repeated a frozen word
+       and lanes 9 to 15 changed code 24 to 29 times in 30 windows with no drift.
+     - loses margin on half the lanes
+     - The generator runs in traffic too, so every delayed lane copy is valid from the window's first word.
+     - logic bench case windows (30 windows, code changes counted on every lane)
+   * - D10
+     - The lane FIFO ran 7 of 8 full and its overflow flag was one 5 ns pulse sampled at 100 MHz; a step of
+       the word clock dropped a word at 2 to 5 of 10 phases.
+     - payload loss at a code step
+     - Reading starts at half full after the synchroniser's lag; overflow and underflow are levels. The
+       bench moves each lane's word clock with its deskew code by the model's delay per code.
+     - logic bench case fifo (at ss) and every case, whose word clocks now follow the codes
+   * - D11
+     - The sequencer's step timer restarted on two transitions only, so TIMEOUT bounded the whole training,
+       and the fail step flagged its own time-out.
+     - minor
+     - The step timer restarts on every step; engine steps time out per lane; the fail step has none.
+     - logic bench case tight_timeout
    * - D12
      - The lane costs 12 to 13 CPU s a bit; an ng merge of the slicer's fingers decided 25 ps early.
      - CI at 236 CPU minutes against 150
@@ -398,6 +441,13 @@ entered with the shared training engine.
        bench's solver, not the plates (an off plate of a low node sits at its node through leakage); a
        transmission-gate hold on every plate gave a 26.0 ps step and was not kept.
      - rows slicer_decision_cold (pending) and deskew_step_cold, deskew_range_cold
+   * - P1
+     - The CPU budget did not close (about 236 CPU minutes against 150), the flow was under-budgeted, and 64
+       stored margin-scan rows would add 1,344 flops.
+     - ci-time; CI cut off on a small machine
+     - Scan rows handed out one at a time through SCAN_ROW and SCAN_EDGES; the synthesis bench measures
+       both tops; the gap stays on the pending list with each round's figures.
+     - ci-time (pending); synth bench
    * - P2
      - A sinking DAC on the held nodes lowers the StrongARM's input common mode by about 65 mV at ss.
      - blocks slicer_decision at ss
@@ -410,6 +460,14 @@ entered with the shared training engine.
      - Coarse and fine steps; the search takes the middle code whose ones count is nearer half, in the
        logic and in the offset bench alike.
      - offset bench; rows offset_trim_cover and offset_fine_step; logic bench tie case
+   * - P4
+     - A lane that missed its first start word was failed before the next one, and a shared sweep of 16
+       lanes (83,968 words) outlasted time-outs counted from the sweep command.
+     - loses a lane; training fails at legal settings
+     - A lane's time-out counts only while the engine serves it; the sequencer's limits follow from the
+       registers; reset TIMEOUT 2^17.
+     - logic bench cases missed_first (reset settings, first start word missed) and largest_sweep (SWEEP at
+       its register maxima)
    * - P5
      - The project's extraction is held only to the schematic and to half of Magic's capacitance; merged
        devices draw their mismatch once per instance.
