@@ -129,12 +129,12 @@ module sikir_tx #(
     assign payload_ready = mode == MODE_TRAFFIC && part == PART_PAYLOAD;
     assign window_open = mode == MODE_TRAFFIC && (part == PART_PRBS || part == PART_ALIGN);
 
-    // one pattern generator, every lane its own delayed copy
+    // one pattern generator, every lane its own delayed copy; it runs through
+    // traffic too, so every lane's copy is PRBS7 from a window's first word
     logic [15:0] pattern;
     logic        pattern_on;
 
-    assign pattern_on = mode == MODE_PRBS7 || mode == MODE_PRBS15
-                        || (mode == MODE_TRAFFIC && part == PART_PRBS);
+    assign pattern_on = mode == MODE_PRBS7 || mode == MODE_PRBS15 || mode == MODE_TRAFFIC;
 
     sikir_prbs_generator generator (
         .clock(clock),

@@ -38,6 +38,7 @@ CASES = (
     ("coarse", "ss", 25), ("tie", "tt", 26),
     ("drift", "tt", 31), ("drift", "ss", 32), ("drift", "ff", 33),
     ("timeout", "tt", 24), ("timer", "tt", 41),
+    ("windows", "tt", 61),
 )
 
 

@@ -11,6 +11,8 @@ module sikir_bench;
     localparam int NOISE_POINTS = 65536;
     localparam int CLOCK_LEFT = 7;
     localparam int CLOCK_RIGHT = 8;
+    // words that a whole training may take: 16 lanes through one shared engine
+    localparam int TRAINING_WORDS = 400000;
 
     // Drawn offsets at the StrongARM input, rms: the preamplifier's, shared by a lane's
     // two slicers, and each slicer's own (integrator and StrongARM). Draws are clipped to
@@ -922,6 +924,40 @@ module sikir_bench;
             if (second - first != 65536) fail($sformatf("transmit windows %0d words apart", second - first));
             rx_read(8'h42, value);
             if (value[15:0] < 1) fail("receive lane opened no window in 2^16 words");
+        end else if (case_name == "windows") begin
+            // thirty windows with no drift: every probe sees the eye of training
+            int changes [LANES], last [LANES];
+            draw_lanes(1);
+            configure(period);
+            run_training(TRAINING_WORDS, step);
+            if (step != 11) fail($sformatf("training ended in step %0d", step));
+            else begin
+                for (int lane = 0; lane < LANES; lane++) begin
+                    rx_read(8'h40 + 4 * lane, value);
+                    last[lane] = int'(value[6:0]);
+                    changes[lane] = 0;
+                end
+                start_payload();
+                for (int window = 0; window < 30; window++) begin
+                    @(posedge tx_window);
+                    @(negedge tx_window);
+                    wait_words(16);
+                    for (int lane = 0; lane < LANES; lane++) begin
+                        rx_read(8'h40 + 4 * lane, value);
+                        if (int'(value[6:0]) != last[lane]) changes[lane]++;
+                        last[lane] = int'(value[6:0]);
+                    end
+                end
+                checking_payload = 0;
+                for (int lane = 0; lane < LANES; lane++) begin
+                    rx_read(8'h42 + 4 * lane, value);
+                    $display("lane %0d code %0d changes %0d windows %0d", lane, last[lane], changes[lane], value[15:0]);
+                    if (changes[lane] > 1)
+                        fail($sformatf("lane %0d changed code %0d times in 30 windows with no drift", lane, changes[lane]));
+                    if (value[15:0] < 30) fail($sformatf("lane %0d had %0d windows", lane, value[15:0]));
+                    check_payload(lane, 29 * (period - 73));
+                end
+            end
         end else
             $fatal(1, "unknown case %s", case_name);
 
