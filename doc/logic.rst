@@ -24,9 +24,28 @@ start in. Pairs of bytes form 16-bit words that cross into the retimer's own
 100 MHz clock through an eight-word FIFO with Gray-coded pointers and two-flop
 synchronisers. We treat the two clocks as mesochronous: the retimer's logic
 clock has the forwarded clock's frequency with an unknown phase that drifts
-with supply and temperature, so the FIFO starts reading at half full and then
-reads every cycle, and a slip shows as a FIFO status bit. A retimer clock of a
-different frequency would need rate matching, which this slice does not have.
+with supply and temperature. The word clock also moves with the lane's deskew
+code, by the line's delay per code (127 codes span 0.9 ns at ff, 1.4 ns at tt
+and 2.3 ns at ss in the model tables). The FIFO holds four to five words in
+traffic (the writer sees four to five of eight, the reader two to three; logic
+bench case fifo at ss, word clocks at sixteen phases of the logic clock), which
+leaves 20 ns or more of room either way:
+
+=================== ===========================================================
+event               FIFO
+=================== ===========================================================
+start of reading    the reader sees two words, which with the two words its
+                    synchroniser has not shown yet is half full
+traffic             one word read every cycle
+overflow            the writer finds all eight places taken and drops words until
+                    it sees half full again, holding its overflow level meanwhile
+                    (four words or more, so the logic clock's two flops see it)
+underflow           the reader finds no word, stops and holds its underflow level
+                    until it starts again at half full
+=================== ===========================================================
+
+Either level during traffic sets the FIFO bit of ``STATUS``. A retimer clock of
+a different frequency would need rate matching, which this slice does not have.
 
 Training
 --------
@@ -82,7 +101,8 @@ Re-centring
 Both dies count words from the start word, and after ``PERIOD`` words (2^16 by
 default, 2^9 in the logic bench) less the window they open a re-centring window.
 The transmitter sends 64 words of PRBS7, eight alignment words and the start
-word. In the window each lane moves its stored edges with its current code,
+word. Its PRBS7 generator runs through traffic as well, so each lane's copy,
+delayed by ``l`` words, is PRBS7 from the window's first word. In the window each lane moves its stored edges with its current code,
 counts errors over 256 bits at each, and steps one code toward the edge with
 fewer errors when the counts differ by more than 2. When an edge comes within 4
 codes of the end the lane has been stepping toward, the lane jumps by twice the
@@ -147,6 +167,13 @@ rms), drawn with fixed seeds and clipped to 0.8 of the coarse range and 0.6 of
 the trim range (``SHARED_OFFSET_MV``, ``SLICER_OFFSET_MV``, ``SHARED_REACH``
 and ``SLICER_REACH`` at the top of ``tb/sikir_bench.sv``).
 
+Each lane's word clock into its FIFO is the forwarded clock delayed by the
+model's clock-path delay at the lane's deskew code, plus drift, so every code
+step of the sweep, the probes and the windows moves it as in silicon (the
+sweep's first move, from code 64 to 0, is 0.4 ns at ff, 0.7 ns at tt and 1.1 ns
+at ss); a move earlier than 2.4 ns in one period takes more than one edge. The
+lane's decisions are made on its own word clock.
+
 The cases are sixteen lanes with drawn skews over a whole UI, drawn offsets and
 every starting word offset at each corner, PRBS15 through the trained link,
 offsets beyond the ranges (one lane beyond coarse and trim together, one whose
@@ -158,7 +185,36 @@ with offsets placed from the tables by ``sikir.logic.tie_offsets`` and 512
 decisions a StrongARM at each code), data left on during the offset search, a
 lane stuck at zero from the start and one stuck from the sweep on, drift of the
 clock path from its fast to its slow delay and back while payload flows, and the
-2^16-word window timer. Training checks each lane's code against the centre of
+2^16-word window timer, and these:
+
+=============== ===== ==========================================================
+case            lanes checks
+=============== ===== ==========================================================
+windows         16    thirty windows with no drift at PERIOD 2^9: each lane's
+                      code changes once at most, payload intact
+fifo            16    word clocks spread over one word of the logic clock (ss):
+                      no payload word lost and no FIFO bit through training and
+                      eight windows; then one lane's word clock runs 4% fast for
+                      300 edges (60 ns) and ``STATUS`` shows the FIFO bit
+missed_window   1     reset PERIOD and TIMEOUT; the lane misses one window's
+                      alignment and start words, shows ``lost``, and is back in
+                      traffic with intact payload after the next window
+idle_start      16    the transmitter idles 40,000 words while the receiver waits
+                      for the start word (about ten start words at random over the
+                      lanes): no lane in traffic before the transmitter sends,
+                      then every lane's payload intact
+check_return    16    back to traffic after a PRBS15 check while the transmitter
+                      sends PRBS15 for 32,768 more words (one period of words,
+                      which shows every lane the start word once): no lane in
+                      traffic on a PRBS15 word, then every lane's payload intact
+tight_timeout   16    TIMEOUT 6,000 words, above the longest step a lane is
+                      served (the sweep, 5,248) and far below the whole
+                      training: traffic, no time-out bit
+missed_first    2     reset settings; lane 0 misses the first start word and
+                      starts on the first window's, one PERIOD later; no time-out
+largest_sweep   2     SWEEP settle and count at 255 (511 words a code, 65,408 a
+                      lane) at the reset TIMEOUT: traffic, no time-out bit
+=============== ===== ========================================================== Training checks each lane's code against the centre of
 the eye computed from the same tables without noise, its residual offset after
 the second offset search (within the larger of the two trim steps beside the
 code taken), and the spacing to the inverted eye.

@@ -2,7 +2,14 @@
 // Pairs of demux bytes (q0 first in time) form sixteen-bit words in the lane's
 // forwarded 200 MHz domain, which cross into the 100 MHz logic clock through an
 // eight-word FIFO with Gray-coded pointers. The two clocks are mesochronous, so
-// the read side starts at half full and then reads every cycle.
+// the read side starts at half full, counting the words that its synchroniser
+// has not shown yet, and then reads every cycle. A deskew code step moves the
+// word clock by up to a few ns, far less than the two words or more of room
+// either way.
+// Overflow and underflow are levels on the logic clock: the write side drops words
+// until the FIFO is back at half full and holds its overflow level meanwhile (at
+// least four words, so the synchroniser sees it); the read side holds underflow
+// from an empty FIFO until it starts reading again.
 module sikir_rx_fifo (
     input  logic        demux_clock,
     input  logic [7:0]  demux_word,
@@ -13,6 +20,11 @@ module sikir_rx_fifo (
     output logic        overflow,
     output logic        underflow
 );
+    localparam logic [3:0] DEPTH = 4'd8;
+    localparam logic [3:0] HALF = 4'd4;
+    // words written during the write pointer's two synchroniser flops
+    localparam logic [3:0] SYNC_LAG = 4'd2;
+
     // demux domain reset
     logic demux_reset_n;
     logic demux_reset_meta;
@@ -22,17 +34,6 @@ module sikir_rx_fifo (
             {demux_reset_n, demux_reset_meta} <= 2'b00;
         else
             {demux_reset_n, demux_reset_meta} <= {demux_reset_meta, 1'b1};
-
-    // byte pairs
-    logic [3:0] read_gray;
-    logic       second_byte;
-    logic [7:0] first_byte;
-    logic [15:0] memory [0:7];
-    logic [3:0] write_pointer;
-    logic [3:0] write_gray;
-    logic [3:0] read_gray_meta;
-    logic [3:0] read_gray_sync;
-    logic       full_seen;
 
     function automatic logic [3:0] to_gray(input logic [3:0] value);
         return value ^ (value >> 1);
@@ -46,8 +47,22 @@ module sikir_rx_fifo (
         return binary;
     endfunction
 
-    logic [3:0] read_pointer_seen;
-    assign read_pointer_seen = from_gray(read_gray_sync);
+    // write side: byte pairs
+    logic [3:0]  read_gray;
+    logic        second_byte;
+    logic [7:0]  first_byte;
+    logic [15:0] memory [0:7];
+    logic [3:0]  write_pointer;
+    logic [3:0]  write_gray;
+    logic [3:0]  read_gray_meta;
+    logic [3:0]  read_gray_sync;
+    logic [3:0]  write_fill;
+    logic        dropping;
+    logic        write_now;
+
+    assign write_fill = write_pointer - from_gray(read_gray_sync);
+    // a full FIFO drops words until it is back at half full
+    assign write_now = second_byte && write_fill < DEPTH && !(dropping && write_fill > HALF);
 
     always_ff @(posedge demux_clock or negedge demux_reset_n)
         if (!demux_reset_n) begin
@@ -57,24 +72,23 @@ module sikir_rx_fifo (
             write_gray <= '0;
             read_gray_meta <= '0;
             read_gray_sync <= '0;
-            full_seen <= 1'b0;
+            dropping <= 1'b0;
         end else begin
             read_gray_meta <= read_gray;
             read_gray_sync <= read_gray_meta;
             second_byte <= ~second_byte;
-            full_seen <= 1'b0;
             if (!second_byte)
                 first_byte <= demux_word;
-            else if (write_pointer - read_pointer_seen >= 4'd8)
-                full_seen <= 1'b1;
-            else begin
+            else if (write_now) begin
                 write_pointer <= write_pointer + 4'd1;
                 write_gray <= to_gray(write_pointer + 4'd1);
-            end
+                dropping <= 1'b0;
+            end else
+                dropping <= 1'b1;
         end
 
     always_ff @(posedge demux_clock)
-        if (second_byte && write_pointer - read_pointer_seen < 4'd8)
+        if (write_now)
             memory[write_pointer[2:0]] <= {demux_word, first_byte};
 
     // read side
@@ -83,9 +97,7 @@ module sikir_rx_fifo (
     logic [3:0] write_gray_sync;
     logic [3:0] fill;
     logic       running;
-    logic       full_meta;
-    logic       full_sync;
-    logic       full_last;
+    logic       dropping_meta;
 
     assign fill = from_gray(write_gray_sync) - read_pointer;
 
@@ -100,21 +112,18 @@ module sikir_rx_fifo (
             word_valid <= 1'b0;
             overflow <= 1'b0;
             underflow <= 1'b0;
-            full_meta <= 1'b0;
-            full_sync <= 1'b0;
-            full_last <= 1'b0;
+            dropping_meta <= 1'b0;
         end else begin
             write_gray_meta <= write_gray;
             write_gray_sync <= write_gray_meta;
-            full_meta <= full_seen;
-            full_sync <= full_meta;
-            full_last <= full_sync;
-            overflow <= full_sync && !full_last;
-            underflow <= 1'b0;
+            {overflow, dropping_meta} <= {dropping_meta, dropping};
             word_valid <= 1'b0;
             if (!running) begin
-                if (fill >= 4'd4)
+                // half full once the synchroniser has caught up
+                if (fill >= HALF - SYNC_LAG) begin
                     running <= 1'b1;
+                    underflow <= 1'b0;
+                end
             end else if (fill == 4'd0) begin
                 running <= 1'b0;
                 underflow <= 1'b1;

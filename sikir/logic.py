@@ -38,7 +38,8 @@ CASES = (
     ("coarse", "ss", 25), ("tie", "tt", 26),
     ("drift", "tt", 31), ("drift", "ss", 32), ("drift", "ff", 33),
     ("timeout", "tt", 24), ("timer", "tt", 41),
-    ("windows", "tt", 61),
+    ("windows", "tt", 61), ("fifo", "ss", 62), ("missed_window", "tt", 63), ("idle_start", "tt", 64),
+    ("check_return", "tt", 65), ("tight_timeout", "tt", 66), ("missed_first", "tt", 67), ("largest_sweep", "tt", 68),
 )
 
 

@@ -22,8 +22,17 @@ module sikir_bench;
     localparam real SHARED_REACH = 0.8;
     localparam real SLICER_REACH = 0.6;
 
-    // clocks: transmit 100 and 200 MHz, receive logic clock and demux words
-    logic tx_clock = 0, tx_serial_clock = 0, rx_clock = 0, demux_clock = 0;
+    // Each lane's word clock is the forwarded clock through the lane's deskew line, so
+    // it moves with the code by the model's delay per code, and with drift. It runs
+    // CLOCK_LEAD_NS after the forwarded clock's edge, which keeps it late at the fast end
+    // of drift. A period shrinks by CLOCK_STEP_NS at most: a larger move earlier takes
+    // more than one edge.
+    localparam real CLOCK_LEAD_NS = 2.0;
+    localparam real CLOCK_STEP_NS = 2.4;
+
+    // clocks: transmit 100 and 200 MHz, receive logic clock, forwarded clock and word clocks
+    logic tx_clock = 0, tx_serial_clock = 0, rx_clock = 0, forwarded_clock = 0;
+    wire [LANES-1:0] demux_clock;
     logic reset_n = 0;
 
     always #2.5 tx_serial_clock = ~tx_serial_clock;
@@ -34,7 +43,7 @@ module sikir_bench;
     end
     initial begin
         #1.3;
-        forever #2.5 demux_clock = ~demux_clock;
+        forever #2.5 forwarded_clock = ~forwarded_clock;
     end
 
     // transmit die
@@ -75,7 +84,7 @@ module sikir_bench;
         .clock(rx_clock), .reset_n(reset_n),
         .register_write(rx_write), .register_address(rx_address),
         .register_write_data(rx_write_data), .register_read_data(rx_read_data),
-        .demux_clock({LANES{demux_clock}}), .demux_word(demux_word),
+        .demux_clock(demux_clock), .demux_word(demux_word),
         .deskew_code(deskew_code), .trim_a(trim_a), .trim_b(trim_b), .coarse(coarse),
         .payload(rx_payload), .payload_valid(rx_payload_valid), .trained(rx_trained)
     );
@@ -117,7 +126,9 @@ module sikir_bench;
 
     byte sent [LANES][HISTORY];
     int  transmit_position = 0;
-    int  receive_position = 0;
+    int  receive_position [LANES];
+    real clock_phase_ps [LANES];
+    real clock_creep_ps [LANES];
     int unsigned random_state = 1;
 
     int  failures = 0;
@@ -248,12 +259,11 @@ module sikir_bench;
         transmit_position += 8;
     end
 
-    // receive side: one decision per slot, slicer A on even slots
-    always @(posedge demux_clock) begin
-        logic [8*LANES-1:0] word;
+    // receive side: eight decisions on each edge of the lane's word clock, slicer A on even slots
+    task automatic decide(input int lane);
+        logic [7:0] word;
         word = '0;
-        for (int lane = 0; lane < LANES; lane++) begin
-            if (!modelled[lane] || stuck[lane]) continue;
+        if (modelled[lane] && !stuck[lane]) begin
             if (lane_code(lane) != cached_code[lane] || drift_ps != cached_drift[lane]) begin
                 // a code step may slip the lane's divider by a bit
                 if (slip_chance > 0 && lane_code(lane) != cached_code[lane] && cached_code[lane] >= 0
@@ -265,7 +275,7 @@ module sikir_bench;
             end
             for (int t = 0; t < 8; t++) begin
                 int slot, bit_index, held, side, left, right;
-                slot = receive_position + t;
+                slot = receive_position[lane] + t;
                 side = slot & 1;
                 bit_index = slot - DELAY_BITS - word_shift[lane] + lane_whole[lane];
                 left = lane == CLOCK_RIGHT ? -1 : lane - 1;
@@ -280,11 +290,43 @@ module sikir_bench;
                 end
                 held += int'(1000.0 * (lane_offset_mv[lane][side] + code_offset_mv(lane, side)));
                 held += int'(real'(noise_uv[next_random() & (NOISE_POINTS - 1)]) * noise_mv);
-                word[8*lane + t] = held > 0;
+                word[t] = held > 0;
             end
         end
-        demux_word <= word;
-        receive_position += 8;
+        demux_word[8*lane +: 8] <= word;
+        receive_position[lane] += 8;
+    endtask
+
+    // A word clock rises on odd picoseconds and falls with the forwarded clock's next
+    // edge (even picoseconds, every 2.5 ns from 1.3 ns), which comes before its next
+    // rise 2.6 ns or more later; only its rises count.
+    for (genvar g = 0; g < LANES; g++) begin : word_clock
+        logic clock = 1'b0;
+        assign demux_clock[g] = clock;
+
+        initial begin
+            real target;
+            longint rise_ps, fall_ps, step_ps, delay_ps;
+            delay_ps = longint'(1000.0 * CLOCK_LEAD_NS) | 1;
+            rise_ps = 1300 + delay_ps;
+            #(rise_ps / 1000.0);
+            // a lane left out of a case keeps no clock (no case brings one back)
+            while (modelled[g]) begin
+                clock = 1'b1;
+                fall_ps = 1300 + 2500 * ((rise_ps - 1300) / 2500 + 1);
+                #((fall_ps - rise_ps) / 1000.0);
+                clock = 1'b0;
+                target = 1000.0 * CLOCK_LEAD_NS + code_delay_ps[lane_code(g)] - code_delay_ps[0] + drift_ps
+                         + clock_phase_ps[g] - clock_creep_ps[g];
+                step_ps = 2 * longint'((target - delay_ps) / 2.0);
+                if (step_ps < -longint'(1000.0 * CLOCK_STEP_NS)) step_ps = -longint'(1000.0 * CLOCK_STEP_NS);
+                delay_ps += step_ps;
+                rise_ps += 5000 + step_ps;
+                #((rise_ps - fall_ps) / 1000.0);
+            end
+        end
+
+        always @(posedge demux_clock[g]) decide(g);
     end
 
     // register access
@@ -431,6 +473,9 @@ module sikir_bench;
     bit leave_data_on = 0;
     int stuck_from_sweep = -1;
     bit saw_not_idle = 0;
+    int idle_before_traffic = 0;
+    logic [15:0] tracking_before_traffic = 0;
+    int miss_first_start = -1;
 
     task automatic set_tx_mode(input int mode);
         tx_register(8'h01, mode);
@@ -456,8 +501,22 @@ module sikir_bench;
             end
             if (leave_data_on && saw_not_idle) leave_data_on = 0;
             if (request != tx_mode && !(leave_data_on && request == 0)) begin
+                if (request == 4 && idle_before_traffic > 0) begin
+                    // slow software: the receiver waits for the start word while the transmitter idles
+                    wait_words(idle_before_traffic);
+                    rx_read(8'h05, status);
+                    tracking_before_traffic = status[31:16];
+                    idle_before_traffic = 0;
+                end
                 set_tx_mode(request);
                 if (request != 4) rx_register(8'h02, request);
+                if (request == 4 && miss_first_start >= 0) begin
+                    // the lane misses the first alignment words and start word
+                    stuck[miss_first_start] = 1;
+                    wait_words(40);
+                    stuck[miss_first_start] = 0;
+                    miss_first_start = -1;
+                end
             end else if (leave_data_on && request == 0) begin
                 // software forgot the transmitter: the link is not idle
                 if (tx_mode != 1) set_tx_mode(1);
@@ -956,6 +1015,190 @@ module sikir_bench;
                         fail($sformatf("lane %0d changed code %0d times in 30 windows with no drift", lane, changes[lane]));
                     if (value[15:0] < 30) fail($sformatf("lane %0d had %0d windows", lane, value[15:0]));
                     check_payload(lane, 29 * (period - 73));
+                end
+            end
+        end else if (case_name == "fifo") begin
+            // word clocks spread over one word of the logic clock and moved by every code
+            // step of the sweep and the windows; then one lane's clock runs fast until its
+            // FIFO overflows
+            draw_lanes(1);
+            for (int lane = 0; lane < LANES; lane++) clock_phase_ps[lane] = 10000.0 * lane / LANES;
+            configure(period);
+            run_training(TRAINING_WORDS, step);
+            if (step != 11) fail($sformatf("training ended in step %0d", step));
+            else begin
+                start_payload();
+                wait_words(8 * period);
+                checking_payload = 0;
+                rx_read(8'h03, value);
+                if (value[10]) fail("FIFO flag in traffic with no overflow");
+                for (int lane = 0; lane < LANES; lane++) begin
+                    logic [31:0] track;
+                    rx_read(8'h42 + 4 * lane, track);
+                    if (track[15:0] < 7) fail($sformatf("lane %0d had %0d windows", lane, track[15:0]));
+                    check_payload(lane, 7 * (period - 73));
+                end
+                // 4% fast for 300 edges, 60 ns: more than the FIFO's room
+                for (int count = 1; count <= 300; count++) begin
+                    @(posedge forwarded_clock);
+                    clock_creep_ps[5] = 200.0 * count;
+                end
+                wait_words(16);
+                rx_read(8'h03, value);
+                if (!value[10]) fail("lane 5's FIFO overflowed and STATUS shows no FIFO flag");
+            end
+        end else if (case_name == "missed_window") begin
+            // reset PERIOD and TIMEOUT; lane 0 misses one window's start word and waits
+            // for the next window
+            int words;
+            draw_lanes(1);
+            for (int lane = 1; lane < LANES; lane++) modelled[lane] = 0;
+            rx_register(8'h04, 1);
+            tx_register(8'h02, 1);
+            run_training(TRAINING_WORDS, step);
+            if (step != 11) fail($sformatf("training ended in step %0d", step));
+            else begin
+                // the window's alignment words and start word blanked
+                @(posedge tx_window);
+                wait_words(60);
+                stuck[0] = 1;
+                wait_words(40);
+                stuck[0] = 0;
+                wait_words(100);
+                rx_read(8'h40, value);
+                if (!value[14]) fail($sformatf("lane 0 missed a start word and shows no lost flag (status %h)", value));
+                @(posedge tx_window);
+                @(negedge tx_window);
+                wait_words(200);
+                start_payload();
+                wait_words(2000);
+                checking_payload = 0;
+                rx_read(8'h40, value);
+                if (!value[7] || value[15] || value[13])
+                    fail($sformatf("lane 0 not back in traffic after the next window (status %h)", value));
+                rx_read(8'h03, value);
+                if (value[3:0] != 11 || value[31:16] != 0)
+                    fail($sformatf("status %h after a missed start word", value));
+                check_payload(0, 1800);
+            end
+        end else if (case_name == "idle_start") begin
+            // the transmitter idles for 40,000 words while the receiver waits for the start
+            // word: sixteen lanes see 640,000 idle words, about ten start words at random
+            draw_lanes(1);
+            configure(period);
+            rx_register(8'h06, 1 << 20);
+            idle_before_traffic = 40000;
+            run_training(TRAINING_WORDS + 40000, step);
+            if (tracking_before_traffic != 0)
+                fail($sformatf("lanes %h entered traffic on idle decisions", tracking_before_traffic));
+            if (step != 11) fail($sformatf("training ended in step %0d", step));
+            else begin
+                start_payload();
+                wait_words(3000);
+                checking_payload = 0;
+                for (int lane = 0; lane < LANES; lane++) begin
+                    check_lane(lane, drift_ps, 0);
+                    check_payload(lane, 2000);
+                end
+            end
+        end else if (case_name == "check_return") begin
+            // back to traffic after a PRBS15 check, with software slow to switch the
+            // transmitter from PRBS15 to traffic: in one PRBS15 period of words every
+            // lane's word alignment meets each 16-bit window of the pattern once, and
+            // the start word is one of them
+            draw_lanes(1);
+            configure(period);
+            run_training(TRAINING_WORDS, step);
+            if (step != 11) fail($sformatf("training ended in step %0d", step));
+            else begin
+                rx_register(8'h0C, 1);
+                rx_register(8'h01, 2);
+                set_tx_mode(2);
+                wait_words(500);
+                rx_register(8'h01, 4);
+                wait_words(32768);
+                rx_read(8'h05, value);
+                if (value[31:16] != 0) fail($sformatf("lanes %h entered traffic on PRBS15 words", value[31:16]));
+                set_tx_mode(4);
+                wait_words(200);
+                rx_read(8'h03, value);
+                if (value[3:0] != 11) fail($sformatf("step %0d after back to traffic", value[3:0]));
+                start_payload();
+                wait_words(3000);
+                checking_payload = 0;
+                for (int lane = 0; lane < LANES; lane++) begin
+                    rx_read(8'h40 + 4 * lane, value);
+                    if (!value[7] || value[15]) fail($sformatf("lane %0d not in traffic (status %h)", lane, value));
+                    check_payload(lane, 2000);
+                end
+            end
+        end else if (case_name == "tight_timeout") begin
+            // TIMEOUT above the longest step that one lane is served (the sweep, 5,248 words)
+            // and far below the whole training
+            draw_lanes(1);
+            configure(period);
+            rx_register(8'h06, 6000);
+            run_training(TRAINING_WORDS, step);
+            rx_read(8'h03, value);
+            if (step != 11 || value[31:16] != 0)
+                fail($sformatf("training with TIMEOUT 6000 ended in step %0d (status %h)", step, value));
+            else begin
+                start_payload();
+                wait_words(2000);
+                checking_payload = 0;
+                for (int lane = 0; lane < LANES; lane++) begin
+                    rx_read(8'h40 + 4 * lane, value);
+                    if (!value[7] || value[15] || value[13])
+                        fail($sformatf("lane %0d not in traffic (status %h)", lane, value));
+                    check_payload(lane, 1500);
+                end
+            end
+        end else if (case_name == "missed_first") begin
+            // reset settings; lane 0 misses the first start word and starts on the next
+            // window's, one reset PERIOD later, while lane 1 starts on the first
+            draw_lanes(1);
+            for (int lane = 2; lane < LANES; lane++) modelled[lane] = 0;
+            rx_register(8'h04, 3);
+            tx_register(8'h02, 3);
+            miss_first_start = 0;
+            run_training(TRAINING_WORDS, step);
+            rx_read(8'h03, value);
+            if (step != 11 || value[31:16] != 0) begin
+                logic [31:0] lanes;
+                rx_read(8'h05, lanes);
+                fail($sformatf("training ended in step %0d (status %h, lanes %h)", step, value, lanes));
+            end
+            else begin
+                wait_words(200);
+                start_payload();
+                wait_words(2000);
+                checking_payload = 0;
+                for (int lane = 0; lane < 2; lane++) begin
+                    rx_read(8'h40 + 4 * lane, value);
+                    if (!value[7] || value[15] || value[13])
+                        fail($sformatf("lane %0d not in traffic (status %h)", lane, value));
+                    check_payload(lane, 1800);
+                end
+            end
+        end else if (case_name == "largest_sweep") begin
+            // SWEEP settle and count at their maxima (511 words a code), reset TIMEOUT; two lanes
+            draw_lanes(1);
+            for (int lane = 2; lane < LANES; lane++) modelled[lane] = 0;
+            rx_register(8'h04, 3);
+            tx_register(8'h02, 3);
+            configure(period);
+            rx_register(8'h08, {1'b0, 7'd3, 4'd0, 4'd3, 8'd255, 8'd255});
+            run_training(TRAINING_WORDS, step);
+            rx_read(8'h03, value);
+            if (step != 11 || value[31:16] != 0)
+                fail($sformatf("training at the largest sweep settings ended in step %0d (status %h)", step, value));
+            else begin
+                start_payload();
+                wait_words(2000);
+                checking_payload = 0;
+                for (int lane = 0; lane < 2; lane++) begin
+                    check_lane(lane, drift_ps, 0);
+                    check_payload(lane, 1500);
                 end
             end
         end else
