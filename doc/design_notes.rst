@@ -1104,6 +1104,52 @@ window timer, probes and step arithmetic) costs more than the 1,100 to 1,400 cel
 plan counted, so the aim needs a smaller per-lane list (check counters shared or narrower, a shared
 window timer) or a smaller FIFO.
 
+The transmitter's PRBS7 generator advanced only inside a window, so at a window's first word it
+still held the word it had stopped on after the last one, and lane l, which sends the pattern l words
+late, repeated that word l + 1 times: from lane 9 on, the repeats reached past the probe's eight
+settle words and seed word into the low probe's count. The generator now runs through traffic. In the
+logic case windows (tt, seed 61, thirty windows at PERIOD 2^9, no drift, each lane's code read after
+each window) lanes 6, 7 and 9 to 15 changed code 2 to 30 times with the generator held, and lanes 6,
+7 and 9 (10, 30 and 8 times) with it running (per-lane engine, one demux clock for all lanes,
+367f1f7). With each lane's own word clock only lane 7 changed (30 times, 4037283), and on the shared
+engine lane 7 (30) and lane 1 (twice).
+
+Lanes 7 and 8 dither with the generator running too, and the cause is the clock coil between them.
+The edges that a lane probes in its windows are the edges of its run in the sweep, which ran at the
+trims of the first offset search, made at code 64. The second search runs at the trained code, where
+the clock coil adds another offset (``clock_neighbour_mv`` swings by +-23 mV across the UI at tt), so
+the trims move by a step and the edge where the true eye meets the inverted one moves by a code. At
+seed 62 lane 8's low probe (code 68, error-free in the sweep, 503 errors at code 67) then read 90 to
+108 errors of 256 at the new trims: the lane stepped up, its high probe, one code past its stored
+edge, read 13 to 29, and it stepped back, thirty times in thirty windows. With the clock coil's
+offset left out of the bench lane 8 kept its code (seeds 62 and 64: 30 and 26 changes with it, 0
+without). A second cause makes any lane with a soft edge dither: one bit error is three checker
+errors, more than the TRACK hysteresis of 2, so one noise error at an edge probe steps the code and
+the other probe, now one code past its edge, steps it back (lanes 0 to 3, 6, 8 to 10, 12 and 13 at
+one seed or another of six with the clock coil's offset left out; with a hysteresis of 8, lane 7 or
+8 at five seeds of eight, lane 6 at one and lane 11 at one). Both fixes lie in the receive logic and are not made: edges measured again at the
+trims of the second search (or probed one code inside the stored run), and a hysteresis above one
+bit error. Until then the windows case fails.
+
+The lane FIFO started reading when it saw four words, two words behind the writer, so in traffic the
+writer saw seven of its eight places taken at six of sixteen phases of the logic clock and six at
+the others (logic case fifo at ss, seed 62), and its overflow was a pulse of one
+5 ns word clock, which a flop on the 100 MHz logic clock catches at half the phases. It now starts at
+two words seen: it holds four to five, the writer sees four to five and the reader two to three. A
+writer that finds all eight places taken drops words until it sees half full again and holds its
+overflow level meanwhile (four words or more, which two flops on the logic clock always see), and a
+reader that finds none stops and holds its underflow level until it starts again at half full. In
+the same case the old FIFO dropped no word at any code step at any of the sixteen phases, the sweep's
+first move included, because its writer never saw eight: the drops at the sweep's first move that
+the review found did not show in this bench, and the case passes on the old FIFO as well (its forced
+overflow, a word clock 4% fast for 300 edges, dropped six words, and the FIFO bit of STATUS was set).
+The new FIFO dropped four words there and held overflow for four logic cycles.
+
+The bench's word clocks were one demux clock shared by all lanes, so a deskew step moved the
+decision phase but not the FIFO's write clock. Each lane's word clock now follows its code, drift and
+a case's fixed phase; with sixteen distinct edges in every period the cases cost about twice the
+CPU they did.
+
 Crosstalk and offset benches
 ----------------------------
 

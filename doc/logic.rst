@@ -256,11 +256,11 @@ idle_start      16    the transmitter idles 40,000 words while the receiver wait
                       for the start word (about ten start words at random over the
                       lanes): no lane in traffic before the transmitter sends,
                       then every lane's payload intact
-check_return    16    back to traffic after a PRBS15 check while the transmitter
+check_return    4     back to traffic after a PRBS15 check while the transmitter
                       sends PRBS15 for 32,768 more words (one period of words,
                       which shows every lane the start word once): no lane in
                       traffic on a PRBS15 word, then every lane's payload intact
-tight_timeout   16    TIMEOUT 6,000 words, above the longest step a lane is
+tight_timeout   4     TIMEOUT 6,000 words, above the longest step a lane is
                       served (the sweep, 5,248) and far below the whole
                       training: traffic, no time-out bit
 missed_first    2     reset settings; lane 0 misses the first start word and

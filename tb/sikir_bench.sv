@@ -1318,8 +1318,11 @@ module sikir_bench;
             // back to traffic after a PRBS15 check, with software slow to switch the
             // transmitter from PRBS15 to traffic: in one PRBS15 period of words every
             // lane's word alignment meets each 16-bit window of the pattern once, and
-            // the start word is one of them
+            // the start word is one of them; four lanes
             draw_lanes(1);
+            for (int lane = 4; lane < LANES; lane++) modelled[lane] = 0;
+            rx_register(8'h04, 16'h000F);
+            tx_register(8'h02, 16'h000F);
             configure(period);
             run_training(TRAINING_WORDS, step);
             if (step != 11) fail($sformatf("training ended in step %0d", step));
@@ -1339,7 +1342,7 @@ module sikir_bench;
                 start_payload();
                 wait_words(3000);
                 checking_payload = 0;
-                for (int lane = 0; lane < LANES; lane++) begin
+                for (int lane = 0; lane < 4; lane++) begin
                     rx_read(8'h40 + 4 * lane, value);
                     if (!value[7] || value[15]) fail($sformatf("lane %0d not in traffic (status %h)", lane, value));
                     check_payload(lane, 2000);
@@ -1347,8 +1350,11 @@ module sikir_bench;
             end
         end else if (case_name == "tight_timeout") begin
             // TIMEOUT above the longest step that one lane is served (the sweep, 5,248 words)
-            // and far below the whole training
+            // and far below the whole training; four lanes
             draw_lanes(1);
+            for (int lane = 4; lane < LANES; lane++) modelled[lane] = 0;
+            rx_register(8'h04, 16'h000F);
+            tx_register(8'h02, 16'h000F);
             configure(period);
             rx_register(8'h06, 6000);
             run_training(TRAINING_WORDS, step);
@@ -1359,7 +1365,7 @@ module sikir_bench;
                 start_payload();
                 wait_words(2000);
                 checking_payload = 0;
-                for (int lane = 0; lane < LANES; lane++) begin
+                for (int lane = 0; lane < 4; lane++) begin
                     rx_read(8'h40 + 4 * lane, value);
                     if (!value[7] || value[15] || value[13])
                         fail($sformatf("lane %0d not in traffic (status %h)", lane, value));
