@@ -1148,7 +1148,13 @@ The new FIFO dropped four words there and held overflow for four logic cycles.
 The bench's word clocks were one demux clock shared by all lanes, so a deskew step moved the
 decision phase but not the FIFO's write clock. Each lane's word clock now follows its code, drift and
 a case's fixed phase; with sixteen distinct edges in every period the cases cost about twice the
-CPU they did.
+CPU they did (train at tt 7.4 to 12.4 CPU s against 3.7, drift at tt 27.6 against 9.3, on a machine
+shared with other runs). The 26 cases at 47e1a80 took 311 CPU s plus about 84 for Verilator's build,
+against 203 for the 18 cases before. Each lane's clock is a process that rises on its own time and
+falls at the forwarded clock's next edge. One process making every lane's edges in time order cost
+more (train at tt 9.0 CPU s); falls written by another process, one variable written from two
+processes, left training unfinished in Verilator; and falls scheduled as delayed non-blocking
+assignments gave 73 failed checks in train at tt. Neither cause was looked into further.
 
 Crosstalk and offset benches
 ----------------------------
