@@ -43,6 +43,8 @@ CASES = (
     ("scan", "tt", 71), ("scan", "ss", 72), ("scan", "ff", 73), ("scan_clip", "tt", 74), ("scan_closed", "tt", 75),
     ("drift", "tt", 31), ("drift", "ss", 32), ("drift", "ff", 33),
     ("timeout", "tt", 24), ("timer", "tt", 41),
+    ("windows", "tt", 61), ("fifo", "ss", 62), ("missed_window", "tt", 63), ("idle_start", "tt", 64),
+    ("check_return", "tt", 65), ("tight_timeout", "tt", 66), ("missed_first", "tt", 67), ("largest_sweep", "tt", 68),
 )
 
 
