@@ -25,27 +25,32 @@ At the receiver, rx_demux delivers an 8-bit word ``q7..q0`` (``q0`` first) on a
 200 MHz clock divided from the lane's forwarded clock. Integrator A's decisions
 land on the even bits and B's on the odd bits, whatever state the dividers
 start in. Pairs of bytes form 16-bit words that cross into the retimer's own
-100 MHz clock through an eight-word FIFO with Gray-coded pointers and two-flop
+100 MHz clock through a four-word FIFO with Gray-coded pointers and two-flop
 synchronisers. We treat the two clocks as mesochronous: the retimer's logic
 clock has the forwarded clock's frequency with an unknown phase that drifts
 with supply and temperature. The word clock also moves with the lane's deskew
 code, by the line's delay per code (127 codes span 0.9 ns at ff, 1.4 ns at tt
-and 2.3 ns at ss in the model tables). The FIFO holds four to five words in
-traffic (the writer sees four to five of eight, the reader two to three; logic
-bench case fifo at ss, word clocks at sixteen phases of the logic clock), which
-leaves 20 ns or more of room either way:
+and 2.3 ns at ss in the model tables). One word is written and one read every
+10 ns, so a word's time in the FIFO stays fixed until the word clock moves. Each
+side sees the other's pointer two of its own edges late: the reader takes a word
+while the writes it sees are not behind its reads, which holds while a word
+stays longer than 10 ns, and the writer writes while it sees four words or fewer
+(its view is one word more than it holds after the read made meanwhile), which
+holds while a word stays less than 40 ns. Reading starts at 20 to 30 ns, which
+leaves 10 to 20 ns of room either way:
 
 =================== ===========================================================
 event               FIFO
 =================== ===========================================================
-start of reading    the reader sees two words, which with the two words its
-                    synchroniser has not shown yet is half full
+start of reading    the reader sees one word and reads it two edges later: three
+                    words before each read and two after it, half full; the
+                    writer sees three of its four
 traffic             one word read every cycle
-overflow            the writer finds all eight places taken and drops words until
-                    it sees half full again, holding its overflow level meanwhile
-                    (four words or more, so the logic clock's two flops see it)
-underflow           the reader finds no word, stops and holds its underflow level
-                    until it starts again at half full
+overflow            the writer sees five words and drops words until it sees
+                    three, holding its overflow level meanwhile (two words or
+                    more, so the logic clock's two flops see it)
+underflow           the reader sees fewer writes than reads, stops and holds its
+                    underflow level until it starts again as at reset
 =================== ===========================================================
 
 Either level during traffic sets the FIFO bit of ``STATUS``. A retimer clock of
@@ -85,9 +90,9 @@ checks, scans and the fail step have no time-out.
    than 8 codes apart, but not for the coarse search, whose step is spread by
    the difference of the two StrongARMs' own offsets. A search that sees no
    step flags the lane (coarse) or that StrongARM (trim), and the lane fails.
-   Both trims are counted from the same words on two count paths (A on even
-   bits, B on odd bits), the first of which also takes the coarse search: one
-   path for both would add about 32,000 words to training.
+   One count path takes the coarse search, then trim A on the even bits, then
+   trim B on the odd bits with trim A kept, which costs about 32,000 words of
+   training more than searching both trims from the same words.
    Data seen on a lane stops the pass, and the whole pass is retried.
 2. The transmitter sends PRBS7. The engine visits all 128 deskew codes of each
    lane in turn without holding a lock, 16 lanes of 128 codes at 41 words,
@@ -152,8 +157,12 @@ window that many words after the die's.
 The transmitter sends 64 words of PRBS7, eight alignment words and the start
 word. Its PRBS7 generator runs through traffic as well, so each lane's copy,
 delayed by ``l`` words, is PRBS7 from the window's first word. In the window each lane moves its stored edges with its current code,
-counts errors over 256 bits at each, and steps one code toward the edge with
-fewer errors when the counts differ by more than 2. When an edge comes within 4
+counts errors over 256 bits one code inside each, and steps one code toward the
+edge with fewer errors when the counts differ by more than 3 (one bit error is
+three checker errors). The edges were measured in the sweep, before the offset
+search at the trained phase moved the trims, and beside the clock coil that move
+shifts an edge by a code, so a probe at the edge itself would read errors where
+the eye has not moved. When an edge comes within 4
 codes of the end the lane has been stepping toward, the lane jumps by twice the
 true-to-inverted spacing, one UI of codes, into the next eye of the same sign,
 as long as the new code stays in range. An edge beyond the range is probed at
@@ -167,12 +176,18 @@ has not taken the start word three words after the first lane took it, sets its
 ``lost`` bit and waits for the next window's alignment words.
 
 The engine visits every lane in turn, one a cycle, and keeps in the lane its two
-probe codes (each stored edge moved with the current code, held to the range)
-and whether its next window ends in a jump, and to which code. A lane's code,
+probe codes (each stored edge moved with the current code, one code inside it,
+held to the range) and whether its next window ends in a jump, and to which
+code. A lane's code,
 edges and direction change only when it steps, at the end of a window, so the
 values it holds are at most 16 cycles old when the next window opens a
-``PERIOD`` later. The lane itself only sums the two probes' error counts and
-steps one code, or takes the jump, straight after the second probe, as before.
+``PERIOD`` later. The die times the window's steps (settle, seed and count at
+each probe, then the step) once, and each lane takes them as many cycles later
+as it took the start word after the first lane. The lane itself only sums the two
+probes' error counts and steps one code, or takes the jump, straight after the
+second probe, as before. The die's timer also marks the start word late 8 words
+after it is due, so that a lane still waiting sets its ``lost`` bit even when
+every lane has missed it.
 At the register defaults (and in the logic bench, which changes only
 ``PERIOD``) the second probe ends 50 words into the window (twice 8 settle
 words, a seed word and 16 counted words), 14 words before the alignment words.

@@ -83,7 +83,7 @@ address name         access reset        fields
 0A      WINDOW       RW     10080840     [7:0] PRBS7 words (64), [15:8] alignment words (8),
                                          [23:16] settle words before a probe (8), [31:24] words
                                          counted at each probe (16)
-0B      TRACK        RW     030402       [7:0] error difference that moves a code (2), [14:8]
+0B      TRACK        RW     030403       [7:0] error difference that moves a code (3), [14:8]
                                          codes from either end that trigger a jump (4),
                                          [23:16] retries of a trim search with data seen (3)
 0C      CHECK        RW     0            [0] check PRBS15 (else PRBS7) in check mode

@@ -113,7 +113,7 @@ module sikir_rx #(
             window_align_words <= 8'd8;
             probe_settle <= 8'd8;
             probe_words <= 8'd16;
-            hysteresis <= 8'd2;
+            hysteresis <= 8'd3;
             end_margin <= 7'd4;
             retry_limit <= 8'd3;
             check_long <= 1'b0;
@@ -205,20 +205,23 @@ module sikir_rx #(
     // One window timer for the die. Every lane takes the same start word within a
     // word or two of the others, so the first one restarts the timer and each lane
     // keeps how many words it came after. The transmitter counts PERIOD from the
-    // same start word. The timer counts down to the window; a lane that came k
-    // words after the first opens its window at -k.
+    // same start word. The timer counts down to the window, which the lanes open
+    // at 0 and each lane that came k words after the first k words later.
     logic [31:0] window_timer;
     logic [2:0]  since_start;    // words since the first lane's start word, up to 4
-    logic [3:0]  window_at;
+    logic        window_open;
     logic [1:0]  start_lag;
     logic        start_passed;
+    logic        start_late;
     logic [15:0] window_count;
 
     assign start_lag = since_start >= 3'd3 ? 2'd0 : 2'(since_start + 3'd1);
     assign start_passed = since_start == 3'd3;
-    always_comb
-        for (int lag = 0; lag < 4; lag++)
-            window_at[lag] = window_timer == -32'(lag);
+    assign window_open = window_timer == '0;
+    // the window's start word is due after its PRBS7 and alignment words, 3 words
+    // later in a lane that came 3 words after the first; 8 words on, a lane still
+    // waiting for it has missed it, even when every lane has
+    assign start_late = window_timer == ~(32'(window_prbs_words) + 32'(window_align_words) + 32'd7);
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -235,9 +238,73 @@ module sikir_rx #(
                     since_start <= since_start + 3'd1;
             end
             // windows of the die
-            if (window_at[0] && |(running & active))
+            if (window_open && |(running & active))
                 window_count <= window_count + 16'd1;
         end
+
+    // The window's steps for a lane with no lag: the low probe code settles, a word
+    // seeds the checker and the errors are counted, the same for the high probe code,
+    // and the lane decides. Each lag takes them a cycle later than the one before.
+    localparam logic [2:0] PROBE_NONE = 3'd0;
+    localparam logic [2:0] PROBE_SETTLE = 3'd1;
+    localparam logic [2:0] PROBE_SEED = 3'd2;
+    localparam logic [2:0] PROBE_COUNT = 3'd3;
+    localparam logic [2:0] PROBE_DECIDE = 3'd4;
+
+    logic [2:0] probe_step;
+    logic       probe_side;
+    logic [7:0] probe_count;
+    logic [2:0] probe_delayed, high_delayed, count_delayed, decide_delayed;
+    logic [3:0] window_probe, window_high, window_count_step, window_decide;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            probe_step <= PROBE_NONE;
+            probe_side <= 1'b0;
+            probe_count <= '0;
+            {probe_delayed, high_delayed, count_delayed, decide_delayed} <= '0;
+        end else begin
+            probe_delayed <= window_probe[2:0];
+            high_delayed <= window_high[2:0];
+            count_delayed <= window_count_step[2:0];
+            decide_delayed <= window_decide[2:0];
+            if (|started && since_start >= 3'd3)
+                // a new start word: lanes enter traffic outside a window
+                probe_step <= PROBE_NONE;
+            else if (window_open) begin
+                probe_step <= PROBE_SETTLE;
+                probe_side <= 1'b0;
+                probe_count <= '0;
+            end else
+                case (probe_step)
+                    PROBE_SETTLE:
+                        if (probe_count + 8'd1 >= probe_settle)
+                            probe_step <= PROBE_SEED;
+                        else
+                            probe_count <= probe_count + 8'd1;
+                    PROBE_SEED: begin
+                        probe_count <= '0;
+                        probe_step <= PROBE_COUNT;
+                    end
+                    PROBE_COUNT:
+                        if (probe_count + 8'd1 >= probe_words) begin
+                            probe_count <= '0;
+                            if (!probe_side) begin
+                                probe_side <= 1'b1;
+                                probe_step <= PROBE_SETTLE;
+                            end else
+                                probe_step <= PROBE_DECIDE;
+                        end else
+                            probe_count <= probe_count + 8'd1;
+                    default: probe_step <= PROBE_NONE;
+                endcase
+        end
+
+    assign window_probe = {probe_delayed, probe_step == PROBE_SETTLE || probe_step == PROBE_SEED
+                                          || probe_step == PROBE_COUNT};
+    assign window_high = {high_delayed, probe_side};
+    assign window_count_step = {count_delayed, probe_step == PROBE_COUNT};
+    assign window_decide = {decide_delayed, probe_step == PROBE_DECIDE};
 
     // Check mode counts words once for the die, from the first lane whose checker
     // is seeded; a lane seeded later keeps how many words it came after.
@@ -390,12 +457,14 @@ module sikir_rx #(
             .probe_high_value(probe_high),
             .jump_value(jump),
             .jump_code_value(jump_code),
-            .window_at(window_at),
+            .window_probe(window_probe),
+            .window_high(window_high),
+            .window_count(window_count_step),
+            .window_decide(window_decide),
             .start_lag(start_lag),
             .start_passed(start_passed),
+            .start_late(start_late),
             .check_lag_value(check_lag_value),
-            .probe_settle(probe_settle),
-            .probe_words(probe_words),
             .hysteresis(hysteresis),
             .check_long(check_long),
             .deskew_code(deskew_code[7*lane +: 7]),

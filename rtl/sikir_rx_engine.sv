@@ -2,8 +2,8 @@
 // It serves one lane at a time: it takes that lane's words, drives its codes
 // through the lanes' write port and writes the results back into the lane.
 // Offset calibration searches the preamplifier's coarse code on both StrongARMs,
-// then both trims side by side (two count paths, A on even bits and B on odd
-// bits). The deskew sweep visits all 128 codes with a reseeded PRBS7 checker and
+// then trim A on the even bits and trim B on the odd bits, in turn on one count
+// path. The deskew sweep visits all 128 codes with a reseeded PRBS7 checker and
 // finds the eye on the fly. The margin scan sweeps one lane's deskew code against
 // a signed offset added to both trims, one row at a time, and hands each row out
 // until software asks for the next. A lane's time-out counts only while it is
@@ -178,16 +178,19 @@ module sikir_rx_engine #(
     assign settle_limit = mode == COMMAND_CAL ? cal_settle : sweep_settle;
     assign last_word = count_words + 8'd1 >= (mode == COMMAND_CAL ? cal_words : sweep_words);
 
-    // offset search: count path 0 takes the coarse code on both StrongARMs, then trim A;
-    // count path 1 takes trim B
+    // offset search on one count path: the coarse code on both StrongARMs, then trim A,
+    // then trim B, whose search keeps trim A's result
     logic signed [5:0] search_code;
     logic [2:0]  cal_phase;
+    logic        second;        // trim B's search
+    logic signed [5:0] kept_a;
+    logic        kept_range_a;
     logic        coarse_phase, tie_low, tie_high;
     logic [11:0] decisions;
     logic        search_start, search_new_code, search_count, search_finish;
-    logic [1:0][4:0] slicer_ones;
-    logic [1:0][5:0] result;
-    logic [1:0]  tie, search_not_idle, range;
+    logic [4:0]  ones_a, ones_b;
+    logic [5:0]  result;
+    logic        tie, search_not_idle, range;
 
     assign decisions = {1'b0, cal_words, 3'b000};
     assign coarse_phase = cal_phase < PHASE_FINE;
@@ -201,36 +204,32 @@ module sikir_rx_engine #(
     assign search_count = calibrating && state == COUNT && valid;
     assign search_finish = calibrating && state == CAL_END && valid;
 
-    genvar slicer;
-    generate
-        for (slicer = 0; slicer < 2; slicer = slicer + 1) begin : search
-            assign slicer_ones[slicer] = ones16(word & (16'h5555 << slicer));
+    assign ones_a = ones16(word & 16'h5555);
+    assign ones_b = ones16(word & 16'hAAAA);
 
-            sikir_trim_search trim_search (
-                .clock(clock),
-                .reset_n(reset_n),
-                .start(search_start),
-                .stop(stop),
-                .new_code(search_new_code),
-                .count(search_count && (slicer == 0 || !coarse_phase)),
-                .last_word(last_word),
-                .finish(search_finish && (slicer == 0 || !coarse_phase)),
-                .tie_low(tie_low),
-                .tie_high(tie_high),
-                .pair(slicer == 0 && coarse_phase),
-                .word_ones(slicer_ones[slicer]),
-                .word_ones_pair(slicer == 0 ? slicer_ones[1] : 5'd0),
-                .code(search_code),
-                .decisions(decisions),
-                .mid_limit(mid_limit),
-                .gap_limit(gap_limit),
-                .result(result[slicer]),
-                .tie(tie[slicer]),
-                .not_idle(search_not_idle[slicer]),
-                .range(range[slicer])
-            );
-        end
-    endgenerate
+    sikir_trim_search trim_search (
+        .clock(clock),
+        .reset_n(reset_n),
+        .start(search_start),
+        .stop(stop),
+        .new_code(search_new_code),
+        .count(search_count),
+        .last_word(last_word),
+        .finish(search_finish),
+        .tie_low(tie_low),
+        .tie_high(tie_high),
+        .pair(coarse_phase),
+        .word_ones(second ? ones_b : ones_a),
+        .word_ones_pair(ones_b),
+        .code(search_code),
+        .decisions(decisions),
+        .mid_limit(mid_limit),
+        .gap_limit(gap_limit),
+        .result(result),
+        .tie(tie),
+        .not_idle(search_not_idle),
+        .range(range)
+    );
 
     // sweep and scan
     logic [6:0]  sweep_code;
@@ -293,25 +292,23 @@ module sikir_rx_engine #(
     assign serving = state != IDLE && state != PICK;
 
     // a search's result once it has ended, ties included
-    logic signed [5:0] coarse_now, trim_a_now, trim_b_now;
+    logic signed [5:0] coarse_now, search_now, trim_a_now, trim_b_now;
     logic              kept;
     assign kept = state == FINE_START || state == CAL_DONE;
-    assign coarse_now = cal_phase == PHASE_COARSE && !kept ? search_code
-                      : result[0] + 6'(cal_phase == PHASE_COARSE_TIE_HIGH && tie[0]);
+    assign search_now = (cal_phase == PHASE_COARSE || cal_phase == PHASE_FINE) && !kept ? search_code
+                      : result + 6'(tie_high && tie);
+    assign coarse_now = search_now;
     assign trim_a_now = mode == COMMAND_SCAN ? 6'(state == RESTORE ? saved_a : applied_a)
                       : coarse_phase ? 6'sd0
-                      : cal_phase == PHASE_FINE && !kept ? search_code
-                      : result[0] + 6'(cal_phase == PHASE_FINE_TIE_HIGH && tie[0]);
+                      : second ? kept_a : search_now;
     assign trim_b_now = mode == COMMAND_SCAN ? 6'(state == RESTORE ? saved_b : applied_b)
-                      : coarse_phase ? 6'sd0
-                      : cal_phase == PHASE_FINE && !kept ? search_code
-                      : result[1] + 6'(cal_phase == PHASE_FINE_TIE_HIGH && tie[1]);
+                      : coarse_phase || !second ? 6'sd0 : search_now;
 
     assign coarse_value = {coarse_now < 0, 4'(coarse_now < 0 ? -coarse_now : coarse_now)};
     assign trim_a_value = sign_magnitude(trim_a_now);
     assign trim_b_value = sign_magnitude(trim_b_now);
 
-    assign write_coarse = calibrating && serving && (coarse_phase || state == FINE_START);
+    assign write_coarse = calibrating && serving && coarse_phase;
     assign write_trims = calibrating && serving
                          || mode == COMMAND_SCAN && (state == ROW_START || state == RESTORE);
     assign write_code = sweeping && (state == SETTLE || state == SWEEP_DONE && finder_found || state == RESTORE);
@@ -324,10 +321,10 @@ module sikir_rx_engine #(
     assign flag_sweep_fail = !finder_found;
     assign flag_no_inverted = !finder_spacing_found;
     assign write_cal_flags = calibrating && state == CAL_DONE;
-    assign flag_not_idle = |search_not_idle;
-    assign flag_range_coarse = coarse_phase && range[0];
-    assign flag_range_a = !coarse_phase && range[0];
-    assign flag_range_b = !coarse_phase && range[1];
+    assign flag_not_idle = search_not_idle;
+    assign flag_range_coarse = coarse_phase && range;
+    assign flag_range_a = !coarse_phase && (second ? kept_range_a : range);
+    assign flag_range_b = !coarse_phase && second && range;
 
     // a lane's time-out counts only while it is served; a scan waits for software
     logic timed_out;
@@ -345,8 +342,9 @@ module sikir_rx_engine #(
 
     // Re-centring. The inputs of a lane change only when it steps, at the end of a
     // window, and the next window is a PERIOD away, so a visit every LANES cycles
-    // keeps every lane's values current. An edge beyond the range is probed at the
-    // end code. A lane jumps by twice the spacing, one UI of codes, only toward the
+    // keeps every lane's values current. The probes sit one code inside the stored
+    // edges, which the sweep measured before the offset search at the trained phase
+    // moved the trims; a probe beyond the range is made at the end code. A lane jumps by twice the spacing, one UI of codes, only toward the
     // end it has been stepping to, so that a range shorter than one UI plus an eye
     // cannot bounce it back, and only if the new code stays in range.
     logic signed [8:0] visit_code, low_edge, high_edge, jump_step, margin;
@@ -360,8 +358,11 @@ module sikir_rx_engine #(
     assign moving_up = lane_moving_up[visit];
     assign moving_down = lane_moving_down[visit];
 
-    assign probe_low = low_edge < 9'sd0 ? 7'd0 : low_edge[6:0];
-    assign probe_high = high_edge > 9'sd127 ? 7'd127 : high_edge[6:0];
+    logic signed [8:0] low_probe, high_probe;
+    assign low_probe = low_edge + 9'sd1;
+    assign high_probe = high_edge - 9'sd1;
+    assign probe_low = low_probe < 9'sd0 ? 7'd0 : low_probe[6:0];
+    assign probe_high = high_probe > 9'sd127 ? 7'd127 : high_probe[6:0];
     assign jump_down = jump_step != 9'sd0 && moving_down && low_edge < margin && visit_code + jump_step <= end_high;
     assign jump_up = jump_step != 9'sd0 && moving_up && high_edge > end_high && visit_code - jump_step >= margin;
     assign jump = jump_down || jump_up;
@@ -387,6 +388,9 @@ module sikir_rx_engine #(
             seed_good <= 1'b0;
             search_code <= '0;
             cal_phase <= PHASE_COARSE;
+            second <= 1'b0;
+            kept_a <= '0;
+            kept_range_a <= 1'b0;
             sweep_code <= '0;
             not_idle <= 1'b0;
             offset <= '0;
@@ -437,6 +441,7 @@ module sikir_rx_engine #(
                             settle_count <= '0;
                             state <= SETTLE;
                             cal_phase <= PHASE_COARSE;
+                            second <= 1'b0;
                             search_code <= -6'sd15;
                             sweep_code <= '0;
                         end
@@ -476,7 +481,7 @@ module sikir_rx_engine #(
                                         else
                                             search_code <= search_code + 6'sd1;
                                     PHASE_COARSE_TIE_HIGH: state <= FINE_START;
-                                    PHASE_FINE_TIE_HIGH: state <= CAL_DONE;
+                                    PHASE_FINE_TIE_HIGH: state <= second ? CAL_DONE : FINE_START;
                                     default: cal_phase <= cal_phase + 3'd1;
                                 endcase
                             end else begin
@@ -499,20 +504,28 @@ module sikir_rx_engine #(
                         settle_count <= '0;
                         state <= SETTLE;
                         if (coarse_phase) begin
-                            if (search_not_idle[0] || range[0])
+                            if (search_not_idle || range)
                                 state <= CAL_DONE;
-                            else if (tie[0])
+                            else if (tie)
                                 cal_phase <= PHASE_COARSE_TIE_LOW;
                             else
                                 state <= FINE_START;
-                        end else if (|tie)
+                        end else if (tie)
                             cal_phase <= PHASE_FINE_TIE_LOW;
-                        else
+                        else if (second || search_not_idle)
                             state <= CAL_DONE;
+                        else
+                            state <= FINE_START;
                     end
 
-                    // the coarse code is kept, both trims are searched
+                    // the coarse code is kept and trim A searched, then trim A is kept
+                    // and trim B searched
                     FINE_START: begin
+                        if (!coarse_phase) begin
+                            second <= 1'b1;
+                            kept_a <= result;
+                            kept_range_a <= range;
+                        end
                         cal_phase <= PHASE_FINE;
                         search_code <= -6'sd31;
                         settle_count <= '0;
@@ -521,7 +534,7 @@ module sikir_rx_engine #(
 
                     // data on the coils: the sequencer retries every lane
                     CAL_DONE:
-                        if (|search_not_idle) begin
+                        if (search_not_idle) begin
                             not_idle <= 1'b1;
                             state <= IDLE;
                         end else begin

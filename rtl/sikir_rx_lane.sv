@@ -1,6 +1,6 @@
 // What one receive lane keeps for traffic, on the 100 MHz logic clock: its codes,
 // stored eye edges and spacing, word alignment, a PRBS checker, and traffic with a
-// re-centring window every PERIOD words, opened by the die's timer, that probes
+// re-centring window every PERIOD words, whose steps the die times, that probes
 // the two codes the engine keeps here, steps one code or takes the engine's jump,
 // and re-aligns. The shared training engine writes the lane's codes and results
 // through the write port while it serves it.
@@ -47,17 +47,19 @@ module sikir_rx_lane (
     input  logic        jump_value,
     input  logic [6:0]  jump_code_value,
 
-    // the die's window timer: a window opens at window_at[lag], where lag is the
-    // lane's start word behind the first lane's, and start_lag is the lag a start
-    // word taken now would have
-    input  logic [3:0]  window_at,
+    // the die's window steps, each lag a cycle later than the one before: the lane
+    // takes those of its lag, its start word behind the first lane's, and start_lag
+    // is the lag a start word taken now would have
+    input  logic [3:0]  window_probe,
+    input  logic [3:0]  window_high,
+    input  logic [3:0]  window_count,
+    input  logic [3:0]  window_decide,
     input  logic [1:0]  start_lag,
     input  logic        start_passed,
+    input  logic        start_late,
     input  logic [9:0]  check_lag_value,
 
-    // settings, the shared sums made once for all lanes
-    input  logic [7:0]  probe_settle,
-    input  logic [7:0]  probe_words,
+    // settings
     input  logic [7:0]  hysteresis,
     input  logic        check_long,
 
@@ -104,18 +106,14 @@ module sikir_rx_lane (
     localparam logic [2:0] COMMAND_START = 3'd4;
     localparam logic [2:0] COMMAND_CHECK = 3'd5;
 
-    localparam logic [3:0] IDLE = 4'd0;
-    localparam logic [3:0] ALIGN = 4'd1;
-    localparam logic [3:0] START = 4'd2;
-    localparam logic [3:0] RUN = 4'd3;
-    localparam logic [3:0] PROBE_SETTLE = 4'd4;
-    localparam logic [3:0] PROBE_SEED = 4'd5;
-    localparam logic [3:0] PROBE_COUNT = 4'd6;
-    localparam logic [3:0] DECIDE = 4'd7;
-    localparam logic [3:0] REALIGN = 4'd8;
-    localparam logic [3:0] CHECK = 4'd9;
+    localparam logic [2:0] IDLE = 3'd0;
+    localparam logic [2:0] ALIGN = 3'd1;
+    localparam logic [2:0] START = 3'd2;
+    localparam logic [2:0] RUN = 3'd3;        // traffic and its windows
+    localparam logic [2:0] REALIGN = 3'd4;
+    localparam logic [2:0] CHECK = 3'd5;
 
-    logic [3:0] state;
+    logic [2:0] state;
 
     function automatic logic [4:0] ones16(input logic [15:0] value);
         logic [4:0] total;
@@ -181,19 +179,25 @@ module sikir_rx_lane (
 
     // tracking
     logic [1:0]  lag;
-    logic [7:0]  settle_count;
-    logic [7:0]  count_words;
+    logic [1:0]  clean_words;
     logic signed [12:0] balance;   // low probe's errors less the high probe's
     logic        seed_good;
     logic [6:0]  code;
-    logic        probe_side;
     logic [6:0]  probe_low, probe_high, jump_code;
     logic        jump;
+
+    // the window's steps at the lane's lag
+    logic in_run, probing, probe_side, counting, deciding;
+    assign in_run = state == RUN;
+    assign probing = in_run && window_probe[lag];
+    assign probe_side = window_high[lag];
+    assign counting = in_run && window_count[lag];
+    assign deciding = in_run && window_decide[lag];
 
     logic [6:0] probe_code;
     assign probe_code = probe_side ? probe_high : probe_low;
 
-    assign deskew_code = state == PROBE_SETTLE || state == PROBE_SEED || state == PROBE_COUNT ? probe_code : code;
+    assign deskew_code = probing ? probe_code : code;
     assign tracking_code = code;
 
     assign busy = state == ALIGN;
@@ -205,9 +209,8 @@ module sikir_rx_lane (
 
     assign started = raw_valid && !command_strobe && realigned && aligned == START_WORD && !aligned_now
                      && (state == START || state == REALIGN);
-    assign running = state == RUN;
-    assign tracking = state == RUN || state == PROBE_SETTLE || state == PROBE_SEED
-                      || state == PROBE_COUNT || state == DECIDE || state == REALIGN;
+    assign running = in_run && !probing && !deciding;
+    assign tracking = state == RUN || state == REALIGN;
 
     // payload
     always_ff @(posedge clock or negedge reset_n)
@@ -216,7 +219,7 @@ module sikir_rx_lane (
             payload_valid <= 1'b0;
         end else begin
             payload <= aligned;
-            payload_valid <= state == RUN && raw_valid;
+            payload_valid <= running && raw_valid;
         end
 
     // codes and results from the engine
@@ -271,13 +274,11 @@ module sikir_rx_lane (
             word_offset <= '0;
             realigned <= 1'b0;
             lag <= '0;
-            settle_count <= '0;
-            count_words <= '0;
+            clean_words <= '0;
             balance <= '0;
             seed_good <= 1'b0;
             lost <= 1'b0;
             code <= 7'd64;
-            probe_side <= 1'b0;
             moving_up <= 1'b0;
             moving_down <= 1'b0;
             probe_low <= '0;
@@ -313,8 +314,8 @@ module sikir_rx_lane (
             if (align_timeout && state == ALIGN)
                 state <= IDLE;
             else if (command_strobe) begin
-                settle_count <= '0;
-                count_words <= '0;
+                clean_words <= '0;
+                balance <= '0;
                 case (command)
                     COMMAND_ALIGN: state <= ALIGN;
                     COMMAND_START: begin
@@ -355,37 +356,11 @@ module sikir_rx_lane (
                             realigned <= 1'b0;
                         end
 
+                    // re-centring window: both probes' errors
                     RUN:
-                        if (window_at[lag]) begin
-                            state <= PROBE_SETTLE;
-                            probe_side <= 1'b0;
-                            settle_count <= '0;
-                            balance <= '0;
-                        end
-
-                    // re-centring window
-                    PROBE_SETTLE:
-                        if (settle_count + 8'd1 >= probe_settle)
-                            state <= PROBE_SEED;
-                        else
-                            settle_count <= settle_count + 8'd1;
-                    PROBE_SEED: begin
-                        count_words <= '0;
-                        state <= PROBE_COUNT;
-                    end
-                    PROBE_COUNT: begin
-                        balance <= probe_side ? balance - $signed({8'd0, word_errors})
-                                              : balance + $signed({8'd0, word_errors});
-                        if (count_words + 8'd1 >= probe_words) begin
-                            settle_count <= '0;
-                            if (!probe_side) begin
-                                probe_side <= 1'b1;
-                                state <= PROBE_SETTLE;
-                            end else
-                                state <= DECIDE;
-                        end else
-                            count_words <= count_words + 8'd1;
-                    end
+                        if (counting)
+                            balance <= probe_side ? balance - $signed({8'd0, word_errors})
+                                                  : balance + $signed({8'd0, word_errors});
                     REALIGN: begin
                         // the start word counts only after the alignment words: at the old
                         // offset a PRBS7 word with errors could read as the start word
@@ -397,7 +372,7 @@ module sikir_rx_lane (
                             lag <= start_lag;
                         end
                         // a missed start word waits for the next window's alignment words
-                        if (!aligned_now && !started && (stray || start_passed && !lost)) begin
+                        if (!aligned_now && !started && (stray || (start_passed || start_late) && !lost)) begin
                             lost <= 1'b1;
                             realigned <= 1'b0;
                         end
@@ -407,13 +382,13 @@ module sikir_rx_lane (
                         // count once four words in a row are clean
                         if (!seed_good) begin
                             if (error_bits == 16'd0) begin
-                                if (count_words + 8'd1 >= 8'd4) begin
+                                if (clean_words == 2'd3) begin
                                     seed_good <= 1'b1;
                                     check_lag <= check_lag_value;
                                 end else
-                                    count_words <= count_words + 8'd1;
+                                    clean_words <= clean_words + 2'd1;
                             end else
-                                count_words <= '0;
+                                clean_words <= '0;
                         end else begin : count_check
                             logic [16:0] errors_sum;
                             errors_sum = {1'b0, check_errors} + {12'd0, word_errors};
@@ -423,7 +398,7 @@ module sikir_rx_lane (
                 endcase
 
             // steps that need no word; the engine has worked out the jump
-            if (!command_strobe && state == DECIDE) begin
+            if (!command_strobe && deciding) begin
                 if (jump) begin
                     code <= jump_code;
                     if (jump_count != '1)
@@ -436,6 +411,7 @@ module sikir_rx_lane (
                     {moving_up, moving_down} <= 2'b01;
                 end
                 realigned <= 1'b0;
+                balance <= '0;
                 state <= REALIGN;
             end
         end

@@ -12,7 +12,7 @@ module sikir_bench;
     localparam int CLOCK_LEFT = 7;
     localparam int CLOCK_RIGHT = 8;
     // words that a whole training may take: 16 lanes through one shared engine
-    localparam int TRAINING_WORDS = 400000;
+    localparam int TRAINING_WORDS = 500000;
 
     // Drawn offsets at the StrongARM input, rms: the preamplifier's, shared by a lane's
     // two slicers, and each slicer's own (integrator and StrongARM). Draws are clipped to
@@ -1116,7 +1116,8 @@ module sikir_bench;
             rx_register(8'h02, 0);
             set_tx_mode(0);
             rx_register(8'h01, 1);
-            wait_words(60000);
+            // both offset passes of 16 lanes on one count path, about 42,000 words, then TIMEOUT
+            wait_words(80000);
             rx_read(8'h03, value);
             if (value[3:0] != 13 || !value[9] || !value[16 + 4])
                 fail($sformatf("no time-out waiting for PRBS7 (status %h)", value));
