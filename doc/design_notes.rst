@@ -1145,6 +1145,76 @@ no lane stayed lost, but one payload word was garbled on lane 8 at tt and on lan
 and that was not looked into. Against attempt 3 as kept, the whole change saves about 1,000 cells, so
 the lanes keep their alignment on all 16 offsets.
 
+Attempt 4 starts from the engine branch merged with the lane FIFO's repair (D10) and the new logic
+cases, where the synthesis bench gives 42,638 cells, 720,035 um2 and 7,077 flops (9822ad1; the FIFO
+that reads at half full is about 1,200 cells more than attempt 3's 41,460). Each cut was measured
+alone against that tree and then together (``benches/synth.py --top rx``, by hand):
+
+======================================================= ======== ========== ======
+change                                                  cells    area (um2) flops
+======================================================= ======== ========== ======
+merged tree (9822ad1)                                   42,638   720,035    7,077
+lane FIFO of four words instead of eight, alone         36,965   617,698    5,909
+one trim-search count path, alone                       41,338   704,615    7,020
+both                                                    36,892   617,234    5,852
+and the window's steps timed once by the die             34,175   581,246    5,573
+and the probes one code inside, start word marked late  34,210   582,052    5,573
+and a 10-bit balance, first byte taken every edge        34,145   578,274    5,522
+======================================================= ======== ========== ======
+
+The FIFO of four words holds 64 bits where it held 128 and its pointers are three bits. Its reader
+reads while the writes it sees are not behind its reads (a word older than 10 ns) and its writer
+writes while it sees four words or fewer (a word younger than 40 ns); reading starts when the reader
+sees one word, at 20 to 30 ns, so 10 to 20 ns of room remain either way against the largest deskew
+step of 2.4 ns (the file's header works it out). A count of two words either way leaves out
+that each side sees the other two of its own edges late, which takes three of the four places; a
+reader that waits for a word it can see and a writer that stops at four seen leave a window of only
+two words, so one side would keep less than one word at some phases. In the fifo case (ss, word
+clocks at sixteen phases) no word was lost at any code step, and the forced overflow set the FIFO bit.
+
+One count path takes the coarse code, then trim A on the even bits, then trim B with trim A kept. A
+search of trim A that sees data on the coils ends the pass at once; one that reaches the end of its
+range still lets trim B be searched, so both StrongARMs' flags read as before. Training grew from
+about 134,000 to 166,000 words (166,006 to 166,672 in the train cases) and the tie case, at 64 words
+a code, from 306,316 to 452,278, so the bench allows 500,000 words, and the time-out case waits
+80,000 words instead of 60,000 for the time-out while waiting for PRBS7 that follows both offset
+passes (about 42,000 words with TIMEOUT 20,000).
+
+The lane's window counters (settle and count, eight bits each) went to the die. The die runs the
+window's steps once (settle, seed, count at each probe, then the step) from its timer, and delays
+them by one to three cycles; each lane takes the steps of its start lag, so it probes, counts and
+steps in the same cycles as before. The steps stop at a new start word, so a lane that enters traffic
+never starts in the middle of one. Alone, the lane lost 204 cells to this and the die gained about
+100. The probe balance is 10 bits, enough for 31 counted words of 16 errors, and WINDOW's probe word
+count is 5 bits (1 to 31). The deserialiser's first byte is taken at every word clock edge, since
+only the second edge uses it. The lane's previous word taken at every edge (the FIFO holds its word
+between valid words) saved 246 cells but added 240 flops and 5,000 um2, and was not kept.
+
+Two of the new cases failed on the merged tree and on the cuts alike (logic bench, tt): windows
+(lane 7 changed code 30 times in thirty windows, lane 1 twice, and with one count path lanes 3, 6,
+9 and 11 two to four times as well) and missed_window (the lane missed a window's alignment and start
+words and showed no lost bit). Both causes were in the receive logic. The windows case's causes are
+the two below (the clock coil moves the edge by a code at the trims of the second offset search, and
+one bit error is three checker errors, more than a hysteresis of 2): the lanes now probe one code
+inside their stored edges, and TRACK's hysteresis is 3 at reset. With both, all sixteen lanes kept
+their code through the thirty windows, and the drift cases at tt, ss and ff still carried their
+payload. The lost bit came only from another lane's start word (three words after the first lane
+took it), so a lane alone, or every lane, could miss a start word unseen since attempt 3 removed the
+lane's window counter; the die's timer now marks the start word late 8 words after it is due, and a
+lane still waiting sets ``lost``.
+
+The logic bench's 26 cases pass on the kept state (logic bench split in two runs by hand), the reset
+test finds no unknown output, and logic_eye_edge, moved to the engine's new lines, still fails the
+bench (34 failed checks in the train case at tt). The bench takes about 470 CPU s, against about 5
+minutes asked: it already took 474 CPU s on the merged tree, where the faults cases and each lane's own
+word clock (about twice the CPU a case) had come in, and the longer training adds to it.
+sikir_rx still misses its row of 20,000 cells by a factor of 1.7. By hand, alone: a lane is about
+1,300 cells with 181 flops, its FIFO 326, the engine 4,754 (the trim search 1,136 of it, the run
+finder 776); the lane reads of the registers and the state only they show (check errors, check lag,
+jumps, centres) are about 4,800 cells of the top. In the lane the word alignment on 16 offsets with
+its barrel shift is about 410 cells, the probe balance and its compare about 200 before narrowing,
+the check error count 100 and PRBS15 about 70.
+
 The transmitter's PRBS7 generator advanced only inside a window, so at a window's first word it
 still held the word it had stopped on after the last one, and lane l, which sends the pattern l words
 late, repeated that word l + 1 times: from lane 9 on, the repeats reached past the probe's eight

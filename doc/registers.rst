@@ -81,8 +81,8 @@ address name         access reset        fields
                                          of equal runs (3 codes), [30:24] narrowest run (3)
 09      PERIOD       RW     10000        [31:0] words from one start word to the next
 0A      WINDOW       RW     10080840     [7:0] PRBS7 words (64), [15:8] alignment words (8),
-                                         [23:16] settle words before a probe (8), [31:24] words
-                                         counted at each probe (16)
+                                         [23:16] settle words before a probe (8), [28:24] words
+                                         counted at each probe (16, 1 to 31, 0 taken as 1)
 0B      TRACK        RW     030403       [7:0] error difference that moves a code (3), [14:8]
                                          codes from either end that trigger a jump (4),
                                          [23:16] retries of a trim search with data seen (3)

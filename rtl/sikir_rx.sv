@@ -82,7 +82,8 @@ module sikir_rx #(
     logic [3:0]  width_tolerance;
     logic [6:0]  min_width;
     logic [31:0] period;
-    logic [7:0]  window_prbs_words, window_align_words, probe_settle, probe_words;
+    logic [7:0]  window_prbs_words, window_align_words, probe_settle;
+    logic [4:0]  probe_words;
     logic [7:0]  hysteresis;
     logic [6:0]  end_margin;
     logic [7:0]  retry_limit;
@@ -112,7 +113,7 @@ module sikir_rx #(
             window_prbs_words <= 8'd64;
             window_align_words <= 8'd8;
             probe_settle <= 8'd8;
-            probe_words <= 8'd16;
+            probe_words <= 5'd16;
             hysteresis <= 8'd3;
             end_margin <= 7'd4;
             retry_limit <= 8'd3;
@@ -152,7 +153,7 @@ module sikir_rx #(
                         window_prbs_words <= register_write_data[7:0];
                         window_align_words <= register_write_data[15:8];
                         probe_settle <= register_write_data[23:16];
-                        probe_words <= register_write_data[31:24];
+                        probe_words <= register_write_data[28:24];
                     end
                     8'h0B: begin
                         hysteresis <= register_write_data[7:0];
@@ -287,7 +288,7 @@ module sikir_rx #(
                         probe_step <= PROBE_COUNT;
                     end
                     PROBE_COUNT:
-                        if (probe_count + 8'd1 >= probe_words) begin
+                        if (probe_count + 8'd1 >= {3'd0, probe_words}) begin
                             probe_count <= '0;
                             if (!probe_side) begin
                                 probe_side <= 1'b1;
@@ -752,7 +753,7 @@ module sikir_rx #(
                 8'h07: register_read_data <= {2'd0, gap_limit, 2'd0, mid_limit, cal_words, cal_settle};
                 8'h08: register_read_data <= {1'b0, min_width, 4'd0, width_tolerance, sweep_words, sweep_settle};
                 8'h09: register_read_data <= period;
-                8'h0A: register_read_data <= {probe_words, probe_settle, window_align_words, window_prbs_words};
+                8'h0A: register_read_data <= {3'd0, probe_words, probe_settle, window_align_words, window_prbs_words};
                 8'h0B: register_read_data <= {8'd0, retry_limit, 1'b0, end_margin, hysteresis};
                 8'h0C: register_read_data <= {31'd0, check_long};
                 8'h0D: register_read_data <= {8'd0, step_settle, retry_words};

@@ -84,14 +84,16 @@ module sikir_rx_fifo (
             read_gray_meta <= read_gray;
             read_gray_sync <= read_gray_meta;
             second_byte <= ~second_byte;
-            if (!second_byte)
-                first_byte <= demux_word;
-            else if (write_now) begin
-                write_pointer <= write_pointer + 3'd1;
-                write_gray <= to_gray(write_pointer + 3'd1);
-                dropping <= 1'b0;
-            end else
-                dropping <= 1'b1;
+            // taken every edge, used at the second byte's
+            first_byte <= demux_word;
+            if (second_byte) begin
+                if (write_now) begin
+                    write_pointer <= write_pointer + 3'd1;
+                    write_gray <= to_gray(write_pointer + 3'd1);
+                    dropping <= 1'b0;
+                end else
+                    dropping <= 1'b1;
+            end
         end
 
     always_ff @(posedge demux_clock)

@@ -180,7 +180,7 @@ module sikir_rx_lane (
     // tracking
     logic [1:0]  lag;
     logic [1:0]  clean_words;
-    logic signed [12:0] balance;   // low probe's errors less the high probe's
+    logic signed [9:0] balance;    // low probe's errors less the high probe's, 31 words of 16 at most
     logic        seed_good;
     logic [6:0]  code;
     logic [6:0]  probe_low, probe_high, jump_code;
@@ -359,8 +359,8 @@ module sikir_rx_lane (
                     // re-centring window: both probes' errors
                     RUN:
                         if (counting)
-                            balance <= probe_side ? balance - $signed({8'd0, word_errors})
-                                                  : balance + $signed({8'd0, word_errors});
+                            balance <= probe_side ? balance - $signed({5'd0, word_errors})
+                                                  : balance + $signed({5'd0, word_errors});
                     REALIGN: begin
                         // the start word counts only after the alignment words: at the old
                         // offset a PRBS7 word with errors could read as the start word
@@ -403,10 +403,10 @@ module sikir_rx_lane (
                     code <= jump_code;
                     if (jump_count != '1)
                         jump_count <= jump_count + 4'd1;
-                end else if (balance > $signed({5'd0, hysteresis}) && code != 7'd127) begin
+                end else if (balance > $signed({2'd0, hysteresis}) && code != 7'd127) begin
                     code <= code + 7'd1;
                     {moving_up, moving_down} <= 2'b10;
-                end else if (balance < -$signed({5'd0, hysteresis}) && code != 7'd0) begin
+                end else if (balance < -$signed({2'd0, hysteresis}) && code != 7'd0) begin
                     code <= code - 7'd1;
                     {moving_up, moving_down} <= 2'b01;
                 end
