@@ -1203,11 +1203,12 @@ took it), so a lane alone, or every lane, could miss a start word unseen since a
 lane's window counter; the die's timer now marks the start word late 8 words after it is due, and a
 lane still waiting sets ``lost``.
 
-The logic bench's 26 cases pass on the kept state (logic bench split in two runs by hand), the reset
-test finds no unknown output, and logic_eye_edge, moved to the engine's new lines, still fails the
-bench (34 failed checks in the train case at tt). The bench takes about 470 CPU s, against about 5
-minutes asked: it already took 474 CPU s on the merged tree, where the faults cases and each lane's own
-word clock (about twice the CPU a case) had come in, and the longer training adds to it.
+The logic bench's 26 cases pass on b45c8e7 in one run of 500.7 CPU s, the reset test finds no unknown
+output, and logic_eye_edge, moved to the engine's new lines, still fails the bench (52 failed checks
+in the train case at tt and the drift case at ff). The bench's CPU is over its aim of about 5 minutes:
+it took 474 CPU s on the merged tree already, where the new cases and each lane's own word clock
+(about twice the CPU a case) had come in, and the longer training adds about a quarter to every case
+that trains.
 sikir_rx still misses its row of 20,000 cells by a factor of 1.7. By hand, alone: a lane is about
 1,300 cells with 181 flops, its FIFO 326, the engine 4,754 (the trim search 1,136 of it, the run
 finder 776); the lane reads of the registers and the state only they show (check errors, check lag,

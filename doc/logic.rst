@@ -324,17 +324,17 @@ the bench with an error.
 ======== ========= ========== ====== ======= ============
 top      cells     area (um2) flops  latches Yosys CPU s
 ======== ========= ========== ====== ======= ============
-sikir_rx 41,460    711,626    7,109  0       51
-sikir_tx 2,555     69,105     1,088  0       1.4
+sikir_rx 34,145    578,274    5,522  0       50
+sikir_tx 2,568     69,180     1,088  0       1.9
 ======== ========= ========== ====== ======= ============
 
-These come from ``signoff sim signoff/sikir.toml synth`` on commit 28319dc
-(Yosys 0.69, logic synthesis only, no placement). The rows allow no
-latch, at most 20,000 cells in sikir_rx and at most 3,000 in sikir_tx;
-sikir_rx misses its row by a factor of 2.1. Synthesised alone by hand, a FIFO
-is 568 cells, a lane 1,390 and the engine 5,474, so the sixteen FIFOs take about
-9,100, the sixteen lanes about 22,200 and the registers, sequencer and shared
-counters about 4,700.
+These come from ``python3 benches/synth.py`` on commit b45c8e7 (Yosys 0.69,
+logic synthesis only, no placement). The rows allow no latch, at most 20,000
+cells in sikir_rx and at most 3,000 in sikir_tx; sikir_rx misses its row by a
+factor of 1.7. Synthesised alone by hand, a FIFO is 323 cells, a lane 1,272 and
+the engine 4,754, so the sixteen FIFOs take about 5,200, the sixteen lanes about
+20,400 and the registers, sequencer, window steps and shared counters about
+3,900.
 
 The offset search module (``sikir_trim_search``) is also checked by pytest in
 Icarus against its Python mirror (``sikir.logic.offset_search`` and
@@ -352,7 +352,7 @@ gives the deskew, coarse and trim codes that the transistor lane takes.
 .. image:: plots/training_tt.png
 
 The plot (``python3 -m sikir.logic --plot``, the logic bench's drift case at tt
-on the committed model tables, RTL with the shared engine) shows the deskew
+on the committed model tables, RTL of commit b45c8e7) shows the deskew
 codes of lanes 0, 7 and 12 through the sweep, which the engine runs on one lane
 after another, training and the drift case, with the edge probes of every
 window left out and the jumps of one UI of codes.
