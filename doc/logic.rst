@@ -42,9 +42,10 @@ leaves 10 to 20 ns of room either way:
 =================== ===========================================================
 event               FIFO
 =================== ===========================================================
-start of reading    the reader sees one word and reads it two edges later: three
-                    words before each read and two after it, half full; the
-                    writer sees three of its four
+start of reading    the reader sees its first word, written one to two of its
+                    edges before, and reads it at its next edge: three words
+                    before each read and two after it, half full; the writer
+                    sees three of its four
 traffic             one word read every cycle
 overflow            the writer sees five words and drops words until it sees
                     three, holding its overflow level meanwhile (two words or

@@ -12,9 +12,10 @@
 // words or fewer, its view being one word more than it holds after the read made
 // meanwhile, which holds while D < 4T (the slot it writes was read before).
 //
-// start of reading   the reader sees one word: the first read is two edges later,
-//                    D = 2T to 3T, three words before each read and two after it,
-//                    half full; the writer sees three of its four
+// start of reading   the reader sees its first word, written one to two of its
+//                    edges before, and reads it at its next edge: D = 2T to 3T,
+//                    three words before each read and two after it, half full;
+//                    the writer sees three of its four
 // room either way    D from its start down to T, or up to 4T: 10 to 20 ns each
 //                    way, against 2.4 ns for the largest deskew step and 2.3 ns
 //                    for the whole code range
