@@ -1184,8 +1184,8 @@ The lane's window counters (settle and count, eight bits each) went to the die. 
 window's steps once (settle, seed, count at each probe, then the step) from its timer, and delays
 them by one to three cycles; each lane takes the steps of its start lag, so it probes, counts and
 steps in the same cycles as before. The steps stop at a new start word, so a lane that enters traffic
-never starts in the middle of one. Alone, the lane lost 204 cells to this and the die gained about
-100. The probe balance is 10 bits, enough for 31 counted words of 16 errors, and WINDOW's probe word
+never starts in the middle of one. In the whole top this step saved 2,717 cells, about 170 a lane
+with the die's steps counted in. The probe balance is 10 bits, enough for 31 counted words of 16 errors, and WINDOW's probe word
 count is 5 bits (1 to 31). The deserialiser's first byte is taken at every word clock edge, since
 only the second edge uses it. The lane's previous word taken at every edge (the FIFO holds its word
 between valid words) saved 246 cells but added 240 flops and 5,000 um2, and was not kept.
