@@ -1157,9 +1157,9 @@ merged tree (9822ad1)                                   42,638   720,035    7,07
 lane FIFO of four words instead of eight, alone         36,965   617,698    5,909
 one trim-search count path, alone                       41,338   704,615    7,020
 both                                                    36,892   617,234    5,852
-and the window's steps timed once by the die             34,175   581,246    5,573
+and the window's steps timed once by the die            34,175   581,246    5,573
 and the probes one code inside, start word marked late  34,210   582,052    5,573
-and a 10-bit balance, first byte taken every edge        34,145   578,274    5,522
+and a 10-bit balance, first byte taken every edge       34,145   578,274    5,522
 ======================================================= ======== ========== ======
 
 The FIFO of four words holds 64 bits where it held 128 and its pointers are three bits. Its reader
@@ -1185,9 +1185,9 @@ window's steps once (settle, seed, count at each probe, then the step) from its 
 them by one to three cycles; each lane takes the steps of its start lag, so it probes, counts and
 steps in the same cycles as before. The steps stop at a new start word, so a lane that enters traffic
 never starts in the middle of one. In the whole top this step saved 2,717 cells, about 170 a lane
-with the die's steps counted in. The probe balance is 10 bits, enough for 31 counted words of 16 errors, and WINDOW's probe word
-count is 5 bits (1 to 31). The deserialiser's first byte is taken at every word clock edge, since
-only the second edge uses it. The lane's previous word taken at every edge (the FIFO holds its word
+with the die's steps counted in. The probe balance is 10 bits, enough for 31 counted words of 16
+errors, and WINDOW's probe word count is 5 bits (1 to 31). The deserialiser's first byte is taken at
+every word clock edge, since only the second edge uses it. The lane's previous word taken at every edge (the FIFO holds its word
 between valid words) saved 246 cells but added 240 flops and 5,000 um2, and was not kept.
 
 Two of the new cases failed on the merged tree and on the cuts alike (logic bench, tt): windows
@@ -1209,8 +1209,8 @@ in the train case at tt and the drift case at ff). The bench's CPU is over its a
 it took 474 CPU s on the merged tree already, where the new cases and each lane's own word clock
 (about twice the CPU a case) had come in, and the longer training adds about a quarter to every case
 that trains.
-sikir_rx still misses its row of 20,000 cells by a factor of 1.7. By hand, alone: a lane is about
-1,300 cells with 181 flops, its FIFO 326, the engine 4,754 (the trim search 1,136 of it, the run
+sikir_rx still misses its row of 20,000 cells by a factor of 1.7. By hand, alone: a lane is 1,272
+cells with 178 flops, its FIFO 323 with 118, the engine 4,754 (the trim search 1,136 of it, the run
 finder 776); the lane reads of the registers and the state only they show (check errors, check lag,
 jumps, centres) are about 4,800 cells of the top. In the lane the word alignment on 16 offsets with
 its barrel shift is about 410 cells, the probe balance and its compare about 200 before narrowing,
