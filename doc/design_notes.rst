@@ -1160,6 +1160,7 @@ both                                                    36,892   617,234    5,85
 and the window's steps timed once by the die            34,175   581,246    5,573
 and the probes one code inside, start word marked late  34,210   582,052    5,573
 and a 10-bit balance, first byte taken every edge       34,145   578,274    5,522
+and the offset search's midway and tie made once        33,743   575,743    5,522
 ======================================================= ======== ========== ======
 
 The FIFO of four words holds 64 bits where it held 128 and its pointers are three bits. Its reader
@@ -1187,8 +1188,13 @@ steps in the same cycles as before. The steps stop at a new start word, so a lan
 never starts in the middle of one. In the whole top this step saved 2,717 cells, about 170 a lane
 with the die's steps counted in. The probe balance is 10 bits, enough for 31 counted words of 16
 errors, and WINDOW's probe word count is 5 bits (1 to 31). The deserialiser's first byte is taken at
-every word clock edge, since only the second edge uses it. The lane's previous word taken at every edge (the FIFO holds its word
-between valid words) saved 246 cells but added 240 flops and 5,000 um2, and was not kept.
+every word clock edge, since only the second edge uses it. The offset search worked out its midway
+code twice, once for ones rising with the code and once for ones falling, and the distance from half
+of both middle codes of a tie; it now picks the two codes first and works the midway out once, and
+keeps the lower middle code's distance rather than its count (1,136 to 1,029 cells alone; its check
+against the Python mirror in Icarus agrees on all 120 searches). The lane's previous word taken at
+every edge (the FIFO holds its word between valid words) saved 246 cells but added 240 flops and
+5,000 um2, and was not kept.
 
 Two of the new cases failed on the merged tree and on the cuts alike (logic bench, tt): windows
 (lane 7 changed code 30 times in thirty windows, lane 1 twice, and with one count path lanes 3, 6,
@@ -1210,7 +1216,7 @@ it took 474 CPU s on the merged tree already, where the new cases and each lane'
 (about twice the CPU a case) had come in, and the longer training adds about a quarter to every case
 that trains.
 sikir_rx still misses its row of 20,000 cells by a factor of 1.7. By hand, alone: a lane is 1,272
-cells with 178 flops, its FIFO 323 with 118, the engine 4,754 (the trim search 1,136 of it, the run
+cells with 178 flops, its FIFO 323 with 118, the engine 4,622 (the trim search 1,029 of it, the run
 finder 776); the lane reads of the registers and the state only they show (check errors, check lag,
 jumps, centres) are about 4,800 cells of the top. In the lane the word alignment on 16 offsets with
 its barrel shift is about 410 cells, the probe balance and its compare about 200 before narrowing,

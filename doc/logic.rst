@@ -325,17 +325,18 @@ the bench with an error.
 ======== ========= ========== ====== ======= ============
 top      cells     area (um2) flops  latches Yosys CPU s
 ======== ========= ========== ====== ======= ============
-sikir_rx 34,145    578,274    5,522  0       50
-sikir_tx 2,568     69,180     1,088  0       1.9
+sikir_rx 33,743    575,743    5,522  0       50
+sikir_tx 2,568     69,180     1,088  0       1.5
 ======== ========= ========== ====== ======= ============
 
-These come from ``python3 benches/synth.py`` on commit b45c8e7 (Yosys 0.69,
+These come from ``python3 benches/synth.py`` on the commit of attempt 4 that
+made the offset search's midway once (Yosys 0.69,
 logic synthesis only, no placement). The rows allow no latch, at most 20,000
 cells in sikir_rx and at most 3,000 in sikir_tx; sikir_rx misses its row by a
 factor of 1.7. Synthesised alone by hand, a FIFO is 323 cells, a lane 1,272 and
-the engine 4,754, so the sixteen FIFOs take about 5,200, the sixteen lanes about
+the engine 4,622, so the sixteen FIFOs take about 5,200, the sixteen lanes about
 20,400 and the registers, sequencer, window steps and shared counters about
-3,900.
+3,600.
 
 The offset search module (``sikir_trim_search``) is also checked by pytest in
 Icarus against its Python mirror (``sikir.logic.offset_search`` and

@@ -37,7 +37,7 @@ module sikir_trim_search (
     logic [11:0]       ones, ones_pair;
     logic [11:0]       sum, sum_pair, sum_total;
     logic [11:0]       total;
-    logic [11:0]       tie_ones;
+    logic [12:0]       tie_distance;     // the lower middle code's distance from half
     logic              have_low, have_high;
     logic signed [5:0] first_low, last_low, first_high, last_high;
     logic [5:0]        mids;
@@ -84,12 +84,18 @@ module sikir_trim_search (
                 (both & 7'sd1) != 7'sd0, 6'(both >>> 1)};
     endfunction
 
+    // ones rising as the codes climb, or falling
+    logic              rising, falling;
+    logic signed [5:0] below, above;
+    assign rising = have_low && have_high && last_low < first_high;
+    assign falling = have_low && have_high && last_high < first_low;
+    assign below = rising ? last_low : last_high;
+    assign above = rising ? first_high : first_low;
+
     always_comb begin
         outcome = '0;
-        if (have_low && have_high && last_low < first_high)
-            outcome = midway(last_low, first_high, mids, mid_limit, gap_limit, pair);
-        else if (have_low && have_high && last_high < first_low)
-            outcome = midway(last_high, first_low, mids, mid_limit, gap_limit, pair);
+        if (rising || falling)
+            outcome = midway(below, above, mids, mid_limit, gap_limit, pair);
         else if (mids >= mid_limit)
             outcome = 9'b100000000;
     end
@@ -98,7 +104,7 @@ module sikir_trim_search (
         if (!reset_n) begin
             ones <= '0;
             ones_pair <= '0;
-            tie_ones <= '0;
+            tie_distance <= '0;
             {have_low, have_high} <= '0;
             {first_low, last_low, first_high, last_high} <= '0;
             mids <= '0;
@@ -140,9 +146,9 @@ module sikir_trim_search (
 
             // the two middle codes counted again, lower code first
             if (count && last_word && tie_low && tie)
-                tie_ones <= sum_total;
+                tie_distance <= from_half(sum_total, total);
             if (count && last_word && tie_high && tie) begin
-                if (from_half(sum_total, total) < from_half(tie_ones, total))
+                if (from_half(sum_total, total) < tie_distance)
                     result <= result + 6'sd1;
                 tie <= 1'b0;
             end
