@@ -325,12 +325,11 @@ the bench with an error.
 ======== ========= ========== ====== ======= ============
 top      cells     area (um2) flops  latches Yosys CPU s
 ======== ========= ========== ====== ======= ============
-sikir_rx 33,743    575,743    5,522  0       50
-sikir_tx 2,568     69,180     1,088  0       1.5
+sikir_rx 33,743    575,743    5,522  0       52
+sikir_tx 2,568     69,180     1,088  0       1.7
 ======== ========= ========== ====== ======= ============
 
-These come from ``python3 benches/synth.py`` on the commit of attempt 4 that
-made the offset search's midway once (Yosys 0.69,
+These come from ``python3 benches/synth.py`` on commit 7d67019 (Yosys 0.69,
 logic synthesis only, no placement). The rows allow no latch, at most 20,000
 cells in sikir_rx and at most 3,000 in sikir_tx; sikir_rx misses its row by a
 factor of 1.7. Synthesised alone by hand, a FIFO is 323 cells, a lane 1,272 and
