@@ -1209,9 +1209,9 @@ took it), so a lane alone, or every lane, could miss a start word unseen since a
 lane's window counter; the die's timer now marks the start word late 8 words after it is due, and a
 lane still waiting sets ``lost``.
 
-The logic bench's 26 cases pass on b45c8e7 in one run of 500.7 CPU s, the reset test finds no unknown
-output, and logic_eye_edge, moved to the engine's new lines, still fails the bench (52 failed checks
-in the train case at tt and the drift case at ff). The bench's CPU is over its aim of about 5 minutes:
+The logic bench's 26 cases pass on 7d67019 in one run of 494.6 CPU s (500.7 on b45c8e7), the reset
+test finds no unknown output, and logic_eye_edge, moved to the engine's new lines, still fails the
+bench (52 failed checks in the train case at tt and the drift case at ff, on both commits). The bench's CPU is over its aim of about 5 minutes:
 it took 474 CPU s on the merged tree already, where the new cases and each lane's own word clock
 (about twice the CPU a case) had come in, and the longer training adds about a quarter to every case
 that trains.
