@@ -551,17 +551,26 @@ def case_options(case, table):
             f"+tie_fine_coarse={fine['coarse']}", f"+tie_trim_a={fine['trim_a']}", f"+tie_trim_b={fine['trim_b']}"]
 
 
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def bench(folder, tables=None, cases=CASES):
     """Every case of the logic bench; returns the count of failed checks."""
     start = time.process_time()
     loaded = prepare(folder, tables)
     options = {(case, corner): case_options(case, loaded[corner]) for case, corner, _ in cases}
     say("logic: compiling the bench")
+    before = children_cpu()
     binary = build(folder)
+    say(f"logic: build {children_cpu() - before:.1f} CPU s")
     failures = 0
     for case, corner, seed in cases:
         say(f"logic: case {case} at {corner}")
+        before = children_cpu()
         count, lines, stdout = run_case(binary, folder, case, corner, seed, options=options[(case, corner)])
+        say(f"logic: case {case} at {corner} {children_cpu() - before:.1f} CPU s, {count} failed checks")
         failures += count
         for line in lines:
             print(f"{line} ({corner})", file=sys.stderr)

@@ -102,6 +102,7 @@ module sikir_bench;
     real code0_phase_ps;
     real path_fast, path_nominal, path_slow;
     int  noise_uv [NOISE_POINTS];
+    int  noise_held_uv [NOISE_POINTS];
     int  prbs7_reference [254];
     int  prbs15_reference [512];
 
@@ -191,6 +192,7 @@ module sikir_bench;
         for (int n = 0; n < NOISE_POINTS; n++) begin
             count = $fscanf(file, "%d", value_int);
             noise_uv[n] = value_int;
+            noise_held_uv[n] = int'(real'(value_int) * noise_mv);
         end
         $fclose(file);
 
@@ -260,74 +262,124 @@ module sikir_bench;
         transmit_position += 8;
     end
 
-    // receive side: eight decisions on each edge of the lane's word clock, slicer A on even slots
+    // receive side: eight decisions on each edge of the lane's word clock, slicer A on
+    // even slots; the lane's FIFO takes the word at the next edge
+    logic [7:0] next_word [LANES];
+
     task automatic decide(input int lane);
         logic [7:0] word;
+        int code, left, right;
+        int offset_uv [2];
         word = '0;
         if (modelled[lane] && !stuck[lane]) begin
-            if (lane_code(lane) != cached_code[lane] || drift_ps != cached_drift[lane]) begin
+            code = lane_code(lane);
+            if (code != cached_code[lane] || drift_ps != cached_drift[lane]) begin
                 // a code step may slip the lane's divider by a bit
-                if (slip_chance > 0 && lane_code(lane) != cached_code[lane] && cached_code[lane] >= 0
+                if (slip_chance > 0 && code != cached_code[lane] && cached_code[lane] >= 0
                     && next_random() % slip_chance == 0 && word_shift[lane] < 40) begin
                     word_shift[lane]++;
                     slips++;
                 end
-                set_phase(lane, lane_code(lane), drift_ps);
+                set_phase(lane, code, drift_ps);
             end
+            // codes hold for the whole word
+            for (int side = 0; side < 2; side++)
+                offset_uv[side] = lane_clock_uv[lane]
+                                  + int'(1000.0 * (lane_offset_mv[lane][side] + code_offset_mv(lane, side)));
+            left = lane == CLOCK_RIGHT ? -1 : lane - 1;
+            right = lane == CLOCK_LEFT || lane == LANES - 1 ? -1 : lane + 1;
             for (int t = 0; t < 8; t++) begin
-                int slot, bit_index, held, side, left, right;
+                int slot, bit_index, held;
                 slot = receive_position[lane] + t;
-                side = slot & 1;
                 bit_index = slot - DELAY_BITS - word_shift[lane] + lane_whole[lane];
-                left = lane == CLOCK_RIGHT ? -1 : lane - 1;
-                right = lane == CLOCK_LEFT ? -1 : lane + 1;
-                held = lane_clock_uv[lane];
+                held = offset_uv[slot & 1];
                 for (int k = 0; k < cursors; k++) begin
                     int n;
-                    n = bit_index - (cursor_first + k);
-                    held += lane_cursor_uv[lane][k] * int'(sent[lane][n & (HISTORY - 1)]);
-                    if (left >= 0) held += lane_neighbour_uv[lane][k] * int'(sent[left][n & (HISTORY - 1)]);
-                    if (right < LANES && right >= 0) held += lane_neighbour_uv[lane][k] * int'(sent[right][n & (HISTORY - 1)]);
+                    n = (bit_index - (cursor_first + k)) & (HISTORY - 1);
+                    held += lane_cursor_uv[lane][k] * int'(sent[lane][n]);
+                    if (left >= 0) held += lane_neighbour_uv[lane][k] * int'(sent[left][n]);
+                    if (right >= 0) held += lane_neighbour_uv[lane][k] * int'(sent[right][n]);
                 end
-                held += int'(1000.0 * (lane_offset_mv[lane][side] + code_offset_mv(lane, side)));
-                held += int'(real'(noise_uv[next_random() & (NOISE_POINTS - 1)]) * noise_mv);
+                held += noise_held_uv[next_random() & (NOISE_POINTS - 1)];
                 word[t] = held > 0;
             end
         end
-        demux_word[8*lane +: 8] <= word;
+        next_word[lane] = word;
         receive_position[lane] += 8;
     endtask
 
     // A word clock rises on odd picoseconds and falls with the forwarded clock's next
     // edge (even picoseconds, every 2.5 ns from 1.3 ns), which comes before its next
-    // rise 2.6 ns or more later; only its rises count.
-    for (genvar g = 0; g < LANES; g++) begin : word_clock
-        logic clock = 1'b0;
-        assign demux_clock[g] = clock;
+    // rise 2.6 ns or more later; only its rises count. Every other event of the bench
+    // lies at 0 (transmit clocks), 0.1 (pattern check), 0.8 (logic clock) or 1.3 ns
+    // (forwarded clock) of each 2.5 ns. A rise is made 1 ps after the last of them
+    // before its own time, so every flop and process sees the same order of edges
+    // and the lanes that rise between the same two events share one time step; their
+    // words are decided in the order of their own times, the lower lane on a tie.
+    localparam longint EVENT_PERIOD_PS = 2500;
+    logic [LANES-1:0] word_clock = '0;
+    assign demux_clock = word_clock;
 
-        initial begin
-            real target;
-            longint rise_ps, fall_ps, step_ps, delay_ps;
-            delay_ps = longint'(1000.0 * CLOCK_LEAD_NS) | 1;
-            rise_ps = 1300 + delay_ps;
-            #(rise_ps / 1000.0);
-            // a lane left out of a case keeps no clock (no case brings one back)
-            while (modelled[g]) begin
-                clock = 1'b1;
-                fall_ps = 1300 + 2500 * ((rise_ps - 1300) / 2500 + 1);
-                #((fall_ps - rise_ps) / 1000.0);
-                clock = 1'b0;
-                target = 1000.0 * CLOCK_LEAD_NS + code_delay_ps[lane_code(g)] - code_delay_ps[0] + drift_ps
-                         + clock_phase_ps[g] - clock_creep_ps[g];
-                step_ps = 2 * longint'((target - delay_ps) / 2.0);
-                if (step_ps < -longint'(1000.0 * CLOCK_STEP_NS)) step_ps = -longint'(1000.0 * CLOCK_STEP_NS);
-                delay_ps += step_ps;
-                rise_ps += 5000 + step_ps;
-                #((rise_ps - fall_ps) / 1000.0);
-            end
+    function automatic longint event_step_ps(input longint time_ps);
+        longint phase;
+        phase = time_ps % EVENT_PERIOD_PS;
+        return time_ps - phase + (phase > 1300 ? 1300 : phase > 800 ? 800 : phase > 100 ? 100 : 0) + 1;
+    endfunction
+
+    initial begin
+        real target;
+        longint rise_ps [LANES], step_at_ps [LANES], fall_ps [LANES], delay_ps [LANES];
+        longint now_ps, next_ps, step_ps;
+        bit running [LANES];
+        int lane;
+        for (int g = 0; g < LANES; g++) begin
+            delay_ps[g] = longint'(1000.0 * CLOCK_LEAD_NS) | 1;
+            rise_ps[g] = 1300 + delay_ps[g];
+            step_at_ps[g] = event_step_ps(rise_ps[g]);
+            running[g] = 1;
+            next_word[g] = '0;
         end
-
-        always @(posedge demux_clock[g]) decide(g);
+        now_ps = 0;
+        forever begin
+            next_ps = -1;
+            for (int g = 0; g < LANES; g++)
+                if (running[g]) begin
+                    longint due;
+                    due = word_clock[g] ? fall_ps[g] : step_at_ps[g];
+                    if (next_ps < 0 || due < next_ps) next_ps = due;
+                end
+            // a lane left out of a case keeps no clock (no case brings one back)
+            if (next_ps < 0) break;
+            #((next_ps - now_ps) / 1000.0);
+            now_ps = next_ps;
+            for (int g = 0; g < LANES; g++)
+                if (running[g] && word_clock[g] && fall_ps[g] == now_ps) begin
+                    word_clock[g] = 1'b0;
+                    target = 1000.0 * CLOCK_LEAD_NS + code_delay_ps[lane_code(g)] - code_delay_ps[0] + drift_ps
+                             + clock_phase_ps[g] - clock_creep_ps[g];
+                    step_ps = 2 * longint'((target - delay_ps[g]) / 2.0);
+                    if (step_ps < -longint'(1000.0 * CLOCK_STEP_NS)) step_ps = -longint'(1000.0 * CLOCK_STEP_NS);
+                    delay_ps[g] += step_ps;
+                    rise_ps[g] += 5000 + step_ps;
+                    step_at_ps[g] = event_step_ps(rise_ps[g]);
+                end
+            do begin
+                lane = -1;
+                for (int g = 0; g < LANES; g++)
+                    if (running[g] && !word_clock[g] && step_at_ps[g] == now_ps
+                        && (lane < 0 || rise_ps[g] < rise_ps[lane]))
+                        lane = g;
+                if (lane >= 0) begin
+                    if (!modelled[lane]) running[lane] = 0;
+                    else begin
+                        demux_word[8*lane +: 8] = next_word[lane];
+                        word_clock[lane] = 1'b1;
+                        fall_ps[lane] = 1300 + 2500 * ((rise_ps[lane] - 1300) / 2500 + 1);
+                        decide(lane);
+                    end
+                end
+            end while (lane >= 0);
+        end
     end
 
     // register access
@@ -441,25 +493,46 @@ module sikir_bench;
         return 0;
     endfunction
 
-    // the ideal run of open codes around a code, or width 0
+    // the ideal run of open codes around a code, or width 0; one call of ideal_class,
+    // since Verilator copies a function's body wherever it is called
     task automatic ideal_run(input int lane, input int code, input real drift, output int low, output int high);
+        int c, direction;
+        bit open;
         low = code;
-        high = code;
-        if (ideal_class(lane, code, drift) != 1) begin
-            high = code - 1;
-            return;
+        high = code - 1;
+        c = code;
+        direction = 0;
+        forever begin
+            open = c >= 0 && c <= 127 && ideal_class(lane, c, drift) == 1;
+            if (direction == 0) begin
+                if (!open) return;
+                high = code;
+                direction = -1;
+                c = code - 1;
+            end else if (direction < 0) begin
+                if (open) begin
+                    low = c;
+                    c--;
+                end else begin
+                    direction = 1;
+                    c = high + 1;
+                end
+            end else begin
+                if (!open) return;
+                high = c;
+                c++;
+            end
         end
-        while (low > 0 && ideal_class(lane, low - 1, drift) == 1) low--;
-        while (high < 127 && ideal_class(lane, high + 1, drift) == 1) high++;
     endtask
 
-    function automatic int widest_whole_eye(input int lane, input real drift);
+    // widest run of open codes that neither end of the range cuts
+    function automatic int widest_whole_eye(input int classes [128]);
         int widest, start;
         widest = 0;
         start = -1;
         for (int c = 0; c <= 128; c++) begin
             bit open;
-            open = c < 128 && ideal_class(lane, c, drift) == 1;
+            open = c < 128 && classes[c] == 1;
             if (open && start < 0) start = c;
             if (!open && start >= 0) begin
                 if (start > 0 && c - 1 < 127 && c - start > widest) widest = c - start;
@@ -611,6 +684,7 @@ module sikir_bench;
                               input bit check_trim = 0);
         logic [31:0] status, eye;
         int code, low, high, widest, width, centre, tolerance, spacing_found;
+        int classes [128];
         rx_read(8'h40 + 4 * lane, status);
         rx_read(8'h41 + 4 * lane, eye);
         code = int'(status[6:0]);
@@ -618,7 +692,15 @@ module sikir_bench;
             fail($sformatf("lane %0d not running (status %h)", lane, status));
             return;
         end
-        ideal_run(lane, code, drift, low, high);
+        // the ideal eye at every code, worked out once
+        for (int c = 0; c < 128; c++) classes[c] = ideal_class(lane, c, drift);
+        low = code;
+        high = code - 1;
+        if (classes[code] == 1) begin
+            high = code;
+            while (low > 0 && classes[low - 1] == 1) low--;
+            while (high < 127 && classes[high + 1] == 1) high++;
+        end
         width = high - low + 1;
         if (width <= 0) begin
             fail($sformatf("lane %0d code %0d is outside every open eye", lane, code));
@@ -629,7 +711,7 @@ module sikir_bench;
         if (low == 0 || high == 127) begin
             // an eye cut by the end of the range: room from its inner edge
             int whole, room;
-            whole = widest_whole_eye(lane, drift);
+            whole = widest_whole_eye(classes);
             tolerance = whole / 5 > 2 ? whole / 5 : 2;
             room = low == 0 ? high - code : code - low;
             if (low == 0 && high == 127 || room < whole / 2 - tolerance)
@@ -662,10 +744,10 @@ module sikir_bench;
             int best;
             best = 1000;
             for (int c = 0; c < 128; c++)
-                if (ideal_class(lane, c, drift) == -1) begin
+                if (classes[c] == -1) begin
                     int start;
                     start = c;
-                    while (c < 127 && ideal_class(lane, c + 1, drift) == -1) c++;
+                    while (c < 127 && classes[c + 1] == -1) c++;
                     if (start > 0 && c < 127) begin
                         int distance;
                         distance = (start + c) / 2 - centre;
