@@ -557,7 +557,29 @@ module sikir_bench;
         if (mode == 1 && stuck_from_sweep >= 0) stuck[stuck_from_sweep] = 1;
     endtask
 
+    // Each call of a task gets its own copy of the body in Verilator, so training and the checks of
+    // a lane run in a process each, which a call starts and waits for
+    int  served_limit, served_step, served_lane;
+    real served_drift;
+    bit  served_spacing, served_trim;
+    bit  training = 0, checking = 0;
+    event training_request, check_request;
+
     task automatic run_training(input int limit_words, output int final_step);
+        served_limit = limit_words;
+        training = 1;
+        -> training_request;
+        wait (!training);
+        final_step = served_step;
+    endtask
+
+    initial forever begin
+        @(training_request);
+        train_once(served_limit, served_step);
+        training = 0;
+    end
+
+    task automatic train_once(input int limit_words, output int final_step);
         logic [31:0] status;
         int request, step, started;
         rx_register(8'h02, 0);
@@ -682,6 +704,22 @@ module sikir_bench;
     // checks of one trained lane
     task automatic check_lane(input int lane, input real drift, input bit check_spacing = 1,
                               input bit check_trim = 0);
+        served_lane = lane;
+        served_drift = drift;
+        served_spacing = check_spacing;
+        served_trim = check_trim;
+        checking = 1;
+        -> check_request;
+        wait (!checking);
+    endtask
+
+    initial forever begin
+        @(check_request);
+        check_once(served_lane, served_drift, served_spacing, served_trim);
+        checking = 0;
+    end
+
+    task automatic check_once(input int lane, input real drift, input bit check_spacing, input bit check_trim);
         logic [31:0] status, eye;
         int code, low, high, widest, width, centre, tolerance, spacing_found;
         int classes [128];
