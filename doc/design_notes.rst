@@ -1197,6 +1197,56 @@ more (train at tt 9.0 CPU s); falls written by another process, one variable wri
 processes, left training unfinished in Verilator; and falls scheduled as delayed non-blocking
 assignments gave 73 failed checks in train at tt. Neither cause was looked into further.
 
+The bench's CPU was then brought back (hand runs of ``python3 -m sikir.logic`` into build/logic,
+at 62ffaa8 with the CPU print per case, and on the tree of the commit that adds this note, on a
+machine shared with other runs, where the same case varied by up to half between runs):
+
+.. list-table:: Logic bench CPU (s), all 26 cases, model tables of tt, ss and ff
+   :header-rows: 1
+
+   * - part
+     - 62ffaa8
+     - after
+   * - Verilator build
+     - 116.3
+     - 40.8
+   * - 26 cases
+     - 349.4
+     - 227.6
+   * - total
+     - 465.7
+     - 268.4
+
+Every case printed the same training lengths, scan rows and failed checks before and after, train
+at tt wrote the same code trace, and the planted eye-edge fault failed the same 31 checks in train
+at tt. What saved it:
+
+- Time steps. In a zero-delay simulation only the order of events counts. Every event of the bench
+  other than a word clock's rise lies at 0 (transmit clocks), 0.1 (pattern check), 0.8 (logic clock)
+  or 1.3 ns (forwarded clock) of each 2.5 ns, so a rise is made 1 ps after the last of them before its
+  own time: no flop or process sees edges in another order, a FIFO's write clock crosses a logic
+  clock edge at the same code step as before, and the lanes that rise between the same two events
+  share one time step (about four rise steps a period instead of sixteen). A new timed event in the
+  bench must be added to that list. One process makes all sixteen clocks and decides the lanes of a
+  step in the order of their own times (the lower lane on a tie, the order in which Verilator ran
+  the sixteen edge processes). A lane's word, decided at one edge, is put on demux_word just before
+  its next edge, where the FIFO takes it, as the non-blocking write did; written non-blocking from
+  the clock process it reached the FIFO one edge early and changed the offset search's counts.
+- Decisions. A word's two offsets (the slicers' drawn offsets, the clock coil and the codes) are
+  worked out once an edge instead of once a decision, and the noise table is scaled by the table's
+  rms once when it is read. With these two changes alone the cases took 212 CPU s.
+- Build. Verilator copies a task's or function's body into every call, and the sequence of cases
+  held 23 copies of check_lane with six copies of ideal_class in each (235,000 of 345,000 lines of
+  C++; one file took 89 of the build's 117 CPU s). check_lane now works out the ideal eye once for
+  every code, ideal_run calls ideal_class from one place, and training, the lane checks and the
+  margin scan run in a process each that a call starts and waits for (each begins with a register
+  access, so it starts at the same clock edge as before): 71,000 lines. The draw of lanes served
+  the same way moved the trace's first lines by a cycle, since it ran after the trace process in the
+  same time step, and was left inline. Compiling the big file at -O0 (27 against 89 CPU s) made the
+  cases slower (drift at tt 43 against 24 CPU s), since its copies of Verilator's scheduler
+  templates were the ones linked; -O2 saved 4% of a case's CPU for 15 s more build; non-inlined
+  tasks (``no_inline_task``) are refused by Verilator when they read module variables.
+
 Crosstalk and offset benches
 ----------------------------
 

@@ -234,7 +234,12 @@ model's clock-path delay at the lane's deskew code, plus drift, so every code
 step of the sweep, the probes and the windows moves it as in silicon (the
 sweep's first move, from code 64 to 0, is 0.4 ns at ff, 0.7 ns at tt and 1.1 ns
 at ss); a move earlier than 2.4 ns in one period takes more than one edge. The
-lane's decisions are made on its own word clock.
+lane's decisions are made on its own word clock. A rise is simulated 1 ps after
+the last other event of the bench before it (those lie at 0, 0.1, 0.8 and 1.3 ns
+of every 2.5 ns), so every flop sees the edges in the same order, and the lanes
+that rise between the same two events share one time step, deciding in the
+order of their own times. The bench prints the CPU time of the build and of
+each case on stderr.
 
 The cases are sixteen lanes with drawn skews over a whole UI, drawn offsets and
 every starting word offset at each corner, PRBS15 through the trained link,

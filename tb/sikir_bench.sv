@@ -557,8 +557,9 @@ module sikir_bench;
         if (mode == 1 && stuck_from_sweep >= 0) stuck[stuck_from_sweep] = 1;
     endtask
 
-    // Each call of a task gets its own copy of the body in Verilator, so training and the checks of
-    // a lane run in a process each, which a call starts and waits for
+    // Each call of a task gets its own copy of the body in Verilator, so training, the
+    // checks of a lane and the margin scan run in a process each, which a call starts
+    // and waits for; each starts with a register access, which waits for a clock edge
     int  served_limit, served_step, served_lane;
     real served_drift;
     bit  served_spacing, served_trim;
@@ -813,8 +814,31 @@ module sikir_bench;
         return value > 31 ? 31 : value < -31 ? -31 : value;
     endfunction
 
+    // margin scan, in one process
+    int  served_scan_lane, served_first, served_last, served_step_size, served_stop_after;
+    bit  scanning = 0;
+    event scan_request;
+
     task automatic run_scan(input int lane, input int first, input int last, input int step_size,
                             input int stop_after = 0);
+        served_scan_lane = lane;
+        served_first = first;
+        served_last = last;
+        served_step_size = step_size;
+        served_stop_after = stop_after;
+        scanning = 1;
+        -> scan_request;
+        wait (!scanning);
+    endtask
+
+    initial forever begin
+        @(scan_request);
+        scan_once(served_scan_lane, served_first, served_last, served_step_size, served_stop_after);
+        scanning = 0;
+    end
+
+    task automatic scan_once(input int lane, input int first, input int last, input int step_size,
+                             input int stop_after);
         logic [31:0] status, value, edges;
         int trained_a, trained_b, trained_code, waited;
         bit done;
