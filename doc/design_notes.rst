@@ -1977,7 +1977,12 @@ passed; its fault passed on a second run with the venv on PATH, which .ci/run se
 three lanes would save about 5 to 8 % of their CPU and the benches that hold the slicer alone about a
 third. Round 5 in CI: a clean clone of d4ea92f took 1926 s and 200.1 CPU minutes (2393 s and 236.3 on
 d589cf7), with the lanes at 8.38, 7.55 and 8.71 CPU s a bit sent (tt, ss, ff) against 11.0, 10.1 and 11.6,
-and with one deskew run, one slicer run and two slicer_merge runs more than before.
+and with one deskew run, one slicer run and two slicer_merge runs more than before. A clean clone of
+f207fbc, with the shared training engine, the logic bench's 26 cases (266.7 CPU s) and the synthesis
+bench (36.8 CPU s) added and no change to the lane, took 1698 s and 180.1 CPU minutes, with the lanes at
+7.20, 6.75 and 7.41 CPU s a bit sent: the same lane decks took 1037, 972 and 1068 CPU s against 1207,
+1087 and 1254 in the run of d4ea92f, 11 to 15 % less with no change to the lane, which we put down to
+the machine's load rather than the design.
 
 Crossed corners
 ---------------

@@ -74,9 +74,9 @@ checks, scans and the fail step have no time-out.
    For each lane in turn the engine first searches the preamplifier's coarse
    code from -15 to +15 with both trims at 0. After 8 words for the new code
    to reach the lane word it counts ones in 64 decisions of each StrongARM
-   (even bits for A, odd bits for B), and files the code by the ones of both together. At that coarse code it
-   then searches both trim codes from -31 to +31 together, each StrongARM on its
-   own bits. A positive code lowers the held value, so ones fall as the search
+   (even bits for A, odd bits for B), and files the code by the ones of both
+   together. At that coarse code it then searches each trim code from -31 to
+   +31, each StrongARM on its own bits. A positive code lowers the held value, so ones fall as the search
    climbs, and each search sets its code midway between the last code with 90%
    ones or more and the first with 10% or fewer. When the middle falls between
    two codes, both are counted again and the one whose count is nearer half is

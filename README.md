@@ -39,9 +39,8 @@ blocks are simulated from their schematics.
 ## Results
 
 Every figure below comes from one `signoff run signoff/sikir.toml` inside `.ci/run` on a clean clone of
-commit 6a6bd1f (its pending list then still held rows that had come to pass, so its spec check failed
-on those stale rows alone; the run was stopped during its faults and the list corrected, and the run of
-d4ea92f below gave the same figures). The view column says what was
+commit f207fbc (the analog rows are the same as those of the earlier runs of 6a6bd1f and d4ea92f; the
+logic rows are from the shared training engine). The view column says what was
 simulated: the drawn slicer's extracted netlist (Magic, capacitance only, parallel fingers merged by m)
 with every other block from its schematic, the schematics alone, the statistical eye model, or the
 logic. The bench that printed each figure is in the last column. A cell in **bold** misses its limit.
@@ -55,7 +54,7 @@ logic. The bench that printed each figure is in the last column. A cell in **bol
 | smallest held signal at the StrongARM input, signed by the bit sent | 206 mV | 116 mV | 334 mV | | extracted slicer | lane |
 | model eye height at the same code | 193 mV | 119 mV | 309 mV | | model | lane |
 | model against transistor eye height | 5.9% | 2.4% | 7.5% | at most 20% | model, extracted slicer | lane |
-| lane transient, CPU s a bit sent | 8.36 | 7.70 | 8.91 | | extracted slicer | lane |
+| lane transient, CPU s a bit sent | 7.20 | 6.75 | 7.41 | | extracted slicer | lane |
 | timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter, 8 mV residual offset | | 0.405 UI | | at least 0.30 UI at ss (0.40 stretch) | model | model |
 | model integrator against the slicer's held value, isolated bit | -3.8% | -2.4% | -3.8% | within 5% (project row) | model, extracted slicer | model |
 | held signal with aggressors, worst of both neighbours and clock coil | | 119 mV | | at least 60 mV at ss | extracted slicer | xtalk |
@@ -76,7 +75,12 @@ logic. The bench that printed each figure is in the last column. A cell in **bol
 | StrongARM decision to its capture in rx_retime | 859 ps | 839 ps | 871 ps | at least 312 ps (project row) | extracted slicer | retime |
 | rx_demux bit errors in 144, word setup and hold at clk200 | 0, 2519, 2387 ps | 0, 2529, 2335 ps | 0, 2508, 2424 ps | 0, 1000 ps (project rows) | schematic | demux |
 | model tables rebuilt against the committed ones (centre; trim, coarse, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model | model |
-| logic bench failed checks (16 lanes on the tables of every corner, 13 cases) | 0 | | | 0 | logic | logic |
+| logic bench failed checks (16 lanes on the tables of every corner, 26 cases) | 0 | | | 0 | logic | logic |
+| logic bench CPU time, Verilator build included | 266.7 s | | | about 300 s | logic | logic |
+| margin scan of lane 4 (drawn skew and offset), offsets -16 to +16 by 8: centre code of the offset-0 row, offset of the widest row | 61, 0 | 61, 0 | 80, 0 | | model, logic | logic |
+| sikir_rx cells on the kit's slow library (5,522 flops, 575,743 um2) | **33,743** | | | at most 20,000 (project row) | logic | synth |
+| sikir_tx cells on the same library (1,088 flops, 69,180 um2) | 2,568 | | | at most 3,000 (project row) | logic | synth |
+| latches in either top | 0 | | | 0 (project row) | logic | synth |
 | outputs unknown after reset in Icarus | 0 | | | 0 | logic | logic_reset |
 | coil pair transimpedance at 800 MHz | 10.69 ohm | | | (datasheet) | schematic | channel |
 
@@ -84,7 +88,7 @@ The drawn slicer's rows come from `signoff run signoff/rx_slicer.toml` in the sa
 its cold row on the pending list): clk rising to q for 10 mV held against the previous decision takes
 190.5, 266.6 and 146.0 ps at tt, ss and ff (at most 280 ps) and **295.5 ps** at ss, 1.14 V and -40 C
 (project row, at most 280 ps), and the merged netlist decides within 0.0014 ps and holds within 0.004% of
-Magic's own at ss (0.000006 ps and 0.00003% at ff; project rows, 1 ps and 1%). The three bold rows are
+Magic's own at ss (0.000006 ps and 0.00003% at ff; project rows, 1 ps and 1%). The four bold rows are
 on the pending list with their causes and attempts.
 
 The offset is cancelled in two steps. A coarse DAC in rx_preamp (five bits, sign and magnitude) steers a
@@ -179,17 +183,17 @@ copied by hand). The bathtubs (`doc/plots/bathtub_*.png`, model, at 8 mV of resi
 sign) and the committed tables are from `benches/model.py --write-tables --plot-doc` on 6a6bd1f at each
 corner, which the model rows of the table hold to 0 codes and 0%. The training trace
 (`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt tables of 6a6bd1f with
-the shared training engine's RTL of 7517239 (lanes swept one after another). The
+the receive RTL of b45c8e7 (one engine serving the lanes in turn). The
 layout picture (`doc/plots/rx_slicer_layout.png`) is from `make layout-plot` on the GDS of d589cf7, whose
 drawing is the one simulated, and the channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
-`.ci/run` took 1926 s of wall time (32 min) and 200.1 CPU minutes on an 8-core machine on a clean clone
-of d4ea92f (SIGNOFF OPEN on both configurations, 527 tests passed, the four faults of the lane's
-configuration and the layout fault caught; figures the same as those of 6a6bd1f in the table above),
-measured by the script itself, against the 30 minutes and 150 CPU minutes that CI must keep (see
-`signoff/pending`, item ci-time). On d589cf7 it took 2393 s and 236.3 CPU minutes. The three lanes set
-both: on the drawn slicer's merged extraction each ran about 20 minutes beside the other simulations,
-at 7.6 to 8.7 CPU s a bit sent.
+`.ci/run` took 1698 s of wall time (28 min) and 180.1 CPU minutes on an 8-core machine on a clean clone
+of f207fbc with an empty HOME (SIGNOFF OPEN on both configurations, 561 tests passed, the four faults of
+the lane's configuration and the layout fault caught), measured by the script itself, against the 30
+minutes and 150 CPU minutes that CI must keep (see `signoff/pending`, item ci-time). On d4ea92f it took
+1926 s and 200.1 CPU minutes, and on d589cf7 2393 s and 236.3. The three lanes set both: on the drawn
+slicer's merged extraction each ran 16 to 18 CPU minutes beside the other simulations, at 6.8 to 7.4 CPU
+s a bit sent. The logic bench took 266.7 CPU s and the synthesis bench 36.8.
 
 ## Set-up
 
