@@ -1249,6 +1249,14 @@ one seed or another of six with the clock coil's offset left out; with a hystere
 lanes probe one code inside their stored edges, and TRACK's reset hysteresis is 3, above one bit
 error. The windows case passes since.
 
+The start word taken with no alignment words before it (D8) shows as about one false start in
+65,747 random words a lane. The case idle_start lets the transmitter idle 300,000 words while the
+receiver waits for the start word, so sixteen lanes see about 73 start words at random; with the
+alignment requirement taken out of a scratch copy of the receive logic, a first version of 40,000
+words already failed (lanes 0x0076 in traffic on idle decisions). The case takes 20.6 CPU s at
+300,000 words (``--case idle_start``, b3f6294 with the longer idle), and the whole bench 255.4 CPU s
+through ``signoff sim signoff/sikir.toml logic``.
+
 The lane FIFO started reading when it saw four words, two words behind the writer, so in traffic the
 writer saw seven of its eight places taken at six of sixteen phases of the logic clock and six at
 the others (logic case fifo at ss, seed 62), and its overflow was a pulse of one

@@ -291,8 +291,8 @@ fifo            16    word clocks spread over one word of the logic clock (ss):
 missed_window   1     reset PERIOD and TIMEOUT; the lane misses one window's
                       alignment and start words, shows ``lost``, and is back in
                       traffic with intact payload after the next window
-idle_start      16    the transmitter idles 40,000 words while the receiver waits
-                      for the start word (about ten start words at random over the
+idle_start      16    the transmitter idles 300,000 words while the receiver waits
+                      for the start word (about 73 start words at random over the
                       lanes): no lane in traffic before the transmitter sends,
                       then every lane's payload intact
 check_return    4     back to traffic after a PRBS15 check while the transmitter

@@ -1440,13 +1440,13 @@ module sikir_bench;
                 check_payload(0, 1800);
             end
         end else if (case_name == "idle_start") begin
-            // the transmitter idles for 40,000 words while the receiver waits for the start
-            // word: sixteen lanes see 640,000 idle words, about ten start words at random
+            // the transmitter idles for 300,000 words while the receiver waits for the start
+            // word: sixteen lanes see 4,800,000 idle words, about 73 start words at random
             draw_lanes(1);
             configure(period);
             rx_register(8'h06, 1 << 20);
-            idle_before_traffic = 40000;
-            run_training(TRAINING_WORDS + 40000, step);
+            idle_before_traffic = 300000;
+            run_training(TRAINING_WORDS + 300000, step);
             if (tracking_before_traffic != 0)
                 fail($sformatf("lanes %h entered traffic on idle decisions", tracking_before_traffic));
             if (step != 11) fail($sformatf("training ended in step %0d", step));

@@ -76,7 +76,7 @@ logic. The bench that printed each figure is in the last column. A cell in **bol
 | rx_demux bit errors in 144, word setup and hold at clk200 | 0, 2519, 2387 ps | 0, 2529, 2335 ps | 0, 2508, 2424 ps | 0, 1000 ps (project rows) | schematic | demux |
 | model tables rebuilt against the committed ones (centre; trim, coarse, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model | model |
 | logic bench failed checks (16 lanes on the tables of every corner, 26 cases) | 0 | | | 0 | logic | logic |
-| logic bench CPU time, Verilator build included | 266.7 s | | | about 300 s | logic | logic |
+| logic bench CPU time, Verilator build included | 266.7 s (255.4 s by `signoff sim` after the idle case grew to 300,000 words) | | | about 300 s | logic | logic |
 | margin scan of lane 4 (drawn skew and offset), offsets -16 to +16 by 8: centre code of the offset-0 row, offset of the widest row | 61, 0 | 61, 0 | 80, 0 | | model, logic | logic |
 | sikir_rx cells on the kit's slow library (5,522 flops, 575,743 um2) | **33,743** | | | at most 20,000 (project row) | logic | synth |
 | sikir_tx cells on the same library (1,088 flops, 69,180 um2) | 2,568 | | | at most 3,000 (project row) | logic | synth |
