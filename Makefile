@@ -63,7 +63,8 @@ driver: $(ENV)
 	$(PYTHON) -m sikir.spice benches/driver.sp --corner $(CORNER) --cells tx_driver coil_clamp
 
 deskew: $(ENV)
-	$(PYTHON) -m sikir.spice benches/deskew.sp --corner $(CORNER) --cells deskew_line rx_div2
+	$(PYTHON) -m sikir.spice benches/deskew.sp --corner $(CORNER) \
+	  --cells clk_driver coil_clamp rx_bias clk_rx_amp clk_spine deskew_line rx_div2
 
 deskew-step: $(ENV)
 	$(PYTHON) benches/deskew_step.py --corner ss

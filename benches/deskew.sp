@@ -1,6 +1,9 @@
-Deskew line delay against code, both clock edges
-* A 1.6 GHz clock (35 ps edges, 100 ohm source) drives the line, which is loaded
-* by a divider. One transient of the running line steps the code down from 127
+Deskew line delay against code, both clock edges, driven from the clock spine
+* The line takes its 1.6 GHz clock as it does in the lane: ck0 and ck90 (35 ps
+* edges, 100 ohm) into clk_driver, the clock coil pair with clamps, clk_rx_amp
+* with its own rx_bias, and clk_spine with the fifteen other lanes' line inputs
+* on it. The line is loaded by a divider. Delays run from the spine output to
+* the line output. One transient of the running line steps the code down from 127
 * to 0, one code at a time as the logic does (code bits with 35 ps edges), and
 * each code's delays are taken on the first rising and falling input edges
 * that follow two others at that code. A step that leaves bits 6..4 alone
@@ -16,32 +19,67 @@ Deskew line delay against code, both clock edges
 * input's over the sweep is bad. Crossings are found with vector arithmetic
 * rather than meas, so that the log carries no figures other than the three
 * below.
+* At rest ck0 and ck90 are low, the coil current steady and ck high, so the
+* spine's first edge falls.
 
 * KLU, and a starting guess for the line: without either, each operating point
 * fell back on gmin and source stepping, and the sparse solver then took twice
 * the time for every transient point
 .option klu
-.nodeset v(xline.n1)={vdd} v(xline.n2)=0 v(xline.n3)={vdd} v(xline.n4)=0
-.nodeset v(xline.n5)={vdd} v(xline.n6)=0 v(xline.n7)={vdd} v(xline.n8)=0
-.nodeset v(xline.n9)={vdd} v(xline.n10)=0 v(xline.n11)={vdd} v(xline.n12)=0
-.nodeset v(xline.n13)={vdd} v(xline.n14)=0 v(xline.n15)={vdd} v(xline.n16)=0
-.nodeset v(xline.n17)={vdd} v(xline.n18)=0 v(xline.n19)={vdd} v(xline.n20)=0
-.nodeset v(xline.n21)={vdd} v(xline.n22)=0 v(xline.n23)={vdd} v(xline.n24)=0
-.nodeset v(xline.n25)={vdd} v(xline.n26)=0 v(xline.n27)={vdd} v(xline.n28)=0
-.nodeset v(xline.n29)={vdd} v(xline.n30)=0 v(xline.n31)={vdd} v(xline.n32)=0
-.nodeset v(xline.n33)={vdd} v(xline.n34)=0 v(xline.n35)={vdd} v(xline.n36)=0
-.nodeset v(xline.n37)={vdd} v(xline.n38)=0 v(xline.n39)={vdd} v(xline.n40)=0
-.nodeset v(xline.n41)={vdd} v(xline.n42)=0 v(xline.n43)={vdd} v(xline.n44)=0
-.nodeset v(xline.n45)={vdd} v(xline.n46)=0 v(xline.n47)={vdd} v(xline.n48)=0
-.nodeset v(xline.n49)={vdd} v(xline.n50)=0 v(xline.n51)={vdd} v(xline.n52)=0
-.nodeset v(xline.n53)={vdd} v(xline.n54)=0 v(xline.n55)={vdd} v(xline.n56)=0
-.nodeset v(xline.n57)={vdd} v(xline.n58)=0 v(xline.n59)={vdd} v(xline.n60)=0
-.nodeset v(xline.n61)={vdd} v(xline.n62)=0 v(xline.n63)={vdd} v(xline.n64)=0
-.nodeset v(xline.n65)={vdd} v(out)=0
+.nodeset v(xline.in1)=0 v(xline.in2)={vdd}
+.nodeset v(xline.n1)=0 v(xline.n2)={vdd} v(xline.n3)=0 v(xline.n4)={vdd}
+.nodeset v(xline.n5)=0 v(xline.n6)={vdd} v(xline.n7)=0 v(xline.n8)={vdd}
+.nodeset v(xline.n9)=0 v(xline.n10)={vdd} v(xline.n11)=0 v(xline.n12)={vdd}
+.nodeset v(xline.n13)=0 v(xline.n14)={vdd} v(xline.n15)=0 v(xline.n16)={vdd}
+.nodeset v(xline.n17)=0 v(xline.n18)={vdd} v(xline.n19)=0 v(xline.n20)={vdd}
+.nodeset v(xline.n21)=0 v(xline.n22)={vdd} v(xline.n23)=0 v(xline.n24)={vdd}
+.nodeset v(xline.n25)=0 v(xline.n26)={vdd} v(xline.n27)=0 v(xline.n28)={vdd}
+.nodeset v(xline.n29)=0 v(xline.n30)={vdd} v(xline.n31)=0 v(xline.n32)={vdd}
+.nodeset v(xline.n33)=0 v(xline.n34)={vdd} v(xline.n35)=0 v(xline.n36)={vdd}
+.nodeset v(xline.n37)=0 v(xline.n38)={vdd} v(xline.n39)=0 v(xline.n40)={vdd}
+.nodeset v(xline.n41)=0 v(xline.n42)={vdd} v(xline.n43)=0 v(xline.n44)={vdd}
+.nodeset v(xline.n45)=0 v(xline.n46)={vdd} v(xline.n47)=0 v(xline.n48)={vdd}
+.nodeset v(xline.n49)=0 v(xline.n50)={vdd} v(xline.n51)=0 v(xline.n52)={vdd}
+.nodeset v(xline.n53)=0 v(xline.n54)={vdd} v(xline.n55)=0 v(xline.n56)={vdd}
+.nodeset v(xline.n57)=0 v(xline.n58)={vdd} v(xline.n59)=0 v(xline.n60)={vdd}
+.nodeset v(xline.n61)=0 v(xline.n62)={vdd} v(xline.n63)=0 v(xline.n64)={vdd}
+.nodeset v(xline.n65)=0 v(out)={vdd}
+
+* the clock receiver's latches hold ck high through the operating point, as
+* the steady coil current left them; as .nodeset they can be lost in gmin
+* stepping, and the shunts and the coil ports' guess let the clamp diodes
+* converge at -40 C
+.ic v(xcamp.y1)=0 v(xcamp.y2)={vdd} v(xcamp.z1)={vdd} v(xcamp.z2)=0
+.ic v(ck)={vdd} v(ckb)=0 v(in)={vdd}
+.nodeset v(ctxp)=0.6 v(ctxn)=0.6 v(crxp)=0.7 v(crxn)=0.7
+.option rshunt=1e10
 
 vsup vdd 0 {vdd}
-vclk src 0 pulse(0 {vdd} 100p 35p 35p 277.5p 625p)
-rsrc src in 100
+
+* transmit die: ck0 and ck90 in quadrature, the clock driver and its coil
+vck0 ck0_source 0 pulse(0 {vdd} 100p 35p 35p 590p 1250p)
+rck0 ck0_source ck0 100
+vck90 ck90_source 0 pulse(0 {vdd} 412.5p 35p 35p 590p 1250p)
+rck90 ck90_source ck90 100
+xckd ck0 ck90 ctxp ctxn vdd 0 clk_driver
+xcpc ctxp vdd 0 coil_clamp
+xcnc ctxn vdd 0 coil_clamp
+xchc ctxp ctxn crxp crxn ca1p ca1n ca2p ca2n coils
+rca1 ca1p ca1n 500
+rca2 ca2p ca2n 500
+.include $ROOT/channel/coils.sp
+
+* receive die: clock receiver, spine with the fifteen other lanes' line inputs
+xcprc crxp vdd 0 coil_clamp
+xcnrc crxn vdd 0 coil_clamp
+xbiasc vbnc vcmc vdd 0 rx_bias
+xcamp crxp crxn ck ckb vbnc vcmc vdd 0 clk_rx_amp
+xspine ck in vdd 0 clk_spine
+xolp other in vdd vdd sg13_lv_pmos w=0.95u l=0.13u m=15
+xoln other in 0 0 sg13_lv_nmos w=0.5u l=0.13u m=15
+xolw other 0 cparasitic c=60f
+
+* this lane
 xline in out code6 code5 code4 code3 code2 code1 code0 vdd 0 deskew_line
 xdiv out phi phq vdd 0 rx_div2
 
@@ -70,17 +108,19 @@ rb6 s6 code6 1k
 .control
 save v(in) v(out) v(xline.n5) v(xline.n13) v(xline.n29) v(xline.n34) v(xline.n50) v(xline.n58)
 let supply = @vsup[dc]
+let lag = 412.5e-12
 let half = supply / 2
 let period = 625e-12
 let edge = 35e-12
-* first input crossing; settling of a code step; margin on a due edge
-let first = 117.5e-12
+* settling of a code step; margin on a due edge
 let settle = 300e-12
 let margin = 50e-12
 
-* isolated rising edges at codes 127 and 0, each from its operating point:
-* delays to the output and to the nodes either side of the switched caps
-alter @vclk[pulse] = [ 0 $&supply 100p 35p 35p 20n 40n ]
+* isolated edges at codes 127 and 0, each from its operating point, from one
+* rise of ck0 with ck90 held low: delays from the spine's first edge to the
+* output and to the nodes either side of the switched caps
+alter @vck0[pulse] = [ 0 $&supply 100p 35p 35p 20n 40n ]
+alter @vck90[pulse] = [ 0 0 412.5p 35p 35p 20n 40n ]
 let isoout = 0 * vector(2)
 let iso5 = 0 * vector(2)
 let iso13 = 0 * vector(2)
@@ -88,7 +128,7 @@ let iso29 = 0 * vector(2)
 let iso34 = 0 * vector(2)
 let iso50 = 0 * vector(2)
 let iso58 = 0 * vector(2)
-let tstop = 7e-9
+let tstop = 9e-9
 let pass = 0
 while pass lt 2
   let level = supply * (1 - pass)
@@ -105,6 +145,11 @@ while pass lt 2
   let prev = np - 2
   let ta = time[0,$&prev]
   let tb = time[1,$&last]
+  let vx = v(in)
+  let lo = vx[0,$&prev]
+  let hi = vx[1,$&last]
+  let up = (lo lt half) * (hi ge half) + (lo ge half) * (hi lt half)
+  let cin = vecmin(up * (ta + (half - lo) * (tb - ta) / (hi - lo + 1e-12)) + (1 - up))
   let vx = v(out)
   let lo = vx[0,$&prev]
   let hi = vx[1,$&last]
@@ -147,27 +192,52 @@ while pass lt 2
   set c4 = "$&c4"
   set c5 = "$&c5"
   set c6 = "$&c6"
+  set cin = "$&cin"
   setplot const
   destroy all
-  if $c0 gt 1e-7
-    echo deskew bench failed: no isolated output edge
+  if ($c0 gt 1e-7) + ($cin gt 1e-7)
+    echo deskew bench failed: no isolated spine or output edge
     quit 1
   end
-  let isoout[pass] = $c0 - first
-  let iso5[pass] = $c1 - first
-  let iso13[pass] = $c2 - first
-  let iso29[pass] = $c3 - first
-  let iso34[pass] = $c4 - first
-  let iso50[pass] = $c5 - first
-  let iso58[pass] = $c6 - first
+  let isoout[pass] = $c0 - $cin
+  let iso5[pass] = $c1 - $cin
+  let iso13[pass] = $c2 - $cin
+  let iso29[pass] = $c3 - $cin
+  let iso34[pass] = $c4 - $cin
+  let iso50[pass] = $c5 - $cin
+  let iso58[pass] = $c6 - $cin
   let tstop = $c0 + 0.5e-9
   let pass = pass + 1
 end
-alter @vclk[pulse] = [ 0 $&supply 100p 35p 35p 277.5p 625p ]
 if (vecmax(isoout) gt 1e-7) + (isoout[1] ge isoout[0]) + (isoout[1] le 0) + (vecmax(iso58) gt 1e-7) + (vecmin(iso5) le 0)
   echo deskew bench failed: no isolated edge at code 127 or 0
   quit 1
 end
+
+* the spine's grid of rising edges, from the first rise after 3 ns in a short
+* run of the running clock; the clock path settles into its phase over its
+* first edges, which the isolated edge does not show
+alter @vck0[pulse] = [ 0 $&supply 100p 35p 35p 590p 1250p ]
+alter @vck90[pulse] = [ 0 $&supply $&lag 35p 35p 590p 1250p ]
+tran 10p 4.5n
+let np = length(time)
+let last = np - 1
+let prev = np - 2
+let ta = time[0,$&prev]
+let tb = time[1,$&last]
+let vx = v(in)
+let lo = vx[0,$&prev]
+let hi = vx[1,$&last]
+let w = (lo lt half) * (hi ge half) * (ta gt 3e-9)
+let rise = vecmin(w * (ta + (half - lo) * (tb - ta) / (hi - lo + 1e-12)) + (1 - w))
+set rise = "$&rise"
+setplot const
+destroy all
+if $rise gt 1e-7
+  echo deskew bench failed: the spine does not rise between 3 and 4.5 ns
+  quit 1
+end
+let first = $rise - 2 * period
 
 * schedule: step times, taken input edges, and the last node that the
 * taken edges pass before the next step (0: the output)

@@ -207,7 +207,7 @@ def start_guess(vdd, nodes=LINE_NODES):
     if nodes % 2 != 1:
         raise BenchError(f"a line of {nodes} stages does not end high from a high spine")
     values = {"xcamp.y1": 0, "xcamp.y2": vdd, "xcamp.z1": vdd, "xcamp.z2": 0, "ck": vdd, "ckb": 0,
-              "spine": vdd}
+              "spine": vdd, "xdsk.in1": 0, "xdsk.in2": vdd}
     values.update({f"xdsk.n{node}": 0 if node % 2 else vdd for node in range(1, nodes + 1)})
     values.update({"dck": vdd, "xdiv.y": vdd, "xdiv.yb": 0, "xdiv.w": vdd, "xdiv.wb": 0, "i": vdd, "q": 0})
     return initial(values)

@@ -135,7 +135,44 @@ A transmission-gate hold (a minimum nmos from each plate to its node, gated by t
 
 The CPU times are from a machine running about nine processes on eight cores; the first line's bench took 515, 690 and 472 s.
 
-The deskew bench still starts each of its 128 codes from an operating point. A running line that steps through the codes in one transient needs each code's edges to have left the nodes that the next step switches; with the bits interleaved every step touches the whole line, so each code costs a whole line delay in one transient as well, and the sweep is no cheaper. Keeping bits 0 to 3 interleaved among themselves in the first 16 nodes would let 120 of the 127 steps follow after a 16-node transit (about 330 ns at ss against about 750), at the price of an uninterleaved code4 and segment carry.
+That deskew bench still started each of its 128 codes from an operating point. A running line that steps through the codes in one transient needs each code's edges to have left the nodes that the next step switches; with the bits interleaved every step touches the whole line, so each code costs a whole line delay in one transient as well, and the sweep is no cheaper. Keeping bits 0 to 3 interleaved among themselves in the first 16 nodes would let 120 of the 127 steps follow after a 16-node transit (about 330 ns at ss against about 750), at the price of an uninterleaved code4 and segment carry.
+
+In the lane the line is driven by clk_spine, not by an ideal source. At ss the spine's output rises in 91 ps and falls in 79 ps (20 to 80 %) and is high for 320 ps of 625, and the bench had driven the line from a 50 % pulse with 35 ps edges through 100 ohm. Driven from the spine, the line stepped 27.5 ps at ss (deskew bench below on the line before the fix, `python3 -m sikir.spice` by hand), against at most 25 ps. Fixed-code runs by hand at ss put the step at codes 111 to 112, 27.3 ps on the rising edge and 16.2 ps on the falling one, with the line's output high for 305.4 and then 294.4 ps. The same two codes driven from an ideal source of the same 320 ps high time gave 334.4 and 332.6 ps, and from a 50 % source with 150 ps edges 311.9 and 310.5 ps, so the shape of the spine's edges, not its duty, moved the output duty once node 1's code4 cap switched in. An unloaded two-inverter buffer now drives node 1, so the first loaded stage sees a sharp edge whatever the spine's edges are like. In fixed-code runs from the spine over all 128 codes at ss the largest step is then 21.0 ps (codes 95 to 96, rising edge), and codes 111 to 112 step 19.3 and 17.1 ps. Stronger stage inverters (1.2/0.63 and 1.45/0.76 um) also kept every step under 25 ps in those runs, but cut the LSB and the range at every corner, and a 1.3 um or a 0.8 um stage pmos made the steps larger (25.9 and 38.9 ps). The buffer adds 75 ps at ss (54 ps at tt, 40 ps at ff) to every code's delay, and the committed model tables were rebuilt for it.
+
+The deskew bench now drives the line as the lane does: ck0 and ck90 through 100 ohm with 35 ps edges into clk_driver, the clock coil pair with clamps, clk_rx_amp with its own rx_bias, and clk_spine with the fifteen other lanes' line inputs, and it measures from the spine output. At rest the coil current is steady and ck is held high, so the isolated edges fall, and the grid of the running clock's rising edges is taken from a short run of the running clock, which settles into its phase 80 ps later than the isolated edge predicts at ss.
+
+.. list-table:: Deskew bench driven from the clock spine (benches/deskew.sp, 128 codes, both edges, line with its input buffer, schematic; tt and ff by `python3 -m sikir.spice`, ss and ss at -40 C by `signoff sim`, hand runs)
+   :header-rows: 1
+
+   * - corner
+     - largest step (ps)
+     - range (ps)
+     - delay at code 0 from the spine (ps)
+     - CPU (s)
+   * - tt
+     - 13.75
+     - 1444
+     - 2135
+     - 743
+   * - ss
+     - 21.15
+     - 2296
+     - 3032
+     - about 820
+   * - ss, -40 C
+     - 20.75
+     - 2304
+     - 2947
+     - about 820
+   * - ff
+     - 8.90
+     - 887
+     - 1530
+     - 695
+
+The old line under the same bench gave 27.55 ps and 2291 ps at ss. The CPU times are from a machine running about eight simulations on eight cores; the clock path adds about a third to the bench's CPU.
+
+At the segment carry 63 to 64 the falling edge's delay drops while the rising edge's grows: -15.6 and +13.1 ps at ss in the fixed-code runs from the spine, and -15.3 and +14.2 ps from an ideal 50 % source on the line before the buffer. At 63 the binary nodes and segment 1 carry units, at 64 segments 1 and 2, and the order in which loaded odd and even nodes follow each other changes with them. Both edges stay within 25 ps.
 
 Divider and phases
 ~~~~~~~~~~~~~~~~~~

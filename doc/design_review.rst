@@ -475,3 +475,23 @@ cases are named as in ``sikir.logic.CASES``.
      - A row on the decision and held value of the merged netlist against Magic's; the merge script's
        tests; the mismatch run measured on the merged netlist.
      - rows slicer_merge_decision and slicer_merge_held; offset bench in CI
+
+Later findings
+--------------
+
+Faults found later in runs of the whole clock path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D15
+     - Driven from clk_spine, the deskew line stepped 27.5 ps at ss (codes 111 to 112); its bench used an ideal source.
+     - loses deskew_step
+     - Bench driven from the spine; unloaded input buffer: 21.2 ps.
+     - deskew bench, every corner

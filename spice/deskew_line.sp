@@ -1,17 +1,19 @@
 * deskew_line: switched-cmim clock delay, 128 codes
 .subckt deskew_line in out code6 code5 code4 code3 code2 code1 code0 vdd vss
 
-* 64 inverters, each node with one switched cap_cmim of two units (one unit
-* each on the code1 and code0 nodes), and a two-stage output buffer. A node with
-* more cannot finish its swing within half a 1.6 GHz period at the slow corner.
+* An unloaded two-inverter input buffer, 64 inverters, each node with one
+* switched cap_cmim of two units (one unit each on the code1 and code0 nodes),
+* and a two-stage output buffer. A node with more cannot finish its swing
+* within half a 1.6 GHz period at the slow corner.
 * The bits are interleaved along the line, in eights of nodes B S1 S2 S3 S1 B
 * S3 S2 (B a binary node, S1..S3 the three segments of 16 nodes), and within the
 * binary nodes code4 alternates with the lower bits, code3 with code2..code0.
 * A carry turns units on and off in neighbouring nodes, so the pulse that is in
 * the line while it switches gains and loses about as much delay as it passes
-* and keeps its width (a code step in a running line swallows no edge). Each
-* bit's units are split evenly between odd (falling) and even (rising) nodes,
-* so both clock edges see the same step (code0, one unit, sits on an odd node).
+* and keeps its width (on an input of exact 50% duty, a code step in a running
+* line swallows no edge). Each bit's units are split evenly between odd
+* (falling) and even (rising) nodes, so both clock edges see the same step
+* (code0, one unit, sits on an odd node).
 * Each cap's bottom plate goes to vss through an nmos, and to its own node
 * through a minimum pmos on the same control: an off plate follows its node, so
 * the off cap holds no charge and no plate floats.
@@ -71,12 +73,20 @@ xw2 on2 vss cparasitic c=12f
 xw1 on1 vss cparasitic c=12f
 xw0 on0 vss cparasitic c=12f
 
-* stages: inverters 0.95/0.5 um. At code 126 and ss the output high time stays
-* within 1 ps of the input's, where a 0.85 um pmos let it grow 11 ps.
+* stages: inverters 0.95/0.5 um. At code 126 and ss, on an input of exact 50%
+* duty, the output high time stays within 1 ps of the input's, where a 0.85 um
+* pmos let it grow 11 ps.
+
+* input buffer: node 1's stage gets a sharp edge whatever the spine's edges
+* are like, so node 1's code4 cap does not move the output duty
+xbp1 in1 in vdd vdd sg13_lv_pmos w=0.95u l=0.13u
+xbn1 in1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp2 in2 in1 vdd vdd sg13_lv_pmos w=0.95u l=0.13u
+xbn2 in2 in1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * 1: code4
-xp1 n1 in vdd vdd sg13_lv_pmos w=0.95u l=0.13u
-xn1 n1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp1 n1 in2 vdd vdd sg13_lv_pmos w=0.95u l=0.13u
+xn1 n1 in2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xc1 n1 b1 cap_cmim w=1.676u l=1.676u
 xs1 b1 on4 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xh1 b1 on4 n1 vdd sg13_lv_pmos w=0.15u l=0.13u

@@ -415,6 +415,8 @@ def test_start_guess_alternates_from_a_high_spine():
     values = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
     assert len([name for name in values if name.startswith("v(xdsk.n")]) == 65
     assert values["v(xdsk.n1)"] == "0" and values["v(xdsk.n2)"] == "1.2" and values["v(xdsk.n65)"] == "0"
+    # the line's input buffer, two inverters from the spine
+    assert (values["v(xdsk.in1)"], values["v(xdsk.in2)"]) == ("0", "1.2")
     assert values["v(dck)"] == "1.2"
     # high ck opens the latch that drives i: y follows w
     assert (values["v(xdiv.w)"], values["v(xdiv.wb)"]) == ("1.2", "0")
