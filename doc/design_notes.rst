@@ -55,7 +55,7 @@ Deskew line
 
 The line is 64 inverters (0.95/0.5 um) and a two-stage output buffer. Each node carries at most two units of switched cap_cmim, the capacitor's bottom plate switched to vss by an NMOS. code6 and code5 select three thermometer segments of 32 units (16 nodes each), and code4 down to code0 are binary (16, 8, 4, 2, 1 units). Every bit's units are split evenly between odd and even nodes, which carry opposite edges, so both clock edges see the same step.
 
-The first line carried four units on each of 32 nodes. At ss and high codes a node could not finish its swing within half a 1.6 GHz period and the clock pulses died part way down the line. At two units per node the pulses pass at every code and corner, at the cost of twice the stages. At ss and high codes the line still amplifies small differences, and the rising and falling delays differ by up to 9 ps at some codes.
+The first line carried four units on each of 32 nodes. At ss and high codes a node could not finish its swing within half a 1.6 GHz period and the clock pulses died part way down the line. On a clock of exact 50 % duty, at two units per node the pulses pass at every code and corner, at the cost of twice the stages. A sustained duty error at the line's input stops the pulses at the top codes at ss: with ck90 25 ps late the spine's output was high for 286 ps of 625 and the pulses died between nodes 48 and 64 at code 127, while with ck90 15 ps late (300 ps high) the output was still high for 224 ps at code 127, and a 298 ps high time from an ideal source left 261 ps (the line with its input buffer, driven at fixed codes through the clock path from clk_driver or from the ideal source, hand runs). At ss and high codes the line still amplifies small differences, and the rising and falling delays differ by up to 9 ps at some codes.
 
 A line with transmission-gate switches was tried next, since its LSB spreads less over corner (ss/ff 2.2 against 2.6). The gate's resistance leaves a slow tail on every node, and with two units per node the pulse width grew from node to node at ss until pulses vanished. The bottom-plate NMOS switch settles faster and was kept.
 

@@ -495,3 +495,8 @@ Faults found later in runs of the whole clock path.
      - loses deskew_step
      - Bench driven from the spine; unloaded input buffer: 21.2 ps.
      - deskew bench, every corner
+   * - D16
+     - Lane figures assume ck0 and ck90 in exact quadrature; at ss, ck90 25 ps late stopped the clock in the deskew line at code 127.
+     - undocumented limit
+     - Stated in the README and design notes; not fixed.
+     - hand runs
