@@ -442,13 +442,19 @@ def read_clock(path, codes, vdd, freeze_ps):
     if aperture <= lines[REFERENCE_CODE]:
         raise ModelError("the last aperture starts before the last edge of the reference line")
 
-    # steady state before the stop: apertures of A and B, i high time
-    settled = freeze_ps - 2 * UI_PS
-    a_rise = crossing(time, wave["int_a"], half, settled - 2 * UI_PS)
+    # steady state: the last aperture of A that one of B follows, and the i pulse that opens it;
+    # at ss the first apertures come from the clock path's first edges, which settle into phase
+    b_rises = edges(time, wave["int_b"], half, True)
+    a_rises = edges(time, wave["int_a"], half, True)
+    followed = a_rises[a_rises < (b_rises[-1] if b_rises.size else -np.inf)]
+    if followed.size < 2:
+        raise ModelError("fewer than two apertures of A followed by one of B in the clock path run")
+    a_rise = float(followed[-1])
     a_fall = crossing(time, wave["int_a"], half, a_rise, rising=False)
     b_rise = crossing(time, wave["int_b"], half, a_rise)
-    i_rise = crossing(time, wave["i_ref"], half, settled - 2 * UI_PS)
+    i_rise = crossing(time, wave["i_ref"], half, a_rise - UI_PS)
     i_fall = crossing(time, wave["i_ref"], half, i_rise, rising=False)
+    settled = freeze_ps - 2 * UI_PS
 
     # held trajectory of A on its constant input, from the aperture start to the StrongARM clock,
     # on the last aperture of A that has its clock: the aperture before the stop above comes

@@ -953,7 +953,7 @@ The model's first integrator was memoryless: a rate r(v), the held value of each
 
 The signed check at first read +4.5, +15.6 and -3.3 % (tt, ss, ff). At tt and ss the victim's isolated 1 fell on the first aperture of integrator B in the run, which started about 20 ps late and held 8 and 16 % less than the isolated 0 on A, whose trajectory the model followed within 2 to 4 %. The victim's bits now come three UIs later, off the first aperture of either integrator.
 
-The weight under rx_timing was first taken on the aperture of A that follows the clock path run's settled stop, which comes from the run's first clock periods. At tt that aperture began to integrate about 40 ps late and the weight summed to 271 ps against the bench's 313 ps. It is now taken on the last whole aperture of A, which the last clock edges make (309.5 ps at tt, 314.5 ps at ff).
+The weight under rx_timing was first taken on the aperture of A that follows the clock path run's settled stop, which comes from the run's first clock periods. At tt that aperture began to integrate about 40 ps late and the weight summed to 271 ps against the bench's 313 ps. It is now taken on the last whole aperture of A, which the last clock edges make (309.5 ps at tt, 314.5 ps at ff). The aperture length and the A-to-B spacing were still read on that first aperture. Once the deskew line's input buffer moved the clock path by 75 ps at ss, they read 305.6 and 634.5 ps there, against 295.4 and 624.8 ps on the last apertures of the same run, and the model's margin at ss fell from 0.405 to 0.392 UI. Both are now read on the last aperture of A that one of B follows, and the margin at ss is 0.406 UI (model bench by hand).
 
 
 Logic

@@ -90,7 +90,7 @@ Every input comes from a run of the real blocks at the corner, in the run folder
      - front: preamplifier input levels of 0, 0, +-30, +-60, +-100, +-150 and +-250 mV, one an aperture of A and B in turn, held trajectory from int rising to clk rising
      - rx_bias, rx_preamp, rx_slicer
    * - aperture weight w (eq. 3), aperture length, ab_skew_ps, code_delay_ps, code0_phase_ps, path_delay_ps nominal
-     - clock: the real clk_driver, coils, clk_rx_amp and spine with lanes at codes 0, 64 and 127 and fifteen other lane inputs; the lane at code 64 carries rx_div2, rx_timing and the slicer pair on a preamplifier held at 10 mV, whose held trajectory in A's last settled aperture gives w; the clock stops after a falling reversal and every delay is taken between last edges
+     - clock: the real clk_driver, coils, clk_rx_amp and spine with lanes at codes 0, 64 and 127 and fifteen other lane inputs; the lane at code 64 carries rx_div2, rx_timing and the slicer pair on a preamplifier held at 10 mV, whose held trajectory in A's last settled aperture gives w and whose last aperture of A followed by one of B gives the aperture length and ab_skew_ps; the clock stops after a falling reversal and every delay is taken between last edges
      - clk_driver, coils, clk_rx_amp, clk_spine, deskew_line, rx_div2, rx_timing, rx_slicer
    * - path_delay_ps fast and slow
      - clock_fast and clock_slow: the same path, code 64 only, at 1.26 V and -40 C and at 1.14 V and 105 C on the corner's transistors (the corner's own run where they coincide)

@@ -613,11 +613,10 @@ def square(time, edges, high_first, vdd):
     return level
 
 
-def test_clock_path_delays_from_the_last_edges(tmp_path):
-    codes = (0, 64, 127)
-    vdd = 1.2
+def write_clock_run(path, codes, vdd, freeze, wider=0.0, later=0.0):
+    """A clock path run on a 1 ps grid: apertures 320 ps wide, one UI apart, but the first
+    aperture of A is wider by `wider` and the first of B later by `later` (the start-up)."""
     time = np.arange(0.0, 12000.0, 1.0)
-    freeze = 4062.5
     reversals = np.arange(400.0, freeze + 300.0, UI / 2)         # last one falls at 4150
     current = np.ones_like(time) * 8e-3
     for index, at in enumerate(reversals):
@@ -629,35 +628,56 @@ def test_clock_path_delays_from_the_last_edges(tmp_path):
         waves_[name] = square(time, sorted(np.concatenate([falling + delay, falling + delay + UI / 2])), False, vdd)
     # i toggles on each dck64 rise; apertures start 390 ps after the dck64 rise
     starts = falling + delays["dck64"] + 390.0
-    waves_["int_a"] = square(time, sorted(np.concatenate([starts[::2], starts[::2] + 320.0])), False, vdd)
-    waves_["int_b"] = square(time, sorted(np.concatenate([starts[1::2], starts[1::2] + 320.0])), False, vdd)
-    waves_["clk_a"] = square(time, sorted(np.concatenate([starts[::2] + 320, starts[::2] + 640.0])), False, vdd)
-    waves_["i_ref"] = square(time, sorted(starts[::2].tolist() + starts[1::2].tolist()), False, vdd)
-    waves_["q_ref"] = square(time, sorted((starts[::2] + 320).tolist() + (starts[1::2] + 320).tolist()), False, vdd)
+    a_starts, b_starts = starts[::2], starts[1::2].copy()
+    a_ends = a_starts + 320.0
+    a_ends[0] += wider
+    b_starts[0] += later
+    waves_["int_a"] = square(time, sorted(np.concatenate([a_starts, a_ends])), False, vdd)
+    waves_["int_b"] = square(time, sorted(np.concatenate([b_starts, b_starts + 320.0])), False, vdd)
+    waves_["clk_a"] = square(time, sorted(np.concatenate([a_starts + 320, a_starts + 640.0])), False, vdd)
+    waves_["i_ref"] = square(time, sorted(a_starts.tolist() + starts[1::2].tolist()), False, vdd)
+    waves_["q_ref"] = square(time, sorted((a_starts + 320).tolist() + (starts[1::2] + 320).tolist()), False, vdd)
     # A's held value rises 0.1 mV a ps through each aperture on 20 mV, and is reset between
     waves_["held_ref"] = np.zeros_like(time)
-    for start in starts[::2]:
+    for start in a_starts:
         inside = (time >= start) & (time < start + 320.0)
         waves_["held_ref"][inside] = 1e-4 * (time[inside] - start)
         waves_["held_ref"][(time >= start + 320.0) & (time < start + 600.0)] = 0.032
     waves_["input_ref"] = np.full_like(time, 0.02)
-    names = list(blocks.clock_vectors(codes))
-    path = tmp_path / "clock.txt"
     columns = []
-    for name in names:
+    for name in blocks.clock_vectors(codes):
         columns += [time * 1e-12, waves_[name]]
     np.savetxt(path, np.column_stack(columns))
+
+
+def test_clock_path_delays_from_the_last_edges(tmp_path):
+    codes = (0, 64, 127)
+    vdd = 1.2
+    freeze = 4062.5
+    path = tmp_path / "clock.txt"
+    write_clock_run(path, codes, vdd, freeze)
     result = blocks.read_clock(path, codes, vdd, freeze)
     assert result["path_delay_ps"] == pytest.approx(3450.0 + 390.0, abs=1.0)
     assert result["line_ps"][127] - result["line_ps"][0] == pytest.approx(1600.0, abs=1.0)
     assert result["reversal_ps"] == pytest.approx(4150.0, abs=1.0)
     assert result["window_ps"] == pytest.approx(320.0, abs=1.0)
     assert result["ab_spacing_ps"] == pytest.approx(UI, abs=1.0)
+    assert result["i_high_ps"] == pytest.approx(UI, abs=1.0)
     # the held trajectory runs from the aperture start to the StrongARM clock 320 ps later
     assert result["trajectory"].size == pytest.approx(321, abs=1)
     assert result["trajectory"][100] == pytest.approx(0.01, abs=2e-4)
     assert result["trajectory"][-1] == pytest.approx(0.032, abs=1e-3)
     assert result["trajectory_level"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("wider, later", [(20.0, 10.0), (-20.0, -10.0)])
+def test_clock_apertures_taken_after_the_start_up(tmp_path, wider, later):
+    codes = (0, 64, 127)
+    path = tmp_path / "clock.txt"
+    write_clock_run(path, codes, 1.2, 4062.5, wider=wider, later=later)
+    result = blocks.read_clock(path, codes, 1.2, 4062.5)
+    assert result["window_ps"] == pytest.approx(320.0, abs=1.0)
+    assert result["ab_spacing_ps"] == pytest.approx(UI, abs=1.0)
 
 
 def test_clock_run_that_stops_early_fails(tmp_path):
