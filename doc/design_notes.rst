@@ -2028,6 +2028,12 @@ bench (36.8 CPU s) added and no change to the lane, took 1698 s and 180.1 CPU mi
 7.20, 6.75 and 7.41 CPU s a bit sent: the same lane decks took 1037, 972 and 1068 CPU s against 1207,
 1087 and 1254 in the run of d4ea92f, 11 to 15 % less with no change to the lane, which we put down to
 the machine's load rather than the design.
+A clean clone of a28253d, whose deskew bench drives the line through the clock path, took 2837 s and
+296.7 CPU minutes on another machine of the same kind, which ran the same work slower: the logic bench
+took 378.2 CPU s against 266.7 and the synthesis bench 81.0 against 36.8 on unchanged RTL, and the lanes
+ran at 10.37, 9.44 and 11.63 CPU s a bit sent. The deskew bench with the clock path took 743, about 820
+and 695 CPU s at tt, ss and ff by hand on that machine, against 468, 626 and 517 CPU s for the line alone
+in round 3 on another.
 
 Crossed corners
 ---------------

@@ -39,8 +39,8 @@ blocks are simulated from their schematics.
 ## Results
 
 Every figure below comes from one `signoff run signoff/sikir.toml` inside `.ci/run` on a clean clone of
-commit f207fbc (the analog rows are the same as those of the earlier runs of 6a6bd1f and d4ea92f; the
-logic rows are from the shared training engine). The view column says what was
+commit a28253d, whose deskew line has an unloaded input buffer and whose deskew bench drives the line
+from the clock spine. The view column says what was
 simulated: the drawn slicer's extracted netlist (Magic, capacitance only, parallel fingers merged by m)
 with every other block from its schematic, the schematics alone, the statistical eye model, or the
 logic. The bench that printed each figure is in the last column. A cell in **bold** misses its limit.
@@ -49,13 +49,13 @@ logic. The bench that printed each figure is in the last column. A cell in **bol
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors in the lane words, both neighbours toggling | 0 | 0 | 0 | 0 | extracted slicer | lane |
 | bits compared (whole PRBS7 period) | 128 | 128 | 128 | at least 127 | extracted slicer | lane |
-| codes found by the logic on the corner's model (deskew, coarse, trim A, trim B) | 67, 0, 0, 0 | 77, 0, 0, 0 | 48, 0, 0, 0 | | model, logic | lane |
-| energy per bit, top code, with 1/16 of the clock path | 10.15 pJ | 8.02 pJ | 12.70 pJ | at most 19 pJ at tt | extracted slicer | lane |
-| smallest held signal at the StrongARM input, signed by the bit sent | 206 mV | 116 mV | 334 mV | | extracted slicer | lane |
-| model eye height at the same code | 193 mV | 119 mV | 309 mV | | model | lane |
-| model against transistor eye height | 5.9% | 2.4% | 7.5% | at most 20% | model, extracted slicer | lane |
-| lane transient, CPU s a bit sent | 7.20 | 6.75 | 7.41 | | extracted slicer | lane |
-| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter, 8 mV residual offset | | 0.405 UI | | at least 0.30 UI at ss (0.40 stretch) | model | model |
+| codes found by the logic on the corner's model (deskew, coarse, trim A, trim B) | 63, 0, 0, 0 | 73, 0, 0, 0 | 43, 0, 0, 0 | | model, logic | lane |
+| energy per bit, top code, with 1/16 of the clock path | 10.16 pJ | 8.02 pJ | 12.70 pJ | at most 19 pJ at tt | extracted slicer | lane |
+| smallest held signal at the StrongARM input, signed by the bit sent | 210 mV | 116 mV | 334 mV | | extracted slicer | lane |
+| model eye height at the same code | 197 mV | 118 mV | 314 mV | | model | lane |
+| model against transistor eye height | 6.2% | 2.0% | 6.0% | at most 20% | model, extracted slicer | lane |
+| lane transient, CPU s a bit sent | 10.37 | 9.44 | 11.63 | | extracted slicer | lane |
+| timing margin at an estimated 1e-12, 2 mV rms noise, 4 ps rms jitter, 8 mV residual offset | | 0.406 UI | | at least 0.30 UI at ss (0.40 stretch) | model | model |
 | model integrator against the slicer's held value, isolated bit | -3.8% | -2.4% | -3.8% | within 5% (project row) | model, extracted slicer | model |
 | held signal with aggressors, worst of both neighbours and clock coil | | 119 mV | | at least 60 mV at ss | extracted slicer | xtalk |
 | loss of that signal from crosstalk | | 8.6% | | at most 15% at ss | extracted slicer | xtalk |
@@ -64,20 +64,20 @@ logic. The bench that printed each figure is in the last column. A cell in **bol
 | offset before cancellation, standard deviation of 20 samples (A, B) | 23.7, 17.2 mV | | | at most 30 mV (project rows) | extracted slicer | offset |
 | offset that the coarse and fine codes cover together, smaller sign | 227.9 mV | **134.96 mV** | 365.8 mV | at least 135 mV (project row) | model, extracted slicer | model |
 | largest fine step over the mean fine step | **2.74** | **3.34** | **2.80** | at most 1.5 (project row) | model, extracted slicer | model |
-| largest deskew step | 14.6 ps | 21.5 ps | 8.7 ps | at most 25 ps | schematic | deskew |
-| deskew range | 1445 ps | 2294 ps | 886 ps | at least 350 ps | schematic | deskew |
-| the same step and range at ss, 1.14 V, -40 C | | 20.8 ps, 2302 ps | | 25 ps, 350 ps (project rows) | schematic | deskew |
+| largest deskew step, the line driven from the clock spine, both edges | 13.75 ps | 21.15 ps | 8.90 ps | at most 25 ps | schematic | deskew |
+| deskew range | 1444 ps | 2296 ps | 887 ps | at least 350 ps | schematic | deskew |
+| the same step and range at ss, 1.14 V, -40 C | | 20.75 ps, 2304 ps | | 25 ps, 350 ps (project rows) | schematic | deskew |
 | peak coil current, top code | | 9.39 mA | | at least 8 mA at ss | schematic | driver |
 | coil current with the driver enable low, clocks running | 1.22 uA | 1.03 uA | 1.21 uA | at most 10 uA (project row) | schematic | driver |
-| integrator A-to-B aperture spacing from one UI, both divider states | 1.65 ps | 1.37 ps | 1.57 ps | at most 5 ps (project row) | extracted slicer | clock |
-| the same at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C | | 2.04 ps | 2.57 ps | at most 5 ps (project rows) | extracted slicer | clock |
+| integrator A-to-B aperture spacing from one UI, both divider states | 1.62 ps | 1.36 ps | 1.50 ps | at most 5 ps (project row) | extracted slicer | clock |
+| the same at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C | | 2.25 ps | 2.51 ps | at most 5 ps (project rows) | extracted slicer | clock |
 | clock edges lost or added, divider slips, over 30 one-code steps | | 0, 0, 0 | | 0 (project rows) | schematic | deskew_step |
 | StrongARM decision to its capture in rx_retime | 859 ps | 839 ps | 871 ps | at least 312 ps (project row) | extracted slicer | retime |
 | rx_demux bit errors in 144, word setup and hold at clk200 | 0, 2519, 2387 ps | 0, 2529, 2335 ps | 0, 2508, 2424 ps | 0, 1000 ps (project rows) | schematic | demux |
 | model tables rebuilt against the committed ones (centre; trim, coarse, offset, drift) | 0 codes, 0% | 0 codes, 0% | 0 codes, 0% | 1 code, 5% (project rows) | model | model |
 | logic bench failed checks (16 lanes on the tables of every corner, 26 cases) | 0 | | | 0 | logic | logic |
-| logic bench CPU time, Verilator build included | 266.7 s (255.4 s by `signoff sim` after the idle case grew to 300,000 words) | | | about 300 s | logic | logic |
-| margin scan of lane 4 (drawn skew and offset), offsets -16 to +16 by 8: centre code of the offset-0 row, offset of the widest row | 61, 0 | 61, 0 | 80, 0 | | model, logic | logic |
+| logic bench CPU time, Verilator build included | 378.2 s | | | about 300 s | logic | logic |
+| margin scan of lane 4 (drawn skew and offset), offsets -16 to +16 by 8: centre code of the offset-0 row, offset of the widest row | 57, 0 | 56, 0 | 74, 0 | | model, logic | logic |
 | sikir_rx cells on the kit's slow library (5,522 flops, 575,743 um2) | **33,743** | | | at most 20,000 (project row) | logic | synth |
 | sikir_tx cells on the same library (1,088 flops, 69,180 um2) | 2,568 | | | at most 3,000 (project row) | logic | synth |
 | latches in either top | 0 | | | 0 (project row) | logic | synth |
@@ -185,20 +185,21 @@ fast transistors.
 The eyes at the StrongARM inputs (`doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`) are the lane
 bench's own plots from the CI run of 6a6bd1f (the bench writes them into its run folder; they were
 copied by hand). The bathtubs (`doc/plots/bathtub_*.png`, model, at 8 mV of residual offset of the worse
-sign) and the committed tables are from `benches/model.py --write-tables --plot-doc` on 6a6bd1f at each
+sign) and the committed tables are from `benches/model.py --write-tables --plot-doc` on a28253d at each
 corner, which the model rows of the table hold to 0 codes and 0%. The training trace
 (`doc/plots/training_tt.png`) is from `python3 -m sikir.logic --plot` on the tt tables of 6a6bd1f with
 the receive RTL of b45c8e7 (one engine serving the lanes in turn). The
 layout picture (`doc/plots/rx_slicer_layout.png`) is from `make layout-plot` on the GDS of d589cf7, whose
 drawing is the one simulated, and the channel loss (`doc/plots/channel_loss.png`) from `make channel`.
 
-`.ci/run` took 1698 s of wall time (28 min) and 180.1 CPU minutes on an 8-core machine on a clean clone
-of f207fbc with an empty HOME (SIGNOFF OPEN on both configurations, 561 tests passed, the four faults of
+`.ci/run` took 2837 s of wall time (47 min) and 296.7 CPU minutes on an 8-core machine on a clean clone
+of a28253d with an empty HOME (SIGNOFF OPEN on both configurations, 563 tests passed, the four faults of
 the lane's configuration and the layout fault caught), measured by the script itself, against the 30
-minutes and 150 CPU minutes that CI must keep (see `signoff/pending`, item ci-time). On d4ea92f it took
-1926 s and 200.1 CPU minutes, and on d589cf7 2393 s and 236.3. The three lanes set both: on the drawn
-slicer's merged extraction each ran 16 to 18 CPU minutes beside the other simulations, at 6.8 to 7.4 CPU
-s a bit sent. The logic bench took 266.7 CPU s and the synthesis bench 36.8.
+minutes and 150 CPU minutes that CI must keep (see `signoff/pending`, item ci-time). On f207fbc it took
+1698 s and 180.1 CPU minutes on another machine of the same kind. This machine ran the same work slower:
+the logic bench took 378.2 CPU s against 266.7, the synthesis bench 81.0 against 36.8, and the lanes
+9.4 to 11.6 CPU s a bit sent against 6.8 to 7.4. The deskew bench now also simulates the clock path in
+front of the line, about a third more CPU at each of its four runs.
 
 ## Set-up
 
