@@ -113,7 +113,7 @@ The noise is 2 mV rms and Gaussian at the sampler input, and the random jitter 4
 Figures
 -------
 
-The figures below are from hand runs of the model bench (``python3 benches/model.py --corner X --write-tables --plot-doc``, its clock-path runs one after another) on the circuits of e02b761 with the extracted slicer and the preamplifier's coarse offset pins at code 0, the runs that wrote the committed tables. The CPU seconds were taken on a shared machine running six other benches.
+The figures below are from hand runs of the model bench (``python3 benches/model.py --corner X --write-tables --plot-doc``, the three corners side by side) on the circuits of a28253d with the extracted slicer and the preamplifier's coarse offset pins at code 0, the runs that wrote the committed tables. The CPU seconds were taken on a shared machine running two other model benches.
 
 .. list-table:: Model figures (model bench, extracted slicer, other blocks from their schematics)
    :header-rows: 1
@@ -124,46 +124,46 @@ The figures below are from hand runs of the model bench (``python3 benches/model
      - ff
    * - timing margin at an estimated 1e-12, 8 mV residual offset of the worse sign (UI)
      - 0.419
-     - 0.389
+     - 0.406
      - 0.435
    * - the same at zero residual offset (UI)
-     - 0.429
-     - 0.405
-     - 0.442
+     - 0.427
+     - 0.421
+     - 0.440
    * - the same for a lane beside the clock coil (UI)
-     - 0.406
-     - 0.387
+     - 0.403
+     - 0.403
      - 0.416
    * - eye height at the eye centre (mV)
-     - 203
-     - 119
-     - 310
+     - 201
+     - 120
+     - 312
    * - eye centre code of the reference lane
-     - 68
-     - 77
-     - 48
+     - 63
+     - 73
+     - 42
    * - main cursor at the eye centre (mV)
-     - 236
+     - 233
      - 140
-     - 358
+     - 360
    * - crosstalk of both neighbours at the centre (%)
-     - 7.2
-     - 8.3
-     - 5.9
+     - 7.5
+     - 8.5
+     - 6.2
    * - integrator check, eq. 12 (%)
-     - -3.5
+     - -3.8
      - -2.4
-     - -3.6
+     - -3.8
    * - clock path drift, 1.26 V -40 C to 1.14 V 105 C, code 64 (ps)
-     - 923
-     - 1342
-     - 676
+     - 936
+     - 1360
+     - 685
    * - CPU of the block runs without the transmit pulse (s)
-     - 618
-     - 594
-     - 517
+     - 640
+     - 568
+     - 568
 
-Every margin is an estimate under 2 mV rms noise and 4 ps rms jitter. At ss the margin meets the specification's 0.30 UI and misses the stretch goal of 0.40 UI at 8 mV of residual offset (0.389), which it met only at zero offset. The bathtub plots (doc/plots/bathtub_tt.png, bathtub_ss.png and bathtub_ff.png) are drawn from the committed tables at 8 mV of residual offset, the worse sign. The tt eye centre moved from code 13 to code 68, the next eye of the same sign one UI of codes later: with the new cursors two runs of codes lie within two codes of the same width, and the one with room both ways is taken.
+Every margin is an estimate under 2 mV rms noise and 4 ps rms jitter. At ss the margin meets the specification's 0.30 UI and the stretch goal of 0.40 UI at 8 mV of residual offset (0.406). The bathtub plots (doc/plots/bathtub_tt.png, bathtub_ss.png and bathtub_ff.png) are drawn from the committed tables at 8 mV of residual offset, the worse sign. The tt eye centre moved from code 13 to code 68 in an earlier rebuild, the next eye of the same sign one UI of codes later: with the cursors of that time two runs of codes lay within two codes of the same width, and the one with room both ways is taken. The deskew line's input buffer since then adds 54, 75 and 40 ps to every code's delay, which moved the eye centre codes down by four to six.
 
 Agreement with the lane
 -----------------------
