@@ -79,8 +79,10 @@ xw0 on0 vss cparasitic c=12f
 
 * input buffer: node 1's stage gets a sharp edge whatever the spine's edges
 * are like, so node 1's code4 cap does not move the output duty
+* a stage inverter, the spine's load per lane as before
 xbp1 in1 in vdd vdd sg13_lv_pmos w=0.95u l=0.13u
 xbn1 in1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
+* its load is one stage's gates
 xbp2 in2 in1 vdd vdd sg13_lv_pmos w=0.95u l=0.13u
 xbn2 in2 in1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
