@@ -259,8 +259,9 @@ fails the same way, at 30 codes. At the other three crossings the line steps at 
 The deskew line and divider belong to the clock path and are listed here, not changed.
 The cause was the solver, not the line: the same operating point at -40 C fails with the sparse solver,
 with the plate holds as drawn and with a transmission gate from every plate to its node, and converges at once with KLU or with a starting guess for the line's nodes, which the deskew bench has
-carried since it became one running line. On that bench the line steps at most 20.8 ps and spans
-2302 ps at ss_cold (`signoff sim signoff/sikir.toml deskew --corner ss --at temp=-40`, schematic).
+carried since it became one running line. That bench now drives the line from the clock spine, and the
+line with its input buffer steps at most 20.75 ps and spans 2304 ps at ss_cold (CI run of a28253d,
+schematic).
 
 Rows
 ----
@@ -290,7 +291,7 @@ with the rows; the clock rows' figures are from the CI run of d589cf7 in the REA
    * - ss_cold
      - deskew_step_cold, deskew_range_cold
      - deskew (schematic)
-     - 20.8 ps, 2302 ps
+     - 20.75 ps, 2304 ps
      - at most 25 ps, at least 350 ps: met
    * - ss_cold
      - slicer_decision_cold (rx_slicer's configuration)

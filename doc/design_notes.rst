@@ -2050,6 +2050,7 @@ spacing is 11.6 and 11.2 ps from a UI at ss cold and ff hot at 1.14 V, against 5
 
 Two of these crossings are now project rows. At ss, 1.14 V and -40 C the drawn slicer decides 10 mV in
 295.4 ps on the slicer bench with the real bias (slicer_decision_cold, at most 280 ps, pending), and the
-deskew line steps at most 20.8 ps over a range of 2302 ps (deskew_step_cold and deskew_range_cold, met).
+deskew line, driven from the clock spine, steps at most 20.75 ps over a range of 2304 ps (deskew_step_cold
+and deskew_range_cold, met, CI run of a28253d).
 The strobe spacing at both crossings was already held by clock_strobe_spacing_cold and
 clock_strobe_spacing_hot_low.
