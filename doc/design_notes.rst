@@ -55,7 +55,7 @@ Deskew line
 
 The line is 64 inverters (0.95/0.5 um) and a two-stage output buffer. Each node carries at most two units of switched cap_cmim, the capacitor's bottom plate switched to vss by an NMOS. code6 and code5 select three thermometer segments of 32 units (16 nodes each), and code4 down to code0 are binary (16, 8, 4, 2, 1 units). Every bit's units are split evenly between odd and even nodes, which carry opposite edges, so both clock edges see the same step.
 
-The first line carried four units on each of 32 nodes. At ss and high codes a node could not finish its swing within half a 1.6 GHz period and the clock pulses died part way down the line. On a clock of exact 50 % duty, at two units per node the pulses pass at every code and corner, at the cost of twice the stages. A sustained duty error at the line's input stops the pulses at the top codes at ss: with ck90 25 ps late the spine's output was high for 286 ps of 625 and the pulses died between nodes 48 and 64 at code 127, while with ck90 15 ps late (300 ps high) the output was still high for 224 ps at code 127, and a 298 ps high time from an ideal source left 261 ps (the line with its input buffer, driven at fixed codes through the clock path from clk_driver or from the ideal source, hand runs). At ss and high codes the line still amplifies small differences, and the rising and falling delays differ by up to 9 ps at some codes.
+The first line carried four units on each of 32 nodes. At ss and high codes a node could not finish its swing within half a 1.6 GHz period and the clock pulses died part way down the line. On a clock of exact 50 % duty, at two units per node the pulses pass at every code and corner, at the cost of twice the stages. A sustained duty error at the line's input narrows the pulses along the line and, when large enough, stops them at the top codes at ss: with ck90 25 ps late the spine's output was high for 286 ps of 625 and the pulses died between nodes 48 and 64 at code 127, while with ck90 15 ps late (300 ps high) the output was still high for 224 ps at code 127, and a 298 ps high time from an ideal source left 261 ps (the line with its input buffer, driven at fixed codes through the clock path from clk_driver or from the ideal source, hand runs). At ss and high codes the line still amplifies small differences, and the rising and falling delays differ by up to 9 ps at some codes.
 
 A line with transmission-gate switches was tried next, since its LSB spreads less over corner (ss/ff 2.2 against 2.6). The gate's resistance leaves a slow tail on every node, and with two units per node the pulse width grew from node to node at ss until pulses vanished. The bottom-plate NMOS switch settles faster and was kept.
 
@@ -137,7 +137,7 @@ The CPU times are from a machine running about nine processes on eight cores; th
 
 That deskew bench still started each of its 128 codes from an operating point. A running line that steps through the codes in one transient needs each code's edges to have left the nodes that the next step switches; with the bits interleaved every step touches the whole line, so each code costs a whole line delay in one transient as well, and the sweep is no cheaper. Keeping bits 0 to 3 interleaved among themselves in the first 16 nodes would let 120 of the 127 steps follow after a 16-node transit (about 330 ns at ss against about 750), at the price of an uninterleaved code4 and segment carry.
 
-In the lane the line is driven by clk_spine, not by an ideal source. At ss the spine's output rises in 91 ps and falls in 79 ps (20 to 80 %) and is high for 320 ps of 625, and the bench had driven the line from a 50 % pulse with 35 ps edges through 100 ohm. Driven from the spine, the line stepped 27.5 ps at ss (deskew bench below on the line before the fix, `python3 -m sikir.spice` by hand), against at most 25 ps. Fixed-code runs by hand at ss put the step at codes 111 to 112, 27.3 ps on the rising edge and 16.2 ps on the falling one, with the line's output high for 305.4 and then 294.4 ps. The same two codes driven from an ideal source of the same 320 ps high time gave 334.4 and 332.6 ps, and from a 50 % source with 150 ps edges 311.9 and 310.5 ps, so the shape of the spine's edges, not its duty, moved the output duty once node 1's code4 cap switched in. An unloaded two-inverter buffer now drives node 1, so the first loaded stage sees a sharp edge whatever the spine's edges are like. In fixed-code runs from the spine over all 128 codes at ss the largest step is then 21.0 ps (codes 95 to 96, rising edge), and codes 111 to 112 step 19.3 and 17.1 ps. Stronger stage inverters (1.2/0.63 and 1.45/0.76 um) also kept every step under 25 ps in those runs, but cut the LSB and the range at every corner, and a 1.3 um or a 0.8 um stage pmos made the steps larger (25.9 and 38.9 ps). The buffer adds 75 ps at ss (54 ps at tt, 40 ps at ff) to every code's delay, and the committed model tables were rebuilt for it.
+In the lane the line is driven by clk_spine, not by an ideal source. At ss the spine's output rises in 91 ps and falls in 79 ps (20 to 80 %) and is high for 320 ps of 625, and the bench had driven the line from a 50 % pulse with 35 ps edges through 100 ohm. Driven from the spine, the line stepped 27.5 ps at ss (deskew bench below on the line before the fix, `python3 -m sikir.spice` by hand), against at most 25 ps. Fixed-code runs by hand at ss put the step at codes 111 to 112, 27.3 ps on the rising edge and 16.2 ps on the falling one, with the line's output high for 305.4 and then 294.4 ps. The same two codes driven from an ideal source of the same 320 ps high time gave 334.4 and 332.6 ps, and from a 50 % source with 150 ps edges 311.9 and 310.5 ps, so the shape of the spine's edges, not its duty, moved the output duty once node 1's code4 cap switched in. An unloaded two-inverter buffer now drives node 1, so the first loaded stage sees a sharp edge whatever the spine's edges are like. In fixed-code runs from the spine over all 128 codes at ss the largest step is then 21.0 ps (codes 95 to 96, rising edge), and codes 111 to 112 step 19.3 and 17.1 ps. Stronger stage inverters (1.2/0.63 and 1.45/0.76 um) also kept the steps under 25 ps at the 18 codes around the carries that were run for them, but cut the LSB and the range at every corner, and a 1.3 um or a 0.8 um stage pmos made the steps larger (25.9 and 38.9 ps at codes 111 to 112). The buffer adds 75 ps at ss (54 ps at tt, 40 ps at ff) to every code's delay, and the committed model tables were rebuilt for it.
 
 The deskew bench now drives the line as the lane does: ck0 and ck90 through 100 ohm with 35 ps edges into clk_driver, the clock coil pair with clamps, clk_rx_amp with its own rx_bias, and clk_spine with the fifteen other lanes' line inputs, and it measures from the spine output. At rest the coil current is steady and ck is held high, so the isolated edges fall, and the grid of the running clock's rising edges is taken from a short run of the running clock, which settles into its phase 80 ps later than the isolated edge predicts at ss.
 

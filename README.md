@@ -110,8 +110,9 @@ duty and quadrature (ideal sources through 100 ohm with 35 ps edges). At the slo
 quadrature error of ck0 and ck90 narrows the integrators' apertures and the held signal, more at high
 deskew codes, and can stop the clock at the top codes: with ck90 25 ps late the clock died inside the
 deskew line at code 127, and with ck90 15 ps late the line's output was high for 224 ps instead of
-305 ps at code 127 (the clock path from clk_driver to the line at fixed codes, schematic, by hand). Both neighbouring coils carry the driver's own fitted bit response with
-PRBS15 data unrelated to the victim's, and the bits are compared at the 200 MHz word against those sent,
+305 ps at code 127 (the clock path from clk_driver to the line at fixed codes, schematic, by hand).
+Both neighbouring coils carry the driver's own fitted bit response with PRBS15 data unrelated to the
+victim's, and the bits are compared at the 200 MHz word against those sent,
 at the shift that the lane's latency gives and one bit either side. A run of 128 bits proves no low
 error rate, and ngspice's devices are silent in transient; the model's rate is an estimate with 2 mV rms
 of noise and 4 ps rms of jitter. The held signal is signed by the bit sent, so a wrong decision would
